@@ -1,0 +1,310 @@
+#!/usr/bin/env python3
+"""Closed-loop bench at 5 GHz: block runs choose the presets, then the whole transistor loop runs."""
+import math
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from pllbench import measure, netlist
+from pllbench.spice import Corner, SimulationError, finished, run_deck
+
+REFERENCE_HZ = 250e6
+TARGET_HZ = 5e9
+N_DIVIDE = 20
+UNIT_CURRENT = 4e-6
+RANGE_FACTOR = {0: 0.7, 1: 1.0, 2: 1.4, 3: 1.7}
+# Icp x Kvco of the plan's loop (32 uA at 2.3 GHz/V), which sets the crossover at 6.1 MHz
+LOOP_GAIN_PRODUCT = 32e-6 * 2.3e9
+
+CYCLES = int(os.environ.get("LOOP_CYCLES", "110"))
+STEP_CYCLE = 12
+STEP_S = 100e-12
+MAX_STEP = "4p"
+
+COSIM_LIBRARY = Path("build/cosim/pll_ctrl_cosim.so")
+INPUT_BITS = ["ref_clk", "fb_clk", "rst_n", "sleep", "early", "late", "reg_we",
+              "reg_addr0", "reg_addr1", "reg_addr2"] + [f"reg_wdata{i}" for i in range(8)]
+OUTPUT_BITS = ([f"band{i}" for i in range(6)] + ["range0", "range1"] + [f"icp{i}" for i in range(4)]
+               + [f"m{i}" for i in range(4)]
+               + ["cp_en", "clamp", "hold", "osc_en", "div_rst_n", "pfd_rst", "buf_en", "lock", "lol", "cal_fail"])
+
+
+def bits(value, width):
+    return [(value >> i) & 1 for i in range(width)]
+
+
+def code_sources(prefix, value, width, vdd):
+    return "".join(f"V{prefix}{i} {prefix}{i} 0 {vdd if bit else 0}\n" for i, bit in enumerate(bits(value, width)))
+
+
+def vco_deck(corner, range_code, band_code, vctrl, stop=6e-9):
+    band = " ".join(f"band{i}" for i in reversed(range(6)))
+    return f"""vco tuning run
+{corner.includes()}.param vt_sigma=0
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 vdd nbias pbias vmid bias
+Vctrl vctrl_src 0 {vctrl}
+Rctrl vctrl_src vctrl 1k
+Xvco vdd 0 vctrl {band} range1 range0 vdd nbias osc oscb vco
+{code_sources('band', band_code, 6, corner.vdd)}{code_sources('range', range_code, 2, corner.vdd)}
+* next stages as loads
+Xdiv2 vdd 0 osc vdd half halfb div2
+Xbuf vdd 0 oscb vdd clk_out outbuf
+Cload clk_out 0 10f
+.options method=trap
+.tran 1p {stop} 0 2p
+.meas tran t_first when v(osc)={{vdd/2}} rise=6
+.meas tran t_last when v(osc)={{vdd/2}} rise=16
+.control
+run
+let sim_end = time[length(time)-1]
+echo "sim_end = $&sim_end"
+let f_hz = 10/(t_last - t_first)
+echo "f_hz = $&f_hz"
+.endc
+.end
+"""
+
+
+def pump_deck(corner, range_code, icp_code, vctrl):
+    return f"""pump current run
+{corner.includes()}.param vt_sigma=0
+Vdd vdd 0 {{vdd}}
+Xbias vdd 0 vdd nbias pbias vmid bias
+Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias pbias vctrl cp
+Vout vctrl 0 {vctrl}
+Vup up 0 {{up_level}}
+Vupb upb 0 {{vdd-up_level}}
+Vdn dn 0 {{dn_level}}
+Vdnb dnb 0 {{vdd-dn_level}}
+{code_sources('icp', icp_code, 4, corner.vdd)}{code_sources('range', range_code, 2, corner.vdd)}
+.param up_level=0 dn_level=0
+.control
+alterparam up_level={corner.vdd}
+reset
+op
+let i_up = -i(vout)
+alterparam up_level=0
+alterparam dn_level={corner.vdd}
+reset
+op
+let i_dn = i(vout)
+echo "i_up_a = $&i_up"
+echo "i_dn_a = $&i_dn"
+echo "sim_end = 1"
+.endc
+.end
+"""
+
+
+def vco_frequency(corner, range_code, band_code, vctrl, tag):
+    result, _ = run_deck(vco_deck(corner, range_code, band_code, vctrl), corner.workdir / "blocks",
+                         f"vco_r{range_code}_b{band_code}_{tag}")
+    if "f_hz" not in result or not 1e9 < result["f_hz"] < 20e9:
+        raise SimulationError(f"vco run r{range_code} b{band_code}: no valid frequency ({result.get('f_hz')})")
+    return result["f_hz"]
+
+
+def choose_band(corner):
+    """Band search at vmid, as the logic does it, on the vco with its bias and next stages."""
+    vmid = corner.vdd / 2
+    for range_code in (1, 0, 2, 3):
+        low = vco_frequency(corner, range_code, 63, vmid, "mid")
+        high = vco_frequency(corner, range_code, 0, vmid, "mid")
+        if low <= TARGET_HZ <= high:
+            break
+    else:
+        raise SimulationError("no range brackets 5 GHz at vmid")
+    # higher band code is slower: keep the last code still at or above 5 GHz, then its nearer neighbour
+    first, last = 0, 63
+    while last - first > 1:
+        middle = (first + last) // 2
+        if vco_frequency(corner, range_code, middle, vmid, "mid") >= TARGET_HZ:
+            first = middle
+        else:
+            last = middle
+    f_first = vco_frequency(corner, range_code, first, vmid, "mid")
+    f_last = vco_frequency(corner, range_code, last, vmid, "mid")
+    if abs(f_first - TARGET_HZ) <= abs(f_last - TARGET_HZ):
+        return range_code, first, f_first
+    return range_code, last, f_last
+
+
+def choose_control(corner, range_code, band_code, f_mid):
+    vmid = corner.vdd / 2
+    delta = 0.05
+    f_low = vco_frequency(corner, range_code, band_code, vmid - delta, "low")
+    f_high = vco_frequency(corner, range_code, band_code, vmid + delta, "high")
+    kvco = (f_high - f_low) / (2 * delta)
+    if kvco <= 0:
+        raise SimulationError(f"Kvco is not positive ({kvco})")
+    vctrl = vmid + (TARGET_HZ - f_mid) / kvco
+    window = (0.2, corner.vdd - 0.2)
+    if not window[0] <= vctrl <= window[1]:
+        raise SimulationError(f"preset control voltage {vctrl:.3f} V is outside the window")
+    return vctrl, kvco
+
+
+def choose_pump_code(corner, range_code, vctrl, kvco):
+    result, _ = run_deck(pump_deck(corner, range_code, 8, vctrl), corner.workdir / "blocks", "pump_code8")
+    icp8 = 0.5 * (result["i_up_a"] + result["i_dn_a"])
+    if not 5e-6 < icp8 < 200e-6:
+        raise SimulationError(f"pump current at code 8 is {icp8}")
+    code = min(15, max(1, round(8 * LOOP_GAIN_PRODUCT / (icp8 * kvco))))
+    return code, icp8 * code / 8, result
+
+
+def stimulus(path, writes, period):
+    """d_source file: rst_n, sleep and the register port, changed on falling reference edges."""
+    names = ["rst_n", "sleep", "reg_we"] + [f"reg_addr{i}" for i in range(3)] + [f"reg_wdata{i}" for i in range(8)]
+    rows = [(0.0, {"rst_n": 0, "sleep": 0, "reg_we": 0, "addr": 0, "data": 0})]
+    state = {"rst_n": 1, "sleep": 0, "reg_we": 0, "addr": 0, "data": 0}
+    rows.append((1.5 * period, dict(state)))
+    for index, (address, data) in enumerate(writes):
+        state = {"rst_n": 1, "sleep": 0, "reg_we": 1, "addr": address, "data": data}
+        rows.append(((2.5 + index) * period, dict(state)))
+    state = {"rst_n": 1, "sleep": 0, "reg_we": 0, "addr": 0, "data": 0}
+    rows.append(((2.5 + len(writes)) * period, dict(state)))
+    lines = ["* time " + " ".join(names)]
+    for time_s, row in rows:
+        levels = [row["rst_n"], row["sleep"], row["reg_we"]] + bits(row["addr"], 3) + bits(row["data"], 8)
+        lines.append(f"{time_s:.6e} " + " ".join(f"{level}s" for level in levels))
+    Path(path).write_text("\n".join(lines) + "\n")
+    return names, (2.5 + len(writes)) * period
+
+
+def reference_pwl(cycles, period, vdd, step_cycle, step):
+    points = ["0 0"]
+    edge = 15e-12
+    for k in range(1, cycles + 1):
+        shift = step if k >= step_cycle else 0.0
+        rise = k * period + shift
+        fall = rise + period / 2
+        points.append(f"{rise - edge / 2:.6e} 0 {rise + edge / 2:.6e} {vdd}")
+        points.append(f"{fall - edge / 2:.6e} {vdd} {fall + edge / 2:.6e} 0")
+    return " ".join(points)
+
+
+def loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_code, vctrl, cycles):
+    period = 1 / REFERENCE_HZ
+    vdd = corner.vdd
+    inputs = " ".join(f"d_{name}" for name in INPUT_BITS)
+    outputs = " ".join(f"d_{name}" for name in OUTPUT_BITS)
+    source_nodes = " ".join(f"d_{name}" for name in
+                            ["rst_n", "sleep", "reg_we", "reg_addr0", "reg_addr1", "reg_addr2"]
+                            + [f"reg_wdata{i}" for i in range(8)])
+    analog_controls = [name for name in OUTPUT_BITS]
+    bridges_out = " ".join(f"d_{name}" for name in analog_controls)
+    nodes_out = " ".join(analog_controls)
+    band = " ".join(f"band{i}" for i in reversed(range(6)))
+    return f"""goulockringpll closed loop, transistors with pll_ctrl in d_cosim
+{corner.includes()}.include {corner.root / 'spice' / 'pll.sp'}
+.param vt_sigma=0
+
+* supply of the PLL alone; the bench's reference drivers have their own
+Vdd vdd 0 {{vdd}}
+Vbench vbench 0 {{vdd}}
+
+* reference with real edges through a source resistance and two inverters
+Vref ref_src 0 PWL({reference_pwl(cycles + 2, period, vdd, STEP_CYCLE, STEP_S)})
+Rref ref_src ref_a 100
+Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
+Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
+Nref2p ref ref_b vbench vbench pmos_lvt l=20n nfin=4
+Nref2n ref ref_b 0 0 nmos_lvt l=20n nfin=4
+Cref_b ref_b 0 1f
+
+Xpll vdd 0 ref clk_out fb early late {band} range1 range0 icp3 icp2 icp1 icp0 m3 m2 m1 m0
++ vdd cp_en clamp hold osc_en div_rst_n pfd_rst buf_en pll
+Cload clk_out 0 10f
+
+* control logic
+Ain [ref fb early late] [d_ref_clk d_fb_clk d_early d_late] sense
+.model sense adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12)
+Aregs [{source_nodes}] registers
+.model registers d_source(input_file="{stimulus_file}")
+Actrl [{inputs}] [{outputs}] ctrl
+.model ctrl d_cosim(simulation="{library}")
+Aout [{bridges_out}] [{nodes_out}] drive
+.model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10e-12 t_fall=10e-12)
+
+.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
+.options method=trap
+.tran 1p {stop:.6e} 0 {MAX_STEP}
+.control
+save v(ref) v(fb) v(lock) v(xpll.vctrl) i(vdd) v(clk_out)
+run
+let sim_end = time[length(time)-1]
+echo "sim_end = $&sim_end"
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt v(ref) v(fb) v(lock) v(xpll.vctrl) i(vdd)
+.endc
+.end
+"""
+
+
+def evaluate(table, vdd, period, cycles):
+    time_s = table["time"]
+    level = vdd / 2
+    ref_edges = measure.crossings(time_s, table["v(ref)"], level, "rise", hysteresis=0.1 * vdd)
+    fb_edges = measure.crossings(time_s, table["v(fb)"], level, "rise", hysteresis=0.1 * vdd)
+    window = measure.lock_window(ref_edges, fb_edges, period, cycles=cycles)
+    start = ref_edges[-cycles - 1]
+    stop = ref_edges[-1]
+    lock_high = bool(min(table["v(lock)"][(time_s >= start) & (time_s <= stop)]) > level)
+    power = measure.average_power(time_s, -table["i(vdd)"], vdd, start, stop)
+    lock_rise = measure.crossings(time_s, table["v(lock)"], level, "rise")
+    return window, lock_high, power, lock_rise, ref_edges, fb_edges
+
+
+def main():
+    corner = Corner.from_environment()
+    period = 1 / REFERENCE_HZ
+    cells = corner.netlist.read_text()
+    library = (corner.root / COSIM_LIBRARY).resolve()
+    if not library.is_file():
+        raise SimulationError(f"missing {library}: run 'make cosim' first")
+
+    # block runs: band and range at vmid, the control voltage for 5 GHz, the pump code for the loop gain
+    range_code, band_code, f_mid = choose_band(corner)
+    vctrl, kvco = choose_control(corner, range_code, band_code, f_mid)
+    icp_code, icp, pump = choose_pump_code(corner, range_code, vctrl, kvco)
+    print(f"preset_range = {range_code}")
+    print(f"preset_band = {band_code}")
+    print(f"vco_mid_ghz = {f_mid / 1e9:.4f}")
+    print(f"vctrl_preset_v = {vctrl:.4f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"icp_code = {icp_code}")
+    print(f"icp_ua = {icp * 1e6:.3f}")
+    print(f"pump_up_down_pct = {100 * (pump['i_up_a'] - pump['i_dn_a']) / pump['i_dn_a']:.3f}")
+
+    # transistor loop with the logic in d_cosim, manual codes written through the register port
+    writes = [(1, N_DIVIDE // 2), (3, (range_code << 6) | band_code), (2, icp_code), (0, 0b101)]
+    stimulus_file = corner.workdir / "registers.txt"
+    _, _ = stimulus(stimulus_file, writes, period)
+    stop = (CYCLES + 1) * period
+    deck = loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_code, vctrl, CYCLES)
+    print(f"loop_devices = {netlist.transistor_count(cells + (corner.root / 'spice' / 'pll.sp').read_text(), 'pll')}")
+    result, _ = run_deck(deck, corner.workdir, "loop")
+    finished(result, stop)
+    print(f"loop_cpu_s = {result['_cpu_s']:.1f}")
+    table = measure.read_table(corner.workdir / "loop.txt")
+    window, lock_high, power, lock_rise, ref_edges, _ = evaluate(table, corner.vdd, period, 20)
+    locked = int(window["edges_within"] and lock_high)
+    print(f"locked = {locked}")
+    print(f"static_phase_error_ps = {window['static_phase_error'] * 1e12:.3f}")
+    print(f"worst_phase_error_ps = {window['worst_error'] * 1e12:.3f}")
+    print(f"power_mw = {power * 1e3:.4f}")
+    if len(lock_rise):
+        print(f"lock_time_ns = {lock_rise[0] * 1e9:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, KeyError) as error:
+        print(f"loop bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,96 @@
+"""Running ngspice decks for the command benches, one thread a run."""
+import os
+import re
+import resource
+import subprocess
+import time
+from dataclasses import dataclass
+from pathlib import Path
+
+OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
+
+SPICEINIT = f"""set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {OSDI}
+"""
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Corner:
+    name: str
+    vdd: float
+    temp: float
+    header: Path
+    netlist: Path
+    workdir: Path
+    root: Path
+
+    @classmethod
+    def from_environment(cls):
+        missing = [key for key in ("SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP", "SIGNOFF_HEADER",
+                                   "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(key)]
+        if missing:
+            raise SimulationError("not run by signoff: missing " + ", ".join(missing))
+        corner = cls(name=os.environ["SIGNOFF_CORNER"], vdd=float(os.environ["SIGNOFF_VDD"]),
+                     temp=float(os.environ["SIGNOFF_TEMP"]), header=Path(os.environ["SIGNOFF_HEADER"]),
+                     netlist=Path(os.environ["SIGNOFF_NETLIST"]), workdir=Path(os.environ["SIGNOFF_DIR"]),
+                     root=Path.cwd())
+        for path in (corner.header, corner.netlist):
+            if not path.is_file():
+                raise SimulationError(f"missing {path}")
+        return corner
+
+    def includes(self):
+        return f".include {self.header}\n.include {self.netlist}\n"
+
+
+def figures(log_text):
+    """Every 'name = number' line of a log, the last value of each name."""
+    values = {}
+    for line in log_text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            values[match.group(1).lower()] = float(match.group(2))
+    return values
+
+
+def run_deck(text, workdir, name, timeout_s=5400):
+    """Write and run one deck in workdir; fail on any error or an unfinished analysis."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
+    deck = workdir / f"{name}.sp"
+    log = workdir / f"{name}.log"
+    deck.write_text(text)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    wall = time.time()
+    with open(log, "w") as handle:
+        process = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                 stderr=subprocess.STDOUT, timeout=timeout_s)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log_text = log.read_text(errors="replace")
+    problems = [line for line in log_text.splitlines()
+                if re.search(r"\berror\b|timestep too small|singular matrix|aborted|failed", line, re.I)
+                and "measure" not in line.lower()]
+    if process.returncode != 0 or problems:
+        raise SimulationError(f"{name}: ngspice exit {process.returncode}; " + "; ".join(problems[:5]))
+    result = figures(log_text)
+    if "simulation(s) aborted" in log_text.lower() or "sim_end" not in result:
+        raise SimulationError(f"{name}: the analysis did not finish (see {log})")
+    result["_cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    result["_wall_s"] = time.time() - wall
+    return result, log_text
+
+
+def finished(result, stop_time):
+    """Fail unless the transient reached its stop time."""
+    if result.get("sim_end", 0.0) < 0.999 * stop_time:
+        raise SimulationError(f"transient ended at {result.get('sim_end')} s, before {stop_time} s")

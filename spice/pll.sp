@@ -1,0 +1,44 @@
+* goulockringpll analog core: the blocks wired as in the architecture, with between-block wire loads
+.subckt pll vdd vss ref clk_out fb early late
++ band5 band4 band3 band2 band1 band0 range1 range0 icp3 icp2 icp1 icp0 m3 m2 m1 m0
++ bias_en cp_en clamp hold osc_en div_rst_n pfd_rst buf_en
+
+* bias
+Xbias vdd vss bias_en nbias pbias vmid bias
+
+* detector and pump
+Xpfd vdd vss ref fb pfd_rst up upb dn dnb early late pfd
+Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 cp_en nbias pbias vctrl cp
+
+* filter
+Xlpf vdd vss vctrl vmid hold clamp lpf
+
+* ring
+Xvco vdd vss vctrl band5 band4 band3 band2 band1 band0 range1 range0 osc_en nbias osc oscb vco
+
+* feedback dividers
+Xdiv2 vdd vss osc div_rst_n half halfb div2
+Xdivn vdd vss half m3 m2 m1 m0 div_rst_n fb divn
+
+* output
+Xbuf vdd vss oscb buf_en clk_out outbuf
+
+* wires between blocks
+Cw_nbias nbias vss {1f*wire_scale}
+Cw_pbias pbias vss {1f*wire_scale}
+Cw_vmid vmid vss {1f*wire_scale}
+Cw_up up vss {1f*wire_scale}
+Cw_upb upb vss {1f*wire_scale}
+Cw_dn dn vss {1f*wire_scale}
+Cw_dnb dnb vss {1f*wire_scale}
+Cw_vctrl vctrl vss {1f*wire_scale}
+Cw_osc osc vss {1f*wire_scale}
+Cw_oscb oscb vss {1f*wire_scale}
+Cw_half half vss {1f*wire_scale}
+Cw_halfb halfb vss {1f*wire_scale}
+Cw_fb fb vss {1f*wire_scale}
+Cw_early early vss {1f*wire_scale}
+Cw_late late vss {1f*wire_scale}
+Cw_ref ref vss {1f*wire_scale}
+Cw_clk_out clk_out vss {1f*wire_scale}
+.ends pll
