@@ -1,0 +1,1 @@
+"""Measurements used by the goulockringpll testbenches."""
