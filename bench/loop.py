@@ -190,8 +190,9 @@ def reference_pwl(cycles, period, vdd, step_cycle, step):
 def loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_code, vctrl, cycles):
     period = 1 / REFERENCE_HZ
     vdd = corner.vdd
-    inputs = " ".join(f"d_{name}" for name in INPUT_BITS)
-    outputs = " ".join(f"d_{name}" for name in OUTPUT_BITS)
+    # vlnggen maps each vector onto the node list most significant bit first
+    inputs = " ".join(f"d_{name}" for name in reversed(INPUT_BITS))
+    outputs = " ".join(f"d_{name}" for name in reversed(OUTPUT_BITS))
     source_nodes = " ".join(f"d_{name}" for name in
                             ["rst_n", "sleep", "reg_we", "reg_addr0", "reg_addr1", "reg_addr2"]
                             + [f"reg_wdata{i}" for i in range(8)])
