@@ -1,0 +1,29 @@
+* AC-coupled self-biased output buffer
+.subckt outbuf vdd vss in en out
+
+* coupling and self-bias
+Cc in xin {20f*cap_scale}
+Rf xin y {100k*res_scale}
+
+* self-biased inverter, footer cuts its crowbar current when en is low
+Nb1p y xin vdd vdd pmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
+Nb1n y xin foot vss nmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
+* footer twice the width so it shifts the trip point little
+Nb1e foot en vss vss nmos_lvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)}
+
+* chain, an odd count so out is low while y is parked high
+* PMOS a little wider in stages 2 and 4 to even out rise and fall into the load
+Nb2p c2 y vdd vdd pmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
+Nb2n c2 y vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nb3p c3 c2 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)}
+Nb3n c3 c2 vss vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)}
+Nb4p out c3 vdd vdd pmos_lvt l=20n nfin=12 delvtrand={vt_sigma*agauss(0,1,1)}
+Nb4n out c3 vss vss nmos_lvt l=20n nfin=10 delvtrand={vt_sigma*agauss(0,1,1)}
+
+* local wires
+Cw_xin xin vss {0.15f*wire_scale}
+Cw_y y vss {0.15f*wire_scale}
+Cw_foot foot vss {0.15f*wire_scale}
+Cw_c2 c2 vss {0.15f*wire_scale}
+Cw_c3 c3 vss {0.15f*wire_scale}
+.ends outbuf
