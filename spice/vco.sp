@@ -1,0 +1,149 @@
+* three-stage current-starved ring with binary band capacitors
+.subckt vco vdd vss vctrl band5 band4 band3 band2 band1 band0 range1 range0 en nbias out outb
+
+* master diode
+* 16 fins put vp near 0.4 V, which keeps both tuning devices in saturation over the window
+Npdiode vp vp vdd vdd pmos_slvt l=20n nfin=16
+
+* fixed current from nbias
+* 14 units always, 6 more on range0, 14 more on range1 (0.7, 1.0, 1.4, 1.7 of 80 uA)
+Nbase_top vp nbias base_mid vss nmos_lvt l=20n nfin=28
+Nbase_bot base_mid nbias vss vss nmos_lvt l=20n nfin=28
+Nrange0_switch vp range0 range0_top vss nmos_lvt l=20n nfin=8
+Nrange0_top range0_top nbias range0_mid vss nmos_lvt l=20n nfin=12
+Nrange0_bot range0_mid nbias vss vss nmos_lvt l=20n nfin=12
+Nrange1_switch vp range1 range1_top vss nmos_lvt l=20n nfin=8
+Nrange1_top range1_top nbias range1_mid vss nmos_lvt l=20n nfin=28
+Nrange1_bot range1_mid nbias vss vss nmos_lvt l=20n nfin=28
+
+* tuning transconductor
+* The nmos adds current as vctrl rises and the pmos, feeding vp, takes current away. The slope of
+* their sum stays within about 20 % across the window even though each device alone is
+* nearly off at one end of it. R is about half of each side's degeneration at vmid.
+Ntune_n vp vctrl tune_ns vss nmos_lvt l=20n nfin=1
+Rtune_n tune_ns vss {18k*res_scale}
+Ntune_p vp vctrl tune_ps vdd pmos_lvt l=20n nfin=1
+Rtune_p vdd tune_ps {18k*res_scale}
+
+* nmos starve bias
+Nmirror vn vp vdd vdd pmos_slvt l=20n nfin=16
+Nndiode vn vn vss vss nmos_slvt l=20n nfin=16
+
+* stage 1, nand with en
+* starve devices at 13.5 times the master diode
+Nstarve_p1 top1 vp vdd vdd pmos_slvt l=20n nfin=216
+* 160 slvt fins so the switches pass the starve current early in the input ramp
+Ninv_p1 ring1 ring3 top1 vdd pmos_slvt l=20n nfin=160
+* en pull-up only holds ring1 high when stopped, so it stays small
+Nen_p ring1 en top1 vdd pmos_slvt l=20n nfin=4
+Ninv_n1 ring1 ring3 en_mid vss nmos_slvt l=20n nfin=160
+Nen_n en_mid en bot1 vss nmos_slvt l=20n nfin=160
+Nstarve_n1 bot1 vn vss vss nmos_slvt l=20n nfin=216
+
+* stage 2
+Nstarve_p2 top2 vp vdd vdd pmos_slvt l=20n nfin=216
+Ninv_p2 ring2 ring1 top2 vdd pmos_slvt l=20n nfin=160
+Ninv_n2 ring2 ring1 bot2 vss nmos_slvt l=20n nfin=160
+Nstarve_n2 bot2 vn vss vss nmos_slvt l=20n nfin=216
+
+* stage 3
+Nstarve_p3 top3 vp vdd vdd pmos_slvt l=20n nfin=216
+Ninv_p3 ring3 ring2 top3 vdd pmos_slvt l=20n nfin=160
+Ninv_n3 ring3 ring2 bot3 vss nmos_slvt l=20n nfin=160
+Nstarve_n3 bot3 vn vss vss nmos_slvt l=20n nfin=216
+
+* band capacitors on ring1
+* gate capacitor and its switch, 46 fins per code step; the switch grounds the channel
+Ncap5_1 band5_1 ring1 band5_1 vss nmos_lvt l=20n nfin=1472
+Nswitch5_1 band5_1 band5 vss vss nmos_lvt l=20n nfin=1472
+Ncap4_1 band4_1 ring1 band4_1 vss nmos_lvt l=20n nfin=736
+Nswitch4_1 band4_1 band4 vss vss nmos_lvt l=20n nfin=736
+Ncap3_1 band3_1 ring1 band3_1 vss nmos_lvt l=20n nfin=368
+Nswitch3_1 band3_1 band3 vss vss nmos_lvt l=20n nfin=368
+Ncap2_1 band2_1 ring1 band2_1 vss nmos_lvt l=20n nfin=184
+Nswitch2_1 band2_1 band2 vss vss nmos_lvt l=20n nfin=184
+Ncap1_1 band1_1 ring1 band1_1 vss nmos_lvt l=20n nfin=92
+Nswitch1_1 band1_1 band1 vss vss nmos_lvt l=20n nfin=92
+Ncap0_1 band0_1 ring1 band0_1 vss nmos_lvt l=20n nfin=46
+Nswitch0_1 band0_1 band0 vss vss nmos_lvt l=20n nfin=46
+
+* band capacitors on ring2
+Ncap5_2 band5_2 ring2 band5_2 vss nmos_lvt l=20n nfin=1472
+Nswitch5_2 band5_2 band5 vss vss nmos_lvt l=20n nfin=1472
+Ncap4_2 band4_2 ring2 band4_2 vss nmos_lvt l=20n nfin=736
+Nswitch4_2 band4_2 band4 vss vss nmos_lvt l=20n nfin=736
+Ncap3_2 band3_2 ring2 band3_2 vss nmos_lvt l=20n nfin=368
+Nswitch3_2 band3_2 band3 vss vss nmos_lvt l=20n nfin=368
+Ncap2_2 band2_2 ring2 band2_2 vss nmos_lvt l=20n nfin=184
+Nswitch2_2 band2_2 band2 vss vss nmos_lvt l=20n nfin=184
+Ncap1_2 band1_2 ring2 band1_2 vss nmos_lvt l=20n nfin=92
+Nswitch1_2 band1_2 band1 vss vss nmos_lvt l=20n nfin=92
+Ncap0_2 band0_2 ring2 band0_2 vss nmos_lvt l=20n nfin=46
+Nswitch0_2 band0_2 band0 vss vss nmos_lvt l=20n nfin=46
+
+* band capacitors on ring3
+Ncap5_3 band5_3 ring3 band5_3 vss nmos_lvt l=20n nfin=1472
+Nswitch5_3 band5_3 band5 vss vss nmos_lvt l=20n nfin=1472
+Ncap4_3 band4_3 ring3 band4_3 vss nmos_lvt l=20n nfin=736
+Nswitch4_3 band4_3 band4 vss vss nmos_lvt l=20n nfin=736
+Ncap3_3 band3_3 ring3 band3_3 vss nmos_lvt l=20n nfin=368
+Nswitch3_3 band3_3 band3 vss vss nmos_lvt l=20n nfin=368
+Ncap2_3 band2_3 ring3 band2_3 vss nmos_lvt l=20n nfin=184
+Nswitch2_3 band2_3 band2 vss vss nmos_lvt l=20n nfin=184
+Ncap1_3 band1_3 ring3 band1_3 vss nmos_lvt l=20n nfin=92
+Nswitch1_3 band1_3 band1 vss vss nmos_lvt l=20n nfin=92
+Ncap0_3 band0_3 ring3 band0_3 vss nmos_lvt l=20n nfin=46
+Nswitch0_3 band0_3 band0 vss vss nmos_lvt l=20n nfin=46
+
+* output buffers
+* first inverter is small to load ring3 lightly
+Nbuffer_p1 tap ring3 vdd vdd pmos_lvt l=20n nfin=10
+Nbuffer_n1 tap ring3 vss vss nmos_lvt l=20n nfin=10
+Nbuffer_p2 out tap vdd vdd pmos_lvt l=20n nfin=8
+Nbuffer_n2 out tap vss vss nmos_lvt l=20n nfin=8
+Nbuffer_p3 tapb tap vdd vdd pmos_lvt l=20n nfin=8
+Nbuffer_n3 tapb tap vss vss nmos_lvt l=20n nfin=8
+Nbuffer_p4 outb tapb vdd vdd pmos_lvt l=20n nfin=8
+Nbuffer_n4 outb tapb vss vss nmos_lvt l=20n nfin=8
+
+* local wire loads
+Cw_vp vp vss {0.15f*wire_scale}
+Cw_vn vn vss {0.15f*wire_scale}
+Cw_base_mid base_mid vss {0.15f*wire_scale}
+Cw_range0_top range0_top vss {0.15f*wire_scale}
+Cw_range0_mid range0_mid vss {0.15f*wire_scale}
+Cw_range1_top range1_top vss {0.15f*wire_scale}
+Cw_range1_mid range1_mid vss {0.15f*wire_scale}
+Cw_tune_ns tune_ns vss {0.15f*wire_scale}
+Cw_tune_ps tune_ps vss {0.15f*wire_scale}
+Cw_ring1 ring1 vss {0.15f*wire_scale}
+Cw_ring2 ring2 vss {0.15f*wire_scale}
+Cw_ring3 ring3 vss {0.15f*wire_scale}
+Cw_top1 top1 vss {0.15f*wire_scale}
+Cw_top2 top2 vss {0.15f*wire_scale}
+Cw_top3 top3 vss {0.15f*wire_scale}
+Cw_bot1 bot1 vss {0.15f*wire_scale}
+Cw_bot2 bot2 vss {0.15f*wire_scale}
+Cw_bot3 bot3 vss {0.15f*wire_scale}
+Cw_en_mid en_mid vss {0.15f*wire_scale}
+Cw_band5_1 band5_1 vss {0.15f*wire_scale}
+Cw_band4_1 band4_1 vss {0.15f*wire_scale}
+Cw_band3_1 band3_1 vss {0.15f*wire_scale}
+Cw_band2_1 band2_1 vss {0.15f*wire_scale}
+Cw_band1_1 band1_1 vss {0.15f*wire_scale}
+Cw_band0_1 band0_1 vss {0.15f*wire_scale}
+Cw_band5_2 band5_2 vss {0.15f*wire_scale}
+Cw_band4_2 band4_2 vss {0.15f*wire_scale}
+Cw_band3_2 band3_2 vss {0.15f*wire_scale}
+Cw_band2_2 band2_2 vss {0.15f*wire_scale}
+Cw_band1_2 band1_2 vss {0.15f*wire_scale}
+Cw_band0_2 band0_2 vss {0.15f*wire_scale}
+Cw_band5_3 band5_3 vss {0.15f*wire_scale}
+Cw_band4_3 band4_3 vss {0.15f*wire_scale}
+Cw_band3_3 band3_3 vss {0.15f*wire_scale}
+Cw_band2_3 band2_3 vss {0.15f*wire_scale}
+Cw_band1_3 band1_3 vss {0.15f*wire_scale}
+Cw_band0_3 band0_3 vss {0.15f*wire_scale}
+Cw_tap tap vss {0.15f*wire_scale}
+Cw_tapb tapb vss {0.15f*wire_scale}
+.ends vco
