@@ -1,0 +1,133 @@
+* Bias: beta multiplier plus Vgs/R correction, filtered nbias and pbias, vmid buffer
+.subckt bias vdd vss en nbias pbias vmid
+
+* enable buffers
+Nen_b_p en_b en vdd vdd pmos_lvt l=20n nfin=2
+Nen_b_n en_b en vss vss nmos_lvt l=20n nfin=2
+Nen_buf_p en_buf en_b vdd vdd pmos_lvt l=20n nfin=2
+Nen_buf_n en_buf en_b vss vss nmos_lvt l=20n nfin=2
+
+* beta multiplier, PTAT part
+Nmirror_a1 gate_n pcore mirror_a vdd pmos_lvt l=20n nfin=2
+Nmirror_a2 mirror_a pcore vdd vdd pmos_lvt l=20n nfin=2
+Nmirror_b1 pcore pcore mirror_b vdd pmos_lvt l=20n nfin=2
+Nmirror_b2 mirror_b pcore vdd vdd pmos_lvt l=20n nfin=2
+Ndiode_1 gate_n gate_n diode_mid vss nmos_lvt l=20n nfin=2
+Ndiode_2 diode_mid gate_n vss vss nmos_lvt l=20n nfin=2
+* eight units against one, about 50 mV of PTAT across Rs
+Nwide_1 pcore gate_n wide_mid vss nmos_lvt l=20n nfin=16
+Nwide_2 wide_mid gate_n ptat vss nmos_lvt l=20n nfin=16
+Rs ptat vss {55k*res_scale}
+
+* Vgs over R, CTAT part; the wide sense device runs at low density for a steep slope
+Nsense_load1 sense pcore sense_load vdd pmos_lvt l=20n nfin=2
+Nsense_load2 sense_load pcore vdd vdd pmos_lvt l=20n nfin=2
+Nsense sense ctat vss vss nmos_lvt l=20n nfin=8
+Nfollow pctat sense ctat vss nmos_lvt l=20n nfin=4
+Rctat ctat vss {74k*res_scale}
+Nctat_diode1 pctat pctat ctat_mid vdd pmos_lvt l=20n nfin=2
+Nctat_diode2 ctat_mid pctat vdd vdd pmos_lvt l=20n nfin=2
+
+* start-up: start_b is held low while en is low, then the injector kicks gate_n until the core copy pulls start_b high
+Nstart_copy1 start_b pcore start_mid vdd pmos_lvt l=20n nfin=2
+Nstart_copy2 start_mid pcore vdd vdd pmos_lvt l=20n nfin=2
+Nstart_reset start_b en_b vss vss nmos_lvt l=20n nfin=1
+Ninject_en inject en_b vdd vdd pmos_lvt l=20n nfin=1
+Ninject gate_n start_b inject vdd pmos_lvt l=20n nfin=1
+
+* sum of both parts into the nbias diode
+Nsum_ptat1 nbias_raw pcore sum_ptat vdd pmos_lvt l=20n nfin=2
+Nsum_ptat2 sum_ptat pcore vdd vdd pmos_lvt l=20n nfin=2
+Nsum_ctat1 nbias_raw pctat sum_ctat vdd pmos_lvt l=20n nfin=2
+Nsum_ctat2 sum_ctat pctat vdd vdd pmos_lvt l=20n nfin=2
+Nout_diode1 nbias_raw nbias_raw out_mid vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nout_diode2 out_mid nbias_raw vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+
+* pbias diode fed by one unit NMOS stack
+Npsink1 pbias_raw nbias_raw psink_mid vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Npsink2 psink_mid nbias_raw vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Npdiode1 pbias_raw pbias_raw pdiode_mid vdd pmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Npdiode2 pdiode_mid pbias_raw vdd vdd pmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+
+* power-down clamps; none on the filtered outputs, whose off leakage through 4 Mohm would pull the unit current down 10 % when hot
+Noff_pcore pcore en vdd vdd pmos_lvt l=20n nfin=1
+Noff_pctat pctat en vdd vdd pmos_lvt l=20n nfin=1
+Noff_gate gate_n en_b vss vss nmos_lvt l=20n nfin=1
+Noff_sense sense en_b vss vss nmos_lvt l=20n nfin=1
+Noff_nraw nbias_raw en_b vss vss nmos_lvt l=20n nfin=1
+Noff_praw pbias_raw en vdd vdd pmos_lvt l=20n nfin=1
+
+* output low-pass, 1 us at tt and 0.64 us at ff (under 250 kHz); small C so the bypass charges it in tens of ns
+Rfilter_n nbias_raw nbias {4Meg*res_scale}
+Cfilter_n nbias vss {0.25p*cap_scale}
+Rfilter_p pbias_raw pbias {4Meg*res_scale}
+Cfilter_p pbias vdd {0.25p*cap_scale}
+
+* filter bypass for about 100 ns after en rises
+Rdelay en_buf delayed {144k*res_scale}
+Cdelay delayed vss {1p*cap_scale}
+Ndelay_inv1_p delayed_b delayed vdd vdd pmos_lvt l=20n nfin=1
+Ndelay_inv1_n delayed_b delayed vss vss nmos_lvt l=20n nfin=1
+Nbypass_nand_pa bypass_b en vdd vdd pmos_lvt l=20n nfin=1
+Nbypass_nand_pb bypass_b delayed_b vdd vdd pmos_lvt l=20n nfin=1
+Nbypass_nand_na bypass_b en nand_mid vss nmos_lvt l=20n nfin=1
+Nbypass_nand_nb nand_mid delayed_b vss vss nmos_lvt l=20n nfin=1
+Nbypass_inv_p bypass bypass_b vdd vdd pmos_lvt l=20n nfin=1
+Nbypass_inv_n bypass bypass_b vss vss nmos_lvt l=20n nfin=1
+Nbypass_nn nbias_raw bypass nbias vss nmos_lvt l=20n nfin=2
+Nbypass_np nbias_raw bypass_b nbias vdd pmos_lvt l=20n nfin=2
+Nbypass_pn pbias_raw bypass pbias vss nmos_lvt l=20n nfin=2
+Nbypass_pp pbias_raw bypass_b pbias vdd pmos_lvt l=20n nfin=2
+
+* vmid reference divider, switched off with en; the top device is an always-on match for the bottom switch, and it keeps vref defined when en is low
+Ndiv_top_sw div_top vss vdd vdd pmos_lvt l=20n nfin=4
+Rdiv_top div_top vref {250k*res_scale}
+Rdiv_bottom vref div_bottom {250k*res_scale}
+Ndiv_bottom_sw div_bottom en vss vss nmos_lvt l=20n nfin=4
+
+* vmid follower, one stage; about 55 uA of tail slews C1 in under 100 ns
+Ntail1 tail nbias_raw tail_mid vss nmos_lvt l=20n nfin=28
+Ntail2 tail_mid nbias_raw vss vss nmos_lvt l=20n nfin=28
+Nin_ref ota_mirror vref tail vss nmos_lvt l=20n nfin=16
+Nin_fb vmid vmid tail vss nmos_lvt l=20n nfin=16
+Nload_diode ota_mirror ota_mirror vdd vdd pmos_lvt l=20n nfin=8
+Nload_out vmid ota_mirror vdd vdd pmos_lvt l=20n nfin=8
+Noff_mirror ota_mirror en vdd vdd pmos_lvt l=20n nfin=1
+
+* wire loads
+Cw_en_b en_b vss {0.15f*wire_scale}
+Cw_en_buf en_buf vss {0.15f*wire_scale}
+Cw_pcore pcore vss {0.15f*wire_scale}
+Cw_gate_n gate_n vss {0.15f*wire_scale}
+Cw_mirror_a mirror_a vss {0.15f*wire_scale}
+Cw_mirror_b mirror_b vss {0.15f*wire_scale}
+Cw_diode_mid diode_mid vss {0.15f*wire_scale}
+Cw_wide_mid wide_mid vss {0.15f*wire_scale}
+Cw_ptat ptat vss {0.15f*wire_scale}
+Cw_sense sense vss {0.15f*wire_scale}
+Cw_sense_load sense_load vss {0.15f*wire_scale}
+Cw_ctat ctat vss {0.15f*wire_scale}
+Cw_pctat pctat vss {0.15f*wire_scale}
+Cw_ctat_mid ctat_mid vss {0.15f*wire_scale}
+Cw_start_b start_b vss {0.15f*wire_scale}
+Cw_start_mid start_mid vss {0.15f*wire_scale}
+Cw_inject inject vss {0.15f*wire_scale}
+Cw_sum_ptat sum_ptat vss {0.15f*wire_scale}
+Cw_sum_ctat sum_ctat vss {0.15f*wire_scale}
+Cw_nbias_raw nbias_raw vss {0.15f*wire_scale}
+Cw_out_mid out_mid vss {0.15f*wire_scale}
+Cw_pbias_raw pbias_raw vss {0.15f*wire_scale}
+Cw_psink_mid psink_mid vss {0.15f*wire_scale}
+Cw_pdiode_mid pdiode_mid vss {0.15f*wire_scale}
+Cw_delayed delayed vss {0.15f*wire_scale}
+Cw_delayed_b delayed_b vss {0.15f*wire_scale}
+Cw_bypass_b bypass_b vss {0.15f*wire_scale}
+Cw_bypass bypass vss {0.15f*wire_scale}
+Cw_nand_mid nand_mid vss {0.15f*wire_scale}
+Cw_div_top div_top vss {0.15f*wire_scale}
+Cw_vref vref vss {0.15f*wire_scale}
+Cw_div_bottom div_bottom vss {0.15f*wire_scale}
+Cw_tail tail vss {0.15f*wire_scale}
+Cw_tail_mid tail_mid vss {0.15f*wire_scale}
+Cw_ota_mirror ota_mirror vss {0.15f*wire_scale}
+.ends bias

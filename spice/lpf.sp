@@ -1,0 +1,30 @@
+* Loop filter: R, C1, C2 with the standby hold switch and the search clamp
+.subckt lpf vdd vss vctrl vmid hold clamp
+
+* control complements
+Nhold_p hold_b hold vdd vdd pmos_lvt l=20n nfin=2
+Nhold_n hold_b hold vss vss nmos_lvt l=20n nfin=2
+Nclamp_p clamp_b clamp vdd vdd pmos_lvt l=20n nfin=2
+Nclamp_n clamp_b clamp vss vss nmos_lvt l=20n nfin=2
+
+* filter
+Rz vctrl c1top {11k*res_scale}
+C1 c1top c1bot {9p*cap_scale}
+C2 vctrl vss {0.5625p*cap_scale}
+
+* hold switch, rvt to cut standby leakage, 16 fins so Ron stays under 4.2 % of R at every corner
+Nhold c1bot hold_b vss vss nmos_rvt l=20n nfin=16
+
+* clamp gates, reverse-biased at mid-rail when open so they leak only tens of pA
+* 8 fins each keep C1's path near 1.5 kohm at ss
+Nclamp_top_n c1top clamp vmid vss nmos_lvt l=20n nfin=8
+Nclamp_top_p c1top clamp_b vmid vdd pmos_lvt l=20n nfin=8
+Nclamp_ctrl_n vctrl clamp vmid vss nmos_lvt l=20n nfin=4
+Nclamp_ctrl_p vctrl clamp_b vmid vdd pmos_lvt l=20n nfin=4
+
+* wire loads
+Cw_hold_b hold_b vss {0.15f*wire_scale}
+Cw_clamp_b clamp_b vss {0.15f*wire_scale}
+Cw_c1top c1top vss {0.15f*wire_scale}
+Cw_c1bot c1bot vss {0.15f*wire_scale}
+.ends lpf
