@@ -1,0 +1,149 @@
+* current-steering charge pump with a dump-node balancing amplifier
+.subckt cp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 en nbias pbias vctrl
+* pbias is left unused because the balancing loop sets the source array.
+
+* range reference, 7:3:7 fins give 0.7 + 0.3 + 0.7 units of 20 uA
+Nrbase1 rtop nbias rbase_m vss nmos_lvt l=20n nfin=7
+Nrbase2 rbase_m nbias vss vss nmos_lvt l=20n nfin=7
+Nrlow1 rlow nbias rlow_m vss nmos_lvt l=20n nfin=3
+Nrlow2 rlow_m nbias vss vss nmos_lvt l=20n nfin=3
+Nrhigh1 rhigh nbias rhigh_m vss nmos_lvt l=20n nfin=7
+Nrhigh2 rhigh_m nbias vss vss nmos_lvt l=20n nfin=7
+Nrsw0 rtop range0 rlow vss nmos_lvt l=20n nfin=2
+Nrsw1 rtop range1 rhigh vss nmos_lvt l=20n nfin=2
+Nrsen pref en rtop vss nmos_lvt l=20n nfin=4
+
+* reference diode, 10 fins take 20 uA so 2 fins carry one unit
+Npref1 pref pref pref_m vdd pmos_lvt l=20n nfin=10 delvtrand={vt_sigma*agauss(0,1,1)}
+Npref2 pref_m pref vdd vdd pmos_lvt l=20n nfin=10 delvtrand={vt_sigma*agauss(0,1,1)}
+Nprefoff pref en vdd vdd pmos_lvt l=20n nfin=1
+
+* unit copy into the sink diode
+Nnfeed1 nsink pref nfeed_m vdd pmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nnfeed2 nfeed_m pref vdd vdd pmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nnsink1 nsink nsink nsink_m vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nnsink2 nsink_m nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nnsinkoff nsink enb vss vss nmos_lvt l=20n nfin=1
+
+* enable inverter
+Nenp enb en vdd vdd pmos_lvt l=20n nfin=1
+Nenn enb en vss vss nmos_lvt l=20n nfin=1
+
+* sink units, binary groups of repeated unit stacks
+Nsk0a1 sk0 nsink sk0a vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk0a2 sk0a nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+
+Nsk1a1 sk1 nsink sk1a vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk1a2 sk1a nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk1b1 sk1 nsink sk1b vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk1b2 sk1b nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+
+Nsk2a1 sk2 nsink sk2a vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk2a2 sk2a nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk2b1 sk2 nsink sk2b vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk2b2 sk2b nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk2c1 sk2 nsink sk2c vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk2c2 sk2c nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk2d1 sk2 nsink sk2d vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk2d2 sk2d nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+
+Nsk3a1 sk3 nsink sk3a vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3a2 sk3a nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3b1 sk3 nsink sk3b vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3b2 sk3b nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3c1 sk3 nsink sk3c vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3c2 sk3c nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3d1 sk3 nsink sk3d vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3d2 sk3d nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3e1 sk3 nsink sk3e vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3e2 sk3e nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3f1 sk3 nsink sk3f vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3f2 sk3f nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3g1 sk3 nsink sk3g vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3g2 sk3g nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3h1 sk3 nsink sk3h vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsk3h2 sk3h nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+
+* code switches, fins follow the group weight
+Ncode0 nsum icp0 sk0 vss nmos_lvt l=20n nfin=1
+Ncode1 nsum icp1 sk1 vss nmos_lvt l=20n nfin=1
+Ncode2 nsum icp2 sk2 vss nmos_lvt l=20n nfin=2
+Ncode3 nsum icp3 sk3 vss nmos_lvt l=20n nfin=4
+
+* source array, all 15 units wide; the balancing loop trims it to the selected sink
+Nsrc1 psum pgate src_m vdd pmos_lvt l=20n nfin=30 delvtrand={vt_sigma*agauss(0,1,1)}
+Nsrc2 src_m pgate vdd vdd pmos_lvt l=20n nfin=30 delvtrand={vt_sigma*agauss(0,1,1)}
+
+* steering switches
+Nupon psum upb vctrl vdd pmos_lvt l=20n nfin=8
+Nupoff psum up dump vdd pmos_lvt l=20n nfin=8
+Ndnon vctrl dn nsum vss nmos_lvt l=20n nfin=4
+Ndnoff dump dnb nsum vss nmos_lvt l=20n nfin=4
+
+* balancing amplifier, holds dump at vctrl by trimming the source array
+* Both input pairs are needed because neither alone covers 0.2 V to vdd-0.2 V at 0.665 V.
+Npgate1 pgate pgate pgate_m vdd pmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Npgate2 pgate_m pgate vdd vdd pmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Npgateoff pgate en vdd vdd pmos_lvt l=20n nfin=1
+
+* n pair, tail of two units
+Nna pgate vctrl ntail vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)}
+Nnb vdd dump ntail vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)}
+Nntail1 ntail nsink ntail_m vss nmos_lvt l=20n nfin=4
+Nntail2 ntail_m nsink vss vss nmos_lvt l=20n nfin=4
+
+* p pair, tail of two units, folded onto pgate by a mirror
+Nptail1 ptail pref ptail_m vdd pmos_lvt l=20n nfin=4
+Nptail2 ptail_m pref vdd vdd pmos_lvt l=20n nfin=4
+Npa vss vctrl ptail vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)}
+Npb pfold dump ptail vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)}
+Nfold1 pfold pfold vss vss nmos_lvt l=20n nfin=2
+Nfold2 pgate pfold vss vss nmos_lvt l=20n nfin=2
+
+* dump reservoir, holds the dump node through a pulse
+Cdump dump vss {2p*cap_scale}
+
+* local wire load
+Cw_rtop rtop vss {0.15f*wire_scale}
+Cw_rbase_m rbase_m vss {0.15f*wire_scale}
+Cw_rlow rlow vss {0.15f*wire_scale}
+Cw_rlow_m rlow_m vss {0.15f*wire_scale}
+Cw_rhigh rhigh vss {0.15f*wire_scale}
+Cw_rhigh_m rhigh_m vss {0.15f*wire_scale}
+Cw_pref pref vss {0.15f*wire_scale}
+Cw_pref_m pref_m vss {0.15f*wire_scale}
+Cw_nfeed_m nfeed_m vss {0.15f*wire_scale}
+Cw_nsink nsink vss {0.15f*wire_scale}
+Cw_nsink_m nsink_m vss {0.15f*wire_scale}
+Cw_enb enb vss {0.15f*wire_scale}
+Cw_sk0 sk0 vss {0.15f*wire_scale}
+Cw_sk1 sk1 vss {0.15f*wire_scale}
+Cw_sk2 sk2 vss {0.15f*wire_scale}
+Cw_sk3 sk3 vss {0.15f*wire_scale}
+Cw_sk0a sk0a vss {0.15f*wire_scale}
+Cw_sk1a sk1a vss {0.15f*wire_scale}
+Cw_sk1b sk1b vss {0.15f*wire_scale}
+Cw_sk2a sk2a vss {0.15f*wire_scale}
+Cw_sk2b sk2b vss {0.15f*wire_scale}
+Cw_sk2c sk2c vss {0.15f*wire_scale}
+Cw_sk2d sk2d vss {0.15f*wire_scale}
+Cw_sk3a sk3a vss {0.15f*wire_scale}
+Cw_sk3b sk3b vss {0.15f*wire_scale}
+Cw_sk3c sk3c vss {0.15f*wire_scale}
+Cw_sk3d sk3d vss {0.15f*wire_scale}
+Cw_sk3e sk3e vss {0.15f*wire_scale}
+Cw_sk3f sk3f vss {0.15f*wire_scale}
+Cw_sk3g sk3g vss {0.15f*wire_scale}
+Cw_sk3h sk3h vss {0.15f*wire_scale}
+Cw_nsum nsum vss {0.15f*wire_scale}
+Cw_psum psum vss {0.15f*wire_scale}
+Cw_src_m src_m vss {0.15f*wire_scale}
+Cw_dump dump vss {0.15f*wire_scale}
+Cw_pgate pgate vss {0.15f*wire_scale}
+Cw_pgate_m pgate_m vss {0.15f*wire_scale}
+Cw_ntail ntail vss {0.15f*wire_scale}
+Cw_ntail_m ntail_m vss {0.15f*wire_scale}
+Cw_ptail ptail vss {0.15f*wire_scale}
+Cw_ptail_m ptail_m vss {0.15f*wire_scale}
+Cw_pfold pfold vss {0.15f*wire_scale}
+.ends cp

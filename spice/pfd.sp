@@ -1,0 +1,134 @@
+* tri-state phase-frequency detector with early and late flags
+.subckt pfd vdd vss ref fb rst up upb dn dnb early late
+
+* up side, precharge node
+Nuxp1 ux_a rst vdd vdd pmos_lvt l=20n nfin=2
+Nuxp2 ux_b rint ux_a vdd pmos_lvt l=20n nfin=2
+Nuxp3 ux ref ux_b vdd pmos_lvt l=20n nfin=2
+Nuxn1 ux rint vss vss nmos_lvt l=20n nfin=2
+Nuxn2 ux rst vss vss nmos_lvt l=20n nfin=1
+* keeper, rvt so that reset overpowers it. Without it ux leaks away during a long up pulse at 125 C.
+Nuxk ux uy vdd vdd pmos_rvt l=20n nfin=1
+
+* up side, evaluate node
+Nuyp uy ux vdd vdd pmos_lvt l=20n nfin=3
+Nuyn1 uy ref uy_m vss nmos_lvt l=20n nfin=2
+Nuyn2 uy_m ux vss vss nmos_lvt l=20n nfin=2
+Nuykp uy up vdd vdd pmos_rvt l=20n nfin=1
+Nuykn uy up vss vss nmos_rvt l=20n nfin=1
+
+* up outputs
+Nuop up uy vdd vdd pmos_lvt l=20n nfin=4
+Nuon up uy vss vss nmos_lvt l=20n nfin=4
+Nubp upb up vdd vdd pmos_lvt l=20n nfin=4
+Nubn upb up vss vss nmos_lvt l=20n nfin=3
+
+* down side, precharge node
+Ndxp1 dx_a rst vdd vdd pmos_lvt l=20n nfin=2
+Ndxp2 dx_b rint dx_a vdd pmos_lvt l=20n nfin=2
+Ndxp3 dx fb dx_b vdd pmos_lvt l=20n nfin=2
+Ndxn1 dx rint vss vss nmos_lvt l=20n nfin=2
+Ndxn2 dx rst vss vss nmos_lvt l=20n nfin=1
+Ndxk dx dy vdd vdd pmos_rvt l=20n nfin=1
+
+* down side, evaluate node
+Ndyp dy dx vdd vdd pmos_lvt l=20n nfin=3
+Ndyn1 dy fb dy_m vss nmos_lvt l=20n nfin=2
+Ndyn2 dy_m dx vss vss nmos_lvt l=20n nfin=2
+Ndykp dy dn vdd vdd pmos_rvt l=20n nfin=1
+Ndykn dy dn vss vss nmos_rvt l=20n nfin=1
+
+* down outputs
+Ndop dn dy vdd vdd pmos_lvt l=20n nfin=4
+Ndon dn dy vss vss nmos_lvt l=20n nfin=4
+Ndbp dnb dn vdd vdd pmos_lvt l=20n nfin=4
+Ndbn dnb dn vss vss nmos_lvt l=20n nfin=3
+
+* reset, nand and one inverter
+* A longer inverter chain would push the reset pulse past 50 ps at the slow corner.
+Nrnp1 rnand up vdd vdd pmos_lvt l=20n nfin=1
+Nrnp2 rnand dn vdd vdd pmos_lvt l=20n nfin=1
+Nrnn1 rnand up rnand_m vss nmos_lvt l=20n nfin=2
+Nrnn2 rnand_m dn vss vss nmos_lvt l=20n nfin=2
+Nrip rint rnand vdd vdd pmos_lvt l=20n nfin=2
+Nrin rint rnand vss vss nmos_lvt l=20n nfin=2
+
+* late flag, a latch written in a short window that opens about 70 ps after ref rises
+* The latch keeps up and not dn as they stand when the window closes, so only fb later than about 100 ps sets it.
+* Delay loads are gate capacitance, not ideal capacitors, so the window tracks the logic over corners.
+Nlcp ref_slow ref vdd vdd pmos_lvt l=20n nfin=1
+Nlcn ref_slow ref vss vss nmos_lvt l=20n nfin=1
+* load capacitors, gate on the node
+Nlmcap1 vss ref_slow vss vss nmos_lvt l=20n nfin=100
+Nlsp ref_delay ref_slow vdd vdd pmos_lvt l=20n nfin=2
+Nlsn ref_delay ref_slow vss vss nmos_lvt l=20n nfin=2
+Nldp ref_close ref_delay vdd vdd pmos_lvt l=20n nfin=1
+Nldn ref_close ref_delay vss vss nmos_lvt l=20n nfin=1
+Nlmcap2 vss ref_close vss vss nmos_lvt l=20n nfin=70
+Nlwin1 late_w ref_delay late_w2 vss nmos_lvt l=20n nfin=3
+Nlwin2 late_w2 ref_close vss vss nmos_lvt l=20n nfin=3
+Nlset1 late_b up late_s vss nmos_lvt l=20n nfin=3
+Nlset2 late_s dnb late_w vss nmos_lvt l=20n nfin=3
+Nlclr1 late_q upb late_w vss nmos_lvt l=20n nfin=3
+Nlclr2 late_q dn late_w vss nmos_lvt l=20n nfin=3
+Nllp late_q late_b vdd vdd pmos_rvt l=20n nfin=1
+Nlln late_q late_b vss vss nmos_lvt l=20n nfin=1
+Nllbp late_b late_q vdd vdd pmos_rvt l=20n nfin=1
+Nllbn late_b late_q vss vss nmos_lvt l=20n nfin=1
+Nlop late late_b vdd vdd pmos_lvt l=20n nfin=1
+Nlon late late_b vss vss nmos_lvt l=20n nfin=1
+
+* early flag, the same on fb
+Necp fb_slow fb vdd vdd pmos_lvt l=20n nfin=1
+Necn fb_slow fb vss vss nmos_lvt l=20n nfin=1
+* load capacitors
+Nemcap1 vss fb_slow vss vss nmos_lvt l=20n nfin=100
+Nesp fb_delay fb_slow vdd vdd pmos_lvt l=20n nfin=2
+Nesn fb_delay fb_slow vss vss nmos_lvt l=20n nfin=2
+Nedp fb_close fb_delay vdd vdd pmos_lvt l=20n nfin=1
+Nedn fb_close fb_delay vss vss nmos_lvt l=20n nfin=1
+Nemcap2 vss fb_close vss vss nmos_lvt l=20n nfin=70
+Newin1 early_w fb_delay early_w2 vss nmos_lvt l=20n nfin=3
+Newin2 early_w2 fb_close vss vss nmos_lvt l=20n nfin=3
+Neset1 early_b dn early_s vss nmos_lvt l=20n nfin=3
+Neset2 early_s upb early_w vss nmos_lvt l=20n nfin=3
+Neclr1 early_q dnb early_w vss nmos_lvt l=20n nfin=3
+Neclr2 early_q up early_w vss nmos_lvt l=20n nfin=3
+Nelp early_q early_b vdd vdd pmos_rvt l=20n nfin=1
+Neln early_q early_b vss vss nmos_lvt l=20n nfin=1
+Nelbp early_b early_q vdd vdd pmos_rvt l=20n nfin=1
+Nelbn early_b early_q vss vss nmos_lvt l=20n nfin=1
+Neop early early_b vdd vdd pmos_lvt l=20n nfin=1
+Neon early early_b vss vss nmos_lvt l=20n nfin=1
+
+* local wire load
+Cw_ux_a ux_a vss {0.15f*wire_scale}
+Cw_ux_b ux_b vss {0.15f*wire_scale}
+Cw_ux ux vss {0.15f*wire_scale}
+Cw_uy uy vss {0.15f*wire_scale}
+Cw_uy_m uy_m vss {0.15f*wire_scale}
+Cw_dx_a dx_a vss {0.15f*wire_scale}
+Cw_dx_b dx_b vss {0.15f*wire_scale}
+Cw_dx dx vss {0.15f*wire_scale}
+Cw_dy dy vss {0.15f*wire_scale}
+Cw_dy_m dy_m vss {0.15f*wire_scale}
+Cw_rnand rnand vss {0.15f*wire_scale}
+Cw_rnand_m rnand_m vss {0.15f*wire_scale}
+Cw_rint rint vss {0.15f*wire_scale}
+Cw_ref_slow ref_slow vss {0.15f*wire_scale}
+Cw_ref_delay ref_delay vss {0.15f*wire_scale}
+Cw_ref_close ref_close vss {0.15f*wire_scale}
+Cw_late_w late_w vss {0.15f*wire_scale}
+Cw_late_w2 late_w2 vss {0.15f*wire_scale}
+Cw_late_s late_s vss {0.15f*wire_scale}
+Cw_late_b late_b vss {0.15f*wire_scale}
+Cw_late_q late_q vss {0.15f*wire_scale}
+Cw_fb_slow fb_slow vss {0.15f*wire_scale}
+Cw_fb_delay fb_delay vss {0.15f*wire_scale}
+Cw_fb_close fb_close vss {0.15f*wire_scale}
+Cw_early_w early_w vss {0.15f*wire_scale}
+Cw_early_w2 early_w2 vss {0.15f*wire_scale}
+Cw_early_s early_s vss {0.15f*wire_scale}
+Cw_early_b early_b vss {0.15f*wire_scale}
+Cw_early_q early_q vss {0.15f*wire_scale}
+.ends pfd
