@@ -8,6 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from pllbench import measure, netlist
+from pllbench.loopfigures import loop_figures
 from pllbench.spice import Corner, SimulationError, finished, run_deck
 
 REFERENCE_HZ = 250e6
@@ -19,9 +20,10 @@ RANGE_FACTOR = {0: 0.7, 1: 1.0, 2: 1.4, 3: 1.7}
 LOOP_GAIN_PRODUCT = 32e-6 * 2.3e9
 
 CYCLES = int(os.environ.get("LOOP_CYCLES", "110"))
+BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL") == "1"
 STEP_CYCLE = 12
 STEP_S = 100e-12
-MAX_STEP = "4p"
+MAX_STEP = os.environ.get("LOOP_MAX_STEP", "4p")
 
 COSIM_LIBRARY = Path("build/cosim/pll_ctrl_cosim.so")
 INPUT_BITS = ["ref_clk", "fb_clk", "rst_n", "sleep", "early", "late", "reg_we",
@@ -49,16 +51,19 @@ Vctrl vctrl_src 0 {vctrl}
 Rctrl vctrl_src vctrl 1k
 Xvco vdd 0 vctrl {band} range1 range0 vdd nbias osc oscb vco
 {code_sources('band', band_code, 6, corner.vdd)}{code_sources('range', range_code, 2, corner.vdd)}
+* the pump shares nbias and is idle with up and down low, as in the loop before the first compare
+Xcp vdd 0 0 vdd 0 vdd icp3 icp2 icp1 icp0 range1 range0 vdd nbias pbias vctrl cp
+{code_sources('icp', 8, 4, corner.vdd)}
 * next stages as loads
 Xdiv2 vdd 0 osc vdd half halfb div2
 Xbuf vdd 0 oscb vdd clk_out outbuf
 Cload clk_out 0 10f
 .options method=trap
-.tran 1p {stop} 0 2p
-.meas tran t_first when v(osc)={{vdd/2}} rise=6
-.meas tran t_last when v(osc)={{vdd/2}} rise=16
+.tran 1p {stop} 0 1p
 .control
 run
+meas tran t_first when v(osc)={corner.vdd / 2} rise=6
+meas tran t_last when v(osc)={corner.vdd / 2} rise=16
 let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
 let f_hz = 10/(t_last - t_first)
@@ -85,13 +90,13 @@ Vdnb dnb 0 {{vdd-dn_level}}
 alterparam up_level={corner.vdd}
 reset
 op
-let i_up = -i(vout)
+let i_up = i(vout)
+echo "i_up_a = $&i_up"
 alterparam up_level=0
 alterparam dn_level={corner.vdd}
 reset
 op
-let i_dn = i(vout)
-echo "i_up_a = $&i_up"
+let i_dn = -i(vout)
 echo "i_dn_a = $&i_dn"
 echo "sim_end = 1"
 .endc
@@ -149,7 +154,9 @@ def choose_control(corner, range_code, band_code, f_mid):
 
 def choose_pump_code(corner, range_code, vctrl, kvco):
     result, _ = run_deck(pump_deck(corner, range_code, 8, vctrl), corner.workdir / "blocks", "pump_code8")
-    icp8 = 0.5 * (result["i_up_a"] + result["i_dn_a"])
+    # The sink is the matched unit array; the source is balanced to it by the dump amplifier only
+    # while both currents flow, so a held up level says nothing and the sink sets Icp.
+    icp8 = result["i_dn_a"]
     if not 5e-6 < icp8 < 200e-6:
         raise SimulationError(f"pump current at code 8 is {icp8}")
     code = min(15, max(1, round(8 * LOOP_GAIN_PRODUCT / (icp8 * kvco))))
@@ -187,7 +194,24 @@ def reference_pwl(cycles, period, vdd, step_cycle, step):
     return " ".join(points)
 
 
-def loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_code, vctrl, cycles):
+def behavioural_top(text, vctrl, kvco):
+    """The top level with the ring and dividers swapped for models fitted to the block runs."""
+    fitted = f"f0={TARGET_HZ:.6e} v0={vctrl:.6f} kvco={kvco:.6e}"
+    swaps = {
+        "Xvco ": f"Xvco vdd vss vctrl osc_en osc oscb vco_model {fitted}",
+        "Xdiv2 ": "",
+        "Xdivn ": f"Xdivn vdd vss vctrl osc_en div_rst_n fb divider_model {fitted} n={N_DIVIDE}",
+    }
+    lines = []
+    for line in text.splitlines():
+        for prefix, replacement in swaps.items():
+            if line.startswith(prefix):
+                line = replacement
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_code, vctrl, cycles, top):
     period = 1 / REFERENCE_HZ
     vdd = corner.vdd
     # vlnggen maps each vector onto the node list most significant bit first
@@ -201,7 +225,7 @@ def loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_c
     nodes_out = " ".join(analog_controls)
     band = " ".join(f"band{i}" for i in reversed(range(6)))
     return f"""goulockringpll closed loop, transistors with pll_ctrl in d_cosim
-{corner.includes()}.include {corner.root / 'spice' / 'pll.sp'}
+{corner.includes()}.include {top}
 .param vt_sigma=0
 
 * supply of the PLL alone; the bench's reference drivers have their own
@@ -227,12 +251,14 @@ Ain [ref fb early late] [d_ref_clk d_fb_clk d_early d_late] sense
 Aregs [{source_nodes}] registers
 .model registers d_source(input_file="{stimulus_file}")
 Actrl [{inputs}] [{outputs}] ctrl
-.model ctrl d_cosim(simulation="{library}")
+.model ctrl d_cosim(simulation="{library}" delay=5e-12)
 Aout [{bridges_out}] [{nodes_out}] drive
 .model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10e-12 t_fall=10e-12)
 
 .ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
-.options method=trap
+* the counter's isolated nodes leave the operating point singular at ss -40 C without a shunt;
+* 1e10 ohm puts at most 70 pA on a node, against microamps of pump current
+.options method=trap rshunt=1e10
 .tran 1p {stop:.6e} 0 {MAX_STEP}
 .control
 save v(ref) v(fb) v(lock) v(xpll.vctrl) i(vdd) v(clk_out)
@@ -247,20 +273,6 @@ wrdata loop.txt v(ref) v(fb) v(lock) v(xpll.vctrl) i(vdd)
 """
 
 
-def evaluate(table, vdd, period, cycles):
-    time_s = table["time"]
-    level = vdd / 2
-    ref_edges = measure.crossings(time_s, table["v(ref)"], level, "rise", hysteresis=0.1 * vdd)
-    fb_edges = measure.crossings(time_s, table["v(fb)"], level, "rise", hysteresis=0.1 * vdd)
-    window = measure.lock_window(ref_edges, fb_edges, period, cycles=cycles)
-    start = ref_edges[-cycles - 1]
-    stop = ref_edges[-1]
-    lock_high = bool(min(table["v(lock)"][(time_s >= start) & (time_s <= stop)]) > level)
-    power = measure.average_power(time_s, -table["i(vdd)"], vdd, start, stop)
-    lock_rise = measure.crossings(time_s, table["v(lock)"], level, "rise")
-    return window, lock_high, power, lock_rise, ref_edges, fb_edges
-
-
 def main():
     corner = Corner.from_environment()
     period = 1 / REFERENCE_HZ
@@ -272,7 +284,7 @@ def main():
     # block runs: band and range at vmid, the control voltage for 5 GHz, the pump code for the loop gain
     range_code, band_code, f_mid = choose_band(corner)
     vctrl, kvco = choose_control(corner, range_code, band_code, f_mid)
-    icp_code, icp, pump = choose_pump_code(corner, range_code, vctrl, kvco)
+    icp_code, icp, _ = choose_pump_code(corner, range_code, vctrl, kvco)
     print(f"preset_range = {range_code}")
     print(f"preset_band = {band_code}")
     print(f"vco_mid_ghz = {f_mid / 1e9:.4f}")
@@ -280,27 +292,35 @@ def main():
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"icp_code = {icp_code}")
     print(f"icp_ua = {icp * 1e6:.3f}")
-    print(f"pump_up_down_pct = {100 * (pump['i_up_a'] - pump['i_dn_a']) / pump['i_dn_a']:.3f}")
 
     # transistor loop with the logic in d_cosim, manual codes written through the register port
     writes = [(1, N_DIVIDE // 2), (3, (range_code << 6) | band_code), (2, icp_code), (0, 0b101)]
     stimulus_file = corner.workdir / "registers.txt"
     _, _ = stimulus(stimulus_file, writes, period)
     stop = (CYCLES + 1) * period
-    deck = loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_code, vctrl, CYCLES)
+    pll_top = corner.root / "spice" / "pll.sp"
+    top = pll_top
+    if BEHAVIOURAL:
+        # settling run of the two-run fallback: ring and dividers fitted to this corner's block runs
+        top = corner.workdir / "pll_behavioural.sp"
+        top.write_text((corner.root / "bench" / "behavioural.sp").read_text()
+                       + behavioural_top(pll_top.read_text(), vctrl, kvco))
+    deck = loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_code, vctrl, CYCLES, top)
     print(f"loop_devices = {netlist.transistor_count(cells + (corner.root / 'spice' / 'pll.sp').read_text(), 'pll')}")
     result, _ = run_deck(deck, corner.workdir, "loop")
     finished(result, stop)
     print(f"loop_cpu_s = {result['_cpu_s']:.1f}")
+    if CYCLES <= 20:
+        # timing run: too short for the lock window, so it gives its cost alone
+        return
     table = measure.read_table(corner.workdir / "loop.txt")
-    window, lock_high, power, lock_rise, ref_edges, _ = evaluate(table, corner.vdd, period, 20)
-    locked = int(window["edges_within"] and lock_high)
-    print(f"locked = {locked}")
-    print(f"static_phase_error_ps = {window['static_phase_error'] * 1e12:.3f}")
-    print(f"worst_phase_error_ps = {window['worst_error'] * 1e12:.3f}")
-    print(f"power_mw = {power * 1e3:.4f}")
-    if len(lock_rise):
-        print(f"lock_time_ns = {lock_rise[0] * 1e9:.2f}")
+    figures = loop_figures(table, corner.vdd, period, cycles=20)
+    print(f"locked = {figures['locked']}")
+    print(f"static_phase_error_ps = {figures['static_phase_error'] * 1e12:.3f}")
+    print(f"worst_phase_error_ps = {figures['worst_error'] * 1e12:.3f}")
+    print(f"power_mw = {figures['power'] * 1e3:.4f}")
+    if figures["lock_time"] is not None:
+        print(f"lock_time_ns = {figures['lock_time'] * 1e9:.2f}")
 
 
 if __name__ == "__main__":

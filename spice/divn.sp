@@ -1,22 +1,25 @@
 * Johnson counter dividing clk by m = 6 to 12, taps chosen by m
+* The stages invert. The reset state is the count just before an fb rising edge, so fb rises on the
+* first clock after release, while the pfd is still held, and its next rising edge comes a whole
+* count later, in line with the next reference edge to within one ring period.
 .subckt divn vdd vss clk m3 m2 m1 m0 rstn fb
 
 * reset inverter
 Nrstp rstnb rstn vdd vdd pmos_lvt l=20n nfin=1
 Nrstn rstnb rstn vss vss nmos_lvt l=20n nfin=1
 
-* stage 1, s1 is low in reset
+* stage 1, s1 is high in reset
 N1d1p x1_1 tapsum vdd vdd pmos_lvt l=20n nfin=1
 N1d1c a_1 clk x1_1 vdd pmos_lvt l=20n nfin=1
 N1d1n a_1 tapsum vss vss nmos_lvt l=20n nfin=1
 N1d2c b_1 clk vdd vdd pmos_lvt l=20n nfin=1
 N1d2a b_1 a_1 y2_1 vss nmos_lvt l=20n nfin=1
 N1d2n y2_1 clk vss vss nmos_lvt l=20n nfin=1
-N1d3r r3_1 rstnb vdd vdd pmos_lvt l=20n nfin=2
-N1d3p s1 b_1 r3_1 vdd pmos_lvt l=20n nfin=2
-N1d3c s1 clk z3_1 vss nmos_lvt l=20n nfin=1
-N1d3n z3_1 b_1 vss vss nmos_lvt l=20n nfin=1
-N1d3k s1 rstnb vss vss nmos_lvt l=20n nfin=1
+N1d3p s1 b_1 vdd vdd pmos_lvt l=20n nfin=1
+N1d3c s1 clk z3_1 vss nmos_lvt l=20n nfin=2
+N1d3n z3_1 b_1 r3_1 vss nmos_lvt l=20n nfin=2
+N1d3r r3_1 rstn vss vss nmos_lvt l=20n nfin=2
+N1d3k s1 rstn vdd vdd pmos_lvt l=20n nfin=1
 
 * stage 2, s2 is high in reset
 N2d1p x1_2 s1 vdd vdd pmos_lvt l=20n nfin=1

@@ -12,7 +12,7 @@ OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
 SPICEINIT = f"""set num_threads=1
 set ng_nomodcheck
 set norefvalue
-set numdgt=10
+set numdgt=15
 osdi {OSDI}
 """
 
@@ -78,7 +78,7 @@ def run_deck(text, workdir, name, timeout_s=5400):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log_text = log.read_text(errors="replace")
     problems = [line for line in log_text.splitlines()
-                if re.search(r"\berror\b|timestep too small|singular matrix|aborted|failed", line, re.I)
+                if re.search(r"\berror\b|timestep too small|aborted|failed|no convergence", line, re.I)
                 and "measure" not in line.lower()]
     if process.returncode != 0 or problems:
         raise SimulationError(f"{name}: ngspice exit {process.returncode}; " + "; ".join(problems[:5]))

@@ -1,0 +1,158 @@
+Design notes
+============
+
+Each failure met while building the blocks and closing the loop, with its cause and the fix. Runs are
+named by the testbench and corner that showed them.
+
+Ring oscillator (vco)
+---------------------
+
+Tuning too weak in the first ring
+   The first ring had its starve devices at the rails and 18-fin switches, and tuned only 2.4 % of f for a
+   10 % change of current, with the four ranges spanning only ×1.55 (vco testbench, tt). The switches could
+   not pass the starve current while their input was mid-ramp, so their size set the speed. The switches
+   are now 160-fin slvt devices and the starve devices 216 fins at half the current density.
+
+Starve devices on the output side
+   Moving the starve devices next to the outputs slowed the ring from 5.0 to 2.9 GHz and left the tuning
+   at 5 %, because their large drains loaded the ring nodes. They went back to the rails.
+
+Single NMOS transconductor dead at the bottom of the window
+   At vctrl = 0.2 V a lone NMOS tuning device sits near threshold, and its slope fell to 0.45 of the
+   mid-window value at ss. A complementary NMOS and PMOS pair into the master diode keeps the slope within
+   about 20 % across the window.
+
+Tuning resistor sets only part of gm_t
+   Each 18 kΩ tuning resistor is about half of its side's degeneration, so gm_t is 48 µS against 111 µS
+   for two ideal degenerated sides. The loop gain is therefore set from the measured Kvco in every loop run,
+   never from the resistor alone.
+
+Time step of ring runs
+   Ring runs with a 2 ps or 4 ps maximum step stopped with "timestep too small" as soon as the divide-by-2
+   switched, with the trouble reported at a high-impedance gate node (the bias line, the enable inverter or
+   vctrl). The step never shrank during an edge, so the run relied on the maximum step alone. Every ring
+   and closed-loop run now uses a 1 ps maximum step, as the kit needs.
+
+Bias
+----
+
+CTAT resistor across the diode
+   A resistor across the beta-multiplier diode either removed the non-zero operating point (150 kΩ or
+   less) or left the current PTAT (2.9 to 5.4 µA from -40 to 125 °C), because Vgs at 4 µA moves only
+   -0.22 mV/K. A separate Vgs/R loop on a wide low-density device, summed with a PTAT copy, now holds the
+   unit current within ±0.6 % over temperature at each process corner (bias testbench).
+
+Enable clamps on the filtered outputs
+   Clamps on nbias and pbias leaked through the 4 MΩ filter resistor and pulled the unit current 10.6 %
+   low at tt 125 °C. They were removed; the outputs discharge through the filter when en is low.
+
+Operating point at -40 °C with en low
+   The bias operating point converges at -40 °C (SS and TT models) only with rshunt of 1e10 or lower.
+   A node set only by leakage is the suspect and was not found. The testbench starts with uic.
+
+vmid driver settling and offset (open)
+   The vmid follower settles in 304 ns at ss -40 °C against 200 ns, and sits 4.5 mV above vdd/2 at ff
+   125 °C against 2 mV, from the follower's systematic offset and finite gain. Both stay open.
+
+Loop filter (lpf)
+-----------------
+
+Hold switch leakage
+   An nmos_lvt hold switch leaks 4.3 nA per fin at 125 °C, so the switch is rvt. Its own DC leakage is
+   still 3.4 nA for 16 fins at 20 mV, although C1 settles back within the 0.9 nA budget over 20 µs because
+   the bottom plate returns toward 0 V.
+
+Pump leakage on vctrl in standby
+   A 20 nA pull-down on vctrl for 20 µs at ff 125 °C drags C1's floating bottom plate to -43 mV, the hold
+   switch conducts backwards, and C1 loses 49.5 mV (filter testbench). The pump measures 10 to 12 nA with
+   en low at ff 125 °C. This is open: see the design review, second review, case 16.
+
+Detector (pfd)
+--------------
+
+Flags at 50 ps
+   With a latch writable for the whole window and an ideal-capacitor delay, early and late flagged at
+   50 ps at tt and only beyond 160 ps at ss 125 °C. A short write window opening about 70 ps after the
+   edge, loaded with MOS gate capacitance, now flags between 80 and 120 ps at every corner run.
+
+Window latch never flipped
+   The output port loaded the latch node directly and the window was too short, so the node peaked at
+   0.19 to 0.35 V. A separate output inverter, lvt pull-downs and a longer window fixed it.
+
+Reset pulse width
+   A NAND with three inverters gave a 53 ps reset pulse at tt. A NAND with one inverter gives 26 to 45 ps
+   over the corners, so the reset chain is about 17 ps instead of 30 ps. No dead zone shows at 50 ps and
+   150 ps offsets.
+
+Charge pump (cp)
+----------------
+
+Separate replica amplifier
+   One unit stack has about 18 % current sigma with 15 mV per device, so a separate replica branch could
+   not reach 15 % sigma at code 8 without about 30 more devices. The source array is instead balanced to
+   the matched sink array by the amplifier that holds the dump node at vctrl, which cancels random up and
+   down mismatch while both currents flow.
+
+Lone pulses larger than nominal
+   The balancing loop also trims the source during a lone pulse, so a 500 ps up pulse gave 41 µA against
+   31 µA down with a 0.5 pF dump. A 2 pF dump brings it to 6.5 % at tt code 8. Aligned pulses at lock are
+   unaffected; acquisition is. The held-up pump current in the loop bench is therefore not used, and Icp
+   is taken from the sink.
+
+Pump leakage with en low (open)
+   With en low at ff 125 °C the pump leaks 10 to 12 nA into vctrl through its off steering switches while
+   the dump node floats.
+
+Dividers and buffer
+-------------------
+
+Counter operating point at ss -40 °C
+   With the Johnson counter in the deck, the operating point at ss -39 °C and below gave NaN ("trouble with
+   node rstnb"), and only a shunt of 1e10 Ω or lower on every node cleared it. The loop deck carries
+   rshunt = 1e10, which puts at most 70 pA on a node against microamperes of pump current.
+
+Counter restart phase
+   The counter first restarted from the all-zero count, so fb rose on the second clock after release and
+   every later edge sat 2.4 ring periods after the reference edge that released it. The first closed loop
+   at tt then started 480 ps late and spent its first cycles pulling the phase in. The stages invert, and
+   the reset state is now the count just before an fb rising edge: fb rises on the first clock, while the
+   detector is still held, and the next edge comes a whole count later, within one ring period of the next
+   reference edge (83 ps in the loop bench at tt). The period is still exactly 2m ring periods for every m
+   (divider testbench, tt).
+
+Buffer duty settling
+   The first duty figure (47.4 %) was taken while the coupling node was still settling with its 2.2 ns time
+   constant from an operating point with the input at vdd. The testbench now measures after 12 ns.
+
+Buffer chain skew
+   Uneven rise and fall delays of the chain into 10 fF gave 48.4 % duty at tt. Wider PMOS in the second and
+   fourth stages give 50.5 %.
+
+Closed loop
+-----------
+
+Logic delay of 1 ns
+   In the first behavioural loop the feedback was 1 ns late at the first compare, because d_cosim defaults
+   to a 1 ns output delay. The model line now sets 5 ps.
+
+Preset frequency off in the loop
+   The ring ran about 0.3 % faster in the loop than in its block run at the same vctrl, so the loop started
+   with a frequency error and settled slowly. The pump also loads the filtered bias line, whose 4 MΩ filter
+   resistor turns gate leakage into a shift of nbias. The block run now carries the idle pump on nbias.
+
+Pump current from a held up level
+   The first loop bench took Icp as the mean of a held up and a held down current, got 83 µA at code 8 and
+   chose code 3, which left the loop gain at a third of the plan. Icp is now taken from the sink.
+
+Co-simulation build
+-------------------
+
+Library without a name
+   vlnggen only takes the base name from a .v file, so with .sv sources the library had an empty name. The
+   wrapper is rtl/pll_ctrl_cosim.v and is passed first. ngspice also parsed the Verilator options itself
+   until they followed `--`, and vlnggen exits 0 when Verilator fails, so the build checks that the library
+   exists.
+
+Seeds in a deck
+   A `.option seed=N` in a deck does not change the draw when the corner header, placed first, sets its own
+   seed. Mismatch loops must set the seed where the header does.
