@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """Closed-loop bench at 5 GHz: block runs choose the presets, then the whole transistor loop runs."""
-import math
 import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -19,11 +19,16 @@ RANGE_FACTOR = {0: 0.7, 1: 1.0, 2: 1.4, 3: 1.7}
 # Icp x Kvco of the plan's loop (32 uA at 2.3 GHz/V), which sets the crossover at 6.1 MHz
 LOOP_GAIN_PRODUCT = 32e-6 * 2.3e9
 
-CYCLES = int(os.environ.get("LOOP_CYCLES", "110"))
+CYCLES = int(os.environ.get("LOOP_CYCLES", "120"))
+PUMP_SEEDS = range(1, 21)
+PUMP_SIGMA = 0.015
 BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL") == "1"
 STEP_CYCLE = 12
 STEP_S = 100e-12
 MAX_STEP = os.environ.get("LOOP_MAX_STEP", "4p")
+STEPS = [MAX_STEP] + [step for step in ("2p", "1p") if float(step[:-1]) < float(MAX_STEP[:-1])]
+# block runs stop with "timestep too small" at 2 ps and above, so they keep to 1 ps
+BLOCK_STEP = "1p"
 
 COSIM_LIBRARY = Path("build/cosim/pll_ctrl_cosim.so")
 INPUT_BITS = ["ref_clk", "fb_clk", "rst_n", "sleep", "early", "late", "reg_we",
@@ -59,7 +64,7 @@ Xdiv2 vdd 0 osc vdd half halfb div2
 Xbuf vdd 0 oscb vdd clk_out outbuf
 Cload clk_out 0 10f
 .options method=trap
-.tran 1p {stop} 0 1p
+.tran 1p {stop} 0 {BLOCK_STEP}
 .control
 run
 meas tran t_first when v(osc)={corner.vdd / 2} rise=6
@@ -104,6 +109,73 @@ echo "sim_end = 1"
 """
 
 
+def seeded_header(corner, seed):
+    """The corner header with its mismatch seed replaced, since a later seed line does not take."""
+    text = corner.header.read_text()
+    lines = [line for line in text.splitlines() if not line.lower().startswith(".option seed")]
+    if len(lines) == len(text.splitlines()):
+        raise SimulationError("the corner header sets no seed")
+    return "\n".join(lines) + f"\n.option seed={seed}\n"
+
+
+def pump_offset_deck(corner, seed, sigma, range_code, icp_code, vctrl):
+    return f"""pump static offset run, seed {seed}
+{seeded_header(corner, seed)}.include {corner.netlist}
+.param vt_sigma={sigma}
+Vdd vdd 0 {{vdd}}
+Vbench vbench 0 {{vdd}}
+Xbias vdd 0 vdd nbias pbias vmid bias
+
+* ref and fb from one source, each through 100 ohm and its own inverter pair, so they are aligned
+Vclk clk_src 0 PULSE(0 {{vdd}} 1n 15p 15p 1.985n 4n)
+Rref clk_src ref_a 100
+Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
+Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
+Nref2p ref ref_b vbench vbench pmos_lvt l=20n nfin=4
+Nref2n ref ref_b 0 0 nmos_lvt l=20n nfin=4
+Rfb clk_src fb_a 100
+Nfb1p fb_b fb_a vbench vbench pmos_lvt l=20n nfin=2
+Nfb1n fb_b fb_a 0 0 nmos_lvt l=20n nfin=2
+Nfb2p fb fb_b vbench vbench pmos_lvt l=20n nfin=4
+Nfb2n fb fb_b 0 0 nmos_lvt l=20n nfin=4
+Cw_ref ref 0 {{1f*wire_scale}}
+Cw_fb fb 0 {{1f*wire_scale}}
+
+Xpfd vdd 0 ref fb 0 up upb dn dnb early late pfd
+Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias pbias vctrl cp
+{code_sources('icp', icp_code, 4, corner.vdd)}{code_sources('range', range_code, 2, corner.vdd)}
+* the filter holds vctrl at the lock point over a few cycles, so a source stands in for it
+Vout vctrl 0 {vctrl:.6f}
+.options method=trap rshunt=1e10
+.tran 1p 12.6n 0 {BLOCK_STEP}
+.control
+run
+let sim_end = time[length(time)-1]
+echo "sim_end = $&sim_end"
+meas tran charge integ i(vout) from=4.5n to=12.5n
+.endc
+.end
+"""
+
+
+def pump_offsets(corner, range_code, icp_code, vctrl, icp, seeds):
+    """Static offset (fb - ref) that nulls the pump's net charge per cycle, nominal and for each seed."""
+    runs = [("nominal", 1, 0.0)] + [(f"seed{seed}", seed, PUMP_SIGMA) for seed in seeds]
+
+    def one(run):
+        name, seed, sigma = run
+        result, _ = run_deck(pump_offset_deck(corner, seed, sigma, range_code, icp_code, vctrl),
+                             corner.workdir / "pump", f"pump_{name}")
+        finished(result, 12.6e-9)
+        if "charge" not in result:
+            raise SimulationError(f"pump run {name}: no charge measured")
+        return name, -result["charge"] / 2 / icp
+
+    # two runs at a time, one thread each
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return dict(pool.map(one, runs))
+
+
 def vco_frequency(corner, range_code, band_code, vctrl, tag):
     result, _ = run_deck(vco_deck(corner, range_code, band_code, vctrl), corner.workdir / "blocks",
                          f"vco_r{range_code}_b{band_code}_{tag}")
@@ -146,8 +218,7 @@ def choose_control(corner, range_code, band_code, f_mid):
     if kvco <= 0:
         raise SimulationError(f"Kvco is not positive ({kvco})")
     vctrl = vmid + (TARGET_HZ - f_mid) / kvco
-    window = (0.2, corner.vdd - 0.2)
-    if not window[0] <= vctrl <= window[1]:
+    if not 0.2 <= vctrl <= corner.vdd - 0.2:
         raise SimulationError(f"preset control voltage {vctrl:.3f} V is outside the window")
     return vctrl, kvco
 
@@ -211,7 +282,7 @@ def behavioural_top(text, vctrl, kvco):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_code, vctrl, cycles, top):
+def loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_code, vctrl, cycles, top, step):
     period = 1 / REFERENCE_HZ
     vdd = corner.vdd
     # vlnggen maps each vector onto the node list most significant bit first
@@ -242,7 +313,7 @@ Nref2n ref ref_b 0 0 nmos_lvt l=20n nfin=4
 Cref_b ref_b 0 1f
 
 Xpll vdd 0 ref clk_out fb early late {band} range1 range0 icp3 icp2 icp1 icp0 m3 m2 m1 m0
-+ vdd cp_en clamp hold osc_en div_rst_n pfd_rst buf_en pll
++ vdd cp_en clamp hold osc_en div_rst_n pfd_rst buf_en vctrl pll
 Cload clk_out 0 10f
 
 * control logic
@@ -255,19 +326,19 @@ Actrl [{inputs}] [{outputs}] ctrl
 Aout [{bridges_out}] [{nodes_out}] drive
 .model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10e-12 t_fall=10e-12)
 
-.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
+.ic v(vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
 * the counter's isolated nodes leave the operating point singular at ss -40 C without a shunt;
 * 1e10 ohm puts at most 70 pA on a node, against microamps of pump current
 .options method=trap rshunt=1e10
-.tran 1p {stop:.6e} 0 {MAX_STEP}
+.tran 1p {stop:.6e} 0 {step}
 .control
-save v(ref) v(fb) v(lock) v(xpll.vctrl) i(vdd) v(clk_out)
+save v(ref) v(fb) v(lock) v(vctrl) i(vdd) v(clk_out)
 run
 let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ref) v(fb) v(lock) v(xpll.vctrl) i(vdd)
+wrdata loop.txt v(ref) v(fb) v(lock) v(vctrl) i(vdd)
 .endc
 .end
 """
@@ -285,6 +356,8 @@ def main():
     range_code, band_code, f_mid = choose_band(corner)
     vctrl, kvco = choose_control(corner, range_code, band_code, f_mid)
     icp_code, icp, _ = choose_pump_code(corner, range_code, vctrl, kvco)
+    offsets = pump_offsets(corner, range_code, icp_code, vctrl, icp, PUMP_SEEDS)
+    seed_shift = max(abs(offsets[name] - offsets["nominal"]) for name in offsets if name != "nominal")
     print(f"preset_range = {range_code}")
     print(f"preset_band = {band_code}")
     print(f"vco_mid_ghz = {f_mid / 1e9:.4f}")
@@ -292,6 +365,8 @@ def main():
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"icp_code = {icp_code}")
     print(f"icp_ua = {icp * 1e6:.3f}")
+    print(f"pump_nominal_offset_ps = {offsets['nominal'] * 1e12:.3f}")
+    print(f"pump_seed_shift_ps = {seed_shift * 1e12:.3f}")
 
     # transistor loop with the logic in d_cosim, manual codes written through the register port
     writes = [(1, N_DIVIDE // 2), (3, (range_code << 6) | band_code), (2, icp_code), (0, 0b101)]
@@ -305,10 +380,22 @@ def main():
         top = corner.workdir / "pll_behavioural.sp"
         top.write_text((corner.root / "bench" / "behavioural.sp").read_text()
                        + behavioural_top(pll_top.read_text(), vctrl, kvco))
-    deck = loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_code, vctrl, CYCLES, top)
     print(f"loop_devices = {netlist.transistor_count(cells + (corner.root / 'spice' / 'pll.sp').read_text(), 'pll')}")
-    result, _ = run_deck(deck, corner.workdir, "loop")
+
+    # The kit's devices can stall a run with "timestep too small" at a coarse step. Such a run is
+    # repeated at a finer step, and the step that made the figures is printed with them.
+    for step in STEPS:
+        deck = loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_code, vctrl,
+                         CYCLES, top, step)
+        try:
+            result, _ = run_deck(deck, corner.workdir, "loop")
+            break
+        except SimulationError as error:
+            if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
+                raise
+            print(f"loop run at a {step}s step stopped, repeated finer: {error}", file=sys.stderr)
     finished(result, stop)
+    print(f"loop_step_ps = {float(step.rstrip('p')):.0f}")
     print(f"loop_cpu_s = {result['_cpu_s']:.1f}")
     if CYCLES <= 20:
         # timing run: too short for the lock window, so it gives its cost alone
@@ -316,7 +403,9 @@ def main():
     table = measure.read_table(corner.workdir / "loop.txt")
     figures = loop_figures(table, corner.vdd, period, cycles=20)
     print(f"locked = {figures['locked']}")
-    print(f"static_phase_error_ps = {figures['static_phase_error'] * 1e12:.3f}")
+    # the loop's own offset plus the worst shift that pump mismatch adds at this corner
+    print(f"loop_offset_ps = {figures['static_phase_error'] * 1e12:.3f}")
+    print(f"static_phase_error_ps = {(figures['static_phase_error'] + seed_shift) * 1e12:.3f}")
     print(f"worst_phase_error_ps = {figures['worst_error'] * 1e12:.3f}")
     print(f"power_mw = {figures['power'] * 1e3:.4f}")
     if figures["lock_time"] is not None:

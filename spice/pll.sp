@@ -1,7 +1,7 @@
 * goulockringpll analog core: the blocks wired as in the architecture, with between-block wire loads
 .subckt pll vdd vss ref clk_out fb early late
 + band5 band4 band3 band2 band1 band0 range1 range0 icp3 icp2 icp1 icp0 m3 m2 m1 m0
-+ bias_en cp_en clamp hold osc_en div_rst_n pfd_rst buf_en
++ bias_en cp_en clamp hold osc_en div_rst_n pfd_rst buf_en vctrl
 
 * bias
 Xbias vdd vss bias_en nbias pbias vmid bias

@@ -138,3 +138,32 @@ def test_transistor_count_expands_instances():
 def test_transistor_count_unknown_subcircuit_fails():
     with pytest.raises(KeyError):
         transistor_count(NETLIST.replace("Xl a x vss leaf", "Xl a x vss missing"), "top")
+
+
+def test_figures_read_plain_and_measure_lines():
+    from pllbench.spice import figures
+    log = "\n".join([
+        "f_hz = 5.0E+09",
+        "charge              =  4.01795e-16 from=  4.50000e-09 to=  1.25000e-08",
+        "t_first             =  1.88215e-09",
+        "i_up_a = ",
+        "note: nothing = here",
+        "f_hz = 5.1E+09",
+    ])
+    values = figures(log)
+    assert values["f_hz"] == pytest.approx(5.1e9)
+    assert values["charge"] == pytest.approx(4.01795e-16)
+    assert values["t_first"] == pytest.approx(1.88215e-9)
+    assert "i_up_a" not in values and "nothing" not in values
+
+
+def test_seeded_header_replaces_the_seed(tmp_path):
+    from pllbench.spice import Corner, SimulationError
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include models.pm\n.option seed=1 \n.temp 25\n")
+    corner = Corner("tt", 0.7, 25, header, header, tmp_path, tmp_path)
+    text = loop.seeded_header(corner, 7)
+    assert ".option seed=7" in text and "seed=1" not in text
+    header.write_text("* tt\n.temp 25\n")
+    with pytest.raises(SimulationError):
+        loop.seeded_header(corner, 7)
