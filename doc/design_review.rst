@@ -45,7 +45,8 @@ First review
        stalled the count handshake so cal_fail never rose.
      - high
      - Monitor frozen in standby, first two windows after wake ignored, handshake times out to a count of zero.
-     - Logic bench cases for standby and wake and for a dead ring (open: logic bench not built)
+     - Logic bench cases for standby and wake and for a dead ring (open: the logic bench around the model is not
+       built; the cocotb cases of pll_ctrl alone cover the frozen monitor, the ignored windows and a dead fb_clk)
    * - 5
      - Bias current noise reaches the ring frequency, 11 ps of jitter from a 10 µA branch.
      - high
@@ -121,7 +122,8 @@ the plan, with where it stands in the design.
      - high
      - loop.static_phase_error_ps is defined as the closed-loop offset plus the worst shift over the 20 pump
        seeds at the same corner.
-     - Pump bench seeds added into the loop figure (not built yet: pending as static_phase_error_seeds)
+     - Loop bench: 21 aligned-edge runs of bias, pfd and cp (nominal and seeds 1 to 20) at the corner,
+       whose largest shift is added to the loop's own offset in static_phase_error_ps (covered)
    * - 14
      - The range rows took the ends of the control window while the search decides at vmid, so a band that
        only reaches 3.0 GHz at the bottom of the window passes the row and still makes the search end with
@@ -135,11 +137,14 @@ the plan, with where it stands in the design.
      - medium
      - lock goes low on sleep and stays low until 16 clean cycles after wake; the monitor ignores its first two
        windows.
-     - In the logic (pll_ctrl); checked by the logic's cocotb test of sleep and wake (see the README for what ran)
+     - In the logic (pll_ctrl); the cocotb case standby_and_wake checks that lock falls with the pump at sleep
+       and rises once, 16 clean cycles after wake, and wake_needs_clean_cycles that a flagged cycle delays it
+       (covered; the self-checking logic bench around the model is not built yet)
    * - 16
      - The hold switch does not protect C1 from pump leakage on vctrl. 20 nA at 125 °C drags C2 and C1's
        floating bottom plate below ground, turns the switch on, and loses 0.4 pC in 20 µs (42 mV, 1.9 % of f).
      - high
      - All leakage on vctrl, pump included, is held to the 0.9 nA budget, or vctrl is driven to its held value
        in standby; droop is measured on cp and lpf together.
-     - cp and lpf droop bench, floating 20 µs and reconnected (not built yet: pending as standby_droop)
+     - The filter testbench shows the case at ff 125 °C: 20 nA for 20 µs drags the bottom plate to -43 mV
+       and C1 loses 49.5 mV; the pump leaks 10 to 12 nA with en low there (open: pending as standby_droop)

@@ -7,14 +7,14 @@ import time
 from dataclasses import dataclass
 from pathlib import Path
 
-OSDI = "/opt/pdk/asap7/models/osdi/bsimcmg.osdi"
-
-SPICEINIT = f"""set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=15
-osdi {OSDI}
-"""
+def spiceinit():
+    """One thread a run, and the kit's compiled BSIM-CMG model."""
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("PDK_ROOT is not set, so the kit's device model can't be found")
+    model = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
+    if not model.is_file():
+        raise SimulationError(f"missing {model}")
+    return f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=15\nosdi {model}\n"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(?:(?:from|at)=.*)?$")
 
@@ -66,7 +66,7 @@ def run_deck(text, workdir, name, timeout_s=5400):
     """Write and run one deck in workdir; fail on any error or an unfinished analysis."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    (workdir / ".spiceinit").write_text(spiceinit())
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(text)

@@ -26,7 +26,59 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (transistor netlists with stated wire loads, no layout), made by
+`signoff run signoff/pll.toml` (loop bench) at the corners of the locked limits: tt (TT, 0.70 V, 25 °C), ss (SS,
+0.665 V, -40 °C, passives +20 %) and ff (FF, 0.735 V, 125 °C, passives -20 %). The run ends SIGNOFF OPEN: the rows
+below are met, and every other row is on the pending list.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| Lock at 5 GHz (loop.locked) | 1 | 1 | 1 | 1 | loop bench, schematic |
+| Static phase error before trim | ≤ 25 ps | 5.4 ps | 19.9 ps | 7.6 ps | loop bench, schematic |
+| Power at 5 GHz, buffer included | ≤ 12 mW (tt) | 1.18 mW | 0.83 mW | 1.83 mW | loop bench, schematic |
+
+The static phase error is the closed loop's own offset (0.7, 15.8 and 2.0 ps) plus the largest shift of the pump's
+static offset over 20 mismatch seeds (4.7, 4.1 and 5.6 ps). Other figures of the same runs:
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Preset range, band | 01, 33 | 01, 30 | 01, 37 |
+| Ring at vmid in that band (block run) | 4.999 GHz | 5.021 GHz | 5.019 GHz |
+| Kvco at 5 GHz (block run) | 2.36 GHz/V | 2.05 GHz/V | 2.28 GHz/V |
+| Pump code, Icp | 8, 31.0 µA | 12, 37.2 µA | 6, 30.8 µA |
+| lock rises (from the start of the run) | 372 ns | 376 ns | 364 ns |
+| CPU time of the 120-cycle loop run | 946 s | 946 s | 906 s |
+| Transistors in the core | 432 | 432 | 432 |
+
+A 20-cycle timing run of the whole transistor deck at tt (the loop bench with LOOP_CYCLES=20, run by hand
+before the counter's restart state was changed) took 130 s of CPU at a 4 ps step and 429 s at 1 ps, for 432
+transistors. The full run stays well under 30 minutes a corner, so the plan's two-run fallback is not
+used. No random jitter or phase noise is claimed from these noiseless transients.
+
+![Lock transient at tt](doc/plots/lock_transient_tt.png)
+
+### How the loop figures are made
+
+The loop bench (`bench/loop.py`, the `loop` bench of `signoff/pll.toml`) first runs the blocks it needs at
+the corner. The band search runs the ring with its bias, the idle pump on the bias line and its next stages,
+with vctrl at vmid, as the logic's search does. Two more ring runs at vmid ± 50 mV give Kvco and the control
+voltage for 5 GHz in the chosen band, and the pump's sink current at code 8 sets the pump code that holds
+Icp × Kvco at the plan's 32 µA × 2.3 GHz/V. Twenty-one short runs of the bias, detector and pump with aligned
+edges, nominal and with 15 mV sigma threshold mismatch on fixed seeds 1 to 20, give the static offset that
+nulls the pump's net charge.
+
+The whole core then runs in transistors for 120 reference cycles with pll_ctrl in d_cosim. The bench writes
+NDIV, BAND, ICP and CTRL (enable and manual codes) through the register port, presets vctrl and C1, and steps
+the reference phase by 100 ps at cycle 12. The figures are:
+
+| Figure | Definition |
+|---|---|
+| locked | 1 when every feedback edge of the last 20 reference cycles is within 25 ps of its reference edge and pll_ctrl's lock is high throughout them |
+| static_phase_error_ps | magnitude of the mean offset over those 20 cycles, plus the largest shift of the pump's static offset over the 20 mismatch seeds from the nominal one |
+| power_mw | mean supply power of the core over those 20 cycles, buffer included (the logic and the bench's reference drivers are not on this supply) |
+
+The loop runs with a 4 ps maximum step. A run that stops with "timestep too small" is repeated at 2 ps and
+then 1 ps, and `loop_step_ps` says which step made the figures.
 
 Rows of the specification that are not met or not built yet are listed, each with its reason, in
 `signoff/pending`, which CI prints.
