@@ -30,8 +30,12 @@ Tuning resistor sets only part of gm_t
 Time step of ring runs
    Ring runs with a 2 ps or 4 ps maximum step stopped with "timestep too small" as soon as the divide-by-2
    switched, with the trouble reported at a high-impedance gate node (the bias line, the enable inverter or
-   vctrl). The step never shrank during an edge, so the run relied on the maximum step alone. Every ring
-   and closed-loop run now uses a 1 ps maximum step, as the kit needs.
+   vctrl). The same stall showed in the short detector and pump runs at 4 ps, at the first clock edge. The
+   step never shrank during an edge, so a run relies on its maximum step alone. The cause was not found:
+   relaxed tolerances, gear integration, KLU, a node shunt and turning off gate and GIDL leakage in a copy of
+   the models all still stalled. The ring and pump block runs of the loop bench use a 1 ps maximum step. The
+   whole closed loop ran at 4 ps at all three corners without a stall, and the loop bench repeats a stalled
+   loop run at 2 ps and then 1 ps and prints the step that made its figures.
 
 Bias
 ----
@@ -73,7 +77,9 @@ Detector (pfd)
 Flags at 50 ps
    With a latch writable for the whole window and an ideal-capacitor delay, early and late flagged at
    50 ps at tt and only beyond 160 ps at ss 125 °C. A short write window opening about 70 ps after the
-   edge, loaded with MOS gate capacitance, now flags between 80 and 120 ps at every corner run.
+   edge, loaded with MOS gate capacitance, now flags from 80 to 100 ps at tt, ss -40 °C and ff 125 °C,
+   100 to 120 ps at ss 125 °C and 60 to 80 ps at ff -40 °C (detector testbench, 20 ps sweep steps, run
+   before the last resize of the reset NAND and not repeated).
 
 Window latch never flipped
    The output port loaded the latch node directly and the window was too short, so the node peaked at
@@ -130,6 +136,10 @@ Buffer chain skew
 
 Closed loop
 -----------
+
+The loop was first closed with the ring and both dividers behavioural (`bench/behavioural.sp`, fitted to the
+ring's block runs), with the bias, detector, pump, filter and buffer already in transistors because they were
+ready first. The ring and the two dividers were then swapped in together, not one at a time.
 
 Logic delay of 1 ns
    In the first behavioural loop the feedback was 1 ns late at the first compare, because d_cosim defaults

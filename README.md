@@ -1,6 +1,6 @@
 # goulockringpll
 
-goulockringpll is a low-power clock generator for a system on chip, drawn as transistors on the open
+goulockringpll is a low-power clock generator for a system on chip, built as transistors on the open
 ASAP7 FinFET kit. It is an integer-N charge-pump PLL that multiplies a 250 MHz reference by N = 12 to 24
 (even) to give 3.0 to 6.0 GHz from a three-stage current-starved ring with a 6-bit capacitor band and a
 2-bit current range. It runs at 0.7 V ±5 % from -40 to 125 °C. In standby the ring stops, C1 of the loop
@@ -10,7 +10,7 @@ instead of a cold lock.
 ```
  ref ─►┌──────┐ up,upb ┌───────┐ vctrl ┌──────────────────┐ osc  ┌────────┐
        │ pfd  │───────►│  cp   │──┬───►│ vco  band[5:0]   │──┬──►│ outbuf │─► clk_out
- fb ──►│      │ dn,dnb │ +repl │  │    │      range[1:0]  │  │   └────────┘
+ fb ──►│      │ dn,dnb │ +dump │  │    │      range[1:0]  │  │   └────────┘
   ▲    └──────┘───────►└───────┘ ┌┴────────────┐─────────┘  ▼
   │  early,late ─► pll_ctrl      │ lpf R C1 C2 │    ┌──────┐  ┌──────────┐
   └──────────────────────────────│ hold clamp  │ fb◄│ divn │◄─│ div2     │
@@ -99,6 +99,22 @@ Run the tests (measurements, the logic's cocotb cases):
     make test
 
 `make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does.
+
+## Blocks
+
+| Block | File | Ports | Function |
+|---|---|---|---|
+| bias | `spice/bias.sp` | vdd vss en nbias pbias vmid | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias and pbias low-passed at about 160 kHz with a start-up bypass, vmid follower |
+| pfd | `spice/pfd.sp` | vdd vss ref fb rst up upb dn dnb early late | tri-state detector with NAND reset, rst holds it cleared, early and late flag a lead of more than about 60 to 120 ps, by corner |
+| cp | `spice/cp.sp` | vdd vss up upb dn dnb icp[3:0] range[1:0] en nbias pbias vctrl | current steering into a dump node held at vctrl, Icp = code × 4 µA × range factor from repeated unit stacks |
+| lpf | `spice/lpf.sp` | vdd vss vctrl vmid hold clamp | R, C1, C2 with an NMOS switch at C1's bottom plate (hold) and clamps to vmid (clamp) |
+| vco | `spice/vco.sp` | vdd vss vctrl band[5:0] range[1:0] en nbias out outb | three starved stages, 6-bit binary MOS band capacitors, range 0.7, 1.0, 1.4 or 1.7 of the fixed current |
+| div2 | `spice/div2.sp` | vdd vss clk rstn q qb | TSPC divide-by-2, held with q low in reset |
+| divn | `spice/divn.sp` | vdd vss clk m[3:0] rstn fb | Johnson counter of m = 6 to 12, restarting one clock before an fb edge |
+| outbuf | `spice/outbuf.sp` | vdd vss in en out | AC coupling into a self-biased inverter, then a chain into 10 fF |
+
+In standby all leakage on vctrl counts against C1's budget of 0.9 nA at 125 °C, the pump's included, because
+C1's floating bottom plate follows vctrl down and turns the hold switch on below ground.
 
 ## Layout of the project
 
