@@ -47,7 +47,7 @@ static offset over 20 mismatch seeds (4.7, 4.1 and 5.6 ps). Other figures of the
 | Kvco at 5 GHz (block run) | 2.36 GHz/V | 2.05 GHz/V | 2.28 GHz/V |
 | Pump code, Icp | 8, 31.0 µA | 12, 37.2 µA | 6, 30.8 µA |
 | lock rises (from the start of the run) | 372 ns | 376 ns | 364 ns |
-| CPU time of the 120-cycle loop run | 946 s | 946 s | 906 s |
+| CPU time of the 120-cycle loop run (local; CI on a clean clone: 883, 905, 864 s) | 946 s | 946 s | 906 s |
 | Transistors in the core | 432 | 432 | 432 |
 
 A 20-cycle timing run of the whole transistor deck at tt (the loop bench with LOOP_CYCLES=20, run by hand
@@ -104,8 +104,8 @@ Run the tests (measurements, the logic's cocotb cases):
 
 | Block | File | Ports | Function |
 |---|---|---|---|
-| bias | `spice/bias.sp` | vdd vss en nbias pbias vmid | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias and pbias low-passed at about 160 kHz with a start-up bypass, vmid follower |
-| pfd | `spice/pfd.sp` | vdd vss ref fb rst up upb dn dnb early late | tri-state detector with NAND reset, rst holds it cleared, early and late flag a lead of more than about 60 to 120 ps, by corner |
+| bias | `spice/bias.sp` | vdd vss en nbias pbias vmid | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias and pbias low-passed by 4 MΩ and 0.25 pF (about 160 kHz at tt) with a start-up bypass, vmid follower |
+| pfd | `spice/pfd.sp` | vdd vss ref fb rst up upb dn dnb early late | tri-state detector with NAND reset, rst holds it cleared, early and late flag a lead of more than about 60 to 120 ps by corner (detector testbench) |
 | cp | `spice/cp.sp` | vdd vss up upb dn dnb icp[3:0] range[1:0] en nbias pbias vctrl | current steering into a dump node held at vctrl, Icp = code × 4 µA × range factor from repeated unit stacks |
 | lpf | `spice/lpf.sp` | vdd vss vctrl vmid hold clamp | R, C1, C2 with an NMOS switch at C1's bottom plate (hold) and clamps to vmid (clamp) |
 | vco | `spice/vco.sp` | vdd vss vctrl band[5:0] range[1:0] en nbias out outb | three starved stages, 6-bit binary MOS band capacitors, range 0.7, 1.0, 1.4 or 1.7 of the fixed current |
