@@ -14,8 +14,6 @@ from pllbench.spice import Corner, SimulationError, finished, run_deck
 REFERENCE_HZ = 250e6
 TARGET_HZ = 5e9
 N_DIVIDE = 20
-UNIT_CURRENT = 4e-6
-RANGE_FACTOR = {0: 0.7, 1: 1.0, 2: 1.4, 3: 1.7}
 # Icp x Kvco of the plan's loop (32 uA at 2.3 GHz/V), which sets the crossover at 6.1 MHz
 LOOP_GAIN_PRODUCT = 32e-6 * 2.3e9
 

@@ -1,5 +1,4 @@
 """Transistor count of a hierarchical SPICE netlist."""
-import re
 
 
 def subcircuits(text):
