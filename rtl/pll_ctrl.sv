@@ -179,7 +179,8 @@ module pll_ctrl (
     if (!run_request) state_next = SEQ_OFF;
   end
 
-  // Every control output is a flop of its own so that no decode glitch reaches the analog blocks.
+  // These controls are flops of their own so that no decode glitch reaches the analog blocks.
+  // cp_en below is the AND of two flops on opposite edges, which never change together.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       state     <= SEQ_OFF;
