@@ -13,19 +13,15 @@ Nen_drv2_p en en_mid vdd_test vdd_test pmos_lvt l=20n nfin=4
 Nen_drv2_n en en_mid 0 0 nmos_lvt l=20n nfin=4
 Cwire_en en 0 1f
 
-Xbias vdd 0 en nbias pbias vmid bias
+Xbias vdd 0 en nbias vmid bias
 
-* unit stacks 0.2 V from their rails
+* unit stack 0.2 V from ground
 Vsense_n drain_n 0 0.2
 Nunit_n1 drain_n nbias unit_n_mid 0 nmos_lvt l=20n nfin=2
 Nunit_n2 unit_n_mid nbias 0 0 nmos_lvt l=20n nfin=2
-Vsense_p drain_p 0 {vdd-0.2}
-Nunit_p1 drain_p pbias unit_p_mid vdd_test pmos_lvt l=20n nfin=2
-Nunit_p2 unit_p_mid pbias vdd_test vdd_test pmos_lvt l=20n nfin=2
 
-* gate load of the pump and ring on each bias line
+* gate load of the pump and ring on nbias
 Cload_n nbias 0 30f
-Cload_p pbias vdd 30f
 
 * C1 plus C2 behind the clamp, stood in by 1 kohm
 Rclamp vmid vmid_load 1k
@@ -37,14 +33,11 @@ Cvmid vmid_load 0 {9.5625p*cap_scale}
 
 .meas tran i_off_na avg par('-1e9*i(Vsupply)') from=5n to=19n
 .meas tran i_unit_n_ua find par('-1e6*i(Vsense_n)') at=1.5u
-.meas tran i_unit_p_ua find par('1e6*i(Vsense_p)') at=1.5u
 .meas tran nbias_v find v(nbias) at=1.5u
-.meas tran pbias_v find v(pbias) at=1.5u
 .meas tran vmid_v find v(vmid_load) at=1.5u
 .meas tran vmid_err_mv find par('1e3*(v(vmid_load)-vdd/2)') at=1.5u
 .meas tran i_vdd_ua avg par('-1e6*i(Vsupply)') from=1.3u to=1.5u
 .meas tran t_unit_n when par('-i(Vsense_n)/3.6u')=1 cross=1
-.meas tran t_unit_p when par('i(Vsense_p)/3.6u')=1 cross=1
 .meas tran t_bias_ns param='(t_unit_n-20.02n)*1e9'
 
 .control

@@ -3,15 +3,12 @@ cp bench: pulsed up and down currents, aligned net charge, disabled leakage
 .options method=trap rshunt=1e13
 .param vmid={vdd/2}
 
-* supplies and stand-in bias diodes, 4 uA each (8 uA is taken off the pump power)
+* supplies and stand-in bias diode, 4 uA (taken off the pump power)
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 Inref vdd nbias 4u
 Nnb1 nbias nbias nbm 0 nmos_lvt l=20n nfin=2
 Nnb2 nbm nbias 0 0 nmos_lvt l=20n nfin=2
-Ipref pbias 0 4u
-Npb1 pbias pbias pbm vdd pmos_lvt l=20n nfin=2
-Npb2 pbm pbias vdd vdd pmos_lvt l=20n nfin=2
 
 * control voltage held by a source, its current is the pump output
 Vvc vctrl 0 {vmid}
@@ -60,7 +57,7 @@ Cw_dn dn 0 {1f*wire_scale}
 Cw_dnb dnb 0 {1f*wire_scale}
 Cw_vctrl vctrl 0 {1f*wire_scale}
 
-Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 en nbias pbias vctrl cp
+Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 en nbias vctrl cp
 
 .control
 set num_threads=1
@@ -99,7 +96,7 @@ foreach code 8 15
     let i_dn = -q_dn/500p*1e6
     let mism = 200*(i_up-i_dn)/(i_up+i_dn)
     let offset_ps = q_net/(0.5*(i_up+i_dn)*1e-6)*1e12
-    let power_uw = (-idd_idle-8e-6)*v(vdd)[0]*1e6
+    let power_uw = (-idd_idle-4e-6)*v(vdd)[0]*1e6
     echo "i_up_ua_$name = $&i_up"
     echo "i_dn_ua_$name = $&i_dn"
     echo "mismatch_pct_$name = $&mism"

@@ -49,13 +49,13 @@ def vco_deck(corner, range_code, band_code, vctrl, stop=6e-9):
     return f"""vco tuning run
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 {{vdd}}
-Xbias vdd 0 vdd nbias pbias vmid bias
+Xbias vdd 0 vdd nbias vmid bias
 Vctrl vctrl_src 0 {vctrl}
 Rctrl vctrl_src vctrl 1k
 Xvco vdd 0 vctrl {band} range1 range0 vdd nbias osc oscb vco
 {code_sources('band', band_code, 6, corner.vdd)}{code_sources('range', range_code, 2, corner.vdd)}
 * the pump shares nbias and is idle with up and down low, as in the loop before the first compare
-Xcp vdd 0 0 vdd 0 vdd icp3 icp2 icp1 icp0 range1 range0 vdd nbias pbias vctrl cp
+Xcp vdd 0 0 vdd 0 vdd icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 {code_sources('icp', 8, 4, corner.vdd)}
 * next stages as loads
 Xdiv2 vdd 0 osc vdd half halfb div2
@@ -80,8 +80,8 @@ def pump_deck(corner, range_code, icp_code, vctrl):
     return f"""pump current run
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 {{vdd}}
-Xbias vdd 0 vdd nbias pbias vmid bias
-Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias pbias vctrl cp
+Xbias vdd 0 vdd nbias vmid bias
+Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 Vout vctrl 0 {vctrl}
 Vup up 0 {{up_level}}
 Vupb upb 0 {{vdd-up_level}}
@@ -122,7 +122,7 @@ def pump_offset_deck(corner, seed, sigma, range_code, icp_code, vctrl):
 .param vt_sigma={sigma}
 Vdd vdd 0 {{vdd}}
 Vbench vbench 0 {{vdd}}
-Xbias vdd 0 vdd nbias pbias vmid bias
+Xbias vdd 0 vdd nbias vmid bias
 
 * ref and fb from one source, each through 100 ohm and its own inverter pair, so they are aligned
 Vclk clk_src 0 PULSE(0 {{vdd}} 1n 15p 15p 1.985n 4n)
@@ -140,7 +140,7 @@ Cw_ref ref 0 {{1f*wire_scale}}
 Cw_fb fb 0 {{1f*wire_scale}}
 
 Xpfd vdd 0 ref fb 0 up upb dn dnb early late pfd
-Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias pbias vctrl cp
+Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 {code_sources('icp', icp_code, 4, corner.vdd)}{code_sources('range', range_code, 2, corner.vdd)}
 * the filter holds vctrl at the lock point over a few cycles, so a source stands in for it
 Vout vctrl 0 {vctrl:.6f}

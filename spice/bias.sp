@@ -1,5 +1,5 @@
-* Bias: beta multiplier plus Vgs/R correction, filtered nbias and pbias, vmid buffer
-.subckt bias vdd vss en nbias pbias vmid
+* Bias: beta multiplier plus Vgs/R correction, filtered nbias, vmid buffer
+.subckt bias vdd vss en nbias vmid
 
 * enable buffers
 Nen_b_p en_b en vdd vdd pmos_lvt l=20n nfin=2
@@ -43,25 +43,17 @@ Nsum_ctat2 sum_ctat pctat vdd vdd pmos_lvt l=20n nfin=2
 Nout_diode1 nbias_raw nbias_raw out_mid vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
 Nout_diode2 out_mid nbias_raw vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
 
-* pbias diode fed by one unit NMOS stack
-Npsink1 pbias_raw nbias_raw psink_mid vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
-Npsink2 psink_mid nbias_raw vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
-Npdiode1 pbias_raw pbias_raw pdiode_mid vdd pmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
-Npdiode2 pdiode_mid pbias_raw vdd vdd pmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
 
-* power-down clamps; none on the filtered outputs, whose off leakage through 4 Mohm would pull the unit current down 10 % when hot
+* power-down clamps; none on the filtered output, whose off leakage through 4 Mohm would pull the unit current down 10 % when hot
 Noff_pcore pcore en vdd vdd pmos_lvt l=20n nfin=1
 Noff_pctat pctat en vdd vdd pmos_lvt l=20n nfin=1
 Noff_gate gate_n en_b vss vss nmos_lvt l=20n nfin=1
 Noff_sense sense en_b vss vss nmos_lvt l=20n nfin=1
 Noff_nraw nbias_raw en_b vss vss nmos_lvt l=20n nfin=1
-Noff_praw pbias_raw en vdd vdd pmos_lvt l=20n nfin=1
 
 * output low-pass, 1 us at tt and 0.64 us at ff (under 250 kHz); small C so the bypass charges it in tens of ns
 Rfilter_n nbias_raw nbias {4Meg*res_scale}
 Cfilter_n nbias vss {0.25p*cap_scale}
-Rfilter_p pbias_raw pbias {4Meg*res_scale}
-Cfilter_p pbias vdd {0.25p*cap_scale}
 
 * filter bypass for about 100 ns after en rises
 Rdelay en_buf delayed {144k*res_scale}
@@ -76,8 +68,6 @@ Nbypass_inv_p bypass bypass_b vdd vdd pmos_lvt l=20n nfin=1
 Nbypass_inv_n bypass bypass_b vss vss nmos_lvt l=20n nfin=1
 Nbypass_nn nbias_raw bypass nbias vss nmos_lvt l=20n nfin=2
 Nbypass_np nbias_raw bypass_b nbias vdd pmos_lvt l=20n nfin=2
-Nbypass_pn pbias_raw bypass pbias vss nmos_lvt l=20n nfin=2
-Nbypass_pp pbias_raw bypass_b pbias vdd pmos_lvt l=20n nfin=2
 
 * vmid reference divider, switched off with en; the top device is an always-on match for the bottom switch, and it keeps vref defined when en is low
 Ndiv_top_sw div_top vss vdd vdd pmos_lvt l=20n nfin=4
@@ -116,9 +106,6 @@ Cw_sum_ptat sum_ptat vss {0.15f*wire_scale}
 Cw_sum_ctat sum_ctat vss {0.15f*wire_scale}
 Cw_nbias_raw nbias_raw vss {0.15f*wire_scale}
 Cw_out_mid out_mid vss {0.15f*wire_scale}
-Cw_pbias_raw pbias_raw vss {0.15f*wire_scale}
-Cw_psink_mid psink_mid vss {0.15f*wire_scale}
-Cw_pdiode_mid pdiode_mid vss {0.15f*wire_scale}
 Cw_delayed delayed vss {0.15f*wire_scale}
 Cw_delayed_b delayed_b vss {0.15f*wire_scale}
 Cw_bypass_b bypass_b vss {0.15f*wire_scale}

@@ -1,6 +1,5 @@
 * current-steering charge pump with a dump-node balancing amplifier
-.subckt cp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 en nbias pbias vctrl
-* pbias is left unused because the balancing loop sets the source array.
+.subckt cp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 en nbias vctrl
 
 * range reference, 7:3:7 fins give 0.7 + 0.3 + 0.7 units of 20 uA
 Nrbase1 rtop nbias rbase_m vss nmos_lvt l=20n nfin=7

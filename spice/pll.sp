@@ -4,11 +4,11 @@
 + bias_en cp_en clamp hold osc_en div_rst_n pfd_rst buf_en vctrl
 
 * bias
-Xbias vdd vss bias_en nbias pbias vmid bias
+Xbias vdd vss bias_en nbias vmid bias
 
 * detector and pump
 Xpfd vdd vss ref fb pfd_rst up upb dn dnb early late pfd
-Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 cp_en nbias pbias vctrl cp
+Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 cp_en nbias vctrl cp
 
 * filter
 Xlpf vdd vss vctrl vmid hold clamp lpf
@@ -25,7 +25,6 @@ Xbuf vdd vss oscb buf_en clk_out outbuf
 
 * wires between blocks
 Cw_nbias nbias vss {1f*wire_scale}
-Cw_pbias pbias vss {1f*wire_scale}
 Cw_vmid vmid vss {1f*wire_scale}
 Cw_up up vss {1f*wire_scale}
 Cw_upb upb vss {1f*wire_scale}
