@@ -2,19 +2,25 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-.PHONY: all cosim test loop signoff clean
+.PHONY: all setup cosim test loop signoff clean
 
 all: cosim
 
+# installs missing tools and Python packages; every target below starts with it
+setup:
+	PYTHON=$(PYTHON) bash scripts/setup.sh
+
 include rtl/Makefile.cosim
 
-test: cosim
+$(COSIM_LIB): | setup
+
+test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
-loop: cosim
+loop: setup cosim
 	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
 
-signoff: cosim
+signoff: setup cosim
 	$(SIGNOFF) run signoff/pll.toml
 
 clean:
