@@ -15,7 +15,7 @@ instead of a cold lock.
   │  early,late ─► pll_ctrl      │ lpf R C1 C2 │    ┌──────┐  ┌──────────┐
   └──────────────────────────────│ hold clamp  │ fb◄│ divn │◄─│ div2     │
                                  └─────────────┘    │ 6-12 │  │ TSPC     │
- ┌──────┐ nbias pbias vmid                          └──────┘  └──────────┘
+ ┌──────┐ nbias vmid                                └──────┘  └──────────┘
  │ bias │──────► cp, vco, lpf
  └──────┘
  pll_ctrl (SystemVerilog, ref domain): registers, start-up and standby sequencing, lock monitor
@@ -85,28 +85,33 @@ Rows of the specification that are not met or not built yet are listed, each wit
 
 ## Set-up
 
-The project needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Python 3.11 with the packages that
-`.ci/run` installs, the ASAP7 kit under `$PDK_ROOT`, and the sign-off command `signoff`. `signoff run`
-judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is signed off.
-SIGNOFF OPEN means that everything that failed is on the pending list.
-
-Run the closed loop at the typical corner (block runs, then the transistor loop with the logic in d_cosim):
+Two commands do all the set-up on a fresh machine. Run the closed loop at the typical corner (block runs,
+then the transistor loop with the logic in d_cosim):
 
     make loop
 
-Run the tests (measurements, the logic's cocotb cases):
+Run the tests (measurements, the model, the logic's cocotb cases):
 
     make test
 
-`make signoff` runs the whole sign-off, and `bash .ci/run` does what CI does.
+Both start with `make setup` (`scripts/setup.sh`), which `.ci/run` calls too. It installs each missing tool
+(ngspice, Verilator, Icarus Verilog, make, g++, patch) from Debian's packages with apt-get, and NumPy, SciPy,
+python-control, Matplotlib, cocotb 2.1.0 and pytest with pip when they can't be imported. Two things that the
+project needs come from no package, and setup stops with a plain message when either is missing: the ASAP7
+kit under `$PDK_ROOT`, and the sign-off command `signoff`. The figures here were made with ngspice 45 and
+Verilator 5.046, and d_cosim with a Verilator library needs an ngspice that has `vlnggen`.
+
+`signoff run` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that everything that failed is on the pending list. `make signoff` runs the
+whole sign-off, and `bash .ci/run` does what CI does.
 
 ## Blocks
 
 | Block | File | Ports | Function |
 |---|---|---|---|
-| bias | `spice/bias.sp` | vdd vss en nbias pbias vmid | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias and pbias low-passed by 4 MΩ and 0.25 pF (about 160 kHz at tt) with a start-up bypass, vmid follower |
+| bias | `spice/bias.sp` | vdd vss en nbias vmid | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias low-passed by 4 MΩ and 0.25 pF (about 160 kHz at tt) with a start-up bypass, vmid follower |
 | pfd | `spice/pfd.sp` | vdd vss ref fb rst up upb dn dnb early late | tri-state detector with NAND reset, rst holds it cleared, early and late flag a lead of more than about 60 to 120 ps by corner (detector testbench) |
-| cp | `spice/cp.sp` | vdd vss up upb dn dnb icp[3:0] range[1:0] en nbias pbias vctrl | current steering into a dump node held at vctrl, Icp = code × 4 µA × range factor from repeated unit stacks |
+| cp | `spice/cp.sp` | vdd vss up upb dn dnb icp[3:0] range[1:0] en nbias vctrl | current steering into a dump node held at vctrl, Icp = code × 4 µA × range factor from repeated unit stacks |
 | lpf | `spice/lpf.sp` | vdd vss vctrl vmid hold clamp | R, C1, C2 with an NMOS switch at C1's bottom plate (hold) and clamps to vmid (clamp) |
 | vco | `spice/vco.sp` | vdd vss vctrl band[5:0] range[1:0] en nbias out outb | three starved stages, 6-bit binary MOS band capacitors, range 0.7, 1.0, 1.4 or 1.7 of the fixed current |
 | div2 | `spice/div2.sp` | vdd vss clk rstn q qb | TSPC divide-by-2, held with q low in reset |
