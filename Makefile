@@ -23,5 +23,10 @@ loop: setup cosim
 signoff: setup cosim
 	$(SIGNOFF) run signoff/pll.toml
 
+# ring tuning at tt for the logic bench's plant, from the vco testbench (about 8 minutes of CPU)
+.PHONY: tuning-table
+tuning-table: setup
+	$(PYTHON) tests/cases/make_ring_tuning.py
+
 clean:
 	rm -rf build

@@ -8,6 +8,8 @@ REFERENCE_HZ = 250e6
 
 PRECHARGE_CYCLES = 64
 SETTLE_CYCLES = 8
+# each count crosses from the fb_clk domain in a fixed slot, so a search always takes the same time
+HANDOVER_CYCLES = 8
 COARSE_WINDOW = 32
 FINE_WINDOW = 64
 LOCK_CYCLES = 64
@@ -62,7 +64,7 @@ def calibrate(count):
 
     def measure(range_code, band_code, window):
         nonlocal cycles
-        cycles += SETTLE_CYCLES + window
+        cycles += SETTLE_CYCLES + window + HANDOVER_CYCLES
         value = count(range_code, band_code, window)
         if not isinstance(value, int) or value < 0:
             raise ValueError(f"count gave {value!r} for range {range_code} band {band_code}")

@@ -1,4 +1,5 @@
-"""cocotb cases for pll_ctrl: reset, registers, manual start, lock monitor, standby."""
+"""cocotb cases for pll_ctrl on a feedback clock of fixed period: reset, registers, manual start, lock
+monitor, standby, and the search's sequencing."""
 
 import cocotb
 from cocotb.clock import Clock
@@ -180,12 +181,12 @@ async def registers_and_refused_ndiv(dut):
     await bench.write(ADDR_CTRL, CTRL_MANUAL | CTRL_RESTART)
     assert await bench.read_register(ADDR_CTRL) == CTRL_MANUAL
 
-    # automatic mode owns BAND and, in this cut, keeps the loop idle
+    # automatic mode owns BAND and starts a search at range 10, band 32, pump off
     await bench.write(ADDR_CTRL, CTRL_ENABLE)
     await bench.write(ADDR_BAND, 0x9f)
-    assert (read(dut.range), read(dut.band)) == (1, 32)
+    assert (read(dut.range), read(dut.band)) == (2, 32)
     await bench.cycles(4)
-    assert (read(dut.osc_en), read(dut.div_rst_n), read(dut.cp_en), read(dut.pfd_rst)) == (0, 0, 0, 1)
+    assert (read(dut.osc_en), read(dut.div_rst_n), read(dut.clamp), read(dut.cp_en), read(dut.pfd_rst)) == (1, 1, 1, 0, 1)
     assert not await bench.read_register(ADDR_STATUS) & STATUS_CAL_DONE
 
     await bench.write(ADDR_CTRL, CTRL_MANUAL)
@@ -404,3 +405,110 @@ async def cold_standby_needs_full_count(dut):
     await bench.until_lock()
     pump_on = bench.first("cp_en", 1, wake_time)
     assert bench.first("lock", 1, wake_time) - pump_on == 63 * REF_PERIOD_PS + REF_PERIOD_PS // 2
+
+
+# With fb_clk at exactly the reference period every window counts its own length, so the search keeps
+# range 11, clears every band bit and then keeps band 1 over band 0 on the tie (64 + 64 is not below 128).
+SEARCH_CYCLES = 64 + 2 * (8 + 32 + 8) + 3 * (8 + 32 + 8) + 4 * (8 + 64 + 8)
+
+
+async def automatic_start(bench, half_n=10):
+    await bench.write(ADDR_NDIV, half_n)
+    await bench.write(ADDR_CTRL, CTRL_ENABLE)
+
+
+@cocotb.test()
+async def search_on_fixed_feedback(dut):
+    bench = Bench(dut)
+    await bench.start()
+    bench.watch("clamp", "div_rst_n", "cp_en", "lock")
+    await automatic_start(bench)
+    await bench.cycles(SEARCH_CYCLES + 4)
+
+    clamp_on = bench.first("clamp", 1)
+    clamp_off = bench.first("clamp", 0, clamp_on)
+    assert (clamp_off - clamp_on) / REF_PERIOD_PS == SEARCH_CYCLES
+    assert bench.first("div_rst_n", 0, clamp_on) == clamp_off, "divider not restarted as the clamp opens"
+    assert bench.first("div_rst_n", 1, clamp_off) == clamp_off + REF_PERIOD_PS
+    assert bench.first("cp_en", 1) == clamp_off + REF_PERIOD_PS + REF_PERIOD_PS // 2
+    assert (read(dut.range), read(dut.band), read(dut.cal_fail)) == (3, 1, 0)
+    status = await bench.read_register(ADDR_STATUS)
+    assert status & STATUS_CAL_DONE and not status & STATUS_CAL_FAIL
+
+    await bench.until_lock()
+    assert bench.first("lock", 1) - bench.first("cp_en", 1) == 63 * REF_PERIOD_PS + REF_PERIOD_PS // 2
+
+
+@cocotb.test()
+async def sleep_during_search_searches_again(dut):
+    bench = Bench(dut)
+    await bench.start()
+    bench.watch("clamp", "cp_en")
+    await automatic_start(bench)
+    await bench.cycles(200)
+    dut.sleep.value = 1
+    await bench.cycles(20)
+    assert (read(dut.clamp), read(dut.osc_en), read(dut.hold), read(dut.cp_en)) == (0, 0, 1, 0)
+    assert not bench.first("cp_en", 1)
+
+    wake = now_ps()
+    dut.sleep.value = 0
+    await bench.cycles(4)
+    clamp_on = bench.first("clamp", 1, wake)
+    assert clamp_on is not None and (read(dut.range), read(dut.band)) == (2, 32), "no fresh search on wake"
+    await bench.cycles(SEARCH_CYCLES)
+    assert (bench.first("clamp", 0, clamp_on) - clamp_on) / REF_PERIOD_PS == SEARCH_CYCLES
+
+
+@cocotb.test()
+async def ndiv_write_in_standby_searches_on_wake(dut):
+    bench = Bench(dut)
+    await bench.start()
+    bench.watch("clamp")
+    await automatic_start(bench)
+    await bench.until_lock(limit=SEARCH_CYCLES + 100)
+    dut.sleep.value = 1
+    await bench.cycles(10)
+    await bench.write(ADDR_NDIV, 11)
+    assert not await bench.read_register(ADDR_STATUS) & STATUS_CAL_DONE
+    assert not read(dut.clamp) and not read(dut.osc_en), "searched while asleep"
+
+    wake = now_ps()
+    dut.sleep.value = 0
+    await bench.cycles(4)
+    assert bench.first("clamp", 1, wake) is not None, "no search on wake after the NDIV write"
+
+
+@cocotb.test()
+async def refused_ndiv_leaves_the_loop(dut):
+    bench = Bench(dut)
+    await bench.start()
+    bench.watch("clamp")
+    await automatic_start(bench)
+    await bench.until_lock(limit=SEARCH_CYCLES + 100)
+    searched = bench.first("clamp", 0)
+    await bench.write(ADDR_NDIV, 13)
+    await bench.cycles(4)
+    assert read(dut.lock) and not read(dut.clamp) and read(dut.ndiv) == 10
+    assert bench.first("clamp", 1, searched) is None
+
+
+@cocotb.test()
+async def manual_to_automatic_searches(dut):
+    bench = Bench(dut)
+    await bench.start()
+    bench.watch("clamp")
+    await bench.manual_start()
+    await bench.until_lock()
+    switched = now_ps()
+    await bench.write(ADDR_CTRL, CTRL_ENABLE)
+    await bench.cycles(2)
+    assert read(dut.clamp) and not read(dut.cp_en) and not read(dut.lock)
+    assert bench.first("clamp", 1, switched) is not None
+
+    # and back: manual codes run the loop again at once, with the search's codes writable
+    await bench.write(ADDR_CTRL, CTRL_ENABLE | CTRL_MANUAL)
+    await bench.cycles(3)
+    assert not read(dut.clamp) and read(dut.cp_en)
+    await bench.write(ADDR_BAND, 0x60)
+    assert (read(dut.range), read(dut.band)) == (1, 32)

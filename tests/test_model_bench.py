@@ -1,0 +1,97 @@
+import importlib.util
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "bench"))
+
+from pllbench import modelbench  # noqa: E402
+from pllbench.spice import SimulationError  # noqa: E402
+
+
+def test_kick_source_carries_the_charge_at_each_kick():
+    period = 200e-12
+    text = modelbench.kick_source(1e-15, period)
+    values = [float(value) for value in re.findall(r"[-+0-9.e]+", text)]
+    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    assert np.trapezoid(currents, times) == pytest.approx(modelbench.KICKS * 1e-15, rel=1e-6)
+    starts = times[1::3]
+    assert starts == pytest.approx(modelbench.kick_times(period), abs=1e-17)
+    # each kick sits one step later in its cycle than the one before
+    phases = ((starts - modelbench.WARM_UP_S) / period) % 1
+    assert np.diff(phases) == pytest.approx(np.full(modelbench.KICKS - 1, 1 / modelbench.KICKS), abs=1e-6)
+
+
+def test_settle_time_of_a_known_step():
+    time_s = np.linspace(0, 1e-6, 1001)
+    values = 0.35 * (1 - np.exp(-time_s / 50e-9))
+    expected = -50e-9 * np.log(2e-3 / 0.35)
+    assert modelbench.settle_time(time_s, values, 0.35, 2e-3) == pytest.approx(expected, abs=1.1e-9)
+
+
+def test_settle_time_fails_when_the_run_ends_first():
+    time_s = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(SimulationError):
+        modelbench.settle_time(time_s, time_s * 1e5, 0.35, 2e-3)
+
+
+def test_read_columns_reads_and_refuses(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" frequency onoise_spectrum\n 1e3 2e-9\n 1e4 1e-9\n")
+    table = modelbench.read_columns(good, "frequency")
+    assert table["onoise_spectrum"] == pytest.approx([2e-9, 1e-9])
+    with pytest.raises(SimulationError):
+        modelbench.read_columns(tmp_path / "missing.txt", "frequency")
+    ragged = tmp_path / "ragged.txt"
+    ragged.write_text(" frequency onoise_spectrum\n 1e3 2e-9\n 1e4\n")
+    with pytest.raises(SimulationError):
+        modelbench.read_columns(ragged, "frequency")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(" frequency onoise_spectrum\n 1e3 nan\n 1e4 1e-9\n")
+    with pytest.raises(SimulationError):
+        modelbench.read_columns(garbled, "frequency")
+    with pytest.raises(SimulationError):
+        modelbench.read_columns(good, "time")
+
+
+def test_table_goes_through_the_plot_reader(tmp_path):
+    offsets = np.logspace(4, 8, 5)
+    rows = {"ring": np.full(5, 2e-9), "pump": np.full(5, 2e-12)}
+    path = tmp_path / "phase_noise.txt"
+    modelbench.write_table(path, offsets, rows)
+    spec = importlib.util.spec_from_file_location("plot_phase_noise", ROOT / "doc" / "plots" / "plot_phase_noise.py")
+    plot = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(plot)
+    table = plot.read(path)
+    assert table["ring"] == pytest.approx(np.full(5, -90.0), abs=1e-3)
+    assert table["pump"] == pytest.approx(np.full(5, -120.0), abs=1e-3)
+    assert table["total"] == pytest.approx(np.full(5, 10 * np.log10(1e-9 + 1e-12)), abs=1e-3)
+
+
+def test_cold_lock_at_another_divider_uses_its_band_gain_and_code():
+    from model.timeloop import LoopParameters
+
+    def tuning(range_code, band_code, vctrl):
+        return 3.1e9 * (1 + 0.35 * range_code) * (1 - 0.012 * band_code) + 1.8e9 * (vctrl - 0.35)
+
+    calls = []
+
+    def counted(range_code, band_code, vctrl):
+        calls.append((range_code, band_code, round(vctrl, 6)))
+        return tuning(range_code, band_code, vctrl)
+
+    blocks = {"vco_frequency": counted, "vmid_v": 0.35, "icp_a": 24e-6, "icp_code": 8}
+    parameters = LoopParameters(kvco_hz_per_v=2.4e9, icp_a=24e-6, r=11e3, c1=9e-12, c2=0.5625e-12, r_hold=360)
+    lock, other = modelbench.cold_lock_other(parameters, blocks, 6, 35e-9)
+    assert other.n == 12
+    assert other.kvco_hz_per_v == pytest.approx(1.8e9, rel=1e-9)
+    assert other.icp_a == pytest.approx(24e-6 * 5 / 8, rel=1e-12)
+    assert abs(other.f_lock_band_hz - 3e9) < 0.04 * 3e9
+    assert lock.total_s == pytest.approx(35e-9 + (lock.calibration_cycles + lock.acquisition_cycles) * 4e-9)
+    # every distinct run is made once
+    assert len(calls) == len(set(calls))
