@@ -1,4 +1,4 @@
-bias testbench: unit currents, start-up from en, vmid settling, supply current
+bias testbench: unit currents, start-up from en, nbias and vmid settling, supply current
 .param vt_sigma=0
 
 Vsupply vdd 0 {vdd}
@@ -34,11 +34,10 @@ Cvmid vmid_load 0 {9.5625p*cap_scale}
 .meas tran i_off_na avg par('-1e9*i(Vsupply)') from=5n to=19n
 .meas tran i_unit_n_ua find par('-1e6*i(Vsense_n)') at=1.5u
 .meas tran nbias_v find v(nbias) at=1.5u
+.meas tran filter_left_uv find par('1e6*(v(xbias.nbias_raw)-v(nbias))') at=1.5u
 .meas tran vmid_v find v(vmid_load) at=1.5u
 .meas tran vmid_err_mv find par('1e3*(v(vmid_load)-vdd/2)') at=1.5u
 .meas tran i_vdd_ua avg par('-1e6*i(Vsupply)') from=1.3u to=1.5u
-.meas tran t_unit_n when par('-i(Vsense_n)/3.6u')=1 cross=1
-.meas tran t_bias_ns param='(t_unit_n-20.02n)*1e9'
 
 .control
 set num_threads=1
@@ -48,5 +47,18 @@ let vmid_error = abs(v(vmid_load)-vfinal)
 meas tran t_vmid_last when vmid_error=0.002 cross=last
 let t_vmid_settle_ns = (t_vmid_last-20.02e-9)*1e9
 print t_vmid_settle_ns
+
+* unit current up to 3.6 uA; a .meas param here is evaluated twice and fails the second time
+let unit_share = -i(vsense_n)/3.6e-6
+meas tran t_unit_n when unit_share=1 cross=1
+let t_bias_ns = (t_unit_n-20.02e-9)*1e9
+print t_bias_ns
+
+* nbias within 1 % of its final value, as cold lock counts it
+let nbias_final = v(nbias)[length(v(nbias))-1]
+let nbias_error = abs(v(nbias)-nbias_final)/nbias_final
+meas tran t_nbias_last when nbias_error=0.01 cross=last
+let t_nbias_settle_ns = (t_nbias_last-20.02e-9)*1e9
+print t_nbias_settle_ns
 .endc
 .end

@@ -36,28 +36,44 @@ Ninject_en inject en_b vdd vdd pmos_lvt l=20n nfin=1
 Ninject gate_n start_b inject vdd pmos_lvt l=20n nfin=1
 
 * sum of both parts into the nbias diode
-Nsum_ptat1 nbias_raw pcore sum_ptat vdd pmos_lvt l=20n nfin=2
-Nsum_ptat2 sum_ptat pcore vdd vdd pmos_lvt l=20n nfin=2
-Nsum_ctat1 nbias_raw pctat sum_ctat vdd pmos_lvt l=20n nfin=2
-Nsum_ctat2 sum_ctat pctat vdd vdd pmos_lvt l=20n nfin=2
-Nout_diode1 nbias_raw nbias_raw out_mid vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
-Nout_diode2 out_mid nbias_raw vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+* Four units, so that the bypass charges Cfilter_n in about 150 ns. The filter settles onto this same
+* diode, so a mismatch of the diode leaves no step on nbias when the bypass opens.
+Nsum_ptat1 nbias_raw pcore sum_ptat vdd pmos_lvt l=20n nfin=8
+Nsum_ptat2 sum_ptat pcore vdd vdd pmos_lvt l=20n nfin=8
+Nsum_ctat1 nbias_raw pctat sum_ctat vdd pmos_lvt l=20n nfin=8
+Nsum_ctat2 sum_ctat pctat vdd vdd pmos_lvt l=20n nfin=8
+Nout_diode1 nbias_raw nbias_raw out_mid vss nmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)}
+Nout_diode2 out_mid nbias_raw vss vss nmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)}
 
+* vmid follower tail bias, one unit apart from nbias_raw so that the filter's charge does not slow the precharge
+Ntail_ptat1 tail_bias pcore tail_ptat vdd pmos_lvt l=20n nfin=2
+Ntail_ptat2 tail_ptat pcore vdd vdd pmos_lvt l=20n nfin=2
+Ntail_ctat1 tail_bias pctat tail_ctat vdd pmos_lvt l=20n nfin=2
+Ntail_ctat2 tail_ctat pctat vdd vdd pmos_lvt l=20n nfin=2
+Ntail_diode1 tail_bias tail_bias tail_diode_mid vss nmos_lvt l=20n nfin=2
+Ntail_diode2 tail_diode_mid tail_bias vss vss nmos_lvt l=20n nfin=2
 
-* power-down clamps; none on the filtered output, whose off leakage through 4 Mohm would pull the unit current down 10 % when hot
+* power-down clamps; none on the filtered output, whose off leakage through 8 Mohm would pull the unit current down when hot
 Noff_pcore pcore en vdd vdd pmos_lvt l=20n nfin=1
 Noff_pctat pctat en vdd vdd pmos_lvt l=20n nfin=1
 Noff_gate gate_n en_b vss vss nmos_lvt l=20n nfin=1
 Noff_sense sense en_b vss vss nmos_lvt l=20n nfin=1
 Noff_nraw nbias_raw en_b vss vss nmos_lvt l=20n nfin=1
+Noff_tail tail_bias en_b vss vss nmos_lvt l=20n nfin=1
 
-* output low-pass, 1 us at tt and 0.64 us at ff (under 250 kHz); small C so the bypass charges it in tens of ns
-Rfilter_n nbias_raw nbias {4Meg*res_scale}
-Cfilter_n nbias vss {0.25p*cap_scale}
+* output low-pass, 40 us at tt (4 kHz)
+* The ring's frequency moves about 20 times more with nbias than with vctrl, so the resistor's own
+* 4kTR has to be filtered far below the loop bandwidth. Above the corner the line's noise goes as
+* 1/(C sqrt(R)), and 8 Mohm with 5 pF keeps the bias share of the jitter near 0.5 ps.
+* Gate leakage (about 6 pA) drops 50 uV here, but a bench's rshunt=1e10 draws about 100 pA through
+* the resistor and holds nbias 0.8 mV low, which slows the ring by about 1 %.
+Rfilter_n nbias_raw nbias {8Meg*res_scale}
+Cfilter_n nbias vss {5p*cap_scale}
 
-* filter bypass for about 100 ns after en rises
+* filter bypass for about 300 ns after en rises
 Rdelay en_buf delayed {144k*res_scale}
-Cdelay delayed vss {1p*cap_scale}
+* long enough for nbias to come within about 0.01 % of nbias_raw, because what is left then decays over 40 us
+Cdelay delayed vss {3p*cap_scale}
 Ndelay_inv1_p delayed_b delayed vdd vdd pmos_lvt l=20n nfin=1
 Ndelay_inv1_n delayed_b delayed vss vss nmos_lvt l=20n nfin=1
 Nbypass_nand_pa bypass_b en vdd vdd pmos_lvt l=20n nfin=1
@@ -66,8 +82,9 @@ Nbypass_nand_na bypass_b en nand_mid vss nmos_lvt l=20n nfin=1
 Nbypass_nand_nb nand_mid delayed_b vss vss nmos_lvt l=20n nfin=1
 Nbypass_inv_p bypass bypass_b vdd vdd pmos_lvt l=20n nfin=1
 Nbypass_inv_n bypass bypass_b vss vss nmos_lvt l=20n nfin=1
-Nbypass_nn nbias_raw bypass nbias vss nmos_lvt l=20n nfin=2
-Nbypass_np nbias_raw bypass_b nbias vdd pmos_lvt l=20n nfin=2
+* 8 fins each, so that the 15 uA charging current drops only a few mV across the pass gate
+Nbypass_nn nbias_raw bypass nbias vss nmos_lvt l=20n nfin=8
+Nbypass_np nbias_raw bypass_b nbias vdd pmos_lvt l=20n nfin=8
 
 * vmid reference divider, switched off with en; the top device is an always-on match for the bottom switch, and it keeps vref defined when en is low
 Ndiv_top_sw div_top vss vdd vdd pmos_lvt l=20n nfin=4
@@ -76,8 +93,8 @@ Rdiv_bottom vref div_bottom {250k*res_scale}
 Ndiv_bottom_sw div_bottom en vss vss nmos_lvt l=20n nfin=4
 
 * vmid follower, one stage; about 55 uA of tail slews C1 in under 100 ns
-Ntail1 tail nbias_raw tail_mid vss nmos_lvt l=20n nfin=28
-Ntail2 tail_mid nbias_raw vss vss nmos_lvt l=20n nfin=28
+Ntail1 tail tail_bias tail_mid vss nmos_lvt l=20n nfin=28
+Ntail2 tail_mid tail_bias vss vss nmos_lvt l=20n nfin=28
 Nin_ref ota_mirror vref tail vss nmos_lvt l=20n nfin=16
 Nin_fb vmid vmid tail vss nmos_lvt l=20n nfin=16
 Nload_diode ota_mirror ota_mirror vdd vdd pmos_lvt l=20n nfin=8
@@ -106,6 +123,10 @@ Cw_sum_ptat sum_ptat vss {0.15f*wire_scale}
 Cw_sum_ctat sum_ctat vss {0.15f*wire_scale}
 Cw_nbias_raw nbias_raw vss {0.15f*wire_scale}
 Cw_out_mid out_mid vss {0.15f*wire_scale}
+Cw_tail_bias tail_bias vss {0.15f*wire_scale}
+Cw_tail_ptat tail_ptat vss {0.15f*wire_scale}
+Cw_tail_ctat tail_ctat vss {0.15f*wire_scale}
+Cw_tail_diode_mid tail_diode_mid vss {0.15f*wire_scale}
 Cw_delayed delayed vss {0.15f*wire_scale}
 Cw_delayed_b delayed_b vss {0.15f*wire_scale}
 Cw_bypass_b bypass_b vss {0.15f*wire_scale}

@@ -2,35 +2,37 @@
 .subckt vco vdd vss vctrl band5 band4 band3 band2 band1 band0 range1 range0 en nbias out outb
 
 * master diode
-* 16 fins put vp near 0.4 V, which keeps both tuning devices in saturation over the window
-Npdiode vp vp vdd vdd pmos_slvt l=20n nfin=16
+* 128 fins put vp near 0.42 V, which keeps both tuning devices in saturation over the window
+* The reference branch carries 0.6 of a stage's starve current. Every stage copies the branch's own
+* noise, and its share of the jitter falls as the root of this current (about 2 ps at 5 GHz).
+Npdiode vp vp vdd vdd pmos_slvt l=20n nfin=128
 
 * fixed current from nbias
-* 14 units always, 6 more on range0, 14 more on range1 (0.7, 1.0, 1.4, 1.7 of 80 uA)
-Nbase_top vp nbias base_mid vss nmos_lvt l=20n nfin=28
-Nbase_bot base_mid nbias vss vss nmos_lvt l=20n nfin=28
-Nrange0_switch vp range0 range0_top vss nmos_lvt l=20n nfin=8
-Nrange0_top range0_top nbias range0_mid vss nmos_lvt l=20n nfin=12
-Nrange0_bot range0_mid nbias vss vss nmos_lvt l=20n nfin=12
-Nrange1_switch vp range1 range1_top vss nmos_lvt l=20n nfin=8
-Nrange1_top range1_top nbias range1_mid vss nmos_lvt l=20n nfin=28
-Nrange1_bot range1_mid nbias vss vss nmos_lvt l=20n nfin=28
+* 112 units always, 48 more on range0, 112 more on range1 (0.7, 1.0, 1.4, 1.7 of 640 uA)
+Nbase_top vp nbias base_mid vss nmos_lvt l=20n nfin=224
+Nbase_bot base_mid nbias vss vss nmos_lvt l=20n nfin=224
+Nrange0_switch vp range0 range0_top vss nmos_lvt l=20n nfin=64
+Nrange0_top range0_top nbias range0_mid vss nmos_lvt l=20n nfin=96
+Nrange0_bot range0_mid nbias vss vss nmos_lvt l=20n nfin=96
+Nrange1_switch vp range1 range1_top vss nmos_lvt l=20n nfin=64
+Nrange1_top range1_top nbias range1_mid vss nmos_lvt l=20n nfin=224
+Nrange1_bot range1_mid nbias vss vss nmos_lvt l=20n nfin=224
 
 * tuning transconductor
 * The nmos adds current as vctrl rises and the pmos, feeding vp, takes current away. The slope of
 * their sum stays within about 20 % across the window even though each device alone is
 * nearly off at one end of it. R is about half of each side's degeneration at vmid.
-Ntune_n vp vctrl tune_ns vss nmos_lvt l=20n nfin=1
-Rtune_n tune_ns vss {18k*res_scale}
-Ntune_p vp vctrl tune_ps vdd pmos_lvt l=20n nfin=1
-Rtune_p vdd tune_ps {18k*res_scale}
+Ntune_n vp vctrl tune_ns vss nmos_lvt l=20n nfin=8
+Rtune_n tune_ns vss {2.25k*res_scale}
+Ntune_p vp vctrl tune_ps vdd pmos_lvt l=20n nfin=8
+Rtune_p vdd tune_ps {2.25k*res_scale}
 
 * nmos starve bias
-Nmirror vn vp vdd vdd pmos_slvt l=20n nfin=16
-Nndiode vn vn vss vss nmos_slvt l=20n nfin=16
+Nmirror vn vp vdd vdd pmos_slvt l=20n nfin=128
+Nndiode vn vn vss vss nmos_slvt l=20n nfin=128
 
 * stage 1, nand with en
-* starve devices at 13.5 times the master diode
+* starve devices at 1.7 times the master diode
 Nstarve_p1 top1 vp vdd vdd pmos_slvt l=20n nfin=216
 * 160 slvt fins so the switches pass the starve current early in the input ramp
 Ninv_p1 ring1 ring3 top1 vdd pmos_slvt l=20n nfin=160
@@ -54,46 +56,67 @@ Nstarve_n3 bot3 vn vss vss nmos_slvt l=20n nfin=216
 
 * band capacitors on ring1
 * gate capacitor and its switch, 46 fins per code step; the switch grounds the channel
+* The keeper pulls the channel to vdd while the bit is low, so the off capacitor sits at a fixed level
+* instead of floating and drifting on leakage. Its fins (4, 2, then 1) take the largest channel to 90 %
+* of vdd in about 0.3 ns after the bit falls.
 Ncap5_1 band5_1 ring1 band5_1 vss nmos_lvt l=20n nfin=1472
 Nswitch5_1 band5_1 band5 vss vss nmos_lvt l=20n nfin=1472
+Nkeep5_1 band5_1 band5 vdd vdd pmos_lvt l=20n nfin=4
 Ncap4_1 band4_1 ring1 band4_1 vss nmos_lvt l=20n nfin=736
 Nswitch4_1 band4_1 band4 vss vss nmos_lvt l=20n nfin=736
+Nkeep4_1 band4_1 band4 vdd vdd pmos_lvt l=20n nfin=2
 Ncap3_1 band3_1 ring1 band3_1 vss nmos_lvt l=20n nfin=368
 Nswitch3_1 band3_1 band3 vss vss nmos_lvt l=20n nfin=368
+Nkeep3_1 band3_1 band3 vdd vdd pmos_lvt l=20n nfin=1
 Ncap2_1 band2_1 ring1 band2_1 vss nmos_lvt l=20n nfin=184
 Nswitch2_1 band2_1 band2 vss vss nmos_lvt l=20n nfin=184
+Nkeep2_1 band2_1 band2 vdd vdd pmos_lvt l=20n nfin=1
 Ncap1_1 band1_1 ring1 band1_1 vss nmos_lvt l=20n nfin=92
 Nswitch1_1 band1_1 band1 vss vss nmos_lvt l=20n nfin=92
+Nkeep1_1 band1_1 band1 vdd vdd pmos_lvt l=20n nfin=1
 Ncap0_1 band0_1 ring1 band0_1 vss nmos_lvt l=20n nfin=46
 Nswitch0_1 band0_1 band0 vss vss nmos_lvt l=20n nfin=46
+Nkeep0_1 band0_1 band0 vdd vdd pmos_lvt l=20n nfin=1
 
 * band capacitors on ring2
 Ncap5_2 band5_2 ring2 band5_2 vss nmos_lvt l=20n nfin=1472
 Nswitch5_2 band5_2 band5 vss vss nmos_lvt l=20n nfin=1472
+Nkeep5_2 band5_2 band5 vdd vdd pmos_lvt l=20n nfin=4
 Ncap4_2 band4_2 ring2 band4_2 vss nmos_lvt l=20n nfin=736
 Nswitch4_2 band4_2 band4 vss vss nmos_lvt l=20n nfin=736
+Nkeep4_2 band4_2 band4 vdd vdd pmos_lvt l=20n nfin=2
 Ncap3_2 band3_2 ring2 band3_2 vss nmos_lvt l=20n nfin=368
 Nswitch3_2 band3_2 band3 vss vss nmos_lvt l=20n nfin=368
+Nkeep3_2 band3_2 band3 vdd vdd pmos_lvt l=20n nfin=1
 Ncap2_2 band2_2 ring2 band2_2 vss nmos_lvt l=20n nfin=184
 Nswitch2_2 band2_2 band2 vss vss nmos_lvt l=20n nfin=184
+Nkeep2_2 band2_2 band2 vdd vdd pmos_lvt l=20n nfin=1
 Ncap1_2 band1_2 ring2 band1_2 vss nmos_lvt l=20n nfin=92
 Nswitch1_2 band1_2 band1 vss vss nmos_lvt l=20n nfin=92
+Nkeep1_2 band1_2 band1 vdd vdd pmos_lvt l=20n nfin=1
 Ncap0_2 band0_2 ring2 band0_2 vss nmos_lvt l=20n nfin=46
 Nswitch0_2 band0_2 band0 vss vss nmos_lvt l=20n nfin=46
+Nkeep0_2 band0_2 band0 vdd vdd pmos_lvt l=20n nfin=1
 
 * band capacitors on ring3
 Ncap5_3 band5_3 ring3 band5_3 vss nmos_lvt l=20n nfin=1472
 Nswitch5_3 band5_3 band5 vss vss nmos_lvt l=20n nfin=1472
+Nkeep5_3 band5_3 band5 vdd vdd pmos_lvt l=20n nfin=4
 Ncap4_3 band4_3 ring3 band4_3 vss nmos_lvt l=20n nfin=736
 Nswitch4_3 band4_3 band4 vss vss nmos_lvt l=20n nfin=736
+Nkeep4_3 band4_3 band4 vdd vdd pmos_lvt l=20n nfin=2
 Ncap3_3 band3_3 ring3 band3_3 vss nmos_lvt l=20n nfin=368
 Nswitch3_3 band3_3 band3 vss vss nmos_lvt l=20n nfin=368
+Nkeep3_3 band3_3 band3 vdd vdd pmos_lvt l=20n nfin=1
 Ncap2_3 band2_3 ring3 band2_3 vss nmos_lvt l=20n nfin=184
 Nswitch2_3 band2_3 band2 vss vss nmos_lvt l=20n nfin=184
+Nkeep2_3 band2_3 band2 vdd vdd pmos_lvt l=20n nfin=1
 Ncap1_3 band1_3 ring3 band1_3 vss nmos_lvt l=20n nfin=92
 Nswitch1_3 band1_3 band1 vss vss nmos_lvt l=20n nfin=92
+Nkeep1_3 band1_3 band1 vdd vdd pmos_lvt l=20n nfin=1
 Ncap0_3 band0_3 ring3 band0_3 vss nmos_lvt l=20n nfin=46
 Nswitch0_3 band0_3 band0 vss vss nmos_lvt l=20n nfin=46
+Nkeep0_3 band0_3 band0 vdd vdd pmos_lvt l=20n nfin=1
 
 * output buffers
 * first inverter is small to load ring3 lightly
