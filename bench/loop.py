@@ -1,32 +1,43 @@
 #!/usr/bin/env python3
-"""Closed-loop bench at 5 GHz: block runs choose the presets, then the whole transistor loop runs."""
+"""Model and closed-loop benches at 5 GHz: python3 bench/loop.py model|loop, run by signoff at one corner."""
 import os
 import sys
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
 
-from pllbench import measure, netlist
-from pllbench.loopfigures import loop_figures
-from pllbench.spice import Corner, SimulationError, finished, run_deck
+from model import sequence  # noqa: E402
+from pllbench import measure, netlist  # noqa: E402
+from pllbench.loopfigures import loop_figures, model_comparison  # noqa: E402
+from pllbench.pumpcodes import logic_pump_code, pump_code_table  # noqa: E402,F401
+from pllbench.spice import Corner, SimulationError, finished, run_deck  # noqa: E402
 
 REFERENCE_HZ = 250e6
-TARGET_HZ = 5e9
-N_DIVIDE = 20
-# Icp x Kvco of the plan's loop (32 uA at 2.3 GHz/V), which sets the crossover at 6.1 MHz
-LOOP_GAIN_PRODUCT = 32e-6 * 2.3e9
+HALF_N = 10
+TARGET_HZ = 2 * HALF_N * REFERENCE_HZ
+TUNING_STEP_V = 0.05
 
-CYCLES = int(os.environ.get("LOOP_CYCLES", "120"))
+CYCLES = int(os.environ.get("LOOP_CYCLES", "160"))
 PUMP_SEEDS = range(1, 21)
 PUMP_SIGMA = 0.015
 BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL") == "1"
-STEP_CYCLE = 12
-STEP_S = 100e-12
-MAX_STEP = os.environ.get("LOOP_MAX_STEP", "4p")
-STEPS = [MAX_STEP] + [step for step in ("2p", "1p") if float(step[:-1]) < float(MAX_STEP[:-1])]
-# block runs stop with "timestep too small" at 2 ps and above, so they keep to 1 ps
+LOOP_STEP = "4p"
+# Ring and pump runs stop with "timestep too small" at xbias.en_b at 2 and 4 ps, so they keep to 1 ps.
 BLOCK_STEP = "1p"
+# The loop's operating point at ss -40 C fails without a shunt on every node, and 1e12 is not enough.
+# The shunt slows the ring by 0.6 % at tt, so every block run carries it too and the presets match the loop.
+RSHUNT = "1e10"
+WORKERS = 3
+
+# The ring starts on en after 20 ps and is counted over cycles 6 to 16, which agree with cycles 100 to
+# 140 within 2 ppm now that every band capacitor's channel is held.
+RING_FIRST_RISE = 6
+RING_LAST_RISE = 16
+RING_STOP_S = 5.2e-9
 
 COSIM_LIBRARY = Path("build/cosim/pll_ctrl_cosim.so")
 INPUT_BITS = ["ref_clk", "fb_clk", "rst_n", "sleep", "early", "late", "reg_we",
@@ -34,6 +45,9 @@ INPUT_BITS = ["ref_clk", "fb_clk", "rst_n", "sleep", "early", "late", "reg_we",
 OUTPUT_BITS = ([f"band{i}" for i in range(6)] + ["range0", "range1"] + [f"icp{i}" for i in range(4)]
                + [f"m{i}" for i in range(4)]
                + ["cp_en", "clamp", "hold", "osc_en", "div_rst_n", "pfd_rst", "buf_en", "lock", "lol", "cal_fail"])
+
+ADDR_CTRL, ADDR_NDIV, ADDR_BAND = 0, 1, 3
+CTRL_ENABLE_MANUAL = 0b101
 
 
 def bits(value, width):
@@ -44,33 +58,43 @@ def code_sources(prefix, value, width, vdd):
     return "".join(f"V{prefix}{i} {prefix}{i} 0 {vdd if bit else 0}\n" for i, bit in enumerate(bits(value, width)))
 
 
-def vco_deck(corner, range_code, band_code, vctrl, stop=6e-9):
+# block decks
+
+def vco_deck(corner, range_code, band_code, vctrl, icp_code, stop):
     band = " ".join(f"band{i}" for i in reversed(range(6)))
     return f"""vco tuning run
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 {{vdd}}
 Xbias vdd 0 vdd nbias vmid bias
-Vctrl vctrl_src 0 {vctrl}
+Vctrl vctrl_src 0 {vctrl:.6f}
 Rctrl vctrl_src vctrl 1k
-Xvco vdd 0 vctrl {band} range1 range0 vdd nbias osc oscb vco
+* The ring starts from its stopped state, because with en high at the operating point it sits at its
+* mid-rail balance and the divide-by-2 on that level has no operating point at ss -40 C.
+Ven en_src 0 PWL(0 0 20p 0 40p {{vdd}})
+Ren en_src en 100
+Xvco vdd 0 vctrl {band} range1 range0 en nbias osc oscb vco
 {code_sources('band', band_code, 6, corner.vdd)}{code_sources('range', range_code, 2, corner.vdd)}
 * the pump shares nbias and is idle with up and down low, as in the loop before the first compare
 Xcp vdd 0 0 vdd 0 vdd icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
-{code_sources('icp', 8, 4, corner.vdd)}
+{code_sources('icp', icp_code, 4, corner.vdd)}
 * next stages as loads
 Xdiv2 vdd 0 osc vdd half halfb div2
 Xbuf vdd 0 oscb vdd clk_out outbuf
 Cload clk_out 0 10f
-.options method=trap
-.tran 1p {stop} 0 {BLOCK_STEP}
+.options method=trap rshunt={RSHUNT}
+.tran 1p {stop:.6e} 0 {BLOCK_STEP}
 .control
 run
-meas tran t_first when v(osc)={corner.vdd / 2} rise=6
-meas tran t_last when v(osc)={corner.vdd / 2} rise=16
 let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
-let f_hz = 10/(t_last - t_first)
-echo "f_hz = $&f_hz"
+let t_first = -1
+let t_last = -1
+meas tran t_first when v(osc)={corner.vdd / 2} rise={RING_FIRST_RISE}
+meas tran t_last when v(osc)={corner.vdd / 2} rise={RING_LAST_RISE}
+if t_first > 0 and t_last > t_first
+  let f_hz = {RING_LAST_RISE - RING_FIRST_RISE}/(t_last - t_first)
+  echo "f_hz = $&f_hz"
+end
 .endc
 .end
 """
@@ -89,6 +113,7 @@ Vdn dn 0 {{dn_level}}
 Vdnb dnb 0 {{vdd-dn_level}}
 {code_sources('icp', icp_code, 4, corner.vdd)}{code_sources('range', range_code, 2, corner.vdd)}
 .param up_level=0 dn_level=0
+.options rshunt={RSHUNT}
 .control
 alterparam up_level={corner.vdd}
 reset
@@ -144,7 +169,7 @@ Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 {code_sources('icp', icp_code, 4, corner.vdd)}{code_sources('range', range_code, 2, corner.vdd)}
 * the filter holds vctrl at the lock point over a few cycles, so a source stands in for it
 Vout vctrl 0 {vctrl:.6f}
-.options method=trap rshunt=1e10
+.options method=trap rshunt={RSHUNT}
 .tran 1p 12.6n 0 {BLOCK_STEP}
 .control
 run
@@ -154,6 +179,126 @@ meas tran charge integ i(vout) from=4.5n to=12.5n
 .endc
 .end
 """
+
+
+# block runs
+
+class BlockRuns:
+    """Ring and pump runs at the corner, each distinct run made once and shared by every caller."""
+
+    def __init__(self, corner, icp_code, workers=WORKERS):
+        self.corner = corner
+        self.icp_code = icp_code
+        self.pool = ThreadPoolExecutor(max_workers=workers)
+        self.lock = threading.Lock()
+        self.futures = {}
+        self.cpu_s = {}
+
+    def _submit(self, key, job):
+        with self.lock:
+            if key not in self.futures:
+                self.futures[key] = self.pool.submit(job)
+            return self.futures[key]
+
+    def _ring(self, range_code, band_code, vctrl):
+        name = f"vco_r{range_code}_b{band_code}_v{round(vctrl * 1e6)}"
+        stop = RING_STOP_S
+        # a band too slow to make its cycles in time is rerun once, long enough for 2 GHz
+        for attempt in range(2):
+            result, _ = run_deck(vco_deck(self.corner, range_code, band_code, vctrl, self.icp_code, stop),
+                                 self.corner.workdir / "blocks", name)
+            finished(result, stop)
+            self.cpu_s[name] = self.cpu_s.get(name, 0.0) + result["_cpu_s"]
+            if "f_hz" in result:
+                break
+            stop = (RING_LAST_RISE + 2) / 2e9
+        if "f_hz" not in result or not 1e9 < result["f_hz"] < 30e9:
+            raise SimulationError(f"{name}: no valid frequency ({result.get('f_hz')})")
+        return result["f_hz"]
+
+    def start_frequency(self, range_code, band_code, vctrl):
+        vctrl = round(float(vctrl), 6)
+        return self._submit(("ring", range_code, band_code, vctrl),
+                            lambda: self._ring(range_code, band_code, vctrl))
+
+    def vco_frequency(self, range_code, band_code, vctrl):
+        """Settled ring frequency (Hz) at the corner with its bias, idle pump and next stages."""
+        return self.start_frequency(range_code, band_code, vctrl).result()
+
+    def count(self, range_code, band_code, window):
+        """Feedback edges that the logic counts over window reference cycles with vctrl at vmid."""
+        f_hz = self.vco_frequency(range_code, band_code, self.corner.vdd / 2)
+        return sequence.edge_count(f_hz, HALF_N, window)
+
+    def pump_current(self, range_code, icp_code, vctrl):
+        def job():
+            result, _ = run_deck(pump_deck(self.corner, range_code, icp_code, vctrl),
+                                 self.corner.workdir / "blocks", f"pump_r{range_code}_code{icp_code}")
+            self.cpu_s[f"pump_code{icp_code}"] = result["_cpu_s"]
+            return result
+        return self._submit(("pump", range_code, icp_code, round(vctrl, 6)), job).result()
+
+
+def block_figures(corner):
+    """The figures both benches start from, made by the logic's own search on settled ring runs."""
+    vmid = corner.vdd / 2
+    icp_code = logic_pump_code(corner.root, HALF_N)
+    runs = BlockRuns(corner, icp_code)
+
+    calibration = sequence.calibrate(runs.count)
+    if calibration.cal_fail:
+        raise SimulationError(f"the band search failed: range {calibration.range_code} band "
+                              f"{calibration.band_code} counts {calibration.count} of {calibration.window}")
+    range_code, band_code = calibration.range_code, calibration.band_code
+
+    # tuning of the kept band: a line through vmid +- 50 mV, then one run at the interpolated
+    # preset to take out the curvature
+    for offset in (-TUNING_STEP_V, 0.0, TUNING_STEP_V):
+        runs.start_frequency(range_code, band_code, vmid + offset)
+    f_low = runs.vco_frequency(range_code, band_code, vmid - TUNING_STEP_V)
+    f_mid = runs.vco_frequency(range_code, band_code, vmid)
+    f_high = runs.vco_frequency(range_code, band_code, vmid + TUNING_STEP_V)
+    kvco = (f_high - f_low) / (2 * TUNING_STEP_V)
+    if kvco <= 0:
+        raise SimulationError(f"Kvco is not positive ({kvco})")
+    side = (f_high - f_mid) / TUNING_STEP_V if TARGET_HZ > f_mid else (f_mid - f_low) / TUNING_STEP_V
+    first_guess = vmid + (TARGET_HZ - f_mid) / side
+    f_guess = runs.vco_frequency(range_code, band_code, first_guess)
+    vctrl = first_guess + (TARGET_HZ - f_guess) / side
+    if not 0.2 <= vctrl <= corner.vdd - 0.2:
+        raise SimulationError(f"preset control voltage {vctrl:.4f} V is outside the window")
+
+    pump = runs.pump_current(range_code, icp_code, vctrl)
+    # The sink is the matched unit array; the source is balanced to it by the dump amplifier only
+    # while both currents flow, so a held up level says nothing and the sink sets Icp.
+    icp = pump["i_dn_a"]
+    if not 2e-6 < icp < 200e-6:
+        raise SimulationError(f"pump current at code {icp_code} is {icp}")
+
+    print(f"preset_range = {range_code}")
+    print(f"preset_band = {band_code}")
+    print(f"preset_count = {calibration.count}")
+    print(f"ring_runs = {len([key for key in runs.futures if key[0] == 'ring'])}")
+    print(f"vco_mid_ghz = {f_mid / 1e9:.5f}")
+    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
+    print(f"vco_guess_ghz = {f_guess / 1e9:.5f}")
+    print(f"vctrl_preset_v = {vctrl:.5f}")
+    print(f"icp_code = {icp_code}")
+    print(f"icp_ua = {icp * 1e6:.3f}")
+    print(f"blocks_cpu_s = {sum(runs.cpu_s.values()):.1f}")
+    return {
+        "range_code": range_code,
+        "band_code": band_code,
+        "calibration": calibration,
+        "f_mid_hz": f_mid,
+        "vctrl_v": vctrl,
+        "vmid_v": vmid,
+        "kvco_hz_per_v": kvco,
+        "icp_code": icp_code,
+        "icp_a": icp,
+        "vco_frequency": runs.vco_frequency,
+        "runs": runs,
+    }
 
 
 def pump_offsets(corner, range_code, icp_code, vctrl, icp, seeds):
@@ -167,70 +312,14 @@ def pump_offsets(corner, range_code, icp_code, vctrl, icp, seeds):
         finished(result, 12.6e-9)
         if "charge" not in result:
             raise SimulationError(f"pump run {name}: no charge measured")
-        return name, -result["charge"] / 2 / icp
+        return name, (-result["charge"] / 2 / icp, result["_cpu_s"])
 
-    # two runs at a time, one thread each
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        return dict(pool.map(one, runs))
-
-
-def vco_frequency(corner, range_code, band_code, vctrl, tag):
-    result, _ = run_deck(vco_deck(corner, range_code, band_code, vctrl), corner.workdir / "blocks",
-                         f"vco_r{range_code}_b{band_code}_{tag}")
-    if "f_hz" not in result or not 1e9 < result["f_hz"] < 20e9:
-        raise SimulationError(f"vco run r{range_code} b{band_code}: no valid frequency ({result.get('f_hz')})")
-    return result["f_hz"]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        done = dict(pool.map(one, runs))
+    return {name: value[0] for name, value in done.items()}, sum(value[1] for value in done.values())
 
 
-def choose_band(corner):
-    """Band search at vmid, as the logic does it, on the vco with its bias and next stages."""
-    vmid = corner.vdd / 2
-    for range_code in (1, 0, 2, 3):
-        low = vco_frequency(corner, range_code, 63, vmid, "mid")
-        high = vco_frequency(corner, range_code, 0, vmid, "mid")
-        if low <= TARGET_HZ <= high:
-            break
-    else:
-        raise SimulationError("no range brackets 5 GHz at vmid")
-    # higher band code is slower: keep the last code still at or above 5 GHz, then its nearer neighbour
-    first, last = 0, 63
-    while last - first > 1:
-        middle = (first + last) // 2
-        if vco_frequency(corner, range_code, middle, vmid, "mid") >= TARGET_HZ:
-            first = middle
-        else:
-            last = middle
-    f_first = vco_frequency(corner, range_code, first, vmid, "mid")
-    f_last = vco_frequency(corner, range_code, last, vmid, "mid")
-    if abs(f_first - TARGET_HZ) <= abs(f_last - TARGET_HZ):
-        return range_code, first, f_first
-    return range_code, last, f_last
-
-
-def choose_control(corner, range_code, band_code, f_mid):
-    vmid = corner.vdd / 2
-    delta = 0.05
-    f_low = vco_frequency(corner, range_code, band_code, vmid - delta, "low")
-    f_high = vco_frequency(corner, range_code, band_code, vmid + delta, "high")
-    kvco = (f_high - f_low) / (2 * delta)
-    if kvco <= 0:
-        raise SimulationError(f"Kvco is not positive ({kvco})")
-    vctrl = vmid + (TARGET_HZ - f_mid) / kvco
-    if not 0.2 <= vctrl <= corner.vdd - 0.2:
-        raise SimulationError(f"preset control voltage {vctrl:.3f} V is outside the window")
-    return vctrl, kvco
-
-
-def choose_pump_code(corner, range_code, vctrl, kvco):
-    result, _ = run_deck(pump_deck(corner, range_code, 8, vctrl), corner.workdir / "blocks", "pump_code8")
-    # The sink is the matched unit array; the source is balanced to it by the dump amplifier only
-    # while both currents flow, so a held up level says nothing and the sink sets Icp.
-    icp8 = result["i_dn_a"]
-    if not 5e-6 < icp8 < 200e-6:
-        raise SimulationError(f"pump current at code 8 is {icp8}")
-    code = min(15, max(1, round(8 * LOOP_GAIN_PRODUCT / (icp8 * kvco))))
-    return code, icp8 * code / 8, result
-
+# closed loop
 
 def stimulus(path, writes, period):
     """d_source file: rst_n, sleep and the register port, changed on falling reference edges."""
@@ -251,12 +340,16 @@ def stimulus(path, writes, period):
     return names, (2.5 + len(writes)) * period
 
 
-def reference_pwl(cycles, period, vdd, step_cycle, step):
+def register_writes(range_code, band_code, half_n=HALF_N):
+    """NDIV (which loads the logic's pump code), BAND, then CTRL with enable and manual codes."""
+    return [(ADDR_NDIV, half_n), (ADDR_BAND, (range_code << 6) | band_code), (ADDR_CTRL, CTRL_ENABLE_MANUAL)]
+
+
+def reference_pwl(cycles, period, vdd):
     points = ["0 0"]
     edge = 15e-12
     for k in range(1, cycles + 1):
-        shift = step if k >= step_cycle else 0.0
-        rise = k * period + shift
+        rise = k * period
         fall = rise + period / 2
         points.append(f"{rise - edge / 2:.6e} 0 {rise + edge / 2:.6e} {vdd}")
         points.append(f"{fall - edge / 2:.6e} {vdd} {fall + edge / 2:.6e} 0")
@@ -269,7 +362,7 @@ def behavioural_top(text, vctrl, kvco):
     swaps = {
         "Xvco ": f"Xvco vdd vss vctrl osc_en osc oscb vco_model {fitted}",
         "Xdiv2 ": "",
-        "Xdivn ": f"Xdivn vdd vss vctrl osc_en div_rst_n fb divider_model {fitted} n={N_DIVIDE}",
+        "Xdivn ": f"Xdivn vdd vss vctrl osc_en div_rst_n fb divider_model {fitted} n={2 * HALF_N}",
     }
     lines = []
     for line in text.splitlines():
@@ -280,7 +373,10 @@ def behavioural_top(text, vctrl, kvco):
     return "\n".join(lines) + "\n"
 
 
-def loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_code, vctrl, cycles, top, step):
+SAVED = ["v(ref)", "v(fb)", "v(lock)", "v(vctrl)", "i(vdd)", "v(cp_en)"] + [f"v(icp{i})" for i in range(4)]
+
+
+def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step):
     period = 1 / REFERENCE_HZ
     vdd = corner.vdd
     # vlnggen maps each vector onto the node list most significant bit first
@@ -289,10 +385,10 @@ def loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_c
     source_nodes = " ".join(f"d_{name}" for name in
                             ["rst_n", "sleep", "reg_we", "reg_addr0", "reg_addr1", "reg_addr2"]
                             + [f"reg_wdata{i}" for i in range(8)])
-    analog_controls = [name for name in OUTPUT_BITS]
-    bridges_out = " ".join(f"d_{name}" for name in analog_controls)
-    nodes_out = " ".join(analog_controls)
+    bridges_out = " ".join(f"d_{name}" for name in OUTPUT_BITS)
+    nodes_out = " ".join(OUTPUT_BITS)
     band = " ".join(f"band{i}" for i in reversed(range(6)))
+    saved = " ".join(SAVED)
     return f"""goulockringpll closed loop, transistors with pll_ctrl in d_cosim
 {corner.includes()}.include {top}
 .param vt_sigma=0
@@ -302,7 +398,7 @@ Vdd vdd 0 {{vdd}}
 Vbench vbench 0 {{vdd}}
 
 * reference with real edges through a source resistance and two inverters
-Vref ref_src 0 PWL({reference_pwl(cycles + 2, period, vdd, STEP_CYCLE, STEP_S)})
+Vref ref_src 0 PWL({reference_pwl(cycles + 2, period, vdd)})
 Rref ref_src ref_a 100
 Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
 Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
@@ -325,81 +421,107 @@ Aout [{bridges_out}] [{nodes_out}] drive
 .model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10e-12 t_fall=10e-12)
 
 .ic v(vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
-* the counter's isolated nodes leave the operating point singular at ss -40 C without a shunt;
-* 1e10 ohm puts at most 70 pA on a node, against microamps of pump current
-.options method=trap rshunt=1e10
+.options method=trap rshunt={RSHUNT}
 .tran 1p {stop:.6e} 0 {step}
 .control
-save v(ref) v(fb) v(lock) v(vctrl) i(vdd) v(clk_out)
+save {saved}
 run
 let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt v(ref) v(fb) v(lock) v(vctrl) i(vdd)
+wrdata loop.txt {saved}
 .endc
 .end
 """
 
 
-def main():
-    corner = Corner.from_environment()
+def logic_code(table, vdd, after):
+    """The pump code that the logic drives on icp3..icp0, which must hold steady after time after."""
+    time_s = table["time"]
+    inside = time_s >= after
+    if not inside.any():
+        raise measure.MeasureError("no samples after the register writes")
+    code = 0
+    for bit in range(4):
+        level = table[f"v(icp{bit})"][inside]
+        high, low = level > 0.9 * vdd, level < 0.1 * vdd
+        if not (high.all() or low.all()):
+            raise measure.MeasureError(f"icp{bit} is not held at one rail after the writes")
+        code |= int(high.all()) << bit
+    return code
+
+
+def transistor_loop(corner, blocks):
     period = 1 / REFERENCE_HZ
-    cells = corner.netlist.read_text()
     library = (corner.root / COSIM_LIBRARY).resolve()
     if not library.is_file():
         raise SimulationError(f"missing {library}: run 'make cosim' first")
-
-    # block runs: band and range at vmid, the control voltage for 5 GHz, the pump code for the loop gain
-    range_code, band_code, f_mid = choose_band(corner)
-    vctrl, kvco = choose_control(corner, range_code, band_code, f_mid)
-    icp_code, icp, _ = choose_pump_code(corner, range_code, vctrl, kvco)
-    offsets = pump_offsets(corner, range_code, icp_code, vctrl, icp, PUMP_SEEDS)
-    seed_shift = max(abs(offsets[name] - offsets["nominal"]) for name in offsets if name != "nominal")
-    print(f"preset_range = {range_code}")
-    print(f"preset_band = {band_code}")
-    print(f"vco_mid_ghz = {f_mid / 1e9:.4f}")
-    print(f"vctrl_preset_v = {vctrl:.4f}")
-    print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
-    print(f"icp_code = {icp_code}")
-    print(f"icp_ua = {icp * 1e6:.3f}")
-    print(f"pump_nominal_offset_ps = {offsets['nominal'] * 1e12:.3f}")
-    print(f"pump_seed_shift_ps = {seed_shift * 1e12:.3f}")
-
-    # transistor loop with the logic in d_cosim, manual codes written through the register port
-    writes = [(1, N_DIVIDE // 2), (3, (range_code << 6) | band_code), (2, icp_code), (0, 0b101)]
     stimulus_file = corner.workdir / "registers.txt"
-    _, _ = stimulus(stimulus_file, writes, period)
+    _, writes_done = stimulus(stimulus_file, register_writes(blocks["range_code"], blocks["band_code"]), period)
     stop = (CYCLES + 1) * period
     pll_top = corner.root / "spice" / "pll.sp"
     top = pll_top
+    run = "loop"
     if BEHAVIOURAL:
-        # settling run of the two-run fallback: ring and dividers fitted to this corner's block runs
+        # settling run of the two-run form: ring and dividers fitted to this corner's block runs
         top = corner.workdir / "pll_behavioural.sp"
         top.write_text((corner.root / "bench" / "behavioural.sp").read_text()
-                       + behavioural_top(pll_top.read_text(), vctrl, kvco))
-    print(f"loop_devices = {netlist.transistor_count(cells + (corner.root / 'spice' / 'pll.sp').read_text(), 'pll')}")
+                       + behavioural_top(pll_top.read_text(), blocks["vctrl_v"], blocks["kvco_hz_per_v"]))
+        run = "behavioural loop"
+    cells = corner.netlist.read_text()
+    print(f"loop_devices = {netlist.transistor_count(cells + pll_top.read_text(), 'pll')}")
+    print(f"loop_run = {int(BEHAVIOURAL)}")
+    print(f"loop_cycles = {CYCLES}")
 
-    # The kit's devices can stall a run with "timestep too small" at a coarse step. Such a run is
-    # repeated at a finer step, and the step that made the figures is printed with them.
-    for step in STEPS:
-        deck = loop_deck(corner, library, stimulus_file, stop, range_code, band_code, icp_code, vctrl,
-                         CYCLES, top, step)
-        try:
-            result, _ = run_deck(deck, corner.workdir, "loop")
-            break
-        except SimulationError as error:
-            if "timestep too small" not in str(error).lower() or step == STEPS[-1]:
-                raise
-            print(f"loop run at a {step}s step stopped, repeated finer: {error}", file=sys.stderr)
+    deck = loop_deck(corner, library, stimulus_file, stop, blocks["vctrl_v"], CYCLES, top, LOOP_STEP)
+    result, _ = run_deck(deck, corner.workdir, "loop")
     finished(result, stop)
-    print(f"loop_step_ps = {float(step.rstrip('p')):.0f}")
+    print(f"loop_step_ps = {float(LOOP_STEP.rstrip('p')):.0f}")
     print(f"loop_cpu_s = {result['_cpu_s']:.1f}")
+    print(f"{run} run: {CYCLES} cycles, {result['_cpu_s']:.0f} s of CPU", file=sys.stderr)
+
+    table = measure.read_table(corner.workdir / "loop.txt")
+    code = logic_code(table, corner.vdd, writes_done + period)
+    print(f"icp_code_logic = {code}")
+    if code != blocks["icp_code"]:
+        raise SimulationError(f"the logic drove pump code {code}, its table gives {blocks['icp_code']}")
+    return table
+
+
+def main(mode):
+    corner = Corner.from_environment()
+    period = 1 / REFERENCE_HZ
+    blocks = block_figures(corner)
+
+    from pllbench import modelbench
+    if mode == "model":
+        modelbench.run(corner, blocks)
+        return
+
+    parameters = modelbench.loop_parameters(corner, blocks)
+    offsets, pump_cpu = pump_offsets(corner, blocks["range_code"], blocks["icp_code"], blocks["vctrl_v"],
+                                     blocks["icp_a"], PUMP_SEEDS)
+    seed_shift = max(abs(offsets[name] - offsets["nominal"]) for name in offsets if name != "nominal")
+    print(f"pump_nominal_offset_ps = {offsets['nominal'] * 1e12:.3f}")
+    print(f"pump_seed_shift_ps = {seed_shift * 1e12:.3f}")
+    print(f"pump_cpu_s = {pump_cpu:.1f}")
+
+    table = transistor_loop(corner, blocks)
     if CYCLES <= 20:
         # timing run: too short for the lock window, so it gives its cost alone
         return
-    table = measure.read_table(corner.workdir / "loop.txt")
     figures = loop_figures(table, corner.vdd, period, cycles=20)
+    print(f"start_error_ps = {figures['errors'][0] * 1e12:.3f}")
+    print(f"compared_edges = {len(figures['errors'])}")
+    print(f"criterion_mean_previous_ps = {figures['mean_previous'] * 1e12:.3f}")
+    print(f"criterion_mean_last_ps = {figures['mean_last'] * 1e12:.3f}")
+    print(f"criterion_difference_ps = {figures['criterion_difference'] * 1e12:.3f}")
+    print(f"criterion_met = {int(figures['criterion'])}")
+    if figures["criterion_edges"] is not None:
+        print(f"criterion_first_edges = {figures['criterion_edges']}")
+    print(f"edges_within = {int(figures['edges_within'])}")
+    print(f"lock_high = {int(figures['lock_high'])}")
     print(f"locked = {figures['locked']}")
     # the loop's own offset plus the worst shift that pump mismatch adds at this corner
     print(f"loop_offset_ps = {figures['static_phase_error'] * 1e12:.3f}")
@@ -408,11 +530,35 @@ def main():
     print(f"power_mw = {figures['power'] * 1e3:.4f}")
     if figures["lock_time"] is not None:
         print(f"lock_time_ns = {figures['lock_time'] * 1e9:.2f}")
+    print(f"vctrl_settled_v = {figures['vctrl_settled']:.5f}")
+    preset_error = (blocks["vctrl_v"] - figures["vctrl_settled"]) * blocks["kvco_hz_per_v"]
+    print(f"loop_preset_error_pct = {100 * abs(preset_error) / TARGET_HZ:.4f}")
+
+    # the model from the same measured start and the same preset frequency error
+    from model.timeloop import phase_response
+    errors = figures["errors"]
+    model_errors = phase_response(parameters, float(errors[0]), len(errors), frequency_error_hz=preset_error)
+    comparison = model_comparison(errors, model_errors, period)
+    print(f"settle_time_transistor_ns = {comparison['settle_transistor'] * 1e9:.3f}")
+    print(f"settle_time_model_ns = {comparison['settle_model'] * 1e9:.3f}")
+    print(f"peak_error_transistor_ps = {comparison['peak_transistor'] * 1e12:.3f}")
+    print(f"peak_error_model_ps = {comparison['peak_model'] * 1e12:.3f}")
+    print(f"overshoot_transistor_ps = {comparison['overshoot_transistor'] * 1e12:.3f}")
+    print(f"overshoot_model_ps = {comparison['overshoot_model'] * 1e12:.3f}")
+    print(f"settle_error_pct = {comparison['settle_error_pct']:.2f}")
+    print(f"peak_error_pct = {comparison['peak_error_pct']:.2f}")
+    with open(corner.workdir / "response.txt", "w") as handle:
+        handle.write("edge transistor_ps model_ps\n")
+        for index, (ours, theirs) in enumerate(zip(errors, model_errors)):
+            handle.write(f"{index} {ours * 1e12:.4f} {theirs * 1e12:.4f}\n")
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
+        print("usage: loop.py model|loop", file=sys.stderr)
+        sys.exit(2)
     try:
-        main()
-    except (SimulationError, measure.MeasureError, KeyError) as error:
-        print(f"loop bench failed: {error}", file=sys.stderr)
+        main(sys.argv[1])
+    except (SimulationError, measure.MeasureError, KeyError, ValueError) as error:
+        print(f"{sys.argv[1]} bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,6 +1,7 @@
-vco testbench: frequency and supply current at one band, range and control voltage
-.param band_code=32 range_code=1 vctrl_v=0.35
-.param ibias=4u tstop=14n
+vco testbench: settled frequency, drift and supply current at band codes 0, 33 and 63
+.param band_code=33 range_code=1 vctrl_v=0.35
+* 170 cycles of the slowest band at range 01
+.param ibias=4u tstop=54n
 
 * band and range bits from the codes
 .param b5={floor(band_code/32)-2*floor(band_code/64)}
@@ -62,29 +63,45 @@ Nload_n2 load2 outb vss vss nmos_lvt l=20n nfin=2
 
 .control
 set num_threads=1
-run
-let vhalf = mean(v(vdd_vco))/2
-let t_first = -1
-let t_last = -1
-let t_start = -1
-meas tran t_first when v(out)=$&vhalf rise=2 td=3n
-meas tran t_last when v(out)=$&vhalf rise=22 td=3n
-meas tran t_start when v(out)=$&vhalf cross=1 td=0.3n
-if t_first > 0 and t_last > t_first
-  let f_ghz = 20/(t_last - t_first)/1e9
-  meas tran i_avg avg i(vsupply) from=$&t_first to=$&t_last
-  let i_vdd_ua = -i_avg*1e6
-  let start_ps = (t_start - 0.31e-9)*1e12
-  echo "f_ghz = $&f_ghz"
-  echo "i_vdd_ua = $&i_vdd_ua"
-  echo "start_ps = $&start_ps"
-  meas tran out_stopped find v(out) at=0.25n
-  meas tran i_stop avg i(vsupply) from=0.1n to=0.28n
-  let i_stopped_ua = -i_stop*1e6
-  echo "out_stopped_v = $&out_stopped"
-  echo "i_stopped_ua = $&i_stopped_ua"
-else
-  echo "error: no oscillation measured"
+foreach code 0 33 63
+  alterparam band_code=$code
+  reset
+  run
+  let vhalf = mean(v(vdd_vco))/2
+
+  * cycles 10 to 50 against cycles 130 to 170
+  let t10 = -1
+  let t50 = -1
+  let t130 = -1
+  let t170 = -1
+  meas tran t10 when v(out)=$&vhalf rise=10
+  meas tran t50 when v(out)=$&vhalf rise=50
+  meas tran t130 when v(out)=$&vhalf rise=130
+  meas tran t170 when v(out)=$&vhalf rise=170
+  if t10 > 0 and t50 > t10 and t130 > t50 and t170 > t130
+    let f_early = 40/(t50 - t10)
+    let f_late = 40/(t170 - t130)
+    let f_ghz = f_late/1e9
+    let drift_pct = 100*(f_late - f_early)/f_early
+    meas tran i_avg avg i(vsupply) from=$&t130 to=$&t170
+    let i_vdd_ua = -i_avg*1e6
+    echo "f_ghz_band$code = $&f_ghz"
+    echo "drift_pct_band$code = $&drift_pct"
+    echo "i_vdd_ua_band$code = $&i_vdd_ua"
+  else
+    echo "error: band $code gave no 170 cycles"
+  end
 end
+
+* start-up and stopped state, from the last run
+let t_start = -1
+meas tran t_start when v(out)=$&vhalf cross=1 td=0.3n
+let start_ps = (t_start - 0.31e-9)*1e12
+echo "start_ps = $&start_ps"
+meas tran out_stopped find v(out) at=0.25n
+meas tran i_stop avg i(vsupply) from=0.1n to=0.28n
+let i_stopped_ua = -i_stop*1e6
+echo "out_stopped_v = $&out_stopped"
+echo "i_stopped_ua = $&i_stopped_ua"
 .endc
 .end

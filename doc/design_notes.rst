@@ -27,6 +27,24 @@ Tuning resistor sets only part of gm_t
    for two ideal degenerated sides. The loop gain is therefore set from the measured Kvco in every loop run,
    never from the resistor alone.
 
+Floating band capacitor channels
+   The channel of every band capacitor floated while its bit was low. Band 33 ran at 5.011 GHz over
+   cycles 10 to 50 and 5.022 GHz over cycles 130 to 170 while a channel drifted from 0.134 to 0.172 V, and
+   band 0 drifted by 1.5 % (vco testbench, tt). The closed loop therefore ran faster than the short block
+   runs that chose its presets. A PMOS keeper on every channel now holds it at vdd while the bit is low
+   (4, 2 and then 1 fin, so the largest channel reaches 90 % of vdd in about 0.3 ns), and the same
+   comparison agrees within 0.00015 % at bands 0, 33 and 63.
+
+Reference branch noise in the jitter
+   With the bias filter mended the ring's tuning and starve lines still gave 7.0 ps (model bench, tt),
+   mostly the master diode and the fixed-current stack, whose noise every stage copies at 13.5 times. The
+   branch now carries eight times its current with eight times the fins (the tuning pair too, with its
+   resistors at an eighth), which brings that share to 2.0 ps and the total to 2.7 ps at tt. At the same
+   band Kvco is unchanged. The ring's current with en low rises from 171 to 1367 µA because the branch
+   keeps running. Gating the branch with en was tried in a copy and dropped, because the drain step of the
+   large stacks kicked nbias through their gate-drain capacitance and the settled-frequency check then
+   drifted by 0.9 to 1.4 %.
+
 Time step of ring runs
    Ring runs with a 2 ps or 4 ps maximum step stopped with "timestep too small" as soon as the divide-by-2
    switched, with the trouble reported at a high-impedance gate node (the bias line, the enable inverter or
@@ -53,6 +71,21 @@ Enable clamps on the filtered outputs
 Operating point at -40 °C with en low
    The bias operating point converges at -40 °C (SS and TT models) only with rshunt of 1e10 or lower.
    A node set only by leakage is the suspect and was not found. The testbench starts with uic.
+
+Bias line noise in the jitter
+   The first model bench at tt gave 14.6 ps of integrated jitter, 12.75 ps of it from nbias. The 4 MΩ
+   resistor of the nbias filter put its own 4kTR (257 nV/√Hz) on the line below its 160 kHz corner, and
+   the ring moves about 20 times more with nbias than with vctrl (64 GHz/V at tt). Above the corner the
+   filtered noise goes as 1/(C√R), so the filter is now 8 MΩ and 5 pF (about 4 kHz), which leaves
+   0.5 ps (model bench, tt). With the resistor made noiseless in a copy the bias share fell to 0.09 ps,
+   so the resistor was the whole source.
+
+Slow start of the larger filter capacitor
+   One unit of current could not charge 5 pF inside the bypass, and whatever is left when the bypass
+   opens decays over 40 µs. The nbias_raw diode and its feeds are now four units and the bypass lasts
+   about 300 ns, so nbias settles within 1 % in 156 ns at tt, 227 ns at ss and 104 ns at ff (bias start-up
+   run of the model bench). In a trial where the vmid follower's tail still hung on nbias_raw, charging
+   the filter through it slowed the precharge to 259 ns, so the tail now has a unit diode of its own.
 
 vmid driver settling and offset (open)
    The vmid follower settles in 304 ns at ss -40 °C against 200 ns, and sits 4.5 mV above vdd/2 at ff
@@ -153,6 +186,31 @@ Preset frequency off in the loop
 Pump current from a held up level
    The first loop bench took Icp as the mean of a held up and a held down current, got 83 µA at code 8 and
    chose code 3, which left the loop gain at a third of the plan. Icp is now taken from the sink.
+
+Phase-domain model
+------------------
+
+Bias start-up run stalled at the enable edge
+   The model bench's bias start-up transient stopped with "timestep too small" at the enable edge, at
+   25 °C or 125 °C depending on the step and the method. It now starts with en already high and every
+   other node at 0 V, integrated with gear.
+
+Noise analysis with no AC input
+   ngspice's .noise gives no output at all when its input source has no ac value. Every noise deck of the
+   model bench sets one.
+
+Calibration
+-----------
+
+Count hand-over inside the settling wait
+   The first statement of the search sequence let each count cross from the fb_clk domain during the next
+   step's 8 settling cycles. That can't be done, because the next code depends on the count. Each step
+   now gives the hand-over a fixed slot of 8 cycles, so a search takes 624 reference cycles (544 when it
+   ends at band 63) whatever the feedback phase, and the model's sequence counts the same cycles.
+
+Lock one cycle late on a restart
+   Lock used to fall one cycle after the pump stopped on a restart. A restart now acts on the write's own
+   edge, so lock and the pump stop together.
 
 Co-simulation build
 -------------------

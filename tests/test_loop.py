@@ -1,14 +1,20 @@
-"""Closed-loop figures, reference stimulus and transistor count, on signals with known answers."""
+"""Closed-loop figures, model comparison, logic codes and stimulus, on signals with known answers."""
+import math
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 import loop
 from pllbench import measure
-from pllbench.loopfigures import loop_figures
+from pllbench.loopfigures import (compared_errors, first_settled, loop_figures, model_comparison,
+                                  response_figures, window_means)
 from pllbench.netlist import transistor_count
 
 VDD = 0.7
 PERIOD = 4e-9
+PS = 1e-12
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def clock(time_s, edges, width=2e-9, rise=20e-12):
@@ -21,8 +27,8 @@ def clock(time_s, edges, width=2e-9, rise=20e-12):
     return VDD * level
 
 
-def table(fb_offsets, lock_from=0.0, current=-1e-3, cycles=30):
-    step = 2e-12
+def table(fb_offsets, lock_from=0.0, current=-1e-3, cycles=60, pump_from=0.5 * PERIOD, vctrl=0.36):
+    step = 4e-12
     time_s = np.arange(0, (cycles + 0.75) * PERIOD, step)
     ref_edges = PERIOD * np.arange(1, cycles + 1)
     fb_edges = ref_edges + np.asarray(fb_offsets)
@@ -32,69 +38,279 @@ def table(fb_offsets, lock_from=0.0, current=-1e-3, cycles=30):
         "v(fb)": clock(time_s, fb_edges),
         "v(lock)": np.where(time_s >= lock_from, VDD, 0.0),
         "i(vdd)": np.full_like(time_s, current),
+        "v(vctrl)": np.full_like(time_s, vctrl),
+        "v(cp_en)": np.where(time_s >= pump_from, VDD, 0.0),
     }
 
 
+# loop figures
+
 def test_locked_loop_with_known_offset():
-    figures = loop_figures(table(np.full(30, 10e-12)), VDD, PERIOD)
+    figures = loop_figures(table(np.full(60, 10 * PS)), VDD, PERIOD)
     assert figures["locked"] == 1
-    assert figures["static_phase_error"] == pytest.approx(10e-12, abs=0.2e-12)
+    assert figures["criterion"]
+    assert figures["static_phase_error"] == pytest.approx(10 * PS, abs=0.2 * PS)
     assert figures["power"] == pytest.approx(0.7e-3, rel=1e-6)
+    assert figures["vctrl_settled"] == pytest.approx(0.36)
+    assert figures["errors"].size == 60
+    assert figures["criterion_edges"] == 40
 
 
 def test_early_feedback_gives_the_same_magnitude():
-    figures = loop_figures(table(np.full(30, -10e-12)), VDD, PERIOD)
-    assert figures["static_phase_error"] == pytest.approx(10e-12, abs=0.2e-12)
+    figures = loop_figures(table(np.full(60, -10 * PS)), VDD, PERIOD)
+    assert figures["static_phase_error"] == pytest.approx(10 * PS, abs=0.2 * PS)
+    assert figures["mean_last"] == pytest.approx(-10 * PS, abs=0.2 * PS)
 
 
 def test_one_late_edge_in_the_window_breaks_lock():
-    offsets = np.full(30, 5e-12)
-    offsets[25] = 40e-12
+    offsets = np.full(60, 5 * PS)
+    offsets[55] = 40 * PS
     figures = loop_figures(table(offsets), VDD, PERIOD)
     assert figures["locked"] == 0
-    assert figures["worst_error"] == pytest.approx(40e-12, abs=0.2e-12)
+    assert figures["worst_error"] == pytest.approx(40 * PS, abs=0.2 * PS)
 
 
-def test_late_edge_before_the_window_is_ignored():
-    offsets = np.full(30, 5e-12)
-    offsets[5] = 300e-12
+def test_late_edge_before_the_criterion_windows_is_ignored():
+    offsets = np.full(60, 5 * PS)
+    offsets[5] = 300 * PS
     assert loop_figures(table(offsets), VDD, PERIOD)["locked"] == 1
 
 
-def test_lock_low_inside_the_window_breaks_lock():
-    figures = loop_figures(table(np.zeros(30), lock_from=20 * PERIOD), VDD, PERIOD)
+@pytest.mark.parametrize("sign", [1, -1])
+def test_drift_between_the_windows_fails_the_criterion(sign):
+    # 2 ps between the window means, every edge still within 25 ps
+    offsets = np.concatenate([np.zeros(40), np.full(20, sign * 2 * PS)])
+    figures = loop_figures(table(offsets), VDD, PERIOD)
+    assert figures["edges_within"]
+    assert figures["criterion_difference"] == pytest.approx(sign * 2 * PS, abs=0.2 * PS)
+    assert not figures["criterion"]
+    assert figures["locked"] == 0
+
+
+def test_lock_low_in_the_previous_window_fails_the_criterion():
+    figures = loop_figures(table(np.zeros(60), lock_from=30 * PERIOD), VDD, PERIOD)
+    assert figures["lock_high"]
+    assert not figures["criterion"]
+    assert figures["locked"] == 0
+    assert figures["lock_time"] == pytest.approx(30 * PERIOD, abs=5 * PS)
+
+
+def test_lock_low_inside_the_last_window_breaks_lock():
+    figures = loop_figures(table(np.zeros(60), lock_from=50 * PERIOD), VDD, PERIOD)
     assert figures["locked"] == 0
     assert figures["edges_within"]
-    assert figures["lock_time"] == pytest.approx(20 * PERIOD, abs=3e-12)
+    assert not figures["lock_high"]
+
+
+def test_compared_edges_start_after_the_pump():
+    figures = loop_figures(table(np.full(60, 3 * PS), pump_from=10.5 * PERIOD), VDD, PERIOD)
+    assert figures["errors"].size == 50
+    # crossings sit halfway up the 20 ps edges
+    assert figures["compared_edges"][0] == pytest.approx(11 * PERIOD + 10 * PS, abs=1 * PS)
 
 
 def test_power_scales_with_current():
-    figures = loop_figures(table(np.zeros(30), current=-2e-3), VDD, PERIOD)
+    figures = loop_figures(table(np.zeros(60), current=-2e-3), VDD, PERIOD)
     assert figures["power"] == pytest.approx(1.4e-3, rel=1e-6)
 
 
-def test_missing_column_fails():
-    data = table(np.zeros(30))
-    del data["v(lock)"]
+@pytest.mark.parametrize("column", ["v(lock)", "v(vctrl)", "v(cp_en)", "i(vdd)"])
+def test_missing_column_fails(column):
+    data = table(np.zeros(60))
+    del data[column]
     with pytest.raises(measure.MeasureError):
         loop_figures(data, VDD, PERIOD)
 
 
 def test_too_short_a_run_fails():
     with pytest.raises(measure.MeasureError):
-        loop_figures(table(np.zeros(12), cycles=12), VDD, PERIOD)
+        loop_figures(table(np.zeros(30), cycles=30), VDD, PERIOD)
 
 
-def test_reference_step_moves_later_edges_only():
-    text = loop.reference_pwl(6, PERIOD, VDD, step_cycle=4, step=100e-12)
+def test_pump_that_never_starts_fails():
+    with pytest.raises(measure.MeasureError):
+        loop_figures(table(np.zeros(60), pump_from=1.0), VDD, PERIOD)
+
+
+def test_compared_errors_drop_an_unanswered_last_edge():
+    ref_edges = PERIOD * np.arange(1, 8)
+    fb_edges = ref_edges[:-1] + 7 * PS
+    compared, errors = compared_errors(ref_edges, fb_edges, 2.5 * PERIOD, PERIOD)
+    assert compared == pytest.approx(PERIOD * np.arange(3, 7))
+    assert errors == pytest.approx(np.full(4, 7 * PS))
+
+
+# settling criterion
+
+def test_window_means_known_answer():
+    errors = np.concatenate([np.full(5, 9.0), np.full(20, 1.0), np.full(20, 3.0)])
+    assert window_means(errors) == pytest.approx((1.0, 3.0))
+    assert window_means(errors[::-1]) == pytest.approx((2.5, 3.0))
+
+
+def test_first_settled_finds_the_first_quiet_pair():
+    errors = np.concatenate([np.linspace(50, 0, 30) * PS, np.zeros(50)])
+    lock = np.ones(errors.size, dtype=bool)
+    end = first_settled(errors, lock)
+    assert end is not None
+    previous, last = window_means(errors[:end])
+    assert abs(last - previous) <= 1 * PS
+    previous, last = window_means(errors[:end - 1])
+    assert abs(last - previous) > 1 * PS
+
+
+def test_first_settled_waits_for_lock():
+    errors = np.zeros(80)
+    lock = np.arange(80) >= 30
+    assert first_settled(errors, lock) == 70
+    assert first_settled(errors, np.zeros(80, dtype=bool)) is None
+
+
+def test_first_settled_bad_lock_length():
+    with pytest.raises(measure.MeasureError):
+        first_settled(np.zeros(50), np.ones(49, dtype=bool))
+
+
+# response figures and the model comparison
+
+def decay(start, tau_cycles, count=300, settled=0.0):
+    return settled + start * np.exp(-np.arange(count) / tau_cycles)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_response_figures_of_a_decay(sign):
+    figures = response_figures(decay(sign * 80 * PS, 10, settled=-4 * PS), PERIOD)
+    assert figures["settled"] == pytest.approx(-4 * PS, abs=0.01 * PS)
+    assert figures["settle_time"] == pytest.approx(10 * math.log(80 / 5) * PERIOD, rel=0.01)
+    assert figures["peak"] == pytest.approx(80 * PS, rel=1e-3)
+    assert figures["overshoot"] == pytest.approx(0.0, abs=0.01 * PS)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_response_figures_overshoot_on_the_far_side(sign):
+    errors = sign * np.concatenate([[80, 40, 0, -30, -10, -2], np.zeros(30)]) * PS
+    figures = response_figures(errors, PERIOD)
+    assert figures["peak"] == pytest.approx(80 * PS)
+    assert figures["overshoot"] == pytest.approx(30 * PS)
+    # the last edge outside 5 ps is edge 4 (-10), entering the band two thirds of the way to edge 5
+    assert figures["settle_time"] == pytest.approx((4 + 5 / 8) * PERIOD)
+
+
+def test_response_figures_peak_past_the_start():
+    errors = np.concatenate([[20, -60, 10], np.zeros(30)]) * PS
+    assert response_figures(errors, PERIOD)["peak"] == pytest.approx(60 * PS)
+    assert response_figures(errors, PERIOD)["overshoot"] == pytest.approx(60 * PS)
+
+
+@pytest.mark.parametrize("errors", [
+    np.zeros(10),
+    np.concatenate([np.zeros(30), [np.nan]]),
+    np.concatenate([[80 * PS], np.zeros(20), [40 * PS]]),
+    "garbled",
+])
+def test_response_figures_bad_input(errors):
+    with pytest.raises(measure.MeasureError):
+        response_figures(errors, PERIOD)
+
+
+def test_model_comparison_known_answers_both_orders():
+    slow = decay(80 * PS, 20)
+    fast = decay(60 * PS, 10)
+    ours_slow = model_comparison(slow, fast, PERIOD)
+    assert ours_slow["settle_error_pct"] == pytest.approx(
+        100 * abs(10 * math.log(12) - 20 * math.log(16)) / (20 * math.log(16)), rel=0.01)
+    assert ours_slow["peak_error_pct"] == pytest.approx(25.0, rel=1e-3)
+    ours_fast = model_comparison(fast, slow, PERIOD)
+    assert ours_fast["settle_error_pct"] == pytest.approx(
+        100 * abs(20 * math.log(16) - 10 * math.log(12)) / (10 * math.log(12)), rel=0.01)
+    assert ours_fast["peak_error_pct"] == pytest.approx(100 * 20 / 60, rel=1e-3)
+
+
+def test_model_comparison_identical_responses():
+    response = decay(-90 * PS, 12)
+    result = model_comparison(response, response.copy(), PERIOD)
+    assert result["settle_error_pct"] == pytest.approx(0.0, abs=1e-9)
+    assert result["peak_error_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_model_comparison_fails_on_unequal_lengths_or_nan():
+    with pytest.raises(measure.MeasureError):
+        model_comparison(decay(80 * PS, 10), decay(80 * PS, 10, count=200), PERIOD)
+    model = decay(80 * PS, 10)
+    model[50] = np.nan
+    with pytest.raises(measure.MeasureError):
+        model_comparison(decay(80 * PS, 10), model, PERIOD)
+
+
+def test_model_comparison_needs_a_transient():
+    with pytest.raises(measure.MeasureError):
+        model_comparison(np.zeros(60), decay(80 * PS, 10, count=60), PERIOD)
+
+
+# pump code of the logic
+
+PUMP_FUNCTION = """
+  function automatic logic [3:0] pump_code(input logic [3:0] half_n);
+    case (half_n)
+      4'd6:    pump_code = 4'd3;
+      4'd10:   pump_code = 4'd11;  // N = 20
+      default: pump_code = 4'd7;
+    endcase
+  endfunction
+"""
+
+
+def test_pump_code_table_of_the_logic():
+    table = loop.pump_code_table((ROOT / "rtl" / "pll_ctrl.sv").read_text())
+    assert set(range(6, 13)) <= set(table)
+    assert loop.logic_pump_code(ROOT, 10) == table[10]
+
+
+def test_pump_code_table_known_answer():
+    assert loop.pump_code_table(PUMP_FUNCTION) == {6: 3, 10: 11, None: 7}
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    PUMP_FUNCTION.replace("pump_code(", "pump_gain("),
+    PUMP_FUNCTION.replace("4'd10:   pump_code = 4'd11;", "4'd10:   pump_code = half_n + 1;"),
+    PUMP_FUNCTION.replace("4'd6:    pump_code = 4'd3;", "4'd10:   pump_code = 4'd3;"),
+    PUMP_FUNCTION.replace("4'd11", "4'd19"),
+    PUMP_FUNCTION.replace("case (half_n)", "").replace("endcase", ""),
+], ids=["empty", "renamed", "expression", "repeated", "too wide", "no case"])
+def test_pump_code_table_garbled_fails(text):
+    with pytest.raises(loop.SimulationError):
+        loop.pump_code_table(text)
+
+
+def test_logic_code_reads_the_driven_bits():
+    time_s = np.linspace(0, 10e-9, 101)
+    data = {"time": time_s}
+    for bit, level in enumerate([0, 0, 0, 1]):
+        data[f"v(icp{bit})"] = np.where(time_s > 2e-9, level * VDD, VDD / 2)
+    assert loop.logic_code(data, VDD, 3e-9) == 8
+    data["v(icp0)"] = np.where(time_s > 6e-9, VDD, 0.0)
+    assert loop.logic_code(data, VDD, 6.5e-9) == 9
+    with pytest.raises(measure.MeasureError):
+        loop.logic_code(data, VDD, 3e-9)
+
+
+# stimulus
+
+def test_reference_is_periodic():
+    text = loop.reference_pwl(6, PERIOD, VDD)
     values = [float(word) for word in text.split()]
     times = np.array(values[0::2])
     levels = np.array(values[1::2])
     rising = times[1:][(levels[1:] > VDD / 2) & (levels[:-1] < VDD / 2)]
-    gaps = np.diff(rising)
-    assert gaps[:2] == pytest.approx([PERIOD, PERIOD], abs=1e-15)
-    assert gaps[2] == pytest.approx(PERIOD + 100e-12, abs=1e-15)
-    assert gaps[3:] == pytest.approx([PERIOD] * len(gaps[3:]), abs=1e-15)
+    assert rising.size == 6
+    assert np.diff(rising) == pytest.approx([PERIOD] * 5, abs=1e-15)
+
+
+def test_register_writes_leave_the_pump_code_to_the_logic():
+    writes = loop.register_writes(1, 35)
+    assert [address for address, _ in writes] == [1, 3, 0]
+    assert dict(writes) == {1: 10, 3: 0b01100011, 0: 0b101}
 
 
 def test_register_stimulus_bits(tmp_path):
@@ -167,3 +383,16 @@ def test_seeded_header_replaces_the_seed(tmp_path):
     header.write_text("* tt\n.temp 25\n")
     with pytest.raises(SimulationError):
         loop.seeded_header(corner, 7)
+
+
+def test_log_problems_pass_a_stepping_that_a_later_method_mends():
+    from pllbench.spice import log_problems
+    mended = "\n".join(["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+                        "Warning: True gmin stepping failed", "Note: Source stepping completed"])
+    assert log_problems(mended) == []
+    failed = mended + "\nWarning: source stepping failed\nError: Transient op failed, timestep too small\n"
+    assert log_problems(failed) == ["Error: Transient op failed, timestep too small"]
+    assert log_problems("doAnalyses: TRAN:  Timestep too small; time = 1.2e-09") != []
+    assert log_problems("Error: measure  t_last  :  out of interval") == []
+    assert log_problems(" meas tran t_last when v(osc)=0.35 rise=16 failed!") == []
+    assert log_problems("Error: no such vector v(osc)") != []

@@ -13,7 +13,10 @@ from model import coldlock, filterfit, isf, noise, sequence, transfer  # noqa: E
 from model.timeloop import LoopParameters  # noqa: E402
 
 from . import measure  # noqa: E402
+from .pumpcodes import logic_pump_code  # noqa: E402
 from .spice import SimulationError, finished, run_deck  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[2]
 
 REFERENCE_HZ = 250e6
 HALF_N = 10
@@ -34,9 +37,7 @@ WHITE_FROM_HZ = 300e6
 # that pulse (50 ps) stands in for a run of it.
 PUMP_ON_S = 50e-12
 
-# pll_ctrl's pump_code table (N / 2 to code), and whether the bench also times cold lock at N = 12 and
-# 24, which costs about 20 more ring runs
-PUMP_CODES = {6: 5, 7: 6, 8: 6, 9: 7, 10: 8, 11: 9, 12: 10}
+# whether the bench also times cold lock at N = 12 and 24, which costs about 20 more ring runs
 COLD_LOCK_ALL = os.environ.get("MODEL_COLD_LOCK_ALL") == "1"
 TUNING_STEP_V = 0.05
 
@@ -508,7 +509,7 @@ def cold_lock_other(parameters, blocks, half_n, bias_s):
     with ThreadPoolExecutor(max_workers=2) as pool:
         low, high = pool.map(lambda v: frequency(*kept, v), (vmid - TUNING_STEP_V, vmid + TUNING_STEP_V))
     # the pump's DAC is of equal units, so its current follows the code
-    icp = blocks["icp_a"] * PUMP_CODES[half_n] / blocks["icp_code"]
+    icp = blocks["icp_a"] * logic_pump_code(ROOT, half_n) / blocks["icp_code"]
     other = LoopParameters(kvco_hz_per_v=(high - low) / (2 * TUNING_STEP_V), icp_a=icp, r=parameters.r,
                            c1=parameters.c1, c2=parameters.c2, r_hold=parameters.r_hold, half_n=half_n,
                            reference_hz=REFERENCE_HZ, vmid=vmid, f_lock_band_hz=frequency(*kept, vmid))

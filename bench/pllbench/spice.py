@@ -1,8 +1,8 @@
 """Running ngspice decks for the command benches, one thread a run."""
 import os
 import re
-import resource
 import subprocess
+import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
@@ -17,6 +17,11 @@ def spiceinit():
     return f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=15\nosdi {model}\n"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(?:(?:from|at)=.*)?$")
+
+
+# A meas that finds no crossing leaves its vector as it was, and every deck checks its values
+FAILED_MEAS = re.compile(r"^\s*meas\s+tran\s+\w+\s+.*\bfailed!\s*$", re.I)
+STEPPING_WARNING = re.compile(r"^\s*Warning:\s+(dynamic gmin|true gmin|source) stepping failed\s*$", re.I)
 
 
 class SimulationError(RuntimeError):
@@ -62,6 +67,16 @@ def figures(log_text):
     return values
 
 
+def log_problems(log_text):
+    """Lines of an ngspice log that void the run."""
+    # A gmin or source stepping that fails is only a warning when a later method finds the operating
+    # point, and a failure of them all still ends in an error line.
+    return [line for line in log_text.splitlines()
+            if re.search(r"\berror\b|timestep too small|aborted|failed|no convergence", line, re.I)
+            and "measure" not in line.lower() and not STEPPING_WARNING.match(line)
+            and not FAILED_MEAS.match(line)]
+
+
 def run_deck(text, workdir, name, timeout_s=5400):
     """Write and run one deck in workdir; fail on any error or an unfinished analysis."""
     workdir = Path(workdir)
@@ -70,22 +85,29 @@ def run_deck(text, workdir, name, timeout_s=5400):
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     wall = time.time()
+    # The child's own rusage from wait4, because the bench runs decks in parallel threads and
+    # RUSAGE_CHILDREN would count every run that ended meanwhile.
     with open(log, "w") as handle:
-        process = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
-                                 stderr=subprocess.STDOUT, timeout=timeout_s)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=workdir, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        timer = threading.Timer(timeout_s, process.kill)
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if time.time() - wall >= timeout_s:
+        raise SimulationError(f"{name}: stopped after {timeout_s} s")
     log_text = log.read_text(errors="replace")
-    problems = [line for line in log_text.splitlines()
-                if re.search(r"\berror\b|timestep too small|aborted|failed|no convergence", line, re.I)
-                and "measure" not in line.lower()]
+    problems = log_problems(log_text)
     if process.returncode != 0 or problems:
         raise SimulationError(f"{name}: ngspice exit {process.returncode}; " + "; ".join(problems[:5]))
     result = figures(log_text)
     if "simulation(s) aborted" in log_text.lower() or "sim_end" not in result:
         raise SimulationError(f"{name}: the analysis did not finish (see {log})")
-    result["_cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    result["_cpu_s"] = usage.ru_utime + usage.ru_stime
     result["_wall_s"] = time.time() - wall
     return result, log_text
 
