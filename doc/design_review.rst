@@ -23,16 +23,17 @@ First review
      - high
      - The neighbour of the last code is counted too and the nearer one kept (residual at most 3.6 %);
        tuning raised to 12 % of f per band.
-     - Logic bench cases at both ends of the code, oscillator overlap row, model cold lock at N = 12, 20, 24
-       (open: calibration, logic bench, oscillator bench and model not built)
+     - Logic bench around the model: target_at_band_end at band 0 and 63 and cold_lock at N = 12, 20 and 24,
+       each checked against the model's statement of the search; model bench cold_lock_us (covered); the
+       oscillator overlap row (open: oscillator bench not built)
    * - 2
      - Lock and loss of lock from 16-cycle counts resolved only 6.25 %, so a loop railed 0.3 % off kept lock
        high while it slipped cycles.
      - high
      - Phase lock from the detector's early and late flags (64 clean cycles to lock, 4 flagged in 16 for lol),
        gross loss from a 256-cycle count off by 2, calibration restarted on every accepted NDIV write.
-     - Logic bench cases for a railed loop and for N written while locked (open: logic bench not built; the
-       flags and the detector are in the closed-loop run)
+     - Logic bench around the model: pushed_off_lock (the ring slowed 10 %, lol rises and the search
+       restarts) and ndiv_write_while_locked (covered)
    * - 3
      - The ring's fixed current followed the bias resistor as 1/R², so the top band missed 6 GHz at ss and the
        bottom band missed 3 GHz at ff.
@@ -45,19 +46,21 @@ First review
        stalled the count handshake so cal_fail never rose.
      - high
      - Monitor frozen in standby, first two windows after wake ignored, handshake times out to a count of zero.
-     - Logic bench cases for standby and wake and for a dead ring (open: the logic bench around the model is not
-       built; the cocotb cases of pll_ctrl alone cover the frozen monitor, the ignored windows and a dead fb_clk)
+     - Logic bench around the model: standby_and_wake (codes held, no search on wake) and dead_ring (cal_fail
+       after 624 cycles), with calibration_out_of_reach on both sides (covered)
    * - 5
      - Bias current noise reaches the ring frequency, 11 ps of jitter from a 10 µA branch.
      - high
      - Ring and pump bias lines low-passed below 300 kHz with a start-up bypass; bias is a source in the model.
-     - Model jitter row with the bias source shown (open: model not built)
+     - Model bench jitter row with jitter_bias_ps printed. The first run gave 12.75 ps from the bias alone,
+       because the filter resistor's own noise sat below a 160 kHz corner; the filter is now 8 MΩ and 5 pF
+       (covered, see the design notes)
    * - 6
      - The first search decision came 32 ns after the clamp closed, with C1 up to 284 mV short of vmid.
      - high
      - Clamp from bias enable, a vmid driver that settles to 2 mV in 200 ns, 64 cycles of precharge.
-     - Model cold lock from C1 at 0 V, bias bench vmid settling (open: model and bias bench in sign-off not
-       built; the bias block's own testbench measures the settling)
+     - Model bench cold_lock_us from C1 at 0 V with the bias start-up and precharge runs (covered); vmid
+       settling in a sign-off bias bench (open: pending as bias_vmid)
    * - 7
      - On wake the detector's up was already set, so the pump pushed 160 fC and the loop could slip a cycle.
      - medium
@@ -70,7 +73,8 @@ First review
        phase margin to 52.9°.
      - medium
      - Bottom-plate NMOS switch with full gate drive, below 5 % of R, its resistance in the model.
-     - Filter testbench (on-resistance and leakage at 125 °C) and model phase margin (open: model not built)
+     - Model bench: R, C1, C2 and the hold switch's resistance fitted from an AC run of the filter, phase
+       margin at every corner (covered)
    * - 9
      - With 15 mV per device one pump source pair gave 45 % mismatch at ss, using the whole static phase error
        budget.
@@ -83,7 +87,8 @@ First review
        6 to 15 MHz.
      - medium
      - Icp 32 µA, R 11 kΩ, C1 9 pF, C2 0.5625 pF, Kvco 2.3 GHz/V, for 9.25 MHz and ×0.63 to ×1.62.
-     - Model bandwidth and phase-margin rows (open: model not built)
+     - Model bench bandwidth and phase-margin rows at every corner, at the pump code that the logic sets
+       (covered)
    * - 11
      - About 475 devices over 150 cycles at 1 to 4 ps steps was estimated at 24 to 41 minutes, and the lock
        output would not rise inside the run.
@@ -139,7 +144,7 @@ the plan, with where it stands in the design.
        windows.
      - In the logic (pll_ctrl); the cocotb case standby_and_wake checks that lock falls with the pump at sleep
        and rises once, 16 clean cycles after wake, and wake_needs_clean_cycles that a flagged cycle delays it
-       (covered; the self-checking logic bench around the model is not built yet)
+       (covered), and the logic bench's standby_and_wake does the same closed around the model (covered)
    * - 16
      - The hold switch does not protect C1 from pump leakage on vctrl. 20 nA at 125 °C drags C2 and C1's
        floating bottom plate below ground, turns the switch on, and loses 0.4 pC in 20 µs (42 mV, 1.9 % of f).
@@ -148,3 +153,62 @@ the plan, with where it stands in the design.
        in standby; droop is measured on cp and lpf together.
      - The filter testbench shows the case at ff 125 °C: 20 nA for 20 µs drags the bottom plate to -43 mV
        and C1 loses 49.5 mV; the pump leaks 10 to 12 nA with en low there (open: pending as standby_droop)
+
+Review of the first closed loop
+-------------------------------
+
+The first closed loop was read block by block, with its three corner runs and a 45 ns run of the ring alone
+at tt. Six repairs came out of it. Each is entered with the run or test that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - L1
+     - The band capacitors' channels floated while their bit was low, so a band ran at a frequency that
+       depended on how long ago its code had changed (0.2 % at band 33 and 1.5 % at band 0 between cycles
+       10 to 50 and 130 to 170), and the closed loop ran 0.3 to 0.5 % faster than its block runs.
+     - high
+     - A PMOS keeper holds every channel at vdd while its bit is low. The ring's block runs start with en
+       low, which also lets the ring's operating point converge at ss -40 °C with band 0 and range 11
+       (it failed because the divide-by-2 sat on a ring balanced at mid-rail, not because of the floating
+       channels).
+     - vco testbench at tt: the drift between the two windows is below 0.0002 % at bands 0, 33 and 63. The
+       loop bench prints loop_preset_error_pct (covered; the figures are in the README)
+   * - L2
+     - The loop was judged before it had settled, and its 100 ps step landed on the start's own transient,
+       so neither the static error nor a comparison with the model could be taken from it.
+     - high
+     - The start's phase error (75 to 120 ps from where the divider is released) is the only disturbance.
+       The run lasts 160 reference cycles and is judged only when two successive 20-cycle means of fb - ref
+       agree within 1 ps with lock high. The model runs from the same measured start error and preset
+       frequency error.
+     - Loop bench at tt, ss and ff: criterion figures, settle_error_pct and peak_error_pct (covered)
+   * - L3
+     - The loop bench chose the pump code from each corner's Kvco (8, 12 and 6), which the chip can't do.
+     - high
+     - The benches read the pump code from pll_ctrl's own table and the loop bench checks the code the
+       logic drove in the run. The model runs at the same code.
+     - Loop and model benches print icp_code and icp_code_logic; model rows at every corner (covered)
+   * - L4
+     - `.ci/run` stopped when a tool was missing instead of installing it.
+     - medium
+     - `scripts/setup.sh` installs each missing Debian package with apt-get and the Python packages with
+       pip, and stops plainly only for the kit and signoff.
+     - Run once with Debian's iverilog removed and /usr/local/bin off the path: it installed iverilog and
+       went on (covered)
+   * - L5
+     - The bias made a filtered pbias that no block used.
+     - low
+     - The pbias branch and its port are removed.
+     - Netlists of bias, cp and pll (covered)
+   * - L6
+     - The README's two commands installed nothing on a fresh machine.
+     - medium
+     - `make loop` and `make test` start with `make setup`, which `.ci/run` calls too.
+     - The two commands on a fresh clone with an empty HOME (covered)

@@ -1,24 +1,11 @@
 // Control logic of the ring PLL, clocked by ref_clk.
 //
-// pll_ctrl holds the registers, the start-up and standby sequencer, the band search and the lock
-// monitor. Enabled in automatic mode, it closes the clamp, precharges C1 for 64 cycles and searches
-// range and then band, bit by bit from feedback edges counted over 32 or 64 reference cycles with the
-// pump off, then restarts the divider and releases the pfd and pump as a manual start does. The
-// monitor declares lock from clean early and late flags, and its lol restarts the search, as do an
-// accepted NDIV write and CTRL's restart bit.
-//
-// Every search step holds its code for 8 cycles, counts, and then gives the fb_clk domain a fixed 8
-// cycles to hand the count over, so a search always takes 624 cycles (544 when it ends at band 63)
-// whatever the feedback phase. A count that is not handed over in time reads zero, so a dead or very
-// slow ring counts as slow. When the kept code is 4 or more counts off its window, cal_fail rises and
-// the logic stays there with the clamp closed, the ring and divider running and the pump off, until a
-// restart, a new enable or a wake from standby begins a new search.
-//
-// lock rises after 64 consecutive reference cycles with neither early nor late sampled high. It
-// falls together with cp_en on the ref_clk edge that sees the synchronised sleep, and after a wake
-// from a locked standby it stays low until 16 consecutive clean cycles have passed with the pump
-// running, so a client that waits for lock never starts on an unsettled clock. The codes stay through
-// standby, and a calibrated loop wakes without a search.
+// pll_ctrl holds the registers, the band search, the start-up and standby sequencer and the lock
+// monitor. Enabled in automatic mode, it closes the clamp, precharges C1 for 64 cycles, searches range
+// and then band from feedback edges counted with the pump off, and then releases the divider on a rising
+// edge and the pfd and pump on the next falling edge. Lock rises after 64 cycles with neither early nor
+// late, and a lol, an accepted NDIV write or CTRL's restart bit start a new search. The codes stay through
+// standby, a calibrated loop wakes without a search, and lock then stays low until 16 clean cycles.
 
 module pll_ctrl (
   input  logic       ref_clk,
@@ -324,6 +311,11 @@ module pll_ctrl (
   assign answered = acknowledge_sync == request_level;
 
   // Calibration
+  // Every step holds its code for 8 cycles, counts, and then gives the fb_clk domain a fixed 8 cycles to
+  // hand the count over, so a search takes 624 cycles (544 when it ends at band 63) whatever the feedback
+  // phase. When the kept code is 4 or more counts off its window, cal_fail rises and the logic stays there
+  // with the clamp closed, the ring and divider running and the pump off, until a restart, a new enable or
+  // a wake from standby begins a new search.
 
   typedef enum logic [1:0] {
     CAL_PRECHARGE,

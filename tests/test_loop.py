@@ -396,3 +396,17 @@ def test_log_problems_pass_a_stepping_that_a_later_method_mends():
     assert log_problems("Error: measure  t_last  :  out of interval") == []
     assert log_problems(" meas tran t_last when v(osc)=0.35 rise=16 failed!") == []
     assert log_problems("Error: no such vector v(osc)") != []
+
+
+def test_write_once_replaces_whole_and_leaves_equal_text(tmp_path):
+    from pllbench.spice import write_once
+    path = tmp_path / ".spiceinit"
+    write_once(path, "set num_threads=1\nosdi model.osdi\n")
+    assert path.read_text() == "set num_threads=1\nosdi model.osdi\n"
+    before = path.stat().st_ino
+    write_once(path, "set num_threads=1\nosdi model.osdi\n")
+    assert path.stat().st_ino == before
+    write_once(path, "osdi other.osdi\n")
+    assert path.read_text() == "osdi other.osdi\n"
+    assert path.stat().st_ino != before
+    assert sorted(entry.name for entry in tmp_path.iterdir()) == [".spiceinit"]

@@ -77,11 +77,25 @@ def log_problems(log_text):
             and not FAILED_MEAS.match(line)]
 
 
+def write_once(path, text):
+    """Write path whole through a rename, and only when it differs.
+
+    Runs share a folder's .spiceinit, and an ngspice that starts while another thread truncates and
+    rewrites it in place reads no osdi line and loses every device model.
+    """
+    path = Path(path)
+    if path.is_file() and path.read_text() == text:
+        return
+    temporary = path.with_name(f"{path.name}.{os.getpid()}.{threading.get_ident()}")
+    temporary.write_text(text)
+    os.replace(temporary, path)
+
+
 def run_deck(text, workdir, name, timeout_s=5400):
     """Write and run one deck in workdir; fail on any error or an unfinished analysis."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(spiceinit())
+    write_once(workdir / ".spiceinit", spiceinit())
     deck = workdir / f"{name}.sp"
     log = workdir / f"{name}.log"
     deck.write_text(text)

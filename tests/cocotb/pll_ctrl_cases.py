@@ -6,6 +6,8 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
+from plant import Registers, read
+
 REF_PERIOD_PS = 4000
 FB_DELAY_PS = 100
 
@@ -21,11 +23,6 @@ RESET_VALUES = {"band": 32, "range": 1, "icp": 8, "ndiv": 10, "cp_en": 0, "clamp
                 "cal_fail": 0}
 
 
-def read(signal):
-    value = signal.value
-    return value.to_unsigned() if hasattr(value, "to_unsigned") else int(value)
-
-
 def now_ps():
     return get_sim_time("ps")
 
@@ -35,6 +32,7 @@ class Bench:
 
     def __init__(self, dut):
         self.dut = dut
+        self.registers = Registers(dut)
         self.fb_period_ps = REF_PERIOD_PS
         self.edges = {}
         self.phase_ps = 0
@@ -70,20 +68,10 @@ class Bench:
                 await Timer(REF_PERIOD_PS, "ps")
 
     async def write(self, address, data):
-        dut = self.dut
-        await FallingEdge(dut.ref_clk)
-        dut.reg_we.value = 1
-        dut.reg_addr.value = address
-        dut.reg_wdata.value = data
-        await FallingEdge(dut.ref_clk)
-        dut.reg_we.value = 0
+        await self.registers.write(address, data)
 
     async def read_register(self, address):
-        dut = self.dut
-        await FallingEdge(dut.ref_clk)
-        dut.reg_addr.value = address
-        await Timer(1, "ps")
-        return read(dut.reg_rdata)
+        return await self.registers.read(address)
 
     def watch(self, *names):
         """Record the time of every change of each named output."""
