@@ -52,8 +52,16 @@ Time step of ring runs
    step never shrank during an edge, so a run relies on its maximum step alone. The cause was not found:
    relaxed tolerances, gear integration, KLU, a node shunt and turning off gate and GIDL leakage in a copy of
    the models all still stalled. The ring and pump block runs of the loop bench use a 1 ps maximum step. The
-   whole closed loop ran at 4 ps at all three corners without a stall, and the loop bench repeats a stalled
-   loop run at 2 ps and then 1 ps and prints the step that made its figures.
+   whole closed loop runs at 4 ps. Holding the band capacitors' channels did not remove the stalls: ring
+   runs still stop at the bias's enable inverter at 2 and 4 ps, with or without a shunt, and pump runs at
+   2 ps move the charge by 11 % against 1 ps. The fallback that repeated a stalled loop at 2 ps and then
+   1 ps never fired and would have run past the bench's time, so it was dropped and a stalled loop fails.
+
+Ring operating point at ss -40 °C
+   With band 0, range 11 and vctrl at vmid the ring's block run had no operating point at ss -40 °C, even
+   with a shunt. The floating band channels were not the cause. With en high at the operating point the
+   ring sits at its mid-rail balance and the divide-by-2 clocked at that level has no solution. The ring's
+   block runs now start with en low and raise it at 20 ps, which converges with or without a shunt.
 
 Bias
 ----
@@ -148,7 +156,11 @@ Dividers and buffer
 Counter operating point at ss -40 °C
    With the Johnson counter in the deck, the operating point at ss -39 °C and below gave NaN ("trouble with
    node rstnb"), and only a shunt of 1e10 Ω or lower on every node cleared it. The loop deck carries
-   rshunt = 1e10, which puts at most 70 pA on a node against microamperes of pump current.
+   rshunt = 1e10, which puts at most 70 pA on a node against microamperes of pump current. Shunts of 1e11
+   and 1e12, a smaller gmin, more gmin and source steps and a nodeset on the reset nodes all still fail.
+   The shunt drains about 100 pA from nbias through its 8 MΩ filter resistor, 0.8 mV, which slows the ring
+   by about 0.6 % at tt and 1 % at ss. The ring and pump block runs that set the loop's presets carry the
+   same shunt, because with the shunt in the loop deck alone the preset missed by 0.62 % (loop bench, tt).
 
 Counter restart phase
    The counter first restarted from the all-zero count, so fb rose on the second clock after release and
@@ -182,6 +194,18 @@ Preset frequency off in the loop
    The ring ran about 0.3 % faster in the loop than in its block run at the same vctrl, so the loop started
    with a frequency error and settled slowly. The pump also loads the filtered bias line, whose 4 MΩ filter
    resistor turns gate leakage into a shift of nbias. The block run now carries the idle pump on nbias.
+
+Pump start after the preset
+   In the first 3 to 5 cycles after cp_en rises vctrl falls by about 1 mV although fb is late, and the
+   start error grows from 79 to 82 ps before the pump pulls it in (loop bench, tt). After that the
+   transistor loop settles faster than the model, which fits the larger lone-pulse current of the
+   balancing pump. The model was not tuned to it.
+
+Half-written start-up file
+   The first clean-clone sign-off run lost the tt loop bench on one pump seed run, whose ngspice had no
+   device models. Runs in one folder share its .spiceinit, and every run rewrote it in place, so a run
+   that started while another thread had just truncated the file read no osdi line. The file is now
+   written whole through a rename, and only when its text changes.
 
 Pump current from a held up level
    The first loop bench took Icp as the mean of a held up and a held down current, got 83 µA at code 8 and
