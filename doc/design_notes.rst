@@ -201,6 +201,14 @@ Pump start after the preset
    transistor loop settles faster than the model, which fits the larger lone-pulse current of the
    balancing pump. The model was not tuned to it.
 
+Model against transistors at ff (open)
+   Attempt 1, the first clean-clone sign-off run: the model, started from the measured start error and the
+   preset frequency error, settles to 5 ps of its settled mean in 59 ns at ff, and the transistor loop in
+   133 ns (settle_error_pct 55.5 against 50; 15.5 at tt and 7.2 at ss). The peaks are 83 and 112 ps. The
+   transistor error first grows by about 30 ps after the pump starts, as at tt but more, and the preset
+   missed by 0.154 % at ff against 0.076 % at ss. The model has neither the pump's start nor the lone-pulse
+   current of the balancing pump. Not mended yet.
+
 Half-written start-up file
    The first clean-clone sign-off run lost the tt loop bench on one pump seed run, whose ngspice had no
    device models. Runs in one folder share its .spiceinit, and every run rewrote it in place, so a run
