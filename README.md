@@ -18,7 +18,7 @@ instead of a cold lock.
  ┌──────┐ nbias vmid                                └──────┘  └──────────┘
  │ bias │──────► cp, vco, lpf
  └──────┘
- pll_ctrl (SystemVerilog, ref domain): registers, start-up and standby sequencing, lock monitor
+ pll_ctrl (SystemVerilog, ref domain): registers, range and band search, sequencing, lock monitor
 ```
 
 Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a file. The logic is
@@ -26,62 +26,186 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 
 ## Results
 
-All figures below are from the schematic (transistor netlists with stated wire loads, no layout), made by
-`signoff run signoff/pll.toml` (loop bench) at the corners of the locked limits: tt (TT, 0.70 V, 25 °C), ss (SS,
-0.665 V, -40 °C, passives +20 %) and ff (FF, 0.735 V, 125 °C, passives -20 %). The run ends SIGNOFF OPEN: the rows
-below are met, and every other row is on the pending list.
+The transistor figures are from the schematic (transistor netlists with stated wire loads, no layout), and
+the model figures from the phase-domain model on block runs of that schematic. All come from `signoff run
+signoff/pll.toml` on a clean clone, at the corners of the locked limits: tt (TT, 0.70 V, 25 °C), ss (SS,
+0.665 V, -40 °C, passives +20 %) and ff (FF, 0.735 V, 125 °C, passives -20 %), in the sign-off run of commit
+8fa0e80. The run ends SIGNOFF OPEN: only SIGNOFF PASS is signed off, and every row that is not met is on the
+pending list.
 
-| Row | Limit | tt | ss | ff | Source |
+| Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Lock at 5 GHz (loop.locked) | 1 | 1 | 1 | 1 | loop bench, schematic |
-| Static phase error before trim | ≤ 25 ps | 5.4 ps | 19.9 ps | 7.6 ps | loop bench, schematic |
-| Power at 5 GHz, buffer included | ≤ 12 mW (tt) | 1.18 mW | 0.83 mW | 1.83 mW | loop bench, schematic |
+| Static phase error before trim | ≤ 25 ps | 13.3 ps | 13.4 ps | 16.3 ps | loop bench, schematic |
+| Power at 5 GHz, buffer included | ≤ 12 mW at tt (stretch 8) | 2.04 mW | 1.48 mW | 2.46 mW | loop bench, schematic |
+| Closed-loop -3 dB bandwidth | 6 to 15 MHz | 10.1 MHz | 8.2 MHz | 11.7 MHz | model bench, model |
+| Phase margin | ≥ 55° | 62.7° | 62.4° | 62.0° | model bench, model |
+| Integrated jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 2.70 ps | 2.96 ps | 3.07 ps | model bench, model estimate |
+| Cold lock with band search, N = 20 | ≤ 5 µs | 3.16 µs | 3.31 µs | 3.03 µs | model bench, model |
+| Model against transistors, settling | ≤ 50 % (stretch 20) | 15.5 % | 7.2 % | 55.5 % (pending) | loop bench, model and schematic |
+| Model against transistors, peak error | ≤ 50 % (stretch 20) | 14.3 % | 10.0 % | 26.2 % | loop bench, model and schematic |
+| Logic bench failures, cases, unknowns after reset | 0, ≥ 6, 0 | 0, 34, 0 | | | logic bench, RTL (no corner) |
 
-The static phase error is the closed loop's own offset (0.7, 15.8 and 2.0 ps) plus the largest shift of the pump's
-static offset over 20 mismatch seeds (4.7, 4.1 and 5.6 ps). Other figures of the same runs:
+The static phase error is the settled loop offset (10.5, 10.6 and 12.4 ps) plus the largest shift of the
+pump's static offset over 20 mismatch seeds (2.8, 2.8 and 4.0 ps). The jitter and phase noise are estimates
+from simulated sensitivities and device noise, not from a noisy transient, and no random jitter is claimed
+from the noiseless loop runs. The worst corner for jitter is ff. By source (ps rms, model bench):
+
+| Source | tt | ss | ff |
+|---|---|---|---|
+| Ring stage nodes | 1.31 | 1.47 | 1.46 |
+| Ring tuning and starve lines | 1.99 | 2.25 | 2.19 |
+| Pump | 1.04 | 1.00 | 1.30 |
+| Bias line (nbias) | 0.50 | 0.53 | 0.50 |
+| Filter resistor | 0.53 | 0.48 | 0.73 |
+| Reference and divider | 0.15 | 0.13 | 0.16 |
+| Total | 2.70 | 2.96 | 3.07 |
+
+![Phase noise by source at ff](doc/plots/phase_noise_ff.png)
+
+Other figures of the same runs:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
-| Preset range, band | 01, 33 | 01, 30 | 01, 37 |
-| Ring at vmid in that band (block run) | 4.999 GHz | 5.021 GHz | 5.019 GHz |
-| Kvco at 5 GHz (block run) | 2.36 GHz/V | 2.05 GHz/V | 2.28 GHz/V |
-| Pump code, Icp | 8, 31.0 µA | 12, 37.2 µA | 6, 30.8 µA |
-| lock rises (from the start of the run) | 372 ns | 376 ns | 364 ns |
-| CPU time of the 120-cycle loop run (local; CI on a clean clone: 883, 905, 864 s) | 946 s | 946 s | 906 s |
-| Transistors in the core | 432 | 432 | 432 |
+| Range and band kept by the search at vmid | 01, 32 | 01, 30 | 00, 22 |
+| Ring at vmid in that band (block run) | 5.047 GHz | 5.040 GHz | 4.969 GHz |
+| Kvco in that band (block runs at vmid ± 50 mV) | 2.56 GHz/V | 2.17 GHz/V | 3.68 GHz/V |
+| Pump code loaded by the logic, Icp | 8, 30.6 µA | 8, 24.4 µA | 8, 30.2 µA |
+| Start error at the first compared edge | 79.5 ps | 95.2 ps | 82.9 ps |
+| Settling criterion, the two 20-cycle means | -10.51, -10.47 ps | -10.61, -10.63 ps | -12.37, -12.37 ps |
+| Compared edge at which the criterion first holds (of 153) | 110 | 108 | 112 |
+| lock rises (from the start of the run) | 308 ns | 300 ns | 316 ns |
+| Preset frequency error (loop_preset_error_pct) | 0.027 % | 0.076 % | 0.154 % |
+| Settling time, transistors and model | 177 and 150 ns | 83 and 77 ns | 133 and 59 ns |
+| Peak error, transistors and model | 92.7 and 79.5 ps | 105.9 and 95.3 ps | 112.3 and 82.9 ps |
+| R, C1, C2 and hold switch fitted from the filter's AC run | 11.0 kΩ, 9.00 pF, 0.563 pF, 363 Ω | 13.2 kΩ, 10.8 pF, 0.675 pF, 413 Ω | 8.80 kΩ, 7.20 pF, 0.450 pF, 336 Ω |
+| Bias start-up, nbias within 1 % of its final value | 156 ns | 227 ns | 104 ns |
+| Transistors in the core | 450 | 450 | 450 |
 
-A 20-cycle timing run of the whole transistor deck at tt (the loop bench with LOOP_CYCLES=20, run by hand
-before the counter's restart state was changed) took 130 s of CPU at a 4 ps step and 429 s at 1 ps, for 432
-transistors. The full run stays well under 30 minutes a corner, so the plan's two-run fallback is not
-used. No random jitter or phase noise is claimed from these noiseless transients.
+Cold lock at the ends of N comes from the same model bench at tt run by hand with MODEL_COLD_LOCK_ALL=1,
+because its searches at 3 and 6 GHz add about 20 ring runs and CI does not run them: 3.14 µs at N = 12
+(bandwidth 9.8 MHz, phase margin 62.7°) and 3.14 µs at N = 24 (12.3 MHz, 62.2°), against 3.16 µs at N = 20.
+Each is the bias start-up (156 ns at tt), 624 search cycles and the slowest acquisition.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
 
-### How the loop figures are made
+CPU time of each bench and corner in that sign-off run, one ngspice thread a run, with the benches of all
+corners running side by side on 8 cores:
 
-The loop bench (`bench/loop.py`, the `loop` bench of `signoff/pll.toml`) first runs the blocks it needs at
-the corner. The band search runs the ring with its bias, the idle pump on the bias line and its next stages,
-with vctrl at vmid, as the logic's search does. Two more ring runs at vmid ± 50 mV give Kvco and the control
-voltage for 5 GHz in the chosen band, and the pump's sink current at code 8 sets the pump code that holds
-Icp × Kvco at the plan's 32 µA × 2.3 GHz/V. Twenty-one short runs of the bias, detector and pump with aligned
-edges, nominal and with 15 mV sigma threshold mismatch on fixed seeds 1 to 20, give the static offset that
-nulls the pump's net charge.
+| Run | tt | ss | ff |
+|---|---|---|---|
+| Loop bench, 160-cycle transistor loop | 1551 s | 1581 s | 1536 s |
+| Loop bench, 21 pump offset runs | 590 s | 590 s | 581 s |
+| Loop bench, ring and pump block runs | 218 s | 218 s | 240 s |
+| Model bench, ring and pump block runs | 224 s | 215 s | 240 s |
+| Model bench, filter, kick, noise and bias runs with the model | 211 s | 208 s | 205 s |
+| Logic bench (34 cases and the reset test) | 13 s, no corner | | |
 
-The whole core then runs in transistors for 120 reference cycles with pll_ctrl in d_cosim. The bench writes
-NDIV, BAND, ICP and CTRL (enable and manual codes) through the register port, presets vctrl and C1, and steps
-the reference phase by 100 ps at cycle 12. The figures are:
+The same 160-cycle loop took 1330 s at tt with no other bench running. A 20-cycle timing run of the whole
+transistor deck at tt took 164 s of CPU (8.2 s a cycle), and the 160-cycle run stays under 30 minutes a
+corner, so the two-run form is not used. The whole loop bench takes about 30 minutes of wall time a corner
+in the sign-off run.
+
+### How the figures are made
+
+One script, `bench/loop.py`, serves the `model` and `loop` benches of `signoff/pll.toml`. Both start with
+block runs at the corner, through the corner's header and netlist:
+
+1. The logic's own search (`model/sequence.py`, the same decisions and cycle counts as pll_ctrl) picks range
+   and band, with each count taken from a ring run at vmid. A ring run has the real bias, the idle pump on
+   the bias line and its next stages as loads, starts with en low, and counts ring cycles 6 to 16, which
+   agree with cycles 100 to 140 within 2 ppm since the band capacitors' channels are held.
+2. Two more ring runs at vmid ± 50 mV give Kvco in the kept band, and an interpolation with one check run
+   gives the preset vctrl for 5 GHz.
+3. The pump code is read from pll_ctrl's own pump_code table (code 8 for N = 20), and Icp is the pump's
+   sink current at that code.
+
+The model bench then fits R, C1, C2 and the hold switch's resistance to an AC run of `spice/lpf.sp`, runs
+the ring's impulse sensitivity (24 charge kicks of 1 fC in one transient, against an unkicked run), .noise
+of the ring at 16 bias points across its cycle, .noise of the ring's tuning and starve lines, of the pump's
+output in the on state and of nbias through its filter, and a start-up run of the bias. The model in
+`model/` combines them as described below.
+
+The loop bench runs 21 aligned-edge runs of the bias, detector and pump (nominal, and 15 mV sigma threshold
+mismatch on fixed seeds 1 to 20) for the static offset, and then the whole core in transistors for 160
+reference cycles with pll_ctrl in d_cosim. The bench writes NDIV, BAND and CTRL (enable and manual codes)
+through the register port, and the logic loads the pump code itself. The bench checks the code that the
+logic drove (`icp_code_logic`). vctrl and C1 start at the preset, and the only disturbance is the start's
+phase error, set by where the divider is released against the reference (75 to 120 ps). The figures are:
 
 | Figure | Definition |
 |---|---|
-| locked | 1 when every feedback edge of the last 20 reference cycles is within 25 ps of its reference edge and pll_ctrl's lock is high throughout them |
-| static_phase_error_ps | magnitude of the mean offset over those 20 cycles, plus the largest shift of the pump's static offset over the 20 mismatch seeds from the nominal one |
+| settling criterion | two successive 20-cycle means of fb - ref agree within 1 ps with lock high (printed as criterion_mean_previous_ps, criterion_mean_last_ps and the edge at which it first holds) |
+| locked | 1 when the criterion holds, every feedback edge of the last 20 reference cycles is within 25 ps of its reference edge, and pll_ctrl's lock is high throughout them |
+| static_phase_error_ps | magnitude of the settled mean (the last 20 cycles), plus the largest shift of the pump's static offset over the 20 mismatch seeds from the nominal one |
 | power_mw | mean supply power of the core over those 20 cycles, buffer included (the logic and the bench's reference drivers are not on this supply) |
+| loop_preset_error_pct | frequency error of the preset, (settled vctrl - preset vctrl) × Kvco over 5 GHz |
+| settle_error_pct, peak_error_pct | the model run from the same start error and preset frequency error against the transistors. Settling time runs from the first compared edge until the error stays within 5 ps of the settled mean, and the peak is the largest error from that mean |
 
-The loop runs with a 4 ps maximum step. A run that stops with "timestep too small" is repeated at 2 ps and
-then 1 ps, and `loop_step_ps` says which step made the figures.
+The loop runs with trap and a 4 ps maximum step, and a run that stalls fails. The block runs keep a 1 ps
+step, because ring runs at 2 and 4 ps still stop with "timestep too small" at the bias's enable inverter.
+The loop deck carries `rshunt=1e10`, because its operating point at ss -40 °C needs it. The shunt slows the
+ring by about 0.6 % at tt and 1 % at ss, so the ring and pump block runs that set the presets carry it too.
 
-Rows of the specification that are not met or not built yet are listed, each with its reason, in
-`signoff/pending`, which CI prints.
+## Phase-domain model
+
+`model/` is a Python package (NumPy, SciPy, python-control). `model/transfer.py` holds the open-loop gain
+G = Icp·Z(s)·Kvco/(N·s), with the hold switch's resistance in series with R, and the noise transfers: reference
+and divider N·G/(1+G) (low-pass), pump 2π/Icp times that (low-pass), filter resistor (band-pass) and ring
+1/(1+G) (high-pass), with the -3 dB bandwidth and the phase margin. `model/noise.py` integrates the sum to
+σ = sqrt(2∫L(f)df)/(2πf0) from 10 kHz to 100 MHz at 5 GHz. The sources are:
+
+| Source | From |
+|---|---|
+| Ring stage nodes | impulse sensitivity from the kick run, times the device noise of .noise at 16 bias points across the cycle |
+| Ring tuning and starve lines | .noise of vp and vn, through the ring's measured sensitivity to them |
+| Bias | .noise of nbias through its filter, through the ring's and the pump's sensitivity to it |
+| Pump | .noise of the output current in the on state, scaled by the on-time in lock (the 50 ps reset pulse limit) |
+| Filter resistor | 4kTR |
+| Reference and divider | the -150 dBc/Hz reference floor, and an estimate (not a run) that the divider adds a floor equal to the reference's at the detector |
+
+The kit's model cards set no noise parameters, so the flicker noise is BSIM-CMG's default and not a
+calibrated level (one nmos_lvt of 4 fins at 26 µA into 2 kΩ gives 150 nV/√Hz at 1 kHz and a 6.9 nV/√Hz
+floor). The ring's close-in noise rests on that default. The jitter is an estimate from simulated
+sensitivities and device noise, never from a noisy transient.
+
+`model/timeloop.py` runs the loop a reference cycle at a time, with the filter solved exactly between edges
+and each pump pulse as wide as the phase error. It serves the comparison with the transistor loop, the
+cold lock and the logic bench's plant. It leaves out the dead zone, the reset pulse, mismatch, the pump's
+compliance, leakage and the clamp's settling, and takes the frequency as linear in vctrl within a band.
+Cold lock (`model/coldlock.py`) adds the bias start-up from its run, the search cycles of `model/sequence.py`
+and the acquisition from vmid with the kept band's residual error, until 64 cycles pass with no phase error
+over 60 ps (the smallest flag threshold of the detector over the corners), the worst of 16 start phases of
+the divider against the reference.
+
+## Control logic
+
+`rtl/pll_ctrl.sv` runs on ref_clk. In automatic mode it closes the clamp and precharges C1 for 64 cycles,
+searches the range at mid-band and then the six band bits from the top, and counts the neighbour of the last
+code to keep the nearer one. Each step holds its code for 8 cycles, counts feedback edges over 32 reference
+cycles (range and the three upper band bits) or 64 (the rest and the neighbour), and gives the count 8 cycles
+to cross from the fb_clk domain, so a search takes 624 cycles (544 when it ends at band 63). cal_fail rises
+when the kept code is 4 or more counts off its window, and the pump then stays off until a restart. After a
+good search the divider is released on a rising reference edge and the pfd and pump on the next falling edge.
+Lock rises after 64 cycles with neither early nor late, and lol (4 flagged cycles in 16, or a 256-cycle count
+off by 2 or more) starts a new search, as do an accepted NDIV write and CTRL's restart bit. In standby the
+codes stay, and a wake releases the loop without a search and holds lock low until 16 clean cycles.
+The bias must be enabled before CTRL's enable by at least its start-up time (about 0.25 µs at ss), because
+the first count comes 72 cycles after the search starts and the logic has no bias-ready input.
+
+| Addr | Register | Contents |
+|---|---|---|
+| 0 | CTRL | bit 0 enable, bit 1 restart calibration, bit 2 manual codes |
+| 1 | NDIV | N/2, 6 to 12; other values are refused and set err; an accepted write restarts calibration and loads the pump code |
+| 2 | ICP | pump code, loaded from N (8 for N = 20), writable as a trim |
+| 3 | BAND | range[7:6] and band[5:0] in use; writable with manual codes or while disabled |
+| 4 | STATUS | bit 0 locked, bit 1 lol (sticky), bit 2 cal_done, bit 3 cal_fail, bit 4 err |
+
+The `logic` bench (`bench/logic.py`) runs 34 cocotb cases under Icarus, closed around the model's plant
+(`tests/cocotb/plant.py`, a `model.timeloop.Core` on the ring's tuning table from the vco testbench at tt,
+`tests/cases/ring_tuning_tt.csv`, made by `make tuning-table`) and on a fixed feedback clock, and a reset
+test that fails on any unknown output after reset. Each search is replayed through `model/sequence.py` with
+the RTL's own counts, and the trials, kept codes, cal_fail and cycle count must match.
 
 ## Set-up
 
@@ -109,11 +233,11 @@ whole sign-off, and `bash .ci/run` does what CI does.
 
 | Block | File | Ports | Function |
 |---|---|---|---|
-| bias | `spice/bias.sp` | vdd vss en nbias vmid | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias low-passed by 4 MΩ and 0.25 pF (about 160 kHz at tt) with a start-up bypass, vmid follower |
+| bias | `spice/bias.sp` | vdd vss en nbias vmid | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias low-passed by 8 MΩ and 5 pF (about 4 kHz at tt) with a 300 ns start-up bypass, vmid follower with its own tail bias |
 | pfd | `spice/pfd.sp` | vdd vss ref fb rst up upb dn dnb early late | tri-state detector with NAND reset, rst holds it cleared, early and late flag a lead of more than about 60 to 120 ps by corner (detector testbench) |
 | cp | `spice/cp.sp` | vdd vss up upb dn dnb icp[3:0] range[1:0] en nbias vctrl | current steering into a dump node held at vctrl, Icp = code × 4 µA × range factor from repeated unit stacks |
 | lpf | `spice/lpf.sp` | vdd vss vctrl vmid hold clamp | R, C1, C2 with an NMOS switch at C1's bottom plate (hold) and clamps to vmid (clamp) |
-| vco | `spice/vco.sp` | vdd vss vctrl band[5:0] range[1:0] en nbias out outb | three starved stages, 6-bit binary MOS band capacitors, range 0.7, 1.0, 1.4 or 1.7 of the fixed current |
+| vco | `spice/vco.sp` | vdd vss vctrl band[5:0] range[1:0] en nbias out outb | three starved stages, 6-bit binary MOS band capacitors whose channels are held at vdd while off, range 0.7, 1.0, 1.4 or 1.7 of a 640 µA reference branch |
 | div2 | `spice/div2.sp` | vdd vss clk rstn q qb | TSPC divide-by-2, held with q low in reset |
 | divn | `spice/divn.sp` | vdd vss clk m[3:0] rstn fb | Johnson counter of m = 6 to 12, restarting one clock before an fb edge |
 | outbuf | `spice/outbuf.sp` | vdd vss in en out | AC coupling into a self-biased inverter, then a chain into 10 fF |
@@ -126,8 +250,10 @@ C1's floating bottom plate follows vctrl down and turns the hold switch on below
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `pll.sp`, which wires them |
-| `bench/` | testbench decks of the blocks, the closed-loop bench `loop.py` and its measurements |
+| `bench/` | testbench decks of the blocks, `loop.py` (the model and loop benches), `logic.py` (the logic bench) and their measurements |
+| `model/` | the phase-domain model and the calibration sequence that the logic follows |
+| `scripts/` | `setup.sh`, the set-up of tools and packages |
 | `rtl/` | `pll_ctrl` and its co-simulation wrapper and build |
-| `tests/` | pytest tests, with inputs in `tests/cases/` |
+| `tests/` | pytest tests and the cocotb benches, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `doc/` | design review and design notes |
