@@ -209,6 +209,25 @@ Model against transistors at ff (open)
    missed by 0.154 % at ff against 0.076 % at ss. The model has neither the pump's start nor the lone-pulse
    current of the balancing pump. Not mended yet.
 
+   Attempt 2, read from the ff run of that sign-off run (loop.txt, vctrl sampled at each reference edge):
+   after cp_en rises, the first two compared edges step vctrl down by 0.38 and 0.47 mV although fb is 83
+   and 89 ps late, and only the third and fourth step it up (1.3 and 5.0 mV). The pump's source array is
+   still off at the first edges: cp_en starts the reference, the sink and the balancing amplifier on the
+   same falling edge that releases the detector, so the lone up pulses carry almost no current while the
+   sink still draws during the reset overlap. The mend is in the design, not the model: the pump's
+   reference and balancing amplifier must run before the detector is released. Not built yet.
+
+Preset off by the loop's time step at ff (open)
+   The ring's block runs count at a 1 ps maximum step and the loop runs at 4 ps. The ring alone at ff
+   (range 00, band 22, vctrl 0.375809 V, 100 cycles from 4 to 24 ns, idle pump on nbias) runs a period of
+   200.0038 ps at 1 ps and 199.9940 ps at 0.5 ps, 0.005 % apart. Trapezoidal error grows as the square
+   of the step, so 4 ps puts the ring some 0.1 % slow, which is the size of the 0.154 % that the loop
+   needs 2.1 mV more vctrl for. The same block run with 250 MHz pump pulses (52 ps down, 40 ps up) gives
+   the same edges to 1 fs, and with pll.sp's wire loads on osc, oscb, half, halfb, nbias and vctrl it
+   runs 4.99988 GHz against 4.99986 GHz, so neither the pump's kicks on nbias nor the wires explain it.
+   The block runs can't simply take the loop's step: at 2, 3, 4 and 5 ps they stop with "timestep too
+   small" at xbias.en_b. Not mended yet.
+
 Half-written start-up file
    The first clean-clone sign-off run lost the tt loop bench on one pump seed run, whose ngspice had no
    device models. Runs in one folder share its .spiceinit, and every run rewrote it in place, so a run
