@@ -103,7 +103,7 @@ set num_threads=1
 run
 
 * A failed meas leaves its vector alone, so every result starts out of range
-foreach name t_osc_en t_div_rst_n t_pfd_rst t_cp_en t_lock t_sleep_cp_en t_sleep_lock t_sleep_hold t_sleep_osc_en t_wake_osc_en t_wake_div_rst_n t_wake_cp_en t_relock ndiv_first icp_first band_first range_first ndiv_run icp_run band_run range_run lol_max
+foreach name t_osc_en t_div_rst_n t_pfd_rst t_cp_en t_lock t_sleep_cp_en t_sleep_lock t_sleep_hold t_sleep_osc_en t_wake_osc_en t_wake_div_rst_n t_wake_cp_en t_wake_pfd_rst t_relock ndiv_first icp_first band_first range_first ndiv_run icp_run band_run range_run lol_max
   let $name = -1
 end
 
@@ -122,6 +122,7 @@ meas tran t_sleep_osc_en when v(osc_en)=$&half fall=1
 meas tran t_wake_osc_en when v(osc_en)=$&half rise=2
 meas tran t_wake_div_rst_n when v(div_rst_n)=$&half rise=2
 meas tran t_wake_cp_en when v(cp_en)=$&half rise=2
+meas tran t_wake_pfd_rst when v(pfd_rst)=$&half fall=2
 meas tran t_relock when v(lock)=$&half rise=2
 
 * codes after the first NDIV write, after the first BAND write and in the run
@@ -139,26 +140,28 @@ meas tran lol_max max v(lol)
 let tref = 4e-9
 let t_edge = 1.01e-9
 let div_rst_n_after_rise_ps = 1e12*(t_div_rst_n - t_edge - tref*floor((t_div_rst_n - t_edge)/tref))
-let cp_en_after_fall_ps = 1e12*(t_cp_en - t_edge - tref/2 - tref*floor((t_cp_en - t_edge - tref/2)/tref))
+let pfd_after_fall_ps = 1e12*(t_pfd_rst - t_edge - tref/2 - tref*floor((t_pfd_rst - t_edge - tref/2)/tref))
 let div_rst_n_cycles_after_osc_en = (t_div_rst_n - t_osc_en)/tref
-let cp_en_cycles_after_div_rst_n = (t_cp_en - t_div_rst_n)/tref
-let lock_cycles_after_cp_en = (t_lock - t_cp_en)/tref
-let relock_cycles_after_cp_en = (t_relock - t_wake_cp_en)/tref
+let pfd_cycles_after_div_rst_n = (t_pfd_rst - t_div_rst_n)/tref
+let lock_cycles_after_pfd = (t_lock - t_pfd_rst)/tref
+let relock_cycles_after_pfd = (t_relock - t_wake_pfd_rst)/tref
 echo "div_rst_n_after_rise_ps = $&div_rst_n_after_rise_ps"
-echo "cp_en_after_fall_ps = $&cp_en_after_fall_ps"
+echo "pfd_after_fall_ps = $&pfd_after_fall_ps"
 echo "div_rst_n_cycles_after_osc_en = $&div_rst_n_cycles_after_osc_en"
-echo "cp_en_cycles_after_div_rst_n = $&cp_en_cycles_after_div_rst_n"
-echo "lock_cycles_after_cp_en = $&lock_cycles_after_cp_en"
-echo "relock_cycles_after_cp_en = $&relock_cycles_after_cp_en"
+echo "pfd_cycles_after_div_rst_n = $&pfd_cycles_after_div_rst_n"
+echo "lock_cycles_after_pfd = $&lock_cycles_after_pfd"
+echo "relock_cycles_after_pfd = $&relock_cycles_after_pfd"
 
 * pass only if every event came in its place
 let pass = t_osc_en gt 0 and t_sleep_cp_en gt 0 and t_wake_osc_en gt 0 and lol_max gt -0.5 and lol_max lt 0.1
-let pass = pass and div_rst_n_after_rise_ps lt 50 and cp_en_after_fall_ps lt 50 and abs(t_pfd_rst - t_cp_en) lt 1e-12
-let pass = pass and abs(div_rst_n_cycles_after_osc_en - 1) lt 0.05 and abs(cp_en_cycles_after_div_rst_n - 0.5) lt 0.05
-let pass = pass and abs(lock_cycles_after_cp_en - 63.5) lt 0.05 and abs(relock_cycles_after_cp_en - 15.5) lt 0.05
+* the pump is biased with the ring, 8 cycles before the divider's release
+let pass = pass and div_rst_n_after_rise_ps lt 50 and pfd_after_fall_ps lt 50 and abs(t_cp_en - t_osc_en) lt 1e-12
+let pass = pass and abs(div_rst_n_cycles_after_osc_en - 8) lt 0.05 and abs(pfd_cycles_after_div_rst_n - 0.5) lt 0.05
+let pass = pass and abs(lock_cycles_after_pfd - 63.5) lt 0.05 and abs(relock_cycles_after_pfd - 15.5) lt 0.05
 let pass = pass and abs(t_sleep_lock - t_sleep_cp_en) lt 1e-12 and abs(t_sleep_hold - t_sleep_cp_en) lt 1e-12
 let pass = pass and abs(t_sleep_osc_en - t_sleep_cp_en - tref) lt 20e-12
-let pass = pass and abs(t_wake_div_rst_n - t_wake_osc_en - tref) lt 20e-12 and abs(t_wake_cp_en - t_wake_div_rst_n - tref/2) lt 20e-12
+let pass = pass and abs(t_wake_div_rst_n - t_wake_osc_en - 8*tref) lt 20e-12 and abs(t_wake_cp_en - t_wake_osc_en) lt 1e-12
+let pass = pass and abs(t_wake_pfd_rst - t_wake_div_rst_n - tref/2) lt 20e-12
 let pass = pass and abs(ndiv_first - 12) lt 0.01 and abs(icp_first - 10) lt 0.01 and abs(band_first - 31) lt 0.01 and abs(range_first) lt 0.01
 let pass = pass and abs(ndiv_run - 10) lt 0.01 and abs(icp_run - 8) lt 0.01 and abs(band_run - 32) lt 0.01 and abs(range_run - 1) lt 0.01
 echo "smoke_pass = $&pass"

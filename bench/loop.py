@@ -373,7 +373,7 @@ def behavioural_top(text, vctrl, kvco):
     return "\n".join(lines) + "\n"
 
 
-SAVED = ["v(ref)", "v(fb)", "v(lock)", "v(vctrl)", "i(vdd)", "v(cp_en)"] + [f"v(icp{i})" for i in range(4)]
+SAVED = ["v(ref)", "v(fb)", "v(lock)", "v(vctrl)", "i(vdd)", "v(cp_en)", "v(pfd_rst)"] + [f"v(icp{i})" for i in range(4)]
 
 
 def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step):

@@ -199,9 +199,10 @@ Pump start after the preset
    In the first 3 to 5 cycles after cp_en rises vctrl falls by about 1 mV although fb is late, and the
    start error grows from 79 to 82 ps before the pump pulls it in (loop bench, tt). After that the
    transistor loop settles faster than the model, which fits the larger lone-pulse current of the
-   balancing pump. The model was not tuned to it.
+   balancing pump. The model was not tuned to it. The cause was the pump's own start, mended as told
+   under "Model against transistors at ff".
 
-Model against transistors at ff (open)
+Model against transistors at ff
    Attempt 1, the first clean-clone sign-off run: the model, started from the measured start error and the
    preset frequency error, settles to 5 ps of its settled mean in 59 ns at ff, and the transistor loop in
    133 ns (settle_error_pct 55.5 against 50; 15.5 at tt and 7.2 at ss). The peaks are 83 and 112 ps. The
@@ -216,6 +217,16 @@ Model against transistors at ff (open)
    same falling edge that releases the detector, so the lone up pulses carry almost no current while the
    sink still draws during the reset overlap. The mend is in the design, not the model: the pump's
    reference and balancing amplifier must run before the detector is released. Not built yet.
+
+   Attempt 3, mended: cp_en now biases the pump whenever the search or the loop runs, and pfd_rst alone
+   holds the detector. Every start (after a search, manual, or a wake) runs the ring 8 cycles with the pump
+   biased before the divider's release. The pump start bench (bench/pump_start_tb.sp, code 8, range 01,
+   fb 85 ps late, vctrl at vdd/2) gives the charge of the first compared edge against the settled 12th:
+   0.10 against 4.24 fC at ff and 10.5 against 2.40 fC at ss when the pfd is released one cycle after the
+   bias (the dump node starts near vdd at ff and near 0 V at ss), and 4.18 against 4.24 fC and 2.37
+   against 2.40 fC after 8 cycles. The loop bench at ff (signoff sim, run folder of this change) now
+   settles in 135.6 ns on transistors and 127.5 ns on the model: settle_error_pct 5.95 and peak_error_pct
+   9.07, from a start error of 123.9 ps.
 
 Preset off by the loop's time step at ff (open)
    The ring's block runs count at a 1 ps maximum step and the loop runs at 4 ps. The ring alone at ff

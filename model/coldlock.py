@@ -57,5 +57,6 @@ def cold_lock(parameters, calibration, bias_s, threshold_s=FLAG_THRESHOLD_S, pha
         if cycles > worst:
             worst, worst_phase = cycles, phase
     period = 1 / parameters.reference_hz
-    total = bias_s + (calibration.cycles + worst) * period
+    # the divider is released START_CYCLES after the search, and the pfd half a cycle later
+    total = bias_s + (calibration.cycles + sequence.START_CYCLES + 0.5 + worst) * period
     return ColdLock(bias_s, calibration.cycles, worst, worst_phase, total)

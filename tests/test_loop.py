@@ -39,7 +39,7 @@ def table(fb_offsets, lock_from=0.0, current=-1e-3, cycles=60, pump_from=0.5 * P
         "v(lock)": np.where(time_s >= lock_from, VDD, 0.0),
         "i(vdd)": np.full_like(time_s, current),
         "v(vctrl)": np.full_like(time_s, vctrl),
-        "v(cp_en)": np.where(time_s >= pump_from, VDD, 0.0),
+        "v(pfd_rst)": np.where(time_s >= pump_from, 0.0, VDD),
     }
 
 
@@ -114,7 +114,7 @@ def test_power_scales_with_current():
     assert figures["power"] == pytest.approx(1.4e-3, rel=1e-6)
 
 
-@pytest.mark.parametrize("column", ["v(lock)", "v(vctrl)", "v(cp_en)", "i(vdd)"])
+@pytest.mark.parametrize("column", ["v(lock)", "v(vctrl)", "v(pfd_rst)", "i(vdd)"])
 def test_missing_column_fails(column):
     data = table(np.zeros(60))
     del data[column]

@@ -3,7 +3,7 @@ import numpy as np
 
 from . import measure
 
-COLUMNS = ("time", "v(ref)", "v(fb)", "v(lock)", "i(vdd)", "v(vctrl)", "v(cp_en)")
+COLUMNS = ("time", "v(ref)", "v(fb)", "v(lock)", "i(vdd)", "v(vctrl)", "v(pfd_rst)")
 
 # settled when two successive 20-cycle means of fb - ref agree within 1 ps with lock high
 CRITERION_CYCLES = 20
@@ -54,9 +54,10 @@ def loop_figures(table, vdd, period, cycles=CRITERION_CYCLES, tolerance=25e-12):
     level = vdd / 2
     ref_edges = measure.crossings(time_s, table["v(ref)"], level, "rise", hysteresis=0.1 * vdd)
     fb_edges = measure.crossings(time_s, table["v(fb)"], level, "rise", hysteresis=0.1 * vdd)
-    pump_starts = measure.crossings(time_s, table["v(cp_en)"], level, "rise")
+    # the pump acts from the pfd's release
+    pump_starts = measure.crossings(time_s, table["v(pfd_rst)"], level, "fall")
     if pump_starts.size != 1:
-        raise measure.MeasureError(f"cp_en rises {pump_starts.size} times, not once")
+        raise measure.MeasureError(f"pfd_rst falls {pump_starts.size} times, not once")
     if len(ref_edges) < 2 * cycles + 1:
         raise measure.MeasureError(f"{len(ref_edges)} reference edges, fewer than {2 * cycles + 1}")
     window = measure.lock_window(ref_edges, fb_edges, period, cycles=cycles, tolerance=tolerance)

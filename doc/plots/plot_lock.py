@@ -21,7 +21,7 @@ def main(table_path, response_path, vdd, output):
     time_s = table["time"]
     ref_edges = measure.crossings(time_s, table["v(ref)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
     fb_edges = measure.crossings(time_s, table["v(fb)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
-    pump_start = measure.crossings(time_s, table["v(cp_en)"], vdd / 2, "rise")[0]
+    pump_start = measure.crossings(time_s, table["v(pfd_rst)"], vdd / 2, "fall")[0]
     compared, errors = compared_errors(ref_edges, fb_edges, pump_start, PERIOD)
 
     # the model's response from the same start, as the loop bench wrote it

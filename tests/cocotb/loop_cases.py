@@ -174,7 +174,7 @@ async def standby_and_wake(dut):
     assert (lock_ps - pump_ps) / REF_PERIOD_PS >= 15.5, "lock rose before 16 cycles with the pump on"
     assert not any(cycle.early or cycle.late for cycle in clean[-17:-1]), "flags in the 16 cycles before lock"
     loop.check_locked(lock_ps, 10, clean_cycles=16)
-    dut._log.info(f"relock {(lock_ps - pump_ps) / REF_PERIOD_PS:.1f} cycles after cp_en, "
+    dut._log.info(f"relock {(lock_ps - pump_ps) / REF_PERIOD_PS:.1f} cycles after the pfd's release, "
                   f"{(lock_ps - wake) / 1e3:.0f} ns after wake")
 
     await loop.cycles(600)
@@ -189,7 +189,7 @@ async def ndiv_write_while_locked(dut):
     await loop.cycles(100)
     await loop.registers.write(ADDR_NDIV, 11)
     written = now_ps()
-    assert read(dut.clamp) and not read(dut.lock) and not read(dut.cp_en), "no search on the NDIV write's edge"
+    assert read(dut.clamp) and not read(dut.lock) and read(dut.pfd_rst), "no search on the NDIV write's edge"
     lock_ps = await loop.until(lambda: read(dut.lock), LOCK_LIMIT, "relock at N = 22")
     assert len(loop.recorder.calibrations) == 2
     assert loop.recorder.calibrations[1].start_ps == written - REF_PERIOD_PS // 2
@@ -203,7 +203,7 @@ async def restart_bit_while_locked(dut):
     await loop.start()
     await loop.cold_lock(10)
     await loop.registers.write(ADDR_CTRL, CTRL_ENABLE | CTRL_RESTART)
-    assert read(dut.clamp) and not read(dut.lock) and not read(dut.cp_en), "no search on the restart's edge"
+    assert read(dut.clamp) and not read(dut.lock) and read(dut.pfd_rst), "no search on the restart's edge"
     lock_ps = await loop.until(lambda: read(dut.lock), LOCK_LIMIT, "relock after restart")
     assert len(loop.recorder.calibrations) == 2
     loop.check_calibrations(10)

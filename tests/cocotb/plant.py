@@ -122,9 +122,9 @@ def window_of_step(step):
     return sequence.COARSE_WINDOW if step <= 4 else sequence.FINE_WINDOW
 
 
-# pll_ctrl's clamp opens on the edge of its last decision, releases the divider one edge later and
-# the pump on the falling edge after that
-START_CYCLES = 1.5
+# pll_ctrl's clamp opens on the edge of its last decision, releases the divider START_CYCLES edges later
+# and the pfd on the falling edge after that
+START_CYCLES = sequence.START_CYCLES + 0.5
 
 
 @dataclass
@@ -191,11 +191,11 @@ def check_calibration(record, tuning, half_n, dead=False):
     # length from clamp closing to the pump
     if not expected.cal_fail:
         if record.pump_ps is None:
-            problems.append("the pump never started after a good search")
+            problems.append("the pfd was never released after a good search")
         else:
             cycles = (record.pump_ps - record.start_ps) / REF_PERIOD_PS
             if cycles != expected.cycles + START_CYCLES:
-                problems.append(f"clamp to cp_en took {cycles} cycles, calibrate() gives {expected.cycles} "
+                problems.append(f"clamp to the pfd's release took {cycles} cycles, calibrate() gives {expected.cycles} "
                                 f"+ {START_CYCLES} for the start")
     elif (record.end_ps - record.start_ps) / REF_PERIOD_PS != expected.cycles:
         problems.append(f"failed search took {(record.end_ps - record.start_ps) / REF_PERIOD_PS} cycles, "
@@ -309,7 +309,7 @@ class Recorder:
 
     async def run(self):
         dut = self.dut
-        previous = {"lock": 0, "lol": 0, "cp_en": 0}
+        previous = {"lock": 0, "lol": 0, "pfd_run": 0}
         ending = None
         while True:
             await FallingEdge(dut.ref_clk)
@@ -334,14 +334,14 @@ class Recorder:
                 if level and not previous[name]:
                     rises.append(time)
                 previous[name] = level
-            # cp_en rises on this falling edge, so it is read after the edge
-            level = read(dut.cp_en)
-            if level and not previous["cp_en"]:
+            # pfd_rst falls on this falling edge, so it is read after the edge
+            level = 1 - read(dut.pfd_rst)
+            if level and not previous["pfd_run"]:
                 self.pump_rises.append(time)
                 if current is not None and current.end_ps is not None and current.pump_ps is None \
                         and time > current.end_ps:
                     current.pump_ps = time
-            previous["cp_en"] = level
+            previous["pfd_run"] = level
 
 
 class Registers:

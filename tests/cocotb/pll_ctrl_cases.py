@@ -9,6 +9,8 @@ from cocotb.utils import get_sim_time
 from plant import Registers, read
 
 REF_PERIOD_PS = 4000
+# cycles from the start edge (ring on, pump biased, pfd held) to the divider's release
+START_CYCLES = 8
 FB_DELAY_PS = 100
 
 ADDR_CTRL, ADDR_NDIV, ADDR_ICP, ADDR_BAND, ADDR_STATUS = range(5)
@@ -169,12 +171,12 @@ async def registers_and_refused_ndiv(dut):
     await bench.write(ADDR_CTRL, CTRL_MANUAL | CTRL_RESTART)
     assert await bench.read_register(ADDR_CTRL) == CTRL_MANUAL
 
-    # automatic mode owns BAND and starts a search at range 10, band 32, pump off
+    # automatic mode owns BAND and starts a search at range 10, band 32, pump biased and pfd held
     await bench.write(ADDR_CTRL, CTRL_ENABLE)
     await bench.write(ADDR_BAND, 0x9f)
     assert (read(dut.range), read(dut.band)) == (2, 32)
     await bench.cycles(4)
-    assert (read(dut.osc_en), read(dut.div_rst_n), read(dut.clamp), read(dut.cp_en), read(dut.pfd_rst)) == (1, 1, 1, 0, 1)
+    assert (read(dut.osc_en), read(dut.div_rst_n), read(dut.clamp), read(dut.cp_en), read(dut.pfd_rst)) == (1, 1, 1, 1, 1)
     assert not await bench.read_register(ADDR_STATUS) & STATUS_CAL_DONE
 
     await bench.write(ADDR_CTRL, CTRL_MANUAL)
@@ -190,22 +192,22 @@ async def manual_start_sequence(dut):
     bench.watch("osc_en", "buf_en", "div_rst_n", "pfd_rst", "cp_en", "lock")
 
     await bench.manual_start()
-    await bench.cycles(4)
+    await bench.cycles(START_CYCLES + 4)
 
     osc_on = bench.first("osc_en", 1)
     divider_on = bench.first("div_rst_n", 1)
-    pump_on = bench.first("cp_en", 1)
+    pump_on = bench.first("pfd_rst", 0)
     assert osc_on is not None and (osc_on - bench.phase_ps) % REF_PERIOD_PS == 0, "osc_en off the rising edge"
     assert bench.first("buf_en", 1) == osc_on
-    assert divider_on == osc_on + REF_PERIOD_PS, "divider not released on the next rising edge"
-    assert pump_on == divider_on + REF_PERIOD_PS // 2, "pump not released on the following falling edge"
-    assert bench.first("pfd_rst", 0) == pump_on
+    assert bench.first("cp_en", 1) == osc_on, "pump not biased with the ring"
+    assert divider_on == osc_on + START_CYCLES * REF_PERIOD_PS, "divider not released after the pump's start"
+    assert pump_on == divider_on + REF_PERIOD_PS // 2, "pfd not released on the following falling edge"
     assert (read(dut.hold), read(dut.clamp), read(dut.band), read(dut.range)) == (0, 0, 32, 1)
 
     await bench.until_lock()
     lock_time = bench.first("lock", 1)
     assert lock_time - pump_on == 63 * REF_PERIOD_PS + REF_PERIOD_PS // 2, \
-        f"lock {(lock_time - pump_on) / REF_PERIOD_PS} cycles after cp_en"
+        f"lock {(lock_time - pump_on) / REF_PERIOD_PS} cycles after the pfd's release"
     assert await bench.read_register(ADDR_STATUS) & STATUS_LOCK
 
     await bench.write(ADDR_CTRL, 0)
@@ -218,10 +220,10 @@ async def manual_start_sequence(dut):
 async def flag_restarts_lock_count(dut):
     bench = Bench(dut)
     await bench.start()
-    bench.watch("cp_en", "lock")
+    bench.watch("pfd_rst", "lock")
     await bench.manual_start()
-    await bench.cycles(3)
-    pump_on = bench.first("cp_en", 1)
+    await bench.cycles(START_CYCLES + 3)
+    pump_on = bench.first("pfd_rst", 0)
 
     await bench.flag_cycles([30], signal="late")
     await bench.until_lock()
@@ -323,10 +325,10 @@ async def standby_and_wake(dut):
     sleep_time = now_ps()
     dut.sleep.value = 1
     await bench.cycles(4)
-    pump_off = bench.first("cp_en", 0, sleep_time)
+    pump_off = bench.first("pfd_rst", 1, sleep_time)
     assert pump_off is not None and pump_off - sleep_time <= 3 * REF_PERIOD_PS
     assert bench.first("lock", 0, sleep_time) == pump_off
-    assert bench.first("pfd_rst", 1, sleep_time) == pump_off
+    assert bench.first("cp_en", 0, sleep_time) == pump_off
     assert bench.first("hold", 1, sleep_time) == pump_off
     for name in ("osc_en", "buf_en", "div_rst_n"):
         assert bench.first(name, 0, sleep_time) == pump_off + REF_PERIOD_PS, f"{name} not stopped a cycle later"
@@ -337,19 +339,19 @@ async def standby_and_wake(dut):
 
     wake_time = now_ps()
     dut.sleep.value = 0
-    await bench.cycles(6)
+    await bench.cycles(START_CYCLES + 6)
     osc_on = bench.first("osc_en", 1, wake_time)
     assert bench.first("buf_en", 1, wake_time) == osc_on
     assert bench.first("hold", 0, wake_time) == osc_on
-    assert bench.first("div_rst_n", 1, wake_time) == osc_on + REF_PERIOD_PS
-    pump_on = bench.first("cp_en", 1, wake_time)
-    assert pump_on == osc_on + REF_PERIOD_PS + REF_PERIOD_PS // 2
-    assert bench.first("pfd_rst", 0, wake_time) == pump_on
+    assert bench.first("cp_en", 1, wake_time) == osc_on
+    assert bench.first("div_rst_n", 1, wake_time) == osc_on + START_CYCLES * REF_PERIOD_PS
+    pump_on = bench.first("pfd_rst", 0, wake_time)
+    assert pump_on == osc_on + START_CYCLES * REF_PERIOD_PS + REF_PERIOD_PS // 2
 
     await bench.until_lock()
     relock = bench.first("lock", 1, wake_time)
     assert relock - pump_on == 15 * REF_PERIOD_PS + REF_PERIOD_PS // 2, \
-        f"relock {(relock - pump_on) / REF_PERIOD_PS} cycles after cp_en"
+        f"relock {(relock - pump_on) / REF_PERIOD_PS} cycles after the pfd's release"
     assert [time for time, level in bench.edges["lock"] if level == 1] == [relock]
 
     # the first two windows after wake are ignored, then the count holds lock
@@ -363,14 +365,14 @@ async def wake_needs_clean_cycles(dut):
     await bench.start()
     await bench.manual_start()
     await bench.until_lock()
-    bench.watch("cp_en", "lock")
+    bench.watch("pfd_rst", "lock")
 
     dut.sleep.value = 1
     await bench.cycles(20)
     wake_time = now_ps()
     dut.sleep.value = 0
-    await bench.cycles(6)
-    pump_on = bench.first("cp_en", 1, wake_time)
+    await bench.cycles(START_CYCLES + 6)
+    pump_on = bench.first("pfd_rst", 0, wake_time)
     await bench.flag_cycles([6])
     await bench.until_lock()
     cycles = (bench.first("lock", 1, wake_time) - pump_on) / REF_PERIOD_PS
@@ -383,15 +385,15 @@ async def cold_standby_needs_full_count(dut):
     """A standby entered before lock gives no fast relock."""
     bench = Bench(dut)
     await bench.start()
-    bench.watch("cp_en", "lock")
+    bench.watch("pfd_rst", "lock")
     await bench.manual_start()
-    await bench.cycles(20)
+    await bench.cycles(START_CYCLES + 20)
     dut.sleep.value = 1
     await bench.cycles(20)
     wake_time = now_ps()
     dut.sleep.value = 0
     await bench.until_lock()
-    pump_on = bench.first("cp_en", 1, wake_time)
+    pump_on = bench.first("pfd_rst", 0, wake_time)
     assert bench.first("lock", 1, wake_time) - pump_on == 63 * REF_PERIOD_PS + REF_PERIOD_PS // 2
 
 
@@ -409,35 +411,36 @@ async def automatic_start(bench, half_n=10):
 async def search_on_fixed_feedback(dut):
     bench = Bench(dut)
     await bench.start()
-    bench.watch("clamp", "div_rst_n", "cp_en", "lock")
+    bench.watch("clamp", "div_rst_n", "pfd_rst", "lock")
     await automatic_start(bench)
-    await bench.cycles(SEARCH_CYCLES + 4)
+    await bench.cycles(SEARCH_CYCLES + START_CYCLES + 4)
 
     clamp_on = bench.first("clamp", 1)
     clamp_off = bench.first("clamp", 0, clamp_on)
     assert (clamp_off - clamp_on) / REF_PERIOD_PS == SEARCH_CYCLES
     assert bench.first("div_rst_n", 0, clamp_on) == clamp_off, "divider not restarted as the clamp opens"
-    assert bench.first("div_rst_n", 1, clamp_off) == clamp_off + REF_PERIOD_PS
-    assert bench.first("cp_en", 1) == clamp_off + REF_PERIOD_PS + REF_PERIOD_PS // 2
+    assert bench.first("div_rst_n", 1, clamp_off) == clamp_off + START_CYCLES * REF_PERIOD_PS
+    assert bench.first("pfd_rst", 0) == clamp_off + START_CYCLES * REF_PERIOD_PS + REF_PERIOD_PS // 2
+    assert read(dut.cp_en)
     assert (read(dut.range), read(dut.band), read(dut.cal_fail)) == (3, 1, 0)
     status = await bench.read_register(ADDR_STATUS)
     assert status & STATUS_CAL_DONE and not status & STATUS_CAL_FAIL
 
     await bench.until_lock()
-    assert bench.first("lock", 1) - bench.first("cp_en", 1) == 63 * REF_PERIOD_PS + REF_PERIOD_PS // 2
+    assert bench.first("lock", 1) - bench.first("pfd_rst", 0) == 63 * REF_PERIOD_PS + REF_PERIOD_PS // 2
 
 
 @cocotb.test()
 async def sleep_during_search_searches_again(dut):
     bench = Bench(dut)
     await bench.start()
-    bench.watch("clamp", "cp_en")
+    bench.watch("clamp", "pfd_rst")
     await automatic_start(bench)
     await bench.cycles(200)
     dut.sleep.value = 1
     await bench.cycles(20)
     assert (read(dut.clamp), read(dut.osc_en), read(dut.hold), read(dut.cp_en)) == (0, 0, 1, 0)
-    assert not bench.first("cp_en", 1)
+    assert not bench.first("pfd_rst", 0)
 
     wake = now_ps()
     dut.sleep.value = 0
@@ -491,7 +494,7 @@ async def manual_to_automatic_searches(dut):
     switched = now_ps()
     await bench.write(ADDR_CTRL, CTRL_ENABLE)
     await bench.cycles(2)
-    assert read(dut.clamp) and not read(dut.cp_en) and not read(dut.lock)
+    assert read(dut.clamp) and read(dut.pfd_rst) and not read(dut.lock)
     assert bench.first("clamp", 1, switched) is not None
 
     # and back: manual codes run the loop again at once, with the search's codes writable

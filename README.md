@@ -185,8 +185,11 @@ searches the range at mid-band and then the six band bits from the top, and coun
 code to keep the nearer one. Each step holds its code for 8 cycles, counts feedback edges over 32 reference
 cycles (range and the three upper band bits) or 64 (the rest and the neighbour), and gives the count 8 cycles
 to cross from the fb_clk domain, so a search takes 624 cycles (544 when it ends at band 63). cal_fail rises
-when the kept code is 4 or more counts off its window, and the pump then stays off until a restart. After a
-good search the divider is released on a rising reference edge and the pfd and pump on the next falling edge.
+when the kept code is 4 or more counts off its window, and the pump then stays off until a restart. cp_en
+biases the pump whenever the search or the loop runs, with the pfd held by pfd_rst, so that the pump's dump
+node has settled to vctrl before the first compared edge. After a good search, and on every manual start or
+wake, the ring runs 8 cycles with the pump biased, then the divider is released on a rising reference edge
+and the pfd on the next falling edge.
 Lock rises after 64 cycles with neither early nor late, and lol (4 flagged cycles in 16, or a 256-cycle count
 off by 2 or more) starts a new search, as do an accepted NDIV write and CTRL's restart bit. In standby the
 codes stay, and a wake releases the loop without a search and holds lock low until 16 clean cycles.
