@@ -26,18 +26,23 @@ PUMP_SEEDS = range(1, 21)
 PUMP_SIGMA = 0.015
 BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL") == "1"
 LOOP_STEP = "4p"
-# Ring and pump runs stop with "timestep too small" at xbias.en_b at 2 and 4 ps, so they keep to 1 ps.
-BLOCK_STEP = "1p"
+# The ring's runs take the loop's step, so that their frequency has the loop's discretisation: at ff a
+# 4 ps step runs the ring 0.1 % slower than 1 ps (design notes).
+BLOCK_STEP = LOOP_STEP
+# The pump's offset runs keep 1 ps: at 2 ps their charge moves by 11 % and at 4 ps they stall.
+PUMP_STEP = "1p"
 # The loop's operating point at ss -40 C fails without a shunt on every node, and 1e12 is not enough.
 # The shunt slows the ring by 0.6 % at tt, so every block run carries it too and the presets match the loop.
 RSHUNT = "1e10"
 WORKERS = 3
 
-# The ring starts on en after 20 ps and is counted over cycles 6 to 16, which agree with cycles 100 to
-# 140 within 2 ppm now that every band capacitor's channel is held.
+# The ring starts on en after RING_START_S, with the bias settled from its operating point as in the loop,
+# and is counted over cycles 6 to 16, which agree with cycles 100 to 140 within 2 ppm now that every band
+# capacitor's channel is held.
+RING_START_S = 1e-9
 RING_FIRST_RISE = 6
 RING_LAST_RISE = 16
-RING_STOP_S = 5.2e-9
+RING_STOP_S = RING_START_S + 5.2e-9
 
 COSIM_LIBRARY = Path("build/cosim/pll_ctrl_cosim.so")
 INPUT_BITS = ["ref_clk", "fb_clk", "rst_n", "sleep", "early", "late", "reg_we",
@@ -70,7 +75,7 @@ Vctrl vctrl_src 0 {vctrl:.6f}
 Rctrl vctrl_src vctrl 1k
 * The ring starts from its stopped state, because with en high at the operating point it sits at its
 * mid-rail balance and the divide-by-2 on that level has no operating point at ss -40 C.
-Ven en_src 0 PWL(0 0 20p 0 40p {{vdd}})
+Ven en_src 0 PWL(0 0 {RING_START_S:.4e} 0 {RING_START_S + 20e-12:.4e} {{vdd}})
 Ren en_src en 100
 Xvco vdd 0 vctrl {band} range1 range0 en nbias osc oscb vco
 {code_sources('band', band_code, 6, corner.vdd)}{code_sources('range', range_code, 2, corner.vdd)}
@@ -81,6 +86,14 @@ Xcp vdd 0 0 vdd 0 vdd icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 Xdiv2 vdd 0 osc vdd half halfb div2
 Xbuf vdd 0 oscb vdd clk_out outbuf
 Cload clk_out 0 10f
+* pll.sp's wire loads on the nodes that this run shares with it
+Cw_nbias nbias 0 {{1f*wire_scale}}
+Cw_vmid vmid 0 {{1f*wire_scale}}
+Cw_vctrl vctrl 0 {{1f*wire_scale}}
+Cw_osc osc 0 {{1f*wire_scale}}
+Cw_oscb oscb 0 {{1f*wire_scale}}
+Cw_half half 0 {{1f*wire_scale}}
+Cw_halfb halfb 0 {{1f*wire_scale}}
 .options method=trap rshunt={RSHUNT}
 .tran 1p {stop:.6e} 0 {BLOCK_STEP}
 .control
@@ -170,7 +183,7 @@ Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 * the filter holds vctrl at the lock point over a few cycles, so a source stands in for it
 Vout vctrl 0 {vctrl:.6f}
 .options method=trap rshunt={RSHUNT}
-.tran 1p 12.6n 0 {BLOCK_STEP}
+.tran 1p 12.6n 0 {PUMP_STEP}
 .control
 run
 let sim_end = time[length(time)-1]
@@ -211,7 +224,7 @@ class BlockRuns:
             self.cpu_s[name] = self.cpu_s.get(name, 0.0) + result["_cpu_s"]
             if "f_hz" in result:
                 break
-            stop = (RING_LAST_RISE + 2) / 2e9
+            stop = RING_START_S + (RING_LAST_RISE + 2) / 2e9
         if "f_hz" not in result or not 1e9 < result["f_hz"] < 30e9:
             raise SimulationError(f"{name}: no valid frequency ({result.get('f_hz')})")
         return result["f_hz"]

@@ -56,12 +56,15 @@ Time step of ring runs
    runs still stop at the bias's enable inverter at 2 and 4 ps, with or without a shunt, and pump runs at
    2 ps move the charge by 11 % against 1 ps. The fallback that repeated a stalled loop at 2 ps and then
    1 ps never fired and would have run past the bench's time, so it was dropped and a stalled loop fails.
+   The ring's block runs later took the loop's 4 ps with en raised at 1 ns, as told under "Preset off by
+   the loop's time step at ff".
 
 Ring operating point at ss -40 °C
    With band 0, range 11 and vctrl at vmid the ring's block run had no operating point at ss -40 °C, even
    with a shunt. The floating band channels were not the cause. With en high at the operating point the
    ring sits at its mid-rail balance and the divide-by-2 clocked at that level has no solution. The ring's
-   block runs now start with en low and raise it at 20 ps, which converges with or without a shunt.
+   block runs now start with en low and raise it at 20 ps (1 ns since they take the loop's 4 ps step),
+   which converges with or without a shunt.
 
 Bias
 ----
@@ -228,16 +231,40 @@ Model against transistors at ff
    settles in 135.6 ns on transistors and 127.5 ns on the model: settle_error_pct 5.95 and peak_error_pct
    9.07, from a start error of 123.9 ps.
 
-Preset off by the loop's time step at ff (open)
-   The ring's block runs count at a 1 ps maximum step and the loop runs at 4 ps. The ring alone at ff
-   (range 00, band 22, vctrl 0.375809 V, 100 cycles from 4 to 24 ns, idle pump on nbias) runs a period of
-   200.0038 ps at 1 ps and 199.9940 ps at 0.5 ps, 0.005 % apart. Trapezoidal error grows as the square
-   of the step, so 4 ps puts the ring some 0.1 % slow, which is the size of the 0.154 % that the loop
-   needs 2.1 mV more vctrl for. The same block run with 250 MHz pump pulses (52 ps down, 40 ps up) gives
-   the same edges to 1 fs, and with pll.sp's wire loads on osc, oscb, half, halfb, nbias and vctrl it
-   runs 4.99988 GHz against 4.99986 GHz, so neither the pump's kicks on nbias nor the wires explain it.
-   The block runs can't simply take the loop's step: at 2, 3, 4 and 5 ps they stop with "timestep too
-   small" at xbias.en_b. Not mended yet.
+Preset off by the loop's time step at ff
+   Attempt 1 is told under "Preset frequency off in the loop": with the idle pump on nbias in the ring's
+   block runs the preset missed the settled frequency by 0.027 % at tt, 0.076 % at ss and 0.154 % at ff.
+
+   Attempt 2, analysis. The ring's block runs counted at a 1 ps maximum step and the loop runs at 4 ps. The
+   ring alone at ff (range 00, band 22, vctrl 0.375809 V, 100 cycles from 4 to 24 ns, idle pump on nbias)
+   runs a period of 200.0038 ps at 1 ps and 199.9940 ps at 0.5 ps, 0.005 % apart. The same block run with
+   250 MHz pump pulses (52 ps down, 40 ps up) gives the same edges to 1 fs, and with pll.sp's wire loads on
+   osc, oscb, half, halfb, nbias and vctrl it runs 4.99988 GHz against 4.99986 GHz, so neither the pump's
+   kicks on nbias nor the wires explain the miss. The loop deck itself, run at ff up to the divider's
+   release with C1 at the block preset (0.375847 V) and the ring counted over rises 20 to 120 inside the
+   start, runs 4.99264 GHz at 4 ps, 4.99489 GHz at 3 ps and 4.99748 GHz at 1 ps, and stalls at 2 ps. At 4
+   ps a tighter trtol changes nothing, because the step never shrinks on an edge. A 1 ps block run over the
+   same rises at that vctrl gives 5.00005 GHz, with nbias within 0.01 mV and vctrl within 0.1 mV of the
+   loop deck's. So the 4 ps step runs the ring about 0.1 % slow. The other 0.05 % shows at 1 ps too; the
+   likely cause, not run apart, is the divide-by-2, held in reset during the start and running in the
+   block runs, so that it loads the ring differently. A
+   preset taken from that run of the loop deck was tried and dropped: it would set the loop's start from
+   the loop itself, which then checks nothing of the block runs, and its ring is loaded as it never is once
+   the divider runs.
+
+   Attempt 3, mended: the ring's block runs take the loop's 4 ps step, so that the preset and the loop
+   share one discretisation, and carry pll.sp's wire loads on the nodes they share with it. At 4 ps with
+   en at 20 ps the run of range 00, band 16 at ff stopped with "timestep too small" at 0.32 ns. The ring
+   now starts at 1 ns, once the bias has settled from its operating point as it has in the loop, and every
+   run of the search, the tuning and the preset at tt, ss and ff completed (block runs alone, run folder of
+   this change). At ff the ring at vmid in band 22 runs 4.96380 GHz at 4 ps and the preset is 0.37717 V.
+   The pump's offset runs keep 1 ps, for the reasons under "Time step of ring runs". The loop bench
+   at ff (signoff sim, run folder of this change) then settles at 0.37794 V against the preset 0.37717 V,
+   0.056 % at 3.67 GHz/V, with settle_error_pct 6.15 and peak_error_pct 12.26. At tt it
+   settles at 0.33221 V against 0.33406 V, 0.0945 % at 2.56 GHz/V, and at ss at 0.31620 V against
+   0.31774 V, 0.0666 % at 2.16 GHz/V (the same bench at each corner, one at a time). At tt and ss the loop's
+   ring now runs faster than its block run and at ff slower; that remainder was not traced, and at tt it
+   leaves 0.005 % of margin.
 
 Half-written start-up file
    The first clean-clone sign-off run lost the tt loop bench on one pump seed run, whose ngspice had no

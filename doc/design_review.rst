@@ -177,14 +177,17 @@ at tt. Six repairs came out of it. Each is entered with the run or test that now
      - A PMOS keeper holds every channel at vdd while its bit is low. The ring's block runs start with en
        low, which also lets the ring's operating point converge at ss -40 °C with band 0 and range 11
        (it failed because the divide-by-2 sat on a ring balanced at mid-rail, not because of the floating
-       channels).
+       channels). The ring's block runs take the loop's 4 ps step, so that the preset and the loop share
+       one discretisation (design notes, "Preset off by the loop's time step at ff").
      - vco testbench at tt: the drift between the two windows is below 0.0002 % at bands 0, 33 and 63. The
-       loop bench prints loop_preset_error_pct (covered; the figures are in the README)
+       loop bench prints loop_preset_error_pct, below 0.1 % at tt, ss and ff (covered; the figures are in
+       the README)
    * - L2
      - The loop was judged before it had settled, and its 100 ps step landed on the start's own transient,
        so neither the static error nor a comparison with the model could be taken from it.
      - high
-     - The start's phase error (75 to 120 ps from where the divider is released) is the only disturbance.
+     - The start's phase error (set by where the divider is released; the README gives it by corner) is
+       the only disturbance.
        The run lasts 160 reference cycles and is judged only when two successive 20-cycle means of fb - ref
        agree within 1 ps with lock high. The model runs from the same measured start error and preset
        frequency error.

@@ -230,7 +230,7 @@ module pll_ctrl (
     end
   end
 
-  // pfd and pump release on the falling edge after the divider starts
+  // the pfd is released on the falling edge after the divider starts
   always_ff @(negedge ref_clk or negedge rst_n) begin
     if (!rst_n) pump_on <= 1'b0;
     else        pump_on <= pump_arm;

@@ -410,3 +410,20 @@ def test_write_once_replaces_whole_and_leaves_equal_text(tmp_path):
     assert path.read_text() == "osdi other.osdi\n"
     assert path.stat().st_ino != before
     assert sorted(entry.name for entry in tmp_path.iterdir()) == [".spiceinit"]
+
+
+def test_ring_runs_share_the_loop_step_and_pump_runs_keep_1_ps(tmp_path):
+    from pllbench.spice import Corner
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1 \n.temp 25\n")
+    corner = Corner("tt", 0.7, 25, header, header, tmp_path, tmp_path)
+    ring = loop.vco_deck(corner, 1, 33, 0.35, 8, loop.RING_STOP_S)
+    assert f".tran 1p {loop.RING_STOP_S:.6e} 0 {loop.LOOP_STEP}\n" in ring
+    # en low at the operating point and raised only after the bias has settled
+    assert "Ven en_src 0 PWL(0 0 1.0000e-09 0 1.0200e-09 {vdd})" in ring
+    assert loop.RING_STOP_S == pytest.approx(loop.RING_START_S + 5.2e-9)
+    # the loop's wire loads on the nodes the run shares with pll.sp
+    for node in ("nbias", "vmid", "vctrl", "osc", "oscb", "half", "halfb"):
+        assert f"Cw_{node} {node} 0 {{1f*wire_scale}}" in ring
+    pump = loop.pump_offset_deck(corner, 3, 0.015, 1, 8, 0.35)
+    assert ".tran 1p 12.6n 0 1p\n" in pump

@@ -113,8 +113,8 @@ block runs at the corner, through the corner's header and netlist:
 
 1. The logic's own search (`model/sequence.py`, the same decisions and cycle counts as pll_ctrl) picks range
    and band, with each count taken from a ring run at vmid. A ring run has the real bias, the idle pump on
-   the bias line and its next stages as loads, starts with en low, and counts ring cycles 6 to 16, which
-   agree with cycles 100 to 140 within 2 ppm since the band capacitors' channels are held.
+   the bias line, its next stages and pll.sp's wire loads, raises en at 1 ns, and counts ring cycles 6 to
+   16, which agree with cycles 100 to 140 within 2 ppm since the band capacitors' channels are held.
 2. Two more ring runs at vmid ± 50 mV give Kvco in the kept band, and an interpolation with one check run
    gives the preset vctrl for 5 GHz.
 3. The pump code is read from pll_ctrl's own pump_code table (code 8 for N = 20), and Icp is the pump's
@@ -142,8 +142,11 @@ phase error, set by where the divider is released against the reference (75 to 1
 | loop_preset_error_pct | frequency error of the preset, (settled vctrl - preset vctrl) × Kvco over 5 GHz |
 | settle_error_pct, peak_error_pct | the model run from the same start error and preset frequency error against the transistors. Settling time runs from the first compared edge until the error stays within 5 ps of the settled mean, and the peak is the largest error from that mean |
 
-The loop runs with trap and a 4 ps maximum step, and a run that stalls fails. The block runs keep a 1 ps
-step, because ring runs at 2 and 4 ps still stop with "timestep too small" at the bias's enable inverter.
+The loop runs with trap and a 4 ps maximum step, and a run that stalls fails. The ring's block runs take
+the same step, because at ff 4 ps runs the ring about 0.1 % slower than 1 ps and the preset must share the
+loop's discretisation (design notes, "Preset off by the loop's time step at ff"). The pump's offset runs
+keep 1 ps, because at 2 ps their charge moves by 11 % and at 4 ps they stall (design notes, "Time step of
+ring runs").
 The loop deck carries `rshunt=1e10`, because its operating point at ss -40 °C needs it. The shunt slows the
 ring by about 0.6 % at tt and 1 % at ss, so the ring and pump block runs that set the presets carry it too.
 
