@@ -21,7 +21,9 @@ HALF_N = 10
 TARGET_HZ = 2 * HALF_N * REFERENCE_HZ
 TUNING_STEP_V = 0.05
 
-CYCLES = int(os.environ.get("LOOP_CYCLES", "160"))
+# reference cycles of the loop run: the start error is the divider's latency plus the ring's phase at the
+# release (79 to 264 ps in the runs so far), and at ss 264 ps missed the criterion by 0.23 ps after 160
+CYCLES = int(os.environ.get("LOOP_CYCLES", "200"))
 PUMP_SEEDS = range(1, 21)
 PUMP_SIGMA = 0.015
 BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL") == "1"

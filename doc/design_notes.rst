@@ -266,6 +266,16 @@ Preset off by the loop's time step at ff
    ring now runs faster than its block run and at ff slower; that remainder was not traced, and at tt it
    leaves 0.005 % of margin.
 
+Loop not settled at ss in 160 cycles
+   The clean-clone sign-off run of the change above locked at tt and ff but not at ss: the start error was
+   264 ps (95 ps before), and after 160 cycles the two 20-cycle means were -13.27 and -12.04 ps, 1.23 ps
+   apart against the criterion's 1 ps, with the 10-cycle means still closing by a factor of about 0.72
+   every 10 cycles. The start error is the divider's latency plus the ring's phase when the divider is
+   released, so a change of preset moves it within a window of about one ring period (79 to 264 ps in the
+   runs so far). The loop now runs 200 cycles. The same
+   start at ss (signoff sim, run folder of this change) then meets the criterion first at compared edge
+   153 of 186, with the two last means -11.42 and -11.07 ps, for 1404 s of loop CPU against 1156 s.
+
 Half-written start-up file
    The first clean-clone sign-off run lost the tt loop bench on one pump seed run, whose ngspice had no
    device models. Runs in one folder share its .spiceinit, and every run rewrote it in place, so a run

@@ -188,7 +188,7 @@ at tt. Six repairs came out of it. Each is entered with the run or test that now
      - high
      - The start's phase error (set by where the divider is released; the README gives it by corner) is
        the only disturbance.
-       The run lasts 160 reference cycles and is judged only when two successive 20-cycle means of fb - ref
+       The run lasts 200 reference cycles and is judged only when two successive 20-cycle means of fb - ref
        agree within 1 ps with lock high. The model runs from the same measured start error and preset
        frequency error.
      - Loop bench at tt, ss and ff: criterion figures, settle_error_pct and peak_error_pct (covered)

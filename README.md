@@ -127,11 +127,12 @@ output in the on state and of nbias through its filter, and a start-up run of th
 `model/` combines them as described below.
 
 The loop bench runs 21 aligned-edge runs of the bias, detector and pump (nominal, and 15 mV sigma threshold
-mismatch on fixed seeds 1 to 20) for the static offset, and then the whole core in transistors for 160
+mismatch on fixed seeds 1 to 20) for the static offset, and then the whole core in transistors for 200
 reference cycles with pll_ctrl in d_cosim. The bench writes NDIV, BAND and CTRL (enable and manual codes)
 through the register port, and the logic loads the pump code itself. The bench checks the code that the
 logic drove (`icp_code_logic`). vctrl and C1 start at the preset, and the only disturbance is the start's
-phase error, set by where the divider is released against the reference (75 to 120 ps). The figures are:
+phase error: the divider's latency plus the ring's phase when the divider is released, 79 to 264 ps in
+the runs so far. The figures are:
 
 | Figure | Definition |
 |---|---|
