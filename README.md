@@ -30,81 +30,88 @@ The transistor figures are from the schematic (transistor netlists with stated w
 the model figures from the phase-domain model on block runs of that schematic. All come from `signoff run
 signoff/pll.toml` on a clean clone, at the corners of the locked limits: tt (TT, 0.70 V, 25 °C), ss (SS,
 0.665 V, -40 °C, passives +20 %) and ff (FF, 0.735 V, 125 °C, passives -20 %), in the sign-off run of commit
-8fa0e80. The run ends SIGNOFF OPEN: only SIGNOFF PASS is signed off, and every row that is not met is on the
+7bbf59c. The run ends SIGNOFF OPEN: only SIGNOFF PASS is signed off, and every row that is not met is on the
 pending list.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
 | Lock at 5 GHz (loop.locked) | 1 | 1 | 1 | 1 | loop bench, schematic |
-| Static phase error before trim | ≤ 25 ps | 13.3 ps | 13.4 ps | 16.3 ps | loop bench, schematic |
+| Static phase error before trim | ≤ 25 ps | 13.3 ps | 13.9 ps | 16.3 ps | loop bench, schematic |
 | Power at 5 GHz, buffer included | ≤ 12 mW at tt (stretch 8) | 2.04 mW | 1.48 mW | 2.46 mW | loop bench, schematic |
 | Closed-loop -3 dB bandwidth | 6 to 15 MHz | 10.1 MHz | 8.2 MHz | 11.7 MHz | model bench, model |
 | Phase margin | ≥ 55° | 62.7° | 62.4° | 62.0° | model bench, model |
-| Integrated jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 2.70 ps | 2.96 ps | 3.07 ps | model bench, model estimate |
-| Cold lock with band search, N = 20 | ≤ 5 µs | 3.16 µs | 3.31 µs | 3.03 µs | model bench, model |
-| Model against transistors, settling | ≤ 50 % (stretch 20) | 15.5 % | 7.2 % | 55.5 % (pending) | loop bench, model and schematic |
-| Model against transistors, peak error | ≤ 50 % (stretch 20) | 14.3 % | 10.0 % | 26.2 % | loop bench, model and schematic |
+| Integrated jitter, 10 kHz to 100 MHz | ≤ 5 ps (stretch 3.5) | 2.70 ps | 2.96 ps | 3.06 ps | model bench, model estimate |
+| Cold lock with band search, N = 20 | ≤ 5 µs | 3.19 µs | 3.34 µs | 3.06 µs | model bench, model |
+| Model against transistors, settling | ≤ 50 % (stretch 20) | 2.4 % | 0.9 % | 6.2 % | loop bench, model and schematic |
+| Model against transistors, peak error | ≤ 50 % (stretch 20) | 4.2 % | 3.9 % | 12.3 % | loop bench, model and schematic |
 | Logic bench failures, cases, unknowns after reset | 0, ≥ 6, 0 | 0, 34, 0 | | | logic bench, RTL (no corner) |
 
-The static phase error is the settled loop offset (10.5, 10.6 and 12.4 ps) plus the largest shift of the
+The static phase error is the settled loop offset (10.5, 11.1 and 12.4 ps) plus the largest shift of the
 pump's static offset over 20 mismatch seeds (2.8, 2.8 and 4.0 ps). The jitter and phase noise are estimates
 from simulated sensitivities and device noise, not from a noisy transient, and no random jitter is claimed
 from the noiseless loop runs. The worst corner for jitter is ff. By source (ps rms, model bench):
 
 | Source | tt | ss | ff |
 |---|---|---|---|
-| Ring stage nodes | 1.31 | 1.47 | 1.46 |
-| Ring tuning and starve lines | 1.99 | 2.25 | 2.19 |
-| Pump | 1.04 | 1.00 | 1.30 |
-| Bias line (nbias) | 0.50 | 0.53 | 0.50 |
-| Filter resistor | 0.53 | 0.48 | 0.73 |
+| Ring stage nodes | 1.32 | 1.51 | 1.44 |
+| Ring tuning and starve lines | 1.98 | 2.24 | 2.18 |
+| Pump | 1.04 | 0.98 | 1.30 |
+| Bias line (nbias) | 0.50 | 0.52 | 0.50 |
+| Filter resistor | 0.52 | 0.48 | 0.73 |
 | Reference and divider | 0.15 | 0.13 | 0.16 |
-| Total | 2.70 | 2.96 | 3.07 |
+| Total | 2.70 | 2.96 | 3.06 |
 
 ![Phase noise by source at ff](doc/plots/phase_noise_ff.png)
+
+Phase noise by source at ff, from the model bench of that sign-off run (model), drawn by
+`doc/plots/plot_phase_noise.py`.
 
 Other figures of the same runs:
 
 | Figure | tt | ss | ff |
 |---|---|---|---|
 | Range and band kept by the search at vmid | 01, 32 | 01, 30 | 00, 22 |
-| Ring at vmid in that band (block run) | 5.047 GHz | 5.040 GHz | 4.969 GHz |
-| Kvco in that band (block runs at vmid ± 50 mV) | 2.56 GHz/V | 2.17 GHz/V | 3.68 GHz/V |
+| Ring at vmid in that band (block run, 4 ps step) | 5.041 GHz | 5.033 GHz | 4.964 GHz |
+| Kvco in that band (block runs at vmid ± 50 mV) | 2.56 GHz/V | 2.16 GHz/V | 3.67 GHz/V |
 | Pump code loaded by the logic, Icp | 8, 30.6 µA | 8, 24.4 µA | 8, 30.2 µA |
-| Start error at the first compared edge | 79.5 ps | 95.2 ps | 82.9 ps |
-| Settling criterion, the two 20-cycle means | -10.51, -10.47 ps | -10.61, -10.63 ps | -12.37, -12.37 ps |
-| Compared edge at which the criterion first holds (of 153) | 110 | 108 | 112 |
-| lock rises (from the start of the run) | 308 ns | 300 ns | 316 ns |
-| Preset frequency error (loop_preset_error_pct) | 0.027 % | 0.076 % | 0.154 % |
-| Settling time, transistors and model | 177 and 150 ns | 83 and 77 ns | 133 and 59 ns |
-| Peak error, transistors and model | 92.7 and 79.5 ps | 105.9 and 95.3 ps | 112.3 and 82.9 ps |
-| R, C1, C2 and hold switch fitted from the filter's AC run | 11.0 kΩ, 9.00 pF, 0.563 pF, 363 Ω | 13.2 kΩ, 10.8 pF, 0.675 pF, 413 Ω | 8.80 kΩ, 7.20 pF, 0.450 pF, 336 Ω |
+| Start error at the first compared edge | 240.9 ps | 264.4 ps | 88.5 ps |
+| Settling criterion, the two 20-cycle means | -10.49, -10.46 ps | -11.42, -11.07 ps | -12.37, -12.37 ps |
+| Compared edge at which the criterion first holds (of 186) | 120 | 153 | 108 |
+| lock rises (from the start of the run) | 344 ns | 352 ns | 328 ns |
+| Preset frequency error (loop_preset_error_pct) | 0.094 % | 0.066 % | 0.056 % |
+| Settling time, transistors and model | 276 and 270 ns | 371 and 375 ns | 139 and 130 ns |
+| Peak error, transistors and model | 251.4 and 240.9 ps | 275.5 and 264.7 ps | 100.9 and 88.5 ps |
+| R, C1, C2 and hold switch fitted from the filter's AC run | 11.0 kΩ, 9.00 pF, 0.563 pF, 363 Ω | 13.2 kΩ, 10.80 pF, 0.675 pF, 413 Ω | 8.8 kΩ, 7.20 pF, 0.450 pF, 336 Ω |
 | Bias start-up, nbias within 1 % of its final value | 156 ns | 227 ns | 104 ns |
 | Transistors in the core | 450 | 450 | 450 |
 
 Cold lock at the ends of N comes from the same model bench at tt run by hand with MODEL_COLD_LOCK_ALL=1,
 because its searches at 3 and 6 GHz add about 20 ring runs and CI does not run them: 3.14 µs at N = 12
 (bandwidth 9.8 MHz, phase margin 62.7°) and 3.14 µs at N = 24 (12.3 MHz, 62.2°), against 3.16 µs at N = 20.
-Each is the bias start-up (156 ns at tt), 624 search cycles and the slowest acquisition.
+Each is the bias start-up (156 ns at tt), 624 search cycles and the slowest acquisition. That hand run came
+before the logic's 8 start cycles, which add 8.5 reference cycles (34 ns) to every cold lock, and it was not
+repeated: its N = 20 figure was 3.16 µs against the 3.19 µs above.
 
 ![Lock transient at tt](doc/plots/lock_transient_tt.png)
+
+Lock transient at tt, from the loop bench of that sign-off run (schematic), drawn by `doc/plots/plot_lock.py`.
+The model, which has no static offset, settles to 0 ps and the transistors to their offset of -10.5 ps.
 
 CPU time of each bench and corner in that sign-off run, one ngspice thread a run, with the benches of all
 corners running side by side on 8 cores:
 
 | Run | tt | ss | ff |
 |---|---|---|---|
-| Loop bench, 160-cycle transistor loop | 1551 s | 1581 s | 1536 s |
-| Loop bench, 21 pump offset runs | 590 s | 590 s | 581 s |
-| Loop bench, ring and pump block runs | 218 s | 218 s | 240 s |
-| Model bench, ring and pump block runs | 224 s | 215 s | 240 s |
-| Model bench, filter, kick, noise and bias runs with the model | 211 s | 208 s | 205 s |
-| Logic bench (34 cases and the reset test) | 13 s, no corner | | |
+| Loop bench, 200-cycle transistor loop | 1391 s | 1411 s | 1363 s |
+| Loop bench, 21 pump offset runs | 506 s | 510 s | 502 s |
+| Loop bench, ring and pump block runs | 65 s | 66 s | 73 s |
+| Model bench, ring and pump block runs | 65 s | 66 s | 72 s |
+| Model bench, filter, kick, noise and bias runs with the model | 193 s | 193 s | 182 s |
+| Logic bench (34 cases and the reset test) | 11.5 s, no corner | | |
 
-The same 160-cycle loop took 1330 s at tt with no other bench running. A 20-cycle timing run of the whole
-transistor deck at tt took 164 s of CPU (8.2 s a cycle), and the 160-cycle run stays under 30 minutes a
-corner, so the two-run form is not used. The whole loop bench takes about 30 minutes of wall time a corner
-in the sign-off run.
+A 20-cycle timing run of the whole transistor deck at tt took 164 s of CPU (8.2 s a cycle, an earlier run
+by hand), and the 200-cycle loop stays under 30 minutes a corner, so the two-run form is not used. In this
+sign-off run the spec group took 1808 s of wall time and the whole `.ci/run` 32 min 41 s on 8 cores.
 
 ### How the figures are made
 
