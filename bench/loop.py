@@ -38,7 +38,7 @@ PUMP_STEP = "1p"
 RSHUNT = "1e10"
 WORKERS = 3
 
-# The ring starts on en after RING_START_S, with the bias settled from its operating point as in the loop,
+# The ring starts on en after RING_START_S (at 4 ps a start at 20 ps stalled at ff; design notes),
 # and is counted over cycles 6 to 16, which agree with cycles 100 to 140 within 2 ppm now that every band
 # capacitor's channel is held.
 RING_START_S = 1e-9

@@ -255,8 +255,7 @@ Preset off by the loop's time step at ff
    Attempt 3, mended: the ring's block runs take the loop's 4 ps step, so that the preset and the loop
    share one discretisation, and carry pll.sp's wire loads on the nodes they share with it. At 4 ps with
    en at 20 ps the run of range 00, band 16 at ff stopped with "timestep too small" at 0.32 ns. The ring
-   now starts at 1 ns, once the bias has settled from its operating point as it has in the loop, and every
-   run of the search, the tuning and the preset at tt, ss and ff completed (block runs alone, run folder of
+   now starts at 1 ns, which was found by trial and not explained, and every run of the search, the tuning and the preset at tt, ss and ff completed (block runs alone, run folder of
    this change). At ff the ring at vmid in band 22 runs 4.96380 GHz at 4 ps and the preset is 0.37717 V.
    The pump's offset runs keep 1 ps, for the reasons under "Time step of ring runs". The loop bench
    at ff (signoff sim, run folder of this change) then settles at 0.37794 V against the preset 0.37717 V,
@@ -271,7 +270,7 @@ Loop not settled at ss in 160 cycles
    264 ps (95 ps before), and after 160 cycles the two 20-cycle means were -13.27 and -12.04 ps, 1.23 ps
    apart against the criterion's 1 ps, with the 10-cycle means still closing by a factor of about 0.72
    every 10 cycles. The start error is the divider's latency plus the ring's phase when the divider is
-   released, so a change of preset moves it within a window of about one ring period (79 to 264 ps in the
+   released, so a change of preset can move it anywhere within about one ring period (79 to 264 ps in the
    runs so far). The loop now runs 200 cycles. The same
    start at ss (signoff sim, run folder of this change) then meets the criterion first at compared edge
    153 of 186, with the two last means -11.42 and -11.07 ps, for 1404 s of loop CPU against 1156 s.

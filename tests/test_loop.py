@@ -419,7 +419,7 @@ def test_ring_runs_share_the_loop_step_and_pump_runs_keep_1_ps(tmp_path):
     corner = Corner("tt", 0.7, 25, header, header, tmp_path, tmp_path)
     ring = loop.vco_deck(corner, 1, 33, 0.35, 8, loop.RING_STOP_S)
     assert f".tran 1p {loop.RING_STOP_S:.6e} 0 {loop.LOOP_STEP}\n" in ring
-    # en low at the operating point and raised only after the bias has settled
+    # en low at the operating point and raised at RING_START_S
     assert "Ven en_src 0 PWL(0 0 1.0000e-09 0 1.0200e-09 {vdd})" in ring
     assert loop.RING_STOP_S == pytest.approx(loop.RING_START_S + 5.2e-9)
     # the loop's wire loads on the nodes the run shares with pll.sp
