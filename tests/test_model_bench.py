@@ -96,3 +96,64 @@ def test_cold_lock_at_another_divider_uses_its_band_gain_and_code():
     assert lock.total_s == pytest.approx(35e-9 + (lock.calibration_cycles + start + lock.acquisition_cycles) * 4e-9)
     # every distinct run is made once
     assert len(calls) == len(set(calls))
+
+
+# pump on-time
+
+def pulse_train(time_s, starts, widths, edge=10e-12, high=0.7):
+    """Trapezoid pulses of the given widths at half height."""
+    wave = np.zeros_like(time_s)
+    for start, width in zip(starts, widths):
+        rise = np.clip((time_s - start + edge / 2) / edge, 0, 1)
+        fall = np.clip((time_s - start - width + edge / 2) / edge, 0, 1)
+        wave += high * (rise - fall)
+    return wave
+
+
+TIME = np.arange(0, 12.6e-9, 0.5e-12)
+EDGES = np.array([1e-9, 5e-9, 9e-9])
+
+
+def test_on_times_of_known_pulses_in_both_orders():
+    # up first by 12 ps, then down first by 12 ps; the reset ends both together
+    for lead in (12e-12, -12e-12):
+        up = pulse_train(TIME, EDGES - max(lead, 0), 40e-12 + max(lead, 0) * np.ones(3))
+        dn = pulse_train(TIME, EDGES - max(-lead, 0), 40e-12 + max(-lead, 0) * np.ones(3))
+        both, either = modelbench.switch_on_times(TIME, up, dn, 0.35, 4.5e-9, 12.5e-9, 2)
+        assert both == pytest.approx([40e-12, 40e-12], abs=0.1e-12)
+        assert either == pytest.approx([52e-12, 52e-12], abs=0.1e-12)
+
+
+def test_on_times_take_the_later_rise_and_the_earlier_fall():
+    up = pulse_train(TIME, EDGES, [30e-12, 30e-12, 30e-12])
+    dn = pulse_train(TIME, EDGES + 5e-12, [45e-12, 45e-12, 45e-12])
+    both, either = modelbench.switch_on_times(TIME, up, dn, 0.35, 4.5e-9, 12.5e-9, 2)
+    assert both == pytest.approx([25e-12, 25e-12], abs=0.1e-12)
+    assert either == pytest.approx([50e-12, 50e-12], abs=0.1e-12)
+    swapped = modelbench.switch_on_times(TIME, dn, up, 0.35, 4.5e-9, 12.5e-9, 2)
+    assert swapped[0] == pytest.approx(both, abs=1e-15) and swapped[1] == pytest.approx(either, abs=1e-15)
+
+
+def test_on_times_fail_on_a_missing_or_lone_pulse():
+    up = pulse_train(TIME, EDGES, [40e-12] * 3)
+    dn = pulse_train(TIME, EDGES[:2], [40e-12] * 2)
+    with pytest.raises(ValueError):
+        modelbench.switch_on_times(TIME, up, dn, 0.35, 4.5e-9, 12.5e-9, 2)
+    with pytest.raises(ValueError):
+        modelbench.switch_on_times(TIME, up, np.zeros_like(TIME), 0.35, 4.5e-9, 12.5e-9, 2)
+    # pulses that do not overlap are no reset pulse
+    late = pulse_train(TIME, EDGES + 60e-12, [40e-12] * 3)
+    with pytest.raises(ValueError):
+        modelbench.switch_on_times(TIME, up, late, 0.35, 4.5e-9, 12.5e-9, 2)
+    with pytest.raises(ValueError):
+        modelbench.switch_on_times(TIME, up, up, 0.35, 4.5e-9, 12.5e-9, 3)
+
+
+def test_on_times_refuse_a_garbled_waveform():
+    up = pulse_train(TIME, EDGES, [40e-12] * 3)
+    broken = up.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        modelbench.switch_on_times(TIME, broken, up, 0.35, 4.5e-9, 12.5e-9, 2)
+    with pytest.raises(ValueError):
+        modelbench.switch_on_times(TIME, up[:-5], up, 0.35, 4.5e-9, 12.5e-9, 2)

@@ -33,9 +33,14 @@ BIAS_POINTS = 16
 NOISE_SWEEP = "dec 10 1k 1g"
 WHITE_FROM_HZ = 300e6
 
-# Pump noise flows while the detector's reset pulse holds both switches on. The detector's own limit on
-# that pulse (50 ps) stands in for a run of it.
-PUMP_ON_S = 50e-12
+# pump on-time at lock: aligned-edge detector and pump runs as in the loop bench's offset runs, whose
+# 1 ps step and shunt they keep (design notes, "Time step of ring runs")
+PUMP_STEP = "1p"
+PUMP_RSHUNT = "1e10"
+PUMP_FIRST_EDGE_S = 1e-9
+PUMP_CYCLES = 2
+PUMP_WINDOW_S = (4.5e-9, 12.5e-9)
+PUMP_STOP_S = 12.6e-9
 
 # whether the bench also times cold lock at N = 12 and 24, which costs about 20 more ring runs
 COLD_LOCK_ALL = os.environ.get("MODEL_COLD_LOCK_ALL") == "1"
@@ -330,6 +335,115 @@ echo "sim_end = 1"
 """
 
 
+def pump_lock_deck(corner, blocks, offset_s):
+    vdd = corner.vdd
+    period = 1 / REFERENCE_HZ
+    ref_delay = PUMP_FIRST_EDGE_S
+    fb_delay = PUMP_FIRST_EDGE_S + offset_s
+    return f"""detector and pump with fb {offset_s * 1e12:.3f} ps after ref
+{corner.includes()}.param vt_sigma=0
+Vdd vdd 0 {{vdd}}
+Vbench vbench 0 {{vdd}}
+Xbias vdd 0 vdd nbias vmid bias
+
+* ref and fb each through 100 ohm and its own inverter pair
+Vref ref_src 0 PULSE(0 {{vdd}} {ref_delay:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
+Rref ref_src ref_a 100
+Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
+Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
+Nref2p ref ref_b vbench vbench pmos_lvt l=20n nfin=4
+Nref2n ref ref_b 0 0 nmos_lvt l=20n nfin=4
+Vfb fb_src 0 PULSE(0 {{vdd}} {fb_delay:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
+Rfb fb_src fb_a 100
+Nfb1p fb_b fb_a vbench vbench pmos_lvt l=20n nfin=2
+Nfb1n fb_b fb_a 0 0 nmos_lvt l=20n nfin=2
+Nfb2p fb fb_b vbench vbench pmos_lvt l=20n nfin=4
+Nfb2n fb fb_b 0 0 nmos_lvt l=20n nfin=4
+Cw_ref ref 0 {{1f*wire_scale}}
+Cw_fb fb 0 {{1f*wire_scale}}
+
+Xpfd vdd 0 ref fb 0 up upb dn dnb early late pfd
+Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
+{levels('icp', blocks['icp_code'], 4, vdd)}{levels('range', blocks['range_code'], 2, vdd)}
+* the filter holds vctrl at the lock point over a few cycles, so a source stands in for it
+Vout vctrl 0 {blocks['vctrl_v']:.6f}
+.options method=trap rshunt={PUMP_RSHUNT}
+.tran 1p {PUMP_STOP_S:.6e} 0 {PUMP_STEP}
+.control
+run
+let sim_end = time[length(time)-1]
+echo "sim_end = $&sim_end"
+meas tran charge integ i(vout) from={PUMP_WINDOW_S[0]:.6e} to={PUMP_WINDOW_S[1]:.6e}
+{write_lines()}wrdata pump_lock.txt v(upb) v(dn)
+.endc
+.end
+"""
+
+
+def switch_pulses(time_s, on, level, start, stop):
+    """(rise, fall) of every whole pulse of on above level that lies inside start to stop."""
+    rises = measure.crossings(time_s, on, level, "rise")
+    falls = measure.crossings(time_s, on, level, "fall")
+    pulses = []
+    for index, rise in enumerate(rises):
+        later = falls[falls > rise]
+        if later.size == 0:
+            continue
+        if index + 1 < rises.size and rises[index + 1] < later[0]:
+            raise measure.MeasureError(f"two rises at {rise:.4e} s without a fall between them")
+        if start <= rise and later[0] <= stop:
+            pulses.append((rise, later[0]))
+    return np.array(pulses, dtype=float).reshape(-1, 2)
+
+
+def switch_on_times(time_s, up_on, dn_on, level, start, stop, cycles):
+    """Per cycle, the time both pump switches are on and the time either is on.
+
+    up_on and dn_on rise when their switch turns on. Each of the cycles inside start to stop must hold
+    exactly one up and one down pulse that overlap, whichever comes first.
+    """
+    up = switch_pulses(time_s, up_on, level, start, stop)
+    dn = switch_pulses(time_s, dn_on, level, start, stop)
+    if up.shape[0] != cycles or dn.shape[0] != cycles:
+        raise measure.MeasureError(f"{up.shape[0]} up and {dn.shape[0]} down pulses, {cycles} cycles expected")
+    both = np.minimum(up[:, 1], dn[:, 1]) - np.maximum(up[:, 0], dn[:, 0])
+    if np.any(both <= 0):
+        raise measure.MeasureError("an up pulse and its down pulse do not overlap")
+    either = np.maximum(up[:, 1], dn[:, 1]) - np.minimum(up[:, 0], dn[:, 0])
+    return both, either
+
+
+def pump_on_time(corner, blocks):
+    """Switch on-times of the detector and pump at lock, from two short runs.
+
+    The first run has aligned edges and gives the static offset that nulls the pump's charge (as the loop
+    bench's nominal offset run). The second moves fb by that offset, so its pulses are those of the
+    settled loop, and gives the on-times and the charge left over.
+    """
+    vdd = corner.vdd
+    workdir = corner.workdir / "model" / "pump_lock"
+    period = 1 / REFERENCE_HZ
+    cpu_s = 0.0
+    offsets = []
+    for name, offset in (("pump_aligned", 0.0), ("pump_lock", None)):
+        if offset is None:
+            offset = offsets[0]
+        result, _ = run_deck(pump_lock_deck(corner, blocks, offset), workdir, name)
+        finished(result, PUMP_STOP_S)
+        if "charge" not in result:
+            raise SimulationError(f"{name}: no charge measured")
+        cpu_s += result["_cpu_s"]
+        offsets.append(offset - result["charge"] / PUMP_CYCLES / blocks["icp_a"])
+    table = measure.read_table(workdir / "pump_lock.txt")
+    # the up switch is a pmos on upb, the down switch an nmos on dn
+    both, either = switch_on_times(table["time"], vdd - table["v(upb)"], table["v(dn)"], vdd / 2,
+                                   PUMP_WINDOW_S[0], PUMP_WINDOW_S[1], PUMP_CYCLES)
+    if float(np.mean(either)) > period / 4:
+        raise SimulationError(f"pump switches on for {np.mean(either) * 1e12:.1f} ps a cycle at lock")
+    return {"offset_s": offsets[0], "residual_s": offsets[1] - offsets[0], "both_s": float(np.mean(both)),
+            "either_s": float(np.mean(either)), "cpu_s": cpu_s}
+
+
 def pump_noise(corner, blocks, nbias):
     workdir = corner.workdir / "model" / "pump_noise"
     run_deck(pump_noise_deck(corner, blocks, nbias), workdir, "pump_noise")
@@ -440,7 +554,7 @@ def bias_start(corner):
 
 # model
 
-def phase_noise_table(parameters, ring, tuning_run, ring_runs, pump, bias, temperature_c):
+def phase_noise_table(parameters, ring, tuning_run, ring_runs, pump, bias, temperature_c, pump_on_s):
     offsets = noise.offsets_hz()
     phases, h = ring_runs["isf"]
     white, flicker = noise.split_spectrum(ring["f_hz"], ring["psd"], WHITE_FROM_HZ)
@@ -455,7 +569,9 @@ def phase_noise_table(parameters, ring, tuning_run, ring_runs, pump, bias, tempe
     tuning = noise.interpolate_log(tuning_run["f_hz"], tuning_run["vctrl_psd"], offsets)
     rows["ring_tuning"] = noise.frequency_noise(parameters, offsets, parameters.kvco_hz_per_v, tuning)
 
-    duty = PUMP_ON_S * REFERENCE_HZ
+    # The pump's .noise has both switches on, and it is counted for the whole time either switch is on at
+    # lock. The offset's share, with one switch on, is so counted at about twice its noise.
+    duty = pump_on_s * REFERENCE_HZ
     pump_white, pump_flicker = noise.split_spectrum(pump["f_hz"], pump["psd"], WHITE_FROM_HZ)
     pump_psd = noise.gated_current(pump_white, noise.interpolate_log(pump["f_hz"], pump_flicker, offsets), duty)
     rows["pump"] = noise.pump_noise(parameters, offsets, pump_psd)
@@ -521,8 +637,9 @@ def run(corner, blocks):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=2) as pool:
         transients = pool.submit(ring_transients, corner, blocks)
-        quick = pool.submit(lambda: (filter_values(corner), bias_noise(corner), bias_start(corner)))
-        filter_run, bias_run, start_run = quick.result()
+        quick = pool.submit(lambda: (filter_values(corner), bias_noise(corner), bias_start(corner),
+                                     pump_on_time(corner, blocks)))
+        filter_run, bias_run, start_run, on_run = quick.result()
         runs = transients.result()
     still, kicked = runs["ring_still"], runs["ring_kicked"]
     phases, h, reference_edges = ring_isf(still, kicked, corner.vdd)
@@ -539,7 +656,8 @@ def run(corner, blocks):
                                 half_n=HALF_N, reference_hz=REFERENCE_HZ, vmid=blocks["vmid_v"],
                                 f_lock_band_hz=kept_band_frequency(blocks, blocks["calibration"]))
     ring_runs = {"isf": (phases, h), "noise_phases": noise_phases}
-    offsets, rows = phase_noise_table(parameters, ring_run, tuning_run, ring_runs, pump_run, bias_run, corner.temp)
+    offsets, rows = phase_noise_table(parameters, ring_run, tuning_run, ring_runs, pump_run, bias_run, corner.temp,
+                                     on_run["either_s"])
     write_table(corner.workdir / f"phase_noise_{corner.name}.txt", offsets, rows)
 
     jitter = {name: noise.jitter_s(offsets, values, F0_HZ) for name, values in rows.items()}
@@ -556,6 +674,12 @@ def run(corner, blocks):
         "jitter_ring_nodes_ps": jitter["ring"] * 1e12,
         "jitter_ring_tuning_ps": jitter["ring_tuning"] * 1e12,
         "jitter_pump_ps": jitter["pump"] * 1e12,
+        "jitter_pump_share_pct": 100 * (jitter["pump"] / total) ** 2,
+        "pump_on_time_ps": on_run["either_s"] * 1e12,
+        "pump_both_on_ps": on_run["both_s"] * 1e12,
+        "pump_lock_offset_ps": on_run["offset_s"] * 1e12,
+        "pump_lock_residual_ps": on_run["residual_s"] * 1e12,
+        "pump_lock_cpu_s": on_run["cpu_s"],
         "jitter_bias_ps": jitter["bias"] * 1e12,
         "jitter_resistor_ps": jitter["resistor"] * 1e12,
         "jitter_reference_ps": np.hypot(jitter["reference"], jitter["divider"]) * 1e12,
