@@ -434,6 +434,10 @@ def pump_on_time(corner, blocks):
             raise SimulationError(f"{name}: no charge measured")
         cpu_s += result["_cpu_s"]
         offsets.append(offset - result["charge"] / PUMP_CYCLES / blocks["icp_a"])
+    # fb moved by the offset must null the charge, or the pulses are not those of lock
+    if abs(offsets[1] - offsets[0]) > max(0.25 * abs(offsets[0]), 1e-12):
+        raise SimulationError(f"fb moved by {offsets[0] * 1e12:.2f} ps leaves {(offsets[1] - offsets[0]) * 1e12:.2f} ps "
+                              "of offset")
     table = measure.read_table(workdir / "pump_lock.txt")
     # the up switch is a pmos on upb, the down switch an nmos on dn
     both, either = switch_on_times(table["time"], vdd - table["v(upb)"], table["v(dn)"], vdd / 2,
