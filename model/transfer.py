@@ -75,6 +75,11 @@ def crossover_hz(parameters):
     return 10 ** brentq(lambda log_f: magnitude(10 ** log_f), 3, 10, xtol=1e-12)
 
 
+def zero_hz(parameters):
+    """The filter's zero, 1 / (2 pi R C1), with the hold switch in R."""
+    return 1 / (2 * np.pi * (parameters.r + parameters.r_hold) * parameters.c1)
+
+
 def phase_margin_deg(parameters):
     gain_margin, phase_margin, gain_crossover, phase_crossover = control.margin(open_loop_system(parameters))
     return float(phase_margin)

@@ -44,6 +44,14 @@ def test_best_phase_margin_of_c1_over_c2_of_16():
     assert transfer.phase_margin_deg(tuned) == pytest.approx(62.73, abs=0.01)
 
 
+def test_zero_includes_the_hold_switch():
+    assert transfer.zero_hz(WITH_HOLD) == pytest.approx(1 / (2 * np.pi * 11e3 * 9e-12), rel=1e-12)
+    assert transfer.zero_hz(WITH_HOLD) == pytest.approx(1.6077e6, rel=1e-4)
+    # at the best margin the crossover sits sqrt(1 + C1/C2) above the zero
+    omega = 1 / (PLAN.r * np.sqrt(PLAN.c1 * PLAN.c1 * PLAN.c2 / (PLAN.c1 + PLAN.c2)))
+    assert omega / (2 * np.pi) / transfer.zero_hz(PLAN) == pytest.approx(np.sqrt(17), rel=1e-9)
+
+
 def test_phase_margin_against_its_closed_form():
     omega = 2 * np.pi * transfer.crossover_hz(PLAN)
     cs = PLAN.c1 * PLAN.c2 / (PLAN.c1 + PLAN.c2)

@@ -673,6 +673,8 @@ def run(corner, blocks):
         "phase_margin_deg": transfer.phase_margin_deg(parameters),
         "phase_margin_sampled_deg": transfer.phase_margin_sampled_deg(parameters),
         "crossover_mhz": transfer.crossover_hz(parameters) / 1e6,
+        "zero_mhz": transfer.zero_hz(parameters) / 1e6,
+        "crossover_over_zero": transfer.crossover_hz(parameters) / transfer.zero_hz(parameters),
         "jitter_ps": total * 1e12,
         "jitter_ring_ps": np.hypot(jitter["ring"], jitter["ring_tuning"]) * 1e12,
         "jitter_ring_nodes_ps": jitter["ring"] * 1e12,
