@@ -1,0 +1,301 @@
+#!/usr/bin/env python3
+"""Standby power of the whole core: python3 bench/standby.py, run by signoff at one corner."""
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "bench"))
+sys.path.insert(0, str(ROOT))
+
+import loop  # noqa: E402
+from pllbench import measure  # noqa: E402
+from pllbench.spice import Corner, SimulationError, finished, run_deck  # noqa: E402
+
+PERIOD = 1 / loop.REFERENCE_HZ
+# The loop's 4 ps step throughout, so that the ring runs at its presets' discretisation. At 20 ps the
+# quiet start costs a fifth as much, but the run stalled where the ring and pump start (trap and gear).
+STEP = loop.LOOP_STEP
+
+# The deck powers up from 0 V with uic and no shunt: a 10 Gohm shunt on vctrl or C1 leaks as much as C1
+# may lose in standby, and without one the operating point fails at ss -40 C. CTRL's enable comes 250 ns
+# after the ramp, the bias's start-up time at ss.
+RAMP_S = 10e-9
+BIAS_WAIT_CYCLES = 62
+
+# awake: the logic's 8 start cycles, then RUN_CYCLES with the pump running before sleep
+RUN_CYCLES = 6
+AWAKE_CYCLES = 4
+
+# standby: successive windows of whole reference cycles from the logic's entry into standby
+WINDOW_CYCLES = 5
+STANDBY_WINDOWS = 4
+SETTLE_TOLERANCE = 0.01
+
+SAVED = ["i(vdd)", "v(ref)", "v(fb)", "v(vctrl)", "v(cp_en)", "v(pfd_rst)", "v(hold)", "v(clamp)",
+         "v(osc_en)", "v(buf_en)", "v(div_rst_n)"]
+
+# control levels that pll_ctrl holds in standby
+STANDBY_LEVELS = {"v(cp_en)": 0, "v(pfd_rst)": 1, "v(hold)": 1, "v(clamp)": 0, "v(osc_en)": 0,
+                  "v(buf_en)": 0, "v(div_rst_n)": 0}
+
+
+class SerialBlockRuns(loop.BlockRuns):
+    """The loop bench's block runs, one ngspice at a time, since this bench runs beside the loop bench."""
+
+    def __init__(self, corner, icp_code):
+        super().__init__(corner, icp_code, workers=1)
+
+
+# stimulus
+
+def sleep_stimulus(path, writes, period, wait_cycles, sleep_events):
+    """The loop bench's register file, delayed by wait_cycles, with sleep changed at each (time, level)."""
+    names, writes_done = loop.stimulus(path, writes, period)
+    shift = wait_cycles * period
+    lines = Path(path).read_text().splitlines()
+    rows = []
+    for line in lines[1:]:
+        words = line.split()
+        when = float(words[0])
+        rows.append([when + shift if when > 0 else when] + words[1:])
+    column = 1 + names.index("sleep")
+    for when, level in sorted(sleep_events):
+        if when <= rows[-1][0]:
+            raise SimulationError(f"sleep change at {when:.4e} s comes before the register writes end")
+        row = [when] + rows[-1][1:]
+        row[column] = f"{level}s"
+        rows.append(row)
+    text = [lines[0]] + [f"{row[0]:.6e} " + " ".join(row[1:]) for row in rows]
+    Path(path).write_text("\n".join(text) + "\n")
+    return writes_done + shift
+
+
+# deck
+
+def core_deck(corner, library, stimulus_file, stop, vctrl, saved, output, step=STEP):
+    """The whole core with pll_ctrl in d_cosim, powered up from 0 V, C1 and vctrl starting at vctrl."""
+    vdd = corner.vdd
+    cycles = int(np.ceil(stop / PERIOD)) + 1
+    inputs = " ".join(f"d_{name}" for name in reversed(loop.INPUT_BITS))
+    outputs = " ".join(f"d_{name}" for name in reversed(loop.OUTPUT_BITS))
+    source_nodes = " ".join(f"d_{name}" for name in
+                            ["rst_n", "sleep", "reg_we", "reg_addr0", "reg_addr1", "reg_addr2"]
+                            + [f"reg_wdata{i}" for i in range(8)])
+    bridges_out = " ".join(f"d_{name}" for name in loop.OUTPUT_BITS)
+    nodes_out = " ".join(loop.OUTPUT_BITS)
+    band = " ".join(f"band{i}" for i in reversed(range(6)))
+    top = corner.root / "spice" / "pll.sp"
+    vectors = " ".join(saved)
+    return f"""goulockringpll core from power-up into standby, transistors with pll_ctrl in d_cosim
+{corner.includes()}.include {top}
+.param vt_sigma=0
+
+* supplies ramped from 0 V; the core's supply feeds nothing else
+Vdd vdd 0 PWL(0 0 {RAMP_S:.4e} {vdd})
+Vbench vbench 0 PWL(0 0 {RAMP_S:.4e} {vdd})
+
+* reference with real edges through a source resistance and two inverters
+Vref ref_src 0 PWL({loop.reference_pwl(cycles, PERIOD, vdd)})
+Rref ref_src ref_a 100
+Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
+Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
+Nref2p ref ref_b vbench vbench pmos_lvt l=20n nfin=4
+Nref2n ref ref_b 0 0 nmos_lvt l=20n nfin=4
+Cref_b ref_b 0 1f
+
+Xpll vdd 0 ref clk_out fb early late {band} range1 range0 icp3 icp2 icp1 icp0 m3 m2 m1 m0
++ vdd cp_en clamp hold osc_en div_rst_n pfd_rst buf_en vctrl pll
+Cload clk_out 0 10f
+
+* control logic
+Ain [ref fb early late] [d_ref_clk d_fb_clk d_early d_late] sense
+.model sense adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12)
+Aregs [{source_nodes}] registers
+.model registers d_source(input_file="{stimulus_file}")
+Actrl [{inputs}] [{outputs}] ctrl
+.model ctrl d_cosim(simulation="{library}" delay=5e-12)
+Aout [{bridges_out}] [{nodes_out}] drive
+.model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10e-12 t_fall=10e-12)
+
+* Every other node starts at 0 V. C1 and vctrl start at the preset, which stands in for the clamp's
+* precharge and the search that the automatic start would take 700 cycles for.
+.ic v(vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
+.options method=trap
+.tran 1p {stop:.6e} 0 {step} uic
+.control
+save {vectors}
+run
+let sim_end = time[length(time)-1]
+echo "sim_end = $&sim_end"
+set wr_singlescale
+set wr_vecnames
+wrdata {output} {vectors}
+.endc
+.end
+"""
+
+
+# measurements
+
+def window_powers(time_s, current, vdd, start, length, count):
+    """Mean supply power over count successive windows of length from start."""
+    length = measure._positive(length, "window length")
+    if not isinstance(count, (int, np.integer)) or isinstance(count, bool) or count < 1:
+        raise measure.MeasureError(f"window count must be a positive whole number, got {count!r}")
+    return [measure.average_power(time_s, current, vdd, start + k * length, start + (k + 1) * length)
+            for k in range(count)]
+
+
+def settled_power(powers, tolerance=SETTLE_TOLERANCE):
+    """Power of the window after the first two successive windows that agree within tolerance of the later."""
+    powers = measure._vector(powers, "window powers", 3)
+    tolerance = measure._positive(tolerance, "tolerance")
+    if np.any(powers <= 0):
+        raise measure.MeasureError("a window power is not positive")
+    for index in range(1, powers.size - 1):
+        previous, last = powers[index - 1], powers[index]
+        if abs(last - previous) <= tolerance * last:
+            return {"window": index, "previous": float(previous), "last": float(last),
+                    "difference": float((last - previous) / last), "power": float(powers[index + 1])}
+    steps = ", ".join(f"{(b - a) / b:+.4f}" for a, b in zip(powers[:-2], powers[1:-1]))
+    raise measure.MeasureError(f"standby power never settles within {tolerance:.3f} (window steps {steps})")
+
+
+def first_edge(time_s, level, vdd, edge, after):
+    """First crossing of vdd/2 on edge after time after."""
+    found = measure.crossings(time_s, level, vdd / 2, edge)
+    found = found[found > after]
+    if not found.size:
+        raise measure.MeasureError(f"no {edge} edge after {after:.4e} s")
+    return float(found[0])
+
+
+def controls_held(table, vdd, start, stop, levels=STANDBY_LEVELS):
+    """Fail unless every control stays at its level (within 10 % of a rail) from start to stop."""
+    time_s = table["time"]
+    inside = (time_s >= start) & (time_s <= stop)
+    if not inside.any():
+        raise measure.MeasureError(f"no samples from {start:.4e} to {stop:.4e} s")
+    for name, high in levels.items():
+        if name not in table:
+            raise measure.MeasureError(f"the table lacks {name}")
+        level = table[name][inside]
+        held = level > 0.9 * vdd if high else level < 0.1 * vdd
+        if not held.all():
+            raise measure.MeasureError(f"{name} leaves its standby level at {time_s[inside][~held][0]:.4e} s")
+
+
+def awake_figures(table, vdd, start, stop, half_n=loop.HALF_N, period=PERIOD):
+    """Supply power, ring frequency from fb and mean fb - ref over the awake window."""
+    time_s = table["time"]
+    fb_edges = measure.crossings(time_s, table["v(fb)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    ref_edges = measure.crossings(time_s, table["v(ref)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    ref_edges = ref_edges[(ref_edges >= start) & (ref_edges <= stop)]
+    if ref_edges.size < 2 or fb_edges.size < 2:
+        raise measure.MeasureError("too few reference or feedback edges in the awake window")
+    errors = measure.phase_errors(ref_edges, fb_edges, period)
+    # a fast feedback slips a cycle without ever being half a period off its nearest reference edge
+    index, _ = measure._nearest(ref_edges, fb_edges)
+    if np.any(np.diff(index) != 1):
+        raise measure.MeasureError("the feedback slips a cycle in the awake window")
+    return {
+        "power": measure.average_power(time_s, -table["i(vdd)"], vdd, start, stop),
+        "ring_hz": 2 * half_n * measure.mean_frequency(fb_edges[index]),
+        "phase_error": float(np.mean(errors)),
+    }
+
+
+# bench
+
+def run_into_standby(corner, blocks):
+    library = (corner.root / loop.COSIM_LIBRARY).resolve()
+    if not library.is_file():
+        raise SimulationError(f"missing {library}: run 'make cosim' first")
+    stimulus_file = corner.workdir / "registers.txt"
+    writes = loop.register_writes(blocks["range_code"], blocks["band_code"])
+
+    # The enable is the last write. The ring starts 1.5 cycles later, the pump 8.5 cycles after that,
+    # and sleep then runs RUN_CYCLES before its two synchroniser flops.
+    enable_s = (2.5 + len(writes) - 1 + BIAS_WAIT_CYCLES) * PERIOD
+    sleep_s = enable_s + (2 + 8 + 1 + RUN_CYCLES) * PERIOD
+    writes_done = sleep_stimulus(stimulus_file, writes, PERIOD, BIAS_WAIT_CYCLES, [(sleep_s, 1)])
+    # sleep crosses two flops, then one cycle parks the loop before standby
+    stop = sleep_s + (4 + WINDOW_CYCLES * STANDBY_WINDOWS + 1) * PERIOD
+
+    deck = core_deck(corner, library, stimulus_file, stop, blocks["vctrl_v"], SAVED, "standby.txt")
+    result, _ = run_deck(deck, corner.workdir, "standby")
+    finished(result, stop)
+    table = measure.read_table(corner.workdir / "standby.txt")
+    return table, result, writes_done, sleep_s
+
+
+def standby_figures(table, vdd, writes_done, sleep_s):
+    """Awake and standby figures of a run, timed from the logic's own controls."""
+    time_s = table["time"]
+    pump_start = first_edge(time_s, table["v(pfd_rst)"], vdd, "fall", writes_done)
+    pump_stop = first_edge(time_s, table["v(cp_en)"], vdd, "fall", sleep_s)
+    standby_s = first_edge(time_s, table["v(osc_en)"], vdd, "fall", sleep_s)
+    awake_start = pump_stop - AWAKE_CYCLES * PERIOD
+    if awake_start < pump_start:
+        raise measure.MeasureError("the awake window starts before the pump runs")
+    awake = awake_figures(table, vdd, awake_start, pump_stop)
+
+    length = WINDOW_CYCLES * PERIOD
+    end = standby_s + STANDBY_WINDOWS * length
+    if end > time_s[-1]:
+        raise measure.MeasureError(f"the run ends at {time_s[-1]:.4e} s, before the last window ({end:.4e} s)")
+    controls_held(table, vdd, standby_s + 0.1 * PERIOD, end)
+    powers = window_powers(time_s, -table["i(vdd)"], vdd, standby_s, length, STANDBY_WINDOWS)
+    return {
+        "vctrl_at_enable": float(np.interp(writes_done, time_s, table["v(vctrl)"])),
+        "pump_start": pump_start,
+        "pump_stop": pump_stop,
+        "hold": first_edge(time_s, table["v(hold)"], vdd, "rise", sleep_s),
+        "standby": standby_s,
+        "awake": awake,
+        "powers": powers,
+        "settled": settled_power(powers),
+    }
+
+
+def main():
+    wall = time.monotonic()
+    corner = Corner.from_environment()
+    loop.BlockRuns = SerialBlockRuns
+    blocks = loop.block_figures(corner)
+    blocks_cpu = sum(blocks["runs"].cpu_s.values())
+
+    table, result, writes_done, sleep_s = run_into_standby(corner, blocks)
+    figures = standby_figures(table, corner.vdd, writes_done, sleep_s)
+    awake, settled = figures["awake"], figures["settled"]
+
+    print(f"vctrl_at_enable_v = {figures['vctrl_at_enable']:.5f}")
+    print(f"pump_start_ns = {figures['pump_start'] * 1e9:.2f}")
+    print(f"awake_ring_ghz = {awake['ring_hz'] / 1e9:.5f}")
+    print(f"awake_phase_error_ps = {awake['phase_error'] * 1e12:.2f}")
+    print(f"awake_power_uw = {awake['power'] * 1e6:.2f}")
+    print(f"sleep_ns = {sleep_s * 1e9:.2f}")
+    print(f"pump_stop_ns = {figures['pump_stop'] * 1e9:.2f}")
+    print(f"hold_ns = {figures['hold'] * 1e9:.2f}")
+    print(f"standby_entry_ns = {figures['standby'] * 1e9:.2f}")
+    for index, power in enumerate(figures["powers"]):
+        print(f"window{index}_power_uw = {power * 1e6:.4f}")
+    print(f"criterion_window = {settled['window']}")
+    print(f"criterion_previous_uw = {settled['previous'] * 1e6:.4f}")
+    print(f"criterion_last_uw = {settled['last'] * 1e6:.4f}")
+    print(f"criterion_difference_pct = {100 * settled['difference']:.4f}")
+    print(f"power_uw = {settled['power'] * 1e6:.4f}")
+    print(f"standby_cpu_s = {result['_cpu_s']:.1f}")
+    print(f"cpu_s = {blocks_cpu + result['_cpu_s']:.1f}")
+    print(f"wall_s = {time.monotonic() - wall:.1f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (SimulationError, measure.MeasureError, KeyError, ValueError) as error:
+        print(f"standby bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

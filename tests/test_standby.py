@@ -1,0 +1,233 @@
+"""Standby window powers, settling criterion, control checks and deck, on signals with known answers."""
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import standby
+from pllbench import measure
+from pllbench.spice import Corner, SimulationError
+
+VDD = 0.7
+PERIOD = 4e-9
+PS = 1e-12
+
+
+def clock(time_s, edges, width=2e-9, rise=20e-12):
+    level = np.zeros_like(time_s)
+    for edge in edges:
+        level += np.clip((time_s - edge) / rise, 0, 1) - np.clip((time_s - edge - width) / rise, 0, 1)
+    return VDD * level
+
+
+# window powers
+
+def test_window_powers_of_a_steady_current():
+    time_s = np.linspace(0, 100e-9, 1001)
+    powers = standby.window_powers(time_s, np.full_like(time_s, 1e-3), VDD, 10e-9, 20e-9, 4)
+    assert powers == pytest.approx([0.7e-3] * 4, rel=1e-9)
+
+
+def test_window_powers_follow_a_current_step_in_time_order():
+    time_s = np.linspace(0, 100e-9, 10001)
+    current = np.where(time_s < 50e-9, 2e-3, 1e-4)
+    powers = standby.window_powers(time_s, current, VDD, 10e-9, 20e-9, 4)
+    # windows 10-30, 30-50, 50-70, 70-90 ns
+    assert powers == pytest.approx([1.4e-3, 1.4e-3, 70e-6, 70e-6], rel=1e-3)
+
+
+def test_window_powers_take_half_of_a_window_across_the_step():
+    time_s = np.linspace(0, 100e-9, 10001)
+    current = np.where(time_s < 40e-9, 2e-3, 0.0)
+    powers = standby.window_powers(time_s, current, VDD, 30e-9, 20e-9, 1)
+    assert powers[0] == pytest.approx(0.7e-3, rel=1e-3)
+
+
+@pytest.mark.parametrize("start, length, count", [(10e-9, 20e-9, 5), (-1e-9, 20e-9, 1), (10e-9, 0.0, 2),
+                                                  (10e-9, 20e-9, 0), (10e-9, 20e-9, 2.0)])
+def test_window_powers_refuse_windows_outside_or_empty(start, length, count):
+    time_s = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        standby.window_powers(time_s, np.full_like(time_s, 1e-3), VDD, start, length, count)
+
+
+def test_window_powers_refuse_a_current_of_the_wrong_sign():
+    time_s = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(measure.MeasureError):
+        standby.window_powers(time_s, np.full_like(time_s, -1e-3), VDD, 0.0, 20e-9, 2)
+
+
+# settling criterion
+
+def test_settled_power_is_the_window_after_the_first_pair_that_agrees():
+    settled = standby.settled_power([10.0, 5.0, 2.0, 1.0, 1.005, 0.999], 0.01)
+    assert settled["window"] == 4
+    assert settled["previous"] == 1.0
+    assert settled["last"] == 1.005
+    assert settled["power"] == 0.999
+    assert settled["difference"] == pytest.approx(0.005 / 1.005)
+
+
+def test_settled_power_skips_a_halving():
+    settled = standby.settled_power([2.0, 1.0, 1.0, 0.998], 0.01)
+    assert settled["window"] == 2
+    assert settled["power"] == 0.998
+
+
+@pytest.mark.parametrize("powers, sign", [([1.0, 1.009, 0.5], 1), ([1.009, 1.0, 0.5], -1)])
+def test_settled_power_holds_in_both_orders_with_the_sign_of_the_step(powers, sign):
+    settled = standby.settled_power(powers, 0.01)
+    assert settled["window"] == 1
+    assert settled["power"] == 0.5
+    assert np.sign(settled["difference"]) == sign
+
+
+def test_settled_power_takes_the_fraction_of_the_later_window():
+    # 1.0 to 1.0101 is 1.0 % of the later window and 1.01 % of the earlier one
+    assert standby.settled_power([1.0, 1.0101, 1.0], 0.01)["window"] == 1
+    with pytest.raises(measure.MeasureError):
+        standby.settled_power([1.0101, 1.0, 1.0], 0.01)
+
+
+def test_settled_power_uses_the_stated_tolerance():
+    powers = [1.0, 1.02, 1.02]
+    with pytest.raises(measure.MeasureError):
+        standby.settled_power(powers, 0.01)
+    assert standby.settled_power(powers, 0.05)["window"] == 1
+
+
+def test_settled_power_fails_when_the_power_keeps_falling():
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        standby.settled_power([8.0, 4.0, 2.0, 1.0, 0.5], 0.01)
+
+
+def test_settled_power_needs_a_window_after_the_criterion():
+    with pytest.raises(measure.MeasureError):
+        standby.settled_power([8.0, 4.0, 2.0, 2.0], 0.01)
+
+
+@pytest.mark.parametrize("powers", [[1.0, 1.0], [1.0, float("nan"), 1.0, 1.0], [1.0, "x", 1.0],
+                                    [0.0, 0.0, 0.0], [-1.0, -1.0, -1.0], [[1.0, 1.0, 1.0]]])
+def test_settled_power_refuses_garbled_powers(powers):
+    with pytest.raises(measure.MeasureError):
+        standby.settled_power(powers, 0.01)
+
+
+@pytest.mark.parametrize("tolerance", [0.0, -0.01, float("nan"), "x"])
+def test_settled_power_refuses_a_bad_tolerance(tolerance):
+    with pytest.raises(measure.MeasureError):
+        standby.settled_power([1.0, 1.0, 1.0], tolerance)
+
+
+# edges and controls
+
+def test_first_edge_finds_the_requested_edge_after_a_time():
+    time_s = np.linspace(0, 20e-9, 20001)
+    level = clock(time_s, [2e-9, 6e-9, 10e-9], width=1e-9, rise=10e-12)
+    assert standby.first_edge(time_s, level, VDD, "rise", 3e-9) == pytest.approx(6e-9 + 5e-12, abs=1e-13)
+    assert standby.first_edge(time_s, level, VDD, "fall", 3.5e-9) == pytest.approx(7e-9 + 5e-12, abs=1e-13)
+    with pytest.raises(measure.MeasureError):
+        standby.first_edge(time_s, level, VDD, "rise", 11e-9)
+
+
+def standby_table(time_s, **changes):
+    table = {"time": time_s}
+    for name, high in standby.STANDBY_LEVELS.items():
+        table[name] = np.full_like(time_s, VDD if high else 0.0)
+    table.update(changes)
+    return table
+
+
+def test_controls_held_passes_the_standby_levels():
+    time_s = np.linspace(0, 100e-9, 1001)
+    standby.controls_held(standby_table(time_s), VDD, 10e-9, 90e-9)
+
+
+@pytest.mark.parametrize("name", ["v(hold)", "v(osc_en)"])
+def test_controls_held_fails_on_a_control_that_toggles(name):
+    time_s = np.linspace(0, 100e-9, 1001)
+    high = standby.STANDBY_LEVELS[name]
+    level = np.where((time_s > 50e-9) & (time_s < 52e-9), 0.0 if high else VDD, VDD if high else 0.0)
+    table = standby_table(time_s, **{name: level})
+    with pytest.raises(measure.MeasureError, match=name.replace("(", r"\(").replace(")", r"\)")):
+        standby.controls_held(table, VDD, 10e-9, 90e-9)
+    # outside the window it does not count
+    standby.controls_held(table, VDD, 60e-9, 90e-9)
+
+
+def test_controls_held_fails_on_a_missing_control_or_an_empty_window():
+    time_s = np.linspace(0, 100e-9, 1001)
+    table = standby_table(time_s)
+    del table["v(cp_en)"]
+    with pytest.raises(measure.MeasureError):
+        standby.controls_held(table, VDD, 10e-9, 90e-9)
+    with pytest.raises(measure.MeasureError):
+        standby.controls_held(standby_table(time_s), VDD, 200e-9, 300e-9)
+
+
+# awake figures
+
+def awake_table(offset, cycles=12, current=-2e-3):
+    time_s = np.arange(0, (cycles + 1) * PERIOD, 2e-12)
+    ref_edges = PERIOD * np.arange(1, cycles + 1)
+    return {"time": time_s, "v(ref)": clock(time_s, ref_edges), "v(fb)": clock(time_s, ref_edges + offset),
+            "i(vdd)": np.full_like(time_s, current)}
+
+
+@pytest.mark.parametrize("offset", [10 * PS, -30 * PS])
+def test_awake_figures_of_a_locked_loop(offset):
+    figures = standby.awake_figures(awake_table(offset), VDD, 2 * PERIOD, 10 * PERIOD)
+    assert figures["power"] == pytest.approx(1.4e-3, rel=1e-6)
+    assert figures["ring_hz"] == pytest.approx(5e9, rel=1e-6)
+    assert figures["phase_error"] == pytest.approx(offset, abs=0.1 * PS)
+
+
+def test_awake_figures_fail_on_a_slipped_feedback():
+    table = awake_table(0.0)
+    time_s = table["time"]
+    # fb at 262.5 MHz drifts out of its reference cycle
+    edges = np.arange(1, 13) * PERIOD * 0.95
+    table["v(fb)"] = clock(time_s, edges, width=1.9e-9)
+    with pytest.raises(measure.MeasureError):
+        standby.awake_figures(table, VDD, 2 * PERIOD, 11 * PERIOD)
+
+
+# stimulus and deck
+
+def test_sleep_stimulus_delays_the_writes_and_adds_sleep(tmp_path):
+    path = tmp_path / "registers.txt"
+    writes = [(1, 10), (0, 5)]
+    done = standby.sleep_stimulus(path, writes, PERIOD, 100, [(500e-9, 1)])
+    assert done == pytest.approx((2.5 + 2 + 100) * PERIOD)
+    lines = path.read_text().splitlines()
+    names = lines[0].split()[2:]
+    rows = [line.split() for line in lines[1:]]
+    times = [float(row[0]) for row in rows]
+    assert times[0] == 0.0
+    assert times[1] == pytest.approx(101.5 * PERIOD)
+    assert times[-1] == pytest.approx(500e-9)
+    sleep = names.index("sleep") + 1
+    assert [row[sleep] for row in rows] == ["0s"] * (len(rows) - 1) + ["1s"]
+    # the last row keeps rst_n high and the port idle
+    assert rows[-1][1:] == rows[-2][1:sleep] + ["1s"] + rows[-2][sleep + 1:]
+
+
+def test_sleep_stimulus_refuses_sleep_before_the_writes_end(tmp_path):
+    with pytest.raises(SimulationError):
+        standby.sleep_stimulus(tmp_path / "registers.txt", [(1, 10)], PERIOD, 100, [(50e-9, 1)])
+
+
+def test_core_deck_starts_from_zero_without_a_shunt(tmp_path):
+    corner = Corner(name="tt", vdd=VDD, temp=25.0, header=tmp_path / "header.spice",
+                    netlist=tmp_path / "cells.spice", workdir=tmp_path, root=Path("."))
+    deck = standby.core_deck(corner, tmp_path / "ctrl.so", tmp_path / "registers.txt", 500e-9, 0.33,
+                             standby.SAVED, "standby.txt")
+    lowered = deck.lower()
+    assert "rshunt" not in lowered
+    assert " uic" in lowered
+    assert f"vdd vdd 0 pwl(0 0 {standby.RAMP_S:.4e} {VDD})" in lowered
+    assert ".ic v(vctrl)=0.330000 v(xpll.xlpf.c1top)=0.330000" in lowered
+    # nothing but the logic drives the core's controls
+    for control in ("cp_en", "clamp", "hold", "osc_en", "div_rst_n", "pfd_rst", "buf_en"):
+        assert not any(line.split()[0].lower().startswith("v") and control in line.split()[1:3]
+                       for line in deck.splitlines() if line.strip())
