@@ -25,8 +25,8 @@ STEP = loop.LOOP_STEP
 RAMP_S = 10e-9
 BIAS_WAIT_CYCLES = 62
 
-# awake: the logic's 8 start cycles, then RUN_CYCLES with the pump running before sleep
-RUN_CYCLES = 6
+# awake: the logic's 8 start cycles, then RUN_CYCLES with the pump running before sleep is asserted
+RUN_CYCLES = 7
 AWAKE_CYCLES = 4
 
 # standby: successive windows of whole reference cycles from the logic's entry into standby
@@ -217,10 +217,9 @@ def run_into_standby(corner, blocks):
     stimulus_file = corner.workdir / "registers.txt"
     writes = loop.register_writes(blocks["range_code"], blocks["band_code"])
 
-    # The enable is the last write. The ring starts 1.5 cycles later, the pump 8.5 cycles after that,
-    # and sleep then runs RUN_CYCLES before its two synchroniser flops.
+    # The enable is the last write. The ring starts 1.5 cycles later and the pump 8.5 cycles after that.
     enable_s = (2.5 + len(writes) - 1 + BIAS_WAIT_CYCLES) * PERIOD
-    sleep_s = enable_s + (2 + 8 + 1 + RUN_CYCLES) * PERIOD
+    sleep_s = enable_s + (10 + RUN_CYCLES) * PERIOD
     writes_done = sleep_stimulus(stimulus_file, writes, PERIOD, BIAS_WAIT_CYCLES, [(sleep_s, 1)])
     # sleep crosses two flops, then one cycle parks the loop before standby
     stop = sleep_s + (4 + WINDOW_CYCLES * STANDBY_WINDOWS + 1) * PERIOD
@@ -265,6 +264,8 @@ def main():
     wall = time.monotonic()
     corner = Corner.from_environment()
     loop.BlockRuns = SerialBlockRuns
+    # The block runs carry the loop deck's shunt, which slows the ring by 0.6 % at tt and 1 % at ss, so
+    # in this deck the ring starts that much fast of 5 GHz and the pump pulls it in.
     blocks = loop.block_figures(corner)
     blocks_cpu = sum(blocks["runs"].cpu_s.values())
 
