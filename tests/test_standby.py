@@ -231,3 +231,78 @@ def test_core_deck_starts_from_zero_without_a_shunt(tmp_path):
     for control in ("cp_en", "clamp", "hold", "osc_en", "div_rst_n", "pfd_rst", "buf_en"):
         assert not any(line.split()[0].lower().startswith("v") and control in line.split()[1:3]
                        for line in deck.splitlines() if line.strip())
+
+
+# whole run
+
+def step_level(time_s, rise=None, fall=None, edge=10e-12):
+    """0 to VDD at rise and back at fall, with linear edges; None leaves that edge out."""
+    level = np.ones_like(time_s) if rise is None else np.clip((time_s - rise) / edge, 0, 1)
+    if fall is not None:
+        level = level - np.clip((time_s - fall) / edge, 0, 1)
+    return VDD * np.clip(level, 0, 1)
+
+
+def run_table(standby_fall=17 * PERIOD, hold_drop=None):
+    cycles = 40
+    time_s = np.arange(0, cycles * PERIOD, 4e-12)
+    ref_edges = PERIOD * np.arange(1, cycles)
+    fb_edges = PERIOD * np.arange(5, 17) - 10 * PS
+    # awake 2 mA, then one standby window each of 1.1, 1.0, 0.999 and 0.998 mA from the entry
+    current = np.where(time_s < 16 * PERIOD + 20 * PS, 2e-3, 1.2e-3)
+    for index, amperes in enumerate([1.1e-3, 1.0e-3, 0.999e-3, 0.998e-3]):
+        start = 17 * PERIOD + index * 5 * PERIOD
+        current = np.where(time_s >= start, amperes, current)
+    hold = step_level(time_s, rise=16 * PERIOD)
+    if hold_drop is not None:
+        hold = np.where((time_s > hold_drop) & (time_s < hold_drop + 100 * PS), 0.0, hold)
+    return {
+        "time": time_s,
+        "i(vdd)": -current,
+        "v(ref)": clock(time_s, ref_edges),
+        "v(fb)": clock(time_s, fb_edges),
+        "v(vctrl)": np.full_like(time_s, 0.33),
+        "v(cp_en)": step_level(time_s, rise=3 * PERIOD, fall=16 * PERIOD),
+        "v(pfd_rst)": VDD - step_level(time_s, rise=5.5 * PERIOD, fall=16 * PERIOD),
+        "v(hold)": hold,
+        "v(clamp)": np.zeros_like(time_s),
+        "v(osc_en)": step_level(time_s, rise=4 * PERIOD, fall=standby_fall),
+        "v(buf_en)": step_level(time_s, rise=4 * PERIOD, fall=17 * PERIOD),
+        "v(div_rst_n)": step_level(time_s, rise=5 * PERIOD, fall=17 * PERIOD),
+    }
+
+
+def test_standby_figures_of_a_known_run(monkeypatch):
+    monkeypatch.setattr(standby, "AWAKE_CYCLES", 4)
+    monkeypatch.setattr(standby, "WINDOW_CYCLES", 5)
+    monkeypatch.setattr(standby, "STANDBY_WINDOWS", 4)
+    figures = standby.standby_figures(run_table(), VDD, 2.5 * PERIOD, 14.5 * PERIOD)
+    assert figures["pump_start"] == pytest.approx(5.5 * PERIOD + 5 * PS, abs=PS)
+    assert figures["pump_stop"] == pytest.approx(16 * PERIOD + 5 * PS, abs=PS)
+    assert figures["hold"] == pytest.approx(16 * PERIOD + 5 * PS, abs=PS)
+    assert figures["standby"] == pytest.approx(17 * PERIOD + 5 * PS, abs=PS)
+    assert figures["awake"]["power"] == pytest.approx(1.4e-3, rel=1e-6)
+    assert figures["awake"]["ring_hz"] == pytest.approx(5e9, rel=1e-6)
+    assert figures["awake"]["phase_error"] == pytest.approx(-10 * PS, abs=0.1 * PS)
+    # windows start 5 ps after the 1.1 mA step, so the first holds 5 ps of the 1.2 mA before it
+    assert figures["powers"][1] == pytest.approx(0.7e-3, rel=1e-3)
+    assert figures["settled"]["window"] == 2
+    assert figures["settled"]["power"] == pytest.approx(0.998e-3 * VDD, rel=1e-3)
+
+
+def test_standby_figures_fail_when_the_logic_never_enters_standby(monkeypatch):
+    monkeypatch.setattr(standby, "STANDBY_WINDOWS", 4)
+    with pytest.raises(measure.MeasureError):
+        standby.standby_figures(run_table(standby_fall=None), VDD, 2.5 * PERIOD, 14.5 * PERIOD)
+
+
+def test_standby_figures_fail_when_a_control_leaves_standby(monkeypatch):
+    monkeypatch.setattr(standby, "STANDBY_WINDOWS", 4)
+    with pytest.raises(measure.MeasureError, match="hold"):
+        standby.standby_figures(run_table(hold_drop=30 * PERIOD), VDD, 2.5 * PERIOD, 14.5 * PERIOD)
+
+
+def test_standby_figures_fail_when_the_run_is_too_short(monkeypatch):
+    monkeypatch.setattr(standby, "STANDBY_WINDOWS", 6)
+    with pytest.raises(measure.MeasureError, match="before the last window"):
+        standby.standby_figures(run_table(), VDD, 2.5 * PERIOD, 14.5 * PERIOD)
