@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from model import sequence  # noqa: E402
 from pllbench import measure, netlist  # noqa: E402
-from pllbench.loopfigures import loop_figures, model_comparison  # noqa: E402
+from pllbench.loopfigures import first_error, loop_figures, model_comparison, start_placement  # noqa: E402
 from pllbench.pumpcodes import logic_pump_code, pump_code_table  # noqa: E402,F401
 from pllbench.spice import Corner, SimulationError, finished, run_deck  # noqa: E402
 
@@ -27,6 +27,9 @@ CYCLES = int(os.environ.get("LOOP_CYCLES", "200"))
 PUMP_SEEDS = range(1, 21)
 PUMP_SIGMA = 0.015
 BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL") == "1"
+# The offset runs share nothing with the loop and run beside it, two at a time, so a corner keeps three
+# ngspice runs busy.
+PUMP_WORKERS = 2
 LOOP_STEP = "4p"
 # The ring's runs take the loop's step, so that their frequency has the loop's discretisation: at ff a
 # 4 ps step runs the ring 0.1 % slower than 1 ps (design notes).
@@ -45,6 +48,21 @@ RING_START_S = 1e-9
 RING_FIRST_RISE = 6
 RING_LAST_RISE = 16
 RING_STOP_S = RING_START_S + 5.2e-9
+
+# The specification's 100 ps phase step, fb late, at the first compared edge. pll_ctrl raises osc_en on
+# a rising reference edge, releases the divider START_CYCLES later and the pfd on the next falling edge,
+# so the bench stretches one reference cycle in between to move the release against the ring's phase.
+STEP_ERROR_S = 100e-12
+STEP_TOLERANCE_S = 10e-12
+START_CYCLES = 8
+# From a reference edge's crossing of vdd/2 to the start of a control's ramp: the adc bridge's 1 ps,
+# d_cosim's 5 ps and the rest of the reference edge up to the bridge's level (7.2 ps at ss, loop bench).
+LOGIC_DELAY_S = 7.2e-12
+# The divide-by-2 takes a ring edge that crosses 22 ps after the release's ramp starts at ss (19 ps at
+# tt), its latency is within 0.1 ps of its final value from 25 ps on (divider release runs, 1 ps step),
+# and the loop's step may move that by a step.
+MINIMUM_WAIT_S = 30e-12
+CONTROL_RAMP_S = 10e-12
 
 COSIM_LIBRARY = Path("build/cosim/pll_ctrl_cosim.so")
 INPUT_BITS = ["ref_clk", "fb_clk", "rst_n", "sleep", "early", "late", "reg_we",
@@ -196,6 +214,115 @@ meas tran charge integ i(vout) from=4.5n to=12.5n
 """
 
 
+START_BITS = ([f"band{i}" for i in range(6)] + ["range0", "range1"] + [f"icp{i}" for i in range(4)]
+              + [f"m{i}" for i in range(4)] + ["cp_en", "clamp", "hold", "osc_en", "div_rst_n", "pfd_rst", "buf_en"])
+
+
+def start_controls(path, blocks, period, osc_en_at, release):
+    """d_source file of the logic's outputs through a manual start, as d_cosim drives them in the loop."""
+    held = {f"band{i}": bit for i, bit in enumerate(bits(blocks["band_code"], 6))}
+    held.update({f"range{i}": bit for i, bit in enumerate(bits(blocks["range_code"], 2))})
+    held.update({f"icp{i}": bit for i, bit in enumerate(bits(blocks["icp_code"], 4))})
+    held.update({f"m{i}": bit for i, bit in enumerate(bits(HALF_N, 4))})
+    held.update({"cp_en": 0, "clamp": 0, "hold": 0, "osc_en": 0, "div_rst_n": 0, "pfd_rst": 1, "buf_en": 0})
+    started = dict(held, cp_en=1, osc_en=1, buf_en=1)
+    released = dict(started, div_rst_n=1)
+    # d_cosim's outputs are all low at the operating point and take their reset codes on the first
+    # reference edge, and nbias keeps the operating point's level through its 40 us filter for the whole
+    # run, so the start run must begin from the same state
+    low = {name: 0 for name in START_BITS}
+    lines = ["* time " + " ".join(START_BITS)]
+    for time_s, row in ((0.0, low), (period + LOGIC_DELAY_S, held), (osc_en_at, started), (release, released)):
+        lines.append(f"{time_s:.6e} " + " ".join(f"{row[name]}s" for name in START_BITS))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def start_deck(corner, top, controls_file, stop, vctrl):
+    """The core as pll.sp wires it, with the loop's reference and the logic's outputs from a file through the
+    loop's own bridges."""
+    period = 1 / REFERENCE_HZ
+    band = " ".join(f"band{i}" for i in reversed(range(6)))
+    digital = " ".join(f"d_{name}" for name in START_BITS)
+    nodes = " ".join(START_BITS)
+    return f"""goulockringpll start run, the core with the logic's outputs from a file
+{corner.includes()}.include {top}
+.param vt_sigma=0
+Vdd vdd 0 {{vdd}}
+Vbench vbench 0 {{vdd}}
+
+Vref ref_src 0 PWL({reference_pwl(int(stop / period) + 1, period, corner.vdd)})
+Rref ref_src ref_a 100
+Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
+Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
+Nref2p ref ref_b vbench vbench pmos_lvt l=20n nfin=4
+Nref2n ref ref_b 0 0 nmos_lvt l=20n nfin=4
+Cref_b ref_b 0 1f
+
+Xpll vdd 0 ref clk_out fb early late {band} range1 range0 icp3 icp2 icp1 icp0 m3 m2 m1 m0
++ vdd cp_en clamp hold osc_en div_rst_n pfd_rst buf_en vctrl pll
+Cload clk_out 0 10f
+
+* The controls step through the loop's dac bridges, since a PWL source on div_rst_n stalls at the
+* release with the loop's step.
+Actrl [{digital}] controls
+.model controls d_source(input_file="{controls_file}")
+Aout [{digital}] [{nodes}] drive
+.model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10e-12 t_fall=10e-12)
+
+.ic v(vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
+.options method=trap rshunt={RSHUNT}
+.tran 1p {stop:.6e} 0 {LOOP_STEP}
+.control
+save v(xpll.osc) v(xpll.half) v(fb)
+run
+let sim_end = time[length(time)-1]
+echo "sim_end = $&sim_end"
+set wr_singlescale
+set wr_vecnames
+wrdata start.txt v(xpll.osc) v(xpll.half) v(fb)
+.endc
+.end
+"""
+
+
+def start_figures(corner, blocks, osc_edge, target=STEP_ERROR_S):
+    """Reference delay that gives the first compared edge its target error, from a start run at the preset.
+
+    The run holds the divider in reset while the ring runs START_CYCLES reference cycles from osc_en, as the
+    logic does, and then releases it, so it gives the ring's phase at the release and the divider's latency.
+    """
+    period = 1 / REFERENCE_HZ
+    # The controls step at the loop's own times, since a ring started at 1 ns in this deck stalled at ss.
+    osc_en_at = osc_edge * period + LOGIC_DELAY_S
+    release = osc_en_at + START_CYCLES * period
+    stop = release + period + 0.6e-9
+    workdir = corner.workdir / "start"
+    workdir.mkdir(parents=True, exist_ok=True)
+    start_controls(workdir / "controls.txt", blocks, period, osc_en_at, release)
+    deck = start_deck(corner, corner.root / "spice" / "pll.sp", (workdir / "controls.txt").resolve(), stop,
+                      blocks["vctrl_v"])
+    result, _ = run_deck(deck, workdir, "start")
+    finished(result, stop)
+    table = measure.read_table(workdir / "start.txt")
+    level = corner.vdd / 2
+    edges = {name: measure.crossings(table["time"], table[f"v({node})"], level, "rise", hysteresis=0.1 * corner.vdd)
+             for name, node in (("osc", "xpll.osc"), ("half", "xpll.half"), ("fb", "fb"))}
+    # in the loop the release ramp starts LOGIC_DELAY_S after its reference edge, a period before the
+    # first compared one
+    compared = release - LOGIC_DELAY_S + period
+    placement = start_placement(edges["osc"], edges["half"], edges["fb"], release, compared, target,
+                                MINIMUM_WAIT_S)
+    placement["cpu_s"] = result["_cpu_s"]
+    print(f"start_run_error_ps = {placement['first_error'] * 1e12:.3f}")
+    print(f"start_run_wait_ps = {placement['first_wait'] * 1e12:.3f}")
+    print(f"divider_latency_ps = {placement['latency'] * 1e12:.3f}")
+    print(f"start_delay_ps = {placement['delay'] * 1e12:.3f}")
+    print(f"start_wait_ps = {placement['wait'] * 1e12:.3f}")
+    print(f"start_error_predicted_ps = {placement['predicted'] * 1e12:.3f}")
+    print(f"start_cpu_s = {result['_cpu_s']:.1f}")
+    return placement
+
+
 # block runs
 
 class BlockRuns:
@@ -316,7 +443,7 @@ def block_figures(corner):
     }
 
 
-def pump_offsets(corner, range_code, icp_code, vctrl, icp, seeds):
+def pump_offsets(corner, range_code, icp_code, vctrl, icp, seeds, workers=WORKERS):
     """Static offset (fb - ref) that nulls the pump's net charge per cycle, nominal and for each seed."""
     runs = [("nominal", 1, 0.0)] + [(f"seed{seed}", seed, PUMP_SIGMA) for seed in seeds]
 
@@ -329,7 +456,7 @@ def pump_offsets(corner, range_code, icp_code, vctrl, icp, seeds):
             raise SimulationError(f"pump run {name}: no charge measured")
         return name, (-result["charge"] / 2 / icp, result["_cpu_s"])
 
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         done = dict(pool.map(one, runs))
     return {name: value[0] for name, value in done.items()}, sum(value[1] for value in done.values())
 
@@ -360,11 +487,18 @@ def register_writes(range_code, band_code, half_n=HALF_N):
     return [(ADDR_NDIV, half_n), (ADDR_BAND, (range_code << 6) | band_code), (ADDR_CTRL, CTRL_ENABLE_MANUAL)]
 
 
-def reference_pwl(cycles, period, vdd):
+def osc_edge_of(writes):
+    """Reference edge on which the logic raises osc_en: the writes are taken on rising edges 3, 4 and so on,
+    and CTRL, the last, enables it for the next one."""
+    return len(writes) + 3
+
+
+def reference_pwl(cycles, period, vdd, delay=0.0, delayed_edge=None):
+    """Reference edges every period; with delayed_edge, that rising edge and every later edge come delay late."""
     points = ["0 0"]
     edge = 15e-12
     for k in range(1, cycles + 1):
-        rise = k * period
+        rise = k * period + (delay if delayed_edge is not None and k >= delayed_edge else 0.0)
         fall = rise + period / 2
         points.append(f"{rise - edge / 2:.6e} 0 {rise + edge / 2:.6e} {vdd}")
         points.append(f"{fall - edge / 2:.6e} {vdd} {fall + edge / 2:.6e} 0")
@@ -388,10 +522,11 @@ def behavioural_top(text, vctrl, kvco):
     return "\n".join(lines) + "\n"
 
 
-SAVED = ["v(ref)", "v(fb)", "v(lock)", "v(vctrl)", "i(vdd)", "v(cp_en)", "v(pfd_rst)"] + [f"v(icp{i})" for i in range(4)]
+SAVED = (["v(ref)", "v(fb)", "v(lock)", "v(vctrl)", "i(vdd)", "v(cp_en)", "v(pfd_rst)", "v(osc_en)", "v(div_rst_n)"]
+         + [f"v(icp{i})" for i in range(4)])
 
 
-def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step):
+def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step, delay=0.0, delayed_edge=None):
     period = 1 / REFERENCE_HZ
     vdd = corner.vdd
     # vlnggen maps each vector onto the node list most significant bit first
@@ -413,7 +548,7 @@ Vdd vdd 0 {{vdd}}
 Vbench vbench 0 {{vdd}}
 
 * reference with real edges through a source resistance and two inverters
-Vref ref_src 0 PWL({reference_pwl(cycles + 2, period, vdd)})
+Vref ref_src 0 PWL({reference_pwl(cycles + 2, period, vdd, delay, delayed_edge)})
 Rref ref_src ref_a 100
 Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
 Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
@@ -467,14 +602,35 @@ def logic_code(table, vdd, after):
     return code
 
 
-def transistor_loop(corner, blocks):
+def start_edges(table, vdd, period, osc_edge):
+    """Delays of osc_en and the divider's release after their reference edges, which must be osc_edge and
+    START_CYCLES later (the logic's start as the start run mirrors it)."""
+    level = vdd / 2
+    ref_edges = measure.crossings(table["time"], table["v(ref)"], level, "rise", hysteresis=0.1 * vdd)
+    delays = {}
+    for name, edge in (("osc_en", osc_edge), ("div_rst_n", osc_edge + START_CYCLES)):
+        rises = measure.crossings(table["time"], table[f"v({name})"], level, "rise", hysteresis=0.1 * vdd)
+        if rises.size != 1:
+            raise measure.MeasureError(f"{name} rises {rises.size} times, not once")
+        if ref_edges.size < edge:
+            raise measure.MeasureError(f"{ref_edges.size} reference edges, {name} needs edge {edge}")
+        delay = float(rises[0] - CONTROL_RAMP_S / 2 - ref_edges[edge - 1])
+        if not 0 < delay < period / 2:
+            raise measure.MeasureError(f"{name} does not follow reference edge {edge} ({delay * 1e12:.1f} ps)")
+        delays[name] = delay
+    return delays
+
+
+def transistor_loop(corner, blocks, start_delay=0.0):
     period = 1 / REFERENCE_HZ
     library = (corner.root / COSIM_LIBRARY).resolve()
     if not library.is_file():
         raise SimulationError(f"missing {library}: run 'make cosim' first")
     stimulus_file = corner.workdir / "registers.txt"
     _, writes_done = stimulus(stimulus_file, register_writes(blocks["range_code"], blocks["band_code"]), period)
-    stop = (CYCLES + 1) * period
+    osc_edge = osc_edge_of(register_writes(blocks["range_code"], blocks["band_code"]))
+    delayed_edge = osc_edge + START_CYCLES // 2
+    stop = (CYCLES + 1) * period + start_delay
     pll_top = corner.root / "spice" / "pll.sp"
     top = pll_top
     run = "loop"
@@ -489,7 +645,8 @@ def transistor_loop(corner, blocks):
     print(f"loop_run = {int(BEHAVIOURAL)}")
     print(f"loop_cycles = {CYCLES}")
 
-    deck = loop_deck(corner, library, stimulus_file, stop, blocks["vctrl_v"], CYCLES, top, LOOP_STEP)
+    deck = loop_deck(corner, library, stimulus_file, stop, blocks["vctrl_v"], CYCLES, top, LOOP_STEP,
+                     delay=start_delay, delayed_edge=delayed_edge)
     result, _ = run_deck(deck, corner.workdir, "loop")
     finished(result, stop)
     print(f"loop_step_ps = {float(LOOP_STEP.rstrip('p')):.0f}")
@@ -501,6 +658,9 @@ def transistor_loop(corner, blocks):
     print(f"icp_code_logic = {code}")
     if code != blocks["icp_code"]:
         raise SimulationError(f"the logic drove pump code {code}, its table gives {blocks['icp_code']}")
+    delays = start_edges(table, corner.vdd, period, osc_edge)
+    print(f"osc_en_delay_ps = {delays['osc_en'] * 1e12:.3f}")
+    print(f"release_delay_ps = {delays['div_rst_n'] * 1e12:.3f}")
     return table
 
 
@@ -515,19 +675,24 @@ def main(mode):
         return
 
     parameters = modelbench.loop_parameters(corner, blocks)
-    offsets, pump_cpu = pump_offsets(corner, blocks["range_code"], blocks["icp_code"], blocks["vctrl_v"],
-                                     blocks["icp_a"], PUMP_SEEDS)
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        pump = beside.submit(pump_offsets, corner, blocks["range_code"], blocks["icp_code"], blocks["vctrl_v"],
+                             blocks["icp_a"], PUMP_SEEDS, workers=PUMP_WORKERS)
+        writes = register_writes(blocks["range_code"], blocks["band_code"])
+        start = start_figures(corner, blocks, osc_edge_of(writes))
+        table = transistor_loop(corner, blocks, start["delay"])
+        offsets, pump_cpu = pump.result()
     seed_shift = max(abs(offsets[name] - offsets["nominal"]) for name in offsets if name != "nominal")
     print(f"pump_nominal_offset_ps = {offsets['nominal'] * 1e12:.3f}")
     print(f"pump_seed_shift_ps = {seed_shift * 1e12:.3f}")
     print(f"pump_cpu_s = {pump_cpu:.1f}")
 
-    table = transistor_loop(corner, blocks)
+    start_error = first_error(table, corner.vdd, period)
+    print(f"start_error_ps = {start_error * 1e12:.3f}")
     if CYCLES <= 20:
-        # timing run: too short for the lock window, so it gives its cost alone
+        # timing run: too short for the lock window, so it gives its start and its cost alone
         return
     figures = loop_figures(table, corner.vdd, period, cycles=20)
-    print(f"start_error_ps = {figures['errors'][0] * 1e12:.3f}")
     print(f"compared_edges = {len(figures['errors'])}")
     print(f"criterion_mean_previous_ps = {figures['mean_previous'] * 1e12:.3f}")
     print(f"criterion_mean_last_ps = {figures['mean_last'] * 1e12:.3f}")
@@ -549,15 +714,18 @@ def main(mode):
     preset_error = (blocks["vctrl_v"] - figures["vctrl_settled"]) * blocks["kvco_hz_per_v"]
     print(f"loop_preset_error_pct = {100 * abs(preset_error) / TARGET_HZ:.4f}")
 
-    # the model from the same measured start and the same preset frequency error
+    # The model runs from the same measured start and the same preset frequency error. Its rows stand for
+    # the response to the specification's step, so a start outside it gives none.
+    if abs(start_error - STEP_ERROR_S) > STEP_TOLERANCE_S:
+        print(f"loop bench: start error {start_error * 1e12:.1f} ps is not {STEP_ERROR_S * 1e12:.0f} +- "
+              f"{STEP_TOLERANCE_S * 1e12:.0f} ps, so the model is not compared", file=sys.stderr)
+        return
     from model.timeloop import phase_response
     errors = figures["errors"]
     model_errors = phase_response(parameters, float(errors[0]), len(errors), frequency_error_hz=preset_error)
     comparison = model_comparison(errors, model_errors, period)
     print(f"settle_time_transistor_ns = {comparison['settle_transistor'] * 1e9:.3f}")
     print(f"settle_time_model_ns = {comparison['settle_model'] * 1e9:.3f}")
-    print(f"peak_error_transistor_ps = {comparison['peak_transistor'] * 1e12:.3f}")
-    print(f"peak_error_model_ps = {comparison['peak_model'] * 1e12:.3f}")
     print(f"overshoot_transistor_ps = {comparison['overshoot_transistor'] * 1e12:.3f}")
     print(f"overshoot_model_ps = {comparison['overshoot_model'] * 1e12:.3f}")
     print(f"settle_error_pct = {comparison['settle_error_pct']:.2f}")

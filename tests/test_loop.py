@@ -7,8 +7,8 @@ import pytest
 
 import loop
 from pllbench import measure
-from pllbench.loopfigures import (compared_errors, first_settled, loop_figures, model_comparison,
-                                  response_figures, window_means)
+from pllbench.loopfigures import (compared_errors, first_error, first_settled, loop_figures, model_comparison,
+                                  response_figures, start_placement, window_means)
 from pllbench.netlist import transistor_count
 
 VDD = 0.7
@@ -177,74 +177,161 @@ def decay(start, tau_cycles, count=300, settled=0.0):
     return settled + start * np.exp(-np.arange(count) / tau_cycles)
 
 
+def ringing(start, tau_cycles=10, count=300, settled=0.0, edges_per_turn=8):
+    """A damped response whose extremes fall on edges: start e^(-k/tau) cos(2 pi k / edges_per_turn)."""
+    index = np.arange(count)
+    return settled + start * np.exp(-index / tau_cycles) * np.cos(2 * np.pi * index / edges_per_turn)
+
+
 @pytest.mark.parametrize("sign", [1, -1])
-def test_response_figures_of_a_decay(sign):
-    figures = response_figures(decay(sign * 80 * PS, 10, settled=-4 * PS), PERIOD)
-    assert figures["settled"] == pytest.approx(-4 * PS, abs=0.01 * PS)
-    assert figures["settle_time"] == pytest.approx(10 * math.log(80 / 5) * PERIOD, rel=0.01)
-    assert figures["peak"] == pytest.approx(80 * PS, rel=1e-3)
-    assert figures["overshoot"] == pytest.approx(0.0, abs=0.01 * PS)
+def test_response_figures_of_a_damped_response(sign):
+    figures = response_figures(ringing(sign * 100 * PS, settled=-11 * PS), PERIOD)
+    assert figures["settled"] == pytest.approx(-11 * PS, abs=0.01 * PS)
+    assert figures["step"] == pytest.approx(sign * 100 * PS)
+    # the first swing past the mean is edge 4, 100 e^-0.4
+    assert figures["overshoot"] == pytest.approx(100 * math.exp(-0.4) * PS, rel=1e-9)
+    assert figures["overshoot_edge"] == 4
+    # edge 28 (100 e^-2.8 = 6.08 ps) is the last outside 5 ps, and edge 29 is 100 e^-2.9 cos(pi/4) inside
+    outside = 100 * math.exp(-2.8)
+    inside = 100 * math.exp(-2.9) * math.cos(math.pi / 4)
+    assert figures["settle_time"] == pytest.approx((28 + (outside - 5) / (outside - inside)) * PERIOD, rel=1e-9)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_response_figures_overshoot_on_the_far_side(sign):
     errors = sign * np.concatenate([[80, 40, 0, -30, -10, -2], np.zeros(30)]) * PS
     figures = response_figures(errors, PERIOD)
-    assert figures["peak"] == pytest.approx(80 * PS)
     assert figures["overshoot"] == pytest.approx(30 * PS)
+    assert figures["overshoot_edge"] == 3
     # the last edge outside 5 ps is edge 4 (-10), entering the band two thirds of the way to edge 5
     assert figures["settle_time"] == pytest.approx((4 + 5 / 8) * PERIOD)
 
 
-def test_response_figures_peak_past_the_start():
-    errors = np.concatenate([[20, -60, 10], np.zeros(30)]) * PS
-    assert response_figures(errors, PERIOD)["peak"] == pytest.approx(60 * PS)
-    assert response_figures(errors, PERIOD)["overshoot"] == pytest.approx(60 * PS)
+def test_response_figures_a_peak_on_the_step_side_is_no_overshoot():
+    errors = np.concatenate([[60, 90, 20, -7, -2], np.zeros(30)]) * PS
+    assert response_figures(errors, PERIOD)["overshoot"] == pytest.approx(7 * PS)
 
 
 @pytest.mark.parametrize("errors", [
+    decay(100 * PS, 10),
+    decay(-100 * PS, 10),
+    np.concatenate([[100, 50, 20, -0.5, 0], np.zeros(30)]) * PS,
+    np.zeros(40),
     np.zeros(10),
     np.concatenate([np.zeros(30), [np.nan]]),
     np.concatenate([[80 * PS], np.zeros(20), [40 * PS]]),
     "garbled",
 ])
-def test_response_figures_bad_input(errors):
+def test_response_figures_without_overshoot_or_garbled_fails(errors):
     with pytest.raises(measure.MeasureError):
         response_figures(errors, PERIOD)
 
 
 def test_model_comparison_known_answers_both_orders():
-    slow = decay(80 * PS, 20)
-    fast = decay(60 * PS, 10)
+    slow = ringing(100 * PS, tau_cycles=20)
+    fast = ringing(100 * PS, tau_cycles=10)
+    big, small = 100 * math.exp(-0.2), 100 * math.exp(-0.4)
     ours_slow = model_comparison(slow, fast, PERIOD)
-    assert ours_slow["settle_error_pct"] == pytest.approx(
-        100 * abs(10 * math.log(12) - 20 * math.log(16)) / (20 * math.log(16)), rel=0.01)
-    assert ours_slow["peak_error_pct"] == pytest.approx(25.0, rel=1e-3)
+    assert ours_slow["overshoot_transistor"] == pytest.approx(big * PS)
+    assert ours_slow["overshoot_model"] == pytest.approx(small * PS)
+    assert ours_slow["peak_error_pct"] == pytest.approx(100 * (big - small) / big, rel=1e-5)
     ours_fast = model_comparison(fast, slow, PERIOD)
-    assert ours_fast["settle_error_pct"] == pytest.approx(
-        100 * abs(20 * math.log(16) - 10 * math.log(12)) / (10 * math.log(12)), rel=0.01)
-    assert ours_fast["peak_error_pct"] == pytest.approx(100 * 20 / 60, rel=1e-3)
+    assert ours_fast["peak_error_pct"] == pytest.approx(100 * (big - small) / small, rel=1e-5)
+    settle_slow = response_figures(slow, PERIOD)["settle_time"]
+    settle_fast = response_figures(fast, PERIOD)["settle_time"]
+    assert settle_slow > 1.5 * settle_fast
+    assert ours_slow["settle_error_pct"] == pytest.approx(100 * (settle_slow - settle_fast) / settle_slow)
+    assert ours_fast["settle_error_pct"] == pytest.approx(100 * (settle_slow - settle_fast) / settle_fast)
 
 
 def test_model_comparison_identical_responses():
-    response = decay(-90 * PS, 12)
+    response = ringing(90 * PS, tau_cycles=12)
     result = model_comparison(response, response.copy(), PERIOD)
     assert result["settle_error_pct"] == pytest.approx(0.0, abs=1e-9)
     assert result["peak_error_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
+@pytest.mark.parametrize("order", [0, 1])
+def test_model_comparison_fails_when_either_has_no_overshoot(order):
+    responses = [ringing(100 * PS), decay(100 * PS, 10)]
+    if order:
+        responses.reverse()
+    with pytest.raises(measure.MeasureError):
+        model_comparison(*responses, PERIOD)
+
+
+def test_model_comparison_fails_on_opposite_steps():
+    with pytest.raises(measure.MeasureError):
+        model_comparison(ringing(100 * PS), ringing(-100 * PS), PERIOD)
+
+
 def test_model_comparison_fails_on_unequal_lengths_or_nan():
     with pytest.raises(measure.MeasureError):
-        model_comparison(decay(80 * PS, 10), decay(80 * PS, 10, count=200), PERIOD)
-    model = decay(80 * PS, 10)
+        model_comparison(ringing(80 * PS), ringing(80 * PS, count=200), PERIOD)
+    model = ringing(80 * PS)
     model[50] = np.nan
     with pytest.raises(measure.MeasureError):
-        model_comparison(decay(80 * PS, 10), model, PERIOD)
+        model_comparison(ringing(80 * PS), model, PERIOD)
+    with pytest.raises(measure.MeasureError):
+        model_comparison("garbled", ringing(80 * PS), PERIOD)
 
 
 def test_model_comparison_needs_a_transient():
     with pytest.raises(measure.MeasureError):
-        model_comparison(np.zeros(60), decay(80 * PS, 10, count=60), PERIOD)
+        model_comparison(np.zeros(60), ringing(80 * PS, count=60), PERIOD)
+
+
+# start placement
+
+RING = 200 * PS
+
+
+def start_edges_of(release=100 * PS, taken=230 * PS, latency=60 * PS):
+    osc = 30 * PS + RING * np.arange(41)
+    return {"osc_edges": osc, "half_edges": np.array([taken + 20 * PS, taken + 420 * PS]),
+            "fb_edges": np.array([taken + latency, taken + latency + PERIOD]), "release": release,
+            "compared_edge": release - 8 * PS + PERIOD}
+
+
+def test_start_placement_known_answer():
+    # taken edge 130 ps after the release, compared fb edge 198 ps late, so a fixed 68 ps
+    placement = start_placement(**start_edges_of(), target=100 * PS, minimum_wait=10 * PS)
+    assert placement["first_error"] == pytest.approx(198 * PS)
+    assert placement["first_wait"] == pytest.approx(130 * PS)
+    assert placement["latency"] == pytest.approx(60 * PS)
+    assert placement["ring_period"] == pytest.approx(RING)
+    assert placement["wait"] == pytest.approx(32 * PS)
+    assert placement["delay"] == pytest.approx(98 * PS)
+    assert placement["predicted"] == pytest.approx(100 * PS)
+
+
+def test_start_placement_takes_the_next_ring_edge_for_a_larger_error():
+    placement = start_placement(**start_edges_of(), target=250 * PS, minimum_wait=10 * PS)
+    assert placement["wait"] == pytest.approx(182 * PS)
+    assert placement["delay"] == pytest.approx(148 * PS)
+    assert placement["predicted"] == pytest.approx(250 * PS)
+
+
+@pytest.mark.parametrize("target, minimum_wait", [(100 * PS, 40 * PS), (300 * PS, 10 * PS)])
+def test_start_placement_out_of_reach_fails(target, minimum_wait):
+    with pytest.raises(measure.MeasureError):
+        start_placement(**start_edges_of(), target=target, minimum_wait=minimum_wait)
+
+
+@pytest.mark.parametrize("change", [
+    {"half_edges": np.array([50 * PS])},
+    {"fb_edges": np.array([290 * PS])},
+    {"fb_edges": np.array([150 * PS, 290 * PS, 290 * PS + PERIOD])},
+    {"osc_edges": np.array([30 * PS, 30 * PS])},
+    {"osc_edges": np.array([30 * PS, 60 * PS])},
+    {"release": float("nan")},
+    {"half_edges": "garbled"},
+])
+def test_start_placement_garbled_fails(change):
+    edges = start_edges_of()
+    edges.update(change)
+    with pytest.raises(measure.MeasureError):
+        start_placement(**edges, target=100 * PS, minimum_wait=10 * PS)
 
 
 # pump code of the logic
@@ -295,6 +382,58 @@ def test_logic_code_reads_the_driven_bits():
         loop.logic_code(data, VDD, 3e-9)
 
 
+def test_first_error_is_the_edge_after_the_pump_starts():
+    offsets = np.full(60, 5 * PS)
+    offsets[:3] = [300 * PS, 180 * PS, 102 * PS]
+    assert first_error(table(offsets, pump_from=2.5 * PERIOD), VDD, PERIOD) == pytest.approx(102 * PS, abs=0.2 * PS)
+    data = table(offsets)
+    del data["v(pfd_rst)"]
+    with pytest.raises(measure.MeasureError):
+        first_error(data, VDD, PERIOD)
+
+
+def start_table(osc_en_at, release_at, cycles=20):
+    time_s = np.arange(0, (cycles + 0.75) * PERIOD, 4e-12)
+    ramp = loop.CONTROL_RAMP_S
+    return {
+        "time": time_s,
+        "v(ref)": clock(time_s, PERIOD * np.arange(1, cycles + 1)),
+        "v(osc_en)": VDD * np.clip((time_s - osc_en_at) / ramp, 0, 1),
+        "v(div_rst_n)": VDD * np.clip((time_s - release_at) / ramp, 0, 1),
+    }
+
+
+def test_start_edges_follow_their_reference_edges():
+    # the test clock crosses vdd/2 10 ps after each edge's start
+    ref_6, ref_14 = 6 * PERIOD + 10 * PS, 14 * PERIOD + 10 * PS
+    delays = loop.start_edges(start_table(ref_6 + 7 * PS, ref_14 + 9 * PS), VDD, PERIOD, 6)
+    assert delays["osc_en"] == pytest.approx(7 * PS, abs=0.1 * PS)
+    assert delays["div_rst_n"] == pytest.approx(9 * PS, abs=0.1 * PS)
+
+
+@pytest.mark.parametrize("osc_en_at, release_at", [
+    (5 * PERIOD + 17 * PS, 14 * PERIOD + 17 * PS),
+    (6 * PERIOD + 17 * PS, 15 * PERIOD + 17 * PS),
+    (6 * PERIOD + 17 * PS, 30 * PERIOD),
+])
+def test_start_edges_on_other_reference_edges_fail(osc_en_at, release_at):
+    with pytest.raises(measure.MeasureError):
+        loop.start_edges(start_table(osc_en_at, release_at), VDD, PERIOD, 6)
+
+
+def test_reference_stretch_delays_one_edge_and_every_later_one():
+    text = loop.reference_pwl(12, PERIOD, VDD, delay=37 * PS, delayed_edge=10)
+    values = [float(word) for word in text.split()]
+    times, levels = np.array(values[0::2]), np.array(values[1::2])
+    middles = (times[1:] + times[:-1]) / 2
+    rising = middles[(levels[1:] > VDD / 2) & (levels[:-1] < VDD / 2)]
+    falling = middles[(levels[1:] < VDD / 2) & (levels[:-1] > VDD / 2)]
+    expected = PERIOD * np.arange(1, 13) + np.where(np.arange(1, 13) >= 10, 37 * PS, 0.0)
+    assert rising == pytest.approx(expected, abs=1e-15)
+    assert falling == pytest.approx(expected + PERIOD / 2, abs=1e-15)
+    assert np.all(np.diff(times) > 0)
+
+
 # stimulus
 
 def test_reference_is_periodic():
@@ -311,6 +450,8 @@ def test_register_writes_leave_the_pump_code_to_the_logic():
     writes = loop.register_writes(1, 35)
     assert [address for address, _ in writes] == [1, 3, 0]
     assert dict(writes) == {1: 10, 3: 0b01100011, 0: 0b101}
+    # taken on edges 3 to 5, so osc_en rises on edge 6 (24 ns in the loop bench)
+    assert loop.osc_edge_of(writes) == 6
 
 
 def test_register_stimulus_bits(tmp_path):

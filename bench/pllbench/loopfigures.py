@@ -10,6 +10,8 @@ CRITERION_CYCLES = 20
 CRITERION_TOLERANCE = 1e-12
 # settling time is taken to 5 ps of the settled mean
 SETTLE_BAND = 5e-12
+# An overshoot under the criterion's 1 ps is within the settled mean's own spread, so it can't be compared.
+OVERSHOOT_FLOOR = CRITERION_TOLERANCE
 
 
 def compared_errors(ref_edges, fb_edges, pump_start, period):
@@ -23,6 +25,20 @@ def compared_errors(ref_edges, fb_edges, pump_start, period):
     if compared.size < 2:
         raise measure.MeasureError(f"{compared.size} reference edges after the pump starts")
     return compared, measure.phase_errors(compared, fb_edges, period)
+
+
+def first_error(table, vdd, period):
+    """fb - ref at the first compared reference edge, the one after the pfd's release."""
+    missing = [name for name in ("time", "v(ref)", "v(fb)", "v(pfd_rst)") if name not in table]
+    if missing:
+        raise measure.MeasureError("loop table lacks " + ", ".join(missing))
+    time_s = table["time"]
+    ref_edges = measure.crossings(time_s, table["v(ref)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    fb_edges = measure.crossings(time_s, table["v(fb)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
+    pump_starts = measure.crossings(time_s, table["v(pfd_rst)"], vdd / 2, "fall")
+    if pump_starts.size != 1:
+        raise measure.MeasureError(f"pfd_rst falls {pump_starts.size} times, not once")
+    return float(compared_errors(ref_edges, fb_edges, pump_starts[0], period)[1][0])
 
 
 def window_means(errors, cycles=CRITERION_CYCLES):
@@ -97,47 +113,113 @@ def loop_figures(table, vdd, period, cycles=CRITERION_CYCLES, tolerance=25e-12):
     }
 
 
-def response_figures(errors, period, band=SETTLE_BAND, settled_cycles=CRITERION_CYCLES):
-    """Settled mean, settling time and peak error of one phase response (fb - ref of each compared edge).
+def response_figures(errors, period, band=SETTLE_BAND, settled_cycles=CRITERION_CYCLES,
+                     overshoot_floor=OVERSHOOT_FLOOR):
+    """Settled mean, settling time and overshoot of one phase response (fb - ref of each compared edge).
 
     The settling time runs from the first compared edge until the error stays within band of the mean of
-    the last settled_cycles edges, interpolated between edges. The peak error is the largest magnitude of
-    error minus that mean, and the overshoot the largest excursion past the mean on the side away from
-    the start.
+    the last settled_cycles edges, interpolated between edges. The overshoot is the largest error of the
+    opposite sign to the step (the first edge's error from that mean), measured from the mean.
     """
     errors = measure._vector(errors, "errors", settled_cycles + 2)
     period = measure._positive(period, "period")
     settled = float(np.mean(errors[-settled_cycles:]))
     offsets = errors - settled
+    if offsets[0] == 0:
+        raise measure.MeasureError("the response starts at its settled mean, so it has no step")
     times = period * np.arange(errors.size)
-    direction = np.sign(offsets[0]) or 1.0
+    direction = np.sign(offsets[0])
+    overshoot = float(np.max(-direction * offsets))
+    if overshoot <= overshoot_floor:
+        raise measure.MeasureError(f"the response has no overshoot past its settled mean "
+                                   f"({overshoot * 1e12:.3f} ps against {overshoot_floor * 1e12:.1f} ps)")
     return {
         "settled": settled,
+        "step": float(offsets[0]),
         "settle_time": measure.settling_time(times, offsets, band, 0.0),
-        "peak": float(np.max(np.abs(offsets))),
-        "overshoot": float(max(0.0, np.max(-direction * offsets))),
+        "overshoot": overshoot,
+        "overshoot_edge": int(np.argmax(-direction * offsets)),
     }
 
 
 def model_comparison(transistor, model, period, band=SETTLE_BAND):
-    """Settling time and peak error of the transistor and model responses, and their differences in %."""
+    """Settling time and overshoot of the transistor and model responses, and their differences in %."""
     transistor = measure._vector(transistor, "transistor errors", 2)
     model = measure._vector(model, "model errors", 2)
     if transistor.size != model.size:
         raise measure.MeasureError(f"{transistor.size} transistor edges against {model.size} model edges")
     ours = response_figures(transistor, period, band)
     theirs = response_figures(model, period, band)
-    if ours["settle_time"] <= 0 or ours["peak"] <= 0:
+    if np.sign(ours["step"]) != np.sign(theirs["step"]):
+        raise measure.MeasureError("the transistor and model responses start on opposite sides")
+    if ours["settle_time"] <= 0:
         raise measure.MeasureError("the transistor response has no transient to compare")
     return {
         "settle_transistor": ours["settle_time"],
         "settle_model": theirs["settle_time"],
-        "peak_transistor": ours["peak"],
-        "peak_model": theirs["peak"],
         "overshoot_transistor": ours["overshoot"],
         "overshoot_model": theirs["overshoot"],
         "settled_transistor": ours["settled"],
         "settled_model": theirs["settled"],
         "settle_error_pct": 100 * abs(theirs["settle_time"] - ours["settle_time"]) / ours["settle_time"],
-        "peak_error_pct": 100 * abs(theirs["peak"] - ours["peak"]) / ours["peak"],
+        "peak_error_pct": 100 * abs(theirs["overshoot"] - ours["overshoot"]) / ours["overshoot"],
+    }
+
+
+def start_placement(osc_edges, half_edges, fb_edges, release, compared_edge, target, minimum_wait):
+    """Delay of the divider's release that puts the first compared fb edge target after its reference edge.
+
+    The edges come from a start run whose divider is released at release, and compared_edge is the first
+    compared reference edge for that release. The divide-by-2 takes the first ring edge at least
+    minimum_wait after its release, fb rises on it after a fixed latency, and the compared fb edge is the
+    next one, a whole count later. So the error is the wait from the release to the taken ring edge plus
+    a fixed offset, and a release delayed by delay takes a later ring edge of the same run.
+    """
+    osc_edges = measure._increasing(osc_edges, "osc_edges", 2)
+    half_edges = measure._increasing(half_edges, "half_edges")
+    fb_edges = measure._increasing(fb_edges, "fb_edges")
+    release = measure._finite(release, "release")
+    compared_edge = measure._finite(compared_edge, "compared_edge")
+    target = measure._finite(target, "target")
+    minimum_wait = measure._finite(minimum_wait, "minimum_wait")
+
+    halves = half_edges[half_edges > release]
+    if halves.size == 0:
+        raise measure.MeasureError("the divide-by-2 never switched after its release")
+    taken = osc_edges[(osc_edges > release) & (osc_edges < halves[0])]
+    if taken.size == 0:
+        raise measure.MeasureError("no ring edge between the release and the divide-by-2's first edge")
+    taken = taken[-1]
+    fbs = fb_edges[fb_edges > taken]
+    if fbs.size < 2:
+        raise measure.MeasureError(f"{fbs.size} fb edges after the taken ring edge, the start run needs 2")
+    if fb_edges[(fb_edges > release) & (fb_edges <= taken)].size:
+        raise measure.MeasureError("fb rose between the release and the taken ring edge")
+
+    first_error = float(fbs[1] - compared_edge)
+    offset = first_error - (taken - release)
+    wait = target - offset
+    later = osc_edges[osc_edges > taken]
+    if later.size == 0:
+        raise measure.MeasureError("the start run ends before the ring edge after the taken one")
+    ring_period = float(later[0] - taken)
+    if not minimum_wait <= wait < minimum_wait + ring_period:
+        raise measure.MeasureError(
+            f"a start error of {target * 1e12:.1f} ps needs a wait of {wait * 1e12:.1f} ps from the release to "
+            f"the taken ring edge, outside {minimum_wait * 1e12:.1f} to "
+            f"{(minimum_wait + ring_period) * 1e12:.1f} ps")
+
+    # the first ring edge that leaves the wanted wait after a release delayed by at least zero
+    delays = osc_edges - release - wait
+    delay = float(np.min(delays[delays >= 0]))
+    waits = osc_edges - release - delay
+    predicted = float(np.min(waits[waits >= minimum_wait]) + offset)
+    return {
+        "delay": delay,
+        "wait": wait,
+        "latency": float(fbs[0] - taken),
+        "first_error": first_error,
+        "first_wait": float(taken - release),
+        "ring_period": ring_period,
+        "predicted": predicted,
     }

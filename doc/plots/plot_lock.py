@@ -37,8 +37,7 @@ def main(table_path, response_path, vdd, output):
     top.axhline(-25, color="grey", linestyle=":")
     top.set_ylabel("fb - ref (ps)")
     top.legend(fontsize=8)
-    top.set_title("Closed loop at tt, transistors with pll_ctrl, settling from the start's phase error",
-                  fontsize=9)
+    top.set_title("Closed loop at tt, transistors with pll_ctrl, from a 100 ps phase step", fontsize=9)
     bottom.plot(time_s * 1e9, table["v(vctrl)"] * 1e3, label="vctrl")
     bottom.set_ylabel("vctrl (mV)")
     lock = bottom.twinx()
