@@ -434,6 +434,28 @@ def test_reference_stretch_delays_one_edge_and_every_later_one():
     assert np.all(np.diff(times) > 0)
 
 
+def test_start_controls_begin_low_and_step_as_the_logic(tmp_path):
+    path = tmp_path / "controls.txt"
+    blocks = {"band_code": 0b011110, "range_code": 1, "icp_code": 8}
+    loop.start_controls(path, blocks, PERIOD, 24.0072e-9, 56.0072e-9)
+    rows = [line.split() for line in path.read_text().splitlines()]
+    names = rows[0][2:]
+    assert names == loop.START_BITS
+    states = [dict(zip(names, (word[0] for word in row[1:]))) for row in rows[1:]]
+    times = [float(row[0]) for row in rows[1:]]
+    assert times == pytest.approx([0.0, PERIOD + loop.LOGIC_DELAY_S, 24.0072e-9, 56.0072e-9])
+    # every output low at the operating point, as d_cosim's are before its first evaluation
+    assert set(states[0].values()) == {"0"}
+    held = states[1]
+    assert [held[f"band{i}"] for i in range(6)] == ["0", "1", "1", "1", "1", "0"]
+    assert (held["range0"], held["range1"]) == ("1", "0")
+    assert [held[f"icp{i}"] for i in range(4)] == ["0", "0", "0", "1"]
+    assert [held[f"m{i}"] for i in range(4)] == ["0", "1", "0", "1"]
+    assert (held["pfd_rst"], held["osc_en"], held["cp_en"], held["div_rst_n"]) == ("1", "0", "0", "0")
+    assert (states[2]["osc_en"], states[2]["cp_en"], states[2]["buf_en"], states[2]["div_rst_n"]) == ("1",) * 3 + ("0",)
+    assert (states[3]["div_rst_n"], states[3]["pfd_rst"]) == ("1", "1")
+
+
 # stimulus
 
 def test_reference_is_periodic():
