@@ -21,9 +21,11 @@ HALF_N = 10
 TARGET_HZ = 2 * HALF_N * REFERENCE_HZ
 TUNING_STEP_V = 0.05
 
-# reference cycles of the loop run: the start error is the divider's latency plus the ring's phase at the
-# release (79 to 264 ps in the runs so far), and at ss 264 ps missed the criterion by 0.23 ps after 160
-CYCLES = int(os.environ.get("LOOP_CYCLES", "200"))
+# Reference cycles of the loop run. The first compared edge is edge 15, and after the 100 ps start the
+# criterion first holds at compared edge 135 at ss, the slowest corner (its two means 0.985 ps apart).
+# One more 20-cycle window is added as margin, because the means still close by only about 0.15 ps every
+# 5 cycles there, so a start 10 ps larger or a slightly slower loop would miss at 149 cycles.
+CYCLES = int(os.environ.get("LOOP_CYCLES", "170"))
 PUMP_SEEDS = range(1, 21)
 PUMP_SIGMA = 0.015
 BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL") == "1"
