@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock transient plot from the loop bench: python3 doc/plots/plot_lock.py LOOP_TXT RESPONSE_TXT VDD OUT_PNG."""
+"""Lock transient plot from the loop bench: python3 doc/plots/plot_lock.py LOOP_TXT RESPONSE_TXT VDD OUT_PNG [CORNER]."""
 import sys
 from pathlib import Path
 
@@ -16,7 +16,7 @@ from pllbench.loopfigures import compared_errors  # noqa: E402
 PERIOD = 4e-9
 
 
-def main(table_path, response_path, vdd, output):
+def main(table_path, response_path, vdd, output, corner="tt"):
     table = measure.read_table(table_path)
     time_s = table["time"]
     ref_edges = measure.crossings(time_s, table["v(ref)"], vdd / 2, "rise", hysteresis=0.1 * vdd)
@@ -37,7 +37,7 @@ def main(table_path, response_path, vdd, output):
     top.axhline(-25, color="grey", linestyle=":")
     top.set_ylabel("fb - ref (ps)")
     top.legend(fontsize=8)
-    top.set_title("Closed loop at tt, transistors with pll_ctrl, from a 100 ps phase step", fontsize=9)
+    top.set_title(f"Closed loop at {corner}, transistors with pll_ctrl, from a 100 ps phase step", fontsize=9)
     bottom.plot(time_s * 1e9, table["v(vctrl)"] * 1e3, label="vctrl")
     bottom.set_ylabel("vctrl (mV)")
     lock = bottom.twinx()
@@ -51,4 +51,6 @@ def main(table_path, response_path, vdd, output):
 
 
 if __name__ == "__main__":
-    main(sys.argv[1], sys.argv[2], float(sys.argv[3]), sys.argv[4])
+    if len(sys.argv) not in (5, 6):
+        raise SystemExit(__doc__)
+    main(*sys.argv[1:3], float(sys.argv[3]), *sys.argv[4:])
