@@ -229,9 +229,9 @@ def start_controls(path, blocks, period, osc_en_at, release):
     held.update({"cp_en": 0, "clamp": 0, "hold": 0, "osc_en": 0, "div_rst_n": 0, "pfd_rst": 1, "buf_en": 0})
     started = dict(held, cp_en=1, osc_en=1, buf_en=1)
     released = dict(started, div_rst_n=1)
-    # d_cosim's outputs are all low at the operating point and take their reset codes on the first
-    # reference edge, and nbias keeps the operating point's level through its 40 us filter for the whole
-    # run, so the start run must begin from the same state
+    # d_cosim's outputs are all low at the operating point and take their codes on the first reference
+    # edge. The range step then kicks nbias by about 80 uV at ss, which its 8 Mohm filter holds for the
+    # whole run and which runs the ring 0.1 % fast, so the start run must begin from the same state.
     low = {name: 0 for name in START_BITS}
     lines = ["* time " + " ".join(START_BITS)]
     for time_s, row in ((0.0, low), (period + LOGIC_DELAY_S, held), (osc_en_at, started), (release, released)):
@@ -294,7 +294,8 @@ def start_figures(corner, blocks, osc_edge, target=STEP_ERROR_S):
     logic does, and then releases it, so it gives the ring's phase at the release and the divider's latency.
     """
     period = 1 / REFERENCE_HZ
-    # The controls step at the loop's own times, since a ring started at 1 ns in this deck stalled at ss.
+    # The controls step at the loop's own times, since this deck with PWL controls and the ring started
+    # at 1 ns stalled at ss.
     osc_en_at = osc_edge * period + LOGIC_DELAY_S
     release = osc_en_at + START_CYCLES * period
     stop = release + period + 0.6e-9
