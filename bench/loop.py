@@ -72,7 +72,7 @@ def vco_deck(corner, range_code, band_code, vctrl, icp_code, stop):
     return f"""vco tuning run
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 {{vdd}}
-Xbias vdd 0 vdd nbias vmid bias
+Xbias vdd 0 vdd vdd nbias vmid bias
 Vctrl vctrl_src 0 {vctrl:.6f}
 Rctrl vctrl_src vctrl 1k
 * The ring starts from its stopped state, because with en high at the operating point it sits at its
@@ -119,7 +119,7 @@ def pump_deck(corner, range_code, icp_code, vctrl):
     return f"""pump current run
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 {{vdd}}
-Xbias vdd 0 vdd nbias vmid bias
+Xbias vdd 0 vdd vdd nbias vmid bias
 Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 Vout vctrl 0 {vctrl}
 Vup up 0 {{up_level}}
@@ -162,7 +162,7 @@ def pump_offset_deck(corner, seed, sigma, range_code, icp_code, vctrl):
 .param vt_sigma={sigma}
 Vdd vdd 0 {{vdd}}
 Vbench vbench 0 {{vdd}}
-Xbias vdd 0 vdd nbias vmid bias
+Xbias vdd 0 vdd vdd nbias vmid bias
 
 * ref and fb from one source, each through 100 ohm and its own inverter pair, so they are aligned
 Vclk clk_src 0 PULSE(0 {{vdd}} 1n 15p 15p 1.985n 4n)

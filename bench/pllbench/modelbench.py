@@ -161,7 +161,7 @@ def ring_transient_deck(corner, blocks, charge, stop):
     return f"""ring with charge kicks on its first stage node
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 {{vdd}}
-Xbias vdd 0 vdd nbias vmid bias
+Xbias vdd 0 vdd vdd nbias vmid bias
 Vctrl vctrl_src 0 {blocks['vctrl_v']:.6f}
 Rctrl vctrl_src vctrl 1k
 {ring_netlist(corner, blocks)}* kicks of {charge:.3e} C, one a cycle of KICK_SPACING, each later in its cycle
@@ -354,7 +354,7 @@ def bias_noise_deck(corner):
     return f"""filtered bias line noise
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 dc {{vdd}} ac 1
-Xbias vdd 0 vdd nbias vmid bias
+Xbias vdd 0 vdd vdd nbias vmid bias
 {bias_loads(corner, 'vdd')}Rload vctrl vmid 1Meg
 .options sparse
 .control
@@ -391,7 +391,7 @@ Nen1n en_mid en_in 0 0 nmos_lvt l=20n nfin=2
 Nen2p en en_mid vbench vbench pmos_lvt l=20n nfin=4
 Nen2n en en_mid 0 0 nmos_lvt l=20n nfin=4
 Cw_en en 0 {{1f*wire_scale}}
-Xbias vdd 0 en nbias vmid bias
+Xbias vdd 0 en clamp nbias vmid bias
 Vhold hold_src 0 0
 Rhold hold_src hold 100
 Vclamp clamp_src 0 {vdd}
