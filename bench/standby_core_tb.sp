@@ -3,12 +3,14 @@ standby testbench: supply current of the whole core with the controls as pll_ctr
 .param vctrl_held=0.35
 
 * the core alone on vdd; the reference drivers and the control sources have their own supply
-Vsupply vdd 0 {vdd}
-Vbench vbench 0 {vdd}
+* Both supplies ramp up over 2 ns, because a start from 0 V at full supply stalls at ss -40 C.
+Vsupply vdd 0 pwl(0 0 2n {vdd})
+Vbench vbench 0 pwl(0 0 2n {vdd})
 
 * the reference keeps running in standby, because pll_ctrl runs on it
-Vref ref_src 0 pulse(0 {vdd} 1n 15p 15p 1.985n 4n)
+Vref ref_src 0 pulse(0 {vdd} 3n 15p 15p 1.985n 4n)
 Rref ref_src ref_a 100
+Cref_a ref_a 0 1f
 Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
 Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
 Nref2p ref ref_b vbench vbench pmos_lvt l=20n nfin=4
@@ -17,7 +19,7 @@ Cref_b ref_b 0 1f
 
 * standby controls: osc_en, cp_en, buf_en, clamp and div_rst_n low, hold and pfd_rst high, bias on
 Vlow low 0 0
-Vhigh high 0 {vdd}
+Vhigh high vbench 0
 Rosc_en low osc_en 100
 Rcp_en low cp_en 100
 Rbuf_en low buf_en 100
@@ -49,24 +51,45 @@ Xpll vdd 0 ref clk_out fb early late band5 band4 band3 band2 band1 band0 range1 
 + m3 m2 m1 m0 bias_en cp_en clamp hold osc_en div_rst_n pfd_rst buf_en vctrl pll
 Cload clk_out 0 10f
 
-* C1 is isolated by the hold switch and held only by off devices, so the operating point takes vctrl
-* and C1 from initial conditions and the transient runs on from there, with no shunt on any node
+* the ring, the bias and the buffer alone, each on a supply of its own and in the same standby state;
+* the ring's vctrl is a source at the held level and its nbias comes from the bias alone
+Vsupply_ring vdd_ring 0 pwl(0 0 2n {vdd})
+Vsupply_bias vdd_bias 0 pwl(0 0 2n {vdd})
+Vsupply_buffer vdd_buffer 0 pwl(0 0 2n {vdd})
+Vvctrl_alone vctrl_alone 0 {vctrl_held}
+Xbias_alone vdd_bias 0 high low nbias_alone vmid_alone bias
+Xvco_alone vdd_ring 0 vctrl_alone band5 band4 band3 band2 band1 band0 range1 range0 low nbias_alone
++ osc_alone oscb_alone vco
+Xbuf_alone vdd_buffer 0 oscb_alone low clk_alone outbuf
+Cload_alone clk_alone 0 10f
+
+* C1 is isolated by the hold switch and held only by off devices, and the whole core has no operating
+* point at ss -40 C without a shunt on every node. The run therefore starts from 0 V with vctrl and C1
+* at their held levels, and the core comes up into standby (the bias settles within 230 ns).
 .ic v(vctrl)={vctrl_held} v(xpll.xlpf.c1top)={vctrl_held} v(xpll.xlpf.c1bot)=0
 
-.options method=trap
-.tran 1p 60n 0 5p
+* nothing oscillates here, so gear
+.options method=gear
+.tran 1p 1.2u 0 20p uic
 
-.meas tran i_standby_ua avg par('-1e6*i(Vsupply)') from=20n to=60n
-.meas tran p_standby_uw avg par('-1e6*vdd*i(Vsupply)') from=20n to=60n
-.meas tran vctrl_v find v(vctrl) at=60n
-.meas tran vp_v find v(xpll.xvco.vp) at=60n
-.meas tran vn_v find v(xpll.xvco.vn) at=60n
-.meas tran vmid_v find v(xpll.vmid) at=60n
+.meas tran i_standby_ua avg par('-1e6*i(Vsupply)') from=1u to=1.2u
+.meas tran p_standby_uw avg par('-1e6*vdd*i(Vsupply)') from=1u to=1.2u
+.meas tran i_ring_ua avg par('-1e6*i(Vsupply_ring)') from=1u to=1.2u
+.meas tran i_bias_ua avg par('-1e6*i(Vsupply_bias)') from=1u to=1.2u
+.meas tran i_buffer_ua avg par('-1e6*i(Vsupply_buffer)') from=1u to=1.2u
+.meas tran vctrl_1u_v find v(vctrl) at=1u
+.meas tran vctrl_v find v(vctrl) at=1.2u
+.meas tran vp_v find v(xpll.xvco.vp) at=1.2u
+.meas tran vn_v find v(xpll.xvco.vn) at=1.2u
+.meas tran vmid_v find v(xpll.vmid) at=1.2u
+.meas tran nbias_v find v(xpll.nbias) at=1.2u
 
 .control
 set num_threads=1
 run
 let sim_end = time[length(time)-1]
 print sim_end
+* the analysis has run, so leave before batch mode runs it again
+quit
 .endc
 .end

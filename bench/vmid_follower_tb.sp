@@ -41,5 +41,7 @@ let t_c1_settle_ns = (t_c1_last-20.02e-9)*1e9
 print t_c1_settle_ns
 let sim_end = time[length(time)-1]
 print sim_end
+* the analysis has run, so leave before batch mode runs it again
+quit
 .endc
 .end
