@@ -3,12 +3,12 @@ standby testbench: supply current of the whole core with the controls as pll_ctr
 .param vctrl_held=0.35
 
 * the core alone on vdd; the reference drivers and the control sources have their own supply
-* Both supplies ramp up over 2 ns, because a start from 0 V at full supply stalls at ss -40 C.
-Vsupply vdd 0 pwl(0 0 2n {vdd})
-Vbench vbench 0 pwl(0 0 2n {vdd})
+* The supplies ramp up over 20 ns, because faster starts stalled at ss -40 C (0 and 2 ns) and tt (2 ns).
+Vsupply vdd 0 pwl(0 0 20n {vdd})
+Vbench vbench 0 pwl(0 0 20n {vdd})
 
 * the reference keeps running in standby, because pll_ctrl runs on it
-Vref ref_src 0 pulse(0 {vdd} 3n 15p 15p 1.985n 4n)
+Vref ref_src 0 pulse(0 {vdd} 25n 15p 15p 1.985n 4n)
 Rref ref_src ref_a 100
 Cref_a ref_a 0 1f
 Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
@@ -53,9 +53,9 @@ Cload clk_out 0 10f
 
 * the ring, the bias and the buffer alone, each on a supply of its own and in the same standby state;
 * the ring's vctrl is a source at the held level and its nbias comes from the bias alone
-Vsupply_ring vdd_ring 0 pwl(0 0 2n {vdd})
-Vsupply_bias vdd_bias 0 pwl(0 0 2n {vdd})
-Vsupply_buffer vdd_buffer 0 pwl(0 0 2n {vdd})
+Vsupply_ring vdd_ring 0 pwl(0 0 20n {vdd})
+Vsupply_bias vdd_bias 0 pwl(0 0 20n {vdd})
+Vsupply_buffer vdd_buffer 0 pwl(0 0 20n {vdd})
 Vvctrl_alone vctrl_alone 0 {vctrl_held}
 Xbias_alone vdd_bias 0 high low nbias_alone vmid_alone bias
 Xvco_alone vdd_ring 0 vctrl_alone band5 band4 band3 band2 band1 band0 range1 range0 low nbias_alone

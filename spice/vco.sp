@@ -12,8 +12,8 @@ Nen_b_p en_b en vdd vdd pmos_lvt l=20n nfin=2
 Nen_b_n en_b en vss vss nmos_lvt l=20n nfin=2
 Npark_vp vp en vdd vdd pmos_lvt l=20n nfin=4
 Npark_vn vn en_b vss vss nmos_lvt l=20n nfin=4
-* The switch cuts the stacks and the tuning nmos from vp. At 1024 fins its drop moves the ring
-* by only 0.1 %, because the stacks' current still follows their drain voltage.
+* The switch cuts the stacks and the tuning nmos from vp. The stacks' current still follows their
+* drain voltage, so the switch is wide: at 1024 fins its drop slows the ring by about 0.1 %.
 Nstack_switch vp en stack_top vss nmos_slvt l=20n nfin=1024
 
 * fixed current from nbias
@@ -73,6 +73,8 @@ Nstarve_p1 top1 vp vdd vdd pmos_slvt l=20n nfin=216
 Ninv_p1 ring1 ring3 top1 vdd pmos_slvt l=20n nfin=160
 * en pull-up only holds ring1 high when stopped, so it stays small
 Nen_p ring1 en top1 vdd pmos_slvt l=20n nfin=4
+* The parks hold every top node at vdd and every bottom node at vss when stopped, so ring1 and ring3
+* stay high and ring2 low through devices that are on, while vp and vn have cut the starve devices.
 Npark_top1 top1 en vdd vdd pmos_lvt l=20n nfin=2
 Npark_bot1 bot1 en_b vss vss nmos_lvt l=20n nfin=2
 Ninv_n1 ring1 ring3 en_mid vss nmos_slvt l=20n nfin=160
