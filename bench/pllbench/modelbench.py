@@ -344,7 +344,7 @@ def pump_lock_deck(corner, blocks, offset_s):
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 {{vdd}}
 Vbench vbench 0 {{vdd}}
-Xbias vdd 0 vdd nbias vmid bias
+Xbias vdd 0 vdd vdd nbias vmid bias
 
 * ref and fb each through 100 ohm and its own inverter pair
 Vref ref_src 0 PULSE(0 {{vdd}} {ref_delay:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
