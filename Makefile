@@ -30,3 +30,8 @@ tuning-table: setup
 
 clean:
 	rm -rf build
+
+# ring, pump offset and 20-cycle loop runs at maximum steps of 1 to 5 ps, written to doc/timestep.rst
+.PHONY: timestep
+timestep: setup cosim
+	$(PYTHON) scripts/timestep.py

@@ -25,7 +25,9 @@ STEPPING_WARNING = re.compile(r"^\s*Warning:\s+(dynamic gmin|true gmin|source) s
 
 
 class SimulationError(RuntimeError):
-    pass
+    def __init__(self, message, cpu_s=None):
+        super().__init__(message)
+        self.cpu_s = cpu_s
 
 
 @dataclass
@@ -112,16 +114,17 @@ def run_deck(text, workdir, name, timeout_s=5400):
         finally:
             timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
+    cpu_s = usage.ru_utime + usage.ru_stime
     if time.time() - wall >= timeout_s:
-        raise SimulationError(f"{name}: stopped after {timeout_s} s")
+        raise SimulationError(f"{name}: stopped after {timeout_s} s", cpu_s)
     log_text = log.read_text(errors="replace")
     problems = log_problems(log_text)
     if process.returncode != 0 or problems:
-        raise SimulationError(f"{name}: ngspice exit {process.returncode}; " + "; ".join(problems[:5]))
+        raise SimulationError(f"{name}: ngspice exit {process.returncode}; " + "; ".join(problems[:5]), cpu_s)
     result = figures(log_text)
     if "simulation(s) aborted" in log_text.lower() or "sim_end" not in result:
-        raise SimulationError(f"{name}: the analysis did not finish (see {log})")
-    result["_cpu_s"] = usage.ru_utime + usage.ru_stime
+        raise SimulationError(f"{name}: the analysis did not finish (see {log})", cpu_s)
+    result["_cpu_s"] = cpu_s
     result["_wall_s"] = time.time() - wall
     return result, log_text
 
