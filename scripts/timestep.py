@@ -217,37 +217,33 @@ def pump_runs(corner, icp_code, vctrl, records):
     records["pump"][corner.name] = rows
 
 
-def loop_runs(corner, vctrl, records):
+def loop_run(corner, vctrl, step):
     period = 1 / loop.REFERENCE_HZ
     library = ROOT / loop.COSIM_LIBRARY
     if not library.is_file():
         raise SimulationError(f"missing {library}: run 'make cosim' first")
     range_bits, band, _, _ = RING_CASES[corner.name]
     stop = (LOOP_CYCLES + 1) * period
-    rows = []
-    for step in LOOP_STEPS:
-        folder = corner.workdir / f"loop_{step}"
-        folder.mkdir(parents=True, exist_ok=True)
-        stimulus_file = folder / "registers.txt"
-        loop.stimulus(stimulus_file, loop.register_writes(int(range_bits, 2), band), period)
-        deck = loop.loop_deck(corner, library, stimulus_file, stop, vctrl, LOOP_CYCLES, ROOT / "spice" / "pll.sp",
-                              step)
-        outcome = run(deck, folder, "loop", stop)
-        row = {"step": step, **outcome}
-        if outcome["failure"] is None:
-            table = measure.read_table(folder / "loop.txt")
-            level = corner.vdd / 2
-            ref_edges = measure.crossings(table["time"], table["v(ref)"], level, "rise", hysteresis=0.1 * corner.vdd)
-            fb_edges = measure.crossings(table["time"], table["v(fb)"], level, "rise", hysteresis=0.1 * corner.vdd)
-            releases = measure.crossings(table["time"], table["v(pfd_rst)"], level, "fall")
-            if releases.size != 1:
-                raise measure.MeasureError(f"pfd_rst falls {releases.size} times, not once")
-            _, errors = compared_errors(ref_edges, fb_edges, releases[0], period)
-            row.update(edges=errors.size, first_error=errors[0], last_error=errors[-1],
-                       vctrl_end=float(table["v(vctrl)"][-1]))
-        rows.append(row)
-        print(f"{corner.name} loop {step}: {outcome['failure'] or 'done'}", file=sys.stderr)
-    records["loop"][corner.name] = {"preset": vctrl, "rows": rows}
+    folder = corner.workdir / f"loop_{step}"
+    folder.mkdir(parents=True, exist_ok=True)
+    stimulus_file = folder / "registers.txt"
+    loop.stimulus(stimulus_file, loop.register_writes(int(range_bits, 2), band), period)
+    deck = loop.loop_deck(corner, library, stimulus_file, stop, vctrl, LOOP_CYCLES, ROOT / "spice" / "pll.sp", step)
+    outcome = run(deck, folder, "loop", stop)
+    row = {"step": step, **outcome}
+    if outcome["failure"] is None:
+        table = measure.read_table(folder / "loop.txt")
+        level = corner.vdd / 2
+        ref_edges = measure.crossings(table["time"], table["v(ref)"], level, "rise", hysteresis=0.1 * corner.vdd)
+        fb_edges = measure.crossings(table["time"], table["v(fb)"], level, "rise", hysteresis=0.1 * corner.vdd)
+        releases = measure.crossings(table["time"], table["v(pfd_rst)"], level, "fall")
+        if releases.size != 1:
+            raise measure.MeasureError(f"pfd_rst falls {releases.size} times, not once")
+        _, errors = compared_errors(ref_edges, fb_edges, releases[0], period)
+        row.update(edges=errors.size, first_error=errors[0], last_error=errors[-1],
+                   vctrl_end=float(table["v(vctrl)"][-1]))
+    print(f"{corner.name} loop {step}: {outcome['failure'] or 'done'}", file=sys.stderr)
+    return row
 
 
 # document
@@ -280,7 +276,7 @@ def points(row):
     return "--" if row["points"] is None else f"{row['points'][0]}, {row['points'][1]}"
 
 
-def write_document(records, bench_options, total_cpu):
+def write_document(records, bench_options, total_cpu, pending):
     ring_rows = []
     for corner, record in records["ring"].items():
         range_bits, band, vctrl = record["case"]
@@ -294,19 +290,14 @@ def write_document(records, bench_options, total_cpu):
                  for corner, rows in records["pump"].items() for row in rows]
     loop_rows = []
     for corner, record in records["loop"].items():
-        for row in record["rows"]:
+        for row in sorted(record["rows"], key=lambda row: float(row["step"].rstrip("p"))):
             done = row["failure"] is None
             loop_rows.append([corner, f"{record['preset']:.5f} V", row["step"], row["failure"] or "completed",
                               row["edges"] if done else "--",
-                              figure(row.get("first_error"), ".2f") if done else "--",
-                              figure(row.get("last_error"), ".2f") if done else "--",
+                              f"{row['first_error'] * 1e12:.2f}" if done else "--",
+                              f"{row['last_error'] * 1e12:.2f}" if done else "--",
                               figure(row.get("vctrl_end"), ".5f") if done else "--",
                               points(row), figure(row["cpu_s"], ".1f")])
-    ps = 1e12
-    for row in loop_rows:
-        for index in (5, 6):
-            if row[index] != "--":
-                row[index] = f"{float(row[index]) * ps:.2f}"
 
     text = f""".. Generated by scripts/timestep.py (make timestep); edit the script, not this file.
 
@@ -364,32 +355,46 @@ preset from the 1 ps ring runs. The phase errors are fb - ref at the first and t
         "CPU (s)"], loop_rows)}
 
 These runs took {total_cpu:.0f} s of CPU in all, from {revision()}.
-"""
+""" + ("" if not pending else "\nNot run yet: " + ", ".join(pending) + ".\n")
     DOCUMENT.write_text(text)
+
+
+def total_cpu(records, extra):
+    cpu = extra
+    for group in ("ring", "loop"):
+        for record in records[group].values():
+            cpu += sum(row["cpu_s"] or 0.0 for row in record["rows"])
+    return cpu + sum(row["cpu_s"] or 0.0 for rows in records["pump"].values() for row in rows)
 
 
 def main():
     records = {"ring": {}, "pump": {}, "loop": {}, "corners": {}, "scales": {}}
-    total_cpu = 0.0
+    corners, presets = {}, {}
+    bracket_cpu = 0.0
     for label in CORNERS:
         corner = corner_files(label, WORK / re.sub(r"[^a-z0-9]+", "_", label.lower()).strip("_"))
+        corners[label] = corner
         records["corners"][label] = corner
         header = corner.header.read_text()
         scales = [re.search(rf"^\.param {key}=(\S+)$", header, flags=re.M).group(1) for key in ("res_scale", "cap_scale")]
         records["scales"][label] = ", ".join(scales)
-        icp_code = loop.logic_pump_code(ROOT, loop.HALF_N)
-        vctrl, bracket_cpu = ring_runs(corner, icp_code, records)
-        pump_runs(corner, icp_code, vctrl, records)
-        loop_runs(corner, vctrl, records)
-        total_cpu += bracket_cpu or 0.0
+    bench_options = options_line(loop.vco_deck(corners["tt"], 1, 32, 0.35, 8, loop.RING_STOP_S))
+    icp_code = loop.logic_pump_code(ROOT, loop.HALF_N)
 
-    for group in ("ring", "loop"):
-        for record in records[group].values():
-            total_cpu += sum(row["cpu_s"] or 0.0 for row in record["rows"])
-    total_cpu += sum(row["cpu_s"] or 0.0 for rows in records["pump"].values() for row in rows)
-    bench_options = options_line(loop.vco_deck(records["corners"]["tt"], 1, 32, 0.35, 8, loop.RING_STOP_S))
-    write_document(records, bench_options, total_cpu)
-    print(f"timestep runs: {total_cpu:.0f} s of CPU, written to {DOCUMENT.relative_to(ROOT)}")
+    # block runs of both corners first, then the loops with the longest-run steps spread over the list
+    pending = [f"{label} loop {step}" for step in LOOP_STEPS for label in CORNERS]
+    for label, corner in corners.items():
+        presets[label], cpu = ring_runs(corner, icp_code, records)
+        bracket_cpu += cpu or 0.0
+        pump_runs(corner, icp_code, presets[label], records)
+        write_document(records, bench_options, total_cpu(records, bracket_cpu), pending)
+    for step in ("4p", "2p", "5p", "3p"):
+        for label, corner in corners.items():
+            record = records["loop"].setdefault(label, {"preset": presets[label], "rows": []})
+            record["rows"].append(loop_run(corner, presets[label], step))
+            pending.remove(f"{label} loop {step}")
+            write_document(records, bench_options, total_cpu(records, bracket_cpu), pending)
+    print(f"timestep runs: {total_cpu(records, bracket_cpu):.0f} s of CPU, written to {DOCUMENT.relative_to(ROOT)}")
 
 
 if __name__ == "__main__":
