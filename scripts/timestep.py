@@ -307,11 +307,12 @@ Time step of the transistor runs
 ngspice integrates with the trapezoidal rule and picks each step from a truncation-error estimate on
 every device charge. A charge's tolerance is reltol times the larger of the charge and chgtol, divided
 by the step. With the default chgtol of 1e-14 C that floor is about 2.5 uA at a 4 ps step, while the
-charges of the kit's FinFETs are 1e-17 to 1e-15 C, so the estimate never limited a step. Every run took
+charges of the kit's FinFETs are 1e-17 to 1e-14 C, so the estimate never limited a step. Every run took
 its maximum step at every point, through every edge, and a run that met a time point at which Newton's
 iteration converged at no step stopped with "timestep too small". ngspice then names the first node in
 its own list that fails the 1 uV test, which is why the bias's enable inverter showed in so many runs.
-With chgtol at 1e-16 C the estimate limits the step again on the edges of the smaller devices.
+With chgtol at 1e-18 C the estimate limits the step again, down to the charges of one-fin devices,
+and the runs reject and repeat a few hundred time points each.
 
 Every transient deck of the benches carries the setting below. The runs here take the benches' own
 decks (ring block run, pump offset run and closed loop from bench/loop.py) at the corner's header and

@@ -166,7 +166,7 @@ Vctrl vctrl_src 0 {blocks['vctrl_v']:.6f}
 Rctrl vctrl_src vctrl 1k
 {ring_netlist(corner, blocks)}* kicks of {charge:.3e} C, one a cycle of KICK_SPACING, each later in its cycle
 Ikick 0 xvco.ring1 {kick_source(charge, period)}
-.options method=trap chgtol=1e-16
+.options method=trap chgtol=1e-18
 .tran 1p {stop:.6e} 0 {BLOCK_STEP}
 .control
 run
@@ -402,7 +402,7 @@ Xlpf vdd 0 vctrl vmid hold clamp lpf
 Cload_n nbias 0 30f
 .ic v(vctrl)=0 v(xlpf.c1top)=0 v(xlpf.c1bot)=0
 * nothing oscillates here, so gear
-.options method=gear chgtol=1e-16
+.options method=gear chgtol=1e-18
 .tran 10p {BIAS_START_S:.3e} 0 20p uic
 .control
 run
