@@ -312,7 +312,7 @@ its maximum step at every point, through every edge, and a run that met a time p
 iteration converged at no step stopped with "timestep too small". ngspice then names the first node in
 its own list that fails the 1 uV test, which is why the bias's enable inverter showed in so many runs.
 With chgtol at 1e-18 C the estimate limits the step again, down to the charges of one-fin devices,
-and the runs reject and repeat a few hundred time points each.
+and every run rejects and repeats many time points (the Points columns below).
 
 Every transient deck of the benches carries the setting below. The runs here take the benches' own
 decks (ring block run, pump offset run and closed loop from bench/loop.py) at the corner's header and
@@ -342,7 +342,8 @@ Pump offset runs
 ----------------
 
 The nominal pump offset run (seed 1, no mismatch) at the loop's preset gives the net charge into vctrl
-over two reference cycles. The bench keeps a 1 ps step for these runs, and the error is against it.
+over two reference cycles. The bench runs them at {loop.PUMP_STEP.replace('p', ' ps')}, and the error is
+against the 1 ps run.
 
 {table(["Corner", "Step", "Charge", "Error (%)", "Points", "CPU (s)"], pump_rows)}
 
