@@ -29,7 +29,7 @@ Rclamp vmid_probe vmid_load 1k
 Cvmid vmid_load 0 {9.5625p*cap_scale}
 .ic v(vmid_load)=0
 
-.options method=trap trtol=1
+.options method=trap chgtol=1e-16
 .tran 0.1n 1.52u 0 10p uic
 
 .meas tran i_off_na avg par('-1e9*(i(Vsupply)+i(Vprobe))') from=5n to=19n

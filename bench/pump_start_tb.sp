@@ -8,7 +8,7 @@ pump start bench: charge of the first compared edges after the pfd's release, fb
 .param start_cycles=8
 .param t_release={3n + start_cycles*4n}
 .csparam start_cycles={start_cycles}
-.options method=trap rshunt=1e10 trtol=1
+.options method=trap rshunt=1e10 chgtol=1e-16
 
 Vdd vdd 0 {vdd}
 Xbias vdd 0 vdd vdd nbias vmid bias

@@ -69,7 +69,7 @@ Cload_alone clk_alone 0 10f
 .ic v(vctrl)={vctrl_held} v(xpll.xlpf.c1top)={vctrl_held} v(xpll.xlpf.c1bot)=0
 
 * nothing oscillates here, so gear
-.options method=gear trtol=1
+.options method=gear chgtol=1e-16
 .tran 1p 1.2u 0 20p uic
 
 .meas tran i_standby_ua avg par('-1e6*i(Vsupply)') from=1u to=1.2u

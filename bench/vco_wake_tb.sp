@@ -63,8 +63,8 @@ Cw_oscb oscb 0 {1f*wire_scale}
 Cw_half half 0 {1f*wire_scale}
 Cw_halfb halfb 0 {1f*wire_scale}
 
-* the loop's block runs' step and shunt; trtol=1, because at 4 ps trap stalls at xbias.en_b on the second wake
-.options method=trap rshunt=1e10 trtol=1
+* the loop's block runs' step, shunt and step control
+.options method=trap rshunt=1e10 chgtol=1e-16
 .tran 1p {tstop} 0 4p
 
 .csparam vdd_c={vdd}

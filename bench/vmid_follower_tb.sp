@@ -23,7 +23,7 @@ Xlpf vdd 0 vctrl vmid hold clamp lpf
 Cw_vctrl vctrl 0 {1f*wire_scale}
 .ic v(xlpf.c1top)=0 v(vctrl)=0
 
-.options method=trap trtol=1
+.options method=trap chgtol=1e-16
 .tran 0.1n 520n 0 20p
 
 .meas tran i_off_ua avg par('-1e6*i(Vsupply)') from=5n to=19n

@@ -59,12 +59,66 @@ Time step of ring runs
    The ring's block runs later took the loop's 4 ps with en raised at 1 ns, as told under "Preset off by
    the loop's time step at ff".
 
+Step control off under the default chgtol
+   Ring, pump and loop runs stopped with "timestep too small" at 2, 4 or 5 ps depending on corner and case,
+   each time reported at a bias node (en_b, delayed_b, bypass, nbias) or at vctrl. ngspice compares each
+   charge's truncation error with reltol times the larger of the charge and chgtol, over the step. The
+   default chgtol of 1e-14 C makes that about 2.5 µA at 4 ps, far above the kit's device charge currents, so
+   no step was ever cut: the ring's block run at tt and 4 ps took 1566 points and rejected none. At the
+   stall Newton's iteration fails at the full step and at every cut down to 5e-24 s, with Sparse 1.3 as with
+   KLU. The node named is only the first in ngspice's list that fails the 1 µV test: with the bias replaced
+   by sources, the 5 ps ring run at ff with R and C +20 % stalls at the same 1.9075 ns, reported at nbias.
+   Attempt 1: vntol=1e-5, reltol=1e-4, xmu=0.45, gear, itl4=1000, gmin and pivrel each still stalled at 4 or
+   5 ps, and chgtol=1e-15 leaves the estimate idle. Attempt 2: chgtol=1e-18 runs every ring and pump offset
+   case at 1 to 5 ps at tt and at ff with R and C +20 %, with the ring within 0.04 % of 1 ps at 4 ps against
+   0.13 % before, but the loop's median step falls to about 1.1 ps and the 20-cycle loop at tt costs 951 s
+   against 147 s. Attempt 3: trtol=1 costs the loop nothing (150 s) and runs the ring at ff with R and C +20
+   % (range 10, band 31) at 4 ps, but it is no cure. After the ring's standby cut the sign-off run with it
+   stopped in the ff ring run of range 00, band 32 at 1.20 ns (which runs with the default setting), and the
+   model bench at ff with R and C +20 % in the ring run of range 10, band 24 at 2.02 ns. The loop deck at ss
+   stopped at 4.03 ns with the default setting and with trtol=1 alike, where the logic's outputs take their
+   reset levels. Every transient deck now sets chgtol=1e-16, which runs all of these cases (the ss loop deck
+   to 60 ns, the ff ring at 4 ps in 12.9 s against 9.3 s), runs every ring case of make timestep at 2 to 5
+   ps, and costs the closed loop about three times its CPU (423 s for 20 cycles at tt). The pump offset runs
+   still stall at 4 and 5 ps with it and keep their 1 ps step. Why Newton finds no solution at any step once
+   such a point is reached was not traced.
+
 Ring operating point at ss -40 °C
    With band 0, range 11 and vctrl at vmid the ring's block run had no operating point at ss -40 °C, even
    with a shunt. The floating band channels were not the cause. With en high at the operating point the
    ring sits at its mid-rail balance and the divide-by-2 clocked at that level has no solution. The ring's
    block runs now start with en low and raise it at 20 ps (1 ns since they take the loop's 4 ps step),
    which converges with or without a shunt.
+
+Standby current of the ring
+   With en low only the first stage stopped, and the ring drew 1367 µA at tt (vco testbench), because the
+   reference branch, the vn mirror and the tuning transconductor kept running. en now parks vp at vdd, which
+   also turns off the vn mirror, the tuning pmos and every starve pmos, parks vn at vss, and opens a switch
+   between vp and the stacks that also carries the tuning nmos. The top and bottom nodes of every stage are
+   parked at the rails, so ring1 and ring3 stay high and ring2 low through devices that are on. The ring
+   draws 3.4 µA stopped (vco testbench, tt). The stacks' current follows their drain voltage, so the switch
+   is wide: at 128, 512 and 1024 slvt fins it slowed the ring by 0.88, 0.23 and 0.12 % at band 33 (ring with
+   nbias held by a source, tt). At 1024 fins the ring runs 0.07 to 0.12 % slower at bands 0, 33 and 63, Kvco
+   moves by 0.08 %, and the ring starts 41 ps later after en rises, because vp comes down from vdd.
+
+Wake kick on nbias
+   With the real bias, the idle pump and the loop's wire loads (range 01, band 33, tt, en rising from the
+   operating point), the cut at the stacks' drains kicked nbias up by 0.41 mV, and the 40 µs filter held
+   it. The ring ran about 0.5 % fast from the first cycles on, while cycles 10 to 50 and 130 to 170 still
+   agreed within 0.0004 %, so the check between those windows can't see this kind of offset. The stacks'
+   gates hold more charge with their channel at vss than in saturation and give the difference to nbias when
+   their drains rise, 0.33 to 0.66 mV over ranges 00 to 11. A gate capacitor on nbias for each stack (137,
+   46 and 96 fins) now takes the same charge back, because its channel falls to vss on the same wake
+   whenever its stack is in use. The kick is now 0.4, 0.2, -0.5 and -8.7 µV at ranges 00 to 11.
+
+Gate leakage between standby and running
+   With the capacitors' channels at vdd in standby, their gate leakage through the 8 MΩ filter resistor held
+   nbias 41 to 92 µV higher in standby than when running at tt, and 106 to 276 µV higher at ff 125 °C, which
+   a wake from a long standby carries into the frequency. The stacks alone leak the other way (83 µV at
+   tt). The channels now stand at 9/14 of vdd in standby, set by a 700 kΩ divider, where the capacitors'
+   leakage changes by about as much as the stacks' own. A wake from a long standby then runs within 0.023 %
+   of the running ring at tt, 0.052 % at ss and 0.037 % at ff, and a wake after 300 ns within 0.005 % (ring
+   wake testbench, bands 0, 33 and 63).
 
 Bias
 ----
@@ -101,6 +155,13 @@ Slow start of the larger filter capacitor
 vmid driver settling and offset (open)
    The vmid follower settles in 304 ns at ss -40 °C against 200 ns, and sits 4.5 mV above vdd/2 at ff
    125 °C against 2 mV, from the follower's systematic offset and finite gain. Both stay open.
+
+vmid follower in standby
+   The follower's 55 µA tail ran whenever the bias did, although only the closed clamp needs it. It now
+   runs only while vmid_en is high (wired to clamp in pll.sp), with its tail and tail bias cut otherwise.
+   The reference divider then holds vmid through a pass gate 0.34 mV below vdd/2, so the open clamp gates
+   keep their reverse bias. The bias draws 24.1 µA with the follower off and 72.3 µA with it on. C1 from
+   0 V comes within 2 mV of vmid 174 ns after the clamp closes (vmid follower testbench, tt).
 
 Loop filter (lpf)
 -----------------
@@ -275,6 +336,44 @@ Loop not settled at ss in 160 cycles
    start at ss (signoff sim, run folder of this change) then meets the criterion first at compared edge
    153 of 186, with the two last means -11.42 and -11.07 ps, for 1404 s of loop CPU against 1156 s.
 
+Start error not the specification's step
+   The loop bench compared the model with the transistors from whatever phase error the start gave (79 to
+   264 ps), and the model started from the transistors' own first error. The peak error was therefore the
+   start error in both, and peak_error_pct only measured the settled offset over it. pll_ctrl raises osc_en
+   on reference edge 6, releases the divider on edge 14 and the detector on the next falling edge, so edge
+   15 is compared first. The divide-by-2 takes the first ring edge that crosses at least about 20 ps after
+   its release starts, and fb rises 49 ps later at ss (42 ps at tt) while the detector is still held. The
+   compared fb edge comes a whole count later, so the error is the ring's phase at the release plus a fixed
+   offset. The bench now runs a start run of the core at the preset and stretches reference cycle 10 by the
+   delay that leaves the right wait before a ring edge. At ss the start run predicted 264.8 ps unstretched
+   (the loop had given 264.4 ps), and with a 164.8 ps stretch the loop started at 99.7 ps. At tt the figures
+   were 241.5, 141.5 and 99.3 ps. The model is now compared on settling time and on the overshoot, the
+   largest error of the opposite sign to the step from the settled mean, and a response with no overshoot
+   fails.
+
+Range step at the start kicks nbias
+   The first start run held the logic's codes from time 0 and predicted 99.5 ps at ss where the loop started
+   at 264.4 ps. Its ring ran a period of 200.059 ps against 199.870 ps in the loop at the same vctrl.
+   d_cosim's outputs are all low at the loop's operating point and take their codes on the first reference
+   edge. When range steps from 00 to 01 there, nbias jumps from 345.555 to 345.633 mV at ss, against 345.568
+   mV with range 01 from the start, and the 8 MΩ filter holds that step for the whole run, so the ring runs
+   0.095 % fast. This was the whole preset error at ss (0.066 %) before the ring's standby cut, and likely
+   the remainder at tt. The start run now begins from the loop's state. In the chip every range step of the
+   search lands on nbias in the same way while the ring runs. This is open.
+
+Start run stalls with PWL controls
+   With PWL sources on the controls, the start run stopped with "timestep too small" at 1.006 ns when the
+   ring started at 1 ns, and at the release (56.008 ns) when the controls stepped at the loop's times. The
+   controls now come from a d_source through the loop's own dac bridges at the loop's times, and every start
+   run since has completed at 4 ps at tt and ss.
+
+Loop bench wall time
+   The 21 pump offset runs ran before the transient in the same process, and CI took 32.7 to 42.6 minutes.
+   They share nothing with the transient, so they now run two at a time beside the start run and the
+   transient, and a corner keeps at most three ngspice runs busy. After the 100 ps start the criterion first
+   holds at compared edge 135 at ss, with the means 0.985 ps apart and still closing by about 0.15 ps every
+   5 cycles. The loop therefore runs 170 cycles, the 149 that ss needs plus one 20-cycle window of margin.
+
 Half-written start-up file
    The first clean-clone sign-off run lost the tt loop bench on one pump seed run, whose ngspice had no
    device models. Runs in one folder share its .spiceinit, and every run rewrote it in place, so a run
@@ -284,6 +383,28 @@ Half-written start-up file
 Pump current from a held up level
    The first loop bench took Icp as the mean of a held up and a held down current, got 83 µA at code 8 and
    chose code 3, which left the loop gain at a third of the plan. Icp is now taken from the sink.
+
+Standby
+-------
+
+Standby testbench start
+   The whole core has no operating point at ss -40 °C without a shunt on every node, and vctrl and C1 can't
+   carry one, because 10 GΩ leaks about as much as the 0.9 nA that C1 may lose. The standby testbench and the
+   standby bench take no operating point. Their supplies ramp from 0 V and every node starts at 0 V except
+   vctrl and C1's top plate, which start at the preset. Supplies stepped at 0 or ramped over 2 ns stalled at
+   ss -40 °C and at tt, so they ramp over 10 ns (bench) or 20 ns (testbench). pll_ctrl stays in reset until
+   the bias has run for 250 ns, its start-up time at ss.
+
+Presets of the standby bench carry the shunt
+   The ring's presets come from block runs that carry rshunt=1e10, and the standby bench has none, so there
+   the ring starts 0.4 to 0.7 % fast and the pump is still pulling it in when sleep comes. Standby power does
+   not depend on it.
+
+Maximum step of the standby bench
+   With a 20 ps maximum step the power-up costs a fifth as much and its supply power agrees with the 4 ps run
+   within 0.001 %, but the run stopped with "timestep too small" at 464 ns, where osc_en and cp_en rise, on
+   xpll.nbias with trap and on xpll.xbias.bypass with gear (standby bench, tt). The bench keeps the loop's 4
+   ps throughout, so the power-up takes about 60 % of its transient.
 
 Phase-domain model
 ------------------
@@ -296,6 +417,29 @@ Bias start-up run stalled at the enable edge
 Noise analysis with no AC input
    ngspice's .noise gives no output at all when its input source has no ac value. Every noise deck of the
    model bench sets one.
+
+Pump on-time from the reset limit
+   The pump's .noise was first scaled by the detector's 50 ps limit on its reset pulse, an assumption and not
+   a run. The model bench now runs the detector and pump at the corner with aligned edges through inverter
+   drivers, as in the loop bench's offset runs, takes the offset that nulls the pump's charge, and runs again
+   with fb moved by it. The time that either switch is on in that second run scales the pump's noise: 39.4
+   ps at tt (24.5 ps with both on, the up switch turning on 11.7 ps after the down switch), 44.0 ps at tt 125
+   °C, and 43.2 and 53.2 ps at ss with R and C at -20 % at -40 and 125 °C. At tt the pump's share fell from
+   1.04 to 0.92 ps and the total from 2.70 to 2.66 ps (model bench, tt, before the ring's standby cut). The
+   time with one switch on is counted at the noise of both, so the pump figure errs high.
+
+Phase margin at the passive crossing (open)
+   At ss with R and C at -20 % the search keeps range 00, and Icp·Kvco rises only from 52.7 to 62.9 µA·GHz/V
+   while R·C falls to 0.64 of its ss value. The crossover then sits at 2.0 times the filter's zero (4.9 at
+   ss), and the model bench gives 7.15 MHz and 56.8° at -40 °C and 6.47 MHz and 55.3° at 125 °C. With C1/C2 =
+   16, a margin of 58° needs the ratio between 2.17 and 7.83, and the passive spread alone moves it by 0.51
+   to 1.73 when Icp·Kvco stays put. A pump code of 10 at range 00 gives 59.4° and 58.0° at the two crossings
+   (model bench with the code changed in a copy), but ff, which keeps range 00 too, then reaches 14.4 MHz,
+   and code 11 would take it to 15.8 MHz. The kept range mixes process with the passive spread, so no code
+   keyed on it meets both, and the step was not made. A tuning transconductance set by its resistor (today
+   about half of gm_t comes from the device) would make Icp·Kvco follow 1/R and leave the ratio moving as
+   R·C only, about 60.4° and 61.3° at the ends by arithmetic. That is a change of the ring's tuning pair and
+   of its noise, and it is not built.
 
 Calibration
 -----------

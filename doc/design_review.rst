@@ -215,3 +215,75 @@ at tt. Six repairs came out of it. Each is entered with the run or test that now
      - medium
      - `make loop` and `make test` start with `make setup`, which `.ci/run` calls too.
      - The two commands on a fresh clone with an empty HOME (covered)
+
+Review of the model, the calibration and the repaired loop
+----------------------------------------------------------
+
+The model, the calibration logic and the loop's repairs were read with a clean-clone CI run, ring runs at
+three corners, the core's supply current in standby and the model bench at the passive crossings. Seven
+repairs came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - R1
+     - In standby the core drew 1.44 mA at tt (1.01 mW, half the locked power), because en stopped only the
+       ring's first stage while its reference branch, vn mirror and tuning transconductor ran on, and the
+       vmid follower ran whenever the bias did.
+     - high
+     - en cuts every branch of the ring (vp and vn parked, a switch under vp for the stacks and the tuning
+       nmos, stage nodes parked), with gate capacitors on nbias that cancel the stacks' wake charge. The vmid
+       follower runs only while the clamp is closed, and the reference divider holds vmid otherwise.
+     - Standby bench at every corner, standby_power row at tt (50 µW); ring wake testbench at tt, ss and ff
+       (wake from a long standby within 0.052 %); the loop bench's start from the cut ring with its preset
+       error printed (figures in the README)
+   * - R2
+     - The model started from the transistors' own first error, so the peak compared was that error in
+       both, and the disturbance was whatever the start gave (79 to 264 ps), not a 100 ps step.
+     - high
+     - A start run of the core at the preset predicts the first compared edge, and the bench stretches one
+       reference cycle before the divider's release so that it sees 100 ps. The model is compared on
+       settling time and on the overshoot from the settled mean.
+     - Loop bench: start_error_ps within 90 to 110 ps at every corner, settle_error_pct and peak_error_pct
+       on the overshoot; tests of the overshoot with a damped response in both orders and with no overshoot
+       (figures in the README)
+   * - R3
+     - CI took 32.7 to 42.6 minutes, with the loop bench's 21 pump offset runs ahead of its transient.
+     - medium
+     - The pump offset runs go beside the transient, two at a time, and the loop runs 170 cycles (what ss
+       needs after a 100 ps start plus one 20-cycle window).
+     - Clean-clone CI time and each bench's CPU time in the README
+   * - R4
+     - The README named ff as the worst corner for jitter while the model bench at ss and 125 °C gave more.
+     - low
+     - The README gives the worst jitter over every run that CI makes, with its run.
+     - README read (covered)
+   * - R5
+     - The pump's noise on-time was the detector's 50 ps limit, not a run.
+     - low
+     - The model bench measures the time either pump switch is on at lock from two short detector and pump
+       runs at the corner and scales the pump's .noise by it.
+     - Model bench prints pump_on_time_ps at every corner; tests of the on-time measurement (covered)
+   * - R6
+     - Ring runs stalled at a 4 or 5 ps step ("timestep too small" reported at xbias.en_b), so which corners
+       and crossings the model bench could judge depended on the codes the search picked.
+     - high
+     - The cause is that the default chgtol keeps the truncation-error estimate from ever cutting a step.
+       Every deck sets chgtol=1e-16, which runs every ring case at 2 to 5 ps and costs the loop about three
+       times its CPU. chgtol=1e-18 also runs the pump offset decks at 4 and 5 ps, at six times the loop's CPU.
+     - make timestep and its document; the sign-off run at every corner (open: pump offset runs at 4 and
+       5 ps and the loop's CPU, pending as timestep_stall)
+   * - R7
+     - At ss with R and C at -20 % the search keeps range 00, Icp·Kvco hardly moves while R·C falls, and the
+       phase margin falls to 56.8° (55.3° at 125 °C), inside the 3° the architecture keeps above 55°.
+     - medium
+     - No change: a pump code keyed on the kept range can't serve both ff and this crossing, since both keep
+       range 00. A tuning transconductance set by its resistor would hold the crossover and is proposed.
+     - Model bench at both passive crossings, both temperatures, figures in the README (open: pending as
+       passive_crossing_margin)

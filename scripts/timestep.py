@@ -311,12 +311,10 @@ charges of the kit's FinFETs are 1e-17 to 1e-14 C, so the estimate never limited
 its maximum step at every point, through every edge, and a run that met a time point at which Newton's
 iteration converged at no step stopped with "timestep too small". ngspice then names the first node in
 its own list that fails the 1 uV test, which is why the bias's enable inverter showed in so many runs.
-Setting chgtol to 1e-18 C lets the estimate limit the step again. Every ring and pump offset run
-then completes at 1 to 5 ps, but the closed loop's median step falls to about 1.1 ps and its CPU rises
-about sixfold, which no sign-off run can take (design notes, "Step control off under the default
-chgtol"). The benches therefore keep the default chgtol and set trtol=1, which costs nothing on the
-loop and lets the 4 ps runs through that stalled before. It does not remove the cause, and the tables
-below show where the bench setting still stalls.
+With chgtol at 1e-16 C the estimate cuts the step through the edges, and the ring runs complete at 1 to
+5 ps where they stalled before. Going down to 1e-18 C also lets the pump offset runs through at 4 and
+5 ps, but it costs the closed loop about six times its CPU, against about three times at 1e-16 C. Every
+transient deck of the benches carries the setting below, and the pump offset runs keep a 1 ps step.
 
 The runs here take the benches' own decks (ring block run, pump offset run and closed loop from
 bench/loop.py) at the corner's header and cells, one ngspice at a time, and change only the maximum

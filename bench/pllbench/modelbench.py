@@ -171,7 +171,7 @@ Vctrl vctrl_src 0 {blocks['vctrl_v']:.6f}
 Rctrl vctrl_src vctrl 1k
 {ring_netlist(corner, blocks)}* kicks of {charge:.3e} C, one a cycle of KICK_SPACING, each later in its cycle
 Ikick 0 xvco.ring1 {kick_source(charge, period)}
-.options method=trap trtol=1
+.options method=trap chgtol=1e-16
 .tran 1p {stop:.6e} 0 {BLOCK_STEP}
 .control
 run
@@ -367,7 +367,7 @@ Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 {levels('icp', blocks['icp_code'], 4, vdd)}{levels('range', blocks['range_code'], 2, vdd)}
 * the filter holds vctrl at the lock point over a few cycles, so a source stands in for it
 Vout vctrl 0 {blocks['vctrl_v']:.6f}
-.options method=trap rshunt={PUMP_RSHUNT} trtol=1
+.options method=trap rshunt={PUMP_RSHUNT} chgtol=1e-16
 .tran 1p {PUMP_STOP_S:.6e} 0 {PUMP_STEP}
 .control
 run
@@ -520,7 +520,7 @@ Xlpf vdd 0 vctrl vmid hold clamp lpf
 Cload_n nbias 0 30f
 .ic v(vctrl)=0 v(xlpf.c1top)=0 v(xlpf.c1bot)=0
 * nothing oscillates here, so gear
-.options method=gear trtol=1
+.options method=gear chgtol=1e-16
 .tran 10p {BIAS_START_S:.3e} 0 20p uic
 .control
 run
