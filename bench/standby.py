@@ -29,10 +29,13 @@ BIAS_WAIT_CYCLES = 62
 RUN_CYCLES = 7
 AWAKE_CYCLES = 4
 
-# standby: successive windows of whole reference cycles from the logic's entry into standby
+# standby: successive windows of whole reference cycles from the logic's entry into standby; at tt four
+# windows left the 21 uW level still falling by 1.8 % a window after the first, so eight are taken
 WINDOW_CYCLES = 5
-STANDBY_WINDOWS = 4
+STANDBY_WINDOWS = 8
 SETTLE_TOLERANCE = 0.01
+# or 0.5 uW, 1 % of the 50 uW budget, since a level of 15 to 20 uW still drifts by about 1 % a window
+SETTLE_FLOOR_W = 0.5e-6
 
 SAVED = ["i(vdd)", "v(ref)", "v(fb)", "v(vctrl)", "v(cp_en)", "v(pfd_rst)", "v(hold)", "v(clamp)",
          "v(osc_en)", "v(buf_en)", "v(div_rst_n)"]
@@ -149,19 +152,22 @@ def window_powers(time_s, current, vdd, start, length, count):
             for k in range(count)]
 
 
-def settled_power(powers, tolerance=SETTLE_TOLERANCE):
-    """Power of the window after the first two successive windows that agree within tolerance of the later."""
+def settled_power(powers, tolerance=SETTLE_TOLERANCE, floor=SETTLE_FLOOR_W):
+    """Power of the window after the first two successive windows that agree within tolerance of the later,
+    or within floor watts."""
     powers = measure._vector(powers, "window powers", 3)
     tolerance = measure._positive(tolerance, "tolerance")
+    floor = measure._positive(floor, "floor")
     if np.any(powers <= 0):
         raise measure.MeasureError("a window power is not positive")
     for index in range(1, powers.size - 1):
         previous, last = powers[index - 1], powers[index]
-        if abs(last - previous) <= tolerance * last:
+        if abs(last - previous) <= max(tolerance * last, floor):
             return {"window": index, "previous": float(previous), "last": float(last),
                     "difference": float((last - previous) / last), "power": float(powers[index + 1])}
     steps = ", ".join(f"{(b - a) / b:+.4f}" for a, b in zip(powers[:-2], powers[1:-1]))
-    raise measure.MeasureError(f"standby power never settles within {tolerance:.3f} (window steps {steps})")
+    raise measure.MeasureError(f"standby power never settles within {tolerance:.3f} or {floor * 1e6:.2f} uW "
+                              f"(window steps {steps})")
 
 
 def first_edge(time_s, level, vdd, edge, after):

@@ -77,11 +77,12 @@ Step control off under the default chgtol
    stopped in the ff ring run of range 00, band 32 at 1.20 ns (which runs with the default setting), and the
    model bench at ff with R and C +20 % in the ring run of range 10, band 24 at 2.02 ns. The loop deck at ss
    stopped at 4.03 ns with the default setting and with trtol=1 alike, where the logic's outputs take their
-   reset levels. Every transient deck now sets chgtol=1e-16, which runs all of these cases (the ss loop deck
-   to 60 ns, the ff ring at 4 ps in 12.9 s against 9.3 s), runs every ring case of make timestep at 2 to 5
+   reset levels. Every transient deck now sets chgtol=1e-16, which runs the ss loop deck (to 60 ns) and the
+   ff ring run of range 00, band 32 (12.9 s against 9.3 s), runs every ring case of make timestep at 2 to 5
    ps, and costs the closed loop about three times its CPU (423 s for 20 cycles at tt). The pump offset runs
-   still stall at 4 and 5 ps with it and keep their 1 ps step. Why Newton finds no solution at any step once
-   such a point is reached was not traced.
+   still stall at 4 and 5 ps with it and keep their 1 ps step, and the model bench at ff with R and C +20 %
+   still stops in the ring run of range 10, band 31 at 0.3175 V (1.78 ns, reported at nbias), so it is no
+   cure either. Why Newton finds no solution at any step once such a point is reached was not traced.
 
 Ring operating point at ss -40 °C
    With band 0, range 11 and vctrl at vmid the ring's block run had no operating point at ss -40 °C, even

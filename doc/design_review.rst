@@ -277,8 +277,9 @@ repairs came out of it.
      - The cause is that the default chgtol keeps the truncation-error estimate from ever cutting a step.
        Every deck sets chgtol=1e-16, which runs every ring case at 2 to 5 ps and costs the loop about three
        times its CPU. chgtol=1e-18 also runs the pump offset decks at 4 and 5 ps, at six times the loop's CPU.
-     - make timestep and its document; the sign-off run at every corner (open: pump offset runs at 4 and
-       5 ps and the loop's CPU, pending as timestep_stall)
+     - make timestep and its document; the sign-off run at every corner (open: the model bench at ff with
+       R and C at +20 % still stalls, the pump offset runs stall at 4 and 5 ps, and the loop's CPU, pending
+       as timestep_stall)
    * - R7
      - At ss with R and C at -20 % the search keeps range 00, Icp·Kvco hardly moves while R·C falls, and the
        phase margin falls to 56.8° (55.3° at 125 °C), inside the 3° the architecture keeps above 55°.

@@ -306,3 +306,18 @@ def test_standby_figures_fail_when_the_run_is_too_short(monkeypatch):
     monkeypatch.setattr(standby, "STANDBY_WINDOWS", 6)
     with pytest.raises(measure.MeasureError, match="before the last window"):
         standby.standby_figures(run_table(), VDD, 2.5 * PERIOD, 14.5 * PERIOD)
+
+
+def test_settled_power_takes_the_floor_at_a_low_level():
+    # 0.3 uW is 1.5 % of 19.7 uW, outside the tolerance but inside a 0.5 uW floor
+    powers = [30e-6, 20e-6, 19.7e-6, 19.5e-6]
+    settled = standby.settled_power(powers, 0.01, 0.5e-6)
+    assert settled["window"] == 2
+    assert settled["power"] == 19.5e-6
+    with pytest.raises(measure.MeasureError, match="never settles"):
+        standby.settled_power(powers, 0.01, 0.1e-6)
+
+
+def test_settled_power_refuses_a_floor_that_is_not_positive():
+    with pytest.raises(measure.MeasureError):
+        standby.settled_power([1.0, 1.0, 1.0], 0.01, 0.0)

@@ -134,12 +134,19 @@ output in the on state and of nbias through its filter, and a start-up run of th
 `model/` combines them as described below.
 
 The loop bench runs 21 aligned-edge runs of the bias, detector and pump (nominal, and 15 mV sigma threshold
-mismatch on fixed seeds 1 to 20) for the static offset, and then the whole core in transistors for 200
+mismatch on fixed seeds 1 to 20) for the static offset, two at a time beside the rest of the bench, so that
+a corner never keeps more than three ngspice runs busy. The whole core then runs in transistors for 170
 reference cycles with pll_ctrl in d_cosim. The bench writes NDIV, BAND and CTRL (enable and manual codes)
 through the register port, and the logic loads the pump code itself. The bench checks the code that the
-logic drove (`icp_code_logic`). vctrl and C1 start at the preset, and the only disturbance is the start's
-phase error: the divider's latency plus the ring's phase when the divider is released, 79 to 264 ps in
-the runs so far. The figures are:
+logic drove (`icp_code_logic`). vctrl and C1 start at the preset.
+
+The disturbance is the specification's 100 ps phase step. pll_ctrl raises osc_en on reference edge 6,
+releases the divider on edge 14 and the detector on the next falling edge, so edge 15 is compared first,
+and its error is the ring's phase at the release plus the dividers' fixed latency. A start run of the core
+at the preset (the loop's own deck up to the first compared edge, with the logic's outputs played back from
+a file) predicts that error, and the bench stretches reference cycle 10 by the delay that leaves it at
+100 ps. The bench prints the prediction and the measured start_error_ps, and prints no comparison with
+the model unless the start lies within 90 to 110 ps. The figures are:
 
 | Figure | Definition |
 |---|---|
@@ -148,15 +155,39 @@ the runs so far. The figures are:
 | static_phase_error_ps | magnitude of the settled mean (the last 20 cycles), plus the largest shift of the pump's static offset over the 20 mismatch seeds from the nominal one |
 | power_mw | mean supply power of the core over those 20 cycles, buffer included (the logic and the bench's reference drivers are not on this supply) |
 | loop_preset_error_pct | frequency error of the preset, (settled vctrl - preset vctrl) × Kvco over 5 GHz |
-| settle_error_pct, peak_error_pct | the model run from the same start error and preset frequency error against the transistors. Settling time runs from the first compared edge until the error stays within 5 ps of the settled mean, and the peak is the largest error from that mean |
+| settle_error_pct | the model run from the same start error and preset frequency error against the transistors, on the settling time from the first compared edge until the error stays within 5 ps of the settled mean |
+| peak_error_pct | the same comparison on the overshoot, the largest error of the opposite sign to the step from the settled mean; a response with no overshoot fails |
 
-The loop runs with trap and a 4 ps maximum step, and a run that stalls fails. The ring's block runs take
-the same step, because at ff 4 ps runs the ring about 0.1 % slower than 1 ps and the preset must share the
-loop's discretisation (design notes, "Preset off by the loop's time step at ff"). The pump's offset runs
-keep 1 ps, because at 2 ps their charge moves by 11 % and at 4 ps they stall (design notes, "Time step of
-ring runs").
-The loop deck carries `rshunt=1e10`, because its operating point at ss -40 °C needs it. The shunt slows the
-ring by about 0.6 % at tt and 1 % at ss, so the ring and pump block runs that set the presets carry it too.
+The 170 cycles are what ss needs after a 100 ps start (the criterion first held at compared edge 135 in
+the loop bench at ss) plus one 20-cycle window.
+
+Every transient deck runs with trap and `chgtol=1e-16`. With the default chgtol the truncation-error
+estimate never cut a step, every run took its maximum step through every edge, and runs stopped with
+"timestep too small" at codes and corners that changed with each design change (design notes, "Step control
+off under the default chgtol"). The loop and the ring's block runs take a 4 ps maximum step, so that the
+preset and the loop share one discretisation. The pump's offset runs keep 1 ps, because at 4 and 5 ps they
+still stall. The loop deck carries `rshunt=1e10`, because its operating point at ss -40 °C needs it, and
+the block runs that set the presets carry it too. `make timestep` runs the ring, pump offset and 20-cycle
+loop decks at 1 to 5 ps at tt and at ff with R and C at +20 % and writes "Time step of the transistor
+runs". The committed copy of that document comes from a run at chgtol=1e-18 (every ring and pump case at 1
+to 5 ps, the loop at about six times its CPU) and has not been made again at the present setting, which
+takes about an hour of CPU.
+
+### Standby
+
+In standby only the bias core runs. pll_ctrl freezes the lock monitor, stops the pump, holds the detector,
+opens C1's switch and then stops the ring, the divider and the buffer. The ring's en low parks vp at vdd
+and vn at vss and opens a switch under vp, so the reference branch, the vn mirror and the tuning
+transconductor draw nothing, and gate capacitors on nbias take back the charge that the stacks give it
+on a wake, so that the 40 µs bias filter is not left with a step. The vmid follower runs only while the
+clamp is closed, and the reference divider holds vmid otherwise.
+
+The `standby` bench (`bench/standby.py`) ramps the supplies from 0 V (no operating point, because the core
+has none at ss -40 °C without a shunt, and vctrl and C1 can't carry one), brings the core up at 5 GHz at
+the codes that the logic sets, asserts sleep, and lets pll_ctrl sequence the standby. It takes the core's
+mean supply power over a window once two successive 5-cycle windows agree within 1 %. The project's own
+row standby_power holds it to 50 µW at tt, and standby_power_corners prints it at every corner as a
+stretch row.
 
 ## Phase-domain model
 
@@ -171,7 +202,7 @@ and divider N·G/(1+G) (low-pass), pump 2π/Icp times that (low-pass), filter re
 | Ring stage nodes | impulse sensitivity from the kick run, times the device noise of .noise at 16 bias points across the cycle |
 | Ring tuning and starve lines | .noise of vp and vn, through the ring's measured sensitivity to them |
 | Bias | .noise of nbias through its filter, through the ring's and the pump's sensitivity to it |
-| Pump | .noise of the output current in the on state, scaled by the on-time in lock (the 50 ps reset pulse limit) |
+| Pump | .noise of the output current in the on state, scaled by the time either switch is on at lock, from a detector and pump run at the corner with fb moved by the static offset (printed as pump_on_time_ps) |
 | Filter resistor | 4kTR |
 | Reference and divider | the -150 dBc/Hz reference floor, and an estimate (not a run) that the divider adds a floor equal to the reference's at the detector |
 
@@ -247,11 +278,11 @@ whole sign-off, and `bash .ci/run` does what CI does.
 
 | Block | File | Ports | Function |
 |---|---|---|---|
-| bias | `spice/bias.sp` | vdd vss en nbias vmid | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias low-passed by 8 MΩ and 5 pF (about 4 kHz at tt) with a 300 ns start-up bypass, vmid follower with its own tail bias |
+| bias | `spice/bias.sp` | vdd vss en vmid_en nbias vmid | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias low-passed by 8 MΩ and 5 pF (about 4 kHz at tt) with a 300 ns start-up bypass, vmid follower with its own tail bias, running only while vmid_en (the clamp) is high, and the reference divider holding vmid otherwise |
 | pfd | `spice/pfd.sp` | vdd vss ref fb rst up upb dn dnb early late | tri-state detector with NAND reset, rst holds it cleared, early and late flag a lead of more than about 60 to 120 ps by corner (detector testbench) |
 | cp | `spice/cp.sp` | vdd vss up upb dn dnb icp[3:0] range[1:0] en nbias vctrl | current steering into a dump node held at vctrl, Icp = code × 4 µA × range factor from repeated unit stacks |
 | lpf | `spice/lpf.sp` | vdd vss vctrl vmid hold clamp | R, C1, C2 with an NMOS switch at C1's bottom plate (hold) and clamps to vmid (clamp) |
-| vco | `spice/vco.sp` | vdd vss vctrl band[5:0] range[1:0] en nbias out outb | three starved stages, 6-bit binary MOS band capacitors whose channels are held at vdd while off, range 0.7, 1.0, 1.4 or 1.7 of a 640 µA reference branch |
+| vco | `spice/vco.sp` | vdd vss vctrl band[5:0] range[1:0] en nbias out outb | three starved stages, 6-bit binary MOS band capacitors whose channels are held at vdd while off, range 0.7, 1.0, 1.4 or 1.7 of a 640 µA reference branch; en low parks vp, vn and the stage nodes and cuts the reference branch and the tuning transconductor, with gate capacitors on nbias that cancel the stacks' wake charge |
 | div2 | `spice/div2.sp` | vdd vss clk rstn q qb | TSPC divide-by-2, held with q low in reset |
 | divn | `spice/divn.sp` | vdd vss clk m[3:0] rstn fb | Johnson counter of m = 6 to 12, restarting one clock before an fb edge |
 | outbuf | `spice/outbuf.sp` | vdd vss in en out | AC coupling into a self-biased inverter, then a chain into 10 fF |
@@ -264,9 +295,9 @@ C1's floating bottom plate follows vctrl down and turns the hold switch on below
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and `pll.sp`, which wires them |
-| `bench/` | testbench decks of the blocks, `loop.py` (the model and loop benches), `logic.py` (the logic bench) and their measurements |
+| `bench/` | testbench decks of the blocks, `loop.py` (the model and loop benches), `standby.py` (the standby bench), `logic.py` (the logic bench) and their measurements |
 | `model/` | the phase-domain model and the calibration sequence that the logic follows |
-| `scripts/` | `setup.sh`, the set-up of tools and packages |
+| `scripts/` | `setup.sh`, the set-up of tools and packages, and `timestep.py` (make timestep) |
 | `rtl/` | `pll_ctrl` and its co-simulation wrapper and build |
 | `tests/` | pytest tests and the cocotb benches, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
