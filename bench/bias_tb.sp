@@ -13,7 +13,7 @@ Nen_drv2_p en en_mid vdd_test vdd_test pmos_lvt l=20n nfin=4
 Nen_drv2_n en en_mid 0 0 nmos_lvt l=20n nfin=4
 Cwire_en en 0 1f
 
-Xbias vdd 0 en vdd nbias vmid bias
+Xbias vdd 0 en nbias vmid bias
 
 * unit stack 0.2 V from ground
 Vsense_n drain_n 0 0.2
@@ -23,16 +23,15 @@ Nunit_n2 unit_n_mid nbias 0 0 nmos_lvt l=20n nfin=2
 * gate load of the pump and ring on nbias
 Cload_n nbias 0 30f
 
-* C1 plus C2 behind the clamp, stood in by 1 kohm; the probe keeps the load's charging out of i_off_na
-Vprobe vmid vmid_probe 0
-Rclamp vmid_probe vmid_load 1k
+* C1 plus C2 behind the clamp, stood in by 1 kohm
+Rclamp vmid vmid_load 1k
 Cvmid vmid_load 0 {9.5625p*cap_scale}
 .ic v(vmid_load)=0
 
-.options method=trap chgtol=1e-16
+.options method=trap
 .tran 0.1n 1.52u 0 10p uic
 
-.meas tran i_off_na avg par('-1e9*(i(Vsupply)+i(Vprobe))') from=5n to=19n
+.meas tran i_off_na avg par('-1e9*i(Vsupply)') from=5n to=19n
 .meas tran i_unit_n_ua find par('-1e6*i(Vsense_n)') at=1.5u
 .meas tran nbias_v find v(nbias) at=1.5u
 .meas tran filter_left_uv find par('1e6*(v(xbias.nbias_raw)-v(nbias))') at=1.5u

@@ -95,7 +95,7 @@ Abridge_fb [fb_d] [fb_clk] to_analog
 Cl_fb fb_clk 0 1f
 
 .csparam half={vdd/2}
-.options method=trap chgtol=1e-16
+.options method=trap
 .tran 5p 5u 0 20p
 
 .control

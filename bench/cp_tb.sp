@@ -1,6 +1,6 @@
 cp bench: pulsed up and down currents, aligned net charge, disabled leakage
 .param vt_sigma=0
-.options method=trap rshunt=1e13 chgtol=1e-16
+.options method=trap rshunt=1e13
 .param vmid={vdd/2}
 
 * supplies and stand-in bias diode, 4 uA (taken off the pump power)

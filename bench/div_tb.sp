@@ -43,7 +43,7 @@ Nl2n fbl fb 0 0 nmos_lvt l=20n nfin=2
 .csparam tclk_c={tclk}
 .csparam trel_c={trel}
 * op needs a small shunt on the dynamic nodes at ss -40 C
-.options method=trap rshunt=1e10 chgtol=1e-16
+.options method=trap rshunt=1e10
 .control
 set num_threads=1
 let half = vdd_c/2

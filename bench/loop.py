@@ -92,7 +92,7 @@ def vco_deck(corner, range_code, band_code, vctrl, icp_code, stop):
     return f"""vco tuning run
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 {{vdd}}
-Xbias vdd 0 vdd vdd nbias vmid bias
+Xbias vdd 0 vdd nbias vmid bias
 Vctrl vctrl_src 0 {vctrl:.6f}
 Rctrl vctrl_src vctrl 1k
 * The ring starts from its stopped state, because with en high at the operating point it sits at its
@@ -116,7 +116,7 @@ Cw_osc osc 0 {{1f*wire_scale}}
 Cw_oscb oscb 0 {{1f*wire_scale}}
 Cw_half half 0 {{1f*wire_scale}}
 Cw_halfb halfb 0 {{1f*wire_scale}}
-.options method=trap rshunt={RSHUNT} chgtol=1e-16
+.options method=trap rshunt={RSHUNT}
 .tran 1p {stop:.6e} 0 {BLOCK_STEP}
 .control
 run
@@ -139,7 +139,7 @@ def pump_deck(corner, range_code, icp_code, vctrl):
     return f"""pump current run
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 {{vdd}}
-Xbias vdd 0 vdd vdd nbias vmid bias
+Xbias vdd 0 vdd nbias vmid bias
 Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 Vout vctrl 0 {vctrl}
 Vup up 0 {{up_level}}
@@ -182,7 +182,7 @@ def pump_offset_deck(corner, seed, sigma, range_code, icp_code, vctrl):
 .param vt_sigma={sigma}
 Vdd vdd 0 {{vdd}}
 Vbench vbench 0 {{vdd}}
-Xbias vdd 0 vdd vdd nbias vmid bias
+Xbias vdd 0 vdd nbias vmid bias
 
 * ref and fb from one source, each through 100 ohm and its own inverter pair, so they are aligned
 Vclk clk_src 0 PULSE(0 {{vdd}} 1n 15p 15p 1.985n 4n)
@@ -204,7 +204,7 @@ Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 {code_sources('icp', icp_code, 4, corner.vdd)}{code_sources('range', range_code, 2, corner.vdd)}
 * the filter holds vctrl at the lock point over a few cycles, so a source stands in for it
 Vout vctrl 0 {vctrl:.6f}
-.options method=trap rshunt={RSHUNT} chgtol=1e-16
+.options method=trap rshunt={RSHUNT}
 .tran 1p 12.6n 0 {PUMP_STEP}
 .control
 run
@@ -272,7 +272,7 @@ Aout [{digital}] [{nodes}] drive
 .model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10e-12 t_fall=10e-12)
 
 .ic v(vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
-.options method=trap rshunt={RSHUNT} chgtol=1e-16
+.options method=trap rshunt={RSHUNT}
 .tran 1p {stop:.6e} 0 {LOOP_STEP}
 .control
 save v(xpll.osc) v(xpll.half) v(fb)
@@ -574,7 +574,7 @@ Aout [{bridges_out}] [{nodes_out}] drive
 .model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10e-12 t_fall=10e-12)
 
 .ic v(vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
-.options method=trap rshunt={RSHUNT} chgtol=1e-16
+.options method=trap rshunt={RSHUNT}
 .tran 1p {stop:.6e} 0 {step}
 .control
 save {saved}

@@ -17,7 +17,7 @@ Ipump 0 vctrl pwl(0 0 500n 0 501n 10u 600n 10u 601n 0 1000n 0 1001n 1u 1011n 1u 
 Xlpf vdd 0 vctrl vmid hold clamp lpf
 
 .ic v(vctrl)=0 v(xlpf.c1top)=0 v(xlpf.c1bot)=0
-.options method=trap chgtol=1e-16
+.options method=trap
 .tran 0.2n 21.2u 0 2n uic
 
 * clamp settling from 0 V

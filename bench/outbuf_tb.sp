@@ -20,7 +20,7 @@ Cload out 0 10f
 
 .csparam vdd_c={vdd}
 .csparam tper_c={1/fosc}
-.options method=trap chgtol=1e-16
+.options method=trap
 .control
 set num_threads=1
 tran 1p 18n 0 1p

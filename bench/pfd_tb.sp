@@ -1,6 +1,6 @@
 pfd bench: reset pulse, dead zone and early/late flags at 250 MHz
 .param vt_sigma=0
-.options method=trap rshunt=1e13 chgtol=1e-16
+.options method=trap rshunt=1e13
 
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0

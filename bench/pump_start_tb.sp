@@ -8,10 +8,10 @@ pump start bench: charge of the first compared edges after the pfd's release, fb
 .param start_cycles=8
 .param t_release={3n + start_cycles*4n}
 .csparam start_cycles={start_cycles}
-.options method=trap rshunt=1e10 chgtol=1e-16
+.options method=trap rshunt=1e10
 
 Vdd vdd 0 {vdd}
-Xbias vdd 0 vdd vdd nbias vmid bias
+Xbias vdd 0 vdd nbias vmid bias
 
 * ref and fb from two sources through 100 ohm and an inverter pair each, fb 85 ps behind ref
 Vclk clk_src 0 PULSE(0 {vdd} 1n 15p 15p 1.985n 4n)

@@ -126,7 +126,7 @@ Aout [{bridges_out}] [{nodes_out}] drive
 * Every other node starts at 0 V. C1 and vctrl start at the preset, which stands in for the clamp's
 * precharge and the search that the automatic start would take 700 cycles for.
 .ic v(vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
-.options method=trap chgtol=1e-16
+.options method=trap
 .tran 1p {stop:.6e} 0 {step} uic
 .control
 save {vectors}

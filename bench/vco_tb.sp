@@ -58,7 +58,7 @@ Nload_n1 load1 out vss vss nmos_lvt l=20n nfin=2
 Nload_p2 load2 outb vdd vdd pmos_lvt l=20n nfin=2
 Nload_n2 load2 outb vss vss nmos_lvt l=20n nfin=2
 
-.options method=trap chgtol=1e-16
+.options method=trap
 .tran 1p {tstop} 0 1p
 
 .control

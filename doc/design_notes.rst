@@ -77,12 +77,12 @@ Step control off under the default chgtol
    stopped in the ff ring run of range 00, band 32 at 1.20 ns (which runs with the default setting), and the
    model bench at ff with R and C +20 % in the ring run of range 10, band 24 at 2.02 ns. The loop deck at ss
    stopped at 4.03 ns with the default setting and with trtol=1 alike, where the logic's outputs take their
-   reset levels. Every transient deck now sets chgtol=1e-16, which runs the ss loop deck (to 60 ns) and the
-   ff ring run of range 00, band 32 (12.9 s against 9.3 s), runs every ring case of make timestep at 2 to 5
-   ps, and costs the closed loop about three times its CPU (423 s for 20 cycles at tt). The pump offset runs
-   still stall at 4 and 5 ps with it and keep their 1 ps step, and the model bench at ff with R and C +20 %
-   still stops in the ring run of range 10, band 31 at 0.3175 V (1.78 ns, reported at nbias), so it is no
-   cure either. Why Newton finds no solution at any step once such a point is reached was not traced.
+   reset levels. chgtol=1e-16 runs the ss loop deck (to 60 ns) and the ff ring run of range 00, band 32
+   (12.9 s against 9.3 s) and every ring case of make timestep at 2 to 5 ps, but in the sign-off run with it
+   every corner's 170-cycle loop had used 82 minutes of CPU without finishing, against the bench's
+   110-minute limit, and the model bench at ff with R and C +20 % still stopped in the ring run of range 10,
+   band 31 at 0.3175 V (1.78 ns). The benches therefore keep the default chgtol and its stalls. Why Newton
+   finds no solution at any step once such a point is reached was not traced.
 
 Ring operating point at ss -40 °C
    With band 0, range 11 and vctrl at vmid the ring's block run had no operating point at ss -40 °C, even
@@ -387,6 +387,16 @@ Pump current from a held up level
 
 Standby
 -------
+
+Standby cut taken out again
+   The ring's standby cut and the vmid follower's enable (told under "Standby current of the ring", "Wake
+   kick on nbias", "Gate leakage between standby and running" and "vmid follower in standby") brought the
+   core to 21.2 µW in standby at tt (standby testbench) and 22.3 µW (standby bench, tt). With them the loop
+   deck at ss stopped with "timestep too small" at 4.03 ns, where the logic's outputs take their reset
+   levels, and the ff ring run of range 00, band 32 stopped at 1.20 ns with trtol=1. chgtol=1e-16 ran both
+   but made the loop bench too long for sign-off (see "Step control off under the default chgtol"). The
+   circuits of the cut and their testbenches are therefore not in the design now, and the core again draws
+   about 1 mW in standby. They come back once the loop can run them.
 
 Standby testbench start
    The whole core has no operating point at ss -40 °C without a shunt on every node, and vctrl and C1 can't

@@ -240,9 +240,9 @@ repairs came out of it.
      - en cuts every branch of the ring (vp and vn parked, a switch under vp for the stacks and the tuning
        nmos, stage nodes parked), with gate capacitors on nbias that cancel the stacks' wake charge. The vmid
        follower runs only while the clamp is closed, and the reference divider holds vmid otherwise.
-     - Standby bench at every corner, standby_power row at tt (50 µW); ring wake testbench at tt, ss and ff
-       (wake from a long standby within 0.052 %); the loop bench's start from the cut ring with its preset
-       error printed (figures in the README)
+     - Standby bench at every corner with the standby_power row at tt (50 µW). The cut reached 22.3 µW at
+       tt, but with it the loop deck stalls at ss, so it is not in the design now (open: pending as
+       pll:spec:standby_power; design notes, "Standby cut taken out again")
    * - R2
      - The model started from the transistors' own first error, so the peak compared was that error in
        both, and the disturbance was whatever the start gave (79 to 264 ps), not a 100 ps step.
@@ -275,11 +275,9 @@ repairs came out of it.
        and crossings the model bench could judge depended on the codes the search picked.
      - high
      - The cause is that the default chgtol keeps the truncation-error estimate from ever cutting a step.
-       Every deck sets chgtol=1e-16, which runs every ring case at 2 to 5 ps and costs the loop about three
-       times its CPU. chgtol=1e-18 also runs the pump offset decks at 4 and 5 ps, at six times the loop's CPU.
-     - make timestep and its document; the sign-off run at every corner (open: the model bench at ff with
-       R and C at +20 % still stalls, the pump offset runs stall at 4 and 5 ps, and the loop's CPU, pending
-       as timestep_stall)
+       chgtol=1e-16 runs every ring case at 2 to 5 ps, and 1e-18 the pump offset decks too, but the loop
+       then costs three to six times its CPU, more than sign-off can give it, so the decks keep the default.
+     - make timestep and its document (open: pending as timestep_stall)
    * - R7
      - At ss with R and C at -20 % the search keeps range 00, Icp·Kvco hardly moves while R·C falls, and the
        phase margin falls to 56.8° (55.3° at 125 °C), inside the 3° the architecture keeps above 55°.

@@ -311,10 +311,9 @@ charges of the kit's FinFETs are 1e-17 to 1e-14 C, so the estimate never limited
 its maximum step at every point, through every edge, and a run that met a time point at which Newton's
 iteration converged at no step stopped with "timestep too small". ngspice then names the first node in
 its own list that fails the 1 uV test, which is why the bias's enable inverter showed in so many runs.
-With chgtol at 1e-16 C the estimate cuts the step through the edges, and the ring runs complete at 1 to
-5 ps where they stalled before. Going down to 1e-18 C also lets the pump offset runs through at 4 and
-5 ps, but it costs the closed loop about six times its CPU, against about three times at 1e-16 C. Every
-transient deck of the benches carries the setting below, and the pump offset runs keep a 1 ps step.
+With chgtol at 1e-16 C the estimate cuts the step through the edges and the ring runs complete at 1 to
+5 ps, and at 1e-18 C the pump offset runs do too, but the closed loop then costs three to six times its
+CPU, more than a sign-off run can give it. The benches keep the default chgtol, so the stalls stay open.
 
 The runs here take the benches' own decks (ring block run, pump offset run and closed loop from
 bench/loop.py) at the corner's header and cells, one ngspice at a time, and change only the maximum

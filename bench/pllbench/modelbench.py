@@ -166,12 +166,12 @@ def ring_transient_deck(corner, blocks, charge, stop):
     return f"""ring with charge kicks on its first stage node
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 {{vdd}}
-Xbias vdd 0 vdd vdd nbias vmid bias
+Xbias vdd 0 vdd nbias vmid bias
 Vctrl vctrl_src 0 {blocks['vctrl_v']:.6f}
 Rctrl vctrl_src vctrl 1k
 {ring_netlist(corner, blocks)}* kicks of {charge:.3e} C, one a cycle of KICK_SPACING, each later in its cycle
 Ikick 0 xvco.ring1 {kick_source(charge, period)}
-.options method=trap chgtol=1e-16
+.options method=trap
 .tran 1p {stop:.6e} 0 {BLOCK_STEP}
 .control
 run
@@ -344,7 +344,7 @@ def pump_lock_deck(corner, blocks, offset_s):
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 {{vdd}}
 Vbench vbench 0 {{vdd}}
-Xbias vdd 0 vdd vdd nbias vmid bias
+Xbias vdd 0 vdd nbias vmid bias
 
 * ref and fb each through 100 ohm and its own inverter pair
 Vref ref_src 0 PULSE(0 {{vdd}} {ref_delay:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
@@ -367,7 +367,7 @@ Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 {levels('icp', blocks['icp_code'], 4, vdd)}{levels('range', blocks['range_code'], 2, vdd)}
 * the filter holds vctrl at the lock point over a few cycles, so a source stands in for it
 Vout vctrl 0 {blocks['vctrl_v']:.6f}
-.options method=trap rshunt={PUMP_RSHUNT} chgtol=1e-16
+.options method=trap rshunt={PUMP_RSHUNT}
 .tran 1p {PUMP_STOP_S:.6e} 0 {PUMP_STEP}
 .control
 run
@@ -472,7 +472,7 @@ def bias_noise_deck(corner):
     return f"""filtered bias line noise
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 dc {{vdd}} ac 1
-Xbias vdd 0 vdd vdd nbias vmid bias
+Xbias vdd 0 vdd nbias vmid bias
 {bias_loads(corner, 'vdd')}Rload vctrl vmid 1Meg
 .options sparse
 .control
@@ -509,7 +509,7 @@ Nen1n en_mid en_in 0 0 nmos_lvt l=20n nfin=2
 Nen2p en en_mid vbench vbench pmos_lvt l=20n nfin=4
 Nen2n en en_mid 0 0 nmos_lvt l=20n nfin=4
 Cw_en en 0 {{1f*wire_scale}}
-Xbias vdd 0 en clamp nbias vmid bias
+Xbias vdd 0 en nbias vmid bias
 Vhold hold_src 0 0
 Rhold hold_src hold 100
 Vclamp clamp_src 0 {vdd}
@@ -520,7 +520,7 @@ Xlpf vdd 0 vctrl vmid hold clamp lpf
 Cload_n nbias 0 30f
 .ic v(vctrl)=0 v(xlpf.c1top)=0 v(xlpf.c1bot)=0
 * nothing oscillates here, so gear
-.options method=gear chgtol=1e-16
+.options method=gear
 .tran 10p {BIAS_START_S:.3e} 0 20p uic
 .control
 run

@@ -27,11 +27,12 @@ Every analog block is a hand-written SPICE subcircuit in `spice/`, one block a f
 ## Results
 
 The transistor figures are from the schematic (transistor netlists with stated wire loads, no layout), and
-the model figures from the phase-domain model on block runs of that schematic. All come from `signoff run
-signoff/pll.toml` on a clean clone, at the corners of the locked limits: tt (TT, 0.70 V, 25 °C), ss (SS,
+the model figures from the phase-domain model on block runs of that schematic. The table comes from `signoff
+run signoff/pll.toml` on a clean clone at the corners of the locked limits: tt (TT, 0.70 V, 25 °C), ss (SS,
 0.665 V, -40 °C, passives +20 %) and ff (FF, 0.735 V, 125 °C, passives -20 %), in the sign-off run of commit
-7bbf59c. The run ends SIGNOFF OPEN: only SIGNOFF PASS is signed off, and every row that is not met is on the
-pending list.
+7bbf59c. It predates the loop bench's 100 ps start, its comparison on the overshoot and the model's measured
+pump on-time, which have been run by `signoff sim` at single corners only (below), so the next sign-off
+run renews it. Only SIGNOFF PASS is signed off, and every row that is not met is on the pending list.
 
 | Row | Limit | tt | ss | ff | Run |
 |---|---|---|---|---|---|
@@ -46,10 +47,19 @@ pending list.
 | Model against transistors, peak error | ≤ 50 % (stretch 20) | 4.2 % | 3.9 % | 12.3 % | loop bench, model and schematic |
 | Logic bench failures, cases, unknowns after reset | 0, ≥ 6, 0 | 0, 34, 0 | | | logic bench, RTL (no corner) |
 
+With the 100 ps start (loop bench at ss, `signoff sim` at commit 55c3001 on the circuits of this table):
+start error 99.7 ps against 100.0 predicted, criterion first held at compared edge 135 of 156, locked,
+static phase error 14.1 ps, power 1.477 mW, settle_error_pct 0.34 and peak_error_pct on the overshoot 7.00
+(31.7 ps on transistors against 29.5 ps on the model). The model bench at tt with the measured pump
+on-time (39.4 ps, commit 07a613d) gives 2.66 ps of jitter, the pump's share 0.92 ps. The worst jitter over
+every run that CI made in the run of the table is 3.19 ps, from the model bench at ss and 125 °C (run for
+the relock row). At the passive crossing ss with R and C at -20 % the model bench gives 7.15 MHz and 56.8°
+at -40 °C and 6.47 MHz and 55.3° at 125 °C (commit 07a613d), and at ff with R and C at +20 % it stalls.
+
 The static phase error is the settled loop offset (10.5, 11.1 and 12.4 ps) plus the largest shift of the
 pump's static offset over 20 mismatch seeds (2.8, 2.8 and 4.0 ps). The jitter and phase noise are estimates
 from simulated sensitivities and device noise, not from a noisy transient, and no random jitter is claimed
-from the noiseless loop runs. The worst corner for jitter is ff. By source (ps rms, model bench):
+from the noiseless loop runs. By source (ps rms, model bench):
 
 | Source | tt | ss | ff |
 |---|---|---|---|
@@ -161,33 +171,31 @@ the model unless the start lies within 90 to 110 ps. The figures are:
 The 170 cycles are what ss needs after a 100 ps start (the criterion first held at compared edge 135 in
 the loop bench at ss) plus one 20-cycle window.
 
-Every transient deck runs with trap and `chgtol=1e-16`. With the default chgtol the truncation-error
-estimate never cut a step, every run took its maximum step through every edge, and runs stopped with
-"timestep too small" at codes and corners that changed with each design change (design notes, "Step control
-off under the default chgtol"). The loop and the ring's block runs take a 4 ps maximum step, so that the
-preset and the loop share one discretisation. The pump's offset runs keep 1 ps, because at 4 and 5 ps they
-still stall. The loop deck carries `rshunt=1e10`, because its operating point at ss -40 °C needs it, and
-the block runs that set the presets carry it too. `make timestep` runs the ring, pump offset and 20-cycle
-loop decks at 1 to 5 ps at tt and at ff with R and C at +20 % and writes "Time step of the transistor
-runs". The committed copy of that document comes from a run at chgtol=1e-18 (every ring and pump case at 1
-to 5 ps, the loop at about six times its CPU) and has not been made again at the present setting, which
-takes about an hour of CPU.
+The loop and the ring's block runs take trap with a 4 ps maximum step, so that the preset and the loop
+share one discretisation, and a run that stalls fails. The pump's offset runs keep 1 ps. With the default
+chgtol the truncation-error estimate never cuts a step, so runs can stop with "timestep too small" at
+codes and corners that move with each design change, and a smaller chgtol that cures it makes the loop
+three to six times as long (design notes, "Step control off under the default chgtol"). The loop deck
+carries `rshunt=1e10`, because its operating point at ss -40 °C needs it, and the block runs that set the
+presets carry it too. `make timestep` runs the ring, pump offset and 20-cycle loop decks at 1 to 5 ps at tt
+and at ff with R and C at +20 % and writes "Time step of the transistor runs". The committed copy of that
+document comes from a run at chgtol=1e-18 and has not been made again at the present setting, which takes
+about an hour of CPU.
 
 ### Standby
 
-In standby only the bias core runs. pll_ctrl freezes the lock monitor, stops the pump, holds the detector,
-opens C1's switch and then stops the ring, the divider and the buffer. The ring's en low parks vp at vdd
-and vn at vss and opens a switch under vp, so the reference branch, the vn mirror and the tuning
-transconductor draw nothing, and gate capacitors on nbias take back the charge that the stacks give it
-on a wake, so that the 40 µs bias filter is not left with a step. The vmid follower runs only while the
-clamp is closed, and the reference divider holds vmid otherwise.
+In standby pll_ctrl freezes the lock monitor, stops the pump, holds the detector, opens C1's switch and
+then stops the ring, the divider and the buffer. The ring's en stops only its first stage, and its
+reference branch, vn mirror and tuning transconductor keep running, so the core still draws about 1 mW in
+standby at tt. A cut of every ring branch and of the vmid follower reached 22 µW, but the loop could not
+be run with it in sign-off (design notes, "Standby cut taken out again"), so it is not in the design yet.
 
 The `standby` bench (`bench/standby.py`) ramps the supplies from 0 V (no operating point, because the core
 has none at ss -40 °C without a shunt, and vctrl and C1 can't carry one), brings the core up at 5 GHz at
 the codes that the logic sets, asserts sleep, and lets pll_ctrl sequence the standby. It takes the core's
-mean supply power over a window once two successive 5-cycle windows agree within 1 %. The project's own
-row standby_power holds it to 50 µW at tt, and standby_power_corners prints it at every corner as a
-stretch row.
+mean supply power over a window once two successive 5-cycle windows agree within 1 % or 0.5 µW. The
+project's own row standby_power holds it to 50 µW at tt, and standby_power_corners prints it at every
+corner as a stretch row. standby_power is pending.
 
 ## Phase-domain model
 
@@ -278,11 +286,11 @@ whole sign-off, and `bash .ci/run` does what CI does.
 
 | Block | File | Ports | Function |
 |---|---|---|---|
-| bias | `spice/bias.sp` | vdd vss en vmid_en nbias vmid | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias low-passed by 8 MΩ and 5 pF (about 4 kHz at tt) with a 300 ns start-up bypass, vmid follower with its own tail bias, running only while vmid_en (the clamp) is high, and the reference divider holding vmid otherwise |
+| bias | `spice/bias.sp` | vdd vss en nbias vmid | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias low-passed by 8 MΩ and 5 pF (about 4 kHz at tt) with a 300 ns start-up bypass, vmid follower with its own tail bias |
 | pfd | `spice/pfd.sp` | vdd vss ref fb rst up upb dn dnb early late | tri-state detector with NAND reset, rst holds it cleared, early and late flag a lead of more than about 60 to 120 ps by corner (detector testbench) |
 | cp | `spice/cp.sp` | vdd vss up upb dn dnb icp[3:0] range[1:0] en nbias vctrl | current steering into a dump node held at vctrl, Icp = code × 4 µA × range factor from repeated unit stacks |
 | lpf | `spice/lpf.sp` | vdd vss vctrl vmid hold clamp | R, C1, C2 with an NMOS switch at C1's bottom plate (hold) and clamps to vmid (clamp) |
-| vco | `spice/vco.sp` | vdd vss vctrl band[5:0] range[1:0] en nbias out outb | three starved stages, 6-bit binary MOS band capacitors whose channels are held at vdd while off, range 0.7, 1.0, 1.4 or 1.7 of a 640 µA reference branch; en low parks vp, vn and the stage nodes and cuts the reference branch and the tuning transconductor, with gate capacitors on nbias that cancel the stacks' wake charge |
+| vco | `spice/vco.sp` | vdd vss vctrl band[5:0] range[1:0] en nbias out outb | three starved stages, 6-bit binary MOS band capacitors whose channels are held at vdd while off, range 0.7, 1.0, 1.4 or 1.7 of a 640 µA reference branch |
 | div2 | `spice/div2.sp` | vdd vss clk rstn q qb | TSPC divide-by-2, held with q low in reset |
 | divn | `spice/divn.sp` | vdd vss clk m[3:0] rstn fb | Johnson counter of m = 6 to 12, restarting one clock before an fb edge |
 | outbuf | `spice/outbuf.sp` | vdd vss in en out | AC coupling into a self-biased inverter, then a chain into 10 fF |
