@@ -83,6 +83,20 @@ Step control off under the default chgtol
    110-minute limit, and the model bench at ff with R and C +20 % still stopped in the ring run of range 10,
    band 31 at 0.3175 V (1.78 ns). The benches therefore keep the default chgtol and its stalls. Why Newton
    finds no solution at any step once such a point is reached was not traced.
+   Attempt 4 took counts instead of single decks, since a stall is a draw that any change of the circuit
+   moves. The ring's block run at tt with the bias replaced by sources, at a 5 ps step and 21 values of
+   vctrl from 0.30 to 0.40 V, stalled in 20 of the 21 runs, each time in the step after the ring's output
+   driver (oscb) had risen by 0.1 to 0.4 V within one step. trtol=1, gear, itl4=100, abstol, vntol, reltol
+   at 1e-4 or 3e-3, gmin at 1e-10 or 1e-15 and the sparse solver left 16 to 21 of 21 stalled. chgtol=1e-16
+   left 4, and a 4 ps or 3 ps step none. The output buffer's 20 fF coupling capacitor is what the ring run
+   stalls on: replaced by 10 ohm, or moved to ground on both sides, it left none, and at 5 fF it left 9.
+   The buffer alone, driven through two inverters by a pulse with 8 ps edges, never stalled. ngspice's
+   source suggests why no shorter step recovers. After Newton's iteration fails, the step is cut by 8 and
+   the iteration starts again from the failed iterate, and OSDI devices are evaluated at that vector, while
+   the built-in models start a step from a prediction out of their own history. Once the first try at a
+   step diverges, every shorter try starts from the same diverged voltages. This matches every count
+   above, in which only a setting that avoids the first failure helped, but it was read in the source and
+   not confirmed inside ngspice.
 
 Ring operating point at ss -40 °C
    With band 0, range 11 and vctrl at vmid the ring's block run had no operating point at ss -40 °C, even
@@ -397,6 +411,11 @@ Standby cut taken out again
    but made the loop bench too long for sign-off (see "Step control off under the default chgtol"). The
    circuits of the cut and their testbenches are therefore not in the design now, and the core again draws
    about 1 mW in standby. They come back once the loop can run them.
+   The same circuits with every deck back at the default step control were run once more at ss (loop bench,
+   20 cycles, circuits of commit 27023cf). The block runs and the start run finished, and the loop deck then
+   failed at its first time point, after singular-matrix warnings at internal nodes of a detector capacitor
+   and of two band capacitors and a failed gmin stepping (preset 0.3209 V). With the cut, the ss loop deck
+   has now stopped in two different places under the default step control.
 
 Standby testbench start
    The whole core has no operating point at ss -40 °C without a shunt on every node, and vctrl and C1 can't
