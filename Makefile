@@ -35,3 +35,9 @@ clean:
 .PHONY: timestep
 timestep: setup cosim
 	$(PYTHON) scripts/timestep.py
+
+# the datasheet's table of every row, from a sign-off run's values
+# (make datasheet-table VALUES=build/signoff/pll/spec/values.csv RUN="the sign-off run of commit X")
+.PHONY: datasheet-table
+datasheet-table:
+	$(PYTHON) scripts/datasheet_table.py $(VALUES) --run "$(RUN)"
