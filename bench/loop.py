@@ -239,20 +239,10 @@ def start_controls(path, blocks, period, osc_en_at, release):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def start_deck(corner, top, controls_file, stop, vctrl):
-    """The core as pll.sp wires it, with the loop's reference and the logic's outputs from a file through the
-    loop's own bridges."""
-    period = 1 / REFERENCE_HZ
+def core_lines(reference):
+    """The bench's reference driver, on its own supply, and the core as pll.sp wires it into 10 fF."""
     band = " ".join(f"band{i}" for i in reversed(range(6)))
-    digital = " ".join(f"d_{name}" for name in START_BITS)
-    nodes = " ".join(START_BITS)
-    return f"""goulockringpll start run, the core with the logic's outputs from a file
-{corner.includes()}.include {top}
-.param vt_sigma=0
-Vdd vdd 0 {{vdd}}
-Vbench vbench 0 {{vdd}}
-
-Vref ref_src 0 PWL({reference_pwl(int(stop / period) + 1, period, corner.vdd)})
+    return f"""Vref ref_src 0 PWL({reference})
 Rref ref_src ref_a 100
 Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
 Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
@@ -263,7 +253,22 @@ Cref_b ref_b 0 1f
 Xpll vdd 0 ref clk_out fb early late {band} range1 range0 icp3 icp2 icp1 icp0 m3 m2 m1 m0
 + vdd cp_en clamp hold osc_en div_rst_n pfd_rst buf_en vctrl pll
 Cload clk_out 0 10f
+"""
 
+
+def start_deck(corner, top, controls_file, stop, vctrl):
+    """The core as pll.sp wires it, with the loop's reference and the logic's outputs from a file through the
+    loop's own bridges."""
+    period = 1 / REFERENCE_HZ
+    digital = " ".join(f"d_{name}" for name in START_BITS)
+    nodes = " ".join(START_BITS)
+    return f"""goulockringpll start run, the core with the logic's outputs from a file
+{corner.includes()}.include {top}
+.param vt_sigma=0
+Vdd vdd 0 {{vdd}}
+Vbench vbench 0 {{vdd}}
+
+{core_lines(reference_pwl(int(stop / period) + 1, period, corner.vdd))}
 * The controls step through the loop's dac bridges, since a PWL source on div_rst_n stalls at the
 * release with the loop's step.
 Actrl [{digital}] controls
@@ -540,7 +545,6 @@ def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step, de
                             + [f"reg_wdata{i}" for i in range(8)])
     bridges_out = " ".join(f"d_{name}" for name in OUTPUT_BITS)
     nodes_out = " ".join(OUTPUT_BITS)
-    band = " ".join(f"band{i}" for i in reversed(range(6)))
     saved = " ".join(SAVED)
     return f"""goulockringpll closed loop, transistors with pll_ctrl in d_cosim
 {corner.includes()}.include {top}
@@ -551,18 +555,7 @@ Vdd vdd 0 {{vdd}}
 Vbench vbench 0 {{vdd}}
 
 * reference with real edges through a source resistance and two inverters
-Vref ref_src 0 PWL({reference_pwl(cycles + 2, period, vdd, delay, delayed_edge)})
-Rref ref_src ref_a 100
-Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
-Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
-Nref2p ref ref_b vbench vbench pmos_lvt l=20n nfin=4
-Nref2n ref ref_b 0 0 nmos_lvt l=20n nfin=4
-Cref_b ref_b 0 1f
-
-Xpll vdd 0 ref clk_out fb early late {band} range1 range0 icp3 icp2 icp1 icp0 m3 m2 m1 m0
-+ vdd cp_en clamp hold osc_en div_rst_n pfd_rst buf_en vctrl pll
-Cload clk_out 0 10f
-
+{core_lines(reference_pwl(cycles + 2, period, vdd, delay, delayed_edge))}
 * control logic
 Ain [ref fb early late] [d_ref_clk d_fb_clk d_early d_late] sense
 .model sense adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12)
