@@ -41,3 +41,8 @@ timestep: setup cosim
 .PHONY: datasheet-table
 datasheet-table:
 	$(PYTHON) scripts/datasheet_table.py $(VALUES) --run "$(RUN)"
+
+# one transistor wake from standby at tt, written to doc/wake_run.rst (about 20 minutes of CPU)
+.PHONY: wake-run
+wake-run: setup cosim
+	$(PYTHON) scripts/wake_run.py --corner tt

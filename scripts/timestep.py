@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Ring, pump offset and 20-cycle loop runs at maximum steps of 1 to 5 ps, written to doc/timestep.rst."""
-import os
 import re
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,33 +44,7 @@ RING_CASES = {
 def corner_files(label, folder):
     """Header and cell netlist of a corner, written as signoff writes them for a bench."""
     name, overrides = CORNERS[label]
-    limits = tomllib.loads((ROOT / "signoff" / "pll.limits.toml").read_text())
-    rows = [row for row in limits["corner"] if row["name"] == name]
-    if len(rows) != 1:
-        raise SimulationError(f"corner {name} is not in the limits")
-    row = rows[0]
-    params = dict(row["params"])
-    unknown = set(overrides) - set(params)
-    if unknown:
-        raise SimulationError("unknown corner parameters " + ", ".join(sorted(unknown)))
-    params.update(overrides)
-    if not os.environ.get("PDK_ROOT"):
-        raise SimulationError("PDK_ROOT is not set")
-    models = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice" / f"7nm_{row['process'].upper()}.pm"
-    if not models.is_file():
-        raise SimulationError(f"missing {models}")
-
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    lines = [f"* {label}", f".include {models}", ".option seed=1", f".temp {row['temp']}",
-             f".param vdd={row['vdd']}"] + [f".param {key}={value}" for key, value in params.items()]
-    header.write_text("\n".join(lines) + "\n")
-
-    config = tomllib.loads((ROOT / "signoff" / "pll.toml").read_text())
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / cell["schematic"]).read_text() + "\n" for cell in config["cell"]))
-    return Corner(name=label, vdd=float(row["vdd"]), temp=float(row["temp"]), header=header,
-                  netlist=netlist, workdir=folder, root=ROOT)
+    return Corner.from_limits(ROOT, name, overrides, folder, label=label)
 
 
 # decks

@@ -58,6 +58,43 @@ class Corner:
     def includes(self):
         return f".include {self.header}\n.include {self.netlist}\n"
 
+    @classmethod
+    def from_limits(cls, root, name, overrides, folder, label=None):
+        """A corner of the locked limits with some of its parameters moved, written as signoff writes one
+        for a bench: a header with the kit's models and the corner's parameters, and the listed cells."""
+        import tomllib
+
+        root, folder = Path(root), Path(folder)
+        limits = tomllib.loads((root / "signoff" / "pll.limits.toml").read_text())
+        rows = [row for row in limits["corner"] if row["name"] == name]
+        if len(rows) != 1:
+            raise SimulationError(f"corner {name} is not in the limits")
+        row = rows[0]
+        params = dict(row["params"])
+        moved = dict(overrides)
+        vdd = float(moved.pop("vdd", row["vdd"]))
+        temp = float(moved.pop("temp", row["temp"]))
+        unknown = set(moved) - set(params)
+        if unknown:
+            raise SimulationError("unknown corner parameters " + ", ".join(sorted(unknown)))
+        params.update(moved)
+        if not os.environ.get("PDK_ROOT"):
+            raise SimulationError("PDK_ROOT is not set")
+        models = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "ngspice" / f"7nm_{row['process'].upper()}.pm"
+        if not models.is_file():
+            raise SimulationError(f"missing {models}")
+
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        lines = [f"* {label or name}", f".include {models}", ".option seed=1", f".temp {temp:g}",
+                 f".param vdd={vdd:g}"] + [f".param {key}={value}" for key, value in params.items()]
+        header.write_text("\n".join(lines) + "\n")
+        config = tomllib.loads((root / "signoff" / "pll.toml").read_text())
+        netlist = folder / "cells.spice"
+        netlist.write_text("".join((root / cell["schematic"]).read_text() + "\n" for cell in config["cell"]))
+        return cls(name=label or name, vdd=vdd, temp=temp, header=header, netlist=netlist, workdir=folder,
+                   root=root)
+
 
 def figures(log_text):
     """Every 'name = number' line of a log, the last value of each name."""
