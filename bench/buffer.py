@@ -123,13 +123,21 @@ def duty_extremes(duties):
     return {"min": values[low], "min_seed": low, "max": values[high], "max_seed": high}
 
 
-def fastest_edge(time_s, voltage, start, stop):
-    """Steepest slope (V/s, either sign) between start and stop."""
+def slowest_edge(time_s, voltage, level, start, stop):
+    """Smallest slope magnitude (V/s) at a crossing of level, rising or falling, between start and stop."""
     time_s, voltage = measure._waveform(time_s, voltage, "voltage")
-    inside = (time_s >= start) & (time_s <= stop)
-    if np.count_nonzero(inside) < 2:
+    level = measure._finite(level, "level")
+    inside = np.flatnonzero((time_s >= start) & (time_s <= stop))
+    if inside.size < 2:
         raise measure.MeasureError(f"fewer than two samples from {start:.4e} to {stop:.4e} s")
-    return float(np.max(np.abs(np.diff(voltage[inside]) / np.diff(time_s[inside]))))
+    time_s, voltage = time_s[inside], voltage[inside]
+    above = voltage >= level
+    crossing = np.flatnonzero(above[1:] != above[:-1])
+    rising = above[crossing + 1]
+    if not (rising.any() and (~rising).any()):
+        raise measure.MeasureError("the window lacks a rising or a falling crossing")
+    slopes = np.abs(np.diff(voltage)[crossing] / np.diff(time_s)[crossing])
+    return float(np.min(slopes))
 
 
 # decks
@@ -192,14 +200,14 @@ def record_ring(corner, blocks):
 
 
 def seed_figures(table, vdd, period):
-    """Settled output duty, its last window step, the input's duty and the first stage's fastest edge."""
+    """Settled output duty, its last window step, the input's duty and the first stage's slowest edge."""
     level = vdd / 2
     windows = duty_windows(table["time"], table["v(out)"], level, period, SETTLE_CYCLES, WINDOW_CYCLES, WINDOWS)
     duty, step = settled_duty(windows)
     # the input must keep the ring's period for the whole run, or the repeat of the record failed
     input_duty = duty_windows(table["time"], table["v(in)"], level, period, SETTLE_CYCLES, WINDOW_CYCLES,
                               WINDOWS)[-1]
-    slew = fastest_edge(table["time"], table["v(xbuf.y)"], SETTLE_CYCLES * period, table["time"][-1])
+    slew = slowest_edge(table["time"], table["v(xbuf.y)"], level, SETTLE_CYCLES * period, table["time"][-1])
     return {"duty": duty, "step": step, "input_duty": input_duty, "slew": slew}
 
 
@@ -238,7 +246,7 @@ def main():
     print(f"settle_cycles = {SETTLE_CYCLES}")
     steps = [nominal["step"]] + [run["step"] for run in runs.values()]
     print(f"settle_step_max_pct = {max(abs(step) for step in steps):.4f}")
-    print(f"first_stage_slew_min_mv_ps = {min(run['slew'] for run in runs.values()) * 1e-9:.2f}")
+    print(f"first_stage_edge_min_mv_ps = {min(run['slew'] for run in runs.values()) * 1e-9:.2f}")
     print(f"duty_min_seed = {extremes['min_seed']}")
     print(f"duty_max_seed = {extremes['max_seed']}")
     print(f"duty_min_pct = {extremes['min']:.3f}")

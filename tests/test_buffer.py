@@ -185,20 +185,41 @@ def test_duty_extremes_refuse_missing_or_garbled_duties(duties):
 
 # first stage edge
 
-@pytest.mark.parametrize("sign", [1, -1])
-def test_fastest_edge_of_a_known_ramp(sign):
-    time_s = np.arange(0, 100 * PS, PS)
-    # 30 mV/ps over 10 ps, 5 mV/ps elsewhere
-    slope = np.where((time_s > 40 * PS) & (time_s <= 50 * PS), 30e9, 5e9)
-    voltage = sign * np.concatenate(([0.0], np.cumsum(slope[1:] * PS)))
-    assert buffer.fastest_edge(time_s, voltage, 0, 100 * PS) == pytest.approx(30e9, rel=1e-9)
-    assert buffer.fastest_edge(time_s, voltage, 60 * PS, 100 * PS) == pytest.approx(5e9, rel=1e-9)
+def ramps(rise_rate, fall_rate, cycles=4):
+    """Triangle-like wave between 0 and VDD with the given rising and falling rates (V/s)."""
+    time_s, voltage, now = [0.0], [0.0], 0.0
+    for _ in range(cycles):
+        for rate, target in ((rise_rate, VDD), (fall_rate, 0.0)):
+            now += VDD / rate
+            time_s.append(now)
+            voltage.append(target)
+            now += 50 * PS
+            time_s.append(now)
+            voltage.append(target)
+    fine = np.arange(0, now, 0.5 * PS)
+    return fine, np.interp(fine, time_s, voltage)
 
 
-def test_fastest_edge_refuses_an_empty_window():
-    time_s = np.arange(0, 100 * PS, PS)
+@pytest.mark.parametrize("rise_rate, fall_rate", [(30e9, 60e9), (60e9, 30e9)])
+def test_slowest_edge_in_both_orders(rise_rate, fall_rate):
+    time_s, voltage = ramps(rise_rate, fall_rate)
+    assert buffer.slowest_edge(time_s, voltage, VDD / 2, 0, time_s[-1]) == pytest.approx(30e9, rel=1e-6)
+
+
+def test_slowest_edge_of_a_factor_two():
+    time_s, voltage = ramps(15e9, 30e9)
+    assert buffer.slowest_edge(time_s, voltage, VDD / 2, 0, time_s[-1]) == pytest.approx(15e9, rel=1e-6)
+
+
+def test_slowest_edge_refuses_an_empty_window_or_a_single_edge():
+    time_s, voltage = ramps(30e9, 30e9)
     with pytest.raises(measure.MeasureError):
-        buffer.fastest_edge(time_s, np.zeros_like(time_s), 200 * PS, 300 * PS)
+        buffer.slowest_edge(time_s, voltage, VDD / 2, 2 * time_s[-1], 3 * time_s[-1])
+    with pytest.raises(measure.MeasureError):
+        buffer.slowest_edge(time_s, np.full_like(time_s, VDD), VDD / 2, 0, time_s[-1])
+    rising_only = time_s < VDD / 30e9 + 10 * PS
+    with pytest.raises(measure.MeasureError):
+        buffer.slowest_edge(time_s[rising_only], voltage[rising_only], VDD / 2, 0, time_s[-1])
 
 
 # one seed's figures
@@ -216,7 +237,7 @@ def test_seed_figures_of_a_settled_run():
     assert figures["duty"] == pytest.approx(48.5, abs=1e-3)
     assert figures["input_duty"] == pytest.approx(47.0, abs=1e-3)
     assert figures["step"] == pytest.approx(0.0, abs=1e-3)
-    assert figures["slew"] == pytest.approx(VDD / 20e-12, rel=0.06)
+    assert figures["slew"] == pytest.approx(VDD / 20e-12, rel=1e-3)
 
 
 def test_seed_figures_fail_on_an_unsettled_run():
