@@ -17,9 +17,9 @@ from pllbench.spice import Corner, SimulationError, finished, run_deck  # noqa: 
 SEEDS = range(1, 21)
 SIGMA = 0.015
 
-# The ring is recorded once at the preset and its waveform is played into 20 buffer-only runs, one a seed.
-# The cut spans whole ring cycles from the block run's first counted rise, so the tiles join on a rising
-# crossing of vdd/2.
+# The ring runs once at the preset and its recorded output drives 20 short buffer-only runs, one a seed,
+# which costs far less than a ring run for every seed. The record spans whole cycles from the block run's
+# first counted rise, and the PWL repeats it, so the copies join on a rising crossing of vdd/2.
 RECORD_FIRST_RISE = loop.RING_FIRST_RISE
 RECORD_CYCLES = loop.RING_LAST_RISE - loop.RING_FIRST_RISE
 
@@ -57,7 +57,7 @@ def whole_cycles(time_s, voltage, level, first_rise, cycles):
     if rises.size < last_rise:
         raise measure.MeasureError(f"{rises.size} rising crossings, the cut needs {last_rise}")
     start, stop = rises[first_rise - 1], rises[last_rise - 1]
-    # a sample within a femtosecond of a crossing would print as a second point at the same time
+    # samples at the crossings themselves would repeat a time in the PWL
     inside = (time_s > start + 1e-15) & (time_s < stop - 1e-15)
     cut_time = np.concatenate(([start], time_s[inside], [stop])) - start
     cut_voltage = np.concatenate(([level], voltage[inside], [level]))
@@ -153,6 +153,7 @@ def record_deck(corner, blocks, stop):
 
 
 def pwl_text(time_s, voltage, per_line=8):
+    """PWL points, per_line to a continuation line."""
     points = [f"{t:.9e} {v:.6f}" for t, v in zip(time_s, voltage)]
     lines = [" ".join(points[k:k + per_line]) for k in range(0, len(points), per_line)]
     return "\n+ ".join(lines)
