@@ -20,7 +20,9 @@ PERIOD = standby.PERIOD
 WORK = ROOT / "build" / "wake"
 DOCUMENT = ROOT / "doc" / "wake_run.rst"
 
-# reference cycles spent in standby, and run after sleep falls
+# reference cycles the loop runs before sleep, long enough to settle after its start as in the loop bench
+# (the criterion held by compared edge 135 at ss), then cycles in standby and after sleep falls
+AWAKE_RUN_CYCLES = 150
 STANDBY_CYCLES = 12
 AFTER_CYCLES = 40
 
@@ -85,7 +87,7 @@ def wake(corner):
     blocks = loop.block_figures(corner)
     writes = loop.register_writes(blocks["range_code"], blocks["band_code"])
     enable_s = (2.5 + len(writes) - 1 + standby.BIAS_WAIT_CYCLES) * PERIOD
-    sleep_s = enable_s + (10 + standby.RUN_CYCLES) * PERIOD
+    sleep_s = enable_s + (10 + AWAKE_RUN_CYCLES) * PERIOD
     wake_s = sleep_s + (4 + STANDBY_CYCLES) * PERIOD
     stop = wake_s + AFTER_CYCLES * PERIOD
     stimulus = corner.workdir / "registers.txt"
@@ -136,8 +138,9 @@ def document(corner, found):
         "",
         f"The whole core with pll_ctrl in d_cosim at {corner.name} ({corner.vdd:g} V, {corner.temp:g} °C) is "
         "brought up at 5 GHz at the codes that",
-        "the logic sets, as the standby bench does, put into standby, and woken after "
-        f"{STANDBY_CYCLES} reference cycles. The run is",
+        f"the logic sets, as the standby bench does, left to lock for {AWAKE_RUN_CYCLES} reference cycles, put "
+        "into standby, and woken",
+        f"after {STANDBY_CYCLES} reference cycles. The run is",
         f"from commit {revision()} (schematic) and took {cpu:.0f} s of CPU, block runs included.",
         "",
         "================================================  ============",
