@@ -35,3 +35,8 @@ clean:
 .PHONY: timestep
 timestep: setup cosim
 	$(PYTHON) scripts/timestep.py
+
+# pll_ctrl through the stock OpenROAD flow for ASAP7 and STA at both corners, in build/flow (about 5 minutes)
+.PHONY: flow
+flow: setup
+	$(PYTHON) bench/flow.py
