@@ -6,8 +6,8 @@ set io_delay [expr {$ref_period * 0.2}]
 
 create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 
-# fb_clk at 2 GHz: the ring's fastest code at tt (range 3, band 0) runs 18 GHz, divided by N = 12,
-# and the rest covers ff
+# fb_clk at 2 GHz: the ring's fastest code (range 3, band 0) runs 18 GHz at tt, 1.5 GHz after N = 12,
+# and we keep a third more for ff, where that code has not been run
 create_clock -name fb_clk -period 500 [get_ports fb_clk]
 
 # request and acknowledge cross through two flops each, and the count is read only once acknowledged
