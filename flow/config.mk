@@ -19,8 +19,8 @@ export CORNERS = slow fast
 export SLOW_LIB_FILES = $(WC_NLDM_LIB_FILES)
 export FAST_LIB_FILES = $(BC_NLDM_LIB_FILES)
 
-# the sign-off STA adds a 5 % derate that the flow's repair does not see
-export SETUP_SLACK_MARGIN = 25
+# repair margins, because our STA of the routed design adds a 5 % derate that the repair does not see
+export SETUP_SLACK_MARGIN = 60
 export HOLD_SLACK_MARGIN = 25
 
 # floorplan
