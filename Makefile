@@ -46,3 +46,8 @@ datasheet-table:
 .PHONY: wake-run
 wake-run: setup cosim
 	$(PYTHON) scripts/wake_run.py --corner tt
+
+# pll_ctrl through the stock OpenROAD flow for ASAP7 and STA at both corners, in build/flow (about 5 minutes)
+.PHONY: flow
+flow: setup
+	$(PYTHON) bench/flow.py

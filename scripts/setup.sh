@@ -53,6 +53,10 @@ if [ -z "${PDK_ROOT:-}" ] || [ ! -f "$PDK_ROOT/asap7/models/osdi/bsimcmg.osdi" ]
   echo "setup: the ASAP7 kit is not found (PDK_ROOT must hold asap7/models/osdi/bsimcmg.osdi); no package installs it"
   exit 1
 fi
+if [ -z "${FLOW_HOME:-}" ] || [ ! -f "$FLOW_HOME/Makefile" ] || ! command -v openroad >/dev/null || ! command -v yosys >/dev/null; then
+  echo "setup: OpenROAD-flow-scripts are not found (FLOW_HOME must hold its Makefile, with openroad and yosys on PATH); no package installs them"
+  exit 1
+fi
 command -v signoff >/dev/null || { echo "setup: the sign-off command 'signoff' is not installed; no package installs it"; exit 1; }
 
 echo "setup: ready"

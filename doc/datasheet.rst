@@ -1,0 +1,125 @@
+goulockringpll datasheet
+========================
+
+goulockringpll is a clock generator for a system on chip in ASAP7 FinFETs. It is an integer-N
+charge-pump PLL that multiplies a 250 MHz reference by N = 12 to 24 (even) to give 3.0 to 6.0 GHz from a
+three-stage current-starved ring. It runs at 0.7 V ±5 % from -40 to 125 °C. Its control logic calibrates
+the ring's band and range on start-up, watches lock, and sequences a standby in which the codes stay in
+their registers and the loop filter holds its charge, so a wake is a short phase correction instead of a
+cold lock.
+
+This is a pre-layout design on the kit's predictive models. Every figure below comes from a simulation
+of the schematic (transistor netlists with stated wire loads), or from the phase-domain model built on
+block runs of that schematic, and each names its run. The jitter and the phase noise are estimates from
+simulated sensitivities and device noise, not from a noisy transient.
+
+Block diagram
+-------------
+
+::
+
+    ref ─►┌──────┐ up,upb ┌───────┐ vctrl ┌──────────────────┐ osc  ┌────────┐
+          │ pfd  │───────►│  cp   │──┬───►│ vco  band[5:0]   │──┬──►│ outbuf │─► clk_out
+    fb ──►│      │ dn,dnb │ +dump │  │    │      range[1:0]  │  │   └────────┘
+     ▲    └──────┘───────►└───────┘ ┌┴────────────┐─────────┘  ▼
+     │  early,late ─► pll_ctrl      │ lpf R C1 C2 │    ┌──────┐  ┌──────────┐
+     └──────────────────────────────│ hold clamp  │ fb◄│ divn │◄─│ div2     │
+                                    └─────────────┘    │ 6-12 │  │ TSPC     │
+    ┌──────┐ nbias vmid                                └──────┘  └──────────┘
+    │ bias │──────► cp, vco, lpf
+    └──────┘
+
+The detector compares the reference with the feedback clock and drives a current-steering pump, whose
+output is filtered by a series R and C1 with a shunt C2. The ring has a 6-bit binary band of MOS
+capacitors and a 2-bit range of starve current. A TSPC divide-by-2 and a Johnson counter of N/2 close
+the loop. The output buffer is AC coupled to the ring and drives 10 fF. A beta-multiplier bias gives the
+pump's and the ring's unit current and the filter's mid-rail level, vmid.
+
+Ports
+-----
+
+The analog core (``spice/pll.sp``, subcircuit ``pll``):
+
+==========================  =========  ==============================================================
+Port                        Direction  Function
+==========================  =========  ==============================================================
+vdd, vss                    supply     0.7 V ±5 %
+ref                         in         250 MHz reference, CMOS levels
+clk_out                     out        3.0 to 6.0 GHz output into 10 fF
+fb                          out        feedback clock (reference rate) to pll_ctrl's fb_clk
+early, late                 out        detector flags for a lead of more than about 60 to 120 ps
+band[5:0], range[1:0]       in         ring codes from pll_ctrl
+icp[3:0]                    in         pump code from pll_ctrl
+m[3:0]                      in         N/2 from pll_ctrl
+bias_en                     in         bias enable, raised before pll_ctrl's enable
+cp_en, clamp, hold          in         pump bias, filter precharge to vmid, C1's switch
+osc_en, div_rst_n, pfd_rst  in         ring enable, divider release, detector reset
+buf_en                      in         output buffer enable
+vctrl                       analog     control voltage, brought out for test
+==========================  =========  ==============================================================
+
+The control logic (``rtl/pll_ctrl.sv``) runs on ref_clk. Its inputs are ref_clk, fb_clk, rst_n, sleep,
+early, late and an 8-bit register port (reg_we, reg_addr[2:0], reg_wdata[7:0], reg_rdata[7:0]). It drives
+the core's codes and enables above, and lock, lol and cal_fail.
+
+Registers
+---------
+
+====  ========  ======================================================================================
+Addr  Register  Contents
+====  ========  ======================================================================================
+0     CTRL      bit 0 enable, bit 1 restart calibration, bit 2 manual codes
+1     NDIV      N/2, 6 to 12; other values are refused and set err; an accepted write restarts
+                calibration and loads the pump code
+2     ICP       pump code, loaded from N (8 for N = 20), writable as a trim
+3     BAND      range[7:6] and band[5:0]; writable with manual codes or while disabled
+4     STATUS    bit 0 locked, bit 1 lol (sticky), bit 2 cal_done, bit 3 cal_fail, bit 4 err
+====  ========  ======================================================================================
+
+Operating modes
+---------------
+
+Cold start
+   With bias_en high for at least the bias's start-up time (about 0.25 µs at ss), a write of NDIV and
+   then of CTRL's enable starts calibration. pll_ctrl closes the clamp and precharges C1 to vmid for 64
+   cycles, searches the range at mid-band and then the band bits from the top, counting feedback edges
+   against the reference with the detector held, and keeps the nearer of the last code and its
+   neighbour. A search takes 624 reference cycles. The ring then runs 8 cycles with the pump biased, the
+   divider is released on a rising reference edge and the detector on the next falling edge, and lock
+   rises after 64 cycles with neither early nor late.
+
+Lock
+   lol (4 flagged cycles in 16, or a 256-cycle count off by 2 or more) starts a new search, as do an
+   accepted NDIV write and CTRL's restart bit. cal_fail rises when the kept code is 4 or more counts off
+   its window, and the pump then stays off until a restart.
+
+Standby and wake
+   With sleep asserted pll_ctrl freezes the lock monitor, stops the pump, holds the detector, opens C1's
+   switch and then stops the ring, the divider and the buffer. The codes stay in their registers. A wake
+   releases the loop without a search, and lock stays low until 16 clean cycles.
+
+Manual codes
+   With CTRL's manual bit set, the band, range and pump code written to BAND and ICP are used as they
+   are, and no search runs.
+
+Characteristics
+---------------
+
+.. include:: datasheet_results.rst
+
+Plots
+-----
+
+.. image:: plots/tuning_curves.png
+
+Tuning curves of every range at its band ends and of the 5 GHz band, from the oscillator sweep
+(schematic), drawn by ``scripts/tuning_curves.py``.
+
+.. image:: plots/lock_transient_tt.png
+
+Lock transient at tt after the specification's 100 ps phase step, transistors and model, drawn by
+``doc/plots/plot_lock.py``.
+
+.. image:: plots/phase_noise_ff.png
+
+Phase noise by source at ff (model estimate), drawn by ``doc/plots/plot_phase_noise.py``.
