@@ -258,6 +258,29 @@ Buffer chain skew
    Uneven rise and fall delays of the chain into 10 fF gave 48.4 % duty at tt. Wider PMOS in the second and
    fourth stages give 50.5 %.
 
+Buffer bench on the ring's own waveform
+   The buffer bench records the ring's oscb once at the loop bench's 5 GHz preset and plays it into 20
+   buffer-only runs, one for each mismatch seed. That waveform has 46.5 to 47.7 % duty at vdd/2, and the
+   buffer without mismatch brings it to 48.4 to 49.1 %, lower than the 50.5 % that the buffer testbench's
+   inverter-driven input gave. The lowest seed gives 47.49 % at ss -40 °C, 0.49 % above duty_low, and the
+   highest 50.53 % at ss 125 °C. outbuf.sp stays as it is, because both rows are met wherever the bench
+   runs and any change to it reaches the ring's block runs, which carry the buffer on oscb.
+
+Buffer settling in the bench
+   Each buffer run starts on a rising crossing of the record. The duty then climbs by about 0.6 % with a
+   time constant near 2.7 ns at ss -40 °C, about 13 ring cycles. The bench skips 60 cycles and takes two
+   10-cycle windows, which agree within 0.005 % in every run so far, and it fails a step above 0.05 %.
+
+Ring block runs stall at -40 °C at tt and ff
+   At tt and at ff, both at -40 °C, the buffer bench stops in its first ring block run (range 10, band 32,
+   vctrl at vmid) with "timestep too small", 0.27 ns and 0.11 ns after en starts to rise, so duty_low and
+   duty_high have no figure there. The same runs complete at ss -40 °C and at 125 °C at every corner. With
+   the planted narrow PMOS in the buffer's last stage, the ring run of range 00, band 16 stalls at ff
+   125 °C instead, so even a block that only loads the ring moves the stall. Run alone, the ff case runs
+   with the output buffer or the divide-by-2 taken off the ring, and the tt case with the buffer's coupling
+   capacitor replaced by 10 ohm. This is the stall of "Step control off under the default chgtol", and it
+   was not retried at another step.
+
 Closed loop
 -----------
 
@@ -496,3 +519,25 @@ Library without a name
 Seeds in a deck
    A `.option seed=N` in a deck does not change the draw when the corner header, placed first, sets its own
    seed. Mismatch loops must set the seed where the header does.
+
+Logic flow
+----------
+
+Feedback counter short of 2 GHz at the slow corner
+   In the first flow run the kit's adder map turned fb_count's increment into a ripple of ten HAxp5 half
+   adders, and the fb_clk domain missed its 500 ps period by 105.5 ps at the slow corner before any derate
+   (fmax 1.65 GHz). The flow also handed ABC an empty clock period, because it takes the period from the
+   first `-period` in the SDC and found a Tcl variable there. The flow's configuration now gives ABC the
+   500 ps period and no adder map, so ABC builds the incrementers itself.
+
+Setup margin eaten by the derate
+   The flow repairs setup to its own margin without the 5 % derate. With a 25 ps margin the routed design
+   kept 37 ps in the flow's report but 11.7 ps in our STA at the slow corner. A 60 ps margin leaves 32.7 ps
+   with the derate, for three more cells, and hold at the fast corner goes from 28.7 to 24.0 ps.
+
+Feedback clock period and the crossings
+   fb_clk is timed at 2 GHz. The ring's fastest code (range 11, band 0) runs 18 GHz at tt, which is 1.5 GHz
+   after N = 12, and we keep a third more for ff, where that code has not been run. The two clocks are
+   asynchronous groups, because only a toggled request and its acknowledge cross, through two flops each,
+   and the count is read only once acknowledged. The release of rst_n in the fb_clk domain is untimed too.
+   This is safe because div_rst_n is low in reset, so fb_clk is stopped when rst_n rises.
