@@ -277,8 +277,8 @@ Ring block runs stall at -40 °C at tt and ff
    duty_high have no figure there. The same runs complete at ss -40 °C and at 125 °C at every corner. With
    the planted narrow PMOS in the buffer's last stage, the ring run of range 00, band 16 stalls at ff
    125 °C instead, so even a block that only loads the ring moves the stall. Run alone, the ff case runs
-   with the output buffer or the divide-by-2 taken off the ring, and the tt case with the buffer's coupling
-   capacitor replaced by 10 ohm. This is the stall of "Step control off under the default chgtol", and it
+   once both the output buffer and the divide-by-2 are taken off the ring, and the tt case once the buffer
+   is taken off or its coupling capacitor replaced by 10 ohm. This is the stall of "Step control off under the default chgtol", and it
    was not retried at another step.
 
 Closed loop
