@@ -260,6 +260,19 @@ The `logic` bench (`bench/logic.py`) runs 34 cocotb cases under Icarus, closed a
 test that fails on any unknown output after reset. Each search is replayed through `model/sequence.py` with
 the RTL's own counts, and the trials, kept codes, cal_fail and cycle count must match.
 
+### Logic flow
+
+`flow/run.sh` takes `rtl/pll_ctrl.sv` through the kit's stock OpenROAD flow for ASAP7 (OpenROAD-flow-scripts
+in `$FLOW_HOME`) into `build/flow`, synthesised at the slow (WC) corner, and then times the routed design at
+the slow and fast corners with a 5 % derate (`flow/sta.tcl`). ref_clk is constrained at 250 MHz and fb_clk
+at 2 GHz, the fastest feedback clock the logic can see, and the two are asynchronous groups because only a
+synchronised request and acknowledge cross. The `flow` bench (`bench/flow.py`, `make flow`) runs it and
+fails on a missing or unread report. In its run at commit 0cf9534 (routed logic) the design routed with 0
+violations, with a worst setup slack of 0.033 ns at the slow corner and a worst hold slack of 0.024 ns at
+the fast corner, both with the derate. The logic is 1094 cells (no fill or tap cells) on 137.7 µm² and
+draws 0.077 mW at the slow corner and 0.127 mW at the fast corner at 250 MHz (OpenSTA's default switching
+activity). The flow takes about 4.5 minutes of wall time and 245 s of CPU on one thread.
+
 ## Set-up
 
 Two commands do all the set-up on a fresh machine. Run the closed loop at the typical corner (block runs,
@@ -273,9 +286,10 @@ Run the tests (measurements, the model, the logic's cocotb cases):
 
 Both start with `make setup` (`scripts/setup.sh`), which `.ci/run` calls too. It installs each missing tool
 (ngspice, Verilator, Icarus Verilog, make, g++, patch) from Debian's packages with apt-get, and NumPy, SciPy,
-python-control, Matplotlib, cocotb 2.1.0 and pytest with pip when they can't be imported. Two things that the
-project needs come from no package, and setup stops with a plain message when either is missing: the ASAP7
-kit under `$PDK_ROOT`, and the sign-off command `signoff`. The figures here were made with ngspice 45 and
+python-control, Matplotlib, cocotb 2.1.0 and pytest with pip when they can't be imported. Three things that
+the project needs come from no package, and setup stops with a plain message when one is missing: the
+ASAP7 kit under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with openroad and yosys, and the
+sign-off command `signoff`. The figures here were made with ngspice 45 and
 Verilator 5.046, and d_cosim with a Verilator library needs an ngspice that has `vlnggen`.
 
 `signoff run` judges every row of the specification at every corner, and only a last line of SIGNOFF PASS is
@@ -307,6 +321,7 @@ C1's floating bottom plate follows vctrl down and turns the hold switch on below
 | `model/` | the phase-domain model and the calibration sequence that the logic follows |
 | `scripts/` | `setup.sh`, the set-up of tools and packages, and `timestep.py` (make timestep) |
 | `rtl/` | `pll_ctrl` and its co-simulation wrapper and build |
+| `flow/` | the logic's OpenROAD flow script, its configuration, SDC and STA script |
 | `tests/` | pytest tests and the cocotb benches, with inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the locked limits, the sign-off configuration and the pending list |
 | `doc/` | design review and design notes |
