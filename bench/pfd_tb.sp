@@ -43,8 +43,11 @@ Cw_fb fb 0 {1f*wire_scale}
 
 .nodeset v(late)=0 v(early)=0 v(xpfd.late_b)={vdd} v(xpfd.early_b)={vdd}
 .tran 1p 62n
-* aligned third cycle gives the reset pulse
+* aligned third cycle gives the reset pulse, and the chain from the later of up and dn to rint
 .meas tran reset_s trig v(up) val={vdd/2} rise=3 targ v(up) val={vdd/2} fall=3
+.meas tran up_rise_s when v(up)={vdd/2} rise=3
+.meas tran dn_rise_s when v(dn)={vdd/2} rise=3
+.meas tran rint_rise_s when v(xpfd.rint)={vdd/2} rise=3
 .meas tran overlap_dn_s trig v(dn) val={vdd/2} rise=3 targ v(dn) val={vdd/2} fall=3
 .meas tran flag_delay_s trig v(ref) val={vdd/2} rise=3 targ v(xpfd.ref_delay) val={vdd/2} rise=3
 .meas tran upb_lag_s trig v(up) val={vdd/2} rise=3 targ v(upb) val={vdd/2} fall=3
@@ -72,6 +75,7 @@ Cw_fb fb 0 {1f*wire_scale}
 
 * figures in ps
 .meas tran reset_pulse_ps param='reset_s*1e12'
+.meas tran reset_chain_ps param='(rint_rise_s-max(up_rise_s,dn_rise_s))*1e12'
 .meas tran flag_delay_ps param='flag_delay_s*1e12'
 .meas tran upb_lag_ps param='upb_lag_s*1e12'
 .meas tran up_minus_dn_ps_aligned param='(up_width_aligned-dn_width_aligned)*1e12'

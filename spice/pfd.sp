@@ -17,9 +17,11 @@ Nuyn2 uy_m ux vss vss nmos_lvt l=20n nfin=2
 Nuykp uy up vdd vdd pmos_rvt l=20n nfin=1
 Nuykn uy up vss vss nmos_rvt l=20n nfin=1
 
-* up outputs
-Nuop up uy vdd vdd pmos_lvt l=20n nfin=4
+* up outputs, a NOR of uy and rint, so that rint ends the pulse in one stage and not through ux and uy
+Nuop1 up_m rint vdd vdd pmos_lvt l=20n nfin=8
+Nuop2 up uy up_m vdd pmos_lvt l=20n nfin=8
 Nuon up uy vss vss nmos_lvt l=20n nfin=4
+Nuor up rint vss vss nmos_lvt l=20n nfin=6
 Nubp upb up vdd vdd pmos_lvt l=20n nfin=4
 Nubn upb up vss vss nmos_lvt l=20n nfin=3
 
@@ -39,19 +41,25 @@ Ndykp dy dn vdd vdd pmos_rvt l=20n nfin=1
 Ndykn dy dn vss vss nmos_rvt l=20n nfin=1
 
 * down outputs
-Ndop dn dy vdd vdd pmos_lvt l=20n nfin=4
+Ndop1 dn_m rint vdd vdd pmos_lvt l=20n nfin=8
+Ndop2 dn dy dn_m vdd pmos_lvt l=20n nfin=8
 Ndon dn dy vss vss nmos_lvt l=20n nfin=4
+Ndor dn rint vss vss nmos_lvt l=20n nfin=6
 Ndbp dnb dn vdd vdd pmos_lvt l=20n nfin=4
 Ndbn dnb dn vss vss nmos_lvt l=20n nfin=3
 
-* reset, nand and one inverter
-* A longer inverter chain would push the reset pulse past 50 ps at the slow corner.
+* reset, nand and three inverters, 34 ps from up and dn to rint at ss 125 C and 43 ps of pulse there
+* The last inverter drives the output NORs as well as the flip-flops, so the chain tapers from 1 to 6 fins.
 Nrnp1 rnand up vdd vdd pmos_lvt l=20n nfin=1
 Nrnp2 rnand dn vdd vdd pmos_lvt l=20n nfin=1
 Nrnn1 rnand up rnand_m vss nmos_lvt l=20n nfin=2
 Nrnn2 rnand_m dn vss vss nmos_lvt l=20n nfin=2
-Nrip rint rnand vdd vdd pmos_lvt l=20n nfin=2
-Nrin rint rnand vss vss nmos_lvt l=20n nfin=2
+Nr1p reset1 rnand vdd vdd pmos_lvt l=20n nfin=1
+Nr1n reset1 rnand vss vss nmos_lvt l=20n nfin=1
+Nr2p reset2 reset1 vdd vdd pmos_lvt l=20n nfin=2
+Nr2n reset2 reset1 vss vss nmos_lvt l=20n nfin=2
+Nrip rint reset2 vdd vdd pmos_lvt l=20n nfin=6
+Nrin rint reset2 vss vss nmos_lvt l=20n nfin=6
 
 * late flag, a latch written in a short window that opens about 70 ps after ref rises
 * The latch keeps up and not dn as they stand when the window closes, so only fb later than about 100 ps sets it.
@@ -115,6 +123,10 @@ Cw_dy_m dy_m vss {0.15f*wire_scale}
 Cw_rnand rnand vss {0.15f*wire_scale}
 Cw_rnand_m rnand_m vss {0.15f*wire_scale}
 Cw_rint rint vss {0.15f*wire_scale}
+Cw_reset1 reset1 vss {0.15f*wire_scale}
+Cw_reset2 reset2 vss {0.15f*wire_scale}
+Cw_up_m up_m vss {0.15f*wire_scale}
+Cw_dn_m dn_m vss {0.15f*wire_scale}
 Cw_ref_slow ref_slow vss {0.15f*wire_scale}
 Cw_ref_delay ref_delay vss {0.15f*wire_scale}
 Cw_ref_close ref_close vss {0.15f*wire_scale}
