@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 import loop  # noqa: E402
 from pllbench import measure  # noqa: E402
 from pllbench.pumpfigures import (edge_cycle, gain_segments, lock_point, offset_label, spur_dbc,  # noqa: E402
-                                  worst_by_magnitude, worst_highest)
+                                  window_charge, worst_by_magnitude, worst_highest)
 from pllbench.spice import Corner, SimulationError, finished, run_deck  # noqa: E402
 
 REFERENCE_HZ = loop.REFERENCE_HZ
@@ -27,11 +27,12 @@ GAIN_OFFSETS_PS = (-20, -10, -5, -2, 0, 2, 5, 10, 20)
 EDGE_S = 0.3e-9
 PULSE_END_S = EDGE_S + 0.45e-9
 STOP_S = PULSE_END_S + 0.5e-9
-# The one-edge run's nominal offset must match the loop bench's offset run within the larger of these. That
-# run's meas integ reads about 1 % less charge than a trapezoid over the same points or a capacitor in place
-# of the source (tt), so the two do not agree exactly.
-OFFSET_AGREEMENT_S = 0.1e-12
-OFFSET_AGREEMENT_SHARE = 0.03
+# The one-edge run's nominal offset must match the settled cycles of the loop bench's offset run, from
+# 4.5 ns to 12.5 ns of that deck, within the larger of these.
+SETTLED_FROM_S = 4.5e-9
+SETTLED_CYCLES = 2
+OFFSET_AGREEMENT_S = 0.05e-12
+OFFSET_AGREEMENT_SHARE = 0.01
 # below this the aligned run is too close to lock for a slope, so the second run moves by it
 MINIMUM_STEP_S = 2e-12
 
@@ -92,6 +93,29 @@ def locked_run(corner, seed, sigma, blocks, aligned=None):
     return lock
 
 
+def settled_run(corner, blocks):
+    """The loop bench's offset deck, nominal, with its current written out.
+
+    Its meas integ does not follow the waveform: at ss it moved by 0.001 % where a trapezoid over the same
+    points moved by 2.4 % with a change of the detector. The check takes the trapezoid, and the meas figure
+    is printed beside it.
+    """
+    text = loop.pump_offset_deck(corner, 1, 0.0, blocks["range_code"], blocks["icp_code"], blocks["vctrl_v"])
+    text = replace_once(text, "meas tran charge integ i(vout) from=4.5n to=12.5n\n",
+                        "meas tran charge integ i(vout) from=4.5n to=12.5n\n"
+                        "set wr_singlescale\nset wr_vecnames\nwrdata settled.txt i(vout)\n")
+    workdir = corner.workdir / "settled"
+    result, _ = run_deck(text, workdir, "settled")
+    finished(result, 12.6e-9)
+    if "charge" not in result:
+        raise SimulationError("settled run: no charge measured")
+    table = measure.read_table(workdir / "settled.txt")
+    charge = window_charge(table["time"], table["i(vout)"], SETTLED_FROM_S,
+                           SETTLED_FROM_S + SETTLED_CYCLES * PERIOD_S)
+    return {"charge": charge / SETTLED_CYCLES, "meas_charge": result["charge"] / SETTLED_CYCLES,
+            "cpu_s": result["_cpu_s"]}
+
+
 def filter_deck(corner, vctrl):
     return f"""filter impedance at the reference frequency
 {corner.includes()}.param vt_sigma=0
@@ -135,8 +159,7 @@ def main():
     gain_offsets = [offset * 1e-12 for offset in GAIN_OFFSETS_PS]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         # the loop bench's own offset run, nominal only, to check the one-edge runs against
-        check = pool.submit(loop.pump_offsets, corner, blocks["range_code"], blocks["icp_code"], blocks["vctrl_v"],
-                            icp, [], workers=1)
+        check = pool.submit(settled_run, corner, blocks)
         gain = {offset: pool.submit(edge_run, corner, 1, 0.0, blocks, offset, f"gain_{offset_label(offset)}")
                 for offset in gain_offsets}
         # The pool starts jobs in order, so the aligned run is under way before this job waits for it.
@@ -145,15 +168,17 @@ def main():
         nominal = nominal.result()
         locks = {seed: future.result() for seed, future in seeds.items()}
         cycles = {offset: future.result() for offset, future in gain.items()}
-        offsets, check_cpu = check.result()
+        settled = check.result()
 
-    # one-edge runs against the loop bench's offset run
-    difference = nominal["aligned_offset"] - offsets["nominal"]
-    print(f"loop_offset_ps_nominal = {offsets['nominal'] * 1e12:.3f}")
+    # one-edge runs against the settled cycles of the loop bench's offset run
+    settled_offset = -settled["charge"] / icp
+    difference = nominal["aligned_offset"] - settled_offset
+    print(f"loop_offset_ps_nominal = {-settled['meas_charge'] / icp * 1e12:.3f}")
+    print(f"settled_offset_ps_nominal = {settled_offset * 1e12:.3f}")
     print(f"aligned_offset_ps_nominal = {nominal['aligned_offset'] * 1e12:.3f}")
-    if abs(difference) > max(OFFSET_AGREEMENT_S, OFFSET_AGREEMENT_SHARE * abs(offsets["nominal"])):
-        raise SimulationError(f"the one-edge run's offset is {difference * 1e12:.3f} ps off the loop bench's "
-                              f"offset run")
+    if abs(difference) > max(OFFSET_AGREEMENT_S, OFFSET_AGREEMENT_SHARE * abs(settled_offset)):
+        raise SimulationError(f"the one-edge run's offset is {difference * 1e12:.3f} ps off the settled cycles "
+                              f"of the loop bench's offset run")
 
     # gain around zero offset
     segments, dead_zone = gain_segments(list(cycles), [cycle["charge"] for cycle in cycles.values()], icp)
@@ -188,8 +213,8 @@ def main():
     runs_cpu = (sum(lock["cpu_s"] for lock in locks.values()) + nominal["cpu_s"]
                 + sum(cycle["cpu_s"] for offset, cycle in cycles.items() if offset != 0.0))
     print(f"edge_runs_cpu_s = {runs_cpu:.1f}")
-    print(f"offset_check_cpu_s = {check_cpu:.1f}")
-    print(f"pump_cpu_s = {sum(blocks['runs'].cpu_s.values()) + filter_cpu + runs_cpu + check_cpu:.1f}")
+    print(f"settled_run_cpu_s = {settled['cpu_s']:.1f}")
+    print(f"pump_cpu_s = {sum(blocks['runs'].cpu_s.values()) + filter_cpu + runs_cpu + settled['cpu_s']:.1f}")
 
 
 if __name__ == "__main__":

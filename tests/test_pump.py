@@ -6,7 +6,7 @@ import pytest
 
 import pump
 from pllbench.measure import MeasureError
-from pllbench.pumpfigures import (edge_cycle, gain_segments, lock_point, offset_label, spur_dbc,
+from pllbench.pumpfigures import (edge_cycle, gain_segments, lock_point, offset_label, spur_dbc, window_charge,
                                   worst_by_magnitude, worst_highest)
 
 VDD = 0.7
@@ -108,6 +108,21 @@ def test_current_of_the_wrong_length_fails():
     time_s, current, up, dn = run([])
     with pytest.raises(MeasureError, match="samples"):
         edge_cycle(time_s, current[:-3], up, dn, VDD, EDGE, PERIOD, PULSE_END)
+
+
+# charge over a window
+
+def test_window_charge_of_two_pulses_with_ringing():
+    time_s, current, _, _ = run([(EDGE + 20e-12, 10e-12, 30 * UA), (EDGE + 0.2e-9, 10e-12, -10 * UA)], step=1e-12)
+    ringing = current + 3 * UA * np.where(np.arange(time_s.size) % 2 == 0, 1.0, -1.0)
+    assert window_charge(time_s, ringing, 0.2e-9, 1.0e-9) == pytest.approx(0.2e-15, rel=0.02)
+    assert window_charge(time_s, ringing, 0.4e-9, 1.0e-9) == pytest.approx(-0.1e-15, rel=0.04)
+
+
+def test_window_beyond_the_run_fails():
+    time_s, current, _, _ = run([])
+    with pytest.raises(MeasureError, match="does not cover"):
+        window_charge(time_s, current, 0.2e-9, 2e-9)
 
 
 # lock point

@@ -67,6 +67,23 @@ def edge_cycle(time, current, up, dn, vdd, edge, period, pulse_end):
     return {"charge": charge, "fundamental": complex(fundamental), "leakage": leakage}
 
 
+def window_charge(time, current, start, stop):
+    """Charge of the current from start to stop, by the trapezoid over the run's own points.
+
+    Trapezoidal integration leaves a current ringing from step to step at a held node, and a trapezoid
+    over the run's points adds that ringing up to nothing.
+    """
+    time, current = _waveform(time, current, "current")
+    start = _finite(start, "start")
+    stop = _finite(stop, "stop")
+    if not time[0] <= start < stop <= time[-1]:
+        raise MeasureError(f"the run from {time[0]:.3e} to {time[-1]:.3e} s does not cover {start:.3e} to {stop:.3e} s")
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 2:
+        raise MeasureError("fewer than 2 samples in the window")
+    return _integral(time[inside], current[inside])
+
+
 def lock_point(offset_b, charge_0, charge_b, fundamental_0, fundamental_b, icp):
     """Offset of zero net charge and the current's fundamental there, from runs at offsets 0 and offset_b.
 
