@@ -180,6 +180,9 @@ def main():
         raise SimulationError(f"the one-edge run's offset is {difference * 1e12:.3f} ps off the settled cycles "
                               f"of the loop bench's offset run")
 
+    # reset pulse, the width of up with aligned edges
+    print(f"reset_pulse_ps = {cycles[0.0]['up_width'] * 1e12:.2f}")
+
     # gain around zero offset
     segments, dead_zone = gain_segments(list(cycles), [cycle["charge"] for cycle in cycles.values()], icp)
     for offset, cycle in sorted(cycles.items()):

@@ -43,6 +43,14 @@ def test_up_pulse_gives_its_charge_and_fundamental():
     assert figures["leakage"] == pytest.approx(0.0, abs=1e-15)
 
 
+def test_switch_widths_are_not_swapped():
+    time_s, current, up, _ = run([], width=40e-12)
+    _, _, _, dn = run([], dn_at=EDGE + 25e-12, width=25e-12)
+    figures = edge_cycle(time_s, current, up, dn, VDD, EDGE, PERIOD, PULSE_END)
+    assert figures["up_width"] == pytest.approx(40e-12, abs=1e-12)
+    assert figures["dn_width"] == pytest.approx(25e-12, abs=1e-12)
+
+
 def test_down_pulse_gives_negative_charge():
     figures = cycle([(EDGE + 20e-12, 10e-12, -30 * UA)])
     assert figures["charge"] == pytest.approx(-0.3e-15, rel=0.01)

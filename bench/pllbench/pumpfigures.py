@@ -45,12 +45,17 @@ def edge_cycle(time, current, up, dn, vdd, edge, period, pulse_end):
         raise MeasureError("the leakage window after the pulse has fewer than 20 samples")
 
     # both switches pulse once and are off before the edge and through the leakage window
+    widths = {}
     for name, level in (("up", numpy.asarray(up, float)), ("dn", numpy.asarray(dn, float))):
         rises = crossings(time, level, vdd / 2, "rise", hysteresis=0.1 * vdd)
+        falls = crossings(time, level, vdd / 2, "fall", hysteresis=0.1 * vdd)
         if rises.size != 1 or not start < rises[0] < pulse_end:
             raise MeasureError(f"{name} rises {rises.size} times, not once inside the pulse window")
         if level[time <= start].max() > 0.1 * vdd or level[leak_window].max() > 0.1 * vdd:
             raise MeasureError(f"{name} is not low before the edge and after the pulse")
+        if falls.size != 1 or not rises[0] < falls[0] < pulse_end:
+            raise MeasureError(f"{name} falls {falls.size} times, not once after its rise")
+        widths[name] = float(falls[0] - rises[0])
 
     pulse = (time >= start) & (time <= pulse_end)
     leak_time, leak_current = time[leak_window], current[leak_window]
@@ -64,7 +69,8 @@ def edge_cycle(time, current, up, dn, vdd, edge, period, pulse_end):
     # the leakage over the rest of the cycle, integrated in closed form
     rest = (numpy.exp(-1j * omega * (pulse_end - edge)) - numpy.exp(-1j * omega * (start + period - edge))) / (1j * omega)
     fundamental = 2 / period * (inside + leakage * rest)
-    return {"charge": charge, "fundamental": complex(fundamental), "leakage": leakage}
+    return {"charge": charge, "fundamental": complex(fundamental), "leakage": leakage,
+            "up_width": widths["up"], "dn_width": widths["dn"]}
 
 
 def window_charge(time, current, start, stop):
