@@ -1,4 +1,4 @@
-cp bench: pulsed up and down currents, aligned net charge, disabled leakage
+cp bench: pulsed up and down currents, aligned net charge, disabled leakage at 125 C
 .param vt_sigma=0
 .options method=trap rshunt=1e13
 .param vmid={vdd/2}
@@ -112,8 +112,14 @@ foreach code 8 15
   end
 end
 
-* disabled pump; the operating point takes the idle controls at time zero
+* disabled pump at 125 C, the standby case, at the logic's code 8 and range 01; the operating point
+* takes the idle controls at time zero
 alter ven dc=0
+alter vicp2 dc=0
+alter vicp1 dc=0
+alter vicp0 dc=0
+alter vr1 dc=0
+option temp=125
 foreach point 1 2 3
   op
   let supply = v(vdd)

@@ -24,9 +24,9 @@ Nnsink1 nsink nsink nsink_m vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss
 Nnsink2 nsink_m nsink vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
 Nnsinkoff nsink enb vss vss nmos_lvt l=20n nfin=1
 
-* enable inverter
-Nenp enb en vdd vdd pmos_lvt l=20n nfin=1
-Nenn enb en vss vss nmos_lvt l=20n nfin=1
+* enable inverter, 2 fins for the break gate and the park
+Nenp enb en vdd vdd pmos_lvt l=20n nfin=2
+Nenn enb en vss vss nmos_lvt l=20n nfin=2
 
 * sink units, binary groups of repeated unit stacks
 Nsk0a1 sk0 nsink sk0a vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
@@ -74,10 +74,25 @@ Nsrc1 psum pgate src_m vdd pmos_lvt l=20n nfin=30 delvtrand={vt_sigma*agauss(0,1
 Nsrc2 src_m pgate vdd vdd pmos_lvt l=20n nfin=30 delvtrand={vt_sigma*agauss(0,1,1)}
 
 * steering switches
-Nupon psum upb vctrl vdd pmos_lvt l=20n nfin=8
-Nupoff psum up dump vdd pmos_lvt l=20n nfin=8
+Nupon psum upb upmid vdd pmos_lvt l=20n nfin=8
+Nupoff psum up upoff vdd pmos_lvt l=20n nfin=8
 Ndnon vctrl dn nsum vss nmos_lvt l=20n nfin=4
 Ndnoff dump dnb nsum vss nmos_lvt l=20n nfin=4
+
+* standby parks: psum to vss and nsum to vdd, so that both output switches see their source at vctrl
+* and a reverse gate bias of vctrl or vdd-vctrl. An off switch at Vgs = 0 leaked 15 to 20 nA into
+* vctrl at 125 C; reversed it leaks about 10 pA at mid-rail and under 0.3 nA at the window ends.
+* rvt and 1 fin, because in lock they leak onto psum and nsum and need only hold nanoamperes off.
+Npsum_park psum enb vss vss nmos_rvt l=20n nfin=1
+Nnsum_park nsum en vdd vdd pmos_rvt l=20n nfin=1
+
+* dump-leg break, open with en low, so that the parks don't short through the on dump switches
+Nbreak_n upoff en dump vss nmos_lvt l=20n nfin=32
+Nbreak_p upoff enb dump vdd pmos_lvt l=20n nfin=32
+* The same gate, always on, in the up leg to vctrl keeps psum at one level in both legs. Without it the
+* aligned offset rose by 1.1 ps at code 8 (cp testbench, tt), and 32 fins hold that to 0.3 ps.
+Nmatch_n upmid vdd vctrl vss nmos_lvt l=20n nfin=32
+Nmatch_p upmid vss vctrl vdd pmos_lvt l=20n nfin=32
 
 * balancing amplifier, holds dump at vctrl by trimming the source array
 * Both input pairs are needed because neither alone covers 0.2 V to vdd-0.2 V at 0.665 V.
@@ -138,6 +153,8 @@ Cw_nsum nsum vss {0.15f*wire_scale}
 Cw_psum psum vss {0.15f*wire_scale}
 Cw_src_m src_m vss {0.15f*wire_scale}
 Cw_dump dump vss {0.15f*wire_scale}
+Cw_upmid upmid vss {0.15f*wire_scale}
+Cw_upoff upoff vss {0.15f*wire_scale}
 Cw_pgate pgate vss {0.15f*wire_scale}
 Cw_pgate_m pgate_m vss {0.15f*wire_scale}
 Cw_ntail ntail vss {0.15f*wire_scale}
