@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Standby power of the whole core: python3 bench/standby.py, run by signoff at one corner."""
+"""Standby power of the whole core and the droop of C1: python3 bench/standby.py, run by signoff at one corner."""
 import sys
 import time
 from pathlib import Path
@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
 from pllbench import measure  # noqa: E402
+from pllbench.droop import run_droop  # noqa: E402
 from pllbench.spice import Corner, SimulationError, finished, run_deck  # noqa: E402
 
 PERIOD = 1 / loop.REFERENCE_HZ
@@ -275,6 +276,18 @@ def main():
     blocks = loop.block_figures(corner)
     blocks_cpu = sum(blocks["runs"].cpu_s.values())
 
+    # The droop runs at 125 C at every corner, where leakage is worst, from the corner's own preset.
+    droop = run_droop(corner, blocks["range_code"], blocks["icp_code"], blocks["vctrl_v"])
+    print(f"droop_temperature_c = {droop['temperature_c']:.0f}")
+    print(f"droop_vctrl_before_v = {droop['vctrl_before_v']:.5f}")
+    print(f"droop_c1_mv = {droop['droop_c1_mv']:.4f}")
+    print(f"droop_vctrl_floating_mv = {droop['droop_vctrl_floating_mv']:.4f}")
+    print(f"droop_vctrl_mv = {droop['droop_vctrl_mv']:.4f}")
+    print(f"charge_lost_fc = {droop['charge_lost_fc']:.3f}")
+    print(f"droop_plate_mv = {droop['plate_mv']:.4f}")
+    print(f"droop_dump_offset_mv = {droop['dump_offset_mv']:.3f}")
+    print(f"droop_cpu_s = {droop['cpu_s']:.1f}")
+
     table, result, writes_done, sleep_s = run_into_standby(corner, blocks)
     figures = standby_figures(table, corner.vdd, writes_done, sleep_s)
     awake, settled = figures["awake"], figures["settled"]
@@ -296,7 +309,7 @@ def main():
     print(f"criterion_difference_pct = {100 * settled['difference']:.4f}")
     print(f"power_uw = {settled['power'] * 1e6:.4f}")
     print(f"standby_cpu_s = {result['_cpu_s']:.1f}")
-    print(f"cpu_s = {blocks_cpu + result['_cpu_s']:.1f}")
+    print(f"cpu_s = {blocks_cpu + droop['cpu_s'] + result['_cpu_s']:.1f}")
     print(f"wall_s = {time.monotonic() - wall:.1f}")
 
 

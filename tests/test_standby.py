@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import standby
-from pllbench import measure
+from pllbench import droop, measure
 from pllbench.spice import Corner, SimulationError
 
 VDD = 0.7
@@ -321,3 +321,118 @@ def test_settled_power_takes_the_floor_at_a_low_level():
 def test_settled_power_refuses_a_floor_that_is_not_positive():
     with pytest.raises(measure.MeasureError):
         standby.settled_power([1.0, 1.0, 1.0], 0.01, 0.0)
+
+
+# droop of C1 and vctrl
+
+C1 = 9e-12
+C2 = 0.5625e-12
+
+
+def droop_table(c1_loss, vctrl_loss, release_loss, times, before=0.33, plate=-0.2e-3):
+    """C1 and vctrl at before, C1 losing c1_loss and vctrl vctrl_loss over standby, vctrl release_loss low at
+    the release with C1 back on it."""
+    time_s = np.linspace(0, times["stop"], 200001)
+    floating = (time_s >= times["sleep"]) & (time_s < times["wake"])
+    fraction = np.clip((time_s - times["sleep"]) / (times["wake"] - times["sleep"]), 0, 1)
+    bottom = np.where(floating, plate * fraction, 0.0)
+    vctrl = before - vctrl_loss * fraction
+    vctrl = np.where(time_s >= times["wake"], before - release_loss, vctrl)
+    top = np.where(time_s >= times["wake"], before - release_loss, before - c1_loss * fraction + bottom)
+    return {"time": time_s, "v(vctrl)": vctrl, "v(xlpf.c1top)": top, "v(xlpf.c1bot)": bottom,
+            "v(xcp.dump)": vctrl + 1e-3}
+
+
+def test_droop_figures_of_a_known_loss():
+    times = droop.timeline()
+    table = droop_table(2e-3, 5e-3, 2.2e-3, times)
+    figures = droop.droop_figures(table, C1, C2, times)
+    assert figures["droop_c1_mv"] == pytest.approx(2.0, abs=0.01)
+    assert figures["droop_vctrl_floating_mv"] == pytest.approx(5.0, abs=0.01)
+    assert figures["droop_vctrl_mv"] == pytest.approx(2.2, abs=1e-6)
+    assert figures["charge_lost_fc"] == pytest.approx((C1 + C2) * 2.2e-3 * 1e15, rel=1e-6)
+    assert figures["plate_mv"] == pytest.approx(-0.2, abs=0.001)
+    assert figures["dump_offset_mv"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("loss", [1e-3, -1e-3])
+def test_droop_figures_keep_the_sign_of_the_loss(loss):
+    times = droop.timeline()
+    figures = droop.droop_figures(droop_table(loss, loss, loss, times), C1, C2, times)
+    assert np.sign(figures["droop_c1_mv"]) == np.sign(loss)
+    assert np.sign(figures["droop_vctrl_mv"]) == np.sign(loss)
+    assert np.sign(figures["charge_lost_fc"]) == np.sign(loss)
+
+
+def test_droop_figures_take_c1_across_its_plates():
+    # the plate falls 1 mV with the top, so C1 itself keeps its charge
+    times = droop.timeline()
+    table = droop_table(0.0, 0.0, 0.0, times, plate=-1e-3)
+    figures = droop.droop_figures(table, C1, C2, times)
+    assert figures["droop_c1_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_droop_figures_refuse_a_missing_vector_or_a_short_run():
+    times = droop.timeline()
+    table = droop_table(1e-3, 1e-3, 1e-3, times)
+    del table["v(xlpf.c1bot)"]
+    with pytest.raises(measure.MeasureError):
+        droop.droop_figures(table, C1, C2, times)
+    table = droop_table(1e-3, 1e-3, 1e-3, times)
+    short = {name: values[table["time"] < times["wake"]] for name, values in table.items()}
+    with pytest.raises(measure.MeasureError):
+        droop.droop_figures(short, C1, C2, times)
+
+
+@pytest.mark.parametrize("c1", [0.0, -9e-12, float("nan")])
+def test_droop_figures_refuse_a_bad_capacitance(c1):
+    times = droop.timeline()
+    with pytest.raises(measure.MeasureError):
+        droop.droop_figures(droop_table(1e-3, 1e-3, 1e-3, times), c1, C2, times)
+
+
+def test_droop_figures_refuse_times_out_of_order():
+    times = droop.timeline()
+    table = droop_table(1e-3, 1e-3, 1e-3, times)
+    swapped = dict(times, sleep=times["wake"], wake=times["sleep"])
+    with pytest.raises(measure.MeasureError):
+        droop.droop_figures(table, C1, C2, swapped)
+
+
+def test_droop_deck_floats_c1_for_20_us_without_a_shunt(tmp_path):
+    times = droop.timeline()
+    deck = droop.droop_deck(tmp_path / "header.spice", tmp_path / "cells.spice", VDD, 1, 8, 0.33, times)
+    lowered = deck.lower()
+    assert "rshunt" not in lowered
+    assert " uic" not in lowered
+    assert ".ic v(vctrl)=0.330000 v(xlpf.c1top)=0.330000" in lowered
+    assert times["wake"] - times["sleep"] == pytest.approx(20e-6)
+    assert times["release"] - times["wake"] == pytest.approx(8.5 * PERIOD)
+    # hold rises and cp_en falls on the park edge, and both return on the wake edge
+    def level(name, when):
+        line = next(line for line in deck.splitlines() if line.startswith(name))
+        values = [float(word) for word in line[line.index("(") + 1:line.index(")")].split()]
+        return np.interp(when, values[0::2], values[1::2])
+
+    inside = [times["sleep"] + 1e-9, times["wake"] - 1e-9]
+    outside = [times["sleep"] - 1e-9, times["wake"] + 1e-9]
+    assert level("Vhold", inside) == pytest.approx([VDD, VDD])
+    assert level("Vhold", outside) == pytest.approx([0, 0])
+    assert level("Vcp_en", inside) == pytest.approx([0, 0])
+    assert level("Vcp_en", outside) == pytest.approx([VDD, VDD])
+    # code 8 and range 01
+    assert f"Vicp3 icp3 0 {VDD}" in deck and "Vicp0 icp0 0 0" in deck
+    assert f"Vrange0 range0 0 {VDD}" in deck and "Vrange1 range1 0 0" in deck
+
+
+def test_hot_header_replaces_the_temperature(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.include models.pm\n.option seed=1\n.temp 25\n.param vdd=0.7\n")
+    corner = Corner(name="tt", vdd=VDD, temp=25.0, header=header, netlist=tmp_path / "cells.spice",
+                    workdir=tmp_path, root=Path("."))
+    text = droop.hot_header(corner, tmp_path / "droop").read_text()
+    assert ".temp 125" in text and ".temp 25" not in text
+    assert ".param vdd=0.7" in text
+    header.write_text("* tt\n.include models.pm\n")
+    with pytest.raises(SimulationError):
+        droop.hot_header(corner, tmp_path / "droop")

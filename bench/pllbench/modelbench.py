@@ -9,10 +9,11 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model import coldlock, filterfit, isf, noise, sequence, transfer  # noqa: E402
+from model import coldlock, filterfit, isf, noise, relock, sequence, transfer  # noqa: E402
 from model.timeloop import LoopParameters  # noqa: E402
 
 from . import measure  # noqa: E402
+from .droop import run_droop  # noqa: E402
 from .pumpcodes import logic_pump_code  # noqa: E402
 from .spice import SimulationError, finished, run_deck  # noqa: E402
 
@@ -641,9 +642,12 @@ def run(corner, blocks):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with ThreadPoolExecutor(max_workers=2) as pool:
         transients = pool.submit(ring_transients, corner, blocks)
+        # the droop runs at 125 C whatever the corner, as the relock row is judged there
         quick = pool.submit(lambda: (filter_values(corner), bias_noise(corner), bias_start(corner),
-                                     pump_on_time(corner, blocks)))
-        filter_run, bias_run, start_run, on_run = quick.result()
+                                     pump_on_time(corner, blocks),
+                                     run_droop(corner, blocks["range_code"], blocks["icp_code"], blocks["vctrl_v"],
+                                               corner.workdir / "model" / "droop")))
+        filter_run, bias_run, start_run, on_run, droop_run = quick.result()
         runs = transients.result()
     still, kicked = runs["ring_still"], runs["ring_kicked"]
     phases, h, reference_edges = ring_isf(still, kicked, corner.vdd)
@@ -667,6 +671,7 @@ def run(corner, blocks):
     jitter = {name: noise.jitter_s(offsets, values, F0_HZ) for name, values in rows.items()}
     total = noise.jitter_s(offsets, sum(rows.values()), F0_HZ)
     lock = coldlock.cold_lock(parameters, blocks["calibration"], start_run["bias_s"])
+    wake = relock.relock(parameters, droop_run["droop_c1_release_mv"] * 1e-3, droop_run["droop_vctrl_mv"] * 1e-3)
 
     figures = {
         "bandwidth_mhz": transfer.bandwidth_hz(parameters) / 1e6,
@@ -693,6 +698,14 @@ def run(corner, blocks):
         "cold_lock_us": lock.total_s * 1e6,
         "bias_start_ns": start_run["bias_s"] * 1e9,
         "precharge_ns": start_run["precharge_s"] * 1e9,
+        "relock_ns": wake.total_s * 1e9,
+        "relock_cycles": wake.cycles,
+        "relock_start_error_ps": wake.start_error_s * 1e12,
+        "droop_c1_mv": droop_run["droop_c1_mv"],
+        "droop_vctrl_mv": droop_run["droop_vctrl_mv"],
+        "droop_charge_lost_fc": droop_run["charge_lost_fc"],
+        "droop_temperature_c": droop_run["temperature_c"],
+        "droop_cpu_s": droop_run["cpu_s"],
         "calibration_cycles": lock.calibration_cycles,
         "acquisition_cycles": lock.acquisition_cycles,
         "model_kvco_ghz_per_v": parameters.kvco_hz_per_v / 1e9,
