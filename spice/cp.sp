@@ -80,9 +80,9 @@ Ndnon vctrl dn nsum vss nmos_lvt l=20n nfin=4
 Ndnoff dump dnb nsum vss nmos_lvt l=20n nfin=4
 
 * standby parks: psum to vss and nsum to vdd, so that both output switches see their source at vctrl
-* and a reverse gate bias of vctrl or vdd-vctrl. An off switch at Vgs = 0 leaked 15 to 20 nA into
-* vctrl at 125 C; reversed it leaks about 10 pA at mid-rail and under 0.3 nA at the window ends.
-* rvt and 1 fin, because in lock they leak onto psum and nsum and need only hold nanoamperes off.
+* and a reverse gate bias of vctrl or vdd-vctrl. With Vgs = 0 the off switches leaked 15 to 20 nA into
+* vctrl at 125 C. Reversed, the pump leaks about 30 pA at mid-rail and under 0.3 nA at the window ends.
+* The parks are rvt and 1 fin, because in lock they leak onto psum and nsum and only hold nanoamperes.
 Npsum_park psum enb vss vss nmos_rvt l=20n nfin=1
 Nnsum_park nsum en vdd vdd pmos_rvt l=20n nfin=1
 
@@ -90,7 +90,7 @@ Nnsum_park nsum en vdd vdd pmos_rvt l=20n nfin=1
 Nbreak_n upoff en dump vss nmos_lvt l=20n nfin=32
 Nbreak_p upoff enb dump vdd pmos_lvt l=20n nfin=32
 * The same gate, always on, in the up leg to vctrl keeps psum at one level in both legs. Without it the
-* aligned offset rose by 1.1 ps at code 8 (cp testbench, tt), and 32 fins hold that to 0.3 ps.
+* aligned offset at code 8 rose by 1.1 ps (cp testbench, tt), and with 32 fins it rises by 0.3 ps.
 Nmatch_n upmid vdd vctrl vss nmos_lvt l=20n nfin=32
 Nmatch_p upmid vss vctrl vdd pmos_lvt l=20n nfin=32
 
