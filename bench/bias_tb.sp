@@ -60,5 +60,8 @@ let nbias_error = abs(v(nbias)-nbias_final)/nbias_final
 meas tran t_nbias_last when nbias_error=0.01 cross=last
 let t_nbias_settle_ns = (t_nbias_last-20.02e-9)*1e9
 print t_nbias_settle_ns
+
+* batch mode would run the transient a second time after the control block
+quit
 .endc
 .end
