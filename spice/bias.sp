@@ -92,13 +92,20 @@ Rdiv_top div_top vref {250k*res_scale}
 Rdiv_bottom vref div_bottom {250k*res_scale}
 Ndiv_bottom_sw div_bottom en vss vss nmos_lvt l=20n nfin=4
 
-* vmid follower, one stage; about 55 uA of tail slews C1 in under 100 ns
-Ntail1 tail tail_bias tail_mid vss nmos_lvt l=20n nfin=28
-Ntail2 tail_mid tail_bias vss vss nmos_lvt l=20n nfin=28
-Nin_ref ota_mirror vref tail vss nmos_lvt l=20n nfin=16
-Nin_fb vmid vmid tail vss nmos_lvt l=20n nfin=16
-Nload_diode ota_mirror ota_mirror vdd vdd pmos_lvt l=20n nfin=8
-Nload_out vmid ota_mirror vdd vdd pmos_lvt l=20n nfin=8
+* vmid follower, about 45 uA of tail
+Ntail1 tail tail_bias tail_mid vss nmos_lvt l=20n nfin=24
+Ntail2 tail_mid tail_bias vss vss nmos_lvt l=20n nfin=24
+* The output side is three times the reference side, so that the mirror sources three times the tail
+* into C1 while vmid is low. Every branch stacks an slvt device on the drain side of an lvt one, which
+* keeps the lvt device saturated, so the 100 mV between ota_mirror and vmid at 125 C leaves little offset.
+Nin_ref1 ota_mirror vref ref_mid vss nmos_slvt l=20n nfin=64
+Nin_ref2 ref_mid vref tail vss nmos_lvt l=20n nfin=32
+Nin_fb1 vmid vmid fb_mid vss nmos_slvt l=20n nfin=192
+Nin_fb2 fb_mid vmid tail vss nmos_lvt l=20n nfin=96
+Nload_diode1 ota_mirror ota_mirror diode_top vdd pmos_slvt l=20n nfin=16
+Nload_diode2 diode_top ota_mirror vdd vdd pmos_lvt l=20n nfin=8
+Nload_out1 vmid ota_mirror out_top vdd pmos_slvt l=20n nfin=48
+Nload_out2 out_top ota_mirror vdd vdd pmos_lvt l=20n nfin=24
 Noff_mirror ota_mirror en vdd vdd pmos_lvt l=20n nfin=1
 
 * wire loads
@@ -138,4 +145,8 @@ Cw_div_bottom div_bottom vss {0.15f*wire_scale}
 Cw_tail tail vss {0.15f*wire_scale}
 Cw_tail_mid tail_mid vss {0.15f*wire_scale}
 Cw_ota_mirror ota_mirror vss {0.15f*wire_scale}
+Cw_ref_mid ref_mid vss {0.15f*wire_scale}
+Cw_fb_mid fb_mid vss {0.15f*wire_scale}
+Cw_diode_top diode_top vss {0.15f*wire_scale}
+Cw_out_top out_top vss {0.15f*wire_scale}
 .ends bias
