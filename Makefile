@@ -35,3 +35,13 @@ clean:
 .PHONY: timestep
 timestep: setup cosim
 	$(PYTHON) scripts/timestep.py
+
+# every range and band of the ring at both window ends, one corner after another (about an hour of CPU
+# a corner), recorded in doc/osc_sweep.csv; OSC_SWEEP_FLAGS takes --temp or --wire-scale
+.PHONY: osc-sweep tuning-curves
+OSC_CORNERS ?= tt ss ff
+osc-sweep: setup
+	$(PYTHON) scripts/osc_sweep.py $(OSC_CORNERS) $(OSC_SWEEP_FLAGS)
+
+tuning-curves: setup
+	$(PYTHON) scripts/tuning_curves.py
