@@ -114,12 +114,43 @@ def write_record(rows, condition):
     RECORD.write_text("\n".join(lines) + "\n")
 
 
+def summary():
+    """Range ends at vmid, least overlap of each range and the failed runs of every sweep in the record."""
+    records = oscillator.read_sweep(RECORD)
+    for condition in oscillator.sweep_conditions(records):
+        vdd = oscillator.corner_row(condition[0], ROOT)["vdd"]
+        vmid = round(vdd / 2, 6)
+        rows = [record for record in records if (record["corner"], record["temp"], record["wire_scale"]) == condition]
+        label = f"{condition[0]} {condition[1]:g} C wire_scale {condition[2]:g}"
+        for range_code, band in ((0, oscillator.BANDS - 1), (oscillator.RANGES - 1, 0)):
+            for record in rows:
+                if (record["range"], record["band"], record["vctrl_v"]) == (range_code, band, vmid):
+                    f_text = "failed" if record["f_hz"] is None else f"{record['f_hz'] / 1e9:.4f} GHz"
+                    print(f"{label}: range {range_code:02b} band {band} at vmid {f_text}")
+                    break
+        found = oscillator.sweep_overlaps(records, condition, vdd)
+        for range_code in range(oscillator.RANGES):
+            ranked = sorted((value, band) for (code, band), value in found.items() if code == range_code)
+            text = ", ".join(f"{band}-{band + 1} {value:.1f} %" for value, band in ranked[:4])
+            print(f"{label}: range {range_code:02b}, {len(ranked)} pairs, least {text}")
+        for record in rows:
+            if record["failure"]:
+                print(f"{label}: range {record['range']:02b} band {record['band']} vctrl {record['vctrl_v']:.4f} V "
+                      f"failed: {record['failure']}")
+        cpu = sum(record["cpu_s"] or 0.0 for record in rows)
+        print(f"{label}: {len(rows)} rows, {cpu:.0f} s of CPU")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="*", default=["tt", "ss", "ff"])
     parser.add_argument("--temp", type=float, help="temperature in place of the corner's own")
     parser.add_argument("--wire-scale", type=float, help="wire_scale in place of the corner's own")
+    parser.add_argument("--summary", action="store_true", help="print the record's figures and run nothing")
     options = parser.parse_args()
+    if options.summary:
+        summary()
+        return 0
 
     failed = 0
     for name in options.corners:
@@ -136,6 +167,7 @@ def main():
         failed += len(stalls)
         print(f"{label}: {len(rows)} rows, {len(stalls)} failed, {cpu:.0f} s of CPU, "
               f"{time.time() - wall:.0f} s of wall time", file=sys.stderr)
+    summary()
     return 1 if failed else 0
 
 

@@ -42,7 +42,7 @@ def main():
     vdd = oscillator.corner_row(condition[0], ROOT)["vdd"]
     low, high = oscillator.window_ends(vdd)
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(8.0, 4.4), dpi=100)
     for range_code in range(oscillator.RANGES):
         for band, style in ((0, "-"), (oscillator.BANDS - 1, "--")):
             vctrl, f_ghz = curve(records, condition, range_code, band, ("window", "curve"))
@@ -71,7 +71,7 @@ def main():
     axes.set_ylabel("ring frequency (GHz)")
     axes.set_title(f"Ring tuning at {condition[0]}, {condition[1]:g} °C", fontsize=9)
     axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=6, ncol=2, loc="upper left")
+    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5))
     figure.tight_layout()
     figure.savefig(PLOT, dpi=100)
     print(f"{PLOT.name}: {PLOT.stat().st_size / 1024:.0f} kB")

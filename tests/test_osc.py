@@ -1,0 +1,190 @@
+"""Band overlap, range ends and the sweep record, on frequencies with known answers."""
+import math
+from pathlib import Path
+
+import pytest
+
+import osc
+from pllbench import oscillator
+from pllbench.measure import MeasureError
+
+GHZ = 1e9
+VDD = 0.7
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def ring(range_code, band, vctrl):
+    """A made-up ring: 8 % tuning across the window, bands 4 % apart, ranges 40 % apart."""
+    return 3 * GHZ * (1 + 0.4 * range_code) * (1 + 0.27 * (vctrl - 0.35)) / (1 + 0.04 * band)
+
+
+# one pair
+
+def test_pair_overlap_known_answer():
+    # step 0.3 GHz at both ends, overlap 5.3 - 5.0 = 0.3 GHz
+    assert oscillator.pair_overlap(5.0 * GHZ, 5.6 * GHZ, 4.7 * GHZ, 5.3 * GHZ) == pytest.approx(100.0)
+    # both bands tune 0.36 GHz, so they overlap by 0.06 GHz of the same step
+    assert oscillator.pair_overlap(5.0 * GHZ, 5.36 * GHZ, 4.7 * GHZ, 5.06 * GHZ) == pytest.approx(20.0)
+
+
+def test_pair_overlap_takes_the_mean_step_of_both_ends():
+    # steps 0.2 and 0.4 GHz, overlap 0.2 GHz
+    assert oscillator.pair_overlap(5.0 * GHZ, 5.6 * GHZ, 4.8 * GHZ, 5.2 * GHZ) == pytest.approx(200 / 3)
+
+
+def test_pair_overlap_is_negative_for_a_gap():
+    assert oscillator.pair_overlap(5.0 * GHZ, 5.24 * GHZ, 4.7 * GHZ, 4.94 * GHZ) == pytest.approx(-20.0)
+
+
+def test_pair_overlap_fails_with_the_bands_swapped():
+    with pytest.raises(MeasureError, match="not slower"):
+        oscillator.pair_overlap(4.7 * GHZ, 5.3 * GHZ, 5.0 * GHZ, 5.6 * GHZ)
+
+
+def test_pair_overlap_fails_with_the_window_ends_swapped():
+    with pytest.raises(MeasureError, match="tune up"):
+        oscillator.pair_overlap(5.6 * GHZ, 5.0 * GHZ, 5.3 * GHZ, 4.7 * GHZ)
+
+
+@pytest.mark.parametrize("value", [None, "abc", math.nan, math.inf, 0.0, -5 * GHZ])
+def test_pair_overlap_fails_on_a_garbled_frequency(value):
+    with pytest.raises(MeasureError):
+        oscillator.pair_overlap(5.0 * GHZ, value, 4.7 * GHZ, 5.3 * GHZ)
+
+
+# several pairs
+
+def window(pairs):
+    low, high = oscillator.window_ends(VDD)
+    return {(range_code, code, end): ring(range_code, code, vctrl)
+            for range_code, band in pairs for code in (band, band + 1)
+            for end, vctrl in (("low", low), ("high", high))}
+
+
+def test_overlaps_of_the_made_up_ring():
+    found = oscillator.overlaps(window([(0, 31), (2, 7)]), [(0, 31), (2, 7)])
+    # tuning 8.1 % of f against a 4 % step of 1 + 0.04 b
+    for range_code, band in found:
+        fast = 1 / (1 + 0.04 * band)
+        slow = 1 / (1 + 0.04 * (band + 1))
+        expected = 100 * (slow * 1.0405 - fast * 0.9595) / ((fast - slow) * 1.0)
+        assert found[(range_code, band)] == pytest.approx(expected, rel=1e-9)
+
+
+def test_overlaps_fail_on_a_missing_run():
+    frequencies = window([(1, 15)])
+    del frequencies[(1, 16, "high")]
+    with pytest.raises(MeasureError, match="missing"):
+        oscillator.overlaps(frequencies, [(1, 15)])
+
+
+@pytest.mark.parametrize("pair", [(4, 0), (0, 63), (-1, 3)])
+def test_overlaps_fail_on_a_pair_outside_the_codes(pair):
+    with pytest.raises(MeasureError):
+        oscillator.overlaps(window([(0, 0)]), [pair])
+
+
+def test_overlaps_fail_with_no_pairs():
+    with pytest.raises(MeasureError):
+        oscillator.overlaps({}, [])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_overlap_in_both_orders(order):
+    found = {(0, 31): 45.0, (1, 15): 22.5, (3, 47): 60.0}
+    found = dict(list(found.items())[::order])
+    assert oscillator.least_overlap(found) == ((1, 15), 22.5)
+
+
+def test_least_overlap_fails_when_empty():
+    with pytest.raises(MeasureError):
+        oscillator.least_overlap({})
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_pairs_of_each_range_in_both_orders(order):
+    found = {(0, 1): 30.0, (0, 31): 10.0, (0, 15): 20.0, (2, 7): 5.0, (2, 8): 50.0}
+    found = dict(list(found.items())[::order])
+    assert oscillator.worst_pairs(found, 2) == [(0, 15), (0, 31), (2, 7), (2, 8)]
+
+
+# the bench's figures
+
+def test_osc_figures_of_the_made_up_ring():
+    frequencies = {job: ring(*job) for job in osc.ring_jobs(VDD)}
+    figures = osc.osc_figures(frequencies, VDD)
+    assert figures["f_low_ghz"] == pytest.approx(3 / (1 + 0.04 * 63))
+    assert figures["f_high_ghz"] == pytest.approx(3 * 2.2)
+    # the made-up ring's share grows with the band code, so the least is the lowest pair judged
+    least = min(osc.PAIRS, key=lambda pair: pair[1])
+    assert (figures["overlap_range"], figures["overlap_band"])[1] == least[1]
+    assert figures["overlap_pct"] == pytest.approx(min(value for name, value in figures.items()
+                                                       if name.startswith("overlap_range") and
+                                                       name.endswith("_pct")))
+
+
+def test_osc_figures_keep_low_and_high_apart():
+    frequencies = {job: ring(*job) for job in osc.ring_jobs(VDD)}
+    vmid = VDD / 2
+    frequencies[(*osc.LOW_END, vmid)], frequencies[(*osc.HIGH_END, vmid)] = (
+        frequencies[(*osc.HIGH_END, vmid)], frequencies[(*osc.LOW_END, vmid)])
+    figures = osc.osc_figures(frequencies, VDD)
+    assert figures["f_low_ghz"] == pytest.approx(6.6)
+
+
+def test_osc_figures_fail_without_a_range_end():
+    frequencies = {job: ring(*job) for job in osc.ring_jobs(VDD)}
+    del frequencies[(*osc.HIGH_END, VDD / 2)]
+    with pytest.raises(MeasureError, match="range end"):
+        osc.osc_figures(frequencies, VDD)
+
+
+def test_ring_jobs_run_each_code_once():
+    jobs = osc.ring_jobs(VDD, [(0, 31), (0, 32)])
+    assert len(jobs) == len(set(jobs)) == 2 + 3 * 2
+
+
+# the sweep record
+
+RECORD_HEADER = ("# generated by scripts/osc_sweep.py (make osc-sweep)\n"
+                 "corner,temp,wire_scale,range,band,vctrl_v,role,f_ghz,cpu_s,failure\n")
+
+
+def test_read_sweep_known_rows(tmp_path):
+    path = tmp_path / "sweep.csv"
+    path.write_text(RECORD_HEADER + "tt,25,1,01,32,0.200000,window,4.812345,7.1,\n"
+                    "tt,25,1,01,1,0.500000,window,,3.2,stalled at 1.298 ns\n")
+    first, second = oscillator.read_sweep(path)
+    assert (first["range"], first["band"], first["f_hz"]) == (1, 32, pytest.approx(4.812345e9))
+    assert second["f_hz"] is None and second["failure"] == "stalled at 1.298 ns"
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "corner,temp,wire_scale,range,band,vctrl_v,role,f_ghz,cpu_s,failure\ntt,25,1,01,32,0.2,window,4.8,7.1,\n",
+    RECORD_HEADER,
+    RECORD_HEADER + "tt,25,1,01,32,0.2,window,four,7.1,\n",
+    RECORD_HEADER + "tt,25,1,01,32,0.2,window,,7.1,\n",
+    RECORD_HEADER + "tt,25,1,01,32,0.2,window,4.8,7.1,stalled\n",
+    RECORD_HEADER + "tt,25,1,01,32,0.2,guess,4.8,7.1,\n",
+    RECORD_HEADER + "tt,25,1,01,32,0.2,window,-4.8,7.1,\n",
+])
+def test_read_sweep_fails_on_a_garbled_record(tmp_path, text):
+    path = tmp_path / "sweep.csv"
+    path.write_text(text)
+    with pytest.raises(MeasureError):
+        oscillator.read_sweep(path)
+
+
+def test_read_sweep_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        oscillator.read_sweep(tmp_path / "none.csv")
+
+
+def test_bench_pairs_are_the_least_of_the_record():
+    records = oscillator.read_sweep(ROOT / "doc" / "osc_sweep.csv")
+    chosen = set()
+    for condition in oscillator.sweep_conditions(records):
+        vdd = oscillator.corner_row(condition[0], ROOT)["vdd"]
+        chosen.update(oscillator.worst_pairs(oscillator.sweep_overlaps(records, condition, vdd), 1))
+    assert chosen <= set(osc.PAIRS)
