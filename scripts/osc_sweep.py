@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 """Every range and band of the ring at both window ends, one corner at a time, into doc/osc_sweep.csv."""
 import argparse
+import csv
+import io
 import os
 import sys
 import time
@@ -33,7 +35,7 @@ def outcome(future):
     try:
         return future.result(), None
     except SimulationError as error:
-        return None, " ".join(str(error).split())[:160]
+        return None, oscillator.failure_summary(str(error))
 
 
 def sweep(corner):
@@ -105,13 +107,13 @@ def write_record(rows, condition):
             old = oscillator.read_sweep(RECORD)
         except MeasureError as error:
             raise SimulationError(f"the record can't be merged: {error}") from error
-        text = RECORD.read_text().splitlines()[2:]
+        text = list(csv.reader(io.StringIO("\n".join(RECORD.read_text().splitlines()[2:]))))
         for record, line in zip(old, text):
             if (record["corner"], record["temp"], record["wire_scale"]) != condition:
                 kept.append(line)
-    lines = [GENERATOR, ",".join(oscillator.SWEEP_COLUMNS)] + kept
-    lines += [",".join(str(value) for value in row) for row in rows]
-    RECORD.write_text("\n".join(lines) + "\n")
+    table = io.StringIO()
+    csv.writer(table, lineterminator="\n").writerows([oscillator.SWEEP_COLUMNS] + kept + rows)
+    RECORD.write_text(GENERATOR + "\n" + table.getvalue())
 
 
 def summary():
