@@ -33,9 +33,11 @@ BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL") == "1"
 # ngspice runs busy.
 PUMP_WORKERS = 2
 LOOP_STEP = "4p"
-# The ring's runs take the loop's step, so that their frequency has the loop's discretisation: at ff a
-# 4 ps step runs the ring 0.1 % slower than 1 ps (design notes).
-BLOCK_STEP = LOOP_STEP
+# The ring's block runs take 2 ps. At 4 ps, the loop's step, they stalled at ring start in 21 of 21 runs at
+# ff -40 C and in 1 to 8 % of the band sweeps, and at 2 ps in none of 84 (design notes, "Step control off
+# under the default chgtol"). The loop's 4 ps step runs the ring about 0.1 % slower, so the loop starts
+# that far below its preset and the pump pulls it in.
+BLOCK_STEP = "2p"
 # The pump's offset runs keep 1 ps: at 2 ps their charge moves by 11 % and at 4 ps they stall.
 PUMP_STEP = "1p"
 # The loop's operating point at ss -40 C fails without a shunt on every node, and 1e12 is not enough.
