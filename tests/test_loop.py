@@ -575,13 +575,14 @@ def test_write_once_replaces_whole_and_leaves_equal_text(tmp_path):
     assert sorted(entry.name for entry in tmp_path.iterdir()) == [".spiceinit"]
 
 
-def test_ring_runs_share_the_loop_step_and_pump_runs_keep_1_ps(tmp_path):
+def test_ring_runs_take_2_ps_and_pump_runs_keep_1_ps(tmp_path):
     from pllbench.spice import Corner
     header = tmp_path / "header.spice"
     header.write_text("* tt\n.option seed=1 \n.temp 25\n")
     corner = Corner("tt", 0.7, 25, header, header, tmp_path, tmp_path)
     ring = loop.vco_deck(corner, 1, 33, 0.35, 8, loop.RING_STOP_S)
-    assert f".tran 1p {loop.RING_STOP_S:.6e} 0 {loop.LOOP_STEP}\n" in ring
+    assert f".tran 1p {loop.RING_STOP_S:.6e} 0 2p\n" in ring
+    assert loop.LOOP_STEP == "4p"
     # en low at the operating point and raised at RING_START_S
     assert "Ven en_src 0 PWL(0 0 1.0000e-09 0 1.0200e-09 {vdd})" in ring
     assert loop.RING_STOP_S == pytest.approx(loop.RING_START_S + 5.2e-9)
