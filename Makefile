@@ -35,3 +35,21 @@ clean:
 .PHONY: timestep
 timestep: setup cosim
 	$(PYTHON) scripts/timestep.py
+
+# every bench at every corner with the wire loads at 1 and 2, one run at a time, then doc/wire_margins.rst
+.PHONY: wire-margins wire-margins-report
+wire-margins: setup cosim
+	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/wire_margins.py sims
+	$(PYTHON) scripts/wire_margins.py report
+
+wire-margins-report:
+	$(PYTHON) scripts/wire_margins.py report
+
+# model and standby benches at the crossings, outside CI, then doc/crossings.rst
+.PHONY: crossings crossings-report
+crossings: setup cosim
+	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py sims
+	$(PYTHON) scripts/crossings.py report
+
+crossings-report:
+	$(PYTHON) scripts/crossings.py report

@@ -1,0 +1,448 @@
+#!/usr/bin/env python3
+"""Margin of every sign-off row with the wire loads at their schematic estimate and doubled."""
+import argparse
+import csv
+import json
+import os
+import resource
+import subprocess
+import sys
+import time
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+SCALES = ("1", "2")
+VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
+
+# Rows that pass at wire_scale 1 and fail at 2, keyed by (row, corner), with the decision taken on each.
+DECISIONS = {}
+
+
+class RunError(Exception):
+    pass
+
+
+@dataclass
+class Row:
+    name: str
+    about: str
+    bench: str
+    figure: str
+    low: float | None
+    high: float | None
+    unit: str
+    stretch: bool
+    corners: list | None
+
+    def limit_text(self):
+        parts = []
+        if self.low is not None:
+            parts.append(f">= {self.low:g}")
+        if self.high is not None:
+            parts.append(f"<= {self.high:g}")
+        return " and ".join(parts) + (f" {self.unit}" if self.unit else "")
+
+    def margin(self, value):
+        margins = []
+        if self.low is not None:
+            margins.append(value - self.low)
+        if self.high is not None:
+            margins.append(self.high - value)
+        return min(margins)
+
+
+@dataclass
+class Run:
+    folder: Path
+    record: dict | None
+    values: dict
+    failure: str
+
+    @property
+    def exists(self):
+        return self.record is not None
+
+    def label(self):
+        record = self.record
+        return f"{record['bench']} {record['corner']} {record['commit']}"
+
+
+# configuration
+
+def load_config(path):
+    """Rows, benches and corner names of a sign-off configuration and the files it includes."""
+    path = Path(path)
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    specs = list(config.get("spec", []))
+    benches = list(config.get("bench", []))
+    corners = [corner["name"] for corner in config.get("corner", [])]
+    include = config.get("include")
+    if include:
+        inner_specs, inner_benches, inner_corners = load_config(ROOT / include)
+        specs = inner_specs + specs
+        benches = inner_benches + benches
+        corners = inner_corners + corners
+    return specs, benches, corners
+
+
+def rows_of(specs):
+    rows = []
+    for spec in specs:
+        bench, _, figure = spec["figure"].partition(".")
+        if spec.get("min") is None and spec.get("max") is None:
+            raise RunError(f"row {spec['name']} has no limit")
+        rows.append(Row(spec["name"], spec.get("about", ""), bench, figure, spec.get("min"), spec.get("max"),
+                        spec.get("unit", ""), bool(spec.get("stretch", False)), spec.get("corners")))
+    return rows
+
+
+def simulated_benches(benches):
+    """Benches that a corner and a wire load bear on, in the order of the configuration."""
+    return [bench["name"] for bench in benches if "no_corners" not in bench]
+
+
+# runs
+
+def git_commit():
+    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                          check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "spice", "bench",
+                              "model", "rtl", "signoff"], cwd=ROOT, capture_output=True, text=True,
+                             check=True).stdout.strip()
+    return head + ("-dirty" if changed else "")
+
+
+def run_sim(config, bench, corner, settings, out):
+    """One signoff sim into out, which then also holds run.json (commit, exit, CPU time) and sim.log."""
+    command = [os.environ.get("SIGNOFF", "signoff"), "sim", str(config), bench, "--corner", corner, "-j", "1"]
+    for name, value in settings.items():
+        command += ["--at", f"{name}={value}"]
+    command += ["--out", str(out)]
+    commit = git_commit()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    started = time.time()
+    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sys.stdout.write(result.stdout)
+    sys.stderr.write(result.stderr)
+
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    record = {"bench": bench, "corner": corner, "settings": {name: str(value) for name, value in settings.items()},
+              "commit": commit, "exit": result.returncode, "cpu_s": round(cpu, 1),
+              "wall_s": round(time.time() - started, 1), "command": " ".join(command[1:])}
+    out = ROOT / out
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "run.json").write_text(json.dumps(record, indent=1) + "\n")
+    (out / "sim.log").write_text(result.stdout + result.stderr)
+    return result.returncode
+
+
+def where_key(where, dropped):
+    """The corner and the settings of a values.csv place, less the settings that the run itself was asked for."""
+    words = where.split()
+    if not words:
+        raise RunError("empty place in values.csv")
+    kept = [word for word in words[1:] if word.partition("=")[0] not in dropped]
+    return " ".join(kept)
+
+
+def read_values(path, dropped=()):
+    """values.csv as {(row, place): (value, unit, netlist)}; anything unreadable raises RunError."""
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUE_HEADER:
+        raise RunError(f"{path}: header is not {','.join(VALUE_HEADER)}")
+    values = {}
+    for number, line in enumerate(lines[1:], start=2):
+        if not line:
+            continue
+        if len(line) != len(VALUE_HEADER):
+            raise RunError(f"{path}:{number}: {len(line)} fields")
+        row, where, text, unit, netlist = line
+        try:
+            value = float(text)
+        except ValueError:
+            raise RunError(f"{path}:{number}: value {text!r} of row {row} is not a number") from None
+        if value != value:
+            raise RunError(f"{path}:{number}: value of row {row} is nan")
+        values[(row, where_key(where, dropped))] = (value, unit, netlist)
+    return values
+
+
+def failure_text(log):
+    """The first reason a sim gives for a bench that stopped or a row left unmeasured, shortened."""
+    for line in log.splitlines():
+        for marker in ("bench failed: ", "exited with", "not measured: "):
+            if marker in line:
+                text = line.split(marker, 1)[1]
+                text = text.split("; see ")[0]
+                return text[:200].rstrip() + ("..." if len(text) > 200 else "")
+    return ""
+
+
+def read_run(folder):
+    """A run's record, its row values and the reason it stopped, if it did."""
+    folder = Path(folder)
+    if not (folder / "run.json").exists():
+        return Run(folder, None, {}, "")
+    try:
+        record = json.loads((folder / "run.json").read_text())
+        for key in ("bench", "corner", "commit", "exit", "cpu_s"):
+            record[key]
+    except (ValueError, KeyError) as error:
+        raise RunError(f"{folder / 'run.json'}: unreadable ({error})") from None
+    log = (folder / "sim.log").read_text() if (folder / "sim.log").exists() else ""
+    values_path = folder / "spec" / "values.csv"
+    dropped = tuple(record.get("settings", {}))
+    values = read_values(values_path, dropped) if values_path.exists() else {}
+    failure = failure_text(log)
+    if not values_path.exists() and not failure:
+        failure = f"the sim left no values (exit {record['exit']})"
+    return Run(folder, record, values, failure)
+
+
+def run_folder(runs, bench, corner, scale):
+    return Path(runs) / bench / corner / f"wire{scale}"
+
+
+# report
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def signed(value):
+    return f"{value:+.4g}"
+
+
+def places(row, runs):
+    """The places a row was judged at in any of its runs, at least the plain corner."""
+    found = {place for run in runs for (name, place) in run.values if name == row.name}
+    return sorted(found) or [""]
+
+
+def row_entries(row, corner, run_by_scale):
+    entries = []
+    for place in places(row, run_by_scale.values()):
+        entry = {"row": row, "corner": corner, "place": place, "figures": {}, "margins": {}}
+        for scale, run in run_by_scale.items():
+            if not run.exists:
+                entry["figures"][scale] = "not run"
+                continue
+            found = run.values.get((row.name, place))
+            if found is None:
+                entry["figures"][scale] = "missing"
+                continue
+            value, _, netlist = found
+            if netlist != "schematic":
+                raise RunError(f"{run.folder}: row {row.name} is from {netlist!r}, not the schematic")
+            entry["figures"][scale] = value
+            entry["margins"][scale] = row.margin(value)
+        entries.append(entry)
+    return entries
+
+
+def collect(config, runs, corners=None):
+    specs, benches, config_corners = load_config(config)
+    rows = rows_of(specs)
+    corners = corners or config_corners
+    simulated = simulated_benches(benches)
+    table, loaded = [], {}
+    for bench in simulated:
+        for corner in corners:
+            loaded[(bench, corner)] = {scale: read_run(run_folder(runs, bench, corner, scale)) for scale in SCALES}
+        for row in rows:
+            if row.bench == bench:
+                for corner in corners:
+                    table.extend(row_entries(row, corner, loaded[(bench, corner)]))
+    unbuilt = sorted({row.bench for row in rows} - {bench["name"] for bench in benches})
+    eventless = [bench["name"] for bench in benches if "no_corners" in bench]
+    return {"rows": rows, "table": table, "runs": loaded, "corners": corners, "simulated": simulated,
+            "unbuilt": unbuilt, "eventless": eventless}
+
+
+def cell(entry, scale):
+    figure = entry["figures"][scale]
+    return figure if isinstance(figure, str) else number(figure)
+
+
+def margin_cell(entry, scale):
+    margin = entry["margins"].get(scale)
+    return "" if margin is None else signed(margin)
+
+
+def change_cell(entry):
+    margins = entry["margins"]
+    if all(scale in margins for scale in SCALES):
+        return signed(margins[SCALES[1]] - margins[SCALES[0]])
+    return ""
+
+
+def run_cell(runs):
+    labels = {run.label() for run in runs.values() if run.exists}
+    return ", ".join(sorted(labels)) if labels else "none"
+
+
+def list_table(header, lines, widths):
+    text = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(w) for w in widths)}", ""]
+    for line in [header] + lines:
+        text.append(f"   * - {line[0]}")
+        text.extend(f"     - {item}".rstrip() for item in line[1:])
+    return text
+
+
+def lost(entry):
+    margins = entry["margins"]
+    return SCALES[0] in margins and SCALES[1] in margins and margins[SCALES[0]] >= 0 > margins[SCALES[1]]
+
+
+def render(found, generator="scripts/wire_margins.py"):
+    text = [f".. Generated by {generator}. Edit the script, not this file.", "",
+            "Wire loads doubled", "==================", ""]
+    text += [
+        "ASAP7 gives us no extraction for the analog blocks, so every net that leaves a block's own devices "
+        "carries a stated wire capacitance in the schematic, and each of those capacitors is written as a "
+        "multiple of ``wire_scale``. At 1 the loads are the schematic estimate. At 2 every wire load is "
+        "doubled, and that run stands in for the layout until there is one. Every figure below comes from "
+        "the schematic, from a ``signoff sim`` run of its bench at the corner with ``--at wire_scale=1`` "
+        "or ``2``, and names that run by bench, corner and commit.",
+        "",
+        "The margin is the distance to the limit, positive when the row is met, in the row's unit. A row "
+        "with a lower and an upper limit takes the nearer one. The change is the margin at 2 less the margin "
+        "at 1, so a negative change is margin lost to the wire load. A figure marked missing comes from a "
+        "run that exists but gave no value for the row, and \"not run\" means that the run is absent.",
+        "",
+    ]
+
+    # main table
+    header = ["Row", "Corner", "Limit", "At 1", "Margin", "At 2", "Margin", "Change", "Run (schematic)"]
+    lines = []
+    for entry in found["table"]:
+        row = entry["row"]
+        name = f"{row.name} (stretch)" if row.stretch else row.name
+        corner = entry["corner"] + (f" {entry['place']}" if entry["place"] else "")
+        runs = found["runs"][(row.bench, entry["corner"])]
+        lines.append([f"``{name}``", corner, row.limit_text(), cell(entry, "1"), margin_cell(entry, "1"),
+                      cell(entry, "2"), margin_cell(entry, "2"), change_cell(entry), run_cell(runs)])
+    for row in found["rows"]:
+        if row.bench in found["unbuilt"]:
+            name = f"{row.name} (stretch)" if row.stretch else row.name
+            lines.append([f"``{name}``", ", ".join(found["corners"]), row.limit_text(), "no bench", "", "no bench",
+                          "", "", "none"])
+    text += ["Margins", "-------", ""]
+    text += list_table(header, lines, [22, 10, 10, 8, 8, 8, 8, 8, 18]) + [""]
+
+    outside = sorted({entry["row"].name for entry in found["table"]
+                      if entry["row"].corners and entry["corner"] not in entry["row"].corners})
+    if outside:
+        text += ["Some rows are judged at fewer corners than the table shows (" +
+                 ", ".join(f"``{name}``" for name in outside) +
+                 "). Their figures at the other corners are given for comparison and gate nothing.", ""]
+
+    # runs that stopped
+    stopped = []
+    for (bench, corner), run_by_scale in found["runs"].items():
+        for scale, run in run_by_scale.items():
+            if run.exists and run.failure:
+                stopped.append([bench, corner, scale, run.record["commit"], run.failure])
+    if stopped:
+        text += ["Runs that stopped or left rows unmeasured", "-----------------------------------------", ""]
+        text += list_table(["Bench", "Corner", "wire_scale", "Commit", "What signoff reported"], stopped,
+                           [8, 6, 6, 8, 60]) + [""]
+
+    # lost margins
+    losses = [entry for entry in found["table"] if lost(entry)]
+    text += ["Rows that lose their margin at 2", "--------------------------------", ""]
+    if not losses:
+        text += ["No row that is met with the schematic's wire loads fails with them doubled, among the runs "
+                 "above.", ""]
+    for entry in losses:
+        row = entry["row"]
+        decision = DECISIONS.get((row.name, entry["corner"]), "No decision has been recorded for this row.")
+        text += [f"``{row.name}`` at {entry['corner']} goes from {signed(entry['margins']['1'])} to "
+                 f"{signed(entry['margins']['2'])} {row.unit}. {decision}", ""]
+
+    # coverage
+    text += ["Benches without runs", "--------------------", ""]
+    not_run = [f"{bench} at {corner}" for (bench, corner), runs in found["runs"].items()
+               if not any(run.exists for run in runs.values())]
+    notes = []
+    if found["unbuilt"]:
+        rows = [row for row in found["rows"] if row.bench in found["unbuilt"]]
+        notes.append("These benches are named by rows but are not yet in the sign-off configuration, so they "
+                     "have no runs: " + ", ".join(f"``{bench}``" for bench in found["unbuilt"]) + ". Their rows "
+                     "are " + ", ".join(f"``{row.name}``" for row in rows) + ".")
+    if not_run:
+        notes.append("These benches are configured but had no run at either wire load: " + ", ".join(not_run) +
+                     ".")
+    if found["eventless"]:
+        notes.append("The " + ", ".join(f"``{bench}``" for bench in found["eventless"]) + " bench simulates no "
+                     "corner and no wire, so it is not run here.")
+    text += [" ".join(notes) if notes else "Every bench in the configuration has runs.", ""]
+
+    # cpu
+    cpu_lines = []
+    for (bench, corner), run_by_scale in found["runs"].items():
+        for scale, run in run_by_scale.items():
+            if run.exists:
+                cpu_lines.append([bench, corner, scale, run.record["commit"], f"{run.record['cpu_s']:.0f}",
+                                  "yes" if run.record["exit"] == 0 else f"no (exit {run.record['exit']})"])
+    if cpu_lines:
+        text += ["CPU time", "--------", "",
+                 "CPU time of each run, every ngspice and Python process of the sim included, one thread a run.",
+                 ""]
+        text += list_table(["Bench", "Corner", "wire_scale", "Commit", "CPU (s)", "Completed"], cpu_lines,
+                           [10, 8, 8, 10, 8, 12]) + [""]
+    return "\n".join(text).rstrip() + "\n"
+
+
+# commands
+
+def sims(config, runs):
+    specs, benches, corners = load_config(config)
+    failed = 0
+    for bench in simulated_benches(benches):
+        for corner in corners:
+            for scale in SCALES:
+                out = run_folder(runs, bench, corner, scale)
+                failed += run_sim(config, bench, corner, {"wire_scale": scale}, out) != 0
+    return failed
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--config", default="signoff/pll.toml")
+    parser.add_argument("--runs", default="build/wire")
+    sub = parser.add_subparsers(dest="action", required=True)
+    run = sub.add_parser("run")
+    run.add_argument("--bench", required=True)
+    run.add_argument("--corner", required=True)
+    run.add_argument("--wire", required=True, choices=SCALES)
+    sub.add_parser("sims")
+    report = sub.add_parser("report")
+    report.add_argument("--corners", default="")
+    report.add_argument("--output", default="doc/wire_margins.rst")
+    args = parser.parse_args(argv)
+
+    if args.action == "run":
+        out = run_folder(args.runs, args.bench, args.corner, args.wire)
+        return run_sim(args.config, args.bench, args.corner, {"wire_scale": args.wire}, out)
+    if args.action == "sims":
+        # a failed sim still leaves its record, and the report prints what it left
+        sims(args.config, args.runs)
+        return 0
+    try:
+        found = collect(args.config, args.runs, [c for c in args.corners.split(",") if c] or None)
+        text = render(found)
+    except (RunError, OSError, tomllib.TOMLDecodeError) as error:
+        print(f"wire_margins: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
