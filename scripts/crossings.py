@@ -69,7 +69,8 @@ def render(found, generator="scripts/crossings.py"):
         "the crossings below before the corners count as closed. These runs are made by hand "
         "(``make crossings``) and are not part of CI. Every figure comes from the schematic, from a "
         "``signoff sim`` run of its bench at the stated corner and settings, with the wire loads at their "
-        "schematic estimate.",
+        "schematic estimate. The commit of a run is the last one that changed the circuits, the benches, the "
+        "model, the logic or the sign-off configuration.",
         "",
     ]
     settings = []

@@ -106,13 +106,16 @@ def simulated_benches(benches):
 
 # runs
 
+DESIGN = ["spice", "bench", "model", "rtl", "signoff"]
+
+
 def git_commit():
-    head = subprocess.run(["git", "rev-parse", "--short=7", "HEAD"], cwd=ROOT, capture_output=True, text=True,
-                          check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", "spice", "bench",
-                              "model", "rtl", "signoff"], cwd=ROOT, capture_output=True, text=True,
-                             check=True).stdout.strip()
-    return head + ("-dirty" if changed else "")
+    """The last commit that changed what a sim runs, marked dirty when those files differ from it."""
+    commit = subprocess.run(["git", "log", "-1", "--format=%h", "--abbrev=7", "--"] + DESIGN, cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--"] + DESIGN, cwd=ROOT,
+                             capture_output=True, text=True, check=True).stdout.strip()
+    return commit + ("-dirty" if changed else "")
 
 
 def run_sim(config, bench, corner, settings, out):
@@ -308,7 +311,8 @@ def render(found, generator="scripts/wire_margins.py"):
         "multiple of ``wire_scale``. At 1 the loads are the schematic estimate. At 2 every wire load is "
         "doubled, and that run stands in for the layout until there is one. Every figure below comes from "
         "the schematic, from a ``signoff sim`` run of its bench at the corner with ``--at wire_scale=1`` "
-        "or ``2``, and names that run by bench, corner and commit.",
+        "or ``2``, and names that run by bench, corner and commit. The commit is the last one that changed "
+        "the circuits, the benches, the model, the logic or the sign-off configuration.",
         "",
         "The margin is the distance to the limit, positive when the row is met, in the row's unit. A row "
         "with a lower and an upper limit takes the nearer one. The change is the margin at 2 less the margin "
