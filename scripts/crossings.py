@@ -116,7 +116,7 @@ def render(found, generator="scripts/crossings.py"):
         text += ["Not run yet: " + ", ".join(missing) + ".", ""]
 
     cpu = [[f"``{crossing}``", bench, run.record["commit"], f"{run.record['cpu_s']:.0f}",
-            "yes" if run.record["exit"] == 0 else f"no (exit {run.record['exit']})"]
+            "no" if run.failure else "yes"]
            for (bench, crossing), run in found["runs"].items() if run.exists]
     if cpu:
         text += ["CPU time", "--------", ""]

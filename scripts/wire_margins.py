@@ -346,6 +346,12 @@ def render(found, generator="scripts/wire_margins.py"):
                  ", ".join(f"``{name}``" for name in outside) +
                  "). Their figures at the other corners are given for comparison and gate nothing.", ""]
 
+    missed = [entry for entry in found["table"] if entry["margins"].get(SCALES[0], 0) < 0]
+    if missed:
+        text += ["These rows miss their limit already with the schematic's own wire loads: " + ", ".join(
+            f"``{entry['row'].name}`` at {entry['corner']} ({number(entry['figures'][SCALES[0]])} "
+            f"{entry['row'].unit})" for entry in missed) + ".", ""]
+
     # runs that stopped
     stopped = []
     for (bench, corner), run_by_scale in found["runs"].items():
@@ -393,10 +399,11 @@ def render(found, generator="scripts/wire_margins.py"):
         for scale, run in run_by_scale.items():
             if run.exists:
                 cpu_lines.append([bench, corner, scale, run.record["commit"], f"{run.record['cpu_s']:.0f}",
-                                  "yes" if run.record["exit"] == 0 else f"no (exit {run.record['exit']})"])
+                                  "no" if run.failure else "yes"])
     if cpu_lines:
         text += ["CPU time", "--------", "",
-                 "CPU time of each run, every ngspice and Python process of the sim included, one thread a run.",
+                 "CPU time of each run, every ngspice and Python process of the sim included, with one thread to each "
+                 "ngspice process.",
                  ""]
         text += list_table(["Bench", "Corner", "wire_scale", "Commit", "CPU (s)", "Completed"], cpu_lines,
                            [10, 8, 8, 10, 8, 12]) + [""]
