@@ -6,6 +6,7 @@ import tomllib
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import wire_margins  # noqa: E402
 from wire_margins import (RunError, list_table, load_config, number, read_run, rows_of, run_sim,  # noqa: E402
                           signed)
 
@@ -43,7 +44,7 @@ def collect(config, runs):
             for row in rows:
                 if row.bench != bench:
                     continue
-                places = sorted(place for (name, place) in run.values if name == row.name) or [""]
+                places = wire_margins.places(row, [run])
                 for place in places:
                     found = run.values.get((row.name, place))
                     if not run.exists:

@@ -35,6 +35,17 @@ class Row:
     unit: str
     stretch: bool
     corners: list | None
+    at: dict | None = None
+
+    def own_places(self, dropped=()):
+        """Places of the row's own at settings, written as signoff writes them in values.csv."""
+        places = [""]
+        for name, values in sorted((self.at or {}).items()):
+            if name in dropped:
+                continue
+            values = values if isinstance(values, list) else [values]
+            places = [f"{place} {name}={value:g}".strip() for place in places for value in values]
+        return places
 
     def limit_text(self):
         parts = []
@@ -95,7 +106,8 @@ def rows_of(specs):
         if spec.get("min") is None and spec.get("max") is None:
             raise RunError(f"row {spec['name']} has no limit")
         rows.append(Row(spec["name"], spec.get("about", ""), bench, figure, spec.get("min"), spec.get("max"),
-                        spec.get("unit", ""), bool(spec.get("stretch", False)), spec.get("corners")))
+                        spec.get("unit", ""), bool(spec.get("stretch", False)), spec.get("corners"),
+                        spec.get("at")))
     return rows
 
 
@@ -222,9 +234,12 @@ def signed(value):
 
 
 def places(row, runs):
-    """The places a row was judged at in any of its runs, at least the plain corner."""
+    """The places a row was judged at in its runs, or else those of its own at settings."""
     found = {place for run in runs for (name, place) in run.values if name == row.name}
-    return sorted(found) or [""]
+    if found:
+        return sorted(found)
+    dropped = {name for run in runs if run.exists for name in run.record.get("settings", {})}
+    return row.own_places(dropped)
 
 
 def row_entries(row, corner, run_by_scale):

@@ -58,7 +58,7 @@ def test_figures_and_margins_at_a_crossing(runs):
 def test_missing_rows_runs_and_stops(runs):
     found = crossings.collect(CASES / "pll.toml", runs)
     (relock,) = entries(found, "ss_hot", "relock")
-    assert relock["figure"] == "missing"
+    assert relock["figure"] == "missing" and relock["place"] == ""
     (later,) = entries(found, "tt_cold_low", "standby_power")
     assert later["figure"] == "not run"
     assert not any(entry["row"].name == "range_high" for entry in found["entries"])

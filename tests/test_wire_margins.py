@@ -57,6 +57,8 @@ def test_place_of_an_at_row_is_kept_apart_from_the_wire_scale(runs):
     relock = entry(found, "relock")
     assert relock["place"] == "temp=125"
     assert relock["figures"] == {"1": 400.0, "2": 520.0}
+    unrun = entry(found, "relock", "ss")
+    assert unrun["place"] == "temp=125" and unrun["figures"] == {"1": "not run", "2": "not run"}
 
 
 def test_lost_margin_is_listed(runs):
