@@ -66,8 +66,9 @@ def render(found, generator="scripts/crossings.py"):
     text += [
         "The sign-off corners pair slow devices with cold, low supply and high R and C, and fast devices "
         "with hot, high supply and low R and C. The specification allows every other pairing within "
-        "0.7 V +-5 %, -40 to 125 C and passives +-20 %, so the shortest bench of each block is run once at "
-        "the crossings below before the corners count as closed. These runs are made by hand "
+        "0.7 V ±5 %, -40 to 125 °C and passives ±20 %. Before the corners count as closed, the model bench "
+        "and the standby bench, the shortest benches that take in every block, run once at the crossings "
+        "below. These runs are made by hand "
         "(``make crossings``) and are not part of CI. Every figure comes from the schematic, from a "
         "``signoff sim`` run of its bench at the stated corner and settings, with the wire loads at their "
         "schematic estimate. The commit of a run is the last one that changed the circuits, the benches, the "
@@ -79,7 +80,7 @@ def render(found, generator="scripts/crossings.py"):
         settings.append([f"``{name}``", ABOUT[name], corner, f"{values['vdd']:g}", f"{values['temp']:g}",
                          f"{values['res_scale']:g}", f"{values['cap_scale']:g}"])
     text += ["Crossings", "---------", ""]
-    text += list_table(["Crossing", "Pairing", "Devices", "vdd (V)", "temp (C)", "res_scale", "cap_scale"],
+    text += list_table(["Crossing", "Pairing", "Devices", "vdd (V)", "temp (°C)", "res_scale", "cap_scale"],
                        settings, [16, 30, 8, 8, 8, 8, 8]) + [""]
 
     lines = []
