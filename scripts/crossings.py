@@ -105,6 +105,20 @@ def render(found, generator="scripts/crossings.py"):
             f"``{entry['row'].name}`` at ``{entry['crossing']}`` ({number(entry['figure'])} {entry['row'].unit})"
             for entry in failing) + ".", ""]
 
+    for bench in BENCHES:
+        names = wire_margins.EXPLAINING[bench]
+        lines = []
+        for crossing in CROSSINGS:
+            run = found["runs"][(bench, crossing)]
+            figures = wire_margins.bench_figures(run, names)
+            if figures:
+                lines.append([f"``{crossing}``"] + [number(figures[name]) if name in figures else "missing"
+                                                     for name in names])
+        if lines:
+            text += [f"Other figures of the {bench} bench at the crossings:", ""]
+            text += list_table(["Crossing"] + [f"``{name}``" for name in names], lines,
+                               [16] + [10] * len(names)) + [""]
+
     stopped = [[f"``{crossing}``", bench, run.record["commit"], run.failure]
                for (bench, crossing), run in found["runs"].items() if run.exists and run.failure]
     if stopped:

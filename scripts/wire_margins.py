@@ -17,6 +17,15 @@ ROOT = Path(__file__).resolve().parent.parent
 SCALES = ("1", "2")
 VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
 
+# Figures of the benches that explain how the rows move, beside the rows themselves
+EXPLAINING = {
+    "model": ["preset_range", "preset_band", "vco_mid_ghz", "kvco_ghz_per_v", "icp_ua", "pump_on_time_ps",
+              "jitter_ring_ps", "jitter_pump_ps"],
+    "loop": ["preset_band", "vco_mid_ghz", "kvco_ghz_per_v", "pump_seed_shift_ps", "loop_offset_ps",
+             "start_error_ps", "loop_cpu_s"],
+    "standby": ["awake_ring_ghz", "awake_power_uw", "power_uw"],
+}
+
 # Rows that pass at wire_scale 1 and fail at 2, keyed by (row, corner), with the decision taken on each.
 DECISIONS = {}
 
@@ -220,6 +229,24 @@ def read_run(folder):
     return Run(folder, record, values, failure)
 
 
+def bench_figures(run, names):
+    """Figures that the bench printed in its run at the run's own settings, by name."""
+    if not run.exists:
+        return {}
+    logs = sorted((run.folder / "spec" / run.record["bench"]).glob("*/command.log"), key=lambda path: len(str(path)))
+    if not logs:
+        return {}
+    figures = {}
+    for line in logs[0].read_text().splitlines():
+        name, equals, text = line.partition(" = ")
+        if equals and name.strip() in names:
+            try:
+                figures[name.strip()] = float(text)
+            except ValueError:
+                raise RunError(f"{logs[0]}: {name.strip()} = {text.strip()!r} is not a number") from None
+    return figures
+
+
 def run_folder(runs, bench, corner, scale):
     return Path(runs) / bench / corner / f"wire{scale}"
 
@@ -382,6 +409,23 @@ def render(found, generator="scripts/wire_margins.py"):
         text += ["These rows miss their limit already with the schematic's own wire loads: " + ", ".join(
             f"``{entry['row'].name}`` at {entry['corner']} ({number(entry['figures'][SCALES[0]])} "
             f"{entry['row'].unit})" for entry in missed) + ".", ""]
+
+    # explaining figures
+    moved = []
+    for (bench, corner), run_by_scale in found["runs"].items():
+        figures = {scale: bench_figures(run, EXPLAINING.get(bench, [])) for scale, run in run_by_scale.items()}
+        for name in EXPLAINING.get(bench, []):
+            pair = [figures[scale].get(name) for scale in SCALES]
+            if all(value is None for value in pair):
+                continue
+            cells = ["missing" if value is None else number(value) for value in pair]
+            change = "" if None in pair else signed(pair[1] - pair[0])
+            moved.append([bench, corner, f"``{name}``"] + cells + [change])
+    if moved:
+        text += ["Bench figures behind the rows", "-----------------------------", "",
+                 "These figures of the same runs show where the doubled loads act.", ""]
+        text += list_table(["Bench", "Corner", "Figure", "At 1", "At 2", "Change"], moved, [8, 6, 20, 10, 10, 10])
+        text += [""]
 
     # runs that stopped
     stopped = []

@@ -116,3 +116,20 @@ def test_figure_from_another_netlist_fails(tmp_path):
     path.write_text(path.read_text().replace("62.5,deg,schematic", "62.5,deg,layout"))
     with pytest.raises(wire_margins.RunError, match="not the schematic"):
         wire_margins.collect(CASES / "pll.toml", tmp_path)
+
+
+def test_bench_figures_come_from_the_base_run(tmp_path):
+    folder = make_run(tmp_path, "tt", "1", "values_wire1.csv")
+    base = folder / "spec" / "model" / "tt_wire_scale_1.0"
+    hot = folder / "spec" / "model" / "tt_temp_125_wire_scale_1.0"
+    base.mkdir(parents=True)
+    hot.mkdir(parents=True)
+    (base / "command.log").write_text("vco_mid_ghz = 5.04113\npump_on_time_ps = 39.3531\nnote = text\n")
+    (hot / "command.log").write_text("vco_mid_ghz = 5.0949\npump_on_time_ps = 44.034\n")
+    run = wire_margins.read_run(folder)
+    assert wire_margins.bench_figures(run, ["vco_mid_ghz", "pump_on_time_ps", "kvco_ghz_per_v"]) == {
+        "vco_mid_ghz": 5.04113, "pump_on_time_ps": 39.3531}
+
+    (base / "command.log").write_text("vco_mid_ghz = 5.04 GHz\n")
+    with pytest.raises(wire_margins.RunError, match="not a number"):
+        wire_margins.bench_figures(run, ["vco_mid_ghz"])
