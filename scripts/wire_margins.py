@@ -22,7 +22,7 @@ EXPLAINING = {
     "model": ["preset_range", "preset_band", "vco_mid_ghz", "kvco_ghz_per_v", "icp_ua", "pump_on_time_ps",
               "jitter_ring_ps", "jitter_pump_ps"],
     "loop": ["preset_band", "vco_mid_ghz", "kvco_ghz_per_v", "pump_seed_shift_ps", "loop_offset_ps",
-             "start_error_ps", "loop_cpu_s"],
+             "start_error_ps"],
     "standby": ["awake_ring_ghz", "awake_power_uw", "power_uw"],
 }
 
