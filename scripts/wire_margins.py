@@ -197,14 +197,30 @@ def read_values(path, dropped=()):
     return values
 
 
+UNMEASURED = re.compile(r"^row (\S+), not measured: .*?gave no value: at ([^,]+), (.*)$")
+
+
+def shorten(reason, limit=220):
+    reason = reason.split("; see ")[0].split(" (only: ")[0]
+    if "bench failed: " in reason:
+        reason = reason.split("bench failed: ", 1)[1]
+    reason = reason.rstrip(". ")
+    return reason[:limit].rstrip() + (" ..." if len(reason) > limit else ".")
+
+
 def failure_text(log):
-    """The first reason a sim gives for a bench that stopped or a row left unmeasured, shortened."""
+    """Why rows went unmeasured, one sentence for each place and reason, with the rows it took out."""
+    groups = {}
     for line in log.splitlines():
-        for marker in ("bench failed: ", "exited with", "not measured: "):
-            if marker in line:
-                text = line.split(marker, 1)[1]
-                text = text.split("; see ")[0]
-                return text[:200].rstrip() + ("..." if len(text) > 200 else "")
+        found = UNMEASURED.match(line.strip())
+        if found:
+            row, place, reason = found.groups()
+            groups.setdefault((place, shorten(reason)), []).append(row)
+    if groups:
+        return " ".join(f"{', '.join(rows)} at {place}: {reason}" for (place, reason), rows in groups.items())
+    for line in log.splitlines():
+        if "exited with" in line or "bench failed: " in line:
+            return shorten(line.split("exited with", 1)[-1])
     return ""
 
 

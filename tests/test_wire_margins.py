@@ -133,3 +133,17 @@ def test_bench_figures_come_from_the_base_run(tmp_path):
     (base / "command.log").write_text("vco_mid_ghz = 5.04 GHz\n")
     with pytest.raises(wire_margins.RunError, match="not a number"):
         wire_margins.bench_figures(run, ["vco_mid_ghz"])
+
+
+def test_unmeasured_rows_are_grouped_by_place_and_reason():
+    log = (
+        "row phase_margin, not measured: 1 of 1 runs gave no value: at ss res_scale=0.8, the command of bench "
+        "model exited with 1: model bench failed: pump_noise: ngspice exit 1; timestep too small; see x/command.log\n"
+        "row jitter, not measured: 1 of 1 runs gave no value: at ss res_scale=0.8, the command of bench "
+        "model exited with 1: model bench failed: pump_noise: ngspice exit 1; timestep too small; see x/command.log\n"
+        "row relock, not measured: 1 of 1 runs gave no value: at ss res_scale=0.8 temp=125, no line "
+        "'relock_ns = number' was printed (only: preset_range, preset_band)\n")
+    assert wire_margins.failure_text(log) == (
+        "phase_margin, jitter at ss res_scale=0.8: pump_noise: ngspice exit 1; timestep too small. "
+        "relock at ss res_scale=0.8 temp=125: no line 'relock_ns = number' was printed.")
+    assert wire_margins.failure_text("row jitter, met on the schematic: 2.6 ps (at most 5) at tt\n") == ""
