@@ -460,6 +460,13 @@ def render(found, generator="scripts/wire_margins.py"):
     if not losses:
         text += ["No row that is met with the schematic's wire loads fails with them doubled, among the runs "
                  "above.", ""]
+    shrunk = [entry for entry in found["table"] if not lost(entry) and all(scale in entry["margins"] for scale in SCALES)
+              and entry["margins"][SCALES[0]] > 0 and entry["margins"][SCALES[1]] >= 0
+              and entry["margins"][SCALES[1]] < 0.75 * entry["margins"][SCALES[0]]]
+    if shrunk:
+        text += ["These rows keep their limit at 2 but lose more than a quarter of their margin: " + ", ".join(
+            f"``{entry['row'].name}`` at {entry['corner']} (from {signed(entry['margins'][SCALES[0]])} to "
+            f"{signed(entry['margins'][SCALES[1]])} {entry['row'].unit})" for entry in shrunk) + ".", ""]
     for entry in losses:
         row = entry["row"]
         decision = DECISIONS.get((row.name, entry["corner"]), "No decision has been recorded for this row.")

@@ -65,7 +65,10 @@ def test_lost_margin_is_listed(runs):
     text = wire_margins.render(wire_margins.collect(CASES / "pll.toml", runs))
     lost = text.split("Rows that lose their margin at 2")[1].split("Benches without runs")[0]
     assert "``relock`` at tt goes from +100 to -20 ns." in lost
-    assert "jitter" not in lost and "phase_margin" not in lost
+    shrunk = lost.split("lose more than a quarter of their margin: ")[1].split("\n")[0]
+    assert "``phase_margin`` at tt (from +7.5 to +2.25 deg)" in shrunk
+    assert "relock" not in shrunk
+    assert "goes from" not in shrunk
 
 
 def test_missing_figure_and_missing_run(runs):
