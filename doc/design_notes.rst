@@ -135,6 +135,24 @@ Gate leakage between standby and running
    of the running ring at tt, 0.052 % at ss and 0.037 % at ff, and a wake after 300 ns within 0.005 % (ring
    wake testbench, bands 0, 33 and 63).
 
+Ring runs at ff -40 °C stall at every code
+   The osc bench at ff -40 °C lost all 24 of its ring runs with "timestep too small" between 1.05 and
+   2.08 ns, just after en rises, 21 of them at xbias.en_b (ring block runs at 4 ps, commit 54f48ca). The
+   same runs with wire_scale = 2 all completed, with the lowest band at 2.433 GHz. In the full sweeps at 4
+   ps, 5 of 548 runs stalled at tt and 42 of 549 at ff 125 °C, all within 0.5 ns of en.
+
+Ring block runs at 2 ps
+   Counted over 21 values of vctrl, the ring's block run of range 10, band 32 at vmid stalled in 21 of 21
+   runs at ff -40 °C and 18 of 21 at tt -40 °C at 4 ps, in 9 at 3 ps and 6 with chgtol=1e-16, and in none
+   at 2 ps. At 2 ps none of 84 runs stalled over that case, the tt -40 °C case, the ff case with R and C at
+   +20 % (4 of 21 at 4 ps) and the tt case of range 01, band 32 at a 5 ps base (20 of 21). Every stalled
+   run logs NaN node voltages, and ngspice then restarts each shorter step from the same NaN iterate, which
+   is why no step cut recovers. The block runs therefore take 2 ps, at 10 to 14 s of CPU a run against
+   about 7 s. The loop, start and standby decks keep 4 ps for their CPU, so the ring in the loop runs about
+   0.1 % slower than its preset and the pump pulls it in during the first cycles. This takes back the
+   match of "Preset off by the loop's time step at ff", which the model comparison still covers because
+   the model starts from the measured preset error.
+
 Bias
 ----
 
@@ -167,11 +185,38 @@ Slow start of the larger filter capacitor
    run of the model bench). In a trial where the vmid follower's tail still hung on nbias_raw, charging
    the filter through it slowed the precharge to 259 ns, so the tail now has a unit diode of its own.
 
-vmid driver settling and offset (open)
-   The vmid follower settles in 304 ns at ss -40 °C against 200 ns, and sits 4.5 mV above vdd/2 at ff
-   125 °C against 2 mV, from the follower's systematic offset and finite gain. Both stay open.
+vmid driver settling and offset
+   The first follower settled in 276 ns at ss -40 °C and 0.665 V and sat 4.5 mV above vdd/2 at ff 125 °C
+   and 0.735 V (bias testbench). At ss -40 °C its lvt input pair left the tail 44 mV, so the tail ran in
+   triode and charged C1 with about 23 µA. At 125 °C ota_mirror sat about 75 mV above vmid, and the short
+   devices turned that difference into offset. Every branch now stacks an slvt device on the drain side of
+   an lvt one, which keeps the lvt device saturated. The output side is three times the reference side, so
+   the mirror sources three tails into C1 while vmid is low. The tail went from 28 to 24 fins so that the
+   bias draws no more than before at tt (71.9 against 72.7 µA). vmid now settles within 144 ns and sits
+   within 1.05 mV of vdd/2 at tt, ss and ff, -40 and 125 °C, and 0.665 and 0.735 V (bias testbench). The
+   unit current and nbias are unchanged to the fifth digit.
 
-vmid follower in standby
+   The steps on the way were run on the follower alone with an ideal unit current, and each one missed.
+   An slvt pair alone gave 202 ns at ss -40 °C and 228 ns at ss 125 °C, both at 0.665 V, and 4.9 mV at ff
+   125 °C. With the 1:3 ratio settling came to 135 ns, but the offset grew to 7.7 mV because the lighter
+   diode raised ota_mirror further. Stacked lvt loads brought it to 3.4 mV and a stacked slvt pair to 2.4
+   mV. slvt over lvt in the mirror alone also gave 2.4 mV, and an ideal mirror in its place left 1.9 mV,
+   which put the rest in the pair. Fewer mirror fins moved the offset at ff 125 °C from +2.5 mV (8 fins) to
+   -1.2 mV (4 fins), which was too steep to centre over the corners.
+
+Bias testbench stalls at the en edge
+   With trap and the default step control the bias testbench stops with "timestep too small" 7 to 15 ps
+   after en rises (node en_in). With the old follower it stopped at ss -40 °C and 0.665 V. With the new one
+   it stops at ss 125 °C and 0.665 V and tt 125 °C and 0.735 V, and at 0.70 V at ss 125 °C and ff -40 and
+   25 °C. gear, a slower en edge and en high from the start each stopped at some other corner, and itl4,
+   gmin and rshunt did not help. chgtol=1e-16 ran every corner tried, and at ss -40 °C it gives the
+   default's figures exactly. The figures of the stalled corners are from that setting.
+
+Bias testbench ran twice
+   In batch mode the testbench ran its transient once from the control block and again after it. The
+   control block now ends with quit, so a run takes about 85 s of CPU instead of 152 s at tt.
+
+vmid follower in standby (taken out again with the standby cut)
    The follower's 55 µA tail ran whenever the bias did, although only the closed clamp needs it. It now
    runs only while vmid_en is high (wired to clamp in pll.sp), with its tail and tail bias cut otherwise.
    The reference divider then holds vmid through a pass gate 0.34 mV below vdd/2, so the open clamp gates
@@ -210,6 +255,58 @@ Reset pulse width
    over the corners, so the reset chain is about 17 ps instead of 30 ps. No dead zone shows at 50 ps and
    150 ps offsets.
 
+Reset chain of three inverters
+   The NAND and one inverter took 17.3 ps from the later of up and dn to rint at ss 125 °C, against the 30
+   ps planned, and the pulse was 45.0 ps there. After rint the flip-flop still had to discharge ux, raise uy
+   and pull up low, 27.7 ps at ss 125 °C, so any delay added to the chain went straight into the pulse.
+   Attempt 1: a NAND and three inverters on the same flip-flops gave a 30.5 ps chain and a 58.3 ps pulse at
+   ss 125 °C. Attempt 2: up and dn became NORs of the flip-flop and rint, so that rint ends the pulse in one
+   stage while ux and uy follow. With a 3-fin last inverter the chain was 36.7 ps and the pulse 51.4 ps,
+   because that inverter now drives the NORs as well and its edge was slow. Attempt 3, kept: the chain
+   tapers from 1 to 2 to 6 fins and each NOR's reset device has 6 fins, which gives a 33.7 ps chain and a
+   42.9 ps pulse at ss 125 °C (detector testbench). rint stays high for the chain's delay after up and dn
+   fall, longer than ux and uy take to follow at every corner, so no output pulses twice.
+
+   ==============  ============  ============  =========  =========
+   Corner          Chain before  Pulse before  Chain now  Pulse now
+   ==============  ============  ============  =========  =========
+   tt, 25 °C       12.8 ps       33.4 ps       25.0 ps    31.7 ps
+   tt, 125 °C      13.8 ps       36.1 ps       27.1 ps    34.5 ps
+   ss, -40 °C      14.9 ps       38.4 ps       28.8 ps    36.6 ps
+   ss, 125 °C      17.3 ps       45.0 ps       33.7 ps    42.9 ps
+   ff, 125 °C      11.5 ps       29.9 ps       22.6 ps    28.7 ps
+   ff, -40 °C      9.8 ps        25.8 ps       19.3 ps    24.5 ps
+   ==============  ============  ============  =========  =========
+
+   The chain reaches 30 ps only at ss. Logic delay spreads by 1.74 from ff -40 °C to ss 125 °C, and an
+   ideal resistor into gate capacitance by 1.5 through res_scale, so a chain of 30 ps at ff -40 °C would
+   run about 52 ps at ss 125 °C and the pulse would pass 50 ps. The pump bench shows no dead zone at tt,
+   ss, ff and ss 125 °C. Between -2 and 2 ps the gain is within 2.7 % of Icp, and from -20 to 20 ps it
+   stays between 0.93 and 1.14 of Icp.
+
+One-edge runs of the pump bench
+   The loop bench's offset deck runs 12.6 ns at a 1 ps step for 22 s of CPU at tt, so its 21 runs would take
+   460 s against the 3 minutes of the bench. The first edge after the operating point carries the charge of
+   the settled edges within 0.1 % (2.0833e-16 against 2.0840e-16 and 2.0850e-16 C at tt). The pump bench
+   therefore runs that deck cut to one edge, 1.25 ns long (2.7 s), and takes the mean current after the
+   pulse for the rest of the cycle. Every draw gets an aligned run and one at the offset that its charge
+   gives, and the lock point and the current's fundamental are interpolated between them. One full offset
+   run at each corner checks the nominal against its settled cycles (-6.918 against -6.923 ps at tt).
+
+Ripple from the pump current
+   vctrl is held by a source in the pump runs, so the ripple is the fundamental of the pump's current times
+   the filter's impedance at 250 MHz from an AC run of the filter. A run of the nominal detector and pump
+   at tt into the filter itself, with fb at the lock offset of -7.072 ps for 12 cycles, gives 4.965 µV at
+   250 MHz over cycles 7 to 12, against 4.95 µV from the current.
+
+meas integ on the offset runs (open)
+   In the loop bench's offset deck `meas tran charge integ i(vout)` read 3.16429e-16 C at ss with the
+   one-inverter reset and 3.16425e-16 C with the three-inverter reset, while a trapezoid over the same
+   runs' points gives 3.1470e-16 and 3.2221e-16 C. With vctrl held by a source, the current through it
+   rings from step to step under trap after each pulse (3.1 µA at tt), and a trapezoid over the run's own
+   points cancels it, so the pump bench integrates the written current itself. The loop bench's static
+   offsets still come from meas integ.
+
 Charge pump (cp)
 ----------------
 
@@ -225,9 +322,25 @@ Lone pulses larger than nominal
    unaffected; acquisition is. The held-up pump current in the loop bench is therefore not used, and Icp
    is taken from the sink.
 
-Pump leakage with en low (open)
-   With en low at ff 125 °C the pump leaks 10 to 12 nA into vctrl through its off steering switches while
-   the dump node floats.
+Pump leakage with en low
+   With en low the pump leaked 15 to 20 nA into vctrl at 125 °C at code 8 (10 to 12 nA at code 15 at ff),
+   against the 0.9 nA that C1 may lose in standby. The held detector leaves both dump switches on, so psum,
+   dump and nsum formed one node that the off source array pulled to about 0.69 V, and both output switches
+   leaked at Vgs = 0. In standby psum is now parked at vss and nsum at vdd, so each output switch has its
+   source at vctrl and its gate reversed by vctrl or vdd - vctrl. A transmission gate that opens with en
+   breaks the up dump leg, because the parks would otherwise short through the dump switches. The same
+   gate, always on, sits in the up leg to vctrl to keep psum at one level in both legs. Without it the
+   aligned offset at code 8 rose by 1.1 ps, and with 32 fins it rises by 0.3 ps (cp testbench, tt). The
+   pump now leaks 26 to 76 pA at vctrl = 0.2 V, about -30 pA at vdd/2 and -0.18 to -0.30 nA at vdd - 0.2
+   V (cp testbench at 125 °C, code 8, range 01, tt, ss and ff). The sink current at the logic's codes is
+   unchanged.
+
+Top current of the pump (open)
+   Code 15 at range 11 gives 78.1 µA at tt against the 102 µA that N = 24 at the slowest band needs. The
+   range-11 reference gives 1.60 times range 01 rather than 1.70, and the sink runs out of headroom at the
+   top (nsum at 0.163 V). Wider code switches 0 to 2 and range switch 1 reach only 80.5 µA. Wider dn
+   switches and code switches reach 92.1 µA, but move code 8 by about 2 % at every corner and double the
+   detector's dn load, so they were not made.
 
 Dividers and buffer
 -------------------
@@ -283,6 +396,15 @@ Ring block runs stall at -40 °C at tt and ff
 
 Closed loop
 -----------
+
+Static phase error with the wire loads doubled
+   With every stated wire load doubled, the loop bench at tt settles 15.7 ps off instead of 10.5 ps, and the
+   static phase error rises from 13.3 to 19.2 ps against its 25 ps limit (loop bench, tt, commit 8976015).
+   The divider latency grows from 42.0 to 58.3 ps, the pump's nominal offset moves from -6.7 to -8.9 ps and
+   its seed shift from 2.8 to 3.5 ps, and the pump's on-time at lock rises from 39.4 to 48.2 ps. At ff with
+   the loads doubled the error reaches 22.45 ps, 2.55 ps inside the limit. No change is made before a
+   layout gives real loads; if those come close to double, the detector's paths on ref and fb must be
+   matched in their loads.
 
 The loop was first closed with the ring and both dividers behavioural (`bench/behavioural.sp`, fitted to the
 ring's block runs), with the bias, detector, pump, filter and buffer already in transistors because they were
@@ -459,8 +581,34 @@ Maximum step of the standby bench
    xpll.nbias with trap and on xpll.xbias.bypass with gear (standby bench, tt). The bench keeps the loop's 4
    ps throughout, so the power-up takes about 60 % of its transient.
 
+Droop of C1 in standby
+   The droop run holds the pump, the filter and the bias, with hold and cp_en driven as pll_ctrl drives
+   them. Both change on one edge, C1 floats for 20 µs, and both change back on the wake edge, 8.5 cycles
+   before the detector's release. It runs at 125 °C at every corner from the corner's preset, with no shunt.
+   With the old pump at ff, vctrl rose 220 mV in standby and C1's bottom plate followed to +207 mV, so after
+   the wake vctrl stood 25.5 mV high (195 fC). With the parked pump C1 loses 0.030 to 0.113 mV and vctrl is
+   0.04 to 0.13 mV low at the detector's release (0.36 to 0.97 fC), against the 2 mV budget. The run takes
+   a 1 ns maximum step with chgtol=1e-16, which cuts the step through the control edges. At 200 ps the
+   figures agreed within 1 % for five times the CPU.
+
+Wake from standby on transistors
+   `make wake-run` runs the whole core at tt from power-up, lets the loop settle for 150 cycles, puts it into
+   standby for 12 cycles and wakes it (doc/wake_run.rst). Up and down stay low from the pump's bias to the
+   first compared edge, and there the net pump pulse is 82.0 ps against a phase error of 78.8 ps, so no
+   stale pulse is pumped. The error then falls through zero and the mean over compared edges 11 to 20 is
+   -21.9 ps. A first version of the run slept after only 7 cycles of the pump, while the ring was still
+   about 0.5 % fast of its preset, and the frequency error then dominated the wake.
+
 Phase-domain model
 ------------------
+
+Relock after standby
+   The relock model starts the time loop at the divider's release, with C1 and vctrl low by the droop run's
+   figures, and releases the detector on the next falling edge. The first compared error is the ring's phase
+   at the release plus the dividers' latency, so the worst of 16 starts over one ring period after 70 ps is
+   taken. relock_ns counts from sleep's fall through the synchroniser and the 8 start cycles until the error
+   stays within 20 ps. The model bench gave 216 ns at tt and 260 ns at ss at 125 °C (ring block runs at 4
+   ps), and the start phase sets the time, not the droop.
 
 Bias start-up run stalled at the enable edge
    The model bench's bias start-up transient stopped with "timestep too small" at the enable edge, at
