@@ -145,9 +145,10 @@ Ring block runs at 2 ps
    Counted over 21 values of vctrl, the ring's block run of range 10, band 32 at vmid stalled in 21 of 21
    runs at ff -40 °C and 18 of 21 at tt -40 °C at 4 ps, in 9 at 3 ps and 6 with chgtol=1e-16, and in none
    at 2 ps. At 2 ps none of 84 runs stalled over that case, the tt -40 °C case, the ff case with R and C at
-   +20 % (4 of 21 at 4 ps) and the tt case of range 01, band 32 at a 5 ps base (20 of 21). Every stalled
-   run logs NaN node voltages, and ngspice then restarts each shorter step from the same NaN iterate, which
-   is why no step cut recovers. The block runs therefore take 2 ps, at 10 to 14 s of CPU a run against
+   +20 % (4 of 21 at 4 ps) and the tt case of range 01, band 32 at a 5 ps base (20 of 21). With ngdebug set,
+   one stalled run showed NaN at xbias.en_b in the iterations of its operating point, before gmin stepping
+   found one, and its transient stall printed nothing more, so NaN iterates in the transient are suspected
+   and not shown. The block runs therefore take 2 ps, at 10 to 14 s of CPU a run against
    about 7 s. The loop, start and standby decks keep 4 ps for their CPU, so the ring in the loop runs about
    0.1 % slower than its preset and the pump pulls it in during the first cycles. This takes back the
    match of "Preset off by the loop's time step at ff", which the model comparison still covers because
