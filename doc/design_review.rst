@@ -25,7 +25,7 @@ First review
        tuning raised to 12 % of f per band.
      - Logic bench around the model: target_at_band_end at band 0 and 63 and cold_lock at N = 12, 20 and 24,
        each checked against the model's statement of the search; model bench cold_lock_us (covered); the
-       oscillator overlap row (open: oscillator bench not built)
+       oscillator bench overlap_pct at every corner and both temperatures, judged on the least pairs of the band sweep (make osc-sweep) (covered)
    * - 2
      - Lock and loss of lock from 16-cycle counts resolved only 6.25 %, so a loop railed 0.3 % off kept lock
        high while it slipped cycles.
@@ -40,7 +40,7 @@ First review
      - high
      - A 2-bit range scales the ring's fixed current and the pump unit together (0.7, 1, 1.4, and 1.7 for the
        fourth code), searched before the band.
-     - Oscillator rows at every corner, both temperatures, doubled wires (open: oscillator bench not built)
+     - Oscillator bench rows range_low, range_high, band_overlap and range_high_wire2x at every corner, both temperatures, doubled wires (covered)
    * - 4
      - The lock monitor counted through standby, raised lol and re-ran the search on every wake; a dead ring
        stalled the count handshake so cal_fail never rose.
@@ -60,14 +60,14 @@ First review
      - high
      - Clamp from bias enable, a vmid driver that settles to 2 mV in 200 ns, 64 cycles of precharge.
      - Model bench cold_lock_us from C1 at 0 V with the bias start-up and precharge runs (covered); vmid
-       settling in a sign-off bias bench (open: pending as bias_vmid)
+       settling in the bias testbench: within 144 ns and 1.05 mV at every process, temperature and supply end (covered by the testbench, not by a sign-off row)
    * - 7
      - On wake the detector's up was already set, so the pump pushed 160 fC and the loop could slip a cycle.
      - medium
      - The detector is held cleared through standby and released, with the pump, on the falling reference edge
        after the divider restarts.
-     - Model relock run and a transistor wake run of pfd, cp and lpf (open; the retimed release is in the logic
-       and in the closed-loop start-up, which uses the same sequence)
+     - Model bench relock_ns at 125 °C from the droop run (covered), and the transistor wake run of the whole
+       core (make wake-run), in which no stale pulse is pumped (covered, outside CI)
    * - 8
      - The hold switch sat at mid-rail in series with R with 0.33 V of drive at ss, and 5.8 kΩ of it pulled the
        phase margin to 52.9°.
@@ -81,7 +81,7 @@ First review
      - medium
      - Matching devices are repeated unit instances (15 mV/√n), up-down sigma at most 15 %, reset pulse at most
        50 ps, the pump bench prints every seed's static offset.
-     - Pump bench static_offset_ps over 20 seeds (open: pump bench not built)
+     - Pump bench static_offset_ps for each of 20 seeds, spur_dbc and the gain within ±20 ps (covered)
    * - 10
      - The first loop values gave 10.9 MHz with 1.5 dB peaking, leaving only ×0.53 to ×1.37 of loop gain inside
        6 to 15 MHz.
@@ -101,7 +101,7 @@ First review
        worst of 20 seeds against ±6 ps of duty error.
      - medium
      - The first stage hands the chain edges of at least 30 mV/ps, or a second self-biased stage follows.
-     - Buffer bench duty rows over 20 seeds at both temperatures (open: buffer bench not built)
+     - Buffer bench duty_low and duty_high over 20 seeds at both temperatures (covered)
 
 A duty loop around the whole buffer against VDD/2 was proposed for finding 12 and not taken, because its
 amplifier's own offset under 15 mV per device gives about 2 % duty sigma, no better than the chain it corrects.
@@ -135,8 +135,8 @@ the plan, with where it stands in the design.
        cal_fail.
      - medium
      - f_low_ghz and f_high_ghz are taken at vmid, and the window ends are kept for the overlap figure.
-     - Oscillator bench (not built yet: pending as the range rows); the loop bench already chooses its band
-       at vmid
+     - Oscillator bench f_low_ghz and f_high_ghz at vmid, overlap_pct at the window ends (covered); the loop
+       bench chooses its band at vmid
    * - 15
      - lock stayed high through standby and relock, so an SoC waiting on lock could ungate an unsettled clock.
      - medium
@@ -152,7 +152,8 @@ the plan, with where it stands in the design.
      - All leakage on vctrl, pump included, is held to the 0.9 nA budget, or vctrl is driven to its held value
        in standby; droop is measured on cp and lpf together.
      - The filter testbench shows the case at ff 125 °C: 20 nA for 20 µs drags the bottom plate to -43 mV
-       and C1 loses 49.5 mV; the pump leaks 10 to 12 nA with en low there (open: pending as standby_droop)
+       and C1 lost 49.5 mV with the old pump; the pump's parked outputs now leak 26 pA to 0.3 nA, and the
+       standby bench's droop run of cp and lpf at 125 °C gives 0.03 to 0.11 mV of C1 (covered)
 
 Review of the first closed loop
 -------------------------------
