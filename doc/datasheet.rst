@@ -110,7 +110,7 @@ Characteristics
 Plots
 -----
 
-.. image:: plots/tuning_curves.png
+.. image:: tuning_curves.png
 
 Tuning curves of every range at its band ends and of the 5 GHz band, from the oscillator sweep
 (schematic), drawn by ``scripts/tuning_curves.py``.

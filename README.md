@@ -182,6 +182,53 @@ and at ff with R and C at +20 % and writes "Time step of the transistor runs". T
 document comes from a run at chgtol=1e-18 and has not been made again at the present setting, which takes
 about an hour of CPU.
 
+### Block benches
+
+The `osc` bench (`bench/osc.py`) runs the loop bench's ring block run (real bias, idle pump on nbias, the
+divide-by-2 and buffer as loads, 2 ps maximum step, rises 6 to 16 after en). f_low_ghz is range 00, band 63
+and f_high_ghz range 11, band 0, both with vctrl at vmid. overlap_pct is the least overlap of a band and the
+next code between the window ends (0.2 V and vdd - 0.2 V), as a share of their mean distance at those ends,
+judged on the pairs that `make osc-sweep` shows worst. That target runs every range and band at both ends
+(about 75 minutes of CPU a corner at 4 ps) and records each run in `doc/osc_sweep.csv`, stalls included. Its
+tt sweep gave 2.375 and 17.06 GHz at the range ends and a least overlap of 38.3 % (range 11, bands 1 and 2),
+and its ff 125 °C sweep 2.552 and 18.96 GHz and 47.6 % (commit 54f48ca and 6b08e31, block runs at 4 ps).
+
+![Ring tuning at tt](doc/tuning_curves.png)
+
+Ring tuning at tt, from the osc sweep at commit 54f48ca (schematic, 4 ps block runs), drawn by
+`make tuning-curves`: the end bands of every range and the band that the search keeps for 5 GHz (range 01,
+band 32). The grey band is 3 to 6 GHz and the grey line is vmid.
+
+The `pump` bench (`bench/pump.py`) runs the detector and pump at the codes that the logic sets, for the
+nominal devices and 20 mismatch seeds, each cut to one aligned edge and one at its own lock offset. The
+spur is 20 log10(Kvco·A/(2 fref)), with A the fundamental of the pump current at lock times the filter's
+impedance at 250 MHz from an AC run. Nine nominal runs from -20 to 20 ps give the detector-pump gain and any
+dead zone. At the commit of the present detector (8116179) it gave -88.6, -91.8 and -83.3 dBc at tt, ss and
+ff (worst of 20 seeds), static offsets of -7.07, -6.69 and -8.39 ps nominal and 10.2, 9.5 and 12.8 ps for
+the worst seed, and no dead zone, with the gain near zero within 2.7 % of Icp.
+
+The `buffer` bench (`bench/buffer.py`) records the ring's oscb once at the 5 GHz preset and plays it into 21
+runs of the buffer alone into 10 fF (nominal and 20 seeds), skipping 60 cycles of the coupling's settling
+and taking two 10-cycle windows that must agree within 0.05 %. At commit f8d0bb4 (block runs at 4 ps) the
+duty over the seeds was 48.02 to 49.98 % at tt 125 °C, 47.49 to 49.96 % at ss -40 °C, 47.78 to 50.53 % at ss
+125 °C and 48.53 to 50.00 % at ff 125 °C. The planted fault `tests/faults/outbuf_last_pmos_narrow.patch`
+gives the last stage's PMOS 4 fins instead of 12, and the lowest seed's duty falls to 29.5 to 35.7 %.
+
+The `standby` bench also floats C1 for 20 µs at 125 °C in a run of the pump, filter and bias (`bench/pllbench/
+droop.py`), as pll_ctrl drives hold and cp_en, and prints the droop of C1 and of vctrl and the charge lost:
+0.059 mV, 0.073 mV and 0.69 fC at tt and 0.030 mV, 0.051 mV and 0.51 fC at ss (standby bench, commit
+212b2e2), against the 2 mV that the architecture allows. The model bench runs the same droop at its corner
+and starts the relock model from it (`model/relock.py`), with the logic's wake sequence, until the phase
+error stays within 20 ps: 216 ns at tt and 260 ns at ss at 125 °C (model bench, commit 212b2e2). `make
+wake-run` runs one wake of the whole core on transistors at tt (doc/wake_run.rst): no stale pulse is pumped
+before or at the first compared edge, and the error falls from 78.8 ps through zero (1979 s of CPU).
+
+With every stated wire load doubled, `doc/wire_margins.rst` (made by `make wire-margins` from `signoff sim`
+runs at commit 8976015) shows no row of the model, loop and standby benches losing its limit; the largest
+move is the static phase error at tt, 13.3 to 19.2 ps, and at ff doubled it is 22.45 ps against 25 ps.
+`doc/crossings.rst` (`make crossings`) holds the model and standby benches at the crossings of the
+specification's ranges, where two of the five stopped in a ring block run at 4 ps.
+
 ### Standby
 
 In standby pll_ctrl freezes the lock monitor, stops the pump, holds the detector, opens C1's switch and
