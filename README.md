@@ -171,8 +171,10 @@ the model unless the start lies within 90 to 110 ps. The figures are:
 The 170 cycles are what ss needs after a 100 ps start (the criterion first held at compared edge 135 in
 the loop bench at ss) plus one 20-cycle window.
 
-The loop and the ring's block runs take trap with a 4 ps maximum step, so that the preset and the loop
-share one discretisation, and a run that stalls fails. The pump's offset runs keep 1 ps. With the default
+The loop takes trap with a 4 ps maximum step and the ring's block runs 2 ps, and a run that stalls fails.
+At 4 ps the block runs stalled at ring start in 21 of 21 runs at ff -40 °C and in 1 to 8 % of the band
+sweeps, and at 2 ps none of 84 did, so the ring in the loop runs about 0.1 % below its preset and the pump
+pulls it in. The pump's offset runs keep 1 ps. With the default
 chgtol the truncation-error estimate never cuts a step, so runs can stop with "timestep too small" at
 codes and corners that move with each design change, and a smaller chgtol that cures it makes the loop
 three to six times as long (design notes, "Step control off under the default chgtol"). The loop deck
