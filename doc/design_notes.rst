@@ -141,6 +141,14 @@ Ring runs at ff -40 °C stall at every code
    same runs with wire_scale = 2 all completed, with the lowest band at 2.433 GHz. In the full sweeps at 4
    ps, 5 of 548 runs stalled at tt and 42 of 549 at ff 125 °C, all within 0.5 ns of en.
 
+Band overlap at the fastest codes of range 11 (open)
+   With the block runs at 2 ps the osc bench gives a least overlap of 10.5 % at ss -40 °C and 3.8 % at ss
+   125 °C, against 20 %, both between bands 1 and 2 of range 11, where the ring runs near 15 GHz. At tt and
+   ff the same pair is still the least (27.5 to 54.6 %), and every other range keeps far more. The band
+   capacitor's step is largest in relative terms at the smallest codes of the fastest range, so the two
+   lowest codes of range 11 are where a binary band runs out of tuning first. These codes are far above
+   the 6 GHz that any N uses, and no change was made in this pass.
+
 Ring block runs at 2 ps
    Counted over 21 values of vctrl, the ring's block run of range 10, band 32 at vmid stalled in 21 of 21
    runs at ff -40 °C and 18 of 21 at tt -40 °C at 4 ps, in 9 at 3 ps and 6 with chgtol=1e-16, and in none
