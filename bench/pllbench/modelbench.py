@@ -30,6 +30,8 @@ KICK_WIDTH = 10e-12
 KICKS = 24
 KICK_SPACING = 4
 WARM_UP_S = 2e-9
+# en of the kick runs rises here, nine ring cycles before the first kick
+RING_START_S = 0.2e-9
 BIAS_POINTS = 16
 NOISE_SWEEP = "dec 10 1k 1g"
 WHITE_FROM_HZ = 300e6
@@ -135,13 +137,13 @@ def loop_parameters(corner, blocks, half_n=HALF_N):
 
 # ring
 
-def ring_netlist(corner, blocks, pump=True):
+def ring_netlist(corner, blocks, pump=True, enable="vdd"):
     band = " ".join(f"band{bit}" for bit in reversed(range(6)))
     vdd = corner.vdd
     shared = f"""* the pump shares nbias and is idle with up and down low
 Xcp vdd 0 0 vdd 0 vdd icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 {levels('icp', blocks['icp_code'], 4, vdd)}""" if pump else ""
-    return f"""Xvco vdd 0 vctrl {band} range1 range0 vdd nbias osc oscb vco
+    return f"""Xvco vdd 0 vctrl {band} range1 range0 {enable} nbias osc oscb vco
 {levels('band', blocks['band_code'], 6, vdd)}{levels('range', blocks['range_code'], 2, vdd)}{shared}
 * next stages as loads
 Xdiv2 vdd 0 osc vdd half halfb div2
@@ -170,7 +172,11 @@ Vdd vdd 0 {{vdd}}
 Xbias vdd 0 vdd nbias vmid bias
 Vctrl vctrl_src 0 {blocks['vctrl_v']:.6f}
 Rctrl vctrl_src vctrl 1k
-{ring_netlist(corner, blocks)}* kicks of {charge:.3e} C, one a cycle of KICK_SPACING, each later in its cycle
+* The ring starts from its stopped state, as the loop bench's block runs do: with en high at the operating
+* point it sits at its mid-rail balance, which had no operating point at ss -40 C with the present bias.
+Ven en_src 0 PWL(0 0 {RING_START_S:.4e} 0 {RING_START_S + 20e-12:.4e} {{vdd}})
+Ren en_src en 100
+{ring_netlist(corner, blocks, enable="en")}* kicks of {charge:.3e} C, one a cycle of KICK_SPACING, each later in its cycle
 Ikick 0 xvco.ring1 {kick_source(charge, period)}
 .options method=trap
 .tran 1p {stop:.6e} 0 {BLOCK_STEP}
