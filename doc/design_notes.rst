@@ -611,6 +611,14 @@ Wake from standby on transistors
 Phase-domain model
 ------------------
 
+Kick runs without an operating point at ss
+   In the sign-off run of commit 216a0e8 the model bench at ss stopped in its unkicked ring run: with en
+   high at the operating point the ring sits at its mid-rail balance, and with the present bias no operating
+   point was found (singular-matrix warnings at band capacitors' internal nodes, gmin and source stepping
+   failed), with or without a 1e10 shunt. The kick runs now start the ring from its stopped state with en
+   rising at 0.2 ns, nine ring cycles before the first kick, as the loop bench's block runs do. The model
+   bench at ss then gives 8.19 MHz, 62.4°, 2.85 ps and 3.36 µs (signoff sim, commit c295ab3).
+
 Relock after standby
    The relock model starts the time loop at the divider's release, with C1 and vctrl low by the droop run's
    figures, and releases the detector on the next falling edge. The first compared error is the ring's phase
