@@ -97,7 +97,7 @@ Ntail1 tail tail_bias tail_mid vss nmos_lvt l=20n nfin=24
 Ntail2 tail_mid tail_bias vss vss nmos_lvt l=20n nfin=24
 * The output side is three times the reference side, so that the mirror sources three times the tail
 * into C1 while vmid is low. Every branch stacks an slvt device on the drain side of an lvt one, which
-* keeps the lvt device saturated, so the 100 mV between ota_mirror and vmid at 125 C leaves little offset.
+* keeps the lvt device saturated, so the 75 mV or so between ota_mirror and vmid at 125 C leaves little offset.
 Nin_ref1 ota_mirror vref ref_mid vss nmos_slvt l=20n nfin=64
 Nin_ref2 ref_mid vref tail vss nmos_lvt l=20n nfin=32
 Nin_fb1 vmid vmid fb_mid vss nmos_slvt l=20n nfin=192
