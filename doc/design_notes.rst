@@ -144,9 +144,10 @@ Ring runs at ff -40 °C stall at every code
 Band overlap at the fastest codes of range 11 (open)
    With the block runs at 2 ps the osc bench gives a least overlap of 10.5 % at ss -40 °C and 3.8 % at ss
    125 °C, against 20 %, both between bands 1 and 2 of range 11, where the ring runs near 15 GHz. At tt and
-   ff the same pair is still the least (27.5 to 54.6 %), and every other range keeps far more. The band
-   capacitor's step is largest in relative terms at the smallest codes of the fastest range, so the two
-   lowest codes of range 11 are where a binary band runs out of tuning first. These codes are far above
+   ff the same pair is still the least (27.5 to 54.6 %), and every other range keeps far more. We expect
+   the band capacitor's step to be largest in relative terms at the smallest codes of the fastest range,
+   which would make the lowest codes of range 11 the first to run out of tuning; this was not checked by a
+   run. These codes are far above
    the 6 GHz that any N uses, and no change was made in this pass.
 
 Ring block runs at 2 ps
