@@ -112,14 +112,15 @@ Plots
 
 .. image:: tuning_curves.png
 
-Tuning curves of every range at its band ends and of the 5 GHz band, from the oscillator sweep
-(schematic), drawn by ``scripts/tuning_curves.py``.
+Tuning curves of every range at its band ends and of the 5 GHz band at tt, from the oscillator sweep of
+commit 54f48ca (schematic, block runs at 4 ps), drawn by ``scripts/tuning_curves.py``.
 
 .. image:: plots/lock_transient_tt.png
 
-Lock transient at tt after the specification's 100 ps phase step, transistors and model, drawn by
-``doc/plots/plot_lock.py``.
+Lock transient at tt, transistors and model, from the loop bench of the sign-off run of commit 7bbf59c
+(schematic), which came before the 100 ps start, drawn by ``doc/plots/plot_lock.py``.
 
 .. image:: plots/phase_noise_ff.png
 
-Phase noise by source at ff (model estimate), drawn by ``doc/plots/plot_phase_noise.py``.
+Phase noise by source at ff, a model estimate from the model bench of the sign-off run of commit 7bbf59c,
+drawn by ``doc/plots/plot_phase_noise.py``.
