@@ -536,9 +536,8 @@ SAVED = (["v(ref)", "v(fb)", "v(lock)", "v(vctrl)", "i(vdd)", "v(cp_en)", "v(pfd
          + [f"v(icp{i})" for i in range(4)])
 
 
-def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step, delay=0.0, delayed_edge=None):
-    period = 1 / REFERENCE_HZ
-    vdd = corner.vdd
+def logic_lines(library, stimulus_file):
+    """pll_ctrl in d_cosim between the core's sense and drive bridges, its register port from a d_source."""
     # vlnggen maps each vector onto the node list most significant bit first
     inputs = " ".join(f"d_{name}" for name in reversed(INPUT_BITS))
     outputs = " ".join(f"d_{name}" for name in reversed(OUTPUT_BITS))
@@ -547,6 +546,20 @@ def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step, de
                             + [f"reg_wdata{i}" for i in range(8)])
     bridges_out = " ".join(f"d_{name}" for name in OUTPUT_BITS)
     nodes_out = " ".join(OUTPUT_BITS)
+    return f"""Ain [ref fb early late] [d_ref_clk d_fb_clk d_early d_late] sense
+.model sense adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12)
+Aregs [{source_nodes}] registers
+.model registers d_source(input_file="{stimulus_file}")
+Actrl [{inputs}] [{outputs}] ctrl
+.model ctrl d_cosim(simulation="{library}" delay=5e-12)
+Aout [{bridges_out}] [{nodes_out}] drive
+.model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10e-12 t_fall=10e-12)
+"""
+
+
+def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step, delay=0.0, delayed_edge=None):
+    period = 1 / REFERENCE_HZ
+    vdd = corner.vdd
     saved = " ".join(SAVED)
     return f"""goulockringpll closed loop, transistors with pll_ctrl in d_cosim
 {corner.includes()}.include {top}
@@ -559,15 +572,7 @@ Vbench vbench 0 {{vdd}}
 * reference with real edges through a source resistance and two inverters
 {core_lines(reference_pwl(cycles + 2, period, vdd, delay, delayed_edge))}
 * control logic
-Ain [ref fb early late] [d_ref_clk d_fb_clk d_early d_late] sense
-.model sense adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12)
-Aregs [{source_nodes}] registers
-.model registers d_source(input_file="{stimulus_file}")
-Actrl [{inputs}] [{outputs}] ctrl
-.model ctrl d_cosim(simulation="{library}" delay=5e-12)
-Aout [{bridges_out}] [{nodes_out}] drive
-.model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10e-12 t_fall=10e-12)
-
+{logic_lines(library, stimulus_file)}
 .ic v(vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
 .options method=trap rshunt={RSHUNT}
 .tran 1p {stop:.6e} 0 {step}

@@ -83,14 +83,6 @@ def core_deck(corner, library, stimulus_file, stop, vctrl, saved, output, step=S
     """The whole core with pll_ctrl in d_cosim, powered up from 0 V, C1 and vctrl starting at vctrl."""
     vdd = corner.vdd
     cycles = int(np.ceil(stop / PERIOD)) + 1
-    inputs = " ".join(f"d_{name}" for name in reversed(loop.INPUT_BITS))
-    outputs = " ".join(f"d_{name}" for name in reversed(loop.OUTPUT_BITS))
-    source_nodes = " ".join(f"d_{name}" for name in
-                            ["rst_n", "sleep", "reg_we", "reg_addr0", "reg_addr1", "reg_addr2"]
-                            + [f"reg_wdata{i}" for i in range(8)])
-    bridges_out = " ".join(f"d_{name}" for name in loop.OUTPUT_BITS)
-    nodes_out = " ".join(loop.OUTPUT_BITS)
-    band = " ".join(f"band{i}" for i in reversed(range(6)))
     top = corner.root / "spice" / "pll.sp"
     vectors = " ".join(saved)
     return f"""goulockringpll core from power-up into standby, transistors with pll_ctrl in d_cosim
@@ -102,28 +94,9 @@ Vdd vdd 0 PWL(0 0 {RAMP_S:.4e} {vdd})
 Vbench vbench 0 PWL(0 0 {RAMP_S:.4e} {vdd})
 
 * reference with real edges through a source resistance and two inverters
-Vref ref_src 0 PWL({loop.reference_pwl(cycles, PERIOD, vdd)})
-Rref ref_src ref_a 100
-Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
-Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
-Nref2p ref ref_b vbench vbench pmos_lvt l=20n nfin=4
-Nref2n ref ref_b 0 0 nmos_lvt l=20n nfin=4
-Cref_b ref_b 0 1f
-
-Xpll vdd 0 ref clk_out fb early late {band} range1 range0 icp3 icp2 icp1 icp0 m3 m2 m1 m0
-+ vdd cp_en clamp hold osc_en div_rst_n pfd_rst buf_en vctrl pll
-Cload clk_out 0 10f
-
+{loop.core_lines(loop.reference_pwl(cycles, PERIOD, vdd))}
 * control logic
-Ain [ref fb early late] [d_ref_clk d_fb_clk d_early d_late] sense
-.model sense adc_bridge(in_low={{0.45*vdd}} in_high={{0.55*vdd}} rise_delay=1e-12 fall_delay=1e-12)
-Aregs [{source_nodes}] registers
-.model registers d_source(input_file="{stimulus_file}")
-Actrl [{inputs}] [{outputs}] ctrl
-.model ctrl d_cosim(simulation="{library}" delay=5e-12)
-Aout [{bridges_out}] [{nodes_out}] drive
-.model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10e-12 t_fall=10e-12)
-
+{loop.logic_lines(library, stimulus_file)}
 * Every other node starts at 0 V. C1 and vctrl start at the preset, which stands in for the clamp's
 * precharge and the search that the automatic start would take 700 cycles for.
 .ic v(vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
