@@ -65,7 +65,7 @@ tuning-curves: setup
 # every bench at every corner with the wire loads at 1 and 2, one run at a time, then doc/wire_margins.rst
 .PHONY: wire-margins wire-margins-report
 wire-margins: setup cosim
-	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/wire_margins.py sims
+	OSC_FULL=1 SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/wire_margins.py sims
 	$(PYTHON) scripts/wire_margins.py report
 
 wire-margins-report:

@@ -14,6 +14,8 @@ from pllbench.pumpcodes import logic_pump_code  # noqa: E402
 from pllbench.spice import Corner, SimulationError  # noqa: E402
 
 WORKERS = int(os.environ.get("OSC_WORKERS", "3"))
+# Away from the stated wire loads the sign-off reads only the range ends, and OSC_FULL=1 runs the pairs too.
+FULL = os.environ.get("OSC_FULL") == "1"
 
 # range ends at vmid, where the band search decides
 LOW_END = (0b00, 63)
@@ -24,11 +26,25 @@ HIGH_END = (0b11, 0)
 PAIRS = [(0b00, 3), (0b01, 1), (0b10, 1), (0b11, 0), (0b11, 1), (0b11, 3)]
 
 
-def ring_jobs(vdd, pairs=PAIRS):
+def ends_only(wire_scale, full=FULL):
+    """True when the bench runs only its two range-end runs."""
+    return float(wire_scale) != 1.0 and not full
+
+
+def corner_wire_scale():
+    text = os.environ.get("SIGNOFF_WIRE_SCALE")
+    if text is None:
+        raise SimulationError("SIGNOFF_WIRE_SCALE is not set, so the bench can't tell which runs are read")
+    return float(text)
+
+
+def ring_jobs(vdd, pairs=PAIRS, only_ends=False):
     """Every ring run of the bench as (range, band, vctrl), the range ends first."""
     vmid = round(vdd / 2, 6)
     low, high = oscillator.window_ends(vdd)
     jobs = [(*LOW_END, vmid), (*HIGH_END, vmid)]
+    if only_ends:
+        return jobs
     for range_code, band in pairs:
         for code in (band, band + 1):
             for vctrl in (low, high):
@@ -37,7 +53,7 @@ def ring_jobs(vdd, pairs=PAIRS):
     return jobs
 
 
-def osc_figures(frequencies, vdd, pairs=PAIRS):
+def osc_figures(frequencies, vdd, pairs=PAIRS, only_ends=False):
     """The bench's figures from {(range, band, vctrl): Hz}."""
     vmid = round(vdd / 2, 6)
     low, high = oscillator.window_ends(vdd)
@@ -46,6 +62,12 @@ def osc_figures(frequencies, vdd, pairs=PAIRS):
         f_high = frequencies[(*HIGH_END, vmid)]
     except KeyError as error:
         raise measure.MeasureError(f"missing range end run {error.args[0]}") from error
+    range_figures = {
+        "f_low_ghz": oscillator._frequency(f_low, "f_low") / 1e9,
+        "f_high_ghz": oscillator._frequency(f_high, "f_high") / 1e9,
+    }
+    if only_ends:
+        return range_figures
     ends = {}
     for (range_code, band, vctrl), f_hz in frequencies.items():
         for end, level in (("low", low), ("high", high)):
@@ -54,8 +76,7 @@ def osc_figures(frequencies, vdd, pairs=PAIRS):
     found = oscillator.overlaps(ends, pairs)
     worst, least = oscillator.least_overlap(found)
     figures = {
-        "f_low_ghz": oscillator._frequency(f_low, "f_low") / 1e9,
-        "f_high_ghz": oscillator._frequency(f_high, "f_high") / 1e9,
+        **range_figures,
         "overlap_pct": least,
         "overlap_range": worst[0],
         "overlap_band": worst[1],
@@ -69,7 +90,8 @@ def osc_figures(frequencies, vdd, pairs=PAIRS):
 def main():
     corner = Corner.from_environment()
     runs = loop.BlockRuns(corner, logic_pump_code(corner.root, loop.HALF_N), workers=WORKERS)
-    jobs = ring_jobs(corner.vdd)
+    only_ends = ends_only(corner_wire_scale())
+    jobs = ring_jobs(corner.vdd, only_ends=only_ends)
     futures = {job: runs.start_frequency(*job) for job in jobs}
 
     # every run is waited for, so that each stall is reported with its codes
@@ -89,7 +111,7 @@ def main():
             print(f"osc bench: {corner.name} {corner.temp:g} C: {failure}", file=sys.stderr)
         raise SimulationError(f"{len(failures)} of {len(jobs)} ring runs failed")
 
-    for name, value in osc_figures(frequencies, corner.vdd).items():
+    for name, value in osc_figures(frequencies, corner.vdd, only_ends=only_ends).items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 

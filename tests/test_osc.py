@@ -144,6 +144,54 @@ def test_ring_jobs_run_each_code_once():
     assert len(jobs) == len(set(jobs)) == 2 + 3 * 2
 
 
+
+@pytest.mark.parametrize("wire_scale, full, expected", [(1.0, False, False), ("1", False, False), (2.0, False, True),
+                                                        (0.5, False, True), (2.0, True, False), (1.0, True, False)])
+def test_ends_only_away_from_the_stated_wires(wire_scale, full, expected):
+    assert osc.ends_only(wire_scale, full) is expected
+
+
+def test_ring_jobs_at_the_range_ends_only():
+    vmid = VDD / 2
+    assert osc.ring_jobs(VDD, only_ends=True) == [(0b00, 63, vmid), (0b11, 0, vmid)]
+    full = osc.ring_jobs(VDD)
+    assert full[:2] == osc.ring_jobs(VDD, only_ends=True)
+    # 11 codes at both window ends beside the two range ends
+    assert len(full) == len(set(full)) == 2 + 2 * 11
+
+
+def test_osc_figures_at_the_range_ends_only():
+    frequencies = {job: ring(*job) for job in osc.ring_jobs(VDD, only_ends=True)}
+    figures = osc.osc_figures(frequencies, VDD, only_ends=True)
+    assert figures == {"f_low_ghz": pytest.approx(3 / (1 + 0.04 * 63)), "f_high_ghz": pytest.approx(3 * 2.2)}
+    with pytest.raises(MeasureError, match="missing"):
+        osc.osc_figures(frequencies, VDD)
+
+
+def test_osc_figures_at_the_range_ends_fail_without_one():
+    frequencies = {job: ring(*job) for job in osc.ring_jobs(VDD, only_ends=True)}
+    del frequencies[(*osc.LOW_END, VDD / 2)]
+    with pytest.raises(MeasureError, match="range end"):
+        osc.osc_figures(frequencies, VDD, only_ends=True)
+
+
+@pytest.mark.parametrize("text, expected", [("1.0", 1.0), ("2", 2.0)])
+def test_corner_wire_scale(monkeypatch, text, expected):
+    monkeypatch.setenv("SIGNOFF_WIRE_SCALE", text)
+    assert osc.corner_wire_scale() == expected
+
+
+def test_corner_wire_scale_fails_when_unset(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_WIRE_SCALE", raising=False)
+    with pytest.raises(osc.SimulationError):
+        osc.corner_wire_scale()
+
+
+def test_wire_margins_target_runs_the_whole_osc_bench():
+    lines = (ROOT / "Makefile").read_text().split("\nwire-margins:")[1].split("\n\n")[0]
+    assert "OSC_FULL=1" in lines and "wire_margins.py sims" in lines
+
+
 # the sweep record
 
 def test_failure_summary_of_a_stall():
