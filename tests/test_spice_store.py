@@ -271,3 +271,14 @@ def test_deck_that_writes_elsewhere_is_not_kept(tmp_path, line):
 def test_written_files_are_named(tmp_path):
     _, outputs = run_key(rc_deck(tmp_path, extra="wrdata out.txt v(out)\nwrite all.raw\nif 1 > 0\nend\n"), tmp_path)
     assert outputs == ["out.txt", "all.raw"]
+
+
+def test_key_follows_the_spiceinit_and_the_ngspice_version(tmp_path, monkeypatch):
+    deck = rc_deck(tmp_path)
+    plain = run_key(deck, tmp_path)[0]
+    init = spice.spiceinit()
+    monkeypatch.setattr(spice, "spiceinit", lambda: init.replace("numdgt=15", "numdgt=10"))
+    assert run_key(deck, tmp_path)[0] != plain
+    monkeypatch.setattr(spice, "spiceinit", lambda: init)
+    monkeypatch.setitem(spice._version, "text", "ngspice-46")
+    assert run_key(deck, tmp_path)[0] != plain
