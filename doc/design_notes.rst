@@ -544,6 +544,21 @@ Loop bench wall time
    holds at compared edge 135 at ss, with the means 0.985 ps apart and still closing by about 0.15 ps every
    5 cycles. The loop therefore runs 170 cycles, the 149 that ss needs plus one 20-cycle window of margin.
 
+Sign-off bound by CPU, not by the loop
+   In the clean-clone sign-off run of commit 216a0e8 the spec group took 2477 s on 8 cores. Its bench runs
+   used about 17,900 s of CPU, so the group was bound by CPU, and the loop at ss (1670 s from its block runs
+   to the end of its transient) was not the whole story. The ring's block runs of the band search and the
+   presets were made in every bench at a corner and temperature, 21 sets where 7 differ, and the model
+   bench ran twice at ff, because the relock row asks for ff at 125 °C, which is ff's own temperature.
+   run_deck now keys each run by a hash of the deck with its included files, d_source files and d_cosim
+   library written in place, and keeps the log and written files of every finished run under
+   build/spice_runs. Comment lines and subcircuits that no instance reaches are left out of the key,
+   because signoff titles each header with its point and gives each bench only its own cells. In the model
+   bench at ff, the point at 125 °C made every run (131.7 s of block runs, 279.1 s in the model's runs) and
+   the ff point reused all of them (signoff sim, commit 4fdd5ef). The osc bench at doubled wires, where the
+   sign-off reads only f_high_ghz, now runs only its two range ends (44.8 and 44.4 s of CPU at tt -40 and
+   125 °C against 300 to 360 s), and OSC_FULL=1 restores its pairs for the wire-margin report.
+
 Half-written start-up file
    The first clean-clone sign-off run lost the tt loop bench on one pump seed run, whose ngspice had no
    device models. Runs in one folder share its .spiceinit, and every run rewrote it in place, so a run
