@@ -195,6 +195,12 @@ and at ff with R and C at +20 % and writes "Time step of the transistor runs". T
 document comes from a run at chgtol=1e-18 and has not been made again at the present setting, which takes
 about an hour of CPU.
 
+Each ngspice run that a bench makes is kept in `build/spice_runs`, keyed by the deck with its included
+files, d_source files and d_cosim library, the .spiceinit and the ngspice version. Another bench of the same
+build that reaches the same run takes its log and written files and reports 0 s of new CPU, so the ring's
+block runs at a corner are made once for all the benches there. `SPICE_REUSE=0` runs every deck, and the
+make targets that record each run's CPU set it.
+
 ### Block benches
 
 The `osc` bench (`bench/osc.py`) runs the loop bench's ring block run (real bias, idle pump on nbias, the
@@ -205,6 +211,10 @@ judged on the pairs that `make osc-sweep` shows worst. That target runs every ra
 (about 75 minutes of CPU a corner at 4 ps) and records each run in `doc/osc_sweep.csv`, stalls included. Its
 tt sweep gave 2.375 and 17.06 GHz at the range ends and a least overlap of 38.3 % (range 11, bands 1 and 2),
 and its ff 125 °C sweep 2.552 and 18.96 GHz and 47.6 % (commit 54f48ca and 6b08e31, block runs at 4 ps).
+At a wire_scale other than 1 the bench runs only its two range-end runs and prints f_low_ghz and
+f_high_ghz, which is all that the sign-off reads there (range_high_wire2x). OSC_FULL=1 runs the overlap
+pairs too, and `make wire-margins` sets it. At tt with wire_scale = 2 the two runs took 44.8 and 44.4 s of
+CPU at -40 and 125 °C (signoff sim, commit 4fdd5ef).
 
 ![Ring tuning at tt](doc/tuning_curves.png)
 
