@@ -42,23 +42,29 @@ Cvmid vmid_load 0 {9.5625p*cap_scale}
 .control
 set num_threads=1
 run
+
+* times from the en edge at the bias
+let vdd_half = v(vdd)[0]/2
+meas tran t_en when v(en)=$&vdd_half rise=1
+
 let vfinal = v(vmid_load)[length(v(vmid_load))-1]
 let vmid_error = abs(v(vmid_load)-vfinal)
 meas tran t_vmid_last when vmid_error=0.002 cross=last
-let t_vmid_settle_ns = (t_vmid_last-20.02e-9)*1e9
+let t_vmid_settle_ns = (t_vmid_last-t_en)*1e9
 print t_vmid_settle_ns
 
-* unit current up to 3.6 uA; a .meas param here is evaluated twice and fails the second time
+* unit current up to 3.6 uA after en rises; a .meas param here is evaluated twice and fails the second time.
+* A level not reached after en fails the meas, so no t_bias_ns is printed.
 let unit_share = -i(vsense_n)/3.6e-6
-meas tran t_unit_n when unit_share=1 cross=1
-let t_bias_ns = (t_unit_n-20.02e-9)*1e9
+meas tran t_unit_n when unit_share=1 rise=1 td=$&t_en
+let t_bias_ns = (t_unit_n-t_en)*1e9
 print t_bias_ns
 
 * nbias within 1 % of its final value, as cold lock counts it
 let nbias_final = v(nbias)[length(v(nbias))-1]
 let nbias_error = abs(v(nbias)-nbias_final)/nbias_final
 meas tran t_nbias_last when nbias_error=0.01 cross=last
-let t_nbias_settle_ns = (t_nbias_last-20.02e-9)*1e9
+let t_nbias_settle_ns = (t_nbias_last-t_en)*1e9
 print t_nbias_settle_ns
 
 * batch mode would run the transient a second time after the control block
