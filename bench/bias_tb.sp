@@ -43,6 +43,14 @@ Cvmid vmid_load 0 {9.5625p*cap_scale}
 set num_threads=1
 run
 
+* A stalled run leaves a few points that the timing meas below would read as figures, so it stops here.
+let sim_end = time[length(time)-1]
+echo "sim_end = $&sim_end"
+if sim_end < 1.5199e-6
+  echo "bias testbench: the transient stopped at $&sim_end s"
+  quit
+end
+
 * times from the en edge at the bias
 let vdd_half = v(vdd)[0]/2
 meas tran t_en when v(en)=$&vdd_half rise=1
