@@ -24,15 +24,24 @@ RECORD_FIRST_RISE = loop.RING_FIRST_RISE
 RECORD_CYCLES = loop.RING_LAST_RISE - loop.RING_FIRST_RISE
 
 # Output cycles skipped while the coupling settles, then two windows of whole cycles. The coupling's time
-# constant is about 2 ns at tt and 2.9 ns at ss (res and cap +20 %), 15 ring cycles. A window spans the
-# record exactly, so every window sees the same input cycles.
-SETTLE_CYCLES = 60
+# constant is about 2 ns at tt and 2.9 ns at ss (res and cap +20 %), 15 ring cycles, and the buffer starts
+# parked with xin about 0.3 V above the level it settles to. A window spans the record exactly, so every
+# window sees the same input cycles.
+SETTLE_CYCLES = 80
 WINDOW_CYCLES = 10
 WINDOWS = 2
 # The two windows must agree within this. With windows of about one time constant the residual error is
 # under twice the step, so 0.05 % bounds it near 0.2 ps.
 SETTLE_TOLERANCE_PCT = 0.05
 BUFFER_STEP = "1p"
+
+# The buffer starts disabled, as pll_ctrl leaves it until the ring runs, and en rises half a ring cycle in.
+# Enabled at time 0 the operating point must put the first stage on its own trip point and the chain behind
+# it in its transition, and with the narrow last PMOS at tt -40 C ngspice left that search on a diverged
+# iterate. Disabled, every node sits at a rail or on the parked first stage.
+EN_RISE_S = 100e-12
+# spare cycles at the end of the run, for output rises that the start leaves out
+SPARE_CYCLES = 5
 
 
 class SerialBlockRuns(loop.BlockRuns):
@@ -165,11 +174,23 @@ def buffer_deck(corner, seed, sigma, cut_time, cut_voltage, stop):
 .param vt_sigma={sigma}
 Vdd vdd 0 {{vdd}}
 
+Vbench vbench 0 {{vdd}}
+
 * The recorded node already carries a buffer and its wire, so the source drives it with no resistance.
 Vin in 0 PWL(
 + {pwl_text(cut_time, cut_voltage)}
 + ) r=0
-Xbuf vdd 0 in vdd out outbuf
+
+* en through 100 ohm and an inverter pair on the bench supply
+Ven en_src 0 PWL(0 0 {EN_RISE_S:.4e} 0 {EN_RISE_S + 15e-12:.4e} {{vdd}})
+Ren en_src en_a 100
+Nen1p en_b en_a vbench vbench pmos_lvt l=20n nfin=2
+Nen1n en_b en_a 0 0 nmos_lvt l=20n nfin=2
+Nen2p en en_b vbench vbench pmos_lvt l=20n nfin=4
+Nen2n en en_b 0 0 nmos_lvt l=20n nfin=4
+Cw_en en 0 {{0.5f*wire_scale}}
+
+Xbuf vdd 0 in en out outbuf
 Cw_out out 0 {{1f*wire_scale}}
 Cload out 0 10f
 
@@ -214,7 +235,7 @@ def seed_figures(table, vdd, period):
 
 def run_seed(corner, seed, cut_time, cut_voltage, sigma=SIGMA, name=None):
     period = cut_time[-1] / RECORD_CYCLES
-    stop = (SETTLE_CYCLES + WINDOWS * WINDOW_CYCLES + 2) * period
+    stop = EN_RISE_S + (SETTLE_CYCLES + WINDOWS * WINDOW_CYCLES + SPARE_CYCLES) * period
     workdir = corner.workdir / (name or f"seed{seed}")
     result, _ = run_deck(buffer_deck(corner, seed, sigma, cut_time, cut_voltage, stop), workdir, "buffer")
     finished(result, stop)

@@ -272,7 +272,7 @@ def test_buffer_deck_takes_its_seed_sigma_and_repeated_record(tmp_path):
     assert ".option seed=1" not in deck.lower()
     assert ".param vt_sigma=0.015" in lines
     assert "+ ) r=0" in lines
-    assert "xbuf vdd 0 in vdd out outbuf" in lines
+    assert "xbuf vdd 0 in en out outbuf" in lines
     assert "cload out 0 10f" in lines
     assert "+ 0.000000000e+00 0.350000" in deck
     assert f"{10 * PERIOD:.9e} 0.350000" in deck
@@ -287,3 +287,20 @@ def test_record_deck_writes_the_buffer_input_of_the_ring_run(tmp_path):
     assert deck.index("wrdata ring.txt") < deck.index(".endc")
     assert "Xbuf vdd 0 oscb vdd clk_out outbuf" in deck
     assert "Vctrl vctrl_src 0 0.309000" in deck
+
+
+def test_buffer_deck_starts_disabled_and_raises_en_through_a_driver(tmp_path):
+    corner = corner_at(tmp_path)
+    cut_time = np.linspace(0, 10 * PERIOD, 21)
+    cut_voltage = VDD / 2 + 0.3 * np.sin(2 * np.pi * cut_time / PERIOD)
+    deck = buffer.buffer_deck(corner, 7, 0.015, cut_time, cut_voltage, 16e-9)
+    source = next(line for line in deck.splitlines() if line.lower().startswith("ven "))
+    points = source[source.index("PWL(") + 4:source.index(")")].split()
+    times = [float(value) for value in points[0::2]]
+    levels = points[1::2]
+    assert times[0] == 0 and levels[0] == "0" and levels[1] == "0"
+    assert times[1] == pytest.approx(buffer.EN_RISE_S)
+    assert levels[-1] == "{vdd}" and times[-1] > times[1]
+    assert 0 < buffer.EN_RISE_S < PERIOD
+    assert "ren en_src en_a 100" in deck.lower()
+    assert "uic" not in deck.lower()
