@@ -79,3 +79,8 @@ crossings: setup cosim
 
 crossings-report:
 	$(PYTHON) scripts/crossings.py report
+
+# the model's relock after standby at tt 125 C, from block runs and the droop run there, into doc/relock.png
+.PHONY: relock-plot
+relock-plot: setup
+	$(PYTHON) scripts/relock_plot.py

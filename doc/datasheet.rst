@@ -98,6 +98,16 @@ Standby and wake
    switch and then stops the ring, the divider and the buffer. The codes stay in their registers. A wake
    releases the loop without a search, and lock stays low until 16 clean cycles.
 
+   .. image:: relock.png
+
+   Relock after 20 µs of standby at tt and 125 °C, from the phase-domain model's relock run
+   (``model/relock.py``) with pll_ctrl's wake sequence, for each of the 16 start phases of the divider.
+   The filter starts from the droop of the standby bench's droop run at that corner
+   (``bench/pllbench/droop.py``, C1 0.035 mV and vctrl 0.036 mV low at the detector's release), and the
+   loop from block runs of the schematic there. The worst start, with the first feedback edge 254 ps after
+   the divider's release, stays within 20 ps from 216 ns after sleep falls (commit 71ed20b). The plot is
+   drawn by ``make relock-plot`` (``scripts/relock_plot.py``).
+
 Manual codes
    With CTRL's manual bit set, the band, range and pump code written to BAND and ICP are used as they
    are, and no search runs.
