@@ -173,7 +173,6 @@ def buffer_deck(corner, seed, sigma, cut_time, cut_voltage, stop):
 {loop.seeded_header(corner, seed)}.include {corner.netlist}
 .param vt_sigma={sigma}
 Vdd vdd 0 {{vdd}}
-
 Vbench vbench 0 {{vdd}}
 
 * The recorded node already carries a buffer and its wire, so the source drives it with no resistance.
