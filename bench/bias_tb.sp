@@ -61,9 +61,11 @@ meas tran t_vmid_last when vmid_error=0.002 cross=last
 let t_vmid_settle_ns = (t_vmid_last-t_en)*1e9
 print t_vmid_settle_ns
 
-* unit current up to 3.6 uA after en rises; a .meas param here is evaluated twice and fails the second time.
+* unit current up to 90 % of its final value after en rises, since the final value moves by 1.5 times over
+* the corners; a .meas param here is evaluated twice and fails the second time.
 * A level not reached after en fails the meas, so no t_bias_ns is printed.
-let unit_share = -i(vsense_n)/3.6e-6
+let unit_final = -i(vsense_n)[length(time)-1]
+let unit_share = -i(vsense_n)/(0.9*unit_final)
 meas tran t_unit_n when unit_share=1 rise=1 td=$&t_en
 let t_bias_ns = (t_unit_n-t_en)*1e9
 print t_bias_ns
