@@ -222,6 +222,14 @@ Bias testbench stalls at the en edge
    gmin and rshunt did not help. chgtol=1e-16 ran every corner tried, and at ss -40 °C it gives the
    default's figures exactly. The figures of the stalled corners are from that setting.
 
+Bias start-up time from the en edge
+   The bias testbench took t_bias_ns from the first crossing of 3.6 µA anywhere in the run, counted from a
+   fixed 20.02 ns, and printed junk (-45 ns, 7424 ns) where the current crossed before en rose or never
+   reached the level. It now counts from en's own crossing of vdd/2 and looks for the rise only after it,
+   to 90 % of the final unit current, because that current settles at 3.25 µA at ss -40 °C and 4.9 µA at
+   ff. A stalled run stops before the timing meas, which had read its few points as a figure. It gives
+   140.8 ns at tt and 210.4 ns at ss -40 °C (bias testbench, 10 ps step, commit c878429).
+
 Bias testbench ran twice
    In batch mode the testbench ran its transient once from the control block and again after it. The
    control block now ends with quit, so a run takes about 85 s of CPU instead of 152 s at tt.
@@ -380,6 +388,17 @@ Buffer duty settling
 Buffer chain skew
    Uneven rise and fall delays of the chain into 10 fF gave 48.4 % duty at tt. Wider PMOS in the second and
    fourth stages give 50.5 %.
+
+Buffer bench start with the narrow last PMOS
+   With the planted fault's 4-fin PMOS in the last stage, the buffer bench stopped at tt -40 °C in the run
+   of seed 10 with "timestep too small" at 1e-14 s. The initial solution in the log had every buffer node
+   near 1e14 V, so dynamic gmin stepping had reported success on a diverged iterate, although with 3 or 5
+   fins the same seed settles at xin = 0.337 V with out at vdd. With en high at time 0 the operating point
+   must put the self-biased first stage on its own trip point and the second stage in its transition. The
+   bench now starts with the buffer disabled, as pll_ctrl holds it until the ring runs, and raises en at
+   100 ps through an inverter pair, and it skips 80 cycles since xin starts about 0.3 V from its level. The
+   duties without the patch are unchanged within 0.01 %, and with it the lowest seed gives 37.69 % at tt
+   -40 °C (buffer bench, commit 71ed20b).
 
 Buffer bench on the ring's own waveform
    The buffer bench records the ring's oscb once at the loop bench's 5 GHz preset and plays it into 20
