@@ -54,6 +54,14 @@ Ninv_p3 ring3 ring2 top3 vdd pmos_slvt l=20n nfin=160
 Ninv_n3 ring3 ring2 bot3 vss nmos_slvt l=20n nfin=160
 Nstarve_n3 bot3 vn vss vss nmos_slvt l=20n nfin=216
 
+* fixed load on every ring node, eight code steps
+* Against the ring's own load alone one code step was about 3.8 % of f at the fastest bands of range 11,
+* more than the tuning could span there at ss. At a given range and frequency the total capacitance and
+* so Kvco stay as they were, and the band search lands about eight codes lower.
+Nload_1 vss ring1 vss vss nmos_lvt l=20n nfin=368
+Nload_2 vss ring2 vss vss nmos_lvt l=20n nfin=368
+Nload_3 vss ring3 vss vss nmos_lvt l=20n nfin=368
+
 * band capacitors on ring1
 * gate capacitor and its switch, 46 fins per code step; the switch grounds the channel
 * The keeper pulls the channel to vdd while the bit is low, so the off capacitor sits at a fixed level
