@@ -24,6 +24,8 @@ HALF_N = 10
 F0_HZ = 2 * HALF_N * REFERENCE_HZ
 STAGES = 3
 BLOCK_STEP = "1p"
+# the loop bench's block runs carry this shunt, and they set the presets that the kick runs start from
+RSHUNT = "1e10"
 
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 10e-12
@@ -178,7 +180,7 @@ Ven en_src 0 PWL(0 0 {RING_START_S:.4e} 0 {RING_START_S + 20e-12:.4e} {{vdd}})
 Ren en_src en 100
 {ring_netlist(corner, blocks, enable="en")}* kicks of {charge:.3e} C, one a cycle of KICK_SPACING, each later in its cycle
 Ikick 0 xvco.ring1 {kick_source(charge, period)}
-.options method=trap
+.options method=trap rshunt={RSHUNT}
 .tran 1p {stop:.6e} 0 {BLOCK_STEP}
 .control
 run
