@@ -654,6 +654,15 @@ Kick runs without an operating point at ss
    rising at 0.2 ns, nine ring cycles before the first kick, as the loop bench's block runs do. The model
    bench at ss then gives 8.19 MHz, 62.4°, 2.85 ps and 3.36 µs (signoff sim, commit c295ab3).
 
+Kick runs at ss -40 °C with the loaded ring
+   With the ring's fixed load the band search at ss lands on range 01, band 20, and the unkicked ring run
+   had no operating point there again ("trouble with node xbias.en_b", NaN in the solution). Operating-point
+   copies of that deck converged at one of five values of vctrl from 0.29 to 0.33 V, with the ring before
+   the load (band 30) as with it (band 20), so the start was a draw. The block runs that set the presets
+   carry a 1e10 shunt and never failed there, and the kick runs now carry the same shunt. The model bench at
+   ss then gives 8.26 MHz, 62.37°, 3.00 ps and 3.37 µs, and relock 260 ns at 125 °C (signoff sim, commit
+   72389a7, on the loaded ring).
+
 Relock after standby
    The relock model starts the time loop at the divider's release, with C1 and vctrl low by the droop run's
    figures, and releases the detector on the next falling edge. The first compared error is the ring's phase
