@@ -141,14 +141,22 @@ Ring runs at ff -40 °C stall at every code
    same runs with wire_scale = 2 all completed, with the lowest band at 2.433 GHz. In the full sweeps at 4
    ps, 5 of 548 runs stalled at tt and 42 of 549 at ff 125 °C, all within 0.5 ns of en.
 
-Band overlap at the fastest codes of range 11 (open)
-   With the block runs at 2 ps the osc bench gives a least overlap of 10.5 % at ss -40 °C and 3.8 % at ss
-   125 °C, against 20 %, both between bands 1 and 2 of range 11, where the ring runs near 15 GHz. At tt and
-   ff the same pair is still the least (27.5 to 54.6 %), and every other range keeps far more. We expect
-   the band capacitor's step to be largest in relative terms at the smallest codes of the fastest range,
-   which would make the lowest codes of range 11 the first to run out of tuning; this was not checked by a
-   run. These codes are far above
-   the 6 GHz that any N uses, and no change was made in this pass.
+Band overlap at the fastest codes of range 11
+   With the block runs at 2 ps the osc bench gave a least overlap of 10.5 % at ss -40 °C and 3.8 % at ss
+   125 °C, against 20 %, both between bands 1 and 2 of range 11 near 15 GHz. The ring's period grows
+   linearly with the band code from an intercept worth about 24.6 code steps (range 11 in the oscillator
+   sweep at tt), so one step moved f by 3.8 % at the lowest codes. The tuning current is the same in every
+   range, so its share of f falls from 22 % at range 00 to about 4 % at range 11 at ss 125 °C. A gate
+   capacitor of eight code steps (368 fins) now loads every ring node. It brings the step at those bands to
+   2.75 % at ss 125 °C and leaves the tuning's share as it was, because f still follows the range current
+   over the total load. The least overlap is now 36.8 % at ss 125 °C and 46.2 % at ss -40 °C (36 and 44 %
+   expected), and 71 to 112 % at tt and ff, with range 11 still the least everywhere (osc bench, commit
+   9503335). Range 11, band 0 now runs at 10.9 to 14.2 GHz at vmid and range 00, band 63 at 2.07 to 2.30
+   GHz. At a given range and frequency the ring's load is what it was, so Kvco is too, and the band search
+   lands about eight codes lower: range 01, band 24 at tt (2.51 GHz/V) and range 01, band 20 at ss (2.19
+   GHz/V). We also weighed a tuning current that grows with the range current, which would raise Icp·Kvco
+   at the upper ranges by up to 2.4 times, and a smaller bit 0, which widens the step from band 1 to band 2
+   where bit 1 replaces bit 0.
 
 Ring block runs at 2 ps
    Counted over 21 values of vctrl, the ring's block run of range 10, band 32 at vmid stalled in 21 of 21
