@@ -118,16 +118,16 @@ Nload_out2 out_top ota_mirror vdd vdd pmos_lvt l=20n nfin=24
 Noff_mirror ota_mirror follow_on vdd vdd pmos_lvt l=20n nfin=1
 
 * follower off
-* Every inner node is parked through a device that is on, the tail and the stack midpoints at vdd, so
-* that the pair and both mirror halves sit with no voltage across them. Nodes left between two off
-* devices drift on leakage and are a likely cause of a failed operating point.
+* The inner nodes are parked through devices that are on, because a node left between two off devices
+* drifts on leakage and can fail the operating point. out_top goes to vss, not vdd, and fb_mid stays
+* with vmid through its own pair device: parked at vdd, the slvt devices beside vmid leaked 33 mV into
+* it through the divider (vmid follower testbench, tt).
 Npark_tail tail follow_on vdd vdd pmos_lvt l=20n nfin=1
 Npark_tail_mid tail_mid follow_off vss vss nmos_lvt l=20n nfin=1
 Npark_tail_diode tail_diode_mid follow_off vss vss nmos_lvt l=20n nfin=1
 Npark_ref_mid ref_mid follow_on vdd vdd pmos_lvt l=20n nfin=1
-Npark_fb_mid fb_mid follow_on vdd vdd pmos_lvt l=20n nfin=1
 Npark_diode_top diode_top follow_on vdd vdd pmos_lvt l=20n nfin=1
-Npark_out_top out_top follow_on vdd vdd pmos_lvt l=20n nfin=1
+Npark_out_top out_top follow_off vss vss nmos_lvt l=20n nfin=1
 * The divider holds vmid near vdd/2 through 125 kohm while the follower is off, so that the open clamp
 * gates keep their reverse bias. Only the closed clamp needs the follower.
 Nkeep_vmid_n vmid follow_off vref vss nmos_lvt l=20n nfin=1
