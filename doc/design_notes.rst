@@ -125,6 +125,9 @@ Wake kick on nbias
    their drains rise, 0.33 to 0.66 mV over ranges 00 to 11. A gate capacitor on nbias for each stack (137,
    46 and 96 fins) now takes the same charge back, because its channel falls to vss on the same wake
    whenever its stack is in use. The kick is now 0.4, 0.2, -0.5 and -8.7 µV at ranges 00 to 11.
+   Measured again with the ring wake testbench (tt, band 33, 2 ps, mean nbias over rises 50 to 80 against
+   standby), the kick is -0.1, 0.6, -0.2 and -11 µV at ranges 00 to 11, and the circuits of the first cut
+   give the same figures to 0.1 µV there. Rises 6 to 16 after en agree with rises 50 to 80 within 0.0003 %.
 
 Gate leakage between standby and running
    With the capacitors' channels at vdd in standby, their gate leakage through the 8 MΩ filter resistor held
@@ -242,12 +245,15 @@ Bias testbench ran twice
    In batch mode the testbench ran its transient once from the control block and again after it. The
    control block now ends with quit, so a run takes about 85 s of CPU instead of 152 s at tt.
 
-vmid follower in standby (taken out again with the standby cut)
-   The follower's 55 µA tail ran whenever the bias did, although only the closed clamp needs it. It now
-   runs only while vmid_en is high (wired to clamp in pll.sp), with its tail and tail bias cut otherwise.
-   The reference divider then holds vmid through a pass gate 0.34 mV below vdd/2, so the open clamp gates
-   keep their reverse bias. The bias draws 24.1 µA with the follower off and 72.3 µA with it on. C1 from
-   0 V comes within 2 mV of vmid 174 ns after the clamp closes (vmid follower testbench, tt).
+vmid follower in standby
+   The follower's 55 µA tail ran whenever the bias did, although only the closed clamp needs it. Its tail
+   now runs only while clamp and the bias's en are both high (bias_switched, wired in pll.sp). While it is
+   off, the divider holds vmid through a pass gate. The tail, the reference-side midpoint and the diode's
+   top are parked at vdd, the tail and diode stack midpoints at vss, and out_top at vss. Parked at vdd,
+   out_top and fb_mid leaked the slvt devices beside vmid into it and held it 33 mV above vdd/2. Now vmid
+   sits 0.73 mV above vdd/2, the bias draws 24.1 µA with the follower off and 71.4 µA with it on, and C1
+   from 0 V comes within 2 mV of vmid 101.6 ns after the clamp closes (vmid follower testbench, tt). The
+   five-port bias of the block testbenches runs its follower whenever the bias does.
 
 Loop filter (lpf)
 -----------------
@@ -586,6 +592,12 @@ Sign-off bound by CPU, not by the loop
    sign-off reads only f_high_ghz, now runs only its two range ends (44.8 and 44.4 s of CPU at tt -40 and
    125 °C against 300 to 360 s), and OSC_FULL=1 restores its pairs for the wire-margin report.
 
+Pump offset run fails at one preset
+   In the loop bench at ss with the standby cut, the offset run of seed 2 failed its operating point at the
+   preset 0.318358 V (reported at the bias's en_b), and the same deck converged at 9 other presets between
+   0.3182 and 0.3184 V. With the circuits before the cut it failed at 0.318360 V (1 of 9). The offset runs'
+   operating point at ss -40 °C therefore fails at a few presets whether or not the cut is in.
+
 Half-written start-up file
    The first clean-clone sign-off run lost the tt loop bench on one pump seed run, whose ngspice had no
    device models. Runs in one folder share its .spiceinit, and every run rewrote it in place, so a run
@@ -599,7 +611,7 @@ Pump current from a held up level
 Standby
 -------
 
-Standby cut taken out again
+Standby cut, in again after the third attempt
    The ring's standby cut and the vmid follower's enable (told under "Standby current of the ring", "Wake
    kick on nbias", "Gate leakage between standby and running" and "vmid follower in standby") brought the
    core to 21.2 µW in standby at tt (standby testbench) and 22.3 µW (standby bench, tt). With them the loop
@@ -613,6 +625,16 @@ Standby cut taken out again
    failed at its first time point, after singular-matrix warnings at internal nodes of a detector capacitor
    and of two band capacitors and a failed gmin stepping (preset 0.3209 V). With the cut, the ss loop deck
    has now stopped in two different places under the default step control.
+   The third attempt ran that failing case again before any change. The same singular-matrix warnings show
+   in the start run, which converges, so they are not the cause. Cut to its operating point, the loop deck
+   converged with the follower kept on, and with the follower off but its tail at vdd and its tail stack's
+   midpoint at vss. Off, the old follower left both nodes between two off devices, set only by leakage. It
+   also converged with the logic's outputs played from a file, and failed under d_cosim even with every
+   control bridge forced to 0 V, so the margin is thin. Why d_cosim matters was not traced. The follower now
+   parks its inner nodes through devices that are on. With the ring's cut unchanged, the loop deck at ss ran
+   all 20 cycles at 4 ps, past the 4.03 ns where the first cut stopped (start error 100.24 ps), and at tt
+   with a start error of 99.54 ps. The core draws 23.1 µW in standby at tt, 17.9 µW at ss and 100.3 µW at
+   ff (standby bench, commit f262be5), so the cut is in the design again.
 
 Standby testbench start
    The whole core has no operating point at ss -40 °C without a shunt on every node, and vctrl and C1 can't

@@ -257,17 +257,17 @@ specification's ranges, where two of the five stopped in a ring block run at 4 p
 ### Standby
 
 In standby pll_ctrl freezes the lock monitor, stops the pump, holds the detector, opens C1's switch and
-then stops the ring, the divider and the buffer. The ring's en stops only its first stage, and its
-reference branch, vn mirror and tuning transconductor keep running, so the core still draws about 1 mW in
-standby at tt. A cut of every ring branch and of the vmid follower reached 22 µW, but the loop could not
-be run with it in sign-off (design notes, "Standby cut taken out again"), so it is not in the design yet.
+then stops the ring, the divider and the buffer. The ring's en parks vp at vdd and vn at vss, and a switch
+cuts the stacks and the tuning nmos, and the vmid follower runs only while the clamp is closed. Only the
+bias core keeps running, so a wake needs no bias start-up. The core draws 23.1 µW in standby at tt, 17.9
+µW at ss and 100.3 µW at ff (standby bench, commit f262be5, before the ring's fixed load).
 
 The `standby` bench (`bench/standby.py`) ramps the supplies from 0 V (no operating point, because the core
 has none at ss -40 °C without a shunt, and vctrl and C1 can't carry one), brings the core up at 5 GHz at
 the codes that the logic sets, asserts sleep, and lets pll_ctrl sequence the standby. It takes the core's
 mean supply power over a window once two successive 5-cycle windows agree within 1 % or 0.5 µW. The
 project's own row standby_power holds it to 50 µW at tt, and standby_power_corners prints it at every
-corner as a stretch row. standby_power is pending.
+corner as a stretch row, which ff misses.
 
 ## Phase-domain model
 
@@ -372,7 +372,7 @@ whole sign-off, and `bash .ci/run` does what CI does.
 
 | Block | File | Ports | Function |
 |---|---|---|---|
-| bias | `spice/bias.sp` | vdd vss en nbias vmid | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias low-passed by 8 MΩ and 5 pF (about 4 kHz at tt) with a 300 ns start-up bypass, vmid follower with its own tail bias |
+| bias | `spice/bias.sp` | vdd vss en vmid_en nbias vmid (bias_switched; bias is the same with the follower on en) | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias low-passed by 8 MΩ and 5 pF (about 4 kHz at tt) with a 300 ns start-up bypass, vmid follower with its own tail bias, off while vmid_en is low |
 | pfd | `spice/pfd.sp` | vdd vss ref fb rst up upb dn dnb early late | tri-state detector with NAND reset, rst holds it cleared, early and late flag a lead of more than about 60 to 120 ps by corner (detector testbench) |
 | cp | `spice/cp.sp` | vdd vss up upb dn dnb icp[3:0] range[1:0] en nbias vctrl | current steering into a dump node held at vctrl, Icp = code × 4 µA × range factor from repeated unit stacks |
 | lpf | `spice/lpf.sp` | vdd vss vctrl vmid hold clamp | R, C1, C2 with an NMOS switch at C1's bottom plate (hold) and clamps to vmid (clamp) |
