@@ -14,6 +14,7 @@ from model import sequence  # noqa: E402
 from pllbench import measure, netlist  # noqa: E402
 from pllbench.loopfigures import first_error, loop_figures, model_comparison, start_placement  # noqa: E402
 from pllbench.pumpcodes import logic_pump_code, pump_code_table  # noqa: E402,F401
+from pllbench.pumpfigures import nulling_offset  # noqa: E402
 from pllbench.spice import Corner, SimulationError, finished, run_deck  # noqa: E402
 
 REFERENCE_HZ = 250e6
@@ -40,6 +41,10 @@ LOOP_STEP = "4p"
 BLOCK_STEP = "2p"
 # The pump's offset runs keep 1 ps: at 2 ps their charge moves by 11 % and at 4 ps they stall.
 PUMP_STEP = "1p"
+# the offset runs' charge is taken over two settled reference cycles, 4.5 to 12.5 ns of the 12.6 ns run
+PUMP_SETTLED_FROM_S = 4.5e-9
+PUMP_SETTLED_CYCLES = 2
+PUMP_STOP_S = 12.6e-9
 # The loop's operating point at ss -40 C fails without a shunt on every node, and 1e12 is not enough.
 # The shunt slows the ring by 0.6 % at tt, so every block run carries it too and the presets match the loop.
 RSHUNT = "1e10"
@@ -178,6 +183,10 @@ def seeded_header(corner, seed):
     return "\n".join(lines) + f"\n.option seed={seed}\n"
 
 
+def offset_run_name(seed, sigma):
+    return f"pump_seed{seed}" if sigma else "pump_nominal"
+
+
 def pump_offset_deck(corner, seed, sigma, range_code, icp_code, vctrl):
     return f"""pump static offset run, seed {seed}
 {seeded_header(corner, seed)}.include {corner.netlist}
@@ -213,6 +222,9 @@ run
 let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
 meas tran charge integ i(vout) from=4.5n to=12.5n
+set wr_singlescale
+set wr_vecnames
+wrdata {offset_run_name(seed, sigma)}.txt i(vout)
 .endc
 .end
 """
@@ -454,17 +466,28 @@ def block_figures(corner):
 
 
 def pump_offsets(corner, range_code, icp_code, vctrl, icp, seeds, workers=WORKERS):
-    """Static offset (fb - ref) that nulls the pump's net charge per cycle, nominal and for each seed."""
+    """Static offset (fb - ref) that nulls the pump's net charge per cycle, nominal and for each seed.
+
+    The charge is the trapezoid over the written current, as in the pump bench. The deck's meas integ
+    does not follow the waveform (3.164e-16 C at ss against 3.147e-16 and 3.222e-16 C by the trapezoid
+    for two detectors), so it is only printed beside, for the nominal run.
+    """
     runs = [("nominal", 1, 0.0)] + [(f"seed{seed}", seed, PUMP_SIGMA) for seed in seeds]
+    workdir = corner.workdir / "pump"
 
     def one(run):
         name, seed, sigma = run
-        result, _ = run_deck(pump_offset_deck(corner, seed, sigma, range_code, icp_code, vctrl),
-                             corner.workdir / "pump", f"pump_{name}")
-        finished(result, 12.6e-9)
-        if "charge" not in result:
-            raise SimulationError(f"pump run {name}: no charge measured")
-        return name, (-result["charge"] / 2 / icp, result["_cpu_s"])
+        deck_name = offset_run_name(seed, sigma)
+        result, _ = run_deck(pump_offset_deck(corner, seed, sigma, range_code, icp_code, vctrl), workdir, deck_name)
+        finished(result, PUMP_STOP_S)
+        table = measure.read_table(workdir / f"{deck_name}.txt")
+        offset = nulling_offset(table["time"], table["i(vout)"], PUMP_SETTLED_FROM_S, PUMP_SETTLED_CYCLES,
+                                1 / REFERENCE_HZ, icp)
+        if name == "nominal":
+            if "charge" not in result:
+                raise SimulationError("pump run nominal: no meas charge")
+            print(f"pump_nominal_offset_meas_ps = {-result['charge'] / PUMP_SETTLED_CYCLES / icp * 1e12:.3f}")
+        return name, (offset, result["_cpu_s"])
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         done = dict(pool.map(one, runs))

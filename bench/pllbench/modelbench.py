@@ -15,6 +15,7 @@ from model.timeloop import LoopParameters  # noqa: E402
 from . import measure  # noqa: E402
 from .droop import run_droop  # noqa: E402
 from .pumpcodes import logic_pump_code  # noqa: E402
+from .pumpfigures import nulling_offset  # noqa: E402
 from .spice import SimulationError, finished, run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -44,6 +45,8 @@ PUMP_FIRST_EDGE_S = 1e-9
 PUMP_CYCLES = 2
 PUMP_WINDOW_S = (4.5e-9, 12.5e-9)
 PUMP_STOP_S = 12.6e-9
+# the noise deck's source, sink and net current with both switches on, as a share of Icp
+PUMP_POINT_SHARE = 0.2
 
 # whether the bench also times cold lock at N = 12 and 24, which costs about 20 more ring runs
 COLD_LOCK_ALL = os.environ.get("MODEL_COLD_LOCK_ALL") == "1"
@@ -318,21 +321,52 @@ def ring_tuning(corner, blocks, voltages, nbias):
 
 def pump_noise_deck(corner, blocks, nbias):
     vdd = corner.vdd
-    return f"""pump output current noise with both switches on
+    return f"""pump output current noise with both switches on and the dump node at its level in lock
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 {{vdd}}
 Vnbias nbias 0 dc {nbias:.6f} ac 1
 Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 {levels('icp', blocks['icp_code'], 4, vdd)}{levels('range', blocks['range_code'], 2, vdd)}
-* both switches on, as through the detector's reset pulse in lock
-Vup up 0 {vdd}
-Vupb upb 0 0
-Vdn dn 0 {vdd}
-Vdnb dnb 0 0
+* switches off first, as between the pulses in lock, where the amplifier balances the source on dump
+Vup up 0 0
+Vupb upb 0 {vdd}
+Vdn dn 0 0
+Vdnb dnb 0 {vdd}
 Vout vctrl 0 dc {blocks['vctrl_v']:.6f}
 Hmeter meter 0 Vout 1
+* Both switches on leave dump to leakage and the amplifier without feedback, so the source ran at 3 to 4
+* times the sink. Cdump holds dump through a pulse in lock, and this source holds it at the balanced
+* level for the pulse's runs. Its 1e15 ohm stands for no connection in the first operating point.
+Vdump dump_src 0 dc 0
+Rdump dump_src xcp.dump 1e15 noisy=0
 .options sparse
 .control
+op
+let dump_level = v(xcp.dump)
+set dump_v = "$&dump_level"
+echo "pump_dump_v = $dump_v"
+alter vdump dc = $dump_v
+alter rdump 1e-3
+
+* each current alone, then both switches on as through the reset pulse
+alter vup dc = {vdd}
+alter vupb dc = 0
+op
+let source = i(vout)
+echo "pump_source_a = $&source"
+alter vup dc = 0
+alter vupb dc = {vdd}
+alter vdn dc = {vdd}
+alter vdnb dc = 0
+op
+let sink = -i(vout)
+echo "pump_sink_a = $&sink"
+alter vup dc = {vdd}
+alter vupb dc = 0
+op
+let net = i(vout)
+echo "pump_net_a = $&net"
+
 {write_lines()}noise v(meter) vnbias {NOISE_SWEEP}
 setplot previous
 wrdata pump_noise.txt onoise_spectrum inoise_spectrum
@@ -342,7 +376,7 @@ echo "sim_end = 1"
 """
 
 
-def pump_lock_deck(corner, blocks, offset_s):
+def pump_lock_deck(corner, blocks, offset_s, name):
     vdd = corner.vdd
     period = 1 / REFERENCE_HZ
     ref_delay = PUMP_FIRST_EDGE_S
@@ -380,8 +414,7 @@ Vout vctrl 0 {blocks['vctrl_v']:.6f}
 run
 let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
-meas tran charge integ i(vout) from={PUMP_WINDOW_S[0]:.6e} to={PUMP_WINDOW_S[1]:.6e}
-{write_lines()}wrdata pump_lock.txt v(upb) v(dn)
+{write_lines()}wrdata {name}.txt i(vout) v(upb) v(dn)
 .endc
 .end
 """
@@ -435,17 +468,16 @@ def pump_on_time(corner, blocks):
     for name, offset in (("pump_aligned", 0.0), ("pump_lock", None)):
         if offset is None:
             offset = offsets[0]
-        result, _ = run_deck(pump_lock_deck(corner, blocks, offset), workdir, name)
+        result, _ = run_deck(pump_lock_deck(corner, blocks, offset, name), workdir, name)
         finished(result, PUMP_STOP_S)
-        if "charge" not in result:
-            raise SimulationError(f"{name}: no charge measured")
         cpu_s += result["_cpu_s"]
-        offsets.append(offset - result["charge"] / PUMP_CYCLES / blocks["icp_a"])
+        table = measure.read_table(workdir / f"{name}.txt")
+        offsets.append(nulling_offset(table["time"], table["i(vout)"], PUMP_WINDOW_S[0], PUMP_CYCLES, period,
+                                      blocks["icp_a"], offset))
     # fb moved by the offset must null the charge, or the pulses are not those of lock
     if abs(offsets[1] - offsets[0]) > max(0.25 * abs(offsets[0]), 1e-12):
         raise SimulationError(f"fb moved by {offsets[0] * 1e12:.2f} ps leaves {(offsets[1] - offsets[0]) * 1e12:.2f} ps "
                               "of offset")
-    table = measure.read_table(workdir / "pump_lock.txt")
     # the up switch is a pmos on upb, the down switch an nmos on dn
     both, either = switch_on_times(table["time"], vdd - table["v(upb)"], table["v(dn)"], vdd / 2,
                                    PUMP_WINDOW_S[0], PUMP_WINDOW_S[1], PUMP_CYCLES)
@@ -455,13 +487,41 @@ def pump_on_time(corner, blocks):
             "either_s": float(np.mean(either)), "cpu_s": cpu_s}
 
 
+def noise_point(result, icp, vctrl):
+    """Dump level and currents of the pump noise deck, which must be those of lock.
+
+    The source and the sink alone must each lie within PUMP_POINT_SHARE of Icp, and so must their
+    difference with both switches on.
+    """
+    icp = float(icp)
+    if not np.isfinite(icp) or icp <= 0:
+        raise SimulationError(f"Icp must be positive, got {icp!r}")
+    names = ("pump_dump_v", "pump_source_a", "pump_sink_a", "pump_net_a")
+    missing = [name for name in names if name not in result]
+    if missing:
+        raise SimulationError("pump noise deck printed no " + ", ".join(missing))
+    values = {name: float(result[name]) for name in names}
+    if not all(np.isfinite(value) for value in values.values()):
+        raise SimulationError(f"pump noise deck printed a non-finite figure: {values}")
+    for name in ("pump_source_a", "pump_sink_a"):
+        if abs(values[name] - icp) > PUMP_POINT_SHARE * icp:
+            raise SimulationError(f"{name} {values[name] * 1e6:.2f} uA at the noise point is off Icp "
+                                  f"{icp * 1e6:.2f} uA by more than {PUMP_POINT_SHARE:.0%}")
+    if abs(values["pump_net_a"]) > PUMP_POINT_SHARE * icp:
+        raise SimulationError(f"with both switches on the pump nets {values['pump_net_a'] * 1e6:.2f} uA "
+                              f"against Icp {icp * 1e6:.2f} uA")
+    return {"dump_offset_v": values["pump_dump_v"] - vctrl, "source_a": values["pump_source_a"],
+            "sink_a": values["pump_sink_a"], "net_a": values["pump_net_a"]}
+
+
 def pump_noise(corner, blocks, nbias):
     workdir = corner.workdir / "model" / "pump_noise"
-    run_deck(pump_noise_deck(corner, blocks, nbias), workdir, "pump_noise")
+    result, _ = run_deck(pump_noise_deck(corner, blocks, nbias), workdir, "pump_noise")
+    point = noise_point(result, blocks["icp_a"], blocks["vctrl_v"])
     table = read_columns(workdir / "pump_noise.txt", "frequency")
     gain = table["onoise_spectrum"] / table["inoise_spectrum"]
     return {"f_hz": table["frequency"], "psd": table["onoise_spectrum"] ** 2,
-            "a_per_v_nbias": float(gain[0])}
+            "a_per_v_nbias": float(gain[0]), **point}
 
 
 # bias
@@ -692,6 +752,10 @@ def run(corner, blocks):
         "jitter_ring_tuning_ps": jitter["ring_tuning"] * 1e12,
         "jitter_pump_ps": jitter["pump"] * 1e12,
         "jitter_pump_share_pct": 100 * (jitter["pump"] / total) ** 2,
+        "pump_noise_source_ua": pump_run["source_a"] * 1e6,
+        "pump_noise_sink_ua": pump_run["sink_a"] * 1e6,
+        "pump_noise_net_ua": pump_run["net_a"] * 1e6,
+        "pump_noise_dump_offset_mv": pump_run["dump_offset_v"] * 1e3,
         "pump_on_time_ps": on_run["either_s"] * 1e12,
         "pump_both_on_ps": on_run["both_s"] * 1e12,
         "pump_lock_offset_ps": on_run["offset_s"] * 1e12,

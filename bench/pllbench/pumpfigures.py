@@ -90,6 +90,22 @@ def window_charge(time, current, start, stop):
     return _integral(time[inside], current[inside])
 
 
+def nulling_offset(time, current, start, cycles, period, icp, offset=0.0):
+    """Offset (fb - ref) that nulls the pump's net charge, from whole cycles of a run made at offset.
+
+    The charge per cycle over cycles from start is taken by window_charge and removed at the pump gain
+    Icp, so a run near lock gives the lock point to first order.
+    """
+    if isinstance(cycles, bool) or not isinstance(cycles, int) or cycles < 1:
+        raise MeasureError(f"cycles must be a whole number of at least 1, got {cycles!r}")
+    start = _finite(start, "start")
+    period = _positive(period, "period")
+    icp = _positive(icp, "icp")
+    offset = _finite(offset, "offset")
+    charge = window_charge(time, current, start, start + cycles * period)
+    return offset - charge / cycles / icp
+
+
 def lock_point(offset_b, charge_0, charge_b, fundamental_0, fundamental_b, icp):
     """Offset of zero net charge and the current's fundamental there, from runs at offsets 0 and offset_b.
 
