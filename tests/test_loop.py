@@ -591,3 +591,71 @@ def test_ring_runs_take_2_ps_and_pump_runs_keep_1_ps(tmp_path):
         assert f"Cw_{node} {node} 0 {{1f*wire_scale}}" in ring
     pump = loop.pump_offset_deck(corner, 3, 0.015, 1, 8, 0.35)
     assert ".tran 1p 12.6n 0 1p\n" in pump
+
+
+# pump offset runs
+
+def offset_table(path, charge_per_cycle, ringing=2e-6):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    time_s = np.arange(0, 12.6e-9 + 0.5e-12, 1e-12)
+    current = np.zeros_like(time_s)
+    for edge in (1e-9, 5e-9, 9e-9):
+        current[(time_s >= edge) & (time_s < edge + 20e-12)] = charge_per_cycle / 20e-12
+    current += ringing * np.where(np.arange(time_s.size) % 2 == 0, 1.0, -1.0)
+    rows = ["time i(vout)"] + [f"{t:.6e} {i:.6e}" for t, i in zip(time_s, current)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def offset_corner(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss\n.option seed=1\n.param vdd=0.665\n")
+    return loop.Corner("ss", 0.665, -40, header, header, tmp_path, tmp_path)
+
+
+def test_offset_deck_writes_its_current_and_keeps_the_lines_the_pump_bench_edits(tmp_path):
+    corner = offset_corner(tmp_path)
+    nominal = loop.pump_offset_deck(corner, 1, 0.0, 1, 8, 0.35)
+    seeded = loop.pump_offset_deck(corner, 4, 0.015, 1, 8, 0.35)
+    assert "wrdata pump_nominal.txt i(vout)\n" in nominal
+    assert "wrdata pump_seed4.txt i(vout)\n" in seeded
+    for line in (".control\nrun\n", "meas tran charge integ i(vout) from=4.5n to=12.5n\n",
+                 "Vclk clk_src 0 PULSE(0 {vdd} 1n 15p 15p 1.985n 4n)", "Rfb clk_src fb_a 100\n"):
+        assert nominal.count(line) == 1
+
+
+def test_offsets_follow_the_written_current_not_the_meas(tmp_path, monkeypatch, capsys):
+    corner = offset_corner(tmp_path)
+    icp = 25e-6
+    charges = {"pump_nominal": 0.25e-15, "pump_seed1": -0.05e-15, "pump_seed2": 0.4e-15}
+
+    def fake_run(text, workdir, name):
+        offset_table(Path(workdir) / f"{name}.txt", charges[name])
+        # a meas figure off the waveform, which must not be taken
+        return {"sim_end": 12.6e-9, "charge": 2 * charges[name] * 1.5, "_cpu_s": 1.0}, ""
+
+    monkeypatch.setattr(loop, "run_deck", fake_run)
+    offsets, cpu_s = loop.pump_offsets(corner, 1, 8, 0.35, icp, [1, 2], workers=1)
+    assert cpu_s == pytest.approx(3.0)
+    for name, key in (("nominal", "pump_nominal"), ("seed1", "pump_seed1"), ("seed2", "pump_seed2")):
+        assert offsets[name] == pytest.approx(-charges[key] / icp, rel=0.01)
+    assert "pump_nominal_offset_meas_ps = -15.000" in capsys.readouterr().out
+
+
+def test_offset_run_without_its_current_fails(tmp_path, monkeypatch):
+    corner = offset_corner(tmp_path)
+    monkeypatch.setattr(loop, "run_deck", lambda text, workdir, name: ({"sim_end": 12.6e-9, "charge": 0.0,
+                                                                        "_cpu_s": 1.0}, ""))
+    with pytest.raises(measure.MeasureError):
+        loop.pump_offsets(corner, 1, 8, 0.35, 25e-6, [1], workers=1)
+
+
+def test_offset_run_that_stops_early_fails(tmp_path, monkeypatch):
+    corner = offset_corner(tmp_path)
+
+    def fake_run(text, workdir, name):
+        offset_table(Path(workdir) / f"{name}.txt", 0.1e-15)
+        return {"sim_end": 6e-9, "charge": 0.0, "_cpu_s": 1.0}, ""
+
+    monkeypatch.setattr(loop, "run_deck", fake_run)
+    with pytest.raises(loop.SimulationError):
+        loop.pump_offsets(corner, 1, 8, 0.35, 25e-6, [1], workers=1)

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "bench"))
 
 from pllbench import modelbench  # noqa: E402
-from pllbench.spice import SimulationError  # noqa: E402
+from pllbench.spice import Corner, SimulationError  # noqa: E402
 
 
 def test_kick_source_carries_the_charge_at_each_kick():
@@ -157,3 +157,92 @@ def test_on_times_refuse_a_garbled_waveform():
         modelbench.switch_on_times(TIME, broken, up, 0.35, 4.5e-9, 12.5e-9, 2)
     with pytest.raises(ValueError):
         modelbench.switch_on_times(TIME, up[:-5], up, 0.35, 4.5e-9, 12.5e-9, 2)
+
+
+# pump noise point
+
+POINT = {"pump_dump_v": 0.391, "pump_source_a": 31.7e-6, "pump_sink_a": 30.9e-6, "pump_net_a": 0.8e-6}
+
+
+def test_noise_point_known_answer():
+    point = modelbench.noise_point(POINT, 30.9e-6, 0.334)
+    assert point["dump_offset_v"] == pytest.approx(0.057)
+    assert point["source_a"] == pytest.approx(31.7e-6) and point["sink_a"] == pytest.approx(30.9e-6)
+    assert point["net_a"] == pytest.approx(0.8e-6)
+
+
+@pytest.mark.parametrize("change", [
+    # the source of an isolated dump node, and the same fault on the sink side
+    {"pump_source_a": 120e-6, "pump_net_a": 89e-6}, {"pump_sink_a": 15e-6},
+    {"pump_source_a": 15.4e-6}, {"pump_net_a": 9e-6}, {"pump_net_a": -9e-6},
+])
+def test_noise_point_off_lock_fails(change):
+    with pytest.raises(SimulationError):
+        modelbench.noise_point({**POINT, **change}, 30.9e-6, 0.334)
+
+
+@pytest.mark.parametrize("name", list(POINT))
+def test_noise_point_missing_or_garbled_fails(name):
+    missing = {key: value for key, value in POINT.items() if key != name}
+    with pytest.raises(SimulationError, match="printed no"):
+        modelbench.noise_point(missing, 30.9e-6, 0.334)
+    with pytest.raises(SimulationError):
+        modelbench.noise_point({**POINT, name: float("nan")}, 30.9e-6, 0.334)
+
+
+@pytest.mark.parametrize("icp", [0.0, -30e-6, float("nan")])
+def test_noise_point_refuses_a_bad_icp(icp):
+    with pytest.raises(SimulationError):
+        modelbench.noise_point(POINT, icp, 0.334)
+
+
+def test_pump_noise_deck_balances_dump_before_the_switches_close(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    corner = Corner("tt", 0.7, 25, header, header, tmp_path, tmp_path)
+    deck = modelbench.pump_noise_deck(corner, {"icp_code": 8, "range_code": 1, "vctrl_v": 0.334}, 0.3256)
+    control = deck[deck.index(".control"):]
+    # switches off and dump free at the first operating point, then dump held there
+    for line in ("Vup up 0 0\n", "Vupb upb 0 0.7\n", "Vdn dn 0 0\n", "Vdnb dnb 0 0.7\n",
+                 "Rdump dump_src xcp.dump 1e15 noisy=0\n"):
+        assert line in deck
+    order = ["op\n", "alter vdump dc = $dump_v", "alter rdump 1e-3", "echo \"pump_source_a", "echo \"pump_sink_a",
+             "echo \"pump_net_a", "noise v(meter) vnbias"]
+    places = [control.index(step) for step in order]
+    assert places == sorted(places)
+    # both switches on at the noise analysis
+    before_noise = control[:control.index("noise v(meter)")]
+    last = {name: before_noise.rindex(f"alter {name} dc") for name in ("vup", "vupb", "vdn", "vdnb")}
+    assert before_noise[last["vup"]:].startswith("alter vup dc = 0.7")
+    assert before_noise[last["vupb"]:].startswith("alter vupb dc = 0\n")
+    assert before_noise[last["vdn"]:].startswith("alter vdn dc = 0.7")
+    assert before_noise[last["vdnb"]:].startswith("alter vdnb dc = 0\n")
+
+
+def test_pump_on_time_nulls_the_written_charge(tmp_path, monkeypatch):
+    icp = 30e-6
+    aligned_charge = 0.36e-15
+
+    def fake_run(text, workdir, name):
+        offset = float(re.search(r"with fb (\S+) ps after ref", text).group(1)) * 1e-12
+        charge = aligned_charge + icp * offset
+        current = np.zeros_like(TIME)
+        for edge in EDGES:
+            current[(TIME >= edge) & (TIME < edge + 20e-12)] = charge / 20e-12
+        up = pulse_train(TIME, EDGES, [52e-12] * 3)
+        dn = pulse_train(TIME, EDGES + 12e-12, [40e-12] * 3)
+        Path(workdir).mkdir(parents=True, exist_ok=True)
+        rows = ["time i(vout) v(upb) v(dn)"] + [f"{t:.6e} {i:.6e} {0.7 - u:.6e} {d:.6e}"
+                                                for t, i, u, d in zip(TIME, current, up, dn)]
+        (Path(workdir) / f"{name}.txt").write_text("\n".join(rows) + "\n")
+        # a meas figure that the bench must not take
+        return {"sim_end": modelbench.PUMP_STOP_S, "charge": 5e-15, "_cpu_s": 2.0}, ""
+
+    monkeypatch.setattr(modelbench, "run_deck", fake_run)
+    corner = Corner("tt", 0.7, 25, tmp_path, tmp_path, tmp_path, tmp_path)
+    run = modelbench.pump_on_time(corner, {"icp_a": icp, "icp_code": 8, "range_code": 1, "vctrl_v": 0.334})
+    assert run["offset_s"] == pytest.approx(-aligned_charge / icp, rel=0.01)
+    assert abs(run["residual_s"]) < 0.3e-12
+    assert run["both_s"] == pytest.approx(40e-12, abs=0.1e-12)
+    assert run["either_s"] == pytest.approx(52e-12, abs=0.1e-12)
+    assert run["cpu_s"] == pytest.approx(4.0)

@@ -6,8 +6,8 @@ import pytest
 
 import pump
 from pllbench.measure import MeasureError
-from pllbench.pumpfigures import (edge_cycle, gain_segments, lock_point, offset_label, spur_dbc, window_charge,
-                                  worst_by_magnitude, worst_highest)
+from pllbench.pumpfigures import (edge_cycle, gain_segments, lock_point, nulling_offset, offset_label, spur_dbc,
+                                  window_charge, worst_by_magnitude, worst_highest)
 
 VDD = 0.7
 PERIOD = 4e-9
@@ -125,6 +125,61 @@ def test_window_charge_of_two_pulses_with_ringing():
     ringing = current + 3 * UA * np.where(np.arange(time_s.size) % 2 == 0, 1.0, -1.0)
     assert window_charge(time_s, ringing, 0.2e-9, 1.0e-9) == pytest.approx(0.2e-15, rel=0.02)
     assert window_charge(time_s, ringing, 0.4e-9, 1.0e-9) == pytest.approx(-0.1e-15, rel=0.04)
+
+
+# offset that nulls the charge of settled cycles
+
+def settled_run(charge_per_cycle, step=1e-12, ringing=0.0):
+    """A 12.6 ns offset run with one 20 ps pulse of the given charge after each reference edge at 1, 5, 9 ns."""
+    time_s = np.arange(0, 12.6e-9 + step / 2, step)
+    current = np.zeros_like(time_s)
+    for edge in (1e-9, 5e-9, 9e-9):
+        current[(time_s >= edge) & (time_s < edge + 20e-12)] = charge_per_cycle / 20e-12
+    return time_s, current + ringing * np.where(np.arange(time_s.size) % 2 == 0, 1.0, -1.0)
+
+
+@pytest.mark.parametrize("charge", [0.3e-15, -0.12e-15])
+def test_nulling_offset_of_a_known_charge_per_cycle(charge):
+    time_s, current = settled_run(charge, ringing=5 * UA)
+    icp = 30 * UA
+    # two cycles from 4.5 ns hold the pulses at 5 and 9 ns, so the charge per cycle is one pulse
+    assert nulling_offset(time_s, current, 4.5e-9, 2, PERIOD, icp) == pytest.approx(-charge / icp, rel=0.01)
+    assert nulling_offset(time_s, current, 4.5e-9, 1, PERIOD, icp) == pytest.approx(-charge / icp, rel=0.01)
+    moved = nulling_offset(time_s, current, 4.5e-9, 2, PERIOD, icp, offset=-3 * PS)
+    assert moved == pytest.approx(-3 * PS - charge / icp, rel=0.01)
+
+
+def test_nulling_offset_follows_the_trapezoid_where_the_samples_are_uneven():
+    time_s, current = settled_run(0.2e-15, step=0.5e-12)
+    # drop every other sample away from the pulses: the trapezoid over the kept points is unchanged
+    keep = np.ones(time_s.size, dtype=bool)
+    quiet = np.flatnonzero(current == 0)
+    keep[quiet[::2]] = False
+    keep[[0, -1]] = True
+    offset = nulling_offset(time_s[keep], current[keep], 4.5e-9, 2, PERIOD, 20 * UA)
+    assert offset == pytest.approx(-10 * PS, rel=0.02)
+
+
+@pytest.mark.parametrize("change", [
+    {"cycles": 0}, {"cycles": 2.0}, {"cycles": True}, {"icp": 0.0}, {"icp": -30 * UA}, {"period": 0.0},
+    {"start": float("nan")}, {"offset": float("inf")}, {"cycles": 3},
+])
+def test_nulling_offset_refuses_garbled_arguments(change):
+    time_s, current = settled_run(0.2e-15)
+    arguments = {"start": 4.5e-9, "cycles": 2, "period": PERIOD, "icp": 30 * UA, "offset": 0.0}
+    arguments.update(change)
+    with pytest.raises(MeasureError):
+        nulling_offset(time_s, current, **arguments)
+
+
+def test_nulling_offset_refuses_a_garbled_current():
+    time_s, current = settled_run(0.2e-15)
+    broken = current.copy()
+    broken[6000] = np.nan
+    with pytest.raises(MeasureError):
+        nulling_offset(time_s, broken, 4.5e-9, 2, PERIOD, 30 * UA)
+    with pytest.raises(MeasureError):
+        nulling_offset(time_s, current[:-4], 4.5e-9, 2, PERIOD, 30 * UA)
 
 
 def test_window_beyond_the_run_fails():
