@@ -335,8 +335,9 @@ Vdnb dnb 0 {vdd}
 Vout vctrl 0 dc {blocks['vctrl_v']:.6f}
 Hmeter meter 0 Vout 1
 * Both switches on leave dump to leakage and the amplifier without feedback, so the source ran at 3 to 4
-* times the sink. Cdump holds dump through a pulse in lock, and this source holds it at the balanced
-* level for the pulse's runs. Its 1e15 ohm stands for no connection in the first operating point.
+* times the sink. In lock Cdump holds dump through a pulse at the level that the amplifier balances
+* between pulses, 57 mV above vctrl at tt (held at vctrl itself the source gave 82 uA). This source takes
+* that level from the first operating point, where its 1e15 ohm leaves dump free.
 Vdump dump_src 0 dc 0
 Rdump dump_src xcp.dump 1e15 noisy=0
 .options sparse
@@ -641,7 +642,9 @@ def phase_noise_table(parameters, ring, tuning_run, ring_runs, pump, bias, tempe
     rows["ring_tuning"] = noise.frequency_noise(parameters, offsets, parameters.kvco_hz_per_v, tuning)
 
     # The pump's .noise has both switches on, and it is counted for the whole time either switch is on at
-    # lock. The offset's share, with one switch on, is so counted at about twice its noise.
+    # lock. The offset's share, with one switch on, is so counted at about twice its noise. Its dump node is
+    # held by a source, which also keeps the balancing loop out of the noise, so the source's and the
+    # amplifier's noise count in full.
     duty = pump_on_s * REFERENCE_HZ
     pump_white, pump_flicker = noise.split_spectrum(pump["f_hz"], pump["psd"], WHITE_FROM_HZ)
     pump_psd = noise.gated_current(pump_white, noise.interpolate_log(pump["f_hz"], pump_flicker, offsets), duty)
