@@ -215,7 +215,9 @@ Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 {code_sources('icp', icp_code, 4, corner.vdd)}{code_sources('range', range_code, 2, corner.vdd)}
 * the filter holds vctrl at the lock point over a few cycles, so a source stands in for it
 Vout vctrl 0 {vctrl:.6f}
-.options method=trap rshunt={RSHUNT}
+* Newton from the initial guess diverged at some presets at ss -40 C, where gmin stepping from the start
+* finds the same point as every converging run.
+.options method=trap rshunt={RSHUNT} noopiter
 .tran 1p 12.6n 0 {PUMP_STEP}
 .control
 run
