@@ -595,8 +595,35 @@ Sign-off bound by CPU, not by the loop
 Pump offset run fails at one preset
    In the loop bench at ss with the standby cut, the offset run of seed 2 failed its operating point at the
    preset 0.318358 V (reported at the bias's en_b), and the same deck converged at 9 other presets between
-   0.3182 and 0.3184 V. With the circuits before the cut it failed at 0.318360 V (1 of 9). The offset runs'
-   operating point at ss -40 °C therefore fails at a few presets whether or not the cut is in.
+   0.3182 and 0.3184 V. With the circuits before the cut it failed at 0.318360 V (1 of 9). With the ring's
+   fixed load, seed 7 failed at the preset 0.30355 V, and the model bench's on-time run failed the same way
+   at the passive crossing ss with R and C at -20 % at -40 °C. In each case Newton's iteration from the
+   initial guess diverged, and dynamic gmin stepping, true gmin stepping and source stepping all failed from
+   its result. With noopiter, which starts with gmin stepping, seed 7 converges, and the nominal run and
+   seed 6 give the same charge within 1e-5 as without it (3.2868e-16 and 3.5227e-16 C), so it finds the
+   point of every converging run. A shunt of 1e9 also converged but moved nbias by 9 mV through the 8 MΩ
+   filter. The offset and on-time runs now take noopiter, and seeds 1 to 9 of that ss preset all converge.
+
+Pump noise with the dump node held
+   The pump's .noise first ran with both switches on and nothing else. That isolates the dump node and
+   leaves the balancing amplifier without feedback, so the source ran at 96 to 120 µA against a 31 µA sink,
+   and the pump's jitter (0.58 to 0.92 ps at tt) followed wherever leakage left the dump node. Holding dump
+   at vctrl is not enough. In lock the amplifier balances the source with dump 57 mV above vctrl at tt, and
+   with dump held at vctrl itself the source gave 82 µA. The deck now finds that level at an operating point
+   with both switches off and holds dump there by a source, then turns both switches on, and the bench fails
+   if the source, the sink or their difference is more than 20 % off Icp. At tt the source and sink are 31.6
+   and 30.8 µA, the pump's share is 0.80 ps and the total 2.62 ps (model bench, tt, commit 6300d3f). The
+   hold keeps the balancing loop out of the noise analysis, so the source's and the amplifier's noise is
+   counted in full, where in lock the loop makes the source follow the sink below its bandwidth. The figure
+   therefore errs high.
+
+meas integ on the offset runs
+   In the loop bench's offset deck, meas integ read 3.16429e-16 C at ss with the one-inverter reset and
+   3.16425e-16 C with the three-inverter reset, where a trapezoid over the same runs' points gives 3.1470e-16
+   and 3.2221e-16 C. The loop bench's offset runs and the model bench's on-time runs now write their current
+   and take the charge by the same trapezoid as the pump bench, and the loop bench prints its nominal run's
+   meas figure beside it. At ss with vctrl at vmid the two give -6.493 and -6.510 ps, and the seed shift is
+   3.14 ps (offset runs alone, commit 6300d3f).
 
 Half-written start-up file
    The first clean-clone sign-off run lost the tt loop bench on one pump seed run, whose ngspice had no
