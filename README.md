@@ -64,8 +64,17 @@ static phase error 14.1 ps, power 1.477 mW, settle_error_pct 0.34 and peak_error
 (31.7 ps on transistors against 29.5 ps on the model). The model bench at tt with the measured pump
 on-time (39.4 ps, commit 07a613d) gives 2.66 ps of jitter, the pump's share 0.92 ps. The worst jitter over
 every run that CI made in the run of the table is 3.19 ps, from the model bench at ss and 125 °C (run for
-the relock row). At the passive crossing ss with R and C at -20 % the model bench gives 7.15 MHz and 56.8°
-at -40 °C and 6.47 MHz and 55.3° at 125 °C (commit 07a613d), and at ff with R and C at +20 % it stalls.
+the relock row). At the passive crossings, before the ring's fixed load, the model bench gives:
+
+| Crossing | Bandwidth | Phase margin | Jitter | Run |
+|---|---|---|---|---|
+| ss, R and C -20 %, -40 °C | 7.15 MHz | 56.8° | | model bench, commit 07a613d (its rerun at 6300d3f failed its on-time operating point, since mended) |
+| ss, R and C -20 %, 125 °C | 6.46 MHz | 55.2° | 3.01 ps | model bench, commit 6300d3f |
+| ff, R and C +20 %, -40 °C | 13.5 MHz | 58.4° | 2.39 ps | model bench, commit e041d99 |
+| ff, R and C +20 %, 125 °C | 12.2 MHz | 59.6° | 2.69 ps | model bench, commit e041d99 |
+
+The ss crossing keeps less than the 3° that the design holds above the 55° limit (passive_crossing_margin
+on the pending list).
 
 The static phase error is the settled loop offset (10.5, 11.1 and 12.4 ps) plus the largest shift of the
 pump's static offset over 20 mismatch seeds (2.8, 2.8 and 4.0 ps). The jitter and phase noise are estimates
