@@ -21,9 +21,9 @@ FULL = os.environ.get("OSC_FULL") == "1"
 LOW_END = (0b00, 63)
 HIGH_END = (0b11, 0)
 
-# (range, band) of band and band + 1 judged for overlap: the least of each range in every sweep of
+# (range, band) of band and band + 1 judged for overlap: the least of each range in the sweep of
 # doc/osc_sweep.csv, and the next two of range 11, whose margin is the smallest
-PAIRS = [(0b00, 3), (0b01, 1), (0b10, 1), (0b11, 0), (0b11, 1), (0b11, 3)]
+PAIRS = [(0b00, 7), (0b01, 3), (0b10, 3), (0b11, 0), (0b11, 1), (0b11, 3)]
 
 
 def ends_only(wire_scale, full=FULL):

@@ -123,7 +123,7 @@ Plots
 .. image:: tuning_curves.png
 
 Tuning curves of every range at its band ends and of the 5 GHz band at tt, from the oscillator sweep of
-commit 54f48ca (schematic, block runs at 4 ps), drawn by ``scripts/tuning_curves.py``.
+commit 6a5e725 (schematic, block runs at 2 ps), drawn by ``scripts/tuning_curves.py``.
 
 .. image:: plots/lock_transient_tt.png
 

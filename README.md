@@ -217,9 +217,10 @@ divide-by-2 and buffer as loads, 2 ps maximum step, rises 6 to 16 after en). f_l
 and f_high_ghz range 11, band 0, both with vctrl at vmid. overlap_pct is the least overlap of a band and the
 next code between the window ends (0.2 V and vdd - 0.2 V), as a share of their mean distance at those ends,
 judged on the pairs that `make osc-sweep` shows worst. That target runs every range and band at both ends
-(about 75 minutes of CPU a corner at 4 ps) and records each run in `doc/osc_sweep.csv`, stalls included. Its
-tt sweep gave 2.375 and 17.06 GHz at the range ends and a least overlap of 38.3 % (range 11, bands 1 and 2),
-and its ff 125 °C sweep 2.552 and 18.96 GHz and 47.6 % (commit 54f48ca and 6b08e31, block runs at 4 ps).
+(8507 s of CPU at tt at 2 ps) and records each run in `doc/osc_sweep.csv`, stalls included. Its tt sweep of
+the ring with its fixed load gave 2.142 and 12.54 GHz at the range ends and a least overlap of 85.4 % (range
+11, bands 3 and 4), with no stall in 548 runs (commit 6a5e725, block runs at 2 ps, before the standby cut,
+which slows the ring by about 0.1 %). The ff sweep of the ring before its fixed load was not made again.
 At a wire_scale other than 1 the bench runs only its two range-end runs and prints f_low_ghz and
 f_high_ghz, which is all that the sign-off reads there (range_high_wire2x). OSC_FULL=1 runs the overlap
 pairs too, and `make wire-margins` sets it. At tt with wire_scale = 2 the two runs took 44.8 and 44.4 s of
@@ -227,9 +228,9 @@ CPU at -40 and 125 °C (signoff sim, commit 4fdd5ef).
 
 ![Ring tuning at tt](doc/tuning_curves.png)
 
-Ring tuning at tt, from the osc sweep at commit 54f48ca (schematic, 4 ps block runs), drawn by
+Ring tuning at tt, from the osc sweep at commit 6a5e725 (schematic, 2 ps block runs), drawn by
 `make tuning-curves`: the end bands of every range and the band that the search keeps for 5 GHz (range 01,
-band 32). The grey band is 3 to 6 GHz and the grey line is vmid.
+band 24). The grey band is 3 to 6 GHz and the grey line is vmid.
 
 The `pump` bench (`bench/pump.py`) runs the detector and pump at the codes that the logic sets, for the
 nominal devices and 20 mismatch seeds, each cut to one aligned edge and one at its own lock offset. The
