@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
-from pllbench import measure  # noqa: E402
+from pllbench import measure, netlist  # noqa: E402
 from pllbench.spice import Corner, SimulationError, finished, run_deck  # noqa: E402
 
 SEEDS = range(1, 21)
@@ -183,10 +183,7 @@ Vin in 0 PWL(
 * en through 100 ohm and an inverter pair on the bench supply
 Ven en_src 0 PWL(0 0 {EN_RISE_S:.4e} 0 {EN_RISE_S + 15e-12:.4e} {{vdd}})
 Ren en_src en_a 100
-Nen1p en_b en_a vbench vbench pmos_lvt l=20n nfin=2
-Nen1n en_b en_a 0 0 nmos_lvt l=20n nfin=2
-Nen2p en en_b vbench vbench pmos_lvt l=20n nfin=4
-Nen2n en en_b 0 0 nmos_lvt l=20n nfin=4
+{netlist.inverter_pair('en', 'en_a', 'en_b', 'en')}
 Cw_en en 0 {{0.5f*wire_scale}}
 
 Xbuf vdd 0 in en out outbuf

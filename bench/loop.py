@@ -198,15 +198,9 @@ Xbias vdd 0 vdd nbias vmid bias
 * ref and fb from one source, each through 100 ohm and its own inverter pair, so they are aligned
 Vclk clk_src 0 PULSE(0 {{vdd}} 1n 15p 15p 1.985n 4n)
 Rref clk_src ref_a 100
-Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
-Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
-Nref2p ref ref_b vbench vbench pmos_lvt l=20n nfin=4
-Nref2n ref ref_b 0 0 nmos_lvt l=20n nfin=4
+{netlist.inverter_pair('ref', 'ref_a', 'ref_b', 'ref')}
 Rfb clk_src fb_a 100
-Nfb1p fb_b fb_a vbench vbench pmos_lvt l=20n nfin=2
-Nfb1n fb_b fb_a 0 0 nmos_lvt l=20n nfin=2
-Nfb2p fb fb_b vbench vbench pmos_lvt l=20n nfin=4
-Nfb2n fb fb_b 0 0 nmos_lvt l=20n nfin=4
+{netlist.inverter_pair('fb', 'fb_a', 'fb_b', 'fb')}
 Cw_ref ref 0 {{1f*wire_scale}}
 Cw_fb fb 0 {{1f*wire_scale}}
 
@@ -260,10 +254,7 @@ def core_lines(reference):
     band = " ".join(f"band{i}" for i in reversed(range(6)))
     return f"""Vref ref_src 0 PWL({reference})
 Rref ref_src ref_a 100
-Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
-Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
-Nref2p ref ref_b vbench vbench pmos_lvt l=20n nfin=4
-Nref2n ref ref_b 0 0 nmos_lvt l=20n nfin=4
+{netlist.inverter_pair('ref', 'ref_a', 'ref_b', 'ref')}
 Cref_b ref_b 0 1f
 
 Xpll vdd 0 ref clk_out fb early late {band} range1 range0 icp3 icp2 icp1 icp0 m3 m2 m1 m0

@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from model import coldlock, filterfit, isf, noise, relock, sequence, transfer  # noqa: E402
 from model.timeloop import LoopParameters  # noqa: E402
 
-from . import measure  # noqa: E402
+from . import measure, netlist  # noqa: E402
 from .droop import run_droop  # noqa: E402
 from .pumpcodes import logic_pump_code  # noqa: E402
 from .pumpfigures import nulling_offset  # noqa: E402
@@ -393,16 +393,10 @@ Xbias vdd 0 vdd nbias vmid bias
 * ref and fb each through 100 ohm and its own inverter pair
 Vref ref_src 0 PULSE(0 {{vdd}} {ref_delay:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
 Rref ref_src ref_a 100
-Nref1p ref_b ref_a vbench vbench pmos_lvt l=20n nfin=2
-Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
-Nref2p ref ref_b vbench vbench pmos_lvt l=20n nfin=4
-Nref2n ref ref_b 0 0 nmos_lvt l=20n nfin=4
+{netlist.inverter_pair('ref', 'ref_a', 'ref_b', 'ref')}
 Vfb fb_src 0 PULSE(0 {{vdd}} {fb_delay:.6e} 15p 15p {period / 2 - 15e-12:.6e} {period:.6e})
 Rfb fb_src fb_a 100
-Nfb1p fb_b fb_a vbench vbench pmos_lvt l=20n nfin=2
-Nfb1n fb_b fb_a 0 0 nmos_lvt l=20n nfin=2
-Nfb2p fb fb_b vbench vbench pmos_lvt l=20n nfin=4
-Nfb2n fb fb_b 0 0 nmos_lvt l=20n nfin=4
+{netlist.inverter_pair('fb', 'fb_a', 'fb_b', 'fb')}
 Cw_ref ref 0 {{1f*wire_scale}}
 Cw_fb fb 0 {{1f*wire_scale}}
 
@@ -575,10 +569,7 @@ Vbench vbench 0 {{vdd}}
 Ven en_src 0 {{vdd}}
 Ren en_src en_in 100
 Cw_en_in en_in 0 1f
-Nen1p en_mid en_in vbench vbench pmos_lvt l=20n nfin=2
-Nen1n en_mid en_in 0 0 nmos_lvt l=20n nfin=2
-Nen2p en en_mid vbench vbench pmos_lvt l=20n nfin=4
-Nen2n en en_mid 0 0 nmos_lvt l=20n nfin=4
+{netlist.inverter_pair('en', 'en_in', 'en_mid', 'en')}
 Cw_en en 0 {{1f*wire_scale}}
 Xbias vdd 0 en nbias vmid bias
 Vhold hold_src 0 0

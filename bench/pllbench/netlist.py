@@ -1,4 +1,4 @@
-"""Transistor count of a hierarchical SPICE netlist."""
+"""Netlist helpers: the transistor count of a hierarchical netlist and the benches' inverter drivers."""
 
 
 def subcircuits(text):
@@ -47,3 +47,11 @@ def transistor_count(text, top):
         return memo[name]
 
     return count(top.lower())
+
+
+def inverter_pair(name, first, middle, out):
+    """Two inverters of 2 and 4 fins on the bench supply, first to middle to out."""
+    return (f"N{name}1p {middle} {first} vbench vbench pmos_lvt l=20n nfin=2\n"
+            f"N{name}1n {middle} {first} 0 0 nmos_lvt l=20n nfin=2\n"
+            f"N{name}2p {out} {middle} vbench vbench pmos_lvt l=20n nfin=4\n"
+            f"N{name}2n {out} {middle} 0 0 nmos_lvt l=20n nfin=4")
