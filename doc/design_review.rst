@@ -241,9 +241,10 @@ repairs came out of it.
      - en cuts every branch of the ring (vp and vn parked, a switch under vp for the stacks and the tuning
        nmos, stage nodes parked), with gate capacitors on nbias that cancel the stacks' wake charge. The vmid
        follower runs only while the clamp is closed, and the reference divider holds vmid otherwise.
-     - Standby bench at every corner with the standby_power row at tt (50 µW). The cut reached 22.3 µW at
-       tt, but with it the loop deck stalls at ss, so it is not in the design now (open: pending as
-       pll:spec:standby_power; design notes, "Standby cut taken out again")
+     - Standby bench at every corner with the standby_power row at tt (50 µW): 23.1 µW at tt, 17.9 µW at
+       ss and 100.3 µW at ff (commit f262be5). The follower's inner nodes are parked through devices that
+       are on, after the loop deck at ss had no operating point with them floating (design notes, "Standby
+       cut, in again after the third attempt")
    * - R2
      - The model started from the transistors' own first error, so the peak compared was that error in
        both, and the disturbance was whatever the start gave (79 to 264 ps), not a 100 ps step.
@@ -259,7 +260,9 @@ repairs came out of it.
      - medium
      - The pump offset runs go beside the transient, two at a time, and the loop runs 170 cycles (what ss
        needs after a 100 ps start plus one 20-cycle window).
-     - Clean-clone CI time and each bench's CPU time in the README
+     - Clean-clone CI time and each bench's CPU time in the closing notes. Identical ngspice runs are now
+       made once a build (run store), and the osc bench at doubled wires runs only its range ends (open:
+       pending as ci_time while CI takes more than 30 minutes)
    * - R4
      - The README named ff as the worst corner for jitter while the model bench at ss and 125 °C gave more.
      - low
@@ -270,7 +273,8 @@ repairs came out of it.
      - low
      - The model bench measures the time either pump switch is on at lock from two short detector and pump
        runs at the corner and scales the pump's .noise by it.
-     - Model bench prints pump_on_time_ps at every corner; tests of the on-time measurement (covered)
+     - Model bench prints pump_on_time_ps at every corner, and its pump .noise holds the dump node at its
+       balanced level with the source and sink checked against Icp; tests of both (covered)
    * - R6
      - Ring runs stalled at a 4 or 5 ps step ("timestep too small" reported at xbias.en_b), so which corners
        and crossings the model bench could judge depended on the codes the search picked.
@@ -285,5 +289,5 @@ repairs came out of it.
      - medium
      - No change: a pump code keyed on the kept range can't serve both ff and this crossing, since both keep
        range 00. A tuning transconductance set by its resistor would hold the crossover and is proposed.
-     - Model bench at both passive crossings, both temperatures, figures in the README (open: pending as
-       passive_crossing_margin)
+     - Model bench at both passive crossings, both temperatures, figures in the README; ff with R and C at
+       +20 % now runs with the 2 ps block runs (open: pending as passive_crossing_margin)
