@@ -245,15 +245,14 @@ Bias testbench ran twice
    In batch mode the testbench ran its transient once from the control block and again after it. The
    control block now ends with quit, so a run takes about 85 s of CPU instead of 152 s at tt.
 
-vmid follower in standby
-   The follower's 55 µA tail ran whenever the bias did, although only the closed clamp needs it. Its tail
-   now runs only while clamp and the bias's en are both high (bias_switched, wired in pll.sp). While it is
-   off, the divider holds vmid through a pass gate. The tail, the reference-side midpoint and the diode's
-   top are parked at vdd, the tail and diode stack midpoints at vss, and out_top at vss. Parked at vdd,
-   out_top and fb_mid leaked the slvt devices beside vmid into it and held it 33 mV above vdd/2. Now vmid
-   sits 0.73 mV above vdd/2, the bias draws 24.1 µA with the follower off and 71.4 µA with it on, and C1
-   from 0 V comes within 2 mV of vmid 101.6 ns after the clamp closes (vmid follower testbench, tt). The
-   five-port bias of the block testbenches runs its follower whenever the bias does.
+vmid follower in standby (out with the standby cut)
+   The follower's 55 µA tail ran whenever the bias did, although only the closed clamp needs it. In the cut
+   its tail runs only while clamp and the bias's en are both high, and while it is off the divider holds vmid
+   through a pass gate. Its tail, reference-side midpoint and diode top are parked at vdd, the tail and
+   diode stack midpoints and out_top at vss. Parked at vdd, out_top and fb_mid leaked the slvt devices
+   beside vmid into it and held it 33 mV above vdd/2. Then vmid sat 0.73 mV above vdd/2, the bias drew 24.1
+   µA with the follower off and 71.4 µA with it on, and C1 from 0 V came within 2 mV of vmid 101.6 ns after
+   the clamp closed (vmid follower testbench, tt, commit f262be5).
 
 Loop filter (lpf)
 -----------------
@@ -638,7 +637,7 @@ Pump current from a held up level
 Standby
 -------
 
-Standby cut, in again after the third attempt
+Standby cut, third attempt
    The ring's standby cut and the vmid follower's enable (told under "Standby current of the ring", "Wake
    kick on nbias", "Gate leakage between standby and running" and "vmid follower in standby") brought the
    core to 21.2 µW in standby at tt (standby testbench) and 22.3 µW (standby bench, tt). With them the loop
@@ -661,7 +660,11 @@ Standby cut, in again after the third attempt
    parks its inner nodes through devices that are on. With the ring's cut unchanged, the loop deck at ss ran
    all 20 cycles at 4 ps, past the 4.03 ns where the first cut stopped (start error 100.24 ps), and at tt
    with a start error of 99.54 ps. The core draws 23.1 µW in standby at tt, 17.9 µW at ss and 100.3 µW at
-   ff (standby bench, commit f262be5), so the cut is in the design again.
+   ff (standby bench, commit f262be5). In the clean-clone sign-off run with the cut and the ring's fixed load
+   (commit 61f6ecc), the loop bench's start run at ff then stopped with "timestep too small" at 24.77 ns,
+   just after osc_en rises and the ring starts from the cut state. The same start deck with the circuits
+   before the cut, with and without the fixed load, ran to its end. The cut is therefore out of the design
+   again, kept on the branch standby-cut, and the core draws about 1 mW in standby.
 
 Standby testbench start
    The whole core has no operating point at ss -40 °C without a shunt on every node, and vctrl and C1 can't

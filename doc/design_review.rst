@@ -241,10 +241,9 @@ repairs came out of it.
      - en cuts every branch of the ring (vp and vn parked, a switch under vp for the stacks and the tuning
        nmos, stage nodes parked), with gate capacitors on nbias that cancel the stacks' wake charge. The vmid
        follower runs only while the clamp is closed, and the reference divider holds vmid otherwise.
-     - Standby bench at every corner with the standby_power row at tt (50 µW): 23.1 µW at tt, 17.9 µW at
-       ss and 100.3 µW at ff (commit f262be5). The follower's inner nodes are parked through devices that
-       are on, after the loop deck at ss had no operating point with them floating (design notes, "Standby
-       cut, in again after the third attempt")
+     - Standby bench at every corner with the standby_power row at tt (50 µW). The cut reached 23.1 µW at
+       tt (commit f262be5), but the loop bench's start run at ff stalls with it, so it is not in the design
+       (open: pending as pll:spec:standby_power; design notes, "Standby cut, third attempt")
    * - R2
      - The model started from the transistors' own first error, so the peak compared was that error in
        both, and the disturbance was whatever the start gave (79 to 264 ps), not a 100 ps step.

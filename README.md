@@ -219,8 +219,7 @@ next code between the window ends (0.2 V and vdd - 0.2 V), as a share of their m
 judged on the pairs that `make osc-sweep` shows worst. That target runs every range and band at both ends
 (8507 s of CPU at tt at 2 ps) and records each run in `doc/osc_sweep.csv`, stalls included. Its tt sweep of
 the ring with its fixed load gave 2.142 and 12.54 GHz at the range ends and a least overlap of 85.4 % (range
-11, bands 3 and 4), with no stall in 548 runs (commit 6a5e725, block runs at 2 ps, before the standby cut,
-which slows the ring by about 0.1 %). The ff sweep of the ring before its fixed load was not made again.
+11, bands 3 and 4), with no stall in 548 runs (commit 6a5e725, block runs at 2 ps, the ring of the design). The ff sweep of the ring before its fixed load was not made again.
 At a wire_scale other than 1 the bench runs only its two range-end runs and prints f_low_ghz and
 f_high_ghz, which is all that the sign-off reads there (range_high_wire2x). OSC_FULL=1 runs the overlap
 pairs too, and `make wire-margins` sets it. At tt with wire_scale = 2 the two runs took 44.8 and 44.4 s of
@@ -267,17 +266,18 @@ specification's ranges, where two of the five stopped in a ring block run at 4 p
 ### Standby
 
 In standby pll_ctrl freezes the lock monitor, stops the pump, holds the detector, opens C1's switch and
-then stops the ring, the divider and the buffer. The ring's en parks vp at vdd and vn at vss, and a switch
-cuts the stacks and the tuning nmos, and the vmid follower runs only while the clamp is closed. Only the
-bias core keeps running, so a wake needs no bias start-up. The core draws 23.1 µW in standby at tt, 17.9
-µW at ss and 100.3 µW at ff (standby bench, commit f262be5, before the ring's fixed load).
+then stops the ring, the divider and the buffer. The ring's en stops only its first stage, and its
+reference branch, vn mirror and tuning transconductor keep running, so the core still draws about 1 mW in
+standby at tt. A cut of every ring branch and of the vmid follower reached 23.1 µW at tt (standby bench,
+commit f262be5, kept on the branch standby-cut), but with it the loop bench's start run at ff stalls when
+the ring starts from the cut state (design notes, "Standby cut, third attempt"), so it is not in the design.
 
 The `standby` bench (`bench/standby.py`) ramps the supplies from 0 V (no operating point, because the core
 has none at ss -40 °C without a shunt, and vctrl and C1 can't carry one), brings the core up at 5 GHz at
 the codes that the logic sets, asserts sleep, and lets pll_ctrl sequence the standby. It takes the core's
 mean supply power over a window once two successive 5-cycle windows agree within 1 % or 0.5 µW. The
 project's own row standby_power holds it to 50 µW at tt, and standby_power_corners prints it at every
-corner as a stretch row, which ff misses.
+corner as a stretch row. standby_power is pending.
 
 ## Phase-domain model
 
@@ -382,7 +382,7 @@ whole sign-off, and `bash .ci/run` does what CI does.
 
 | Block | File | Ports | Function |
 |---|---|---|---|
-| bias | `spice/bias.sp` | vdd vss en vmid_en nbias vmid (bias_switched; bias is the same with the follower on en) | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias low-passed by 8 MΩ and 5 pF (about 4 kHz at tt) with a 300 ns start-up bypass, vmid follower with its own tail bias, off while vmid_en is low |
+| bias | `spice/bias.sp` | vdd vss en nbias vmid | beta multiplier with a Vgs/R loop against temperature, 4 µA unit stacks on nbias low-passed by 8 MΩ and 5 pF (about 4 kHz at tt) with a 300 ns start-up bypass, vmid follower with its own tail bias |
 | pfd | `spice/pfd.sp` | vdd vss ref fb rst up upb dn dnb early late | tri-state detector with NAND reset, rst holds it cleared, early and late flag a lead of more than about 60 to 120 ps by corner (detector testbench) |
 | cp | `spice/cp.sp` | vdd vss up upb dn dnb icp[3:0] range[1:0] en nbias vctrl | current steering into a dump node held at vctrl, Icp = code × 4 µA × range factor from repeated unit stacks |
 | lpf | `spice/lpf.sp` | vdd vss vctrl vmid hold clamp | R, C1, C2 with an NMOS switch at C1's bottom plate (hold) and clamps to vmid (clamp) |
