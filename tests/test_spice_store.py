@@ -261,11 +261,11 @@ def test_key_fails_on_a_missing_include(tmp_path):
         run_key(DECK.format(header=tmp_path / "none.spice", cells=tmp_path / "none.spice"), tmp_path)
 
 
-@pytest.mark.parametrize("line", ["shell touch made.txt", "print v(out) > out.txt", "wrdata /tmp/out.txt v(out)",
+@pytest.mark.parametrize("line", ["shell touch made.txt", "print v(out) > out.txt", "wrdata {folder}/out.txt v(out)",
                                   "wrdata ../out.txt v(out)", "write"])
 def test_deck_that_writes_elsewhere_is_not_kept(tmp_path, line):
     with pytest.raises(NotKept):
-        run_key(rc_deck(tmp_path, extra=line + "\n"), tmp_path)
+        run_key(rc_deck(tmp_path, extra=line.format(folder=tmp_path.resolve()) + "\n"), tmp_path)
 
 
 def test_written_files_are_named(tmp_path):
