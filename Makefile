@@ -34,7 +34,7 @@ clean:
 # ring, pump offset and 20-cycle loop runs at maximum steps of 1 to 5 ps, written to doc/timestep.rst
 .PHONY: timestep
 timestep: setup cosim
-	SPICE_REUSE=0 $(PYTHON) scripts/timestep.py
+	$(PYTHON) scripts/timestep.py
 
 # the datasheet's table of every row, from a sign-off run's values
 # (make datasheet-table VALUES=build/signoff/pll/spec/values.csv RUN="the sign-off run of commit X")
@@ -45,7 +45,7 @@ datasheet-table:
 # one transistor wake from standby at tt, written to doc/wake_run.rst (about 20 minutes of CPU)
 .PHONY: wake-run
 wake-run: setup cosim
-	SPICE_REUSE=0 $(PYTHON) scripts/wake_run.py --corner tt
+	$(PYTHON) scripts/wake_run.py --corner tt
 
 # pll_ctrl through the stock OpenROAD flow for ASAP7 and STA at both corners, in build/flow (about 5 minutes)
 .PHONY: flow
@@ -57,7 +57,7 @@ flow: setup
 .PHONY: osc-sweep tuning-curves
 OSC_CORNERS ?= tt ss ff
 osc-sweep: setup
-	SPICE_REUSE=0 $(PYTHON) scripts/osc_sweep.py $(OSC_CORNERS) $(OSC_SWEEP_FLAGS)
+	$(PYTHON) scripts/osc_sweep.py $(OSC_CORNERS) $(OSC_SWEEP_FLAGS)
 
 tuning-curves: setup
 	$(PYTHON) scripts/tuning_curves.py

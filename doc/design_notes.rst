@@ -590,6 +590,10 @@ Sign-off bound by CPU, not by the loop
    the ff point reused all of them (signoff sim, commit 4fdd5ef). The osc bench at doubled wires, where the
    sign-off reads only f_high_ghz, now runs only its two range ends (44.8 and 44.4 s of CPU at tt -40 and
    125 °C against 300 to 360 s), and OSC_FULL=1 restores its pairs for the wire-margin report.
+   The store was taken out again. A bench's figures must come from its own runs and its CPU figure must be
+   its cost, and with the store the pump and buffer benches' block runs and the model bench's 125 °C point
+   at ff printed 0 s. Every bench now runs its own decks, and the CPU of the spec group rises by the runs
+   that were shared.
 
 Pump offset run fails at one preset
    In the loop bench at ss with the standby cut, the offset run of seed 2 failed its operating point at the

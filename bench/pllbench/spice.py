@@ -1,17 +1,12 @@
 """Running ngspice decks for the command benches, one thread a run."""
-import fcntl
-import hashlib
-import json
-import math
 import os
 import re
-import shutil
 import subprocess
-import sys
 import threading
 import time
 from dataclasses import dataclass
 from pathlib import Path
+
 
 def spiceinit():
     """One thread a run, and the kit's compiled BSIM-CMG model."""
@@ -136,277 +131,13 @@ def write_once(path, text):
     os.replace(temporary, path)
 
 
-# kept runs
-
-STORE_FORMAT = 1
-ROOT = Path(__file__).resolve().parents[2]
-INCLUDE = re.compile(r"""^\s*\.(include|inc|lib)\s+("[^"]*"|'[^']*'|\S+)\s*(\S*)""", re.I)
-QUOTED = re.compile(r'(\w+)\s*=\s*"([^"]*)"')
-NUMBER = re.compile(r"(?<![\w.])[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?(?![\w.])")
-# control commands that write files under names of their own, or read or run what the key can't see
-UNKEPT_COMMANDS = {"wrs2p", "wrnodev", "hardcopy", "gnuplot", "shell", "source", "load", "edit", "codemodel",
-                   "osdi", "pre_osdi", "cd", "setcs", "fft_save", "spec_save"}
-EXPRESSION_COMMANDS = {"if", "else", "elseif", "while", "dowhile", "repeat", "let", "end", "meas", "measure"}
-
-_version = {}
-_version_lock = threading.Lock()
-
-
-class NotKept(Exception):
-    """A deck that reads or writes something the run store can't key or restore."""
-
-
-def store_folder():
-    return Path(os.environ.get("SPICE_RUN_STORE") or ROOT / "build" / "spice_runs")
-
-
-def ngspice_version():
-    with _version_lock:
-        if "text" not in _version:
-            done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True, stdin=subprocess.DEVNULL)
-            text = done.stdout.strip()
-            if done.returncode != 0 or "ngspice" not in text.lower():
-                raise NotKept("ngspice -v gave no version")
-            _version["text"] = text
-        return _version["text"]
-
-
-def file_digest(path):
-    digest = hashlib.sha256()
-    with open(path, "rb") as handle:
-        for block in iter(lambda: handle.read(1 << 20), b""):
-            digest.update(block)
-    return digest.hexdigest()
-
-
-def _find(word, folders):
-    path = Path(word.strip("\"'"))
-    for candidate in [path] if path.is_absolute() else [folder / path for folder in folders]:
-        if candidate.is_file():
-            return candidate
-    raise NotKept(f"no file {word}")
-
-
-def _expanded(text, folders, title, depth=0):
-    """Lines of a deck with every included file written in place and every comment line left out."""
-    if depth > 20:
-        raise NotKept("includes nest more than 20 deep")
-    lines = []
-    for number, line in enumerate(text.splitlines()):
-        stripped = line.strip()
-        if title and number == 0:
-            lines.append(stripped)
-            continue
-        if not stripped or stripped.startswith("*"):
-            continue
-        match = INCLUDE.match(line)
-        # a one-word .lib inside a library opens a section and reads nothing
-        if match and (match[1].lower() != "lib" or match[3]):
-            path = _find(match[2], folders)
-            if match[3]:
-                lines.append(f".lib section {match[3]}")
-            lines += _expanded(path.read_text(errors="replace"), [path.parent] + folders, False, depth + 1)
-            continue
-        word = stripped.split()[0].lower()
-        if word == ".model":
-            # d_source input files and the d_cosim library by their contents
-            line = QUOTED.sub(lambda found: f'{found[1]}="sha256:{file_digest(_find(found[2], folders))}"', line)
-        elif word in (".temp", ".param", ".option", ".options"):
-            # signoff writes the corner's temperature as 125 or 125.0, which ngspice reads alike
-            line = NUMBER.sub(lambda found: repr(float(found[0])), line)
-        lines.append(line.rstrip())
-    return lines
-
-
-def _cards(lines):
-    cards = []
-    for line in lines:
-        stripped = line.lstrip()
-        if stripped.startswith("+") and cards:
-            cards[-1] += " " + stripped[1:].strip()
-        else:
-            cards.append(line)
-    return cards
-
-
-def _instance_of(card):
-    words = re.sub(r"\s*=\s*", "=", card).split()[1:]
-    lowered = [word.lower() for word in words]
-    if "params:" in lowered:
-        words = words[:lowered.index("params:")]
-    words = [word for word in words if "=" not in word]
-    return words[-1].lower() if words else None
-
-
-def _used_subcircuits(cards):
-    """The title, the top-level cards and the subcircuits that are instantiated, in order of name, or None.
-
-    Benches hold different cell lists and a cell that no instance reaches changes nothing, so it is left
-    out of the key. Anything unusual (a name defined twice, a nested definition, an unknown instance)
-    keeps every card as it stands.
-    """
-    top, blocks, block, control = [], {}, None, False
-    for card in cards[1:]:
-        words = card.split()
-        first = words[0].lower() if words else ""
-        if block is None and first == ".control":
-            control = True
-        if control:
-            top.append(card)
-            control = first != ".endc"
-            continue
-        if first == ".subckt":
-            if block is not None or len(words) < 2 or words[1].lower() in blocks:
-                return None
-            block = blocks[words[1].lower()] = [card]
-        elif first == ".ends":
-            if block is None:
-                return None
-            block.append(card)
-            block = None
-        else:
-            (top if block is None else block).append(card)
-    if block is not None:
-        return None
-
-    wanted = [_instance_of(card) for card in top if card[:1].lower() == "x"]
-    used = set()
-    while wanted:
-        name = wanted.pop()
-        if name not in blocks:
-            return None
-        if name not in used:
-            used.add(name)
-            wanted += [_instance_of(card) for card in blocks[name][1:] if card[:1].lower() == "x"]
-    return cards[:1] + top + [card for name in sorted(used) for card in blocks[name]]
-
-
-def _outputs(cards):
-    """Files that the deck's control section writes, by their names in workdir."""
-    outputs, control = [], False
-    for card in cards:
-        words = card.split()
-        first = words[0].lower() if words else ""
-        if first in (".control", ".endc"):
-            control = first == ".control"
-        elif control and first in ("wrdata", "write"):
-            if len(words) < 2 or Path(words[1]).is_absolute() or ".." in Path(words[1]).parts:
-                raise NotKept(f"{first} writes where it can't be restored by name")
-            outputs.append(words[1])
-        elif control and first in UNKEPT_COMMANDS:
-            raise NotKept(f"the deck runs {first}")
-        elif control and ">" in card and first not in EXPRESSION_COMMANDS:
-            raise NotKept("the deck redirects a command's output to a file")
-    return outputs
-
-
-def run_key(text, workdir):
-    """Hash of everything that decides a run, and the files that it writes."""
-    init = spiceinit()
-    cards = _cards(_expanded(text, [Path(workdir).resolve()], True))
-    outputs = _outputs(cards)
-    cards = _used_subcircuits(cards) or cards
-    parts = [f"run store {STORE_FORMAT}", ngspice_version(), init]
-    parts += [file_digest(line.split(None, 1)[1].strip()) for line in init.splitlines() if line.startswith("osdi ")]
-    parts.append("\n".join(cards))
-    return hashlib.sha256("\0".join(parts).encode()).hexdigest(), outputs
-
-
-def _record_check(record):
-    return hashlib.sha256(json.dumps({key: value for key, value in record.items() if key != "check"},
-                                     sort_keys=True).encode()).hexdigest()
-
-
-def _kept_result(folder, key):
-    """A kept run's CPU time, log text and files, checked whole; raises ValueError on any fault."""
-    record = json.loads((folder / "run.json").read_text())
-    if not isinstance(record, dict) or record.get("check") != _record_check(record):
-        raise ValueError("its check sum does not match")
-    if record.get("format") != STORE_FORMAT or record.get("key") != key:
-        raise ValueError("it belongs to another key or format")
-    cpu_s, log_text, outputs = record.get("cpu_s"), record.get("log"), record.get("outputs")
-    if not isinstance(cpu_s, (int, float)) or not math.isfinite(cpu_s) or cpu_s < 0:
-        raise ValueError(f"CPU time {cpu_s!r}")
-    if not isinstance(log_text, str) or log_problems(log_text) or "sim_end" not in figures(log_text):
-        raise ValueError("its log is not that of a finished run")
-    if not isinstance(outputs, dict):
-        raise ValueError("no list of written files")
-    for name, digest in outputs.items():
-        path = folder / "files" / hashlib.sha256(name.encode()).hexdigest()
-        if not path.is_file() or file_digest(path) != digest:
-            raise ValueError(f"its copy of {name} is missing or changed")
-    return float(cpu_s), log_text, list(outputs)
-
-
-def _restore(folder, workdir, name, log_text, outputs):
-    write_once(workdir / f"{name}.log", log_text)
-    for output in outputs:
-        target = workdir / output
-        temporary = target.with_name(f"{target.name}.{os.getpid()}.{threading.get_ident()}")
-        shutil.copyfile(folder / "files" / hashlib.sha256(output.encode()).hexdigest(), temporary)
-        os.replace(temporary, target)
-
-
-def _keep(store, key, result, log_text, workdir, outputs):
-    folder = store / key
-    temporary = store / f".{key}.{os.getpid()}.{threading.get_ident()}"
-    shutil.rmtree(temporary, ignore_errors=True)
-    (temporary / "files").mkdir(parents=True)
-    digests = {}
-    for output in outputs:
-        source = workdir / output
-        if not source.is_file():
-            shutil.rmtree(temporary)
-            return
-        copy = temporary / "files" / hashlib.sha256(output.encode()).hexdigest()
-        shutil.copyfile(source, copy)
-        digests[output] = file_digest(copy)
-    record = {"format": STORE_FORMAT, "key": key, "cpu_s": result["_cpu_s"], "log": log_text, "outputs": digests}
-    record["check"] = _record_check(record)
-    (temporary / "run.json").write_text(json.dumps(record))
-    shutil.rmtree(folder, ignore_errors=True)
-    os.rename(temporary, folder)
-
-
 def run_deck(text, workdir, name, timeout_s=5400):
-    """Write and run one deck in workdir; fail on any error or an unfinished analysis.
-
-    A run that a bench of the same build has already made is taken from the run store with its log and
-    written files, as _cpu_s 0 and its first CPU time as _reused_cpu_s. SPICE_REUSE=0 runs every deck.
-    """
+    """Write and run one deck in workdir; fail on any error or an unfinished analysis."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     write_once(workdir / ".spiceinit", spiceinit())
     (workdir / f"{name}.sp").write_text(text)
-    if os.environ.get("SPICE_REUSE", "1") == "0":
-        return _ngspice(workdir, name, timeout_s)
-    try:
-        key, outputs = run_key(text, workdir)
-    except (NotKept, OSError) as error:
-        print(f"{name}: run not kept, {error}", file=sys.stderr)
-        return _ngspice(workdir, name, timeout_s)
-
-    store = store_folder()
-    store.mkdir(parents=True, exist_ok=True)
-    # A second bench that reaches the same run waits here for the first one's result.
-    with open(store / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        wall = time.time()
-        folder = store / key
-        if folder.is_dir():
-            try:
-                cpu_s, log_text, kept_outputs = _kept_result(folder, key)
-            except (OSError, ValueError, UnicodeDecodeError) as error:
-                print(f"{name}: kept run {key[:12]} is dropped and rerun, {error}", file=sys.stderr)
-                shutil.rmtree(folder, ignore_errors=True)
-            else:
-                _restore(folder, workdir, name, log_text, kept_outputs)
-                result = figures(log_text)
-                result.update({"_cpu_s": 0.0, "_reused_cpu_s": cpu_s, "_wall_s": time.time() - wall})
-                return result, log_text
-        result, log_text = _ngspice(workdir, name, timeout_s)
-        _keep(store, key, result, log_text, workdir, outputs)
-        return result, log_text
+    return _ngspice(workdir, name, timeout_s)
 
 
 def _ngspice(workdir, name, timeout_s):
@@ -436,7 +167,6 @@ def _ngspice(workdir, name, timeout_s):
     if "simulation(s) aborted" in log_text.lower() or "sim_end" not in result:
         raise SimulationError(f"{name}: the analysis did not finish (see {log})", cpu_s)
     result["_cpu_s"] = cpu_s
-    result["_reused_cpu_s"] = 0.0
     result["_wall_s"] = time.time() - wall
     return result, log_text
 

@@ -204,11 +204,8 @@ and at ff with R and C at +20 % and writes "Time step of the transistor runs". T
 document comes from a run at chgtol=1e-18 and has not been made again at the present setting, which takes
 about an hour of CPU.
 
-Each ngspice run that a bench makes is kept in `build/spice_runs`, keyed by the deck with its included
-files, d_source files and d_cosim library, the .spiceinit and the ngspice version. Another bench of the same
-build that reaches the same run takes its log and written files and reports 0 s of new CPU, so the ring's
-block runs at a corner are made once for all the benches there. `SPICE_REUSE=0` runs every deck, and the
-make targets that record each run's CPU set it.
+Every bench runs its own decks from the sources, and the CPU time that it prints is the cost of those
+runs. No run is kept between benches or builds.
 
 ### Block benches
 
