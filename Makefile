@@ -1,6 +1,8 @@
 # goulockringpll build and checks
 PYTHON ?= python3
 SIGNOFF ?= signoff
+# long targets print each ngspice run's transient time under build/ once a minute
+PROGRESS = $(PYTHON) scripts/progress.py --
 
 .PHONY: all setup cosim test loop signoff clean
 
@@ -18,15 +20,15 @@ test: setup cosim
 	$(PYTHON) -m pytest -q tests
 
 loop: setup cosim
-	$(SIGNOFF) sim signoff/pll.toml loop --corner tt
+	$(PROGRESS) $(SIGNOFF) sim signoff/pll.toml loop --corner tt --out build/sim/loop_tt
 
 signoff: setup cosim
-	$(SIGNOFF) run signoff/pll.toml
+	$(PROGRESS) $(SIGNOFF) run signoff/pll.toml
 
 # ring tuning at tt for the logic bench's plant, from the vco testbench (about 8 minutes of CPU)
 .PHONY: tuning-table
 tuning-table: setup
-	$(PYTHON) tests/cases/make_ring_tuning.py
+	$(PROGRESS) $(PYTHON) tests/cases/make_ring_tuning.py
 
 clean:
 	rm -rf build
@@ -34,7 +36,7 @@ clean:
 # ring, pump offset and 20-cycle loop runs at maximum steps of 1 to 5 ps, written to doc/timestep.rst
 .PHONY: timestep
 timestep: setup cosim
-	$(PYTHON) scripts/timestep.py
+	$(PROGRESS) $(PYTHON) scripts/timestep.py
 
 # the datasheet's table of every row, from a sign-off run's values
 # (make datasheet-table VALUES=build/signoff/pll/spec/values.csv RUN="the sign-off run of commit X")
@@ -45,7 +47,7 @@ datasheet-table:
 # one transistor wake from standby at tt, written to doc/wake_run.rst (about 20 minutes of CPU)
 .PHONY: wake-run
 wake-run: setup cosim
-	$(PYTHON) scripts/wake_run.py --corner tt
+	$(PROGRESS) $(PYTHON) scripts/wake_run.py --corner tt
 
 # pll_ctrl through the stock OpenROAD flow for ASAP7 and STA at both corners, in build/flow (about 5 minutes)
 .PHONY: flow
@@ -57,7 +59,7 @@ flow: setup
 .PHONY: osc-sweep tuning-curves
 OSC_CORNERS ?= tt ss ff
 osc-sweep: setup
-	$(PYTHON) scripts/osc_sweep.py $(OSC_CORNERS) $(OSC_SWEEP_FLAGS)
+	$(PROGRESS) $(PYTHON) scripts/osc_sweep.py $(OSC_CORNERS) $(OSC_SWEEP_FLAGS)
 
 tuning-curves: setup
 	$(PYTHON) scripts/tuning_curves.py
@@ -65,7 +67,7 @@ tuning-curves: setup
 # every bench at every corner with the wire loads at 1 and 2, one run at a time, then doc/wire_margins.rst
 .PHONY: wire-margins wire-margins-report
 wire-margins: setup cosim
-	OSC_FULL=1 SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/wire_margins.py sims
+	OSC_FULL=1 SIGNOFF=$(SIGNOFF) $(PROGRESS) $(PYTHON) scripts/wire_margins.py sims
 	$(PYTHON) scripts/wire_margins.py report
 
 wire-margins-report:
@@ -74,7 +76,7 @@ wire-margins-report:
 # model and standby benches at the crossings, outside CI, then doc/crossings.rst
 .PHONY: crossings crossings-report
 crossings: setup cosim
-	SIGNOFF=$(SIGNOFF) $(PYTHON) scripts/crossings.py sims
+	SIGNOFF=$(SIGNOFF) $(PROGRESS) $(PYTHON) scripts/crossings.py sims
 	$(PYTHON) scripts/crossings.py report
 
 crossings-report:
@@ -83,4 +85,4 @@ crossings-report:
 # the model's relock after standby at tt 125 C, from block runs and the droop run there, into doc/relock.png
 .PHONY: relock-plot
 relock-plot: setup
-	$(PYTHON) scripts/relock_plot.py
+	$(PROGRESS) $(PYTHON) scripts/relock_plot.py

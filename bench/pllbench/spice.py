@@ -9,13 +9,16 @@ from pathlib import Path
 
 
 def spiceinit():
-    """One thread a run, and the kit's compiled BSIM-CMG model."""
+    """One thread a run, and the kit's compiled BSIM-CMG model.
+
+    ngspice's reference value lines stay on, because scripts/progress.py reads the transient's time from them.
+    """
     if not os.environ.get("PDK_ROOT"):
         raise SimulationError("PDK_ROOT is not set, so the kit's device model can't be found")
     model = Path(os.environ["PDK_ROOT"]) / "asap7" / "models" / "osdi" / "bsimcmg.osdi"
     if not model.is_file():
         raise SimulationError(f"missing {model}")
-    return f"set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=15\nosdi {model}\n"
+    return f"set num_threads=1\nset ng_nomodcheck\nset numdgt=15\nosdi {model}\n"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*(?:(?:from|at)=.*)?$")
 
