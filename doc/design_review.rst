@@ -290,3 +290,76 @@ repairs came out of it.
        range 00. A tuning transconductance set by its resistor would hold the crossover and is proposed.
      - Model bench at both passive crossings, both temperatures, figures in the README; ff with R and C at
        +20 % now runs with the 2 ps block runs (open: pending as passive_crossing_margin)
+
+Review of the block benches, the flow and the standby attempts
+--------------------------------------------------------------
+
+The corner benches, the logic's flow, the droop and relock runs and the three standby attempts were read
+with a clean-clone CI run of commit e14b8ac (64 minutes, every binding row met, standby_power open), the
+model and loop benches at ss with R and C at -20 %, and the oscillator and buffer benches at ff with the
+supply at 0.665 V. Eight repairs came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - S1
+     - Benches shared their runs. A store in the bench library kept every ngspice run keyed by its deck and
+       handed it to any later bench with the same deck, so the pump and buffer benches' block runs cost 0 s
+       of CPU in CI and their figures came from another bench's runs.
+     - high
+     - The store is taken out. Every bench runs every deck it reads, and its CPU figure is the cost of its
+       own runs.
+     - CPU table of the clean-clone CI run (covered)
+   * - S2
+     - At ss with R and C at -20 % the model bench gave 54.90° of phase margin at 125 °C (56.90° at
+       -40 °C), below the 55° limit, because the crossover sits near 1.8 times the filter's zero, at the low
+       edge of the window that C1/C2 = 16 allows.
+     - high
+     - Centre the crossover in that window (C1 and C2 scaled together).
+     - Model bench rows at both passive crossings and both temperatures in CI (open)
+   * - S3
+     - Standby drew about 1 mW at every corner, half the locked power, because the ring's cut had been
+       taken out again after the loop bench's start run at ff stalled as the ring started from the cut.
+     - high
+     - The cut back in, its switches driven by a deliberately weak stage so that the ring's bias turns on
+       over a few hundred picoseconds, and the decks in which the ring starts from the cut run at a
+       setting that counts show safe.
+     - Standby bench at every corner, and the wake decks counted at every corner, both temperatures and
+       both passive crossings (open)
+   * - S4
+     - At ss with R and C at -20 % the loop bench's start deck found no operating point, so the transistor
+       loop could not be judged at that crossing.
+     - high
+     - The loop and start decks start from ramped supplies with uic, with the filter and the bias's filtered
+       lines at the preset, so that no operating-point search is made.
+     - Loop bench at both passive crossings, run once outside CI, in the crossings report (open)
+   * - S5
+     - The output duty cycle ran from 47.18 to 50.63 % over 20 seeds, three corners and both temperatures,
+       so the worst case kept 0.18 points above the 47 % limit.
+     - medium
+     - Centre the output at 50 % through the chain behind the self-biased stage.
+     - Buffer bench at every corner and both temperatures (open)
+   * - S6
+     - CI took 64 minutes, and the loop benches started twelve minutes in, after the oscillator's points.
+     - medium
+     - The locked rows list the lock rows first. The loop runs the cycles that its criterion needs, and the
+       standby bench starts from the loop's preset instead of from power-up.
+     - Clean-clone CI time and each bench's CPU in the closing notes (open: pending as ci_time while CI
+       takes more than 30 minutes)
+   * - S7
+     - The README, the datasheet and the wire-margin and crossing reports gave figures from four older
+       sign-off runs.
+     - medium
+     - One clean-clone sign-off run of the final circuits feeds every table and report.
+     - README, datasheet and reports read against that run (open)
+   * - S8
+     - Merge commits named folders of the build machine.
+     - low
+     - Branches are merged with a message of their own.
+     - The history read (covered from this review on)
