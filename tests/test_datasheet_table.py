@@ -62,3 +62,33 @@ def test_every_row_of_the_configuration_has_a_bench():
     assert len(rows) >= 26
     for spec in rows:
         assert sheet.source(spec)
+
+
+def test_readme_cell_is_the_worst_of_its_corner_in_both_orders():
+    for points in ([("ss temp=-40", 58.1), ("ss temp=125", 56.2), ("tt", 62.0)],
+                   [("ss temp=125", 56.2), ("ss temp=-40", 58.1), ("tt", 62.0)]):
+        assert sheet.corner_cell(PM, points, "ss") == "56.2 (temp=125)"
+        assert sheet.corner_cell(PM, points, "tt") == "62"
+        assert sheet.corner_cell(PM, points, "ff") == "--"
+    for points in ([("ff temp=-40", 13.0), ("ff temp=125", 16.3)], [("ff temp=125", 16.3), ("ff temp=-40", 13.0)]):
+        assert sheet.corner_cell(SPE, points, "ff") == "16.3 (temp=125)"
+
+
+def test_readme_table_replaces_only_its_block():
+    values = {"static_phase_error": [("tt", 13.3), ("ss", 13.9), ("ff", 16.3)]}
+    stretch = dict(PM, name="jitter_stretch", stretch=True)
+    block = sheet.readme_table([SPE, stretch], values, {}, "a test run")
+    assert "| static_phase_error | ≤ 25 ps | 13.3 | 13.9 | 16.3 | met |" in block
+    assert "jitter_stretch" not in block
+    readme = f"# title\n\nbefore\n{sheet.README_BEGIN}\nold table\n{sheet.README_END}\nafter\n"
+    updated = sheet.replace_block(readme, block)
+    assert updated.startswith("# title\n\nbefore\n") and updated.endswith("\nafter\n")
+    assert "old table" not in updated and "13.9" in updated
+
+
+def test_readme_without_markers_fails():
+    with pytest.raises(sheet.TableError):
+        sheet.replace_block("# title\nno markers\n", "block")
+    swapped = f"{sheet.README_END}\n{sheet.README_BEGIN}\n"
+    with pytest.raises(sheet.TableError):
+        sheet.replace_block(swapped, "block")
