@@ -369,7 +369,7 @@ Run the tests (measurements, the model, the logic's cocotb cases):
 
 `make loop` takes about half an hour of wall time at tt and writes its runs to `build/sim/loop_tt`. It and the
 other long targets print, once a minute, how far each running ngspice transient has come (for example
-`[ 12.0 min] loop_tt/spec/.../loop: 230.51 of 564.00 ns (41 %)`), read by `scripts/progress.py` from
+`[ 12.0 min] sim/loop_tt/spec/loop/tt/loop: 230.51 of 564.00 ns (41 %)`), read by `scripts/progress.py` from
 ngspice's own reference-value lines in the runs' logs, so nothing that signoff reads changes.
 
 Both start with `make setup` (`scripts/setup.sh`), which `.ci/run` calls too. It installs each missing tool
