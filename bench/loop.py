@@ -22,11 +22,11 @@ HALF_N = 10
 TARGET_HZ = 2 * HALF_N * REFERENCE_HZ
 TUNING_STEP_V = 0.05
 
-# Reference cycles of the loop run. The first compared edge is edge 15, and after the 100 ps start the
-# criterion first holds at compared edge 135 at ss, the slowest corner (its two means 0.985 ps apart).
-# One more 20-cycle window is added as margin, because the means still close by only about 0.15 ps every
-# 5 cycles there, so a start 10 ps larger or a slightly slower loop would miss at 149 cycles.
-CYCLES = int(os.environ.get("LOOP_CYCLES", "170"))
+# Reference cycles of the loop run. The first compared edge is reference edge 15, and after the 100 ps
+# start the criterion first held at compared edge 109 or 110 at every corner. One more 20-cycle window is
+# added as margin, because near the criterion the two means close by only a few tenths of a picosecond every
+# 5 cycles, so a larger start or a slower loop would miss with no margin. 144 cycles give 130 compared edges.
+CYCLES = int(os.environ.get("LOOP_CYCLES", "144"))
 PUMP_SEEDS = range(1, 21)
 PUMP_SIGMA = 0.015
 BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL") == "1"
@@ -45,8 +45,10 @@ PUMP_STEP = "1p"
 PUMP_SETTLED_FROM_S = 4.5e-9
 PUMP_SETTLED_CYCLES = 2
 PUMP_STOP_S = 12.6e-9
-# The loop's operating point at ss -40 C fails without a shunt on every node, and 1e12 is not enough.
-# The shunt slows the ring by 0.6 % at tt, so every block run carries it too and the presets match the loop.
+# A 10 Gohm shunt on every node of the block runs, whose operating points the model and pump benches
+# share with their own shunted decks. It draws about 100 pA from nbias through the 8 Mohm filter, which
+# holds nbias 0.8 mV low and slows the ring by 0.6 % at tt. The start and loop decks take no operating
+# point, but they start nbias at the block runs' level and keep the shunt, so the ring runs at its presets.
 RSHUNT = "1e10"
 WORKERS = 3
 
@@ -82,6 +84,19 @@ OUTPUT_BITS = ([f"band{i}" for i in range(6)] + ["range0", "range1"] + [f"icp{i}
 
 ADDR_CTRL, ADDR_NDIV, ADDR_BAND = 0, 1, 3
 CTRL_ENABLE_MANUAL = 0b101
+
+
+# The start and loop decks ramp the core's supply from 0 V with uic and no operating point, which the whole
+# core lacks at ss with R and C at -20 %. A step or a 2 ns ramp stalled (standby decks, ss -40 C and tt).
+RAMP_S = 10e-9
+FILTER_NODES = ("vctrl", "xpll.xlpf.c1top")
+# Bias nodes that start at their level in the ring's block run, as (block run node, core node). nbias sits
+# behind the 40 us filter, and delayed is the bypass timer, which would otherwise reopen the bypass onto
+# nbias for about 300 ns. Every other bias node, vmid too, settles within 20 ns of the ramp.
+BIAS_NODES = {
+    "nbias": ("nbias", "xpll.nbias"),
+    "delayed": ("xbias.delayed", "xpll.xbias.delayed"),
+}
 
 
 def bits(value, width):
@@ -129,7 +144,7 @@ Cw_halfb halfb 0 {{1f*wire_scale}}
 run
 let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
-let t_first = -1
+{bias_echoes()}let t_first = -1
 let t_last = -1
 meas tran t_first when v(osc)={corner.vdd / 2} rise={RING_FIRST_RISE}
 meas tran t_last when v(osc)={corner.vdd / 2} rise={RING_LAST_RISE}
@@ -140,6 +155,56 @@ end
 .endc
 .end
 """
+
+
+def bias_echoes():
+    """Control lines that print the bias nodes at the ring run's operating point, before the ring starts."""
+    return "".join(f"let bias_{name} = v({node})[0]\necho \"bias_{name} = $&bias_{name}\"\n"
+                   for name, (node, _) in BIAS_NODES.items())
+
+
+def bias_levels(result, name="ring run"):
+    """The bias nodes' levels that a ring run printed."""
+    missing = [key for key in BIAS_NODES if f"bias_{key}" not in result]
+    if missing:
+        raise SimulationError(f"{name}: no level of " + ", ".join(missing))
+    return {key: result[f"bias_{key}"] for key in BIAS_NODES}
+
+
+def preset_lines(vctrl, bias, release):
+    """Start of a deck with uic: C1 and vctrl at the preset and the bias's slow nodes at their block-run
+    levels, with the filter and nbias held by sources until release."""
+    missing = sorted(set(BIAS_NODES) - set(bias))
+    if missing:
+        raise SimulationError("no preset level of " + ", ".join(missing))
+    levels = [f"v({node})={vctrl:.6f}" for node in FILTER_NODES]
+    levels += [f"v({BIAS_NODES[name][1]})={bias[name]:.6f}" for name in BIAS_NODES]
+    switches = [f"Shold_{index} hold_filter {node} hold_gate 0 hold" for index, node in enumerate(FILTER_NODES)]
+    switches.append(f"Shold_{len(FILTER_NODES)} hold_bias {BIAS_NODES['nbias'][1]} hold_gate 0 hold")
+    switches = "\n".join(switches)
+    return f"""* every other node starts at 0 V
+.ic {' '.join(levels)}
+* The filter and nbias are also held until the codes have settled. While the supply is low the clamp's
+* and the bypass's pass gates conduct, which drained up to 2.9 mV from C1 and 1.8 mV from nbias.
+Vhold_filter hold_filter 0 {vctrl:.6f}
+Vhold_bias hold_bias 0 {bias["nbias"]:.6f}
+{switches}
+Vhold_gate hold_gate 0 PWL(0 1 {release:.6e} 1 {release + 10e-12:.6e} 0)
+.model hold sw(vt=0.5 vh=0 ron=10 roff=1e16)
+"""
+
+
+def supply_lines():
+    """The core's supply ramped from 0 V, and the bench's own supply for its reference driver, steady
+    so that the first reference edge is whole."""
+    return f"""Vdd vdd 0 PWL(0 0 {RAMP_S:.4e} {{vdd}})
+Vbench vbench 0 {{vdd}}
+"""
+
+
+def hold_release(osc_edge, period=1 / REFERENCE_HZ):
+    """Half a reference cycle before the logic starts the ring, after its last code step."""
+    return (osc_edge - 0.5) * period
 
 
 def pump_deck(corner, range_code, icp_code, vctrl):
@@ -239,9 +304,7 @@ def start_controls(path, blocks, period, osc_en_at, release):
     held.update({"cp_en": 0, "clamp": 0, "hold": 0, "osc_en": 0, "div_rst_n": 0, "pfd_rst": 1, "buf_en": 0})
     started = dict(held, cp_en=1, osc_en=1, buf_en=1)
     released = dict(started, div_rst_n=1)
-    # d_cosim's outputs are all low at the operating point and take their codes on the first reference
-    # edge. The range step then kicks nbias by about 80 uV at ss, which its 8 Mohm filter holds for the
-    # whole run and which runs the ring 0.1 % fast, so the start run must begin from the same state.
+    # d_cosim's outputs are low until its first reference edge, as in the loop
     low = {name: 0 for name in START_BITS}
     lines = ["* time " + " ".join(START_BITS)]
     for time_s, row in ((0.0, low), (period + LOGIC_DELAY_S, held), (osc_en_at, started), (release, released)):
@@ -263,18 +326,16 @@ Cload clk_out 0 10f
 """
 
 
-def start_deck(corner, top, controls_file, stop, vctrl):
+def start_deck(corner, top, controls_file, stop, vctrl, bias, release):
     """The core as pll.sp wires it, with the loop's reference and the logic's outputs from a file through the
-    loop's own bridges."""
+    loop's own bridges, started at the preset as the loop is."""
     period = 1 / REFERENCE_HZ
     digital = " ".join(f"d_{name}" for name in START_BITS)
     nodes = " ".join(START_BITS)
     return f"""goulockringpll start run, the core with the logic's outputs from a file
 {corner.includes()}.include {top}
 .param vt_sigma=0
-Vdd vdd 0 {{vdd}}
-Vbench vbench 0 {{vdd}}
-
+{supply_lines()}
 {core_lines(reference_pwl(int(stop / period) + 1, period, corner.vdd))}
 * The controls step through the loop's dac bridges, since a PWL source on div_rst_n stalls at the
 * release with the loop's step.
@@ -283,9 +344,8 @@ Actrl [{digital}] controls
 Aout [{digital}] [{nodes}] drive
 .model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10e-12 t_fall=10e-12)
 
-.ic v(vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
-.options method=trap rshunt={RSHUNT}
-.tran 1p {stop:.6e} 0 {LOOP_STEP}
+{preset_lines(vctrl, bias, release)}.options method=trap rshunt={RSHUNT}
+.tran 1p {stop:.6e} 0 {LOOP_STEP} uic
 .control
 save v(xpll.osc) v(xpll.half) v(fb)
 run
@@ -315,7 +375,7 @@ def start_figures(corner, blocks, osc_edge, target=STEP_ERROR_S):
     workdir.mkdir(parents=True, exist_ok=True)
     start_controls(workdir / "controls.txt", blocks, period, osc_en_at, release)
     deck = start_deck(corner, corner.root / "spice" / "pll.sp", (workdir / "controls.txt").resolve(), stop,
-                      blocks["vctrl_v"])
+                      blocks["vctrl_v"], blocks["bias_v"], hold_release(osc_edge, period))
     result, _ = run_deck(deck, workdir, "start")
     finished(result, stop)
     table = measure.read_table(workdir / "start.txt")
@@ -350,6 +410,7 @@ class BlockRuns:
         self.lock = threading.Lock()
         self.futures = {}
         self.cpu_s = {}
+        self.levels = {}
 
     def _submit(self, key, job):
         with self.lock:
@@ -371,6 +432,7 @@ class BlockRuns:
             stop = RING_START_S + (RING_LAST_RISE + 2) / 2e9
         if "f_hz" not in result or not 1e9 < result["f_hz"] < 30e9:
             raise SimulationError(f"{name}: no valid frequency ({result.get('f_hz')})")
+        self.levels[(range_code, band_code, vctrl)] = bias_levels(result, name)
         return result["f_hz"]
 
     def start_frequency(self, range_code, band_code, vctrl):
@@ -381,6 +443,11 @@ class BlockRuns:
     def vco_frequency(self, range_code, band_code, vctrl):
         """Settled ring frequency (Hz) at the corner with its bias, idle pump and next stages."""
         return self.start_frequency(range_code, band_code, vctrl).result()
+
+    def bias_levels(self, range_code, band_code, vctrl):
+        """The bias nodes at that ring run's operating point."""
+        self.vco_frequency(range_code, band_code, vctrl)
+        return self.levels[(range_code, band_code, round(float(vctrl), 6))]
 
     def count(self, range_code, band_code, window):
         """Feedback edges that the logic counts over window reference cycles with vctrl at vmid."""
@@ -422,6 +489,7 @@ def block_figures(corner):
     first_guess = vmid + (TARGET_HZ - f_mid) / side
     f_guess = runs.vco_frequency(range_code, band_code, first_guess)
     vctrl = first_guess + (TARGET_HZ - f_guess) / side
+    bias = runs.bias_levels(range_code, band_code, first_guess)
     if not 0.2 <= vctrl <= corner.vdd - 0.2:
         raise SimulationError(f"preset control voltage {vctrl:.4f} V is outside the window")
 
@@ -440,6 +508,8 @@ def block_figures(corner):
     print(f"kvco_ghz_per_v = {kvco / 1e9:.4f}")
     print(f"vco_guess_ghz = {f_guess / 1e9:.5f}")
     print(f"vctrl_preset_v = {vctrl:.5f}")
+    for name, level in bias.items():
+        print(f"preset_{name}_v = {level:.6f}")
     print(f"icp_code = {icp_code}")
     print(f"icp_ua = {icp * 1e6:.3f}")
     print(f"blocks_cpu_s = {sum(runs.cpu_s.values()):.1f}")
@@ -449,6 +519,7 @@ def block_figures(corner):
         "calibration": calibration,
         "f_mid_hz": f_mid,
         "vctrl_v": vctrl,
+        "bias_v": bias,
         "vmid_v": vmid,
         "kvco_hz_per_v": kvco,
         "icp_code": icp_code,
@@ -573,7 +644,8 @@ Aout [{bridges_out}] [{nodes_out}] drive
 """
 
 
-def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step, delay=0.0, delayed_edge=None):
+def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step, delay=0.0, delayed_edge=None, *,
+              bias, release):
     period = 1 / REFERENCE_HZ
     vdd = corner.vdd
     saved = " ".join(SAVED)
@@ -582,16 +654,13 @@ def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step, de
 .param vt_sigma=0
 
 * supply of the PLL alone; the bench's reference drivers have their own
-Vdd vdd 0 {{vdd}}
-Vbench vbench 0 {{vdd}}
-
+{supply_lines()}
 * reference with real edges through a source resistance and two inverters
 {core_lines(reference_pwl(cycles + 2, period, vdd, delay, delayed_edge))}
 * control logic
 {logic_lines(library, stimulus_file)}
-.ic v(vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
-.options method=trap rshunt={RSHUNT}
-.tran 1p {stop:.6e} 0 {step}
+{preset_lines(vctrl, bias, release)}.options method=trap rshunt={RSHUNT}
+.tran 1p {stop:.6e} 0 {step} uic
 .control
 save {saved}
 run
@@ -665,7 +734,8 @@ def transistor_loop(corner, blocks, start_delay=0.0):
     print(f"loop_cycles = {CYCLES}")
 
     deck = loop_deck(corner, library, stimulus_file, stop, blocks["vctrl_v"], CYCLES, top, LOOP_STEP,
-                     delay=start_delay, delayed_edge=delayed_edge)
+                     delay=start_delay, delayed_edge=delayed_edge, bias=blocks["bias_v"],
+                     release=hold_release(osc_edge, period))
     result, _ = run_deck(deck, corner.workdir, "loop")
     finished(result, stop)
     print(f"loop_step_ps = {float(LOOP_STEP.rstrip('p')):.0f}")

@@ -20,12 +20,6 @@ PERIOD = 1 / loop.REFERENCE_HZ
 # quiet start costs a fifth as much, but the run stalled where the ring and pump start (trap and gear).
 STEP = loop.LOOP_STEP
 
-# The deck powers up from 0 V with uic and no shunt: a 10 Gohm shunt on vctrl or C1 leaks as much as C1
-# may lose in standby, and without one the operating point fails at ss -40 C. CTRL's enable comes 250 ns
-# after the ramp, the bias's start-up time at ss.
-RAMP_S = 10e-9
-BIAS_WAIT_CYCLES = 62
-
 # awake: the logic's 8 start cycles, then RUN_CYCLES with the pump running before sleep is asserted
 RUN_CYCLES = 7
 AWAKE_CYCLES = 4
@@ -55,16 +49,11 @@ class SerialBlockRuns(loop.BlockRuns):
 
 # stimulus
 
-def sleep_stimulus(path, writes, period, wait_cycles, sleep_events):
-    """The loop bench's register file, delayed by wait_cycles, with sleep changed at each (time, level)."""
+def sleep_stimulus(path, writes, period, sleep_events):
+    """The loop bench's register file with sleep changed at each (time, level)."""
     names, writes_done = loop.stimulus(path, writes, period)
-    shift = wait_cycles * period
     lines = Path(path).read_text().splitlines()
-    rows = []
-    for line in lines[1:]:
-        words = line.split()
-        when = float(words[0])
-        rows.append([when + shift if when > 0 else when] + words[1:])
+    rows = [[float(line.split()[0])] + line.split()[1:] for line in lines[1:]]
     column = 1 + names.index("sleep")
     for when, level in sorted(sleep_events):
         if when <= rows[-1][0]:
@@ -74,32 +63,32 @@ def sleep_stimulus(path, writes, period, wait_cycles, sleep_events):
         rows.append(row)
     text = [lines[0]] + [f"{row[0]:.6e} " + " ".join(row[1:]) for row in rows]
     Path(path).write_text("\n".join(text) + "\n")
-    return writes_done + shift
+    return writes_done
 
 
 # deck
 
-def core_deck(corner, library, stimulus_file, stop, vctrl, saved, output, step=STEP):
-    """The whole core with pll_ctrl in d_cosim, powered up from 0 V, C1 and vctrl starting at vctrl."""
+def core_deck(corner, library, stimulus_file, stop, blocks, saved, output, step=STEP):
+    """The whole core with pll_ctrl in d_cosim, started at the loop's preset from the block figures."""
     vdd = corner.vdd
     cycles = int(np.ceil(stop / PERIOD)) + 1
     top = corner.root / "spice" / "pll.sp"
     vectors = " ".join(saved)
-    return f"""goulockringpll core from power-up into standby, transistors with pll_ctrl in d_cosim
+    writes = loop.register_writes(blocks["range_code"], blocks["band_code"])
+    release = loop.hold_release(loop.osc_edge_of(writes), PERIOD)
+    return f"""goulockringpll core from the preset into standby, transistors with pll_ctrl in d_cosim
 {corner.includes()}.include {top}
 .param vt_sigma=0
 
-* supplies ramped from 0 V; the core's supply feeds nothing else
-Vdd vdd 0 PWL(0 0 {RAMP_S:.4e} {vdd})
-Vbench vbench 0 PWL(0 0 {RAMP_S:.4e} {vdd})
-
+* the core's supply feeds nothing else
+{loop.supply_lines()}
 * reference with real edges through a source resistance and two inverters
 {loop.core_lines(loop.reference_pwl(cycles, PERIOD, vdd))}
 * control logic
 {loop.logic_lines(library, stimulus_file)}
-* Every other node starts at 0 V. C1 and vctrl start at the preset, which stands in for the clamp's
-* precharge and the search that the automatic start would take 700 cycles for.
-.ic v(vctrl)={vctrl:.6f} v(xpll.xlpf.c1top)={vctrl:.6f}
+* The preset stands in for the clamp's precharge and the search that the automatic start would take
+* 700 cycles for.
+{loop.preset_lines(blocks["vctrl_v"], blocks["bias_v"], release)}* no shunt, because 10 Gohm on vctrl or C1 leaks as much as C1 may lose in standby
 .options method=trap
 .tran 1p {stop:.6e} 0 {step} uic
 .control
@@ -198,13 +187,13 @@ def run_into_standby(corner, blocks):
     writes = loop.register_writes(blocks["range_code"], blocks["band_code"])
 
     # The enable is the last write. The ring starts 1.5 cycles later and the pump 8.5 cycles after that.
-    enable_s = (2.5 + len(writes) - 1 + BIAS_WAIT_CYCLES) * PERIOD
+    enable_s = (2.5 + len(writes) - 1) * PERIOD
     sleep_s = enable_s + (10 + RUN_CYCLES) * PERIOD
-    writes_done = sleep_stimulus(stimulus_file, writes, PERIOD, BIAS_WAIT_CYCLES, [(sleep_s, 1)])
+    writes_done = sleep_stimulus(stimulus_file, writes, PERIOD, [(sleep_s, 1)])
     # sleep crosses two flops, then one cycle parks the loop before standby
     stop = sleep_s + (4 + WINDOW_CYCLES * STANDBY_WINDOWS + 1) * PERIOD
 
-    deck = core_deck(corner, library, stimulus_file, stop, blocks["vctrl_v"], SAVED, "standby.txt")
+    deck = core_deck(corner, library, stimulus_file, stop, blocks, SAVED, "standby.txt")
     result, _ = run_deck(deck, corner.workdir, "standby")
     finished(result, stop)
     table = measure.read_table(corner.workdir / "standby.txt")
@@ -244,8 +233,6 @@ def main():
     wall = time.monotonic()
     corner = Corner.from_environment()
     loop.BlockRuns = SerialBlockRuns
-    # The block runs carry the loop deck's shunt, which slows the ring by 0.6 % at tt and 1 % at ss, so
-    # in this deck the ring starts that much fast of 5 GHz and the pump pulls it in.
     blocks = loop.block_figures(corner)
     blocks_cpu = sum(blocks["runs"].cpu_s.values())
 

@@ -86,13 +86,13 @@ def wake(corner):
         raise SimulationError(f"missing {library}: run 'make cosim' first")
     blocks = loop.block_figures(corner)
     writes = loop.register_writes(blocks["range_code"], blocks["band_code"])
-    enable_s = (2.5 + len(writes) - 1 + standby.BIAS_WAIT_CYCLES) * PERIOD
+    enable_s = (2.5 + len(writes) - 1) * PERIOD
     sleep_s = enable_s + (10 + AWAKE_RUN_CYCLES) * PERIOD
     wake_s = sleep_s + (4 + STANDBY_CYCLES) * PERIOD
     stop = wake_s + AFTER_CYCLES * PERIOD
     stimulus = corner.workdir / "registers.txt"
-    standby.sleep_stimulus(stimulus, writes, PERIOD, standby.BIAS_WAIT_CYCLES, [(sleep_s, 1), (wake_s, 0)])
-    deck = standby.core_deck(corner, library, stimulus, stop, blocks["vctrl_v"], SAVED, "wake.txt")
+    standby.sleep_stimulus(stimulus, writes, PERIOD, [(sleep_s, 1), (wake_s, 0)])
+    deck = standby.core_deck(corner, library, stimulus, stop, blocks, SAVED, "wake.txt")
     result, _ = run_deck(deck, corner.workdir, "wake")
     finished(result, stop)
     table = measure.read_table(corner.workdir / "wake.txt")

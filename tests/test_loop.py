@@ -659,3 +659,83 @@ def test_offset_run_that_stops_early_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "run_deck", fake_run)
     with pytest.raises(loop.SimulationError):
         loop.pump_offsets(corner, 1, 8, 0.35, 25e-6, [1], workers=1)
+
+
+# start at the preset with uic
+
+PRESET_BIAS = {"nbias": 0.3246, "delayed": 0.6999}
+
+
+def deck_corner(tmp_path):
+    from pllbench.spice import Corner
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1\n.temp 25\n")
+    return Corner("tt", 0.7, 25, header, header, tmp_path, tmp_path)
+
+
+def test_ring_run_prints_the_bias_at_its_operating_point(tmp_path):
+    ring = loop.vco_deck(deck_corner(tmp_path), 1, 24, 0.35, 8, loop.RING_STOP_S)
+    assert 'let bias_nbias = v(nbias)[0]\necho "bias_nbias = $&bias_nbias"\n' in ring
+    assert 'let bias_delayed = v(xbias.delayed)[0]\necho "bias_delayed = $&bias_delayed"\n' in ring
+
+
+def test_bias_levels_of_a_ring_run():
+    assert loop.bias_levels({"f_hz": 5e9, "bias_nbias": 0.32, "bias_delayed": 0.7}) == {"nbias": 0.32, "delayed": 0.7}
+    with pytest.raises(loop.SimulationError, match="delayed"):
+        loop.bias_levels({"f_hz": 5e9, "bias_nbias": 0.32})
+
+
+def test_preset_lines_set_the_filter_and_the_bias_and_hold_nbias():
+    text = loop.preset_lines(0.374, PRESET_BIAS, 22e-9)
+    assert (".ic v(vctrl)=0.374000 v(xpll.xlpf.c1top)=0.374000 v(xpll.nbias)=0.324600 "
+            "v(xpll.xbias.delayed)=0.699900\n") in text
+    assert "Vhold_filter hold_filter 0 0.374000\nVhold_bias hold_bias 0 0.324600\n" in text
+    assert ("Shold_0 hold_filter vctrl hold_gate 0 hold\nShold_1 hold_filter xpll.xlpf.c1top hold_gate 0 hold\n"
+            "Shold_2 hold_bias xpll.nbias hold_gate 0 hold\n") in text
+    assert "Vhold_gate hold_gate 0 PWL(0 1 2.200000e-08 1 2.201000e-08 0)\n" in text
+    with pytest.raises(loop.SimulationError, match="nbias"):
+        loop.preset_lines(0.374, {"delayed": 0.7}, 22e-9)
+
+
+def test_hold_release_is_half_a_cycle_before_the_ring_starts():
+    assert loop.hold_release(6) == pytest.approx(22e-9)
+    assert loop.hold_release(7) == pytest.approx(26e-9)
+    writes = loop.register_writes(1, 24)
+    # after the last code write (BAND on edge 4, CTRL on edge 5) and before osc_en on edge 6
+    assert 5 * PERIOD < loop.hold_release(loop.osc_edge_of(writes)) < 6 * PERIOD
+
+
+@pytest.mark.parametrize("which", ["start", "loop"])
+def test_start_and_loop_decks_ramp_the_supply_with_uic_and_keep_the_shunt(tmp_path, which):
+    corner = deck_corner(tmp_path)
+    top = tmp_path / "pll.sp"
+    if which == "start":
+        deck = loop.start_deck(corner, top, tmp_path / "controls.txt", 60e-9, 0.374, PRESET_BIAS, 22e-9)
+    else:
+        deck = loop.loop_deck(corner, tmp_path / "ctrl.so", tmp_path / "registers.txt", 80e-9, 0.374, 20, top,
+                              "4p", bias=PRESET_BIAS, release=22e-9)
+    assert "Vdd vdd 0 PWL(0 0 1.0000e-08 {vdd})\nVbench vbench 0 {vdd}\n" in deck
+    assert ".ic v(vctrl)=0.374000 v(xpll.xlpf.c1top)=0.374000 v(xpll.nbias)=0.324600" in deck
+    assert f".options method=trap rshunt={loop.RSHUNT}\n" in deck
+    assert [line for line in deck.splitlines() if line.startswith(".tran")][0].endswith(" 4p uic")
+    assert deck.count(".ic ") == 1
+
+
+def test_loop_deck_needs_the_bias_presets(tmp_path):
+    with pytest.raises(TypeError):
+        loop.loop_deck(deck_corner(tmp_path), tmp_path / "ctrl.so", tmp_path / "registers.txt", 80e-9, 0.374, 20,
+                       tmp_path / "pll.sp", "4p")
+
+
+def test_block_runs_keep_the_bias_levels_of_each_ring_run(tmp_path, monkeypatch):
+    levels = {0.35: 0.3250, 0.374: 0.3240}
+
+    def fake_run(text, workdir, name):
+        vctrl = float(name.split("_v")[-1]) / 1e6
+        return {"sim_end": 1.0, "f_hz": 5e9, "bias_nbias": levels[vctrl], "bias_delayed": 0.7, "_cpu_s": 1.0}, ""
+
+    monkeypatch.setattr(loop, "run_deck", fake_run)
+    runs = loop.BlockRuns(deck_corner(tmp_path), 8, workers=1)
+    assert runs.bias_levels(1, 24, 0.374) == {"nbias": 0.3240, "delayed": 0.7}
+    assert runs.bias_levels(1, 24, 0.35) == {"nbias": 0.3250, "delayed": 0.7}
+    assert runs.bias_levels(1, 24, 0.3740000001)["nbias"] == 0.3240

@@ -194,18 +194,19 @@ def test_awake_figures_fail_on_a_slipped_feedback():
 
 # stimulus and deck
 
-def test_sleep_stimulus_delays_the_writes_and_adds_sleep(tmp_path):
+def test_sleep_stimulus_keeps_the_writes_and_adds_sleep(tmp_path):
     path = tmp_path / "registers.txt"
     writes = [(1, 10), (0, 5)]
-    done = standby.sleep_stimulus(path, writes, PERIOD, 100, [(500e-9, 1)])
-    assert done == pytest.approx((2.5 + 2 + 100) * PERIOD)
+    done = standby.sleep_stimulus(path, writes, PERIOD, [(100e-9, 1)])
+    assert done == pytest.approx((2.5 + 2) * PERIOD)
     lines = path.read_text().splitlines()
     names = lines[0].split()[2:]
     rows = [line.split() for line in lines[1:]]
     times = [float(row[0]) for row in rows]
     assert times[0] == 0.0
-    assert times[1] == pytest.approx(101.5 * PERIOD)
-    assert times[-1] == pytest.approx(500e-9)
+    assert times[1] == pytest.approx(1.5 * PERIOD)
+    assert times[2] == pytest.approx(2.5 * PERIOD)
+    assert times[-1] == pytest.approx(100e-9)
     sleep = names.index("sleep") + 1
     assert [row[sleep] for row in rows] == ["0s"] * (len(rows) - 1) + ["1s"]
     # the last row keeps rst_n high and the port idle
@@ -214,19 +215,23 @@ def test_sleep_stimulus_delays_the_writes_and_adds_sleep(tmp_path):
 
 def test_sleep_stimulus_refuses_sleep_before_the_writes_end(tmp_path):
     with pytest.raises(SimulationError):
-        standby.sleep_stimulus(tmp_path / "registers.txt", [(1, 10)], PERIOD, 100, [(50e-9, 1)])
+        standby.sleep_stimulus(tmp_path / "registers.txt", [(1, 10)], PERIOD, [(10e-9, 1)])
 
 
-def test_core_deck_starts_from_zero_without_a_shunt(tmp_path):
+def test_core_deck_starts_at_the_preset_without_a_shunt(tmp_path):
     corner = Corner(name="tt", vdd=VDD, temp=25.0, header=tmp_path / "header.spice",
                     netlist=tmp_path / "cells.spice", workdir=tmp_path, root=Path("."))
-    deck = standby.core_deck(corner, tmp_path / "ctrl.so", tmp_path / "registers.txt", 500e-9, 0.33,
+    blocks = {"range_code": 1, "band_code": 24, "vctrl_v": 0.33, "bias_v": {"nbias": 0.3246, "delayed": 0.7}}
+    deck = standby.core_deck(corner, tmp_path / "ctrl.so", tmp_path / "registers.txt", 500e-9, blocks,
                              standby.SAVED, "standby.txt")
     lowered = deck.lower()
     assert "rshunt" not in lowered
     assert " uic" in lowered
-    assert f"vdd vdd 0 pwl(0 0 {standby.RAMP_S:.4e} {VDD})" in lowered
-    assert ".ic v(vctrl)=0.330000 v(xpll.xlpf.c1top)=0.330000" in lowered
+    assert "vdd vdd 0 pwl(0 0 1.0000e-08 {vdd})" in lowered
+    assert ("\n.ic v(vctrl)=0.330000 v(xpll.xlpf.c1top)=0.330000 v(xpll.nbias)=0.324600 "
+            "v(xpll.xbias.delayed)=0.700000\n") in lowered
+    # nbias held until half a cycle before the ring starts on reference edge 6
+    assert "vhold_gate hold_gate 0 pwl(0 1 2.200000e-08 1 2.201000e-08 0)" in lowered
     # nothing but the logic drives the core's controls
     for control in ("cp_en", "clamp", "hold", "osc_en", "div_rst_n", "pfd_rst", "buf_en"):
         assert not any(line.split()[0].lower().startswith("v") and control in line.split()[1:3]
