@@ -75,9 +75,12 @@ def read_pending(path):
 
 def margin(spec, value):
     """Distance of a figure inside its limit (negative outside it), in the row's unit."""
+    margins = []
     if "max" in spec:
-        return spec["max"] - value
-    return value - spec["min"]
+        margins.append(spec["max"] - value)
+    if "min" in spec:
+        margins.append(value - spec["min"])
+    return min(margins)
 
 
 def worst(spec, points):
@@ -89,7 +92,10 @@ def worst(spec, points):
 
 def limit_text(spec):
     unit = f" {spec['unit']}" if spec.get("unit") else ""
-    bound = f"≤ {spec['max']:g}" if "max" in spec else f"≥ {spec['min']:g}"
+    if "max" in spec and "min" in spec:
+        bound = f"{spec['min']:g} to {spec['max']:g}"
+    else:
+        bound = f"≤ {spec['max']:g}" if "max" in spec else f"≥ {spec['min']:g}"
     return bound + unit + (" (stretch)" if spec.get("stretch") else "")
 
 

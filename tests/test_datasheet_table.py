@@ -92,3 +92,13 @@ def test_readme_without_markers_fails():
     swapped = f"{sheet.README_END}\n{sheet.README_BEGIN}\n"
     with pytest.raises(sheet.TableError):
         sheet.replace_block(swapped, "block")
+
+
+def test_row_with_both_bounds_takes_the_nearer():
+    band = {"name": "bandwidth_passive_low_ss", "figure": "model.bandwidth_mhz", "min": 6, "max": 15, "unit": "MHz"}
+    assert sheet.margin(band, 6.5) == pytest.approx(0.5)
+    assert sheet.margin(band, 14.0) == pytest.approx(1.0)
+    assert sheet.margin(band, 16.0) == pytest.approx(-1.0)
+    assert sheet.limit_text(band) == "6 to 15 MHz"
+    for points in ([("ss", 6.5), ("ff", 14.0)], [("ff", 14.0), ("ss", 6.5)]):
+        assert sheet.worst(band, points) == ("ss", 6.5)
