@@ -7,15 +7,15 @@ Nhold_n hold_b hold vss vss nmos_lvt l=20n nfin=2
 Nclamp_p clamp_b clamp vdd vdd pmos_lvt l=20n nfin=2
 Nclamp_n clamp_b clamp vss vss nmos_lvt l=20n nfin=2
 
-* filter: C1/C2 = 19.6 holds 58 deg of margin from 2.0 to 10.2 times the zero, and the
-* crossover over the zero follows R^2*C1, about 2.1 to 8.2 over the passive crossings.
-* C2 stays as it was so the reference ripple does not grow. R up 4.5 % keeps the slow
-* crossing at 125 C above 6 MHz.
+* filter
+* 11.5k keeps the slow crossing at 125 C above 6 MHz
 Rz vctrl c1top {11.5k*res_scale}
+* C1/C2 = 19.6 keeps 58 deg from 2.0 to 10.2 times the zero, and the passive crossings span 2.3 to 9.5
 C1 c1top c1bot {11p*cap_scale}
+* C2 takes each pump pulse, so it stays at the size the reference spur was measured with
 C2 vctrl vss {0.5625p*cap_scale}
 
-* hold switch, rvt to cut standby leakage, 16 fins so Ron stays under 4.2 % of R at every corner
+* hold switch, rvt to cut standby leakage, 16 fins so Ron stays under 6 % of R at every corner and crossing
 Nhold c1bot hold_b vss vss nmos_rvt l=20n nfin=16
 
 * clamp gates, reverse-biased at mid-rail when open so they leak only tens of pA
