@@ -814,3 +814,129 @@ Feedback clock period and the crossings
    asynchronous groups, because only a toggled request and its acknowledge cross, through two flops each,
    and the count is read only once acknowledged. The release of rst_n in the fb_clk domain is untimed too.
    This is safe because div_rst_n is low in reset, so fb_clk is stopped when rst_n rises.
+
+Passive crossings
+-----------------
+
+Phase margin centred over the passive crossings
+   The crossover sits at x times the filter's zero, and x follows Icp·Kvco·R²·C1. With 9 pF, 0.5625 pF
+   and 11 kΩ the crossings put x at 1.80 (ss with R and C at -20 %, 125 °C) and 7.15 (ff with R and C at
+   +20 %, -40 °C), so the slow one gave 54.90° and 6.35 MHz (model bench, design review, "Review of the block
+   benches, the flow and the standby attempts", case S2). With C1/C2 = 16 the margin is 58° or more only for x from 2.17 to 7.83, a span of
+   3.6, while the crossings span 4.0. No scaling of C1 alone can then keep 58° at both ends, and the ratio
+   has to grow.
+
+   Three steps were tried. The figures of the second come from model/transfer.py applied to the loop gains
+   and hold switch resistances that the model bench printed at the crossings, which reproduce the design
+   review's runs of 9 pF and of 10.8 pF within 0.01°. They are arithmetic, not runs.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Filter
+        - ss, R and C -20 %, -40 / 125 °C
+        - ff, R and C +20 %, -40 / 125 °C
+        - Source
+      * - C1 and C2 ×1.2 (10.8 and 0.675 pF), 11 kΩ
+        - 59.12° 6.98 MHz / 57.42° 6.12 MHz
+        - 57.03° 12.44 MHz / 58.75° 10.92 MHz
+        - model bench, design review
+      * - C1 11 pF, C2 0.5625 pF, 11 kΩ
+        - 60.85° 6.90 MHz / 59.05° 6.06 MHz
+        - 60.36° 12.65 MHz / 61.93° 11.01 MHz
+        - arithmetic
+      * - C1 11 pF, C2 0.5625 pF, 11.5 kΩ
+        - 61.79° 7.11 MHz / 60.14° 6.22 MHz
+        - 59.25° 13.13 MHz / 60.99° 11.46 MHz
+        - model bench, commit fd888dc
+
+   Scaling both capacitors keeps the ratio and only moves the narrow window, so both ends stop near 57°.
+   Raising C1 alone to 11 pF makes the ratio 19.6, whose 58° window runs from 2.0 to 10.2. It also gives
+   the slow crossing more margin and so less peaking, and its bandwidth at 125 °C falls to 6.06 MHz. R at
+   11.5 kΩ restores 6.22 MHz there and moves x to 2.30 to 9.46, which the fast crossing at -40 °C takes
+   with 59.25°. C2 was kept because it takes each pump pulse, and the reference spur was measured with it.
+   With C2 fixed and the slow crossing kept above 6.2 MHz, a grid of R and C1 on the same arithmetic
+   reaches at best 59.4° (11.4 kΩ, 10.8 pF), so the built values are within 0.2° of it.
+
+   The model bench with the built filter (schematic, C1 11 pF, C2 0.5625 pF, R 11.5 kΩ):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Phase margin
+        - Bandwidth
+        - x
+        - Jitter
+        - Relock
+        - Commit
+      * - tt 25 °C
+        - 64.66°
+        - 10.32 MHz
+        - 5.57
+        - 2.56 ps
+        - 200 ns
+        - 800e3bb
+      * - tt 125 °C
+        - 64.89°
+        - 9.61 MHz
+        - 5.25
+        - 2.70 ps
+        - 212 ns
+        - 800e3bb
+      * - ss -40 °C
+        - 63.69°
+        - 8.57 MHz
+        - 6.51
+        - 2.95 ps
+        - 228 ns
+        - fd888dc
+      * - ss 125 °C
+        - 64.14°
+        - 7.92 MHz
+        - 6.12
+        - 3.09 ps
+        - 244 ns
+        - fd888dc
+      * - ff 125 °C
+        - 64.76°
+        - 10.47 MHz
+        - 3.78
+        - 2.31 ps
+        - 196 ns
+        - fd888dc
+      * - ss, R and C -20 %, -40 °C
+        - 61.79°
+        - 7.11 MHz
+        - 2.61
+        - 2.80 ps
+        - 248 ns
+        - fd888dc
+      * - ss, R and C -20 %, 125 °C
+        - 60.14°
+        - 6.22 MHz
+        - 2.30
+        - 3.30 ps
+        - 272 ns
+        - fd888dc
+      * - ff, R and C +20 %, -40 °C
+        - 59.25°
+        - 13.13 MHz
+        - 9.46
+        - 2.11 ps
+        - 140 ns
+        - fd888dc
+      * - ff, R and C +20 %, 125 °C
+        - 60.99°
+        - 11.46 MHz
+        - 8.40
+        - 2.35 ps
+        - 164 ns
+        - fd888dc
+
+   The relock row is judged at 125 °C. Commits fd888dc and 800e3bb hold the same filter devices and differ
+   in comments only. The hold switch is 5.7 % of R at the slow crossing at 125 °C and at most 3.8 % at the
+   corners. The loop, pump and standby benches were not run with this filter, so the reference spur and
+   the transistor loop's lock and settling are still to be checked there.
+   tests/test_filter_margin.py holds the crossings' loop gains from these runs and checks that the values
+   in spice/lpf.sp keep 58° and 6 to 15 MHz on them.
