@@ -940,3 +940,5 @@ Phase margin centred over the passive crossings
    the transistor loop's lock and settling are still to be checked there.
    tests/test_filter_margin.py holds the crossings' loop gains from these runs and checks that the values
    in spice/lpf.sp keep 58° and 6 to 15 MHz on them.
+   With the planted tenfold C2 (C1/C2 of 1.96) the model bench at tt gives 26.32° and 5.92 MHz (patched
+   copy of commit 800e3bb), so the fault is still caught by the phase margin row.
