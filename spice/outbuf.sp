@@ -12,13 +12,18 @@ Nb1n y xin foot vss nmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
 Nb1e foot en vss vss nmos_lvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)}
 
 * chain, an odd count so out is low while y is parked high
-* PMOS a little wider in stages 2 and 4 to even out rise and fall into the load
-Nb2p c2 y vdd vdd pmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
+* The ring's waveform reaches us at 46 to 47.5 % duty with edges of about 5 ps, and the self-bias moves the
+* first stage's trip level too little against such edges to correct it. The chain makes up the rest by
+* letting out fall late.
+* narrow nmos, so c2 falls late and out with it
+Nb2p c2 y vdd vdd pmos_lvt l=20n nfin=5 delvtrand={vt_sigma*agauss(0,1,1)}
 Nb2n c2 y vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
-Nb3p c3 c2 vdd vdd pmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)}
-Nb3n c3 c2 vss vss nmos_lvt l=20n nfin=4 delvtrand={vt_sigma*agauss(0,1,1)}
-Nb4p out c3 vdd vdd pmos_lvt l=20n nfin=12 delvtrand={vt_sigma*agauss(0,1,1)}
-Nb4n out c3 vss vss nmos_lvt l=20n nfin=10 delvtrand={vt_sigma*agauss(0,1,1)}
+* one nmos fin short trims the skew at the slow corner more than at the fast one
+Nb3p c3 c2 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)}
+Nb3n c3 c2 vss vss nmos_lvt l=20n nfin=7 delvtrand={vt_sigma*agauss(0,1,1)}
+* wide into the 10 fF load, since its mismatch moves the duty most when its edges are slow
+Nb4p out c3 vdd vdd pmos_lvt l=20n nfin=24 delvtrand={vt_sigma*agauss(0,1,1)}
+Nb4n out c3 vss vss nmos_lvt l=20n nfin=20 delvtrand={vt_sigma*agauss(0,1,1)}
 
 * local wires
 Cw_xin xin vss {0.15f*wire_scale}
