@@ -814,3 +814,49 @@ Feedback clock period and the crossings
    asynchronous groups, because only a toggled request and its acknowledge cross, through two flops each,
    and the count is read only once acknowledged. The release of rst_n in the fb_clk domain is untimed too.
    This is safe because div_rst_n is low in reset, so fb_clk is stopped when rst_n rises.
+
+Output duty cycle
+-----------------
+
+Ring's low duty passed through the buffer
+   The output ran at 47.18 to 50.63 % over the 20 seeds in CI, lowest at ff -40 °C, 0.18 points above
+   duty_low. Buffer-only runs on the ring's recorded waveform without mismatch (commit e6731dd, ff -40 °C)
+   showed where it came from. The ring's oscb has 46.36 % duty, the first stage's output y 46.68 % (taken
+   inverted), and the chain raised it to 47.67 %. The chain was not the cause, and sizing it for equal rise
+   and fall delays would have lowered the output. The self-biased stage holds the mean of y at the mean of
+   xin, and it corrects duty only by moving xin's level against its trip point. oscb's edges take about
+   5 ps of the 200 ps period, so although the self-bias held xin's mean 54 mV above oscb's, the duty moved
+   by only 0.3 points. Taking the feedback from after the chain would leave the same edges at xin, so it was
+   not built.
+
+   Most of the spread over seeds came from the last stage, 12/10 fins into 10 fF with 20 mV/ps edges at
+   ss 125 °C. In seed 15 there it added 1.5 points more than it did without mismatch.
+
+   The chain now makes up the ring's deficit on purpose. The second stage has a 2-fin nmos against a 5-fin
+   pmos, so c2 falls late and out with it, the third stage has 8/7 fins and the last 24/20. A skew set by
+   device strength grows about 1.5 times from ff -40 °C to ss 125 °C while the ring's deficit shrinks, so
+   the design is centred between those two corners rather than at tt. The buffer's supply current without
+   mismatch rises from 54.3 to 63.2 µA at tt -40 °C and from 54.9 to 64.7 µA at tt 125 °C (buffer-only
+   runs), 6 to 7 µW more against the loop's 2.08 mW at tt.
+
+   The buffer bench gives, on the schematic at commit 64119f1:
+
+   ====== ======= ========== ============ ======== ========
+   Corner Temp    Input duty No mismatch  Lowest   Highest
+   ====== ======= ========== ============ ======== ========
+   ff     -40 °C  46.36 %    48.46 %      48.03 %  49.06 %
+   ff     125 °C  46.84 %    49.24 %      48.74 %  49.96 %
+   tt     -40 °C  46.69 %    49.14 %      48.59 %  49.92 %
+   tt     125 °C  47.22 %    49.92 %      49.29 %  50.85 %
+   ss     -40 °C  47.12 %    49.95 %      49.19 %  51.02 %
+   ss     125 °C  47.41 %    50.59 %      49.76 %  51.83 %
+   ====== ======= ========== ============ ======== ========
+
+   Seed 9 is the lowest and seed 15 the highest at every corner. The same bench at ff -40 °C before the
+   change gave 47.18 to 48.43 % (commit e6731dd). With the planted fault, the last stage's pmos at the 8
+   fins of the stage before it, the lowest seed gives 44.26 % at ff -40 °C, and duty_low fails there
+   (buffer bench on a patched copy of commit b0efd60).
+
+   A chain of 6/2, 8/8 and 24/22 fins built from repeated 2-fin units kept the seeds at ss 125 °C within
+   1.2 points, against 2.0 for single devices at 5/2, 8/8 and 24/20, but each buffer-only run took 3.3
+   times as long, so the chain keeps single devices.

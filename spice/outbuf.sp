@@ -12,9 +12,9 @@ Nb1n y xin foot vss nmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
 Nb1e foot en vss vss nmos_lvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)}
 
 * chain, an odd count so out is low while y is parked high
-* The ring's waveform reaches us at 46 to 47.5 % duty with edges of about 5 ps, and the self-bias moves the
-* first stage's trip level too little against such edges to correct it. The chain makes up the rest by
-* letting out fall late.
+* The ring's waveform reaches us at 46 to 47.5 % duty with edges of 5 to 8 ps, and against such edges the
+* self-bias moves the crossings by only a fraction of a picosecond. The chain makes up the rest by letting
+* out fall late.
 * narrow nmos, so c2 falls late and out with it
 Nb2p c2 y vdd vdd pmos_lvt l=20n nfin=5 delvtrand={vt_sigma*agauss(0,1,1)}
 Nb2n c2 y vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
