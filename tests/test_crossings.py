@@ -84,3 +84,36 @@ def test_garbled_values_fail(tmp_path):
     code = crossings.main(["--config", str(CASES / "pll.toml"), "--runs", str(tmp_path), "report", "--output",
                            str(output)])
     assert code == 1 and not output.exists()
+
+
+def test_loop_bench_at_a_passive_crossing_and_not_run_elsewhere(runs):
+    make_run(runs, "loop", "ss_passives_low", "values_loop.csv")
+    found = crossings.collect(CASES / "pll.toml", runs)
+    (lock,) = entries(found, "ss_passives_low", "lock")
+    assert lock["figure"] == 1 and lock["row"].margin(lock["figure"]) == 0
+    (offset,) = entries(found, "ss_passives_low", "static_phase_error")
+    assert offset["row"].margin(offset["figure"]) == pytest.approx(17.5)
+    (elsewhere,) = entries(found, "ff_passives_high", "static_phase_error")
+    assert elsewhere["figure"] == "not run"
+
+    text = crossings.render(found)
+    assert ("     - ``static_phase_error``\n     - <= 25 ps\n     - 7.5\n     - +17.5\n     - loop ss abc1234\n"
+            in text)
+    assert ("The runs behind this copy are the model bench at ``ss_hot`` (commit abc1234); the standby bench at "
+            "``ss_hot`` (commit abc1234); the loop bench at ``ss_passives_low`` (commit abc1234).") in text
+    assert "loop at ``ff_passives_high``" in text
+
+
+def test_runs_sentence_names_the_benches_with_no_run(tmp_path):
+    make_run(tmp_path, "loop", "ff_passives_high", "values_loop.csv")
+    found = crossings.collect(CASES / "pll.toml", tmp_path)
+    sentence = crossings.runs_sentence(found["runs"])
+    assert sentence == ("The runs behind this copy are the loop bench at ``ff_passives_high`` (commit abc1234). "
+                        "The model and standby benches have no run here, so their figures read \"not run\".")
+
+
+def test_sims_run_the_loop_at_the_passive_crossings_alone(monkeypatch, tmp_path):
+    calls = []
+    monkeypatch.setattr(crossings, "run_sim", lambda config, bench, corner, settings, out: calls.append((bench, out.name)))
+    assert crossings.main(["--runs", str(tmp_path), "sims", "--bench", "loop"]) == 0
+    assert calls == [("loop", "ss_passives_low"), ("loop", "ff_passives_high")]

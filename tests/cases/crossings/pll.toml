@@ -1,4 +1,4 @@
-# the model and standby rows that tests/test_crossings.py judges
+# the model, standby and loop rows that tests/test_crossings.py judges
 [[corner]]
 name = "ss"
 process = "ss"
@@ -12,6 +12,10 @@ command = "python3 bench/loop.py model"
 [[bench]]
 name = "standby"
 command = "python3 bench/standby.py"
+
+[[bench]]
+name = "loop"
+command = "python3 bench/loop.py loop"
 
 [[spec]]
 name = "phase_margin"
@@ -43,3 +47,14 @@ name = "range_high"
 figure = "osc.f_high_ghz"
 min = 6.0
 unit = "GHz"
+
+[[spec]]
+name = "lock"
+figure = "loop.locked"
+min = 1
+
+[[spec]]
+name = "static_phase_error"
+figure = "loop.static_phase_error_ps"
+max = 25
+unit = "ps"
