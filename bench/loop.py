@@ -812,17 +812,22 @@ def main(mode):
     from model.timeloop import phase_response
     errors = figures["errors"]
     model_errors = phase_response(parameters, float(errors[0]), len(errors), frequency_error_hz=preset_error)
-    comparison = model_comparison(errors, model_errors, period)
+    with open(corner.workdir / "response.txt", "w") as handle:
+        handle.write("edge transistor_ps model_ps\n")
+        for index, (ours, theirs) in enumerate(zip(errors, model_errors)):
+            handle.write(f"{index} {ours * 1e12:.4f} {theirs * 1e12:.4f}\n")
+    # A comparison that can't be made leaves its rows unmeasured and keeps the loop's own figures.
+    try:
+        comparison = model_comparison(errors, model_errors, period)
+    except measure.MeasureError as error:
+        print(f"loop bench: the model is not compared: {error}", file=sys.stderr)
+        return
     print(f"settle_time_transistor_ns = {comparison['settle_transistor'] * 1e9:.3f}")
     print(f"settle_time_model_ns = {comparison['settle_model'] * 1e9:.3f}")
     print(f"overshoot_transistor_ps = {comparison['overshoot_transistor'] * 1e12:.3f}")
     print(f"overshoot_model_ps = {comparison['overshoot_model'] * 1e12:.3f}")
     print(f"settle_error_pct = {comparison['settle_error_pct']:.2f}")
     print(f"peak_error_pct = {comparison['peak_error_pct']:.2f}")
-    with open(corner.workdir / "response.txt", "w") as handle:
-        handle.write("edge transistor_ps model_ps\n")
-        for index, (ours, theirs) in enumerate(zip(errors, model_errors)):
-            handle.write(f"{index} {ours * 1e12:.4f} {theirs * 1e12:.4f}\n")
 
 
 if __name__ == "__main__":

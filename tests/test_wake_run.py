@@ -81,3 +81,29 @@ def test_wake_checks():
 def test_too_few_compared_edges_fail():
     with pytest.raises(measure.MeasureError):
         wake_run.compared_pulses(synthetic_table([5e-12] * 5), VDD, release=0.5 * PERIOD)
+
+
+def test_wake_deck_starts_at_the_preset_with_no_bias_wait(tmp_path, monkeypatch):
+    library = tmp_path / "ctrl.so"
+    library.write_text("")
+    blocks = {"range_code": 1, "band_code": 24, "vctrl_v": 0.374, "bias_v": {"nbias": 0.3246, "delayed": 0.7}}
+    corner = wake_run.Corner("tt", 0.7, 25, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, ROOT)
+    decks = []
+
+    def stop_at_the_deck(text, workdir, name):
+        decks.append(text)
+        raise wake_run.SimulationError("deck only")
+
+    monkeypatch.setattr(wake_run.loop, "COSIM_LIBRARY", library)
+    monkeypatch.setattr(wake_run.loop, "block_figures", lambda corner: blocks)
+    monkeypatch.setattr(wake_run, "run_deck", stop_at_the_deck)
+    with pytest.raises(wake_run.SimulationError, match="deck only"):
+        wake_run.wake(corner)
+    (deck,) = decks
+    assert ".ic v(vctrl)=0.374000 v(xpll.xlpf.c1top)=0.374000 v(xpll.nbias)=0.324600" in deck
+    assert " uic\n" in deck and "rshunt" not in deck
+    # sleep after the 3 writes (CTRL on edge 5, 4.5 cycles in), 10 start cycles and the awake run
+    rows = (tmp_path / "registers.txt").read_text().splitlines()
+    sleep_at = (2.5 + 2 + 10 + wake_run.AWAKE_RUN_CYCLES) * wake_run.PERIOD
+    assert float(rows[-2].split()[0]) == pytest.approx(sleep_at)
+    assert float(rows[3].split()[0]) == pytest.approx(2.5 * wake_run.PERIOD)
