@@ -814,3 +814,113 @@ Feedback clock period and the crossings
    asynchronous groups, because only a toggled request and its acknowledge cross, through two flops each,
    and the count is read only once acknowledged. The release of rst_n in the fb_clk domain is untimed too.
    This is safe because div_rst_n is low in reset, so fb_clk is stopped when rst_n rises.
+
+Testbench starts
+----------------
+
+Loop start at the passive crossing
+   At ss with R and C at -20 % the loop bench's start deck found no operating point. Dynamic gmin, true gmin
+   and source stepping failed after singular-matrix warnings at band-capacitor and detector-capacitor nodes,
+   and the transient stopped with "timestep too small" at its first point, so the closed loop could not be
+   judged there. The start, loop, standby and wake decks now take no operating point. The core's supply
+   ramps from 0 V over 10 ns with uic, and only the nodes that must hold a preset start away from 0 V:
+   vctrl and C1's top at the preset vctrl, and nbias and the bypass timer (delayed) of the bias at their
+   levels in the operating point of the ring's block run at the preset codes. The bypass timer is set so
+   that the bypass stays off, rather than joining nbias to nbias_raw for 300 ns. Every other bias node,
+   vmid included, settles within 20 ns of the ramp, before the ring starts at 24 ns, so no bias start-up is
+   simulated (bias alone, tt and both passive crossings). The node names sit in one table in the loop bench.
+   The start deck alone then ran to its end at tt, at ss -40 °C with R and C at 0.8 and at ff 125 °C with
+   R and C at 1.2 (100.1, 107.2 and 97.5 s of CPU, the tree of commit 0a71912 but for deck comments), and the loop bench at both passive
+   crossings locked (table below).
+
+Filter and nbias drained during the ramp
+   With initial conditions alone, the start deck lost 1.7 mV of vctrl at tt, 0.2 mV at the ss crossing and
+   2.9 mV at the ff crossing, and a deck of the bias alone lost 0.4 mV (ss crossing) to 1.8 mV (ff crossing)
+   of nbias, all in the first 5 ns of the ramp. While the supply is still below a threshold, the clamp's and
+   the bypass's PMOS pass gates have their gates near 0 V and conduct from the preset nodes into vmid and
+   nbias_raw. The ring moves about 20 times as much with nbias as with vctrl, so 1.8 mV would be about 1 %
+   of its frequency. The decks now also hold the filter and nbias by sources through switches that open half
+   a reference cycle before the logic starts the ring, after its last code step. After the release nbias
+   moved by 9 to 19 µV when the ring started and vctrl by under 10 µV (start deck, the same three points).
+
+Preset error of the exact start
+   The shunt of 10 GΩ stays in the block runs, which the model and pump benches share, and in the start and
+   loop decks, which start nbias at the block runs' level. The loop's ring then runs at exactly the block
+   runs' bias, and what is left is the 4 ps step: loop_preset_error_pct is 0.130 % at tt, 0.136 % at the
+   ss crossing and 0.109 % at the ff crossing (loop bench, commits 0a71912 and 9bdc136), against 0.13 % for the ring alone at 4 ps against
+   1 ps (told under "Step control off under the default chgtol"). That misses the 0.1 % aim. The operating-
+   point start used to put the step of the logic's codes from all low to their reset values on nbias, which
+   ran the ring about 0.1 % fast (told under "Range step at the start kicks nbias") and hid most of the step
+   error. The hold now takes that kick out, and the register writes that follow come before the release too.
+   This is open: a loop at 2 ps would cost about twice the CPU, and block runs at 4 ps stall.
+
+Model not compared at tt
+   At tt the ring's 0.13 % shortfall leaves the transistor response only 0.96 ps below its settled mean
+   after the 100 ps start, under the comparison's floor of 1 ps, so the bench stopped with "the response has
+   no overshoot past its settled mean" and every loop row at tt went unmeasured (loop bench, tt, commit
+   0a71912). The model from the same start shows the same thing. With the measured preset error of -6.49 MHz
+   its overshoot is 0.28 ps, with none 16.5 ps and with +6.49 MHz 38.5 ps. The old start's kick on nbias
+   was what made the overshoot large enough. The bench now leaves only the comparison's rows unmeasured when
+   the comparison can't be made (commit 9bdc136), so at tt lock, static phase error and power are still
+   judged, and model_settling_bound and model_peak_bound stay unmeasured until the preset error is mended.
+   The tt figures below were read from that run's log. At the ff crossing the overshoot is 0.03 ps and the
+   model is not compared either, while at the ss crossing it is 10.6 ps and the model is within 2.66 % on
+   settling and 10.08 % on overshoot.
+
+Loop cycles
+   The criterion first held at compared edge 109 or 110 at every corner after the 100 ps start, and the
+   loop bench with this start gives 110 at tt, 111 at the ss crossing and 110 at the ff crossing. The loop now runs 144 reference
+   cycles, 130 compared edges, which leaves one 20-cycle window of margin (170 before). The loop's transient
+   costs 1221 s of CPU at tt against about 1500 s.
+
+Standby bench from the preset
+   The standby bench starts from the loop's preset in the same way and no longer waits 62 reference cycles
+   for the bias, so its transient ends about 250 ns earlier.
+
+.. list-table:: Loop bench with the start from the preset (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss, R and C at 0.8, -40 °C
+     - ff, R and C at 1.2, 125 °C
+   * - Commit
+     - 0a71912
+     - 9bdc136
+     - 9bdc136
+   * - Range, band, Kvco
+     - 01, 24, 2.51 GHz/V
+     - 00, 24, 2.41 GHz/V
+     - 11, 31, 1.68 GHz/V
+   * - Start error at the first compared edge
+     - 99.47 ps
+     - 99.97 ps
+     - 101.80 ps
+   * - locked, compared edge of the first criterion hold (of 130)
+     - 1, 110
+     - 1, 111
+     - 1, 110
+   * - lock rises (from the start of the run)
+     - 336.1 ns
+     - 340.1 ns
+     - 336.0 ns
+   * - Static phase error (loop offset plus seed shift)
+     - 12.39 ps
+     - 12.19 ps
+     - 13.01 ps
+   * - Supply power
+     - 2.076 mW
+     - 1.607 mW
+     - 3.173 mW
+   * - loop_preset_error_pct
+     - 0.130 %
+     - 0.136 %
+     - 0.109 %
+   * - settle_error_pct, peak_error_pct
+     - not compared
+     - 2.66 %, 10.08 %
+     - not compared (overshoot 0.03 ps)
+   * - CPU: start deck, loop transient, whole bench
+     - 111.7, 1220.7, 2057 s
+     - 142.9, 1319.5, 2372 s
+     - 102.6, 1227.6, 2032 s

@@ -64,6 +64,16 @@ def collect(config, runs):
     return {"entries": entries, "runs": loaded}
 
 
+def bench_notes(run):
+    """The bench's own words on what it left out ("loop bench: ..." lines of its log), after a space."""
+    logs = sorted((run.folder / "spec" / run.record["bench"]).glob("*/command.log"), key=lambda path: len(str(path)))
+    if not logs:
+        return ""
+    prefix = f"{run.record['bench']} bench: "
+    notes = [line[len(prefix):].strip() for line in logs[0].read_text().splitlines() if line.startswith(prefix)]
+    return "".join(f" The bench reported: {note}." for note in notes)
+
+
 def runs_sentence(runs):
     """Which benches ran at which crossings and commits, and which have no run here."""
     parts = []
@@ -149,7 +159,7 @@ def render(found, generator="scripts/crossings.py"):
             text += list_table(["Crossing"] + [f"``{name}``" for name in names], lines,
                                [16] + [10] * len(names)) + [""]
 
-    stopped = [[f"``{crossing}``", bench, run.record["commit"], run.failure]
+    stopped = [[f"``{crossing}``", bench, run.record["commit"], run.failure + bench_notes(run)]
                for (bench, crossing), run in found["runs"].items() if run.exists and run.failure]
     if stopped:
         text += ["Runs that stopped", "-----------------", "",

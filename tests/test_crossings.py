@@ -117,3 +117,14 @@ def test_sims_run_the_loop_at_the_passive_crossings_alone(monkeypatch, tmp_path)
     monkeypatch.setattr(crossings, "run_sim", lambda config, bench, corner, settings, out: calls.append((bench, out.name)))
     assert crossings.main(["--runs", str(tmp_path), "sims", "--bench", "loop"]) == 0
     assert calls == [("loop", "ss_passives_low"), ("loop", "ff_passives_high")]
+
+
+def test_stopped_rows_carry_the_bench_s_own_reason(tmp_path):
+    folder = make_run(tmp_path, "loop", "ff_passives_high", None)
+    (folder / "sim.log").write_text("row lock, not measured: 1 of 1 runs gave no value: at ff, no line 'locked = "
+                                    "number' was printed\n")
+    logs = folder / "spec" / "loop" / "ff_x"
+    logs.mkdir(parents=True)
+    (logs / "command.log").write_text("locked = 1\nloop bench: the model is not compared: no overshoot\n")
+    text = crossings.render(crossings.collect(CASES / "pll.toml", tmp_path))
+    assert "no line 'locked = number' was printed. The bench reported: the model is not compared: no overshoot." in text
