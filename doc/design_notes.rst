@@ -875,7 +875,10 @@ Loop cycles
 
 Standby bench from the preset
    The standby bench starts from the loop's preset in the same way and no longer waits 62 reference cycles
-   for the bias, so its transient ends about 250 ns earlier.
+   for the bias, so its transient ends about 250 ns earlier. At tt (standby bench, commit 9bdc136)
+   the core draws 1013.08 µW in standby against 1017 µW in the last CI run, still far above the 50 µW
+   budget because the standby cut is out of the design. The awake ring runs 5.012 GHz with 2080.2 µW, and
+   the bench took 565.7 s of CPU (standby transient 411.7 s) against about 820 s.
 
 .. list-table:: Loop bench with the start from the preset (schematic)
    :header-rows: 1
