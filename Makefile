@@ -73,10 +73,10 @@ wire-margins: setup cosim
 wire-margins-report:
 	$(PYTHON) scripts/wire_margins.py report
 
-# model and standby benches at the crossings, outside CI, then doc/crossings.rst
+# model, standby and loop benches at the crossings, outside CI, the loop from the preset, then doc/crossings.rst
 .PHONY: crossings crossings-report
 crossings: setup cosim
-	SIGNOFF=$(SIGNOFF) $(PROGRESS) $(PYTHON) scripts/crossings.py sims
+	LOOP_START=preset SIGNOFF=$(SIGNOFF) $(PROGRESS) $(PYTHON) scripts/crossings.py sims
 	$(PYTHON) scripts/crossings.py report
 
 crossings-report:

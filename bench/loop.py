@@ -45,10 +45,10 @@ PUMP_STEP = "1p"
 PUMP_SETTLED_FROM_S = 4.5e-9
 PUMP_SETTLED_CYCLES = 2
 PUMP_STOP_S = 12.6e-9
-# A 10 Gohm shunt on every node of the block runs, whose operating points the model and pump benches
-# share with their own shunted decks. It draws about 100 pA from nbias through the 8 Mohm filter, which
-# holds nbias 0.8 mV low and slows the ring by 0.6 % at tt. The start and loop decks take no operating
-# point, but they start nbias at the block runs' level and keep the shunt, so the ring runs at its presets.
+# A 10 Gohm shunt on every node of the block runs and of the start and loop decks: the loop's operating point
+# at ss -40 C fails without it, and 1e12 is not enough. It draws about 100 pA from nbias through the 8 Mohm
+# filter, which holds nbias 0.8 mV low and slows the ring by 0.6 % at tt, so every block run carries it too
+# and the presets match the loop.
 RSHUNT = "1e10"
 WORKERS = 3
 
@@ -86,8 +86,13 @@ ADDR_CTRL, ADDR_NDIV, ADDR_BAND = 0, 1, 3
 CTRL_ENABLE_MANUAL = 0b101
 
 
-# The start and loop decks ramp the core's supply from 0 V with uic and no operating point, which the whole
-# core lacks at ss with R and C at -20 %. A step or a 2 ns ramp stalled (standby decks, ss -40 C and tt).
+# The start and loop decks begin from an operating point with C1 and vctrl at the preset, as sign-off runs
+# them. The whole core has no operating point at ss with R and C at -20 %, where LOOP_START=preset ramps
+# the supply from 0 V with uic and the slow nodes at the preset, as the standby bench always does. That start
+# runs the ring about 0.13 % slow from the 4 ps step with no code-step kick on nbias to offset it, which
+# leaves the tt loop too little overshoot for the model comparison (design notes, "Model not compared at
+# tt"), so it is not the sign-off start. A step or a 2 ns ramp stalled (standby decks, ss -40 C and tt).
+FROM_PRESET = os.environ.get("LOOP_START", "operating_point") == "preset"
 RAMP_S = 10e-9
 FILTER_NODES = ("vctrl", "xpll.xlpf.c1top")
 # Bias nodes that start at their level in the ring's block run, as (block run node, core node). nbias sits
@@ -174,6 +179,8 @@ def bias_levels(result, name="ring run"):
 def preset_lines(vctrl, bias, release):
     """Start of a deck with uic: C1 and vctrl at the preset and the bias's slow nodes at their block-run
     levels, with the filter and nbias held by sources until release."""
+    if bias is None or release is None:
+        raise SimulationError("a start from the preset needs the bias levels and the hold's release")
     missing = sorted(set(BIAS_NODES) - set(bias))
     if missing:
         raise SimulationError("no preset level of " + ", ".join(missing))
@@ -200,6 +207,18 @@ def supply_lines():
     return f"""Vdd vdd 0 PWL(0 0 {RAMP_S:.4e} {{vdd}})
 Vbench vbench 0 {{vdd}}
 """
+
+
+def start_lines(vctrl, bias, release, from_preset):
+    """Supplies, initial conditions and .tran suffix of the start and loop decks: an operating point with the
+    filter at the preset, or a ramp from 0 V with uic and the preset held until release."""
+    if from_preset:
+        return supply_lines(), preset_lines(vctrl, bias, release), " uic"
+    steady = """Vdd vdd 0 {vdd}
+Vbench vbench 0 {vdd}
+"""
+    levels = " ".join(f"v({node})={vctrl:.6f}" for node in FILTER_NODES)
+    return steady, f".ic {levels}\n", ""
 
 
 def hold_release(osc_edge, period=1 / REFERENCE_HZ):
@@ -326,16 +345,17 @@ Cload clk_out 0 10f
 """
 
 
-def start_deck(corner, top, controls_file, stop, vctrl, bias, release):
+def start_deck(corner, top, controls_file, stop, vctrl, bias=None, release=None, from_preset=None):
     """The core as pll.sp wires it, with the loop's reference and the logic's outputs from a file through the
-    loop's own bridges, started at the preset as the loop is."""
+    loop's own bridges, started as the loop is."""
+    supplies, initial, uic = start_lines(vctrl, bias, release, FROM_PRESET if from_preset is None else from_preset)
     period = 1 / REFERENCE_HZ
     digital = " ".join(f"d_{name}" for name in START_BITS)
     nodes = " ".join(START_BITS)
     return f"""goulockringpll start run, the core with the logic's outputs from a file
 {corner.includes()}.include {top}
 .param vt_sigma=0
-{supply_lines()}
+{supplies}
 {core_lines(reference_pwl(int(stop / period) + 1, period, corner.vdd))}
 * The controls step through the loop's dac bridges, since a PWL source on div_rst_n stalls at the
 * release with the loop's step.
@@ -344,8 +364,8 @@ Actrl [{digital}] controls
 Aout [{digital}] [{nodes}] drive
 .model drive dac_bridge(out_low=0 out_high={{vdd}} out_undef={{vdd/2}} t_rise=10e-12 t_fall=10e-12)
 
-{preset_lines(vctrl, bias, release)}.options method=trap rshunt={RSHUNT}
-.tran 1p {stop:.6e} 0 {LOOP_STEP} uic
+{initial}.options method=trap rshunt={RSHUNT}
+.tran 1p {stop:.6e} 0 {LOOP_STEP}{uic}
 .control
 save v(xpll.osc) v(xpll.half) v(fb)
 run
@@ -645,7 +665,8 @@ Aout [{bridges_out}] [{nodes_out}] drive
 
 
 def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step, delay=0.0, delayed_edge=None, *,
-              bias, release):
+              bias=None, release=None, from_preset=None):
+    supplies, initial, uic = start_lines(vctrl, bias, release, FROM_PRESET if from_preset is None else from_preset)
     period = 1 / REFERENCE_HZ
     vdd = corner.vdd
     saved = " ".join(SAVED)
@@ -654,13 +675,13 @@ def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step, de
 .param vt_sigma=0
 
 * supply of the PLL alone; the bench's reference drivers have their own
-{supply_lines()}
+{supplies}
 * reference with real edges through a source resistance and two inverters
 {core_lines(reference_pwl(cycles + 2, period, vdd, delay, delayed_edge))}
 * control logic
 {logic_lines(library, stimulus_file)}
-{preset_lines(vctrl, bias, release)}.options method=trap rshunt={RSHUNT}
-.tran 1p {stop:.6e} 0 {step} uic
+{initial}.options method=trap rshunt={RSHUNT}
+.tran 1p {stop:.6e} 0 {step}{uic}
 .control
 save {saved}
 run

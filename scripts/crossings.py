@@ -39,7 +39,9 @@ def run_folder(runs, bench, crossing):
 
 def collect(config, runs):
     specs, _, _ = load_config(config)
-    rows = [row for row in rows_of(specs) if row.bench in BENCHES]
+    # rows that set their own passives are crossings already, judged in sign-off
+    rows = [row for row in rows_of(specs) if row.bench in BENCHES
+            and not {"res_scale", "cap_scale"} & set(row.at or {})]
     entries, loaded = [], {}
     for crossing in CROSSINGS:
         for bench in BENCHES:
@@ -109,7 +111,11 @@ def render(found, generator="scripts/crossings.py"):
         "(``make crossings``) and are not part of CI. Every figure comes from the schematic, from a "
         "``signoff sim`` run of its bench at the stated corner and settings, with the wire loads at their "
         "schematic estimate. The commit of a run is the last one that changed the circuits, the benches, the "
-        "model, the logic or the sign-off configuration.",
+        "model, the logic or the sign-off configuration. The loop bench runs here with its start from the "
+        "preset (``LOOP_START=preset``: the supply ramped from 0 V with uic and the filter and nbias at the "
+        "preset), because the whole core has no operating point at ss with R and C at -20 %. Sign-off "
+        "starts the loop from an operating point instead, and the model comparison rows of a run from the "
+        "preset are not sign-off figures (design notes, \"Model not compared at tt\").",
         "",
         runs_sentence(found["runs"]),
         "",

@@ -705,26 +705,37 @@ def test_hold_release_is_half_a_cycle_before_the_ring_starts():
     assert 5 * PERIOD < loop.hold_release(loop.osc_edge_of(writes)) < 6 * PERIOD
 
 
-@pytest.mark.parametrize("which", ["start", "loop"])
-def test_start_and_loop_decks_ramp_the_supply_with_uic_and_keep_the_shunt(tmp_path, which):
+def start_and_loop_decks(tmp_path, **start):
     corner = deck_corner(tmp_path)
     top = tmp_path / "pll.sp"
-    if which == "start":
-        deck = loop.start_deck(corner, top, tmp_path / "controls.txt", 60e-9, 0.374, PRESET_BIAS, 22e-9)
-    else:
-        deck = loop.loop_deck(corner, tmp_path / "ctrl.so", tmp_path / "registers.txt", 80e-9, 0.374, 20, top,
-                              "4p", bias=PRESET_BIAS, release=22e-9)
-    assert "Vdd vdd 0 PWL(0 0 1.0000e-08 {vdd})\nVbench vbench 0 {vdd}\n" in deck
-    assert ".ic v(vctrl)=0.374000 v(xpll.xlpf.c1top)=0.374000 v(xpll.nbias)=0.324600" in deck
-    assert f".options method=trap rshunt={loop.RSHUNT}\n" in deck
-    assert [line for line in deck.splitlines() if line.startswith(".tran")][0].endswith(" 4p uic")
-    assert deck.count(".ic ") == 1
+    yield loop.start_deck(corner, top, tmp_path / "controls.txt", 60e-9, 0.374, PRESET_BIAS, 22e-9, **start)
+    yield loop.loop_deck(corner, tmp_path / "ctrl.so", tmp_path / "registers.txt", 80e-9, 0.374, 20, top, "4p",
+                         bias=PRESET_BIAS, release=22e-9, **start)
 
 
-def test_loop_deck_needs_the_bias_presets(tmp_path):
-    with pytest.raises(TypeError):
+def test_start_and_loop_decks_from_the_preset_ramp_the_supply_with_uic_and_keep_the_shunt(tmp_path):
+    for deck in start_and_loop_decks(tmp_path, from_preset=True):
+        assert "Vdd vdd 0 PWL(0 0 1.0000e-08 {vdd})\nVbench vbench 0 {vdd}\n" in deck
+        assert ".ic v(vctrl)=0.374000 v(xpll.xlpf.c1top)=0.374000 v(xpll.nbias)=0.324600" in deck
+        assert f".options method=trap rshunt={loop.RSHUNT}\n" in deck
+        assert [line for line in deck.splitlines() if line.startswith(".tran")][0].endswith(" 4p uic")
+        assert deck.count(".ic ") == 1
+
+
+def test_start_and_loop_decks_for_sign_off_start_from_an_operating_point(tmp_path):
+    for deck in start_and_loop_decks(tmp_path, from_preset=False):
+        assert "Vdd vdd 0 {vdd}\nVbench vbench 0 {vdd}\n" in deck
+        assert ".ic v(vctrl)=0.374000 v(xpll.xlpf.c1top)=0.374000\n" in deck
+        assert "nbias)=" not in deck and "Vhold" not in deck
+        assert f".options method=trap rshunt={loop.RSHUNT}\n" in deck
+        assert [line for line in deck.splitlines() if line.startswith(".tran")][0].endswith(" 4p")
+    assert loop.FROM_PRESET is False
+
+
+def test_a_start_from_the_preset_needs_the_bias_presets(tmp_path):
+    with pytest.raises(loop.SimulationError, match="bias levels"):
         loop.loop_deck(deck_corner(tmp_path), tmp_path / "ctrl.so", tmp_path / "registers.txt", 80e-9, 0.374, 20,
-                       tmp_path / "pll.sp", "4p")
+                       tmp_path / "pll.sp", "4p", from_preset=True)
 
 
 def test_block_runs_keep_the_bias_levels_of_each_ring_run(tmp_path, monkeypatch):
