@@ -1042,6 +1042,15 @@ Model not compared at tt
    model is not compared either, while at the ss crossing it is 10.6 ps and the model is within 2.66 % on
    settling and 10.08 % on overshoot.
 
+   Sign-off therefore keeps the operating-point start of the start and loop decks, under which the
+   criterion held at compared edge 109 or 110 at every corner and the model was compared everywhere in the
+   clean-clone run of commit e14b8ac. The start from the preset stays in the bench as LOOP_START=preset,
+   which make crossings sets, because it is the only start that runs at ss with R and C at -20 %. Mending
+   it for sign-off needs the loop's ring to run at the block runs' discretisation (a loop at 2 ps, about
+   twice the CPU, or chgtol=1e-16, three times or more) or the code-step kick on nbias let through after the
+   hold, and neither was run here. Until then the passive crossing at ss is judged on the model bench and
+   by this one loop run, not in CI.
+
 Loop cycles
    The criterion first held at compared edge 109 or 110 at every corner after the 100 ps start, and the
    loop bench with this start gives 110 at tt, 111 at the ss crossing and 110 at the ff crossing. The loop now runs 144 reference
@@ -1102,3 +1111,98 @@ Standby bench from the preset
      - 111.7, 1220.7, 2057 s
      - 142.9, 1319.5, 2372 s
      - 102.6, 1227.6, 2032 s
+
+Standby cut, fourth attempt: a weak wake edge
+---------------------------------------------
+
+This attempt is not in the design. Its circuits, the counting script (make wake-counts, doc/wake_counts.rst)
+and its runs are in the history at commit 4114a4d, merged without their changes.
+
+Cut switches on a weak stage
+   The ring's cut and the vmid follower's enable are back as in the third attempt, and en now reaches the
+   cut switches (the 1024-fin stack switch, the park on vp and the compensation drive) through an inverter
+   of one fin each. vp then falls from vdd to its running level over about 250 ps at tt instead of 35 ps,
+   as a switch driven by a gate of the chip's logic would turn it on, rather than a 10 ps bridge edge
+   straight onto a wide gate. Two one-fin pmos in series took 450 ps, but then the first ring cycles
+   after en ran 0.08 % slow at tt (range 01), and the block runs count rises 6 to 16 after en for the
+   presets. With one fin they run 0.003 to 0.05 % slow over ranges 00 to 11 at tt (0.013 % at range 01).
+   The table gives the ring wake testbench at band 33 and 2 ps (commit 6d8ecc8, schematic) for ranges
+   00 to 11. The turn-on is the time from en to vp 90 % of the way to its running level, the kick is
+   nbias over rises 50 to 80 against standby, and the start is rises 6 to 16 against rises 50 to 80.
+
+   ===========  ==================  ======================  ===========================
+   Corner       Turn-on (ps)        nbias kick (µV)         Start against running (%)
+   ===========  ==================  ======================  ===========================
+   tt 25 °C     235, 246, 264, 274  -0.1, 0.6, -0.2, -10.9  -0.003, -0.013, -0.035, -0.050
+   ss -40 °C    304, 319, 340, 351  -18.2, -24.2, -32.7,    -0.003, -0.013, -0.033, -0.043
+                                    -46.5
+   ss 125 °C    304, 326, 367, 381  7.2, 5.7, -2.4, -15.0   -0.009, -0.030, -0.056, -0.066
+   ff -40 °C    173, 179, 190, 196  -6.7, -0.9, 10.1, 2.4   -0.001, -0.009, -0.027, -0.037
+   ff 125 °C    172, 179, 195, 205  34.2, 48.5, 61.3, 57.4  -0.002, -0.017, -0.042, -0.055
+   ===========  ==================  ======================  ===========================
+
+   The kick is the one of "Gate leakage between standby and running" and did not move with the weak stage
+   (the cut of commit b812328 gave -18.2 and -24.2 µV at ss and 34.3 and 48.6 µV at ff for ranges 00 and
+   01). The largest supply current in the 3 ns after en is never more than 0.6 % above the running ring's
+   own peak, with the weak stage as before it, so the ring's cycles and not the wake set the supply's
+   peak. The running ring (rises 50 to 80) is 0.011 % faster at range 01 and 0.023 % at range 10
+   at tt than in the testbench run of commit b812328, where en drove the switch's gate from the
+   testbench's source through 100 ohm. Driven by any inverter the gate sits 1.7 mV above vdd while the
+   ring runs, with one fin as with eight (4.24955 and 4.24967 GHz at range 01 against 4.24908 GHz), so the
+   difference comes from a real driver and not from the weak one. At ss and ff ranges 00 and 01 move by
+   -0.005 to +0.021 %.
+
+Bypass timer's node inside the wrappers
+   The decks now start the bias's bypass timer (delayed) at its block-run level by name, xbias.delayed in
+   the ring's block runs and xpll.xbias.delayed in the core. With the body of the bias inside the bias
+   wrapper the block runs' node was xbias.xswitched.delayed, and every block run of the standby bench
+   failed on the missing vector. The body is now the cell bias_core with delayed as a port, the bias cell
+   and the core's clamp-gated wrapper in pll.sp each keep it as their own node, and signoff's cell netlist
+   reaches bias_core from the bias cell.
+
+Step control of the decks that wake the ring
+   The weak stage alone does not keep the decks in which the ring starts from the cut state from
+   stalling at a 4 ps step. Each deck was cut 16 ns after the ring's start (the wake deck after its wake)
+   and run once at tt, ss and ff at -40 and 125 °C and at ss with R and C at 0.8 and ff with R and C at
+   1.2 at both temperatures, at the presets that the logic's search finds there (make wake-counts at
+   commit 4114a4d). Before the decks started from the preset (commit 5200692), the start deck at 4 ps
+   stalled in 4 of 10 runs and the loop deck in 3 of 10, each within 2.2 ns after osc_en, at tt and ff
+   at -40 °C and at ff with R and C at 1.2. At 2 ps every start deck stalled at 17.99 ns, where the
+   reference's falling edge at 18 ns begins, 6 ns before the ring starts (4 of 4, and 3 of 3 after the
+   decks started from the preset), so 2 ps is no choice for the decks with the reference driver as they
+   are. From the preset (commits 6c38552 and e5433de, schematic) the counts are:
+
+   ==================  ========  ====  ===  =======  ===============
+   Step control        Deck      Runs  Ran  Stalled  CPU a run (s)
+   ==================  ========  ====  ===  =======  ===============
+   4 ps                loop      10    5    5        66
+   4 ps, chgtol=1e-16  start     10    10   0        136
+   4 ps, chgtol=1e-16  loop      10    10   0        140
+   4 ps, chgtol=1e-16  standby   10    10   0        142
+   4 ps, chgtol=1e-16  wake      10    10   0        325
+   ==================  ========  ====  ===  =======  ===============
+
+   The loop deck at 4 ps stalled at ss -40 °C too, the loop bench's own corner, at 24.03 ns on the edge
+   of osc_en itself, and the other four within 1.8 ns after it. chgtol=1e-16 at 4 ps is therefore the
+   setting of every deck in which the ring starts from the cut state, the loop deck included, and it
+   about doubles their CPU in these windows (140 against 66 s for the loop deck's first 40 ns). Counted
+   runs are single draws at each point and no more than that.
+
+Standby power with the cut
+   The standby bench at tt gives 21.50 µW (budget 50 µW) with the weak stage and the decks from the
+   preset, at 4 ps with the default chgtol (signoff sim, commit 6c38552, schematic). Its windows after the
+   entry into standby fall from 47.4 µW in the first to 21.2 µW in the eighth, and the awake core draws
+   2048 µW at 5.01539 GHz. The bench's runs took 592 s of CPU (block runs 178 s, droop 34 s, standby
+   deck 380 s). ss and ff were not run here.
+
+Why the cut stays out
+   The loop deck wakes the ring from the cut too, when the logic raises osc_en, so it needs chgtol=1e-16
+   as well. The loop's 144 cycles at that setting were not run. An earlier sign-off run of the 170-cycle
+   loop at chgtol=1e-16 used 82 minutes of CPU without finishing, against about 1300 s for the whole loop
+   transient now, so a loop bench with the cut would take well over an hour a corner and CI far more than
+   its time. The cut therefore stays out, and standby_power stays pending with 21.50 µW reached at tt
+   (standby bench, commit 6c38552). The three tries of this round were the weak stage alone at 4 ps (5 of 10
+   loop decks stalled), 2 ps (every start deck stalled at 17.99 ns) and chgtol=1e-16 at 4 ps (no stall in
+   40 runs, at a CPU that sign-off can't give the loop). What would let it in is a wake that the default
+   step control survives, or a loop deck whose ring is already running when it starts, which the logic's
+   start sequence does not give.
