@@ -34,7 +34,7 @@ Cvmid vmid_load 0 {9.5625p*cap_scale}
 .meas tran i_off_na avg par('-1e9*i(Vsupply)') from=5n to=19n
 .meas tran i_unit_n_ua find par('-1e6*i(Vsense_n)') at=1.5u
 .meas tran nbias_v find v(nbias) at=1.5u
-.meas tran filter_left_uv find par('1e6*(v(xbias.nbias_raw)-v(nbias))') at=1.5u
+.meas tran filter_left_uv find par('1e6*(v(xbias.xswitched.nbias_raw)-v(nbias))') at=1.5u
 .meas tran vmid_v find v(vmid_load) at=1.5u
 .meas tran vmid_err_mv find par('1e3*(v(vmid_load)-vdd/2)') at=1.5u
 .meas tran i_vdd_ua avg par('-1e6*i(Vsupply)') from=1.3u to=1.5u

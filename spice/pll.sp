@@ -4,7 +4,7 @@
 + bias_en cp_en clamp hold osc_en div_rst_n pfd_rst buf_en vctrl
 
 * bias
-Xbias vdd vss bias_en nbias vmid bias
+Xbias vdd vss bias_en clamp nbias vmid bias_switched
 
 * detector and pump
 Xpfd vdd vss ref fb pfd_rst up upb dn dnb early late pfd
