@@ -1,7 +1,8 @@
 ring wake testbench: nbias kick and frequency after a wake from the cut state, at every range
 .param vt_sigma=0
 .param band_code=33 range_code=1 vctrl_v=0.35
-.param tstop=25n
+* range 00 at band 33 runs near 3.1 GHz with the fixed load, so rise 80 needs about 27 ns
+.param tstop=30n
 
 .param b5={floor(band_code/32)-2*floor(band_code/64)}
 .param b4={floor(band_code/16)-2*floor(band_code/32)}
@@ -74,6 +75,15 @@ foreach code 0 1 2 3
   meas tran nbias_standby avg v(nbias) from=0.5n to=0.98n
   meas tran nbias_running avg v(nbias) from=t50 to=t80
   meas tran i_standby avg i(vdd) from=0.2n to=0.98n
+  meas tran vp_running avg v(xvco.vp) from=t50 to=t80
+  * bias turn-on: vp from 10 % to 90 % of its fall from vdd to the running level, and en to 90 %
+  let vp_10 = vdd_c - 0.1*(vdd_c - vp_running)
+  let vp_90 = vdd_c - 0.9*(vdd_c - vp_running)
+  meas tran t_vp10 when v(xvco.vp)=$&vp_10 fall=1 td=1n
+  meas tran t_vp90 when v(xvco.vp)=$&vp_90 fall=1 td=1n
+  * supply surge: the largest supply current in the 3 ns after en against the running ring's
+  meas tran i_wake_peak min i(vdd) from=1n to=4n
+  meas tran i_running_peak min i(vdd) from=t50 to=t80
   let f_start = 10/(t16 - t6)
   let f_late = 30/(t80 - t50)
   let f_ghz = f_late/1e9
@@ -84,6 +94,14 @@ foreach code 0 1 2 3
   echo "start_pct_range$code = $&start_pct"
   echo "nbias_kick_uv_range$code = $&kick_uv"
   echo "i_standby_ua_range$code = $&i_standby_ua"
+  let ramp_ps = 1e12*(t_vp90 - t_vp10)
+  let bias_on_ps = 1e12*(t_vp90 - 1.01e-9)
+  let surge_ua = -1e6*i_wake_peak
+  let running_peak_ua = -1e6*i_running_peak
+  echo "vp_ramp_ps_range$code = $&ramp_ps"
+  echo "bias_on_ps_range$code = $&bias_on_ps"
+  echo "surge_peak_ua_range$code = $&surge_ua"
+  echo "running_peak_ua_range$code = $&running_peak_ua"
   echo "sim_end_range$code = $&sim_end"
 end
 * every run is done, so leave before batch mode runs the .tran line again

@@ -10,11 +10,19 @@ Npdiode vp vp vdd vdd pmos_slvt l=20n nfin=128
 * standby: vp parked at vdd, which also cuts the vn mirror and the tuning pmos
 Nen_b_p en_b en vdd vdd pmos_lvt l=20n nfin=2
 Nen_b_n en_b en vss vss nmos_lvt l=20n nfin=2
-Npark_vp vp en vdd vdd pmos_lvt l=20n nfin=4
+Npark_vp vp bias_on vdd vdd pmos_lvt l=20n nfin=4
 Npark_vn vn en_b vss vss nmos_lvt l=20n nfin=4
 * The switch cuts the stacks and the tuning nmos from vp. The stacks' current still follows their
 * drain voltage, so the switch is wide: at 1024 fins its drop slows the ring by about 0.1 %.
-Nstack_switch vp en stack_top vss nmos_slvt l=20n nfin=1024
+Nstack_switch vp bias_on stack_top vss nmos_slvt l=20n nfin=1024
+
+* weak wake edge
+* The cut switches turn on from a deliberately weak stage, so that the ring's bias comes up over a few
+* hundred ps instead of stepping the stacks' current within one time step.
+* one fin: vp falls to its running level in about 250 ps at tt; two in series took 450 ps, and the ring's
+* first cycles then ran 0.08 % slow, which the block runs' count from rise 6 would read as the preset
+Nbias_on_p bias_on en_b vdd vdd pmos_lvt l=20n nfin=1
+Nbias_on_n bias_on en_b vss vss nmos_lvt l=20n nfin=1
 
 * fixed current from nbias
 * 112 units always, 48 more on range0, 112 more on range1 (0.7, 1.0, 1.4, 1.7 of 640 uA)
@@ -36,8 +44,8 @@ Nrange1_bot range1_mid nbias vss vss nmos_lvt l=20n nfin=224
 * sign, so a wake from a long standby also lands on the running level.
 Rcomp_top vdd comp_level {250k*res_scale}
 Rcomp_bottom comp_level vss {450k*res_scale}
-Ncomp_drive_p comp_drive en comp_level vdd pmos_lvt l=20n nfin=2
-Ncomp_drive_n comp_drive en vss vss nmos_lvt l=20n nfin=2
+Ncomp_drive_p comp_drive bias_on comp_level vdd pmos_lvt l=20n nfin=2
+Ncomp_drive_n comp_drive bias_on vss vss nmos_lvt l=20n nfin=2
 Ncomp_base comp_drive nbias comp_drive vss nmos_lvt l=20n nfin=137
 Ncomp_range0 comp_range0 nbias comp_range0 vss nmos_lvt l=20n nfin=46
 Ncomp_range1 comp_range1 nbias comp_range1 vss nmos_lvt l=20n nfin=96
@@ -185,6 +193,7 @@ Cw_vp vp vss {0.15f*wire_scale}
 Cw_vn vn vss {0.15f*wire_scale}
 Cw_stack_top stack_top vss {0.15f*wire_scale}
 Cw_en_b en_b vss {0.15f*wire_scale}
+Cw_bias_on bias_on vss {0.15f*wire_scale}
 Cw_comp_level comp_level vss {0.15f*wire_scale}
 Cw_comp_drive comp_drive vss {0.15f*wire_scale}
 Cw_comp_range0 comp_range0 vss {0.15f*wire_scale}
