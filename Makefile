@@ -84,3 +84,14 @@ crossings-report:
 .PHONY: relock-plot
 relock-plot: setup
 	$(PYTHON) scripts/relock_plot.py
+
+# start, loop, standby and wake decks cut 16 ns after the ring's start from its cut state, at every corner,
+# both temperatures and both passive crossings, two runs at a time, then doc/wake_counts.rst
+# (WAKE_COUNTS_FLAGS takes --option, --deck or --condition)
+.PHONY: wake-counts wake-counts-report
+wake-counts: setup cosim
+	$(PYTHON) scripts/wake_counts.py sims $(WAKE_COUNTS_FLAGS)
+	$(PYTHON) scripts/wake_counts.py report
+
+wake-counts-report:
+	$(PYTHON) scripts/wake_counts.py report

@@ -180,11 +180,12 @@ BUILDERS = {
 
 # outcome of one run
 
-STALL = re.compile(r"timestep too small", re.I)
+STALL = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
 
 
 def outcome(log_path, stop):
-    """ran, stalled ("timestep too small" or a transient that ended early) or failed (any other error).
+    """ran, stalled ("timestep too small" in the transient, or a transient that ended before stop) or
+    failed (any other error, such as an operating point that was not found).
 
     A missing or empty log is an error, never a run.
     """
@@ -196,8 +197,9 @@ def outcome(log_path, stop):
         raise SimulationError(f"empty log {log_path}")
     ends = re.findall(r"^\s*sim_end\s*=\s*([-+0-9.eE]+)\s*$", text, flags=re.M)
     end = float(ends[-1]) if ends else None
-    if STALL.search(text):
-        return {"outcome": "stalled", "end_s": end, "reason": first_line(text, STALL)}
+    stall = STALL.search(text)
+    if stall:
+        return {"outcome": "stalled", "end_s": float(stall.group(1)), "reason": first_line(text, STALL)}
     problems = log_problems(text)
     if problems:
         return {"outcome": "failed", "end_s": end, "reason": problems[0].strip()}
@@ -277,14 +279,14 @@ def search_preset(label):
             "ring_runs": len(blocks["runs"].cpu_s)}
 
 
-def presets(labels):
+def presets(labels, workers=WORKERS):
     known = json.loads(PRESETS.read_text()) if PRESETS.is_file() else {}
     missing = [label for label in labels if label not in known]
     if missing:
-        # the loop bench's block runs in one pool of WORKERS, one condition after another
+        # the loop bench's block runs in one pool, one condition after another
         class Runs(loop.BlockRuns):
             def __init__(self, corner, icp_code):
-                super().__init__(corner, icp_code, workers=WORKERS)
+                super().__init__(corner, icp_code, workers=workers)
         loop.BlockRuns = Runs
         for label in missing:
             try:
@@ -297,8 +299,8 @@ def presets(labels):
     return known
 
 
-def sims(options, decks, labels):
-    found = presets(labels)
+def sims(options, decks, labels, workers=WORKERS):
+    found = presets(labels, workers)
     jobs = [(option, deck, label) for option in options for deck in decks for label in labels
             if "error" not in found[label]]
     lock = threading.Lock()
@@ -318,7 +320,7 @@ def sims(options, decks, labels):
         return result
 
     WORK.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(job, jobs))
 
 
@@ -399,9 +401,11 @@ def main():
     parser.add_argument("--option", action="append", choices=list(OPTIONS))
     parser.add_argument("--deck", action="append", choices=list(DECKS))
     parser.add_argument("--condition", action="append", choices=list(CONDITIONS))
+    parser.add_argument("--workers", type=int, choices=(1, 2), default=WORKERS)
     arguments = parser.parse_args()
     if arguments.what == "sims":
-        sims(arguments.option or ["4 ps"], arguments.deck or list(DECKS), arguments.condition or list(CONDITIONS))
+        sims(arguments.option or ["4 ps"], arguments.deck or list(DECKS), arguments.condition or list(CONDITIONS),
+             arguments.workers)
     else:
         for (option, deck), entry in report().items():
             print(f"{option} | {deck}: {entry}")
