@@ -62,7 +62,7 @@ DECKS = ("start", "loop", "standby", "wake")
 
 # the wake deck sleeps this many cycles after its first start and wakes after this many in standby
 SLEEP_AFTER_CYCLES = 2
-STANDBY_CYCLES = 4
+STANDBY_CYCLES = 1
 
 
 def slug(text):
@@ -115,20 +115,26 @@ def saving(text, vectors):
 
 # decks, each cut AFTER_WAKE_S after the ring's start
 
-def osc_en_time(writes, wait_cycles=0):
+def osc_en_time(writes):
     """The logic raises osc_en on the reference edge after CTRL's write, 1.5 cycles after that write."""
-    return (loop.osc_edge_of(writes) + wait_cycles) * PERIOD + loop.LOGIC_DELAY_S
+    return loop.osc_edge_of(writes) * PERIOD + loop.LOGIC_DELAY_S
+
+
+def blocks_of(preset):
+    """The block figures that the deck builders read, from a stored preset."""
+    return {"range_code": preset["range"], "band_code": preset["band"], "icp_code": preset["icp_code"],
+            "vctrl_v": preset["vctrl"], "bias_v": preset["bias"]}
 
 
 def start_run(corner, preset, folder):
-    blocks = {"band_code": preset["band"], "range_code": preset["range"], "icp_code": preset["icp_code"]}
+    blocks = blocks_of(preset)
     writes = loop.register_writes(preset["range"], preset["band"])
     osc_en_at = osc_en_time(writes)
     stop = osc_en_at + AFTER_WAKE_S
     release = osc_en_at + loop.START_CYCLES * PERIOD
     loop.start_controls(folder / "controls.txt", blocks, PERIOD, osc_en_at, release)
     deck = loop.start_deck(corner, ROOT / "spice" / "pll.sp", (folder / "controls.txt").resolve(), stop,
-                           preset["vctrl"])
+                           preset["vctrl"], preset["bias"], loop.hold_release(loop.osc_edge_of(writes), PERIOD))
     return deck, stop, [osc_en_at], "start.txt", "v(xpll.osc)"
 
 
@@ -142,7 +148,8 @@ def loop_run(corner, preset, folder):
     stop = osc_en_at + AFTER_WAKE_S
     cycles = int(stop / PERIOD) + 1
     deck = loop.loop_deck(corner, library, folder / "registers.txt", stop, preset["vctrl"], cycles,
-                          ROOT / "spice" / "pll.sp", loop.LOOP_STEP)
+                          ROOT / "spice" / "pll.sp", loop.LOOP_STEP, bias=preset["bias"],
+                          release=loop.hold_release(loop.osc_edge_of(writes), PERIOD))
     return saving(deck, ["v(xpll.osc)"]), stop, [osc_en_at], "loop.txt", "v(xpll.osc)"
 
 
@@ -152,8 +159,7 @@ def core_run(corner, preset, folder, wake):
     if not library.is_file():
         raise SimulationError(f"missing {library}: run 'make cosim' first")
     writes = loop.register_writes(preset["range"], preset["band"])
-    wait = standby.BIAS_WAIT_CYCLES
-    osc_en_at = osc_en_time(writes, wait)
+    osc_en_at = osc_en_time(writes)
     events, starts = [], [osc_en_at]
     stop = osc_en_at + AFTER_WAKE_S
     if wake:
@@ -163,9 +169,9 @@ def core_run(corner, preset, folder, wake):
         events = [(sleep_s, 1), (wake_s, 0)]
         starts.append(wake_s + 2.5 * PERIOD)
         stop = starts[-1] + AFTER_WAKE_S
-    standby.sleep_stimulus(folder / "registers.txt", writes, PERIOD, wait, events)
+    standby.sleep_stimulus(folder / "registers.txt", writes, PERIOD, events)
     saved = ["v(osc_en)", "v(xpll.osc)"]
-    deck = standby.core_deck(corner, library, folder / "registers.txt", stop, preset["vctrl"], saved,
+    deck = standby.core_deck(corner, library, folder / "registers.txt", stop, blocks_of(preset), saved,
                              "core.txt")
     return deck, stop, starts, "core.txt", "v(xpll.osc)"
 
@@ -270,32 +276,43 @@ def one_run(option, deck, label, preset):
 # presets
 
 def search_preset(label):
-    """The logic's band search and preset at a condition, from the loop bench's block runs."""
+    """The logic's band search and preset at a condition, from the loop bench's block runs, with the bias
+    levels that the decks start from."""
     folder = WORK / "presets" / slug(label)
     corner = corner_of(label, folder)
     blocks = loop.block_figures(corner)
     return {"range": blocks["range_code"], "band": blocks["band_code"], "vctrl": round(blocks["vctrl_v"], 6),
-            "icp_code": blocks["icp_code"], "cpu_s": round(sum(blocks["runs"].cpu_s.values()), 1),
-            "ring_runs": len(blocks["runs"].cpu_s)}
+            "icp_code": blocks["icp_code"], "bias": blocks["bias_v"],
+            "cpu_s": round(sum(blocks["runs"].cpu_s.values()), 1), "ring_runs": len(blocks["runs"].cpu_s)}
+
+
+def bias_of(label, preset, workers):
+    """The bias levels of a preset found before the decks took them, from one ring run at the preset."""
+    folder = WORK / "presets" / slug(label)
+    runs = loop.BlockRuns(corner_of(label, folder), preset["icp_code"], workers=workers)
+    return runs.bias_levels(preset["range"], preset["band"], preset["vctrl"])
 
 
 def presets(labels, workers=WORKERS):
     known = json.loads(PRESETS.read_text()) if PRESETS.is_file() else {}
-    missing = [label for label in labels if label not in known]
-    if missing:
-        # the loop bench's block runs in one pool, one condition after another
-        class Runs(loop.BlockRuns):
-            def __init__(self, corner, icp_code):
-                super().__init__(corner, icp_code, workers=workers)
-        loop.BlockRuns = Runs
-        for label in missing:
-            try:
-                known[label] = search_preset(label)
-            except (SimulationError, measure.MeasureError) as error:
-                known[label] = {"error": str(error)}
-            PRESETS.parent.mkdir(parents=True, exist_ok=True)
-            PRESETS.write_text(json.dumps(known, indent=1) + "\n")
-            print(f"preset {label}: {known[label]}", flush=True)
+    for label in labels:
+        try:
+            if label not in known or "error" in known[label]:
+                # the loop bench's block runs in one pool, one condition after another
+                class Runs(loop.BlockRuns):
+                    def __init__(self, corner, icp_code):
+                        super().__init__(corner, icp_code, workers=workers)
+                original, loop.BlockRuns = loop.BlockRuns, Runs
+                try:
+                    known[label] = search_preset(label)
+                finally:
+                    loop.BlockRuns = original
+            elif "bias" not in known[label]:
+                known[label]["bias"] = bias_of(label, known[label], workers)
+        except (SimulationError, measure.MeasureError) as error:
+            known[label] = {"error": str(error)}
+        PRESETS.parent.mkdir(parents=True, exist_ok=True)
+        PRESETS.write_text(json.dumps(known, indent=1) + "\n")
     return known
 
 
