@@ -294,10 +294,12 @@ def bias_of(label, preset, workers):
 
 
 def presets(labels, workers=WORKERS):
+    """Stored presets of the labels, each found once; a label whose preset fails maps to its error."""
     known = json.loads(PRESETS.read_text()) if PRESETS.is_file() else {}
+    found = {}
     for label in labels:
         try:
-            if label not in known or "error" in known[label]:
+            if label not in known:
                 # the loop bench's block runs in one pool, one condition after another
                 class Runs(loop.BlockRuns):
                     def __init__(self, corner, icp_code):
@@ -309,22 +311,24 @@ def presets(labels, workers=WORKERS):
                     loop.BlockRuns = original
             elif "bias" not in known[label]:
                 known[label]["bias"] = bias_of(label, known[label], workers)
+            found[label] = known[label]
         except (SimulationError, measure.MeasureError) as error:
-            known[label] = {"error": str(error)}
+            found[label] = {"error": str(error)}
         PRESETS.parent.mkdir(parents=True, exist_ok=True)
         PRESETS.write_text(json.dumps(known, indent=1) + "\n")
-    return known
+    return found
 
 
 def sims(options, decks, labels, workers=WORKERS):
     found = presets(labels, workers)
-    jobs = [(option, deck, label) for option in options for deck in decks for label in labels
-            if "error" not in found[label]]
+    jobs = [(option, deck, label) for option in options for deck in decks for label in labels]
     lock = threading.Lock()
 
     def job(item):
         option, deck, label = item
         try:
+            if "error" in found[label]:
+                raise SimulationError(f"no preset: {found[label]['error']}")
             result = one_run(option, deck, label, found[label])
         except (SimulationError, measure.MeasureError, OSError) as error:
             result = {"option": option, "deck": deck, "condition": label, "outcome": "failed",

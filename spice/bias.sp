@@ -1,5 +1,5 @@
 * Bias: beta multiplier plus Vgs/R correction, filtered nbias, vmid buffer
-.subckt bias_switched vdd vss en vmid_en nbias vmid
+.subckt bias_core vdd vss en vmid_en nbias vmid delayed
 
 * enable buffers
 Nen_b_p en_b en vdd vdd pmos_lvt l=20n nfin=2
@@ -178,9 +178,15 @@ Cw_ref_mid ref_mid vss {0.15f*wire_scale}
 Cw_fb_mid fb_mid vss {0.15f*wire_scale}
 Cw_diode_top diode_top vss {0.15f*wire_scale}
 Cw_out_top out_top vss {0.15f*wire_scale}
+.ends bias_core
+
+* The decks start the bypass timer's node at its preset level by name (xbias.delayed), so each wrapper
+* keeps it as its own node.
+.subckt bias_switched vdd vss en vmid_en nbias vmid
+Xswitched vdd vss en vmid_en nbias vmid delayed bias_core
 .ends bias_switched
 
 * The blocks' own testbenches have no clamp, so there the follower runs whenever the bias does.
 .subckt bias vdd vss en nbias vmid
-Xswitched vdd vss en en nbias vmid bias_switched
+Xswitched vdd vss en en nbias vmid delayed bias_core
 .ends bias
