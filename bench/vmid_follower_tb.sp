@@ -13,7 +13,8 @@ Nclamp_drv2_p clamp clamp_mid vdd_test vdd_test pmos_lvt l=20n nfin=4
 Nclamp_drv2_n clamp clamp_mid 0 0 nmos_lvt l=20n nfin=4
 Cwire_clamp clamp 0 1f
 
-Xbias vdd 0 vdd clamp nbias vmid bias_switched
+* the bias as pll.sp wraps it, its follower enabled by the clamp
+Xbias vdd 0 vdd clamp nbias vmid delayed bias_core
 Cw_vmid vmid 0 {1f*wire_scale}
 Cload_n nbias 0 30f
 

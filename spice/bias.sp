@@ -180,13 +180,9 @@ Cw_diode_top diode_top vss {0.15f*wire_scale}
 Cw_out_top out_top vss {0.15f*wire_scale}
 .ends bias_core
 
-* The decks start the bypass timer's node at its preset level by name (xbias.delayed), so each wrapper
-* keeps it as its own node.
-.subckt bias_switched vdd vss en vmid_en nbias vmid
-Xswitched vdd vss en vmid_en nbias vmid delayed bias_core
-.ends bias_switched
-
-* The blocks' own testbenches have no clamp, so there the follower runs whenever the bias does.
+* The blocks' own testbenches have no clamp, so there the follower runs whenever the bias does. The decks
+* start the bypass timer's node at its preset level by name (xbias.delayed), so the wrapper keeps it as
+* its own node, as the core's wrapper in pll.sp does.
 .subckt bias vdd vss en nbias vmid
 Xswitched vdd vss en en nbias vmid delayed bias_core
 .ends bias

@@ -41,3 +41,9 @@ Cw_late late vss {1f*wire_scale}
 Cw_ref ref vss {1f*wire_scale}
 Cw_clk_out clk_out vss {1f*wire_scale}
 .ends pll
+
+* The bias with its vmid follower enabled by the clamp. The decks start the bypass timer's node at its
+* preset level by name (xpll.xbias.delayed), so the wrapper keeps it as its own node.
+.subckt bias_switched vdd vss en vmid_en nbias vmid
+Xswitched vdd vss en vmid_en nbias vmid delayed bias_core
+.ends bias_switched
