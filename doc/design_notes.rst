@@ -814,3 +814,48 @@ Feedback clock period and the crossings
    asynchronous groups, because only a toggled request and its acknowledge cross, through two flops each,
    and the count is read only once acknowledged. The release of rst_n in the fb_clk domain is untimed too.
    This is safe because div_rst_n is low in reset, so fb_clk is stopped when rst_n rises.
+
+Standby cut with a weak wake edge
+---------------------------------
+
+Cut switches on a weak stage
+   The ring's cut and the vmid follower's enable are back as in the third attempt, and en now reaches the
+   cut switches (the 1024-fin stack switch, the park on vp and the compensation drive) through an inverter
+   of one fin each. vp then falls from vdd to its running level over about 250 ps at tt instead of 35 ps,
+   as a switch driven by a gate of the chip's logic would turn it on, rather than a 10 ps bridge edge
+   straight onto a wide gate. Two one-fin pmos in series took 450 ps, but then the first ring cycles
+   after en ran 0.08 % slow at tt (range 01), and the block runs count rises 6 to 16 after en for the
+   presets. With one fin they run 0.003 to 0.05 % slow over ranges 00 to 11 at tt (0.013 % at range 01).
+   The table gives the ring wake testbench at band 33 and 2 ps (commit 6d8ecc8, schematic) for ranges
+   00 to 11. The turn-on is the time from en to vp 90 % of the way to its running level, the kick is
+   nbias over rises 50 to 80 against standby, and the start is rises 6 to 16 against rises 50 to 80.
+
+   ===========  ==================  ======================  ===========================
+   Corner       Turn-on (ps)        nbias kick (µV)         Start against running (%)
+   ===========  ==================  ======================  ===========================
+   tt 25 °C     235, 246, 264, 274  -0.1, 0.6, -0.2, -10.9  -0.003, -0.013, -0.035, -0.050
+   ss -40 °C    304, 319, 340, 351  -18.2, -24.2, -32.7,    -0.003, -0.013, -0.033, -0.043
+                                    -46.5
+   ss 125 °C    304, 326, 367, 381  7.2, 5.7, -2.4, -15.0   -0.009, -0.030, -0.056, -0.066
+   ff -40 °C    173, 179, 190, 196  -6.7, -0.9, 10.1, 2.4   -0.001, -0.009, -0.027, -0.037
+   ff 125 °C    172, 179, 195, 205  34.2, 48.5, 61.3, 57.4  -0.002, -0.017, -0.042, -0.055
+   ===========  ==================  ======================  ===========================
+
+   The kick is the one of "Gate leakage between standby and running" and did not move with the weak stage
+   (the cut of commit b812328 gave -18.2 and -24.2 µV at ss and 34.3 and 48.6 µV at ff for ranges 00 and
+   01). The largest supply current in the 3 ns after en is never more than 0.6 % above the running ring's
+   own peak, with the weak stage as before it, so the ring's cycles and not the wake set the supply's
+   peak. The running ring (rises 50 to 80) is 0.011 % faster at range 01 and 0.023 % at range 10
+   at tt than in the testbench run of commit b812328, where en drove the switch's gate from the
+   testbench's source through 100 ohm. Driven by any inverter the gate sits 1.7 mV above vdd while the
+   ring runs, with one fin as with eight (4.24955 and 4.24967 GHz at range 01 against 4.24908 GHz), so the
+   difference comes from a real driver and not from the weak one. At ss and ff ranges 00 and 01 move by
+   -0.005 to +0.021 %.
+
+Bypass timer's node inside the wrappers
+   The decks now start the bias's bypass timer (delayed) at its block-run level by name, xbias.delayed in
+   the ring's block runs and xpll.xbias.delayed in the core. With the body of the bias inside the bias
+   wrapper the block runs' node was xbias.xswitched.delayed, and every block run of the standby bench
+   failed on the missing vector. The body is now the cell bias_core with delayed as a port, the bias cell
+   and the core's clamp-gated wrapper in pll.sp each keep it as their own node, and signoff's cell netlist
+   reaches bias_core from the bias cell.
