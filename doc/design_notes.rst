@@ -859,3 +859,38 @@ Bypass timer's node inside the wrappers
    failed on the missing vector. The body is now the cell bias_core with delayed as a port, the bias cell
    and the core's clamp-gated wrapper in pll.sp each keep it as their own node, and signoff's cell netlist
    reaches bias_core from the bias cell.
+
+Step control of the decks that wake the ring
+   The weak stage alone does not keep the decks in which the ring starts from the cut state from
+   stalling at a 4 ps step. Each deck was cut 16 ns after the ring's start (the wake deck after its wake)
+   and run once at tt, ss and ff at -40 and 125 °C and at ss with R and C at 0.8 and ff with R and C at
+   1.2 at both temperatures, at the presets that the logic's search finds there (`make wake-counts`,
+   "Wake counts"). Before the decks started from the preset (commit 5200692), the start deck at 4 ps
+   stalled in 4 of 10 runs and the loop deck in 3 of 10, each within 2.2 ns after osc_en, at tt and ff
+   at -40 °C and at ff with R and C at 1.2. At 2 ps every start deck stalled at 17.99 ns, where the
+   reference's falling edge at 18 ns begins, 6 ns before the ring starts (4 of 4, and 3 of 3 after the
+   decks started from the preset), so 2 ps is no choice for the decks with the reference driver as they
+   are. From the preset (commits 6c38552 and e5433de, schematic) the counts are:
+
+   ==================  ========  ====  ===  =======  ===============
+   Step control        Deck      Runs  Ran  Stalled  CPU a run (s)
+   ==================  ========  ====  ===  =======  ===============
+   4 ps                loop      10    5    5        66
+   4 ps, chgtol=1e-16  start     10    10   0        136
+   4 ps, chgtol=1e-16  loop      10    10   0        140
+   4 ps, chgtol=1e-16  standby   10    10   0        142
+   4 ps, chgtol=1e-16  wake      10    10   0        325
+   ==================  ========  ====  ===  =======  ===============
+
+   The loop deck at 4 ps stalled at ss -40 °C too, the loop bench's own corner, at 24.03 ns on the edge
+   of osc_en itself, and the other four within 1.8 ns after it. chgtol=1e-16 at 4 ps is therefore the
+   setting of every deck in which the ring starts from the cut state, the loop deck included, and it
+   about doubles their CPU in these windows (140 against 66 s for the loop deck's first 40 ns). Counted
+   runs are single draws at each point and no more than that.
+
+Standby power with the cut
+   The standby bench at tt gives 21.50 µW (budget 50 µW) with the weak stage and the decks from the
+   preset, at 4 ps with the default chgtol (signoff sim, commit 6c38552, schematic). Its windows after the
+   entry into standby fall from 47.4 µW in the first to 21.2 µW in the eighth, and the awake core draws
+   2048 µW at 5.01539 GHz. The bench's runs took 592 s of CPU (block runs 178 s, droop 34 s, standby
+   deck 380 s). ss and ff were not run here.

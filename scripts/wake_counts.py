@@ -386,7 +386,8 @@ def report(path=RESULTS, document=DOCUMENT):
              "run, stalled (\"timestep too small\" or a transient that ended before its stop time) or failed "
              "(any other error, or a ring that did not start). The decks are built by the benches' own "
              "builders: the start and loop decks by the loop bench, the standby and wake decks by the standby "
-             "bench's core deck, the wake deck with one reference cycle of standby after the first start. The "
+             "bench's core deck. The wake deck enters standby 24 ns after the ring's first start and wakes after "
+             "three reference cycles there. The "
              "range, band and preset of each condition come from the logic's band search on the loop bench's "
              "block runs there, and the bias levels that the decks start from from one ring run at the preset. "
              "Every figure is from the schematic, at commit " + ", ".join(commits) + ".", "",
