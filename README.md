@@ -169,10 +169,10 @@ output in the on state and of nbias through its filter, and a start-up run of th
 
 The loop bench runs 21 aligned-edge runs of the bias, detector and pump (nominal, and 15 mV sigma threshold
 mismatch on fixed seeds 1 to 20) for the static offset, two at a time beside the rest of the bench, so that
-a corner never keeps more than three ngspice runs busy. The whole core then runs in transistors for 170
+a corner never keeps more than three ngspice runs busy. The whole core then runs in transistors for 144
 reference cycles with pll_ctrl in d_cosim. The bench writes NDIV, BAND and CTRL (enable and manual codes)
 through the register port, and the logic loads the pump code itself. The bench checks the code that the
-logic drove (`icp_code_logic`). vctrl and C1 start at the preset.
+logic drove (`icp_code_logic`). The loop starts from an operating point with vctrl and C1 at the preset.
 
 The disturbance is the specification's 100 ps phase step. pll_ctrl raises osc_en on reference edge 6,
 releases the divider on edge 14 and the detector on the next falling edge, so edge 15 is compared first,
@@ -192,8 +192,19 @@ the model unless the start lies within 90 to 110 ps. The figures are:
 | settle_error_pct | the model run from the same start error and preset frequency error against the transistors, on the settling time from the first compared edge until the error stays within 5 ps of the settled mean |
 | peak_error_pct | the same comparison on the overshoot, the largest error of the opposite sign to the step from the settled mean; a response with no overshoot fails |
 
-The 170 cycles are what ss needs after a 100 ps start (the criterion first held at compared edge 135 in
-the loop bench at ss) plus one 20-cycle window.
+The 144 cycles are what the criterion needs after the 100 ps start (it first held at compared edge 109 or
+110 at every corner in the clean-clone sign-off run of commit e14b8ac) plus one 20-cycle window.
+
+The whole core has no operating point at ss with R and C at -20 %. There the bench starts the start and
+loop decks as the standby bench does (`LOOP_START=preset`, which `make crossings` sets): the core's supply
+ramps from 0 V with uic, vctrl, C1, nbias and the bias's bypass timer start at the levels of the ring's
+block run at the preset, and sources hold the filter and nbias until half a cycle before osc_en. Run once
+at both passive crossings (loop bench, commit 9bdc136, schematic) the loop locked from start errors of
+99.97 and 101.80 ps, with static phase errors of 12.19 and 13.01 ps and 1.607 and 3.173 mW (ss with R and C
+at -20 %, ff with +20 %; `doc/crossings.rst`). Sign-off keeps the operating-point start, because the start
+from the preset runs the tt ring 0.13 % slow from the 4 ps step with no code-step kick on nbias to offset
+it, which leaves 0.96 ps of overshoot, under the model comparison's floor (pending as
+loop_operating_point).
 
 The loop takes trap with a 4 ps maximum step and the ring's block runs 2 ps, and a run that stalls fails.
 At 4 ps the block runs stalled at ring start in 21 of 21 runs at ff -40 °C and in 1 to 8 % of the band
@@ -242,11 +253,13 @@ the worst seed, and no dead zone, with the gain between -2 and 2 ps within 2.7 %
 
 The `buffer` bench (`bench/buffer.py`) records the ring's oscb once at the 5 GHz preset and plays it into 21
 runs of the buffer alone into 10 fF (nominal and 20 seeds), skipping 60 cycles of the coupling's settling
-and taking two 10-cycle windows that must agree within 0.05 %. At commit f8d0bb4 (block runs at 4 ps) the
-duty over the seeds was 48.02 to 49.98 % at tt 125 °C, 47.49 to 49.96 % at ss -40 °C, 47.78 to 50.53 % at ss
-125 °C and 48.53 to 50.00 % at ff 125 °C. The planted fault `tests/faults/outbuf_last_pmos_narrow.patch`
-gives the last stage's PMOS 4 fins instead of 12, and the lowest seed's duty fell to 29.5 to 35.7 % (buffer
-bench with the patch at commit 4b63877, tt 125 °C, ss -40 °C and ss 125 °C, block runs at 4 ps).
+and taking two 10-cycle windows that must agree within 0.05 %. The ring's own duty is 46.4 to 47.4 % at
+oscb, and the self-biased first stage passes it on almost unchanged, so the chain behind it is skewed to
+fall late (5/2, 8/7 and 24/20 fins) and centres the output. Over the seeds the duty runs from 48.03 % (ff
+-40 °C) to 51.83 % (ss 125 °C) at the three corners and both temperatures (buffer bench, commit 64119f1,
+schematic). The planted fault `tests/faults/outbuf_last_pmos_narrow.patch` gives the last stage's PMOS the
+8 fins of the stage before it instead of 24, and the lowest seed falls to 44.26 % at ff -40 °C (buffer bench
+on a patched copy of commit b0efd60).
 
 The `standby` bench also floats C1 for 20 µs at 125 °C in a run of the pump, filter and bias (`bench/pllbench/
 droop.py`), as pll_ctrl drives hold and cp_en, and prints the droop of C1 and of vctrl and the charge lost:
@@ -269,12 +282,15 @@ specification's ranges, where two of the five stopped in a ring block run at 4 p
 In standby pll_ctrl freezes the lock monitor, stops the pump, holds the detector, opens C1's switch and
 then stops the ring, the divider and the buffer. The ring's en stops only its first stage, and its
 reference branch, vn mirror and tuning transconductor keep running, so the core still draws about 1 mW in
-standby at tt. A cut of every ring branch and of the vmid follower reached 23.1 µW at tt (standby bench,
-commit f262be5, kept on the branch standby-cut), but with it the loop bench's start run at ff stalls when
-the ring starts from the cut state (design notes, "Standby cut, third attempt"), so it is not in the design.
+standby at tt. A cut of every ring branch and of the vmid follower, with its switches turned on over about
+250 ps by a one-fin stage, reached 21.50 µW at tt (standby bench, commit 6c38552). But every deck in which
+the ring wakes from the cut, the loop deck included, stalls at the 4 ps step at some corner (5 of 10 loop
+decks) and runs only with chgtol=1e-16, which the 144-cycle loop can't afford, so the cut is not in the
+design (design notes, "Standby cut, fourth attempt: a weak wake edge").
 
 The `standby` bench (`bench/standby.py`) ramps the supplies from 0 V (no operating point, because the core
-has none at ss -40 °C without a shunt, and vctrl and C1 can't carry one), brings the core up at 5 GHz at
+has none at ss -40 °C without a shunt, and vctrl and C1 can't carry one) with vctrl, C1, nbias and the bias's
+bypass timer at the loop's preset, so no bias start-up is simulated, brings the core up at 5 GHz at
 the codes that the logic sets, asserts sleep, and lets pll_ctrl sequence the standby. It takes the core's
 mean supply power over a window once two successive 5-cycle windows agree within 1 % or 0.5 µW. The
 project's own row standby_power holds it to 50 µW at tt, and standby_power_corners prints it at every
