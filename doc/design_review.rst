@@ -321,35 +321,43 @@ supply at 0.665 V. Eight repairs came out of it.
        -40 °C), below the 55° limit, because the crossover sits near 1.8 times the filter's zero, at the low
        edge of the window that C1/C2 = 16 allows.
      - high
-     - Centre the crossover in that window (C1 and C2 scaled together).
-     - Model bench rows at both passive crossings and both temperatures in CI (open)
+     - C1 to 11 pF and R to 11.5 kΩ with C2 kept, so C1/C2 = 19.6 widens the window that keeps 58° to 2.0
+       to 10.2 times the zero. The model bench gives 59.25 to 61.79° and 6.22 to 13.13 MHz at the four
+       crossing points (commit fd888dc).
+     - Rows phase_margin_passive_low_ss, bandwidth_passive_low_ss, phase_margin_passive_high_ff and
+       bandwidth_passive_high_ff in the sign-off configuration, run in CI (covered)
    * - S3
      - Standby drew about 1 mW at every corner, half the locked power, because the ring's cut had been
        taken out again after the loop bench's start run at ff stalled as the ring started from the cut.
      - high
-     - The cut back in, its switches driven by a deliberately weak stage so that the ring's bias turns on
-       over a few hundred picoseconds, and the decks in which the ring starts from the cut run at a
-       setting that counts show safe.
-     - Standby bench at every corner, and the wake decks counted at every corner, both temperatures and
-       both passive crossings (open)
+     - The cut with its switches on a one-fin stage reached 21.50 µW at tt, but the decks in which the
+       ring wakes from it stall at 4 ps (5 of 10 loop decks) and need chgtol=1e-16, which the 144-cycle
+       loop can't afford, so it is not in the design (design notes, "Standby cut, fourth attempt: a weak
+       wake edge").
+     - Standby bench at every corner in CI, wake counts at commit 4114a4d (open: pending as
+       pll:spec:standby_power)
    * - S4
      - At ss with R and C at -20 % the loop bench's start deck found no operating point, so the transistor
        loop could not be judged at that crossing.
      - high
-     - The loop and start decks start from ramped supplies with uic, with the filter and the bias's filtered
-       lines at the preset, so that no operating-point search is made.
-     - Loop bench at both passive crossings, run once outside CI, in the crossings report (open)
+     - The start from ramped supplies with uic and the filter, nbias and the bypass timer at the preset
+       (LOOP_START=preset) runs there and locked at both passive crossings, but at tt it leaves too little
+       overshoot for the model comparison, so sign-off keeps the operating-point start.
+     - Loop bench at both passive crossings, run once outside CI, in the crossings report (open: pending
+       as loop_operating_point)
    * - S5
      - The output duty cycle ran from 47.18 to 50.63 % over 20 seeds, three corners and both temperatures,
        so the worst case kept 0.18 points above the 47 % limit.
      - medium
-     - Centre the output at 50 % through the chain behind the self-biased stage.
-     - Buffer bench at every corner and both temperatures (open)
+     - The cause was the ring's own duty (46.4 to 47.4 %), which the self-biased stage passes on. The chain
+       behind it is skewed to fall late, and the seeds run from 48.03 to 51.83 % (commit 64119f1).
+     - Buffer bench at every corner and both temperatures in CI, and the buffer fault on the new last
+       stage (covered)
    * - S6
      - CI took 64 minutes, and the loop benches started twelve minutes in, after the oscillator's points.
      - medium
-     - The locked rows list the lock rows first. The loop runs the cycles that its criterion needs, and the
-       standby bench starts from the loop's preset instead of from power-up.
+     - The locked rows list the lock rows first. The loop runs 144 cycles, what its criterion needs plus
+       one 20-cycle window, and the standby bench starts from the loop's preset instead of from power-up.
      - Clean-clone CI time and each bench's CPU in the closing notes (open: pending as ci_time while CI
        takes more than 30 minutes)
    * - S7
