@@ -209,7 +209,7 @@ Vbench vbench 0 {{vdd}}
 """
 
 
-def start_lines(vctrl, bias, release, from_preset):
+def start_lines(vctrl, bias, release, from_preset, vdd):
     """Supplies, initial conditions and .tran suffix of the start and loop decks: an operating point with the
     filter at the preset, or a ramp from 0 V with uic and the preset held until release."""
     if from_preset:
@@ -218,7 +218,14 @@ def start_lines(vctrl, bias, release, from_preset):
 Vbench vbench 0 {vdd}
 """
     levels = " ".join(f"v({node})={vctrl:.6f}" for node in FILTER_NODES)
-    return steady, f".ic {levels}\n", ""
+    parked = " ".join(f"v({node})={level * vdd:.6f}" for node, level in BUFFER_PARKED.items())
+    return steady, f".ic {levels}\n.nodeset {parked}\n", ""
+
+
+# The output buffer is disabled at the operating point (buf_en low), so its chain is parked with y high.
+# With the chain sized for the duty, gmin and source stepping found no operating point at ss without
+# these node sets (start deck, ss -40 C), and with them it converges in the first gmin stepping.
+BUFFER_PARKED = {"xpll.xbuf.y": 1, "xpll.xbuf.c2": 0, "xpll.xbuf.c3": 1, "clk_out": 0}
 
 
 def hold_release(osc_edge, period=1 / REFERENCE_HZ):
@@ -348,7 +355,8 @@ Cload clk_out 0 10f
 def start_deck(corner, top, controls_file, stop, vctrl, bias=None, release=None, from_preset=None):
     """The core as pll.sp wires it, with the loop's reference and the logic's outputs from a file through the
     loop's own bridges, started as the loop is."""
-    supplies, initial, uic = start_lines(vctrl, bias, release, FROM_PRESET if from_preset is None else from_preset)
+    supplies, initial, uic = start_lines(vctrl, bias, release, FROM_PRESET if from_preset is None else from_preset,
+                                         corner.vdd)
     period = 1 / REFERENCE_HZ
     digital = " ".join(f"d_{name}" for name in START_BITS)
     nodes = " ".join(START_BITS)
@@ -666,7 +674,8 @@ Aout [{bridges_out}] [{nodes_out}] drive
 
 def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step, delay=0.0, delayed_edge=None, *,
               bias=None, release=None, from_preset=None):
-    supplies, initial, uic = start_lines(vctrl, bias, release, FROM_PRESET if from_preset is None else from_preset)
+    supplies, initial, uic = start_lines(vctrl, bias, release, FROM_PRESET if from_preset is None else from_preset,
+                                         corner.vdd)
     period = 1 / REFERENCE_HZ
     vdd = corner.vdd
     saved = " ".join(SAVED)
