@@ -209,7 +209,7 @@ Vbench vbench 0 {{vdd}}
 """
 
 
-def start_lines(vctrl, bias, release, from_preset, vdd):
+def start_lines(vctrl, bias, release, from_preset, vdd, parked=False):
     """Supplies, initial conditions and .tran suffix of the start and loop decks: an operating point with the
     filter at the preset, or a ramp from 0 V with uic and the preset held until release."""
     if from_preset:
@@ -217,14 +217,17 @@ def start_lines(vctrl, bias, release, from_preset, vdd):
     steady = """Vdd vdd 0 {vdd}
 Vbench vbench 0 {vdd}
 """
-    levels = " ".join(f"v({node})={vctrl:.6f}" for node in FILTER_NODES)
-    parked = " ".join(f"v({node})={level * vdd:.6f}" for node, level in BUFFER_PARKED.items())
-    return steady, f".ic {levels}\n.nodeset {parked}\n", ""
+    levels = f".ic {' '.join(f'v({node})={vctrl:.6f}' for node in FILTER_NODES)}\n"
+    if parked:
+        levels += f".nodeset {' '.join(f'v({node})={level * vdd:.6f}' for node, level in BUFFER_PARKED.items())}\n"
+    return steady, levels, ""
 
 
 # The output buffer is disabled at the operating point (buf_en low), so its chain is parked with y high.
-# With the chain sized for the duty, gmin and source stepping found no operating point at ss without
-# these node sets (start deck, ss -40 C), and with them it converges in the first gmin stepping.
+# With the chain sized for the duty, gmin and source stepping found no operating point of the start deck
+# at ss -40 C without these node sets, and with them it converges in the first gmin stepping. The loop
+# deck, with d_cosim in place of the start deck's file of controls, finds its operating point at tt, ss and
+# ff without them and none at ss with them, so it takes none (operating-point runs of both decks).
 BUFFER_PARKED = {"xpll.xbuf.y": 1, "xpll.xbuf.c2": 0, "xpll.xbuf.c3": 1, "clk_out": 0}
 
 
@@ -356,7 +359,7 @@ def start_deck(corner, top, controls_file, stop, vctrl, bias=None, release=None,
     """The core as pll.sp wires it, with the loop's reference and the logic's outputs from a file through the
     loop's own bridges, started as the loop is."""
     supplies, initial, uic = start_lines(vctrl, bias, release, FROM_PRESET if from_preset is None else from_preset,
-                                         corner.vdd)
+                                         corner.vdd, parked=True)
     period = 1 / REFERENCE_HZ
     digital = " ".join(f"d_{name}" for name in START_BITS)
     nodes = " ".join(START_BITS)
