@@ -1206,3 +1206,15 @@ Why the cut stays out
    40 runs, at a CPU that sign-off can't give the loop). What would let it in is a wake that the default
    step control survives, or a loop deck whose ring is already running when it starts, which the logic's
    start sequence does not give.
+
+Operating point with the duty-sized buffer
+   With the buffer chain sized for the duty (5/2, 8/7 and 24/20 fins), the loop bench at ss stopped in its
+   start deck with no operating point: dynamic gmin, true gmin and source stepping failed after
+   singular-matrix warnings at the ring's band-capacitor and the detector's capacitor nodes (loop bench,
+   ss, commit 8e27021). The same deck with the former buffer found it, and so did it
+   with the new buffer once its disabled chain was seeded at its parked levels (y and c3 high, c2 and
+   clk_out low) by a .nodeset, converging in the first gmin stepping. The loop deck behaves the other way:
+   it finds its operating point at tt, ss and ff without the node sets and none at ss with them, even with
+   the former buffer (operating-point runs of the decks of the 20-cycle loop bench at the three corners).
+   So only the start deck takes them. The whole core's operating point hangs on such details, which is why
+   the start from the preset was built (loop_operating_point on the pending list).
