@@ -103,10 +103,11 @@ Standby and wake
    Relock after 20 µs of standby at tt and 125 °C, from the phase-domain model's relock run
    (``model/relock.py``) with pll_ctrl's wake sequence, for each of the 16 start phases of the divider.
    The filter starts from the droop of the standby bench's droop run at that corner
-   (``bench/pllbench/droop.py``, C1 0.035 mV and vctrl 0.036 mV low at the detector's release), and the
-   loop from block runs of the schematic there. The worst start, with the first feedback edge 254 ps after
-   the divider's release, stays within 20 ps from 216 ns after sleep falls (commit 71ed20b). The plot is
-   drawn by ``make relock-plot`` (``scripts/relock_plot.py``).
+   (``bench/pllbench/droop.py``, C1 0.068 mV and vctrl 0.070 mV low at the detector's release), and the
+   loop from block runs of the schematic there, with the filter of 11.5 kΩ, 11 pF and 0.5625 pF. The
+   worst start, with the first feedback edge 258 ps after the divider's release, stays within 20 ps from
+   212 ns after sleep falls (commit 85fb18a, whose circuits are those of the sign-off run below). The plot
+   is drawn by ``make relock-plot`` (``scripts/relock_plot.py``).
 
 Manual codes
    With CTRL's manual bit set, the band, range and pump code written to BAND and ICP are used as they
