@@ -52,8 +52,11 @@ def progress_lines(folder, since):
         if not deck.is_file() or log.stat().st_mtime < since:
             continue
         name = log.relative_to(folder).with_suffix("")
+        text = deck.read_text(errors="replace")
+        if not TRAN.search(text):
+            continue
         try:
-            stop = stop_time(deck.read_text(errors="replace"))
+            stop = stop_time(text)
             tail = read_tail(log)
             if "sim_end" in tail:
                 continue

@@ -47,6 +47,8 @@ def test_progress_lines_report_running_decks_only(tmp_path):
     write_run(corner, "start", "40n", " Reference value :  4.00000e-08\r\nsim_end = 4e-08\n")
     write_run(corner, "pump", "12n", " Reference value :  3.00000e-09\r", age_s=600)
     (corner / "orphan.log").write_text(" Reference value :  1e-9\r")
+    (corner / "filter_ac.sp").write_text("t\n.ac dec 10 1k 1g\n.end\n")
+    (corner / "filter_ac.log").write_text("Circuit: t\n")
     since = os.path.getmtime(corner / "loop.log") - 60
     lines = progress.progress_lines(tmp_path, since)
     assert lines == ["loop/tt/loop: 100.00 of 400.00 ns (25 %)"]
