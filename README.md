@@ -268,8 +268,8 @@ droop.py`), as pll_ctrl drives hold and cp_en, and prints the droop of C1 and of
 and starts the relock model from it (`model/relock.py`), with the logic's wake sequence, until the phase
 error stays within 20 ps: 216 ns at tt and 260 ns at ss at 125 °C (model bench, commit 212b2e2). `make
 wake-run` runs one wake of the whole core on transistors at tt (doc/wake_run.rst): no stale pulse is pumped
-before or at the first compared edge, and the error falls from 78.8 ps through zero (schematic, commit
-ae4d645, 1979 s of CPU).
+before or at the first compared edge, and the error falls from 76.8 ps through zero (schematic, commit
+70a031b, 2407 s of CPU).
 
 With every stated wire load doubled, `doc/wire_margins.rst` (made by `make wire-margins` from `signoff sim`
 runs at commit 8976015) shows no row of the model, loop and standby benches losing its limit; the largest
