@@ -128,10 +128,11 @@ commit 6a5e725 (schematic, block runs at 2 ps), drawn by ``scripts/tuning_curves
 
 .. image:: plots/lock_transient_tt.png
 
-Lock transient at tt, transistors and model, from the loop bench of the sign-off run of commit 7bbf59c
-(schematic), which came before the 100 ps start, drawn by ``doc/plots/plot_lock.py``.
+Lock transient at tt after the 100 ps start, transistors and model, from the loop bench of the clean-clone
+sign-off run of commit b31bb9e (schematic), drawn by ``doc/plots/plot_lock.py``.
 
 .. image:: plots/phase_noise_ff.png
 
-Phase noise by source at ff, a model estimate from the model bench of the sign-off run of commit 7bbf59c,
-drawn by ``doc/plots/plot_phase_noise.py``.
+Phase noise by source at ff, a model estimate from simulated sensitivities and device noise (not a noisy
+transient), from the model bench of the clean-clone sign-off run of commit b31bb9e, drawn by
+``doc/plots/plot_phase_noise.py``.

@@ -1218,3 +1218,13 @@ Operating point with the duty-sized buffer
    the former buffer (operating-point runs of the decks of the 20-cycle loop bench at the three corners).
    So only the start deck takes them. The whole core's operating point hangs on such details, which is why
    the start from the preset was built (loop_operating_point on the pending list).
+
+Model comparison at ss with the present filter
+   With C1 at 11 pF and R at 11.5 kΩ the loop is better damped, and at ss the transistor response
+   overshoots its settled mean by only 5.21 ps after the 100 ps start (4.15 ps in the model). The settling
+   time ends when the error stays within 5 ps of the settled mean, so at ss it hangs on whether the
+   overshoot just passes that band: 105.7 ns on transistors against 58.3 ns in the model, 44.86 % apart,
+   inside the 50 % bound and outside the 20 % stretch (clean-clone sign-off run of commit b31bb9e). At tt
+   and ff, with 14.3 and 26.7 ps of overshoot, they agree within 5.64 and 4.03 %. The comparison was not
+   changed for this, because its rows are the specification's, and the figure is recorded here as a
+   margin that a small change of the loop can use up.

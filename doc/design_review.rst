@@ -358,14 +358,16 @@ supply at 0.665 V. Eight repairs came out of it.
      - medium
      - The locked rows list the lock rows first. The loop runs 144 cycles, what its criterion needs plus
        one 20-cycle window, and the standby bench starts from the loop's preset instead of from power-up.
-     - Clean-clone CI time and each bench's CPU in the closing notes (open: pending as ci_time while CI
-       takes more than 30 minutes)
+     - Clean-clone CI run of commit b31bb9e: 64 min 39 s and 400 min of user CPU on 8 cores, each bench's
+       CPU in the README (open: pending as ci_time while CI takes more than 30 minutes)
    * - S7
      - The README, the datasheet and the wire-margin and crossing reports gave figures from four older
        sign-off runs.
      - medium
      - One clean-clone sign-off run of the final circuits feeds every table and report.
-     - README, datasheet and reports read against that run (open)
+     - The README's results, the datasheet's table and its lock and phase-noise plots come from the
+       clean-clone run of commit b31bb9e. The wire-margin and crossing reports are not from it (open:
+       pending as wire_margin_report and crossing_runs)
    * - S8
      - Merge commits named folders of the build machine.
      - low
