@@ -271,10 +271,11 @@ on a patched copy of commit b0efd60).
 
 The `standby` bench also floats C1 for 20 µs at 125 °C in a run of the pump, filter and bias (`bench/pllbench/
 droop.py`), as pll_ctrl drives hold and cp_en, and prints the droop of C1 and of vctrl and the charge lost:
-0.059 mV, 0.073 mV and 0.69 fC at tt and 0.030 mV, 0.051 mV and 0.51 fC at ss (standby bench, commit
-212b2e2), against the 2 mV that the architecture allows. The model bench runs the same droop at its corner
-and starts the relock model from it (`model/relock.py`), with the logic's wake sequence, until the phase
-error stays within 20 ps: 216 ns at tt and 260 ns at ss at 125 °C (model bench, commit 212b2e2). `make
+0.069 mV, 0.086 mV and 0.98 fC at tt, 0.017 mV, 0.031 mV and 0.35 fC at ss and 0.093 mV, 0.104 mV and
+0.96 fC at ff, with C1 at 11 pF (standby bench, clean-clone sign-off run of commit b31bb9e), against the
+2 mV that the architecture allows. The model bench runs the same droop at its corner and starts the relock
+model from it (`model/relock.py`), with the logic's wake sequence, until the phase error stays within
+20 ps: 212 ns at tt, 244 ns at ss and 196 ns at ff at 125 °C (model bench, same run). `make
 wake-run` runs one wake of the whole core on transistors at tt (doc/wake_run.rst): no stale pulse is pumped
 before or at the first compared edge, and the error falls from 76.8 ps through zero (schematic, commit
 70a031b, 2407 s of CPU).
