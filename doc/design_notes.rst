@@ -1219,6 +1219,17 @@ Operating point with the duty-sized buffer
    So only the start deck takes them. The whole core's operating point hangs on such details, which is why
    the start from the preset was built (loop_operating_point on the pending list).
 
+   Counted afterwards, each deck of the clean-clone sign-off run of commit b31bb9e was run to its operating
+   point alone (a 0.2 ns transient) at 11 conditions: tt at 25, -40 and 125 °C, ss and ff at -40 and
+   125 °C with their own passives, and ss with R and C at -20 % and ff with +20 % at both temperatures,
+   each with its corner's preset vctrl and supply. The loop deck found its operating point in 11 of 11.
+   The start deck with the node sets found it in 10 of 11 and failed at ss with R and C at -20 % and
+   -40 °C, the case of the review. Without them it also found it in 10 of 11 and failed at ss -40 °C with
+   R and C at +20 %, the sign-off corner. So the node sets move the failure from a sign-off corner to a
+   crossing that CI does not run, and cure nothing. These are single runs at each condition, deterministic
+   for a given deck, and each failure is "Transient op failed, timestep too small" after gmin and source
+   stepping.
+
 Model comparison at ss with the present filter
    With C1 at 11 pF and R at 11.5 kΩ the loop is better damped, and at ss the transistor response
    overshoots its settled mean by only 5.21 ps after the 100 ps start (4.15 ps in the model). The settling
