@@ -87,8 +87,8 @@ CTRL_ENABLE_MANUAL = 0b101
 
 
 # The start and loop decks begin from an operating point with C1 and vctrl at the preset, as sign-off runs
-# them. The whole core has no operating point at ss with R and C at -20 %, where LOOP_START=preset ramps
-# the supply from 0 V with uic and the slow nodes at the preset, as the standby bench always does. That start
+# them. The start deck finds no operating point at ss -40 C with R and C at -20 %, where LOOP_START=preset
+# ramps the supply from 0 V with uic and the slow nodes at the preset, as the standby bench always does. That start
 # runs the ring about 0.13 % slow from the 4 ps step with no code-step kick on nbias to offset it, which
 # leaves the tt loop too little overshoot for the model comparison (design notes, "Model not compared at
 # tt"), so it is not the sign-off start. A step or a 2 ns ramp stalled (standby decks, ss -40 C and tt).
@@ -225,9 +225,10 @@ Vbench vbench 0 {vdd}
 
 # The output buffer is disabled at the operating point (buf_en low), so its chain is parked with y high.
 # With the chain sized for the duty, gmin and source stepping found no operating point of the start deck
-# at ss -40 C without these node sets, and with them it converges in the first gmin stepping. The loop
-# deck, with d_cosim in place of the start deck's file of controls, finds its operating point at tt, ss and
-# ff without them and none at ss with them, so it takes none (operating-point runs of both decks).
+# at ss -40 C without these node sets. With them it finds one at 10 of 11 corners, temperatures and passive
+# crossings, all but ss -40 C with R and C at -20 %. The loop deck, with d_cosim in place of the start
+# deck's file of controls, finds its operating point at all 11 without them and none at ss with them, so
+# it takes none (design notes, "Operating point with the duty-sized buffer").
 BUFFER_PARKED = {"xpll.xbuf.y": 1, "xpll.xbuf.c2": 0, "xpll.xbuf.c3": 1, "clk_out": 0}
 
 
@@ -333,7 +334,9 @@ def start_controls(path, blocks, period, osc_en_at, release):
     held.update({"cp_en": 0, "clamp": 0, "hold": 0, "osc_en": 0, "div_rst_n": 0, "pfd_rst": 1, "buf_en": 0})
     started = dict(held, cp_en=1, osc_en=1, buf_en=1)
     released = dict(started, div_rst_n=1)
-    # d_cosim's outputs are low until its first reference edge, as in the loop
+    # d_cosim's outputs are low until its first reference edge, as in the loop. From an operating point the
+    # range step then kicks nbias by about 80 uV at ss, which its 8 Mohm filter holds for the whole run, so
+    # the start run must begin from the same state.
     low = {name: 0 for name in START_BITS}
     lines = ["* time " + " ".join(START_BITS)]
     for time_s, row in ((0.0, low), (period + LOGIC_DELAY_S, held), (osc_en_at, started), (release, released)):
