@@ -113,7 +113,7 @@ def render(found, generator="scripts/crossings.py"):
         "schematic estimate. The commit of a run is the last one that changed the circuits, the benches, the "
         "model, the logic or the sign-off configuration. The loop bench runs here with its start from the "
         "preset (``LOOP_START=preset``: the supply ramped from 0 V with uic and the filter and nbias at the "
-        "preset), because the whole core has no operating point at ss with R and C at -20 %. Sign-off "
+        "preset), because its start deck finds no operating point at ss -40 °C with R and C at -20 %. Sign-off "
         "starts the loop from an operating point instead, and the model comparison rows of a run from the "
         "preset are not sign-off figures (design notes, \"Model not compared at tt\").",
         "",

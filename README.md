@@ -203,8 +203,8 @@ the model unless the start lies within 90 to 110 ps. The figures are:
 The 144 cycles are what the criterion needs after the 100 ps start (it first held at compared edge 109 or
 110 at every corner in the clean-clone sign-off run of commit e14b8ac) plus one 20-cycle window.
 
-The whole core has no operating point at ss with R and C at -20 %. There the bench starts the start and
-loop decks as the standby bench does (`LOOP_START=preset`, which `make crossings` sets): the core's supply
+The start deck finds no operating point at ss -40 °C with R and C at -20 % (the loop deck finds one at
+all 11 counted conditions). There the bench can start the start and loop decks as the standby bench does (`LOOP_START=preset`, which `make crossings` sets): the core's supply
 ramps from 0 V with uic, vctrl, C1, nbias and the bias's bypass timer start at the levels of the ring's
 block run at the preset, and sources hold the filter and nbias until half a cycle before osc_en. Run once
 at both passive crossings (loop bench, commit 9bdc136, schematic) the loop locked from start errors of
