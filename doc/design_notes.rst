@@ -936,8 +936,10 @@ Phase margin centred over the passive crossings
 
    The relock row is judged at 125 °C. Commits fd888dc and 800e3bb hold the same filter devices and differ
    in comments only. The hold switch is 5.7 % of R at the slow crossing at 125 °C and at most 3.8 % at the
-   corners. The loop, pump and standby benches were not run with this filter, so the reference spur and
-   the transistor loop's lock and settling are still to be checked there.
+   corners. The loop, pump and standby benches first ran with this filter in the clean-clone sign-off run
+   of commit b31bb9e: the loop locked at tt, ss and ff, the reference spur was -87.3, -91.0 and -84.7 dBc,
+   and the model comparison at ss came to 44.86 % on settling ("Model comparison at ss with the present
+   filter").
    tests/test_filter_margin.py holds the crossings' loop gains from these runs and checks that the values
    in spice/lpf.sp keep 58° and 6 to 15 MHz on them.
    With the planted tenfold C2 (C1/C2 of 1.96) the model bench at tt gives 26.32° and 5.92 MHz (patched
@@ -969,8 +971,7 @@ Ring's low duty passed through the buffer
 
    The buffer bench gives, on the schematic at commit 64119f1:
 
-   ====== ======= ========== ============ ======== =
-
+   ====== ======= ========== ============ ======== ========
    Corner Temp    Input duty No mismatch  Lowest   Highest
    ====== ======= ========== ============ ======== ========
    ff     -40 °C  46.36 %    48.46 %      48.03 %  49.06 %
@@ -989,7 +990,7 @@ Ring's low duty passed through the buffer
    A chain of 6/2, 8/8 and 24/22 fins built from repeated 2-fin units kept the seeds at ss 125 °C within
    1.2 points, against 2.0 for single devices at 5/2, 8/8 and 24/20, but each buffer-only run took 3.3
    times as long, so the chain keeps single devices.
-=======
+
 Testbench starts
 ----------------
 
@@ -1055,7 +1056,9 @@ Loop cycles
    The criterion first held at compared edge 109 or 110 at every corner after the 100 ps start, and the
    loop bench with this start gives 110 at tt, 111 at the ss crossing and 110 at the ff crossing. The loop now runs 144 reference
    cycles, 130 compared edges, which leaves one 20-cycle window of margin (170 before). The loop's transient
-   costs 1221 s of CPU at tt against about 1500 s.
+   from the preset cost 1221 s of CPU at tt against about 1500 s for 170 cycles. With the operating-point
+   start that sign-off keeps it cost 1592, 1564 and 1607 s at tt, ss and ff, and the criterion first held
+   at compared edge 109, 110 and 109 (clean-clone sign-off run of commit b31bb9e).
 
 Standby bench from the preset
    The standby bench starts from the loop's preset in the same way and no longer waits 62 reference cycles
