@@ -1201,7 +1201,7 @@ Standby power with the cut
 Why the cut stays out
    The loop deck wakes the ring from the cut too, when the logic raises osc_en, so it needs chgtol=1e-16
    as well. The loop's 144 cycles at that setting were not run. An earlier sign-off run of the 170-cycle
-   loop at chgtol=1e-16 used 82 minutes of CPU without finishing, against about 1300 s for the whole loop
+   loop at chgtol=1e-16 used 82 minutes of CPU without finishing, against about 1600 s for the whole loop
    transient now, so a loop bench with the cut would take well over an hour a corner and CI far more than
    its time. The cut therefore stays out, and standby_power stays pending with 21.50 µW reached at tt
    (standby bench, commit 6c38552). The three tries of this round were the weak stage alone at 4 ps (5 of 10
