@@ -59,6 +59,8 @@ RING_START_S = 1e-9
 RING_FIRST_RISE = 6
 RING_LAST_RISE = 16
 RING_STOP_S = RING_START_S + 5.2e-9
+# slowest ring the block runs accept, and the length of the rerun of a band that missed its cycles
+RING_SLOWEST_HZ = 1e9
 
 # The specification's 100 ps phase step, fb late, at the first compared edge. pll_ctrl raises osc_en on
 # a rising reference edge, releases the divider START_CYCLES later and the pfd on the next falling edge,
@@ -455,7 +457,7 @@ class BlockRuns:
     def _ring(self, range_code, band_code, vctrl):
         name = f"vco_r{range_code}_b{band_code}_v{round(vctrl * 1e6)}"
         stop = RING_STOP_S
-        # a band too slow to make its cycles in time is rerun once, long enough for 2 GHz
+        # a band too slow to make its cycles in time is rerun once, long enough for the slowest ring accepted
         for attempt in range(2):
             result, _ = run_deck(vco_deck(self.corner, range_code, band_code, vctrl, self.icp_code, stop),
                                  self.corner.workdir / "blocks", name)
@@ -463,8 +465,8 @@ class BlockRuns:
             self.cpu_s[name] = self.cpu_s.get(name, 0.0) + result["_cpu_s"]
             if "f_hz" in result:
                 break
-            stop = RING_START_S + (RING_LAST_RISE + 2) / 2e9
-        if "f_hz" not in result or not 1e9 < result["f_hz"] < 30e9:
+            stop = RING_START_S + (RING_LAST_RISE + 2) / RING_SLOWEST_HZ
+        if "f_hz" not in result or not RING_SLOWEST_HZ < result["f_hz"] < 30e9:
             raise SimulationError(f"{name}: no valid frequency ({result.get('f_hz')})")
         self.levels[(range_code, band_code, vctrl)] = bias_levels(result, name)
         return result["f_hz"]

@@ -752,3 +752,32 @@ def test_block_runs_keep_the_bias_levels_of_each_ring_run(tmp_path, monkeypatch)
     assert runs.bias_levels(1, 24, 0.374) == {"nbias": 0.3240, "delayed": 0.7}
     assert runs.bias_levels(1, 24, 0.35) == {"nbias": 0.3250, "delayed": 0.7}
     assert runs.bias_levels(1, 24, 0.3740000001)["nbias"] == 0.3240
+
+
+def slow_ring(f_hz, stops):
+    """A ring run that makes its cycles only when the deck runs past the sixteenth rise at f_hz."""
+    def fake_run(text, workdir, name):
+        stop = float(text.split(".tran 1p ")[1].split()[0])
+        stops.append(stop)
+        result = {"sim_end": stop, "bias_nbias": 0.32, "bias_delayed": 0.7, "_cpu_s": 1.0}
+        if stop > loop.RING_START_S + (loop.RING_LAST_RISE + 1) / f_hz:
+            result["f_hz"] = f_hz
+        return result, ""
+    return fake_run
+
+
+def test_a_ring_slower_than_2_ghz_is_rerun_long_enough(tmp_path, monkeypatch):
+    stops = []
+    monkeypatch.setattr(loop, "run_deck", slow_ring(1.2e9, stops))
+    runs = loop.BlockRuns(deck_corner(tmp_path), 8, workers=1)
+    assert runs.vco_frequency(0, 63, 0.3675) == 1.2e9
+    assert stops == [loop.RING_STOP_S, pytest.approx(loop.RING_START_S + 18e-9)]
+
+
+def test_a_ring_below_the_slowest_accepted_fails(tmp_path, monkeypatch):
+    stops = []
+    monkeypatch.setattr(loop, "run_deck", slow_ring(0.9e9, stops))
+    runs = loop.BlockRuns(deck_corner(tmp_path), 8, workers=1)
+    with pytest.raises(loop.SimulationError, match="no valid frequency"):
+        runs.vco_frequency(0, 63, 0.3675)
+    assert len(stops) == 2
