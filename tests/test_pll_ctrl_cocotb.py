@@ -91,6 +91,13 @@ def test_generated_table_spans_the_plan():
     assert tuning(1, 32, 0.5) > tuning(1, 32, 0.2)
 
 
+def test_plant_filter_is_the_design_filter():
+    from test_filter_margin import filter_values
+
+    r, c1, c2 = filter_values((ROOT / "spice" / "lpf.sp").read_text())
+    assert (plant.R, plant.C1, plant.C2) == pytest.approx((r, c1, c2), rel=1e-9)
+
+
 def record_of(tuning, half_n, counts=None):
     """A record of the search that calibrate() takes, as the RTL would give it."""
     measurements = []

@@ -148,7 +148,8 @@ def main():
     arguments.output.write_text("\n".join(lines) + "\n")
     print(f"wrote {len(results)} points to {arguments.output}")
 
-    # reported, not fatal: the ring's band capacitor repair is meant to remove these
+    # Reported, not fatal. They come at the operating point from internal nodes of the ring's band and
+    # load capacitors, and gmin stepping clears them before the transient.
     singular = [f"range {point[0]} band {point[1]} vctrl {point[2]:.2f}" for point, _, count in results if count]
     if singular:
         print(f"warning: ngspice reported a singular matrix in {len(singular)} of {len(results)} runs: "

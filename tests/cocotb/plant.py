@@ -22,9 +22,9 @@ REFERENCE_HZ = 250e6
 REF_PERIOD_PS = 4000
 VMID = 0.35
 
-# filter of the plan, hold switch included
-R = 11e3
-C1 = 9e-12
+# loop filter of spice/lpf.sp at tt, and the hold switch
+R = 11.5e3
+C1 = 11e-12
 C2 = 0.5625e-12
 R_HOLD = 400.0
 
