@@ -73,7 +73,15 @@ wire-margins: setup cosim
 wire-margins-report:
 	$(PYTHON) scripts/wire_margins.py report
 
-# model, standby and loop benches at the crossings, outside CI, the loop from the preset, then doc/crossings.rst
+# the same report with the runs at 1 taken from a whole sign-off run, so only the doubled loads are simulated
+# (make wire-margins-from-signoff COMMIT=abc1234, after signoff run signoff/pll.toml at that commit)
+.PHONY: wire-margins-from-signoff
+wire-margins-from-signoff: setup cosim
+	$(PYTHON) scripts/wire_margins.py adopt --signoff build/signoff/pll --commit $(COMMIT)
+	OSC_FULL=1 SIGNOFF=$(SIGNOFF) $(PROGRESS) $(PYTHON) scripts/wire_margins.py sims --wire 2
+	$(PYTHON) scripts/wire_margins.py report
+
+# every block bench at the crossings and the loop, from the preset, at the passive two, outside CI, then doc/crossings.rst
 .PHONY: crossings crossings-report
 crossings: setup cosim
 	LOOP_START=preset SIGNOFF=$(SIGNOFF) $(PROGRESS) $(PYTHON) scripts/crossings.py sims

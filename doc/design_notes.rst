@@ -373,6 +373,63 @@ Top current of the pump (open)
    switches and code switches reach 92.1 µA, but move code 8 by about 2 % at every corner and double the
    detector's dn load, so they were not made.
 
+   The cp top testbench holds code 15 at range 11 and samples the sink late in a lone 500 ps dn pulse.
+   Before the third attempt it gave, at tt (schematic, commit 95d512d), a range-11 reference of 1.66
+   times range 01 and a unit copy into the sink diode of 1.62 times, because the reference legs and the
+   feed mirror lose drain voltage as the reference diode takes more current. At vdd/2 the 4-fin dn switch
+   dropped 0.19 V and the group-3 switch 0.06 V, so nsum sat at 0.162 V and sk3 at 0.098 V, and the upper
+   devices of the unit stacks ran in triode. At vctrl = 0.2 V and vdd - 0.2 V nsum sat at 0.103 and
+   0.187 V.
+
+   In the third attempt a second dn pair of 4 fins, from vctrl and from dump, lands straight on sk3. Local
+   AND gates turn it on only with range1 and icp3 high, so code 8 at range 01 keeps exactly its old
+   switches, and dn and dnb each drive 6 gate fins instead of 4. We first put the pair and a second
+   group-3 switch on nsum, but that raised the aligned offset at code 8 by 0.11 ps at tt, because nsum sits
+   about 28 mV lower during a dn pulse than between pulses and every fin on it moves charge. A trim leg of
+   3 and 3 fins hangs off the range-0 leg through a range1 switch and adds current at range 11 only. The
+   units at code 15 still run about 8 % under the sink diode with sk3 at 0.22 V, so the trim sets the
+   unit copy at 1.87 times range 01 rather than 1.70. Every other code at range 11 gets the same factor,
+   and code 8 at range 11 rises from 1.53 to 1.88 times code 8 at range 01.
+
+   Code 15 at range 11 now gives 103.3 µA at tt with vctrl at vdd/2, so the attempt reaches 102 µA at tt,
+   though only 91.6 µA at ss. Code 8 at range 01 stays within 0.05 % of its old current at tt, ss and ff.
+   The other figures are not all kept. The new devices on sk3 raise the aligned offset at code 8 by 0.04
+   to 0.06 ps at vdd/2 and by up to 0.15 ps at vctrl = 0.2 V, and the up/down mismatch by up to 0.04
+   points. The new dn device on vctrl about doubles the standby leakage at vctrl = 0.2 V (76 to 143 pA at
+   ff) and adds 1 to 14 pA at the other points, so the largest moves from -0.298 to -0.312 nA at ff. The
+   up current at vdd - 0.2 V stays at 86 µA at tt because the source array runs out of headroom there,
+   and the mismatch at that point grows from -8.4 to -20.9 %. The change is not in the design. It was
+   made on a branch (commit ed8bcf7, merged without its changes), because it reaches 102 µA at tt only,
+   costs offset and leakage at code 8, turns on at range 10 too (not measured), and would have moved the
+   circuits of this round's sign-off, wire-load and crossing runs.
+
+   The table gives the cp testbench (commit 13c2661 before, ed8bcf7 after) and the cp top testbench
+   (commit 95d512d before, ed8bcf7 after) on the schematic. Code 15 is at range 11, vctrl is at vdd/2
+   unless a point is named, and the standby leakage is taken at 125 °C with code 8 at range 01.
+
+   ==================================  =========  ========  =========  ========  =========  ========
+   Figure                              tt before  tt after  ss before  ss after  ff before  ff after
+   ==================================  =========  ========  =========  ========  =========  ========
+   Unit copy, range 11 over 01         1.62       1.87      1.60       1.81      1.62       1.87
+   nsum in the dn pulse (V)            0.162      0.225     0.135      0.191     0.191      0.254
+   sk3 in the dn pulse (V)             0.098      0.218     0.074      0.183     0.123      0.248
+   Code 15, dn at 0.2 V (µA)           58.2       86.5      51.7       78.7      62.2       91.3
+   Code 15, dn (µA)                    77.9       103.3     65.5       91.6      88.1       113.4
+   Code 15, dn at vdd - 0.2 V (µA)     83.0       106.1     69.2       93.8      94.9       117.5
+   Code 15, up (µA)                    86.3       108.1     68.3       89.0      103.4      127.1
+   Code 15, up at vdd - 0.2 V (µA)     76.4       86.0      65.0       75.5      87.9       96.9
+   Code 8, range 11, dn (µA)           47.1       57.7      41.9       52.5      51.7       62.8
+   Code 8, range 01, dn (µA)           30.770     30.768    28.720     28.718    33.515     33.523
+   Code 8, range 01, up (µA)           32.854     32.855    29.827     29.827    36.921     36.935
+   Code 8, mismatch (%)                6.551      6.560     3.779      3.786     9.670      9.685
+   Code 8, offset at 0.2 V (ps)        8.39       8.50      4.97       5.05      17.46      17.61
+   Code 8, offset (ps)                 7.675      7.719     3.315      3.367     13.430     13.489
+   Code 8, offset at vdd - 0.2 V (ps)  6.06       6.04      2.79       2.81      15.81      15.79
+   Standby at 0.2 V (pA)               48.7       93.7      26.3       53.5      75.9       143.2
+   Standby at vdd/2 (pA)               -32.1      -33.9     -29.6      -30.8     -35.5      -38.4
+   Standby at vdd - 0.2 V (pA)         -229.4     -237.4    -176.4     -181.3    -298.1     -312.0
+   ==================================  =========  ========  =========  ========  =========  ========
+
 Dividers and buffer
 -------------------
 
@@ -1242,3 +1299,177 @@ Model comparison at ss with the present filter
    and ff, with 14.3 and 26.7 ps of overshoot, they agree within 5.64 and 4.03 %. The comparison was not
    changed for this, because its rows are the specification's, and the figure is recorded here as a
    margin that a small change of the loop can use up.
+
+Standby cut, fifth attempt
+--------------------------
+
+This attempt is not in the design. It was made on the circuits of commit 4114a4d, before the buffer
+chain was sized for the duty cycle, and its circuits, the counting script's changes and doc/wake_counts.rst
+of its runs are in the history at commit 506e6b3, merged without their changes.
+
+Where the decks stall after the wake
+   The loop deck was counted again at the ten conditions of "Wake counts", with the circuit of commit
+   4114a4d at 4 ps and the default chgtol. The presets are those of that count (range, band and vctrl to
+   0.1 mV), with the bias levels from one ring run at each. Four of ten stalled, and we repeated each of
+   them with every node saved. The stalls are of two kinds.
+
+   The first is the wake edge. At ss -40 °C, the loop bench's own corner, the run stopped at 24.034 ns,
+   inside the 10 ps ramp on which the logic raises osc_en, cp_en and buf_en together, about 15 ps after the
+   reference's rising edge. ngspice had cut the step to 0.4 ps at the start of the ramp and grown it back
+   to 3.2 ps. osc_en drove the gate of stage 1's 160-fin enable device directly, and its edge lifted en_mid
+   from 0.68 to 0.79 V, 125 mV above vdd, while bot1 rose by sharing charge with ring1. The output buffer's
+   footer node and the pump's enable nodes moved in the same steps. A copy of the cells with the cut's
+   devices tied to their running levels ran the same deck past the edge.
+
+   The second is the ring's output chain. At tt -40 °C (25.008 ns), ff -40 °C (25.553 ns) and ff with R and
+   C at 1.2 at -40 °C (25.750 ns) the runs stopped 1.0 to 1.7 ns after osc_en, with the ring running. Each
+   stopped in the step after osc, tapb and oscb had moved by 0.3 to 0.45 V within one step, as oscb began
+   to rise. oscb drives the output buffer's 20 fF coupling capacitor, whose far side (xin) is a small gate
+   node, so xin follows oscb step for step. Before the ring starts oscb sits low, so the first rises lift
+   xin to 1.07 to 1.17 V, up to 0.43 V above vdd, and the coupling takes about 2 ns to settle. This is the
+   stall of attempt 4 under "Step control off under the default chgtol". It does not come from the cut,
+   because the copy without the cut stalled the same way at tt -40 °C (25.564 ns).
+
+Ring released after the bias
+   en now drives only the ring's enable inverter. The stage parks and stage 1's enable devices (Nen_p and
+   Nen_n) follow bias_on through two more inverters of one fin each (run_b and run), so the ring stays
+   parked while vp and vn come to their running levels, and its release is a soft edge on a gate that no
+   source drives. In the ff -40 °C loop deck vp was near its running level 200 ps after osc_en, run crossed
+   mid-rail at 310 ps, and ring1 then fell at full current. en_mid and bot1 no longer moved at the edge of
+   osc_en. The ring starts about as late as before, since it waited for vn then as well (ring1 first fell
+   about 300 ps after osc_en in the tt -40 °C run of commit 4114a4d).
+
+   The ss -40 °C loop deck now runs. The three loop decks that stalled (tt, ff and ff with R and C at 1.2,
+   all at -40 °C) did so 1.0 to 1.5 ns after osc_en, and the two that we repeated with every node saved
+   stopped in the output chain as above. The standby bench at tt, however, stopped at 24.030 ns on the edge
+   of osc_en (signoff sim, commit 1fe9967, which holds this circuit). There the largest steps were the
+   output buffer's footer node (0.30 V in one step as buf_en rose) and the pump's enable nodes, while the
+   ring's en_b moved by 47 mV.
+
+Two-fin outb driver
+   To soften the edge that xin follows, the ring's last output inverter (outb) went from eight fins to two,
+   on top of the release. Two of ten loop decks stalled: ff -40 °C at 24.436 ns, on the ring's first edge,
+   and ff with R and C at 1.2 at -40 °C at 25.043 ns. tapb then fell by 0.44 to 0.59 V in one step, because
+   it drives four fins of gate instead of sixteen, and oscb still moved 0.28 V in one step with xin again
+   up to 1.17 V. The stall only moved along the chain, and the driver is back at eight fins (commit
+   1fe9967).
+
+Enable buffers for the pump and the output buffer
+   cp_en and buf_en now reach the pump and the output buffer through local inverter pairs in the core, on
+   top of the release: one fin then four for the pump, whose enable drives 43 fins of gate, and one fin
+   then one for the buffer's footer. Their edges are then gate-driven and come a few tens of ps after
+   osc_en's, as an enable from the logic would reach a block on the chip. This circuit was counted in every
+   deck. No run stopped at the edge of osc_en, and each of the six wake decks that got as far as the wake
+   from standby ran through it. The 15 stalls are all of the output chain's kind, 1.0 to 3.4 ns after
+   osc_en, at four conditions only (tt, ff and ff with R and C at 1.2 at -40 °C, and ff with R and C at 1.2
+   at 125 °C). The wake decks that stalled did so at their first start, at the same time points as the
+   standby decks. The four repeated with every node saved (the loop deck at tt -40 °C and ff with R and C
+   at 1.2 at 125 °C, the start deck at ff -40 °C and the standby deck at tt -40 °C) all stopped in the step
+   in which tapb fell and oscb began to rise (by 0.11 to 0.45 V in that step), with xin following.
+
+Counts
+   The table gives the counts at 4 ps with the default chgtol (`make wake-counts`, "Wake counts",
+   schematic). CPU a run is over every run, and a stalled run ends early. "Wake counts" now holds the runs
+   of this attempt, and those before it are in the table under "Step control of the decks that wake the
+   ring".
+
+   ==================================================  =======  ====  ===  =======  =============  =======
+   Circuit                                             Deck     Runs  Ran  Stalled  CPU a run (s)  Commit
+   ==================================================  =======  ====  ===  =======  =============  =======
+   weak wake edge                                      loop     10    6    4        52             4114a4d
+   release after the bias                              loop     10    7    3        45             73b481a
+   release after the bias, two-fin outb driver         loop     10    8    2        51             e0323b8
+   release after the bias, buffered cp_en and buf_en   start    10    7    3        50             b3a9285
+   release after the bias, buffered cp_en and buf_en   loop     10    6    4        48             b3a9285
+   release after the bias, buffered cp_en and buf_en   standby  10    6    4        56             b3a9285
+   release after the bias, buffered cp_en and buf_en   wake     10    6    4        111            b3a9285
+   ==================================================  =======  ====  ===  =======  =============  =======
+
+   The loop decks that ran took 52 to 62 s each on average for a circuit, against 140 s with chgtol=1e-16
+   in "Step control of the decks that wake the ring". Counted runs are single draws, and a change of the
+   circuit moves every stall of the output chain's kind, so 2, 3 and 4 of ten are one count and not a
+   trend. What the counts do show is the kind of stall. Once the wake edge was off the logic's ramp, no run
+   stopped at the wake.
+
+Ring wake testbench with the release
+   The ring wake testbench at tt, band 33 and 2 ps (commit 1fe9967, whose ring is that of 73b481a and of
+   b3a9285, schematic) gives, for ranges 00 to 11, against the ring of commit 4114a4d run the same way:
+
+   ==========================  ==============================  ==============================
+   Figure                      Release after the bias          Weak wake edge
+   ==========================  ==============================  ==============================
+   Turn-on (ps)                233, 245, 264, 274              235, 246, 264, 274
+   nbias kick (µV)             -0.1, 0.6, -0.2, -11.0          -0.1, 0.6, -0.2, -10.9
+   Start against running (%)   -0.002, -0.010, -0.025, -0.034  -0.003, -0.013, -0.035, -0.050
+   Running ring (GHz)          3.08214, 4.24810, 5.52121,      3.08049, 4.24955, 5.52159,
+                               6.31273                         6.30985
+   ==========================  ==============================  ==============================
+
+   The kick is unchanged, and the first cycles come closer to the running ring, because the ring now starts
+   on a settled bias. The running ring moves by +0.054, -0.034, -0.007 and +0.046 %. We did not trace this.
+   A likely cause is run, which a one-fin inverter now holds and which ripples by about 60 mV while the
+   ring runs (loop deck, ff -40 °C). The shift is about a millivolt of vctrl and far below a band step, and
+   the band search sees it, since the block runs use the same ring. The largest supply current in the 3 ns
+   after en is at most 0.15 % above the running ring's own peak. At ss -40 °C and ff 125 °C, with each
+   corner's R and C, the same testbench (commit b3a9285) gives turn-on times of 302 to 350 ps and 174 to
+   204 ps, within 2 ps of the table under "Cut switches on a weak stage", and the same kicks to 0.1 µV
+   (-18.2 to -46.5 µV and 34.2 to 61.4 µV). The start against running is -0.002 to -0.027 % at ss and
+   -0.003 to -0.033 % at ff, and the supply peak at most 0.39 % above the running ring's.
+
+Standby power with the release and the enable buffers
+   The standby bench at tt gives 21.5053 µW (budget 50 µW, signoff sim, commit b3a9285, schematic). The
+   windows after the entry into standby fall from 60.1 µW in the first (47.4 µW with the weak stage alone)
+   to 21.2 µW in the eighth, and the awake core draws 2045.4 µW at 5.0087 GHz. The runs took 470 s of CPU
+   (block runs 127 s, droop 23 s, standby deck 320 s). ss and ff were not run.
+
+What is left
+   The candidate is the release after the bias with the buffered enables (commit b3a9285). No run with it
+   stopped at the wake edge, in any deck or at any condition counted, and that includes the ss -40 °C loop
+   deck, which stopped there before this attempt and again in its first count. The stalls that remain are
+   in the ring's output chain and the output buffer's coupled input at 4 ps, and a change of the wake does
+   not reach them. We tried one more thing in a copy of the output buffer only, a one-fin device that parks
+   xin at vss while en is low. The loop decks at tt -40 °C and ff with R and C at 1.2 at 125 °C then ran,
+   and those at ff -40 °C (24.643 ns) and ff with R and C at 1.2 at -40 °C (24.442 ns) stalled earlier, on
+   early falling edges of osc. Parking xin moves the stall and does not remove it. In attempt 4 the stall
+   went away with the coupling capacitor replaced by 10 ohm, so the fix belongs with the output buffer.
+   Until then, these decks have run at the four conditions above only with chgtol=1e-16 (with the weak wake
+   edge, under "Step control of the decks that wake the ring").
+
+Crossings and doubled wires
+---------------------------
+
+The block benches were run once at the five crossings of the specification's ranges that the sign-off
+corners leave out, and every bench at every corner with its wire loads doubled (doc/crossings.rst and
+doc/wire_margins.rst). These are the failures those runs found.
+
+Slow band at ff with R and C at +20 %
+   At ff, 0.735 V and 125 °C with R and C at +20 % the osc bench failed on one of its 24 ring runs, range
+   00 and band 63 at vmid, whose sixteenth rise never came (signoff sim, commit e5506fe). The resistors
+   at +20 % cut the bias's currents, and the ring runs at 1.50 GHz there. A band that misses its cycles is
+   rerun once, but the rerun was sized for 2 GHz, although the block runs accept any ring above 1 GHz. The
+   rerun is now long enough for 1 GHz (19 ns), and the bench gives 1.50 GHz, 10.14 GHz and 167.3 % for the
+   range ends and the least overlap there (signoff sim, commit d2192da, schematic). Only a rerun takes the
+   longer stop, so the runs at the sign-off corners are unchanged.
+
+Ring range at ss with R and C at -20 %
+   At ss, 0.665 V and -40 °C with R and C at -20 % the osc bench misses two rows (signoff sim, commit
+   e5506fe, schematic). The low end, range 00 and band 63 at vmid, runs at 3.0161 GHz against at most
+   3.0, and bands 1 and 2 of range 11 leave a gap of 12.8 % of their step (at least 20 % overlap wanted).
+   The bias's currents follow the resistors, so at this crossing the ring runs about 45 % faster than at
+   the ss corner at -40 °C with R and C at +20 %, where the low end is about 2.07 GHz.
+   Range 11 then spans 12.7 to 14.4 GHz over bands 0 to 4. There the stages are hardly starved, the tuning
+   moves f by only 2.4 % over the window while a band step is 2.7 %, and band 2 ends at 13.69 GHz where
+   band 1 starts at 13.74 GHz. Range 10 keeps 25.6 % and ranges 00 and 01 keep 100 % or more. Mending
+   either needs a circuit change, such as a band set with more capacitance at the top codes or a range 00
+   current further below range 01, with every bench run again. That was not done in this round, and the
+   case stands in signoff/pending as osc_passives_low_crossing.
+
+Loop at ss with the wires doubled
+   The loop bench at ss with wire_scale 2 stopped in its start deck, where the transient's initial
+   timepoint failed at node ref_a after the operating point (signoff sim, commit e5506fe, 698 s of CPU).
+   From the preset (LOOP_START=preset) it stopped as well, in the start placement: a 100 ps start needs a
+   wait of 17.6 ps from the release to the taken ring edge, against 30.0 to 230.3 ps that the placement
+   allows, so the fixed part of the start error is 82.4 ps and the shortest wait gives 112.4 ps (761 s of
+   CPU). Why that part grows with the loads doubled was not traced. So the closed loop on
+   transistors has no figures at ss with doubled wires. The operating-point failure is one more case of
+   loop_operating_point on the pending list.

@@ -365,9 +365,10 @@ supply at 0.665 V. Eight repairs came out of it.
        sign-off runs.
      - medium
      - One clean-clone sign-off run of the final circuits feeds every table and report.
-     - The README's results, the datasheet's table and its lock and phase-noise plots come from the
-       clean-clone run of commit b31bb9e. The wire-margin and crossing reports are not from it (open:
-       pending as wire_margin_report and crossing_runs)
+     - The README's results and the datasheet's table come from the sign-off release run of commit
+       815062e, which gave every figure of the clean-clone run of commit b31bb9e (the source of the lock and
+       phase-noise plots). The wire-margin report takes its runs at 1 from that release run and its runs at
+       2 from the same circuits, and the crossing report's runs are of the same circuits (covered)
    * - S8
      - Merge commits named folders of the build machine.
      - low

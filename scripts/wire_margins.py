@@ -6,6 +6,7 @@ import json
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 import time
@@ -15,6 +16,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SCALES = ("1", "2")
+SIGNOFF_SOURCE = "signoff run"
 VALUE_HEADER = ["row", "where", "value", "unit", "netlist"]
 
 # Figures of the benches that explain how the rows move, beside the rows themselves
@@ -28,6 +30,22 @@ EXPLAINING = {
 
 # Rows that pass at wire_scale 1 and fail at 2, keyed by (row, corner), with the decision taken on each.
 DECISIONS = {}
+
+# Loop runs started from the preset (LOOP_START=preset) instead of an operating point, keyed by
+# (bench, corner, wire_scale), with the reason
+PRESET_STARTS = {}
+
+# What else was tried where a run stopped, keyed by (bench, corner, wire_scale)
+STOPPED_NOTES = {
+    ("loop", "ss", "2"): "The same bench from the preset (``LOOP_START=preset``, signoff sim of the same commit) "
+                         "stopped in its start placement: a start error of 100.0 ps needs a wait of 17.6 ps from "
+                         "the release to the taken ring edge, outside 30.0 to 230.3 ps, so the loop was not judged "
+                         "with the loads doubled at ss.",
+}
+
+
+# settings that benches read from the environment, kept in each run's record
+BENCH_ENVIRONMENT = ("LOOP_START", "OSC_FULL", "OSC_WORKERS")
 
 
 class RunError(Exception):
@@ -85,9 +103,23 @@ class Run:
     def exists(self):
         return self.record is not None
 
+    @property
+    def adopted(self):
+        return self.exists and self.record.get("source") == SIGNOFF_SOURCE
+
+    @property
+    def from_preset(self):
+        if not self.exists:
+            return False
+        record = self.record
+        scale = record.get("settings", {}).get("wire_scale", SCALES[0])
+        asked = record.get("environment", {}).get("LOOP_START") == "preset"
+        return asked or (record["bench"], record["corner"], scale) in PRESET_STARTS
+
     def label(self):
         record = self.record
-        return f"{record['bench']} {record['corner']} {record['commit']}"
+        made_by = " (sign-off run)" if self.adopted else " (preset start)" if self.from_preset else ""
+        return f"{record['bench']} {record['corner']} {record['commit']}{made_by}"
 
 
 # configuration
@@ -157,12 +189,63 @@ def run_sim(config, bench, corner, settings, out):
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     record = {"bench": bench, "corner": corner, "settings": {name: str(value) for name, value in settings.items()},
               "commit": commit, "exit": result.returncode, "cpu_s": round(cpu, 1),
-              "wall_s": round(time.time() - started, 1), "command": " ".join(command[1:])}
+              "wall_s": round(time.time() - started, 1), "command": " ".join(command[1:]),
+              "environment": {name: os.environ[name] for name in BENCH_ENVIRONMENT if name in os.environ}}
     out = ROOT / out
     out.mkdir(parents=True, exist_ok=True)
     (out / "run.json").write_text(json.dumps(record, indent=1) + "\n")
     (out / "sim.log").write_text(result.stdout + result.stderr)
     return result.returncode
+
+
+def adopt(config, runs, signoff_folder, commit):
+    """Split a whole sign-off run into wire_scale 1 runs, one for each bench and corner.
+
+    The sign-off run already judged every row at the schematic's own wire loads, so its values stand for the
+    runs at 1 and only the runs at 2 need their own sims. Its CPU time is the whole run's, not a bench's."""
+    signoff_folder = Path(signoff_folder)
+    values_path = signoff_folder / "spec" / "values.csv"
+    if not values_path.exists():
+        raise RunError(f"{values_path}: missing")
+    specs, benches, corners = load_config(config)
+    bench_of = {row.name: row.bench for row in rows_of(specs)}
+    with open(values_path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUE_HEADER:
+        raise RunError(f"{values_path}: header is not {','.join(VALUE_HEADER)}")
+    body = [line for line in lines[1:] if line]
+    for number, line in enumerate(body, start=2):
+        if len(line) != len(VALUE_HEADER) or line[0] not in bench_of or not line[1].split():
+            raise RunError(f"{values_path}:{number}: not a row of {config}: {','.join(line)}")
+
+    written = []
+    for bench in simulated_benches(benches):
+        for corner in corners:
+            folder = ROOT / run_folder(runs, bench, corner, SCALES[0])
+            if folder.exists():
+                raise RunError(f"{folder}: already holds a run")
+            # a row judged at its own wire load has no figure at 1 in the sign-off run
+            own = [line for line in body if bench_of[line[0]] == bench and line[1].split()[0] == corner
+                   and not any(word.startswith("wire_scale=") for word in line[1].split()[1:])]
+            (folder / "spec").mkdir(parents=True)
+            with open(folder / "spec" / "values.csv", "w", newline="") as handle:
+                csv.writer(handle, lineterminator="\n").writerows([VALUE_HEADER] + own)
+
+            # the bench's own logs, for the figures that explain the rows
+            logs = signoff_folder / "spec" / bench
+            places = sorted(path for path in logs.glob("*") if path.name == corner or path.name.startswith(corner + "_"))
+            for place in places:
+                if (place / "command.log").exists():
+                    (folder / "spec" / bench / place.name).mkdir(parents=True)
+                    shutil.copy(place / "command.log", folder / "spec" / bench / place.name / "command.log")
+
+            record = {"bench": bench, "corner": corner, "settings": {"wire_scale": SCALES[0]}, "commit": commit,
+                      "exit": 0 if own else 1, "cpu_s": None, "source": SIGNOFF_SOURCE,
+                      "command": f"run {config}, from {values_path.name} of the whole run"}
+            (folder / "run.json").write_text(json.dumps(record, indent=1) + "\n")
+            (folder / "sim.log").write_text("" if own else "the sign-off run left no values for this bench and corner\n")
+            written.append(folder)
+    return written
 
 
 def where_key(where, dropped):
@@ -233,6 +316,8 @@ def read_run(folder):
         record = json.loads((folder / "run.json").read_text())
         for key in ("bench", "corner", "commit", "exit", "cpu_s"):
             record[key]
+        if record["cpu_s"] is None and record.get("source") != SIGNOFF_SOURCE:
+            raise KeyError("cpu_s is empty")
     except (ValueError, KeyError) as error:
         raise RunError(f"{folder / 'run.json'}: unreadable ({error})") from None
     log = (folder / "sim.log").read_text() if (folder / "sim.log").exists() else ""
@@ -240,6 +325,8 @@ def read_run(folder):
     dropped = tuple(record.get("settings", {}))
     values = read_values(values_path, dropped) if values_path.exists() else {}
     failure = failure_text(log)
+    if not failure and record.get("source") == SIGNOFF_SOURCE and not values:
+        failure = log.strip().rstrip(".") + "." if log.strip() else "the sign-off run left no values."
     if not values_path.exists() and not failure:
         failure = f"the sim left no values (exit {record['exit']})"
     return Run(folder, record, values, failure)
@@ -295,6 +382,9 @@ def row_entries(row, corner, run_by_scale):
                 entry["figures"][scale] = "not run"
                 continue
             found = run.values.get((row.name, place))
+            if found is None and run.adopted and row.corners and corner not in row.corners:
+                entry["figures"][scale] = "not judged"
+                continue
             if found is None:
                 entry["figures"][scale] = "missing"
                 continue
@@ -324,6 +414,11 @@ def collect(config, runs, corners=None):
     eventless = [bench["name"] for bench in benches if "no_corners" in bench]
     return {"rows": rows, "table": table, "runs": loaded, "corners": corners, "simulated": simulated,
             "unbuilt": unbuilt, "eventless": eventless}
+
+
+def where_text(entry):
+    """The corner of an entry with the row's own settings, as the tables give it."""
+    return entry["corner"] + (f" {entry['place']}" if entry["place"] else "")
 
 
 def cell(entry, scale):
@@ -374,6 +469,18 @@ def wire_loads(part):
     return " and ".join(f"{count} of {value.rstrip('f')} fF" for value, count in sorted(counts.items()))
 
 
+def source_sentence(found):
+    """Where the figures at each wire load come from."""
+    adopted = any(run_by_scale[SCALES[0]].adopted for run_by_scale in found["runs"].values())
+    if not adopted:
+        return ("Every figure below comes from the schematic, from a ``signoff sim`` run of its bench at the "
+                "corner with ``--at wire_scale=1`` or ``2``, and names that run by bench, corner and commit.")
+    return ("Every figure below comes from the schematic. The figures at 1 come from a whole ``signoff run`` "
+            "of the configuration, whose values are split by bench and corner (``wire_margins.py adopt``, their "
+            "runs marked as the sign-off run), and those at 2 from a ``signoff sim`` run of each bench at the corner with "
+            "``--at wire_scale=2``. Each figure names its run by bench, corner and commit.")
+
+
 def render(found, generator="scripts/wire_margins.py"):
     text = [f".. Generated by {generator}. Edit the script, not this file.", "",
             "Wire loads doubled", "==================", ""]
@@ -383,15 +490,15 @@ def render(found, generator="scripts/wire_margins.py"):
         "``spice/pll.sp``, and the benches put 1 fF on the nets that their own decks build. Each of them is "
         "written as a multiple of ``wire_scale``. At 1 the loads are the "
         "schematic estimate, and at 2 every one is doubled, which stands in for the layout until there is "
-        "one. Every figure below comes from the schematic, from a ``signoff sim`` run of its bench at the "
-        "corner with ``--at wire_scale=1`` or ``2``, and names that run by bench, corner and commit. The "
+        "one. " + source_sentence(found) + " The "
         "commit is the last one that changed the circuits, the benches, the model, the logic or the "
         "sign-off configuration.",
         "",
         "The margin is the distance to the limit, positive when the row is met, in the row's unit. A row "
         "with a lower and an upper limit takes the nearer one. The change is the margin at 2 less the margin "
         "at 1, so a negative change is margin lost to the wire load. A figure marked missing comes from a "
-        "run that exists but gave no value for the row, and \"not run\" means that the run is absent.",
+        "run that exists but gave no value for the row, \"not judged\" marks a corner at which the sign-off "
+        "run does not judge the row, and \"not run\" means that the run is absent.",
         "",
     ]
 
@@ -420,11 +527,25 @@ def render(found, generator="scripts/wire_margins.py"):
                  ", ".join(f"``{name}``" for name in outside) +
                  "). Their figures at the other corners are given for comparison and gate nothing.", ""]
 
+    preset = sorted((bench, corner, scale) for (bench, corner), run_by_scale in found["runs"].items()
+                    for scale, run in run_by_scale.items() if run.from_preset)
+    for bench, corner, scale in preset:
+        text += [f"The {bench} bench at {corner} with wire_scale {scale} started from the preset (``LOOP_START=preset``: "
+                 "the supply ramped from 0 V with uic and the filter and nbias at the preset) because "
+                 f"{PRESET_STARTS.get((bench, corner, scale), 'the run was asked to (LOOP_START=preset)')}. Its model comparison rows are not sign-off figures "
+                 "(design notes, \"Model not compared at tt\").", ""]
+
+    own_load = sorted({entry["row"].name for entry in found["table"] if "wire_scale" in (entry["row"].at or {})
+                       and found["runs"][(entry["row"].bench, entry["corner"])][SCALES[0]].adopted})
+    if own_load:
+        text += ["Rows that set their own wire load (" + ", ".join(f"``{name}``" for name in own_load) + ") are "
+                 "judged by the sign-off run at that load only, so they have no figure at 1 here.", ""]
+
     missed = [entry for entry in found["table"] if entry["margins"].get(SCALES[0], 0) < 0]
     if missed:
         text += ["These rows miss their limit already with the schematic's own wire loads: " + ", ".join(
-            f"``{entry['row'].name}`` at {entry['corner']} ({number(entry['figures'][SCALES[0]])} "
-            f"{entry['row'].unit})" for entry in missed) + ".", ""]
+            f"``{entry['row'].name}``{' (stretch)' if entry['row'].stretch else ''} at {where_text(entry)} "
+            f"({number(entry['figures'][SCALES[0]])} {entry['row'].unit})" for entry in missed) + ".", ""]
 
     # explaining figures
     moved = []
@@ -453,6 +574,9 @@ def render(found, generator="scripts/wire_margins.py"):
         text += ["Runs that stopped or left rows unmeasured", "-----------------------------------------", ""]
         text += list_table(["Bench", "Corner", "wire_scale", "Commit", "What signoff reported"], stopped,
                            [8, 6, 6, 8, 60]) + [""]
+        for bench, corner, scale, _, _ in stopped:
+            if (bench, corner, scale) in STOPPED_NOTES:
+                text += [f"{bench} at {corner}, wire_scale {scale}: {STOPPED_NOTES[(bench, corner, scale)]}", ""]
 
     # lost margins
     losses = [entry for entry in found["table"] if lost(entry)]
@@ -465,12 +589,13 @@ def render(found, generator="scripts/wire_margins.py"):
               and entry["margins"][SCALES[1]] < 0.75 * entry["margins"][SCALES[0]]]
     if shrunk:
         text += ["These rows keep their limit at 2 but lose more than a quarter of their margin: " + ", ".join(
-            f"``{entry['row'].name}`` at {entry['corner']} (from {signed(entry['margins'][SCALES[0]])} to "
+            f"``{entry['row'].name}``{' (stretch)' if entry['row'].stretch else ''} at {where_text(entry)} "
+            f"(from {signed(entry['margins'][SCALES[0]])} to "
             f"{signed(entry['margins'][SCALES[1]])} {entry['row'].unit})" for entry in shrunk) + ".", ""]
     for entry in losses:
         row = entry["row"]
         decision = DECISIONS.get((row.name, entry["corner"]), "No decision has been recorded for this row.")
-        text += [f"``{row.name}`` at {entry['corner']} goes from {signed(entry['margins']['1'])} to "
+        text += [f"``{row.name}`` at {where_text(entry)} goes from {signed(entry['margins']['1'])} to "
                  f"{signed(entry['margins']['2'])} {row.unit}. {decision}", ""]
 
     # coverage
@@ -487,8 +612,10 @@ def render(found, generator="scripts/wire_margins.py"):
         notes.append("These benches are configured but had no run at either wire load: " + ", ".join(not_run) +
                      ".")
     if found["eventless"]:
-        notes.append("The " + ", ".join(f"``{bench}``" for bench in found["eventless"]) + " bench simulates no "
-                     "corner and no wire, so it is not run here.")
+        names = [f"``{bench}``" for bench in found["eventless"]]
+        listed = names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+        notes.append(f"The {listed} {'bench simulates' if len(names) == 1 else 'benches simulate'} no corner and "
+                     "no wire, so " + ("it is" if len(names) == 1 else "they are") + " not run here.")
     text += [" ".join(notes) if notes else "Every bench in the configuration has runs.", ""]
 
     # cpu
@@ -496,12 +623,13 @@ def render(found, generator="scripts/wire_margins.py"):
     for (bench, corner), run_by_scale in found["runs"].items():
         for scale, run in run_by_scale.items():
             if run.exists:
-                cpu_lines.append([bench, corner, scale, run.record["commit"], f"{run.record['cpu_s']:.0f}",
-                                  "no" if run.failure else "yes"])
+                cpu = "whole run" if run.record["cpu_s"] is None else f"{run.record['cpu_s']:.0f}"
+                cpu_lines.append([bench, corner, scale, run.record["commit"], cpu, "no" if run.failure else "yes"])
     if cpu_lines:
         text += ["CPU time", "--------", "",
                  "CPU time of each run, every ngspice and Python process of the sim included, with one thread to each "
-                 "ngspice process.",
+                 "ngspice process. Runs taken from the whole sign-off run have no CPU figure of their own "
+                 "(\"whole run\").",
                  ""]
         text += list_table(["Bench", "Corner", "wire_scale", "Commit", "CPU (s)", "Completed"], cpu_lines,
                            [10, 8, 8, 10, 8, 12]) + [""]
@@ -510,12 +638,12 @@ def render(found, generator="scripts/wire_margins.py"):
 
 # commands
 
-def sims(config, runs):
+def sims(config, runs, scales=SCALES):
     specs, benches, corners = load_config(config)
     failed = 0
     for bench in simulated_benches(benches):
         for corner in corners:
-            for scale in SCALES:
+            for scale in scales:
                 out = run_folder(runs, bench, corner, scale)
                 failed += run_sim(config, bench, corner, {"wire_scale": scale}, out) != 0
     return failed
@@ -530,7 +658,11 @@ def main(argv=None):
     run.add_argument("--bench", required=True)
     run.add_argument("--corner", required=True)
     run.add_argument("--wire", required=True, choices=SCALES)
-    sub.add_parser("sims")
+    every = sub.add_parser("sims")
+    every.add_argument("--wire", action="append", choices=SCALES, help="only these wire loads (repeat)")
+    taken = sub.add_parser("adopt", help="the runs at wire_scale 1 from a whole sign-off run's folder")
+    taken.add_argument("--signoff", required=True, help="the run's folder, as build/signoff/NAME")
+    taken.add_argument("--commit", required=True, help="the last commit that changed what the run simulated")
     report = sub.add_parser("report")
     report.add_argument("--corners", default="")
     report.add_argument("--output", default="doc/wire_margins.rst")
@@ -539,9 +671,17 @@ def main(argv=None):
     if args.action == "run":
         out = run_folder(args.runs, args.bench, args.corner, args.wire)
         return run_sim(args.config, args.bench, args.corner, {"wire_scale": args.wire}, out)
+    if args.action == "adopt":
+        try:
+            written = adopt(args.config, args.runs, args.signoff, args.commit)
+        except (RunError, OSError, tomllib.TOMLDecodeError) as error:
+            print(f"wire_margins: {error}", file=sys.stderr)
+            return 1
+        print(f"wrote {len(written)} runs at wire_scale 1 from {args.signoff}")
+        return 0
     if args.action == "sims":
         # a failed sim still leaves its record, and the report prints what it left
-        sims(args.config, args.runs)
+        sims(args.config, args.runs, tuple(args.wire or SCALES))
         return 0
     try:
         found = collect(args.config, args.runs, [c for c in args.corners.split(",") if c] or None)

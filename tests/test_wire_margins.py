@@ -64,7 +64,7 @@ def test_place_of_an_at_row_is_kept_apart_from_the_wire_scale(runs):
 def test_lost_margin_is_listed(runs):
     text = wire_margins.render(wire_margins.collect(CASES / "pll.toml", runs))
     lost = text.split("Rows that lose their margin at 2")[1].split("Benches without runs")[0]
-    assert "``relock`` at tt goes from +100 to -20 ns." in lost
+    assert "``relock`` at tt temp=125 goes from +100 to -20 ns." in lost
     shrunk = lost.split("lose more than a quarter of their margin: ")[1].split("\n")[0]
     assert "``phase_margin`` at tt (from +7.5 to +2.25 deg)" in shrunk
     assert "relock" not in shrunk
@@ -150,3 +150,88 @@ def test_unmeasured_rows_are_grouped_by_place_and_reason():
         "phase_margin, jitter at ss res_scale=0.8: pump_noise: ngspice exit 1; timestep too small. "
         "relock at ss res_scale=0.8 temp=125: no line 'relock_ns = number' was printed.")
     assert wire_margins.failure_text("row jitter, met on the schematic: 2.6 ps (at most 5) at tt\n") == ""
+
+
+def signoff_folder(tmp_path, values="signoff_values.csv"):
+    folder = tmp_path / "signoff"
+    (folder / "spec" / "model" / "tt").mkdir(parents=True)
+    (folder / "spec" / "model" / "ss").mkdir(parents=True)
+    shutil.copy(CASES / values, folder / "spec" / "values.csv")
+    (folder / "spec" / "model" / "tt" / "command.log").write_text("vco_mid_ghz = 5.04\n")
+    (folder / "spec" / "model" / "ss" / "command.log").write_text("vco_mid_ghz = 4.98\n")
+    return folder
+
+
+def test_adopted_signoff_run_gives_the_figures_at_1(tmp_path):
+    runs = tmp_path / "runs"
+    wire_margins.adopt(CASES / "pll.toml", runs, signoff_folder(tmp_path), "fed4321")
+    make_run(runs, "tt", "2", "values_wire2.csv", log="sim_wire2.log", commit="def5678")
+    found = wire_margins.collect(CASES / "pll.toml", runs)
+
+    # each corner keeps its own figures, the hot row its place
+    assert entry(found, "phase_margin", "tt")["figures"]["1"] == 62.5
+    assert entry(found, "phase_margin", "ss")["figures"]["1"] == 58.0
+    assert entry(found, "jitter", "ss")["margins"]["1"] == pytest.approx(0.6)
+    assert entry(found, "relock")["place"] == "temp=125"
+    assert entry(found, "relock")["figures"]["1"] == 400
+    assert entry(found, "cold_lock", "ss")["figures"]["1"] == "missing"
+    # a row that the sign-off run judges at tt only
+    assert entry(found, "power", "ss")["figures"]["1"] == "not judged"
+    assert entry(found, "power", "tt")["figures"]["1"] == "missing"
+    # the doubled-wire row's figure is not taken for one at 1
+    assert entry(found, "jitter_wire2x")["figures"]["1"] == "missing"
+
+    run = found["runs"][("model", "ss")]["1"]
+    assert run.adopted and run.record["commit"] == "fed4321"
+    assert wire_margins.bench_figures(run, ["vco_mid_ghz"]) == {"vco_mid_ghz": 4.98}
+
+    text = wire_margins.render(found)
+    assert "     - model tt def5678, model tt fed4321 (sign-off run)\n" in text
+    assert "figures at 1 come from a whole ``signoff run``" in text
+    assert "     - whole run\n" in text
+    assert "own wire load (``jitter_wire2x``)" in text
+
+
+def test_adopt_refuses_an_unknown_row_a_missing_run_and_a_second_adopt(tmp_path):
+    runs = tmp_path / "runs"
+    with pytest.raises(wire_margins.RunError, match="not a row"):
+        wire_margins.adopt(CASES / "pll.toml", runs, signoff_folder(tmp_path, "signoff_values_unknown_row.csv"),
+                           "fed4321")
+    with pytest.raises(wire_margins.RunError, match="missing"):
+        wire_margins.adopt(CASES / "pll.toml", runs, tmp_path / "absent", "fed4321")
+
+    folder = tmp_path / "again"
+    shutil.copytree(signoff_folder(tmp_path / "second"), folder)
+    wire_margins.adopt(CASES / "pll.toml", runs, folder, "fed4321")
+    with pytest.raises(wire_margins.RunError, match="already holds a run"):
+        wire_margins.adopt(CASES / "pll.toml", runs, folder, "fed4321")
+
+
+def test_a_sim_run_without_cpu_fails(tmp_path):
+    folder = make_run(tmp_path, "tt", "1", "values_wire1.csv")
+    record = json.loads((folder / "run.json").read_text())
+    record["cpu_s"] = None
+    (folder / "run.json").write_text(json.dumps(record))
+    with pytest.raises(wire_margins.RunError, match="unreadable"):
+        wire_margins.collect(CASES / "pll.toml", tmp_path)
+
+
+def report_of_both_loads(runs):
+    make_run(runs, "tt", "1", "values_wire1.csv")
+    make_run(runs, "tt", "2", "values_wire2.csv", log="sim_wire2.log", commit="def5678")
+    return wire_margins.render(wire_margins.collect(CASES / "pll.toml", runs))
+
+
+def test_a_loop_run_from_the_preset_is_named_so(tmp_path, monkeypatch):
+    monkeypatch.setattr(wire_margins, "PRESET_STARTS", {("model", "tt", "2"): "no operating point was found"})
+    text = report_of_both_loads(tmp_path)
+    assert "     - model tt abc1234, model tt def5678 (preset start)\n" in text
+    assert "model bench at tt with wire_scale 2 started from the preset" in text
+    assert "because no operating point was found." in text
+
+
+def test_a_note_follows_the_run_that_stopped(tmp_path, monkeypatch):
+    monkeypatch.setattr(wire_margins, "STOPPED_NOTES", {("model", "tt", "2"): "Tried once more, it stopped too."})
+    text = report_of_both_loads(tmp_path)
+    assert "model at tt, wire_scale 2: Tried once more, it stopped too." in text
+    assert text.index("Runs that stopped") < text.index("Tried once more")

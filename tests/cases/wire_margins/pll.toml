@@ -46,6 +46,20 @@ max = 5
 unit = "us"
 
 [[spec]]
+name = "power"
+figure = "model.power_mw"
+max = 12
+unit = "mW"
+corners = ["tt"]
+
+[[spec]]
+name = "jitter_wire2x"
+figure = "model.jitter_ps"
+max = 5
+unit = "ps"
+at = {wire_scale = 2.0}
+
+[[spec]]
 name = "range_high"
 figure = "osc.f_high_ghz"
 min = 6.0
