@@ -374,9 +374,9 @@ Top current of the pump (open)
    detector's dn load, so they were not made.
 
    The cp top testbench holds code 15 at range 11 and samples the sink late in a lone 500 ps dn pulse.
-   Before the third attempt it gave, at tt (schematic, commit 95d512d), a range-11 reference of 1.66
-   times range 01 and a unit copy into the sink diode of 1.62 times, because the reference legs and the
-   feed mirror lose drain voltage as the reference diode takes more current. At vdd/2 the 4-fin dn switch
+   Before the third attempt it gave, at tt (schematic, the pump of commit 815062e), a range-11 reference
+   of 1.66 times range 01 and a unit copy into the sink diode of 1.62 times, because the reference legs
+   and the feed mirror lose drain voltage as the reference diode takes more current. At vdd/2 the 4-fin dn switch
    dropped 0.19 V and the group-3 switch 0.06 V, so nsum sat at 0.162 V and sk3 at 0.098 V, and the upper
    devices of the unit stacks ran in triode. At vctrl = 0.2 V and vdd - 0.2 V nsum sat at 0.103 and
    0.187 V.
@@ -399,12 +399,14 @@ Top current of the pump (open)
    ff) and adds 1 to 14 pA at the other points, so the largest moves from -0.298 to -0.312 nA at ff. The
    up current at vdd - 0.2 V stays at 86 µA at tt because the source array runs out of headroom there,
    and the mismatch at that point grows from -8.4 to -20.9 %. The change is not in the design. It was
-   made on a branch (commit ed8bcf7, merged without its changes), because it reaches 102 µA at tt only,
+   made on a branch, because it reaches 102 µA at tt only,
    costs offset and leakage at code 8, turns on at range 10 too (not measured), and would have moved the
-   circuits of this round's sign-off, wire-load and crossing runs.
+   circuits of this round's sign-off, wire-load and crossing runs. The branch's commits were lost with
+   the session that made them and are not in the history, so the change stands only as described here.
 
-   The table gives the cp testbench (commit 13c2661 before, ed8bcf7 after) and the cp top testbench
-   (commit 95d512d before, ed8bcf7 after) on the schematic. Code 15 is at range 11, vctrl is at vdd/2
+   The table gives the cp testbench and the cp top testbench (bench/cp_top_tb.sp) on the schematic,
+   before with the pump of the main line (unchanged since commit 815062e) and after with the branch's
+   pump. Code 15 is at range 11, vctrl is at vdd/2
    unless a point is named, and the standby leakage is taken at 125 °C with code 8 at range 01.
 
    ==================================  =========  ========  =========  ========  =========  ========
@@ -1303,9 +1305,11 @@ Model comparison at ss with the present filter
 Standby cut, fifth attempt
 --------------------------
 
-This attempt is not in the design. It was made on the circuits of commit 4114a4d, before the buffer
-chain was sized for the duty cycle, and its circuits, the counting script's changes and doc/wake_counts.rst
-of its runs are in the history at commit 506e6b3, merged without their changes.
+This attempt is not in the design. It was made on a branch from the circuits of commit 4114a4d, before
+the buffer chain was sized for the duty cycle. The branch's commits (its circuits, the counting script's
+changes and doc/wake_counts.rst of its runs) were lost with the session that made them and are not in the
+history, so its circuits stand only as described here, and "branch" in the tables below stands for
+that branch.
 
 Where the decks stall after the wake
    The loop deck was counted again at the ten conditions of "Wake counts", with the circuit of commit
@@ -1342,7 +1346,7 @@ Ring released after the bias
    The ss -40 °C loop deck now runs. The three loop decks that stalled (tt, ff and ff with R and C at 1.2,
    all at -40 °C) did so 1.0 to 1.5 ns after osc_en, and the two that we repeated with every node saved
    stopped in the output chain as above. The standby bench at tt, however, stopped at 24.030 ns on the edge
-   of osc_en (signoff sim, commit 1fe9967, which holds this circuit). There the largest steps were the
+   of osc_en (signoff sim, on the branch). There the largest steps were the
    output buffer's footer node (0.30 V in one step as buf_en rose) and the pump's enable nodes, while the
    ring's en_b moved by 47 mV.
 
@@ -1351,8 +1355,7 @@ Two-fin outb driver
    on top of the release. Two of ten loop decks stalled: ff -40 °C at 24.436 ns, on the ring's first edge,
    and ff with R and C at 1.2 at -40 °C at 25.043 ns. tapb then fell by 0.44 to 0.59 V in one step, because
    it drives four fins of gate instead of sixteen, and oscb still moved 0.28 V in one step with xin again
-   up to 1.17 V. The stall only moved along the chain, and the driver is back at eight fins (commit
-   1fe9967).
+   up to 1.17 V. The stall only moved along the chain, and the driver went back to eight fins.
 
 Enable buffers for the pump and the output buffer
    cp_en and buf_en now reach the pump and the output buffer through local inverter pairs in the core, on
@@ -1368,21 +1371,21 @@ Enable buffers for the pump and the output buffer
    in which tapb fell and oscb began to rise (by 0.11 to 0.45 V in that step), with xin following.
 
 Counts
-   The table gives the counts at 4 ps with the default chgtol (`make wake-counts`, "Wake counts",
-   schematic). CPU a run is over every run, and a stalled run ends early. "Wake counts" now holds the runs
-   of this attempt, and those before it are in the table under "Step control of the decks that wake the
-   ring".
+   The table gives the counts at 4 ps with the default chgtol (`make wake-counts` on the branch,
+   schematic). CPU a run is over every run, and a stalled run ends early. The counting script and the
+   report of the fourth attempt's runs are in the history at commit 4114a4d, and the earlier counts are in
+   the table under "Step control of the decks that wake the ring".
 
    ==================================================  =======  ====  ===  =======  =============  =======
    Circuit                                             Deck     Runs  Ran  Stalled  CPU a run (s)  Commit
    ==================================================  =======  ====  ===  =======  =============  =======
    weak wake edge                                      loop     10    6    4        52             4114a4d
-   release after the bias                              loop     10    7    3        45             73b481a
-   release after the bias, two-fin outb driver         loop     10    8    2        51             e0323b8
-   release after the bias, buffered cp_en and buf_en   start    10    7    3        50             b3a9285
-   release after the bias, buffered cp_en and buf_en   loop     10    6    4        48             b3a9285
-   release after the bias, buffered cp_en and buf_en   standby  10    6    4        56             b3a9285
-   release after the bias, buffered cp_en and buf_en   wake     10    6    4        111            b3a9285
+   release after the bias                              loop     10    7    3        45             branch
+   release after the bias, two-fin outb driver         loop     10    8    2        51             branch
+   release after the bias, buffered cp_en and buf_en   start    10    7    3        50             branch
+   release after the bias, buffered cp_en and buf_en   loop     10    6    4        48             branch
+   release after the bias, buffered cp_en and buf_en   standby  10    6    4        56             branch
+   release after the bias, buffered cp_en and buf_en   wake     10    6    4        111            branch
    ==================================================  =======  ====  ===  =======  =============  =======
 
    The loop decks that ran took 52 to 62 s each on average for a circuit, against 140 s with chgtol=1e-16
@@ -1392,8 +1395,8 @@ Counts
    stopped at the wake.
 
 Ring wake testbench with the release
-   The ring wake testbench at tt, band 33 and 2 ps (commit 1fe9967, whose ring is that of 73b481a and of
-   b3a9285, schematic) gives, for ranges 00 to 11, against the ring of commit 4114a4d run the same way:
+   The ring wake testbench at tt, band 33 and 2 ps (on the branch, with the ring of the release after the
+   bias, schematic) gives, for ranges 00 to 11, against the ring of commit 4114a4d run the same way:
 
    ==========================  ==============================  ==============================
    Figure                      Release after the bias          Weak wake edge
@@ -1411,19 +1414,19 @@ Ring wake testbench with the release
    ring runs (loop deck, ff -40 °C). The shift is about a millivolt of vctrl and far below a band step, and
    the band search sees it, since the block runs use the same ring. The largest supply current in the 3 ns
    after en is at most 0.15 % above the running ring's own peak. At ss -40 °C and ff 125 °C, with each
-   corner's R and C, the same testbench (commit b3a9285) gives turn-on times of 302 to 350 ps and 174 to
+   corner's R and C, the same testbench (on the branch) gives turn-on times of 302 to 350 ps and 174 to
    204 ps, within 2 ps of the table under "Cut switches on a weak stage", and the same kicks to 0.1 µV
    (-18.2 to -46.5 µV and 34.2 to 61.4 µV). The start against running is -0.002 to -0.027 % at ss and
    -0.003 to -0.033 % at ff, and the supply peak at most 0.39 % above the running ring's.
 
 Standby power with the release and the enable buffers
-   The standby bench at tt gives 21.5053 µW (budget 50 µW, signoff sim, commit b3a9285, schematic). The
+   The standby bench at tt gives 21.5053 µW (budget 50 µW, signoff sim on the branch, schematic). The
    windows after the entry into standby fall from 60.1 µW in the first (47.4 µW with the weak stage alone)
    to 21.2 µW in the eighth, and the awake core draws 2045.4 µW at 5.0087 GHz. The runs took 470 s of CPU
    (block runs 127 s, droop 23 s, standby deck 320 s). ss and ff were not run.
 
 What is left
-   The candidate is the release after the bias with the buffered enables (commit b3a9285). No run with it
+   The candidate is the release after the bias with the buffered enables. No run with it
    stopped at the wake edge, in any deck or at any condition counted, and that includes the ss -40 °C loop
    deck, which stopped there before this attempt and again in its first count. The stalls that remain are
    in the ring's output chain and the output buffer's coupled input at 4 ps, and a change of the wake does
@@ -1448,7 +1451,7 @@ Slow band at ff with R and C at +20 %
    at +20 % cut the bias's currents, and the ring runs at 1.50 GHz there. A band that misses its cycles is
    rerun once, but the rerun was sized for 2 GHz, although the block runs accept any ring above 1 GHz. The
    rerun is now long enough for 1 GHz (19 ns), and the bench gives 1.50 GHz, 10.14 GHz and 167.3 % for the
-   range ends and the least overlap there (signoff sim, commit d2192da, schematic). Only a rerun takes the
+   range ends and the least overlap there (signoff sim, commit cef0a66, schematic). Only a rerun takes the
    longer stop, so the runs at the sign-off corners are unchanged.
 
 Ring range at ss with R and C at -20 %

@@ -383,7 +383,7 @@ the RTL's own counts, and the trials, kept codes, cal_fail and cycle count must 
 The table was made again from the ring with its fixed load, and the plant's filter is that of
 `spice/lpf.sp` at tt. On the new table the search keeps range 01, band 24 for N = 20 (band 32 on the old
 one, from the ring before its fixed load), and all 34 cases pass with no expectation changed (logic bench,
-signoff sim, commit bc37337).
+signoff sim, commit cef0a66).
 
 ### Logic flow
 
