@@ -2,7 +2,11 @@
 .subckt outbuf vdd vss in en out
 
 * coupling and self-bias
-Cc in xin {20f*cap_scale}
+* series resistor, spreads each oscb edge at xin over about 20 ps
+* Coupled straight onto this small gate node, the first rises of a ring starting from rest lifted xin up to
+* 0.43 V above vdd within one 4 ps step, and Newton failed there.
+Rs in coupled {20k*res_scale}
+Cc coupled xin {20f*cap_scale}
 Rf xin y {100k*res_scale}
 
 * self-biased inverter, footer cuts its crowbar current when en is low
@@ -26,6 +30,7 @@ Nb4p out c3 vdd vdd pmos_lvt l=20n nfin=24 delvtrand={vt_sigma*agauss(0,1,1)}
 Nb4n out c3 vss vss nmos_lvt l=20n nfin=20 delvtrand={vt_sigma*agauss(0,1,1)}
 
 * local wires
+Cw_coupled coupled vss {0.15f*wire_scale}
 Cw_xin xin vss {0.15f*wire_scale}
 Cw_y y vss {0.15f*wire_scale}
 Cw_foot foot vss {0.15f*wire_scale}
