@@ -29,6 +29,19 @@ Rtune_n tune_ns vss {2.25k*res_scale}
 Ntune_p vp vctrl tune_ps vdd pmos_lvt l=20n nfin=8
 Rtune_p vdd tune_ps {2.25k*res_scale}
 
+* second tuning pair on range1
+* Ranges 10 and 11 carry 1.3 to 1.7 times the current of range 01, so the first pair alone gives
+* them the smallest tuning share. This pair, switched in with range1, adds about three quarters of
+* the first pair's slope there and leaves ranges 00 and 01, where the 5 GHz band sits, as they were.
+Ninv_range1_p range1_b range1 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_range1_n range1_b range1 vss vss nmos_lvt l=20n nfin=2
+Ntune1_n vp vctrl tune1_ns vss nmos_lvt l=20n nfin=6
+Rtune1_n tune1_ns tune1_nr {3k*res_scale}
+Ntune1_n_switch tune1_nr range1 vss vss nmos_lvt l=20n nfin=32
+Ntune1_p vp vctrl tune1_ps vdd pmos_lvt l=20n nfin=6
+Rtune1_p tune1_pr tune1_ps {3k*res_scale}
+Ntune1_p_switch tune1_pr range1_b vdd vdd pmos_lvt l=20n nfin=32
+
 * nmos starve bias
 Nmirror vn vp vdd vdd pmos_slvt l=20n nfin=128
 Nndiode vn vn vss vss nmos_slvt l=20n nfin=128
@@ -157,6 +170,11 @@ Cw_range1_top range1_top vss {0.15f*wire_scale}
 Cw_range1_mid range1_mid vss {0.15f*wire_scale}
 Cw_tune_ns tune_ns vss {0.15f*wire_scale}
 Cw_tune_ps tune_ps vss {0.15f*wire_scale}
+Cw_range1_b range1_b vss {0.15f*wire_scale}
+Cw_tune1_ns tune1_ns vss {0.15f*wire_scale}
+Cw_tune1_nr tune1_nr vss {0.15f*wire_scale}
+Cw_tune1_ps tune1_ps vss {0.15f*wire_scale}
+Cw_tune1_pr tune1_pr vss {0.15f*wire_scale}
 Cw_ring1 ring1 vss {0.15f*wire_scale}
 Cw_ring2 ring2 vss {0.15f*wire_scale}
 Cw_ring3 ring3 vss {0.15f*wire_scale}
