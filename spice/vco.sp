@@ -69,21 +69,22 @@ Ninv_p3 ring3 ring2 top3 vdd pmos_slvt l=20n nfin=160
 Ninv_n3 ring3 ring2 bot3 vss nmos_slvt l=20n nfin=160
 Nstarve_n3 bot3 vn vss vss nmos_slvt l=20n nfin=216
 
-* range load on every ring node, 28 code steps, switched in with range1
+* range load on every ring node, 20 code steps, switched in with range1
 * At ranges 10 and 11 the stages are hardly starved, so the tuning moves f by only a few percent.
 * This load brings a code step there well under that span (range 11 spans 12.7 to 14.4 GHz without
-* it at ss with R and C at -20 %, where bands 1 and 2 left a gap). Ranges 00 and 01 run without it,
-* because their lower current already gives the tuning a wide share of f.
+* it at ss with R and C at -20 %, where bands 1 and 2 left a gap). It is kept at 20 steps because the
+* top of range 11 falls with it, and at ff with R and C at +20 % that top is the lowest of any corner.
+* Ranges 00 and 01 run without it, because their lower current already gives the tuning a wide share of f.
 * Its keeper holds the channel at vdd while range1 is low, as for the band capacitors below.
-Nload_1 load_1 ring1 load_1 vss nmos_lvt l=20n nfin=1288
-Nload_switch_1 load_1 range1 vss vss nmos_lvt l=20n nfin=1288
-Nload_keep_1 load_1 range1 vdd vdd pmos_lvt l=20n nfin=4
-Nload_2 load_2 ring2 load_2 vss nmos_lvt l=20n nfin=1288
-Nload_switch_2 load_2 range1 vss vss nmos_lvt l=20n nfin=1288
-Nload_keep_2 load_2 range1 vdd vdd pmos_lvt l=20n nfin=4
-Nload_3 load_3 ring3 load_3 vss nmos_lvt l=20n nfin=1288
-Nload_switch_3 load_3 range1 vss vss nmos_lvt l=20n nfin=1288
-Nload_keep_3 load_3 range1 vdd vdd pmos_lvt l=20n nfin=4
+Nload_1 load_1 ring1 load_1 vss nmos_lvt l=20n nfin=920
+Nload_switch_1 load_1 range1 vss vss nmos_lvt l=20n nfin=920
+Nload_keep_1 load_1 range1 vdd vdd pmos_lvt l=20n nfin=3
+Nload_2 load_2 ring2 load_2 vss nmos_lvt l=20n nfin=920
+Nload_switch_2 load_2 range1 vss vss nmos_lvt l=20n nfin=920
+Nload_keep_2 load_2 range1 vdd vdd pmos_lvt l=20n nfin=3
+Nload_3 load_3 ring3 load_3 vss nmos_lvt l=20n nfin=920
+Nload_switch_3 load_3 range1 vss vss nmos_lvt l=20n nfin=920
+Nload_keep_3 load_3 range1 vdd vdd pmos_lvt l=20n nfin=3
 
 * band capacitors on ring1
 * gate capacitor and its switch, 46 fins per code step; the switch grounds the channel
