@@ -1438,6 +1438,53 @@ What is left
    Until then, these decks have run at the four conditions above only with chgtol=1e-16 (with the weak wake
    edge, under "Step control of the decks that wake the ring").
 
+Standby cut, sixth attempt
+--------------------------
+
+This attempt is not in the design. Its circuits, the counting script and doc/wake_counts.rst of its runs
+are in the history on the branch merged at commit 5c5a2bf, without their changes.
+
+The fifth attempt rebuilt
+   The cut with the weak stage, the release after the bias and the buffered enables of the fifth attempt
+   were built again on the present circuits, with the loop filter's new R and C1 and the buffer chain
+   skewed for duty (commit 651306a). The standby bench at tt gives 21.5154 µW (signoff sim, schematic),
+   with the windows after the entry falling from 59.9 to 21.2 µW and the awake core at 2051.6 µW. Three
+   of the ten loop decks stalled, as before in the ring's first edges at -40 °C (tt at 25.13 ns on
+   xvco.en_b, ff at 24.64 ns on xvco.vp, and ff with R and C at 1.2 at 25.85 ns).
+
+Series resistor ahead of the coupling
+   A 20 kΩ resistor (scaled with res_scale) now sits in series with the output buffer's 20 fF coupling
+   capacitor, so each edge of oscb reaches xin over about 20 ps instead of within one step (commit
+   9415ffc). In a screen of the buffer alone it raised the output duty by up to a point at ss 125 °C,
+   where one seed reached 53.03 %, so the third stage's nmos went from 7 fins to 5, which pulls the duty
+   down about three times as much at ss as at ff (commit e3f3002). With both, the buffer bench at ff gives
+   48.005 % at -40 °C and 49.96 % at 125 °C as its lowest and highest seeds (signoff sim, commit e3f3002,
+   schematic), against 48.03 and 49.96 % now. The standby bench at tt gives 21.5169 µW, and the awake
+   core draws 2050.1 µW at 5.0082 GHz.
+
+Counts
+   The table gives the counts at 4 ps with the default chgtol, each deck cut at 40 ns with osc_en at
+   24.007 ns (make wake-counts on the branch, ten conditions, schematic).
+
+   ==============================  =====  ====  ===  =======  ==========  =============  =======
+   Circuit                         Deck   Runs  Ran  Stalled  No OP       CPU a run (s)  Commit
+   ==============================  =====  ====  ===  =======  ==========  =============  =======
+   fifth attempt rebuilt           loop   10    7    3        0           69             651306a
+   20 kΩ series resistor           loop   10    9    1        0           64             9415ffc
+   resistor, 5-fin stage-3 nmos    loop   10    10   0        0           62             e3f3002
+   resistor, 5-fin stage-3 nmos    start  10    9    0        1           57             e3f3002
+   ==============================  =====  ====  ===  =======  ==========  =============  =======
+
+   The one stall of 9415ffc came at ff -40 °C on nbias, 30 ps after osc_en and before the ring starts. The
+   start deck of e3f3002 at ff -40 °C found no operating point. Neither was traced. These are the first
+   counts in which no loop deck stalled in the ring's first edges, but they are single draws of ten.
+
+What is left
+   The buffer bench at tt and ss (where the screen put the highest seed at 51.5 %) and the buffer fault with
+   the new sizes were not run, the standby and wake decks were not counted, and the start deck must find
+   its operating point at ff -40 °C before the loop bench can carry the cut. After that the cut changes
+   every bench's circuit, so the sign-off, wire-load and crossing runs must all be made again.
+
 Crossings and doubled wires
 ---------------------------
 
@@ -1476,3 +1523,25 @@ Loop at ss with the wires doubled
    CPU). Why that part grows with the loads doubled was not traced. So the closed loop on
    transistors has no figures at ss with doubled wires. The operating-point failure is one more case of
    loop_operating_point on the pending list.
+
+Ring range at the low-passive crossing, first attempt
+   This attempt is not in the design. Its circuits are in the history on the branch merged at commit
+   29b42b7, without their changes. Range 00 now runs at 0.575 of 640 µA instead of 0.7 (base 184 fins,
+   range0 136), and the ring's fixed load on each node is switched in with range1, so ranges 00 and 01 run
+   without it. That gave 2.688 GHz at the low end and 22.1 % overlap (range 11, bands 3 and 4) at the
+   crossing (osc bench, signoff sim, commit c52fe7e, schematic), too little margin, because range 11 is
+   hardly starved there. A second tuning pair of 6 fins and 3 kΩ, switched in with range1, widens the
+   tuning of ranges 10 and 11 by about 1.7 times. With it the crossing gives 81.5 % (commit e51ccf2), and
+   every oscillator row held at tt, ss and ff, but the top of range 11 at ss with doubled wires fell to
+   6.605 GHz. With the range load cut to 20 code steps (commit 74f3dc6) the crossing gives 2.730 GHz,
+   10.35 GHz and 76.75 % (range 01, bands 3 and 4), ss gives 1.884 and 7.884 GHz and 130.0 % at worst
+   (7.835 GHz doubled), and ff 2.012 and 9.659 GHz and 212.4 % (osc bench, schematic). The osc bench at tt
+   was run on e51ccf2 only (1.880 and 7.307 GHz, 187.6 %).
+
+   The change moves the loop's gain, and that was not run. Ring runs at tt put the 5 GHz band about four
+   codes higher, with Kvco about 2 % up at the same frequency. At ff with R and C at +20 % the search keeps
+   range 11 for 5 GHz, where the second pair raises Kvco by up to about 1.75 times, and the model bench
+   there gives 13.14 MHz of bandwidth against at most 15 MHz now, so this candidate probably fails that
+   row. The pump's range ratios (0.7, 1.0, 1.4, 1.7) no longer follow the ring's (0.575, 1.0, 1.275, 1.7).
+   A second attempt should widen range 11's tuning without raising its gain where the loop uses it, or
+   change the pump's range ratios with it, and then run the model bench at both passive crossings.

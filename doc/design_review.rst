@@ -333,7 +333,9 @@ supply at 0.665 V. Eight repairs came out of it.
      - The cut with its switches on a one-fin stage reached 21.50 µW at tt, but the decks in which the
        ring wakes from it stall at 4 ps (5 of 10 loop decks) and need chgtol=1e-16, which the 144-cycle
        loop can't afford, so it is not in the design (design notes, "Standby cut, fourth attempt: a weak
-       wake edge").
+       wake edge"). In the sixth attempt a series resistor ahead of the output buffer's coupling ran all ten
+       counted loop decks, but a start deck lost its operating point (design notes, "Standby cut, sixth
+       attempt").
      - Standby bench at every corner in CI, wake counts at commit 4114a4d (open: pending as
        pll:spec:standby_power)
    * - S4

@@ -156,7 +156,7 @@ The spec group took 2919 s of wall time and about 20,900 s of CPU, the four plan
 time, and the whole `.ci/run` 64 min 39 s of wall time and 400 min of user CPU on 8 cores. That is above
 the 30-minute aim and above the 4 hours of CPU that a 2-core machine can give in CI's time, so ci_time is
 on the pending list.
-The clean-clone CI run of commit 32d7b9d, with the same circuits and the same figure for every row, took
+A later clean-clone CI run of the same circuits and benches, whose commit did not land, gave the same figure for every row and took
 48 min 48 s of wall time (spec group 2195 s, faults 706 s), and its loop benches printed 1978 to 2029 s of
 CPU a corner.
 
@@ -305,10 +305,12 @@ In standby pll_ctrl freezes the lock monitor, stops the pump, holds the detector
 then stops the ring, the divider and the buffer. The ring's en stops only its first stage, and its
 reference branch, vn mirror and tuning transconductor keep running, so the core still draws about 1 mW in
 standby at tt. A cut of every ring branch and of the vmid follower, with its switches turned on over about
-250 ps by a one-fin stage, reached 21.50 µW at tt (standby bench, commit 6c38552). But every deck in which
-the ring wakes from the cut, the loop deck included, stalls at the 4 ps step at some corner (5 of 10 loop
-decks) and runs only with chgtol=1e-16, which the 144-cycle loop can't afford, so the cut is not in the
-design (design notes, "Standby cut, fourth attempt: a weak wake edge").
+250 ps by a one-fin stage, reached 21.50 µW at tt (standby bench, commit 6c38552). But the decks in which
+the ring wakes from the cut stalled at the 4 ps step at some corner (5 of 10 loop decks), in the ring's
+first edges as they reach the output buffer's coupled input, and ran only with chgtol=1e-16, which the
+144-cycle loop can't afford, so the cut is not in the design. The sixth attempt, with a series resistor
+ahead of that coupling, ran all ten counted loop decks at 21.52 µW in standby at tt, but one start deck lost
+its operating point, so it is not in the design either (design notes, "Standby cut, sixth attempt").
 
 The `standby` bench (`bench/standby.py`) ramps the supplies from 0 V (no operating point, because the core
 has none at ss -40 °C without a shunt, and vctrl and C1 can't carry one) with vctrl, C1, nbias and the bias's
