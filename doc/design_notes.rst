@@ -1477,7 +1477,9 @@ Counts
 
    The one stall of 9415ffc came at ff -40 °C on nbias, 30 ps after osc_en and before the ring starts. The
    start deck of e3f3002 at ff -40 °C found no operating point. Neither was traced. These are the first
-   counts in which no loop deck stalled in the ring's first edges, but they are single draws of ten.
+   counts in which no loop deck stalled in the ring's first edges, but they are single draws of ten. Ring
+   block runs from the cut at 4 ps still stalled at ff -40 °C with the buffer's coupling replaced by 10 ohm,
+   so part of that corner's stall lies in the ring's output chain itself.
 
 What is left
    The buffer bench at tt and ss (where the screen put the highest seed at 51.5 %) and the buffer fault with
