@@ -156,7 +156,7 @@ The spec group took 2919 s of wall time and about 20,900 s of CPU, the four plan
 time, and the whole `.ci/run` 64 min 39 s of wall time and 400 min of user CPU on 8 cores. That is above
 the 30-minute aim and above the 4 hours of CPU that a 2-core machine can give in CI's time, so ci_time is
 on the pending list.
-A later clean-clone CI run of the same circuits and benches, whose commit did not land, gave the same figure for every row and took
+The clean-clone CI run of commit 3acece3 gave the same figure for every row and took 68 min 18 s of wall time and 428 min of user CPU on 8 cores (spec group 2927 s, faults 1147 s). An earlier clean-clone CI run of the same circuits and benches, whose commit did not land, took
 48 min 48 s of wall time (spec group 2195 s, faults 706 s), and its loop benches printed 1978 to 2029 s of
 CPU a corner.
 
