@@ -1459,7 +1459,7 @@ Series resistor ahead of the coupling
    where one seed reached 53.03 %, so the third stage's nmos went from 7 fins to 5, which pulls the duty
    down about three times as much at ss as at ff (commit e3f3002). With both, the buffer bench at ff gives
    48.005 % at -40 °C and 49.96 % at 125 °C as its lowest and highest seeds (signoff sim, commit e3f3002,
-   schematic), against 48.03 and 49.96 % now. The standby bench at tt gives 21.5169 µW, and the awake
+   schematic), against 48.03 and 49.96 % now. The standby bench at tt gives 21.5169 µW (same commit), and the awake
    core draws 2050.1 µW at 5.0082 GHz.
 
 Counts
@@ -1543,7 +1543,7 @@ Ring range at the low-passive crossing, first attempt
    The change moves the loop's gain, and that was not run. Ring runs at tt put the 5 GHz band about four
    codes higher, with Kvco about 2 % up at the same frequency. At ff with R and C at +20 % the search keeps
    range 11 for 5 GHz, where the second pair raises Kvco by up to about 1.75 times, and the model bench
-   there gives 13.14 MHz of bandwidth against at most 15 MHz now, so this candidate probably fails that
+   there gives 13.14 MHz of bandwidth (release run of commit 815062e) against at most 15 MHz now, so this candidate probably fails that
    row. The pump's range ratios (0.7, 1.0, 1.4, 1.7) no longer follow the ring's (0.575, 1.0, 1.275, 1.7).
    A second attempt should widen range 11's tuning without raising its gain where the loop uses it, or
    change the pump's range ratios with it, and then run the model bench at both passive crossings.
