@@ -94,3 +94,14 @@ crossings-report:
 .PHONY: relock-plot
 relock-plot: setup
 	$(PROGRESS) $(PYTHON) scripts/relock_plot.py
+
+# start, loop, standby and wake decks cut 16 ns after the ring's start from its cut state, at every corner,
+# both temperatures and both passive crossings, three runs at a time, then doc/wake_counts.rst
+# (WAKE_COUNTS_FLAGS takes --out, --option, --deck, --condition or --workers)
+.PHONY: wake-counts wake-counts-report
+wake-counts: setup cosim
+	$(PROGRESS) $(PYTHON) scripts/wake_counts.py sims $(WAKE_COUNTS_FLAGS)
+	$(PYTHON) scripts/wake_counts.py report $(WAKE_COUNTS_REPORT_FLAGS)
+
+wake-counts-report:
+	$(PYTHON) scripts/wake_counts.py report $(WAKE_COUNTS_REPORT_FLAGS)

@@ -1,11 +1,19 @@
 * Bias: beta multiplier plus Vgs/R correction, filtered nbias, vmid buffer
-.subckt bias vdd vss en nbias vmid
+.subckt bias_core vdd vss en vmid_en nbias vmid delayed
 
 * enable buffers
 Nen_b_p en_b en vdd vdd pmos_lvt l=20n nfin=2
 Nen_b_n en_b en vss vss nmos_lvt l=20n nfin=2
 Nen_buf_p en_buf en_b vdd vdd pmos_lvt l=20n nfin=2
 Nen_buf_n en_buf en_b vss vss nmos_lvt l=20n nfin=2
+
+* vmid follower enable, only while the bias runs
+Nfollow_nand_pa follow_off vmid_en vdd vdd pmos_lvt l=20n nfin=1
+Nfollow_nand_pb follow_off en vdd vdd pmos_lvt l=20n nfin=1
+Nfollow_nand_na follow_off vmid_en follow_nand_mid vss nmos_lvt l=20n nfin=1
+Nfollow_nand_nb follow_nand_mid en vss vss nmos_lvt l=20n nfin=1
+Nfollow_on_p follow_on follow_off vdd vdd pmos_lvt l=20n nfin=1
+Nfollow_on_n follow_on follow_off vss vss nmos_lvt l=20n nfin=1
 
 * beta multiplier, PTAT part
 Nmirror_a1 gate_n pcore mirror_a vdd pmos_lvt l=20n nfin=2
@@ -46,10 +54,11 @@ Nout_diode1 nbias_raw nbias_raw out_mid vss nmos_lvt l=20n nfin=8 delvtrand={vt_
 Nout_diode2 out_mid nbias_raw vss vss nmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)}
 
 * vmid follower tail bias, one unit apart from nbias_raw so that the filter's charge does not slow the precharge
-Ntail_ptat1 tail_bias pcore tail_ptat vdd pmos_lvt l=20n nfin=2
+Ntail_ptat1 tail_feed pcore tail_ptat vdd pmos_lvt l=20n nfin=2
 Ntail_ptat2 tail_ptat pcore vdd vdd pmos_lvt l=20n nfin=2
-Ntail_ctat1 tail_bias pctat tail_ctat vdd pmos_lvt l=20n nfin=2
+Ntail_ctat1 tail_feed pctat tail_ctat vdd pmos_lvt l=20n nfin=2
 Ntail_ctat2 tail_ctat pctat vdd vdd pmos_lvt l=20n nfin=2
+Ntail_feed_switch tail_bias follow_off tail_feed vdd pmos_lvt l=20n nfin=4
 Ntail_diode1 tail_bias tail_bias tail_diode_mid vss nmos_lvt l=20n nfin=2
 Ntail_diode2 tail_diode_mid tail_bias vss vss nmos_lvt l=20n nfin=2
 
@@ -59,7 +68,7 @@ Noff_pctat pctat en vdd vdd pmos_lvt l=20n nfin=1
 Noff_gate gate_n en_b vss vss nmos_lvt l=20n nfin=1
 Noff_sense sense en_b vss vss nmos_lvt l=20n nfin=1
 Noff_nraw nbias_raw en_b vss vss nmos_lvt l=20n nfin=1
-Noff_tail tail_bias en_b vss vss nmos_lvt l=20n nfin=1
+Noff_tail tail_bias follow_off vss vss nmos_lvt l=20n nfin=1
 
 * output low-pass, 40 us at tt (4 kHz)
 * The ring's frequency moves about 20 times more with nbias than with vctrl, so the resistor's own
@@ -106,7 +115,23 @@ Nload_diode1 ota_mirror ota_mirror diode_top vdd pmos_slvt l=20n nfin=16
 Nload_diode2 diode_top ota_mirror vdd vdd pmos_lvt l=20n nfin=8
 Nload_out1 vmid ota_mirror out_top vdd pmos_slvt l=20n nfin=48
 Nload_out2 out_top ota_mirror vdd vdd pmos_lvt l=20n nfin=24
-Noff_mirror ota_mirror en vdd vdd pmos_lvt l=20n nfin=1
+Noff_mirror ota_mirror follow_on vdd vdd pmos_lvt l=20n nfin=1
+
+* follower off
+* The inner nodes are parked through devices that are on, because a node left between two off devices
+* drifts on leakage and can fail the operating point. out_top goes to vss, not vdd, and fb_mid stays
+* with vmid through its own pair device: parked at vdd, the slvt devices beside vmid leaked 33 mV into
+* it through the divider (vmid follower testbench, tt).
+Npark_tail tail follow_on vdd vdd pmos_lvt l=20n nfin=1
+Npark_tail_mid tail_mid follow_off vss vss nmos_lvt l=20n nfin=1
+Npark_tail_diode tail_diode_mid follow_off vss vss nmos_lvt l=20n nfin=1
+Npark_ref_mid ref_mid follow_on vdd vdd pmos_lvt l=20n nfin=1
+Npark_diode_top diode_top follow_on vdd vdd pmos_lvt l=20n nfin=1
+Npark_out_top out_top follow_off vss vss nmos_lvt l=20n nfin=1
+* The divider holds vmid near vdd/2 through 125 kohm while the follower is off, so that the open clamp
+* gates keep their reverse bias. Only the closed clamp needs the follower.
+Nkeep_vmid_n vmid follow_off vref vss nmos_lvt l=20n nfin=1
+Nkeep_vmid_p vmid follow_on vref vdd pmos_lvt l=20n nfin=1
 
 * wire loads
 Cw_en_b en_b vss {0.15f*wire_scale}
@@ -133,6 +158,10 @@ Cw_out_mid out_mid vss {0.15f*wire_scale}
 Cw_tail_bias tail_bias vss {0.15f*wire_scale}
 Cw_tail_ptat tail_ptat vss {0.15f*wire_scale}
 Cw_tail_ctat tail_ctat vss {0.15f*wire_scale}
+Cw_tail_feed tail_feed vss {0.15f*wire_scale}
+Cw_follow_off follow_off vss {0.15f*wire_scale}
+Cw_follow_on follow_on vss {0.15f*wire_scale}
+Cw_follow_nand_mid follow_nand_mid vss {0.15f*wire_scale}
 Cw_tail_diode_mid tail_diode_mid vss {0.15f*wire_scale}
 Cw_delayed delayed vss {0.15f*wire_scale}
 Cw_delayed_b delayed_b vss {0.15f*wire_scale}
@@ -149,4 +178,11 @@ Cw_ref_mid ref_mid vss {0.15f*wire_scale}
 Cw_fb_mid fb_mid vss {0.15f*wire_scale}
 Cw_diode_top diode_top vss {0.15f*wire_scale}
 Cw_out_top out_top vss {0.15f*wire_scale}
+.ends bias_core
+
+* The blocks' own testbenches have no clamp, so there the follower runs whenever the bias does. The decks
+* start the bypass timer's node at its preset level by name (xbias.delayed), so the wrapper keeps it as
+* its own node, as the core's wrapper in pll.sp does.
+.subckt bias vdd vss en nbias vmid
+Xswitched vdd vss en en nbias vmid delayed bias_core
 .ends bias

@@ -2,7 +2,11 @@
 .subckt outbuf vdd vss in en out
 
 * coupling and self-bias
-Cc in xin {20f*cap_scale}
+* series resistor, spreads each oscb edge at xin over about 20 ps
+* Coupled straight onto this small gate node, the first rises of a ring starting from rest lifted xin up to
+* 0.43 V above vdd within one 4 ps step, and Newton failed there.
+Rs in coupled {20k*res_scale}
+Cc coupled xin {20f*cap_scale}
 Rf xin y {100k*res_scale}
 
 * self-biased inverter, footer cuts its crowbar current when en is low
@@ -18,14 +22,17 @@ Nb1e foot en vss vss nmos_lvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)}
 * narrow nmos, so c2 falls late and out with it
 Nb2p c2 y vdd vdd pmos_lvt l=20n nfin=5 delvtrand={vt_sigma*agauss(0,1,1)}
 Nb2n c2 y vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
-* one nmos fin short trims the skew at the slow corner more than at the fast one
+* three nmos fins short, so c3 falls late and out rises late
+* The series resistor's slower edges at xin raise the duty by up to a point at ss 125 C. The short nmos
+* takes it back there about three times as much as at ff -40 C, where the duty is lowest.
 Nb3p c3 c2 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)}
-Nb3n c3 c2 vss vss nmos_lvt l=20n nfin=7 delvtrand={vt_sigma*agauss(0,1,1)}
+Nb3n c3 c2 vss vss nmos_lvt l=20n nfin=5 delvtrand={vt_sigma*agauss(0,1,1)}
 * wide into the 10 fF load, since its mismatch moves the duty most when its edges are slow
 Nb4p out c3 vdd vdd pmos_lvt l=20n nfin=24 delvtrand={vt_sigma*agauss(0,1,1)}
 Nb4n out c3 vss vss nmos_lvt l=20n nfin=20 delvtrand={vt_sigma*agauss(0,1,1)}
 
 * local wires
+Cw_coupled coupled vss {0.15f*wire_scale}
 Cw_xin xin vss {0.15f*wire_scale}
 Cw_y y vss {0.15f*wire_scale}
 Cw_foot foot vss {0.15f*wire_scale}

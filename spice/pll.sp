@@ -4,11 +4,18 @@
 + bias_en cp_en clamp hold osc_en div_rst_n pfd_rst buf_en vctrl
 
 * bias
-Xbias vdd vss bias_en nbias vmid bias
+Xbias vdd vss bias_en clamp nbias vmid bias_switched
 
 * detector and pump
 Xpfd vdd vss ref fb pfd_rst up upb dn dnb early late pfd
-Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 cp_en nbias vctrl cp
+* The pump's and the buffer's enables are buffered here, as the logic's enables would reach the blocks on
+* the chip. Straight from the logic's 10 ps ramp their enable nodes stepped in the same 4 ps step as osc_en.
+* one fin, then four for the pump's 43 fins of enable gate
+Ncp_en_b_p cp_en_b cp_en vdd vdd pmos_lvt l=20n nfin=1
+Ncp_en_b_n cp_en_b cp_en vss vss nmos_lvt l=20n nfin=1
+Ncp_en_local_p cp_en_local cp_en_b vdd vdd pmos_lvt l=20n nfin=4
+Ncp_en_local_n cp_en_local cp_en_b vss vss nmos_lvt l=20n nfin=4
+Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 cp_en_local nbias vctrl cp
 
 * filter
 Xlpf vdd vss vctrl vmid hold clamp lpf
@@ -21,7 +28,12 @@ Xdiv2 vdd vss osc div_rst_n half halfb div2
 Xdivn vdd vss half m3 m2 m1 m0 div_rst_n fb divn
 
 * output
-Xbuf vdd vss oscb buf_en clk_out outbuf
+* one fin, then one for the buffer's footer
+Nbuf_en_b_p buf_en_b buf_en vdd vdd pmos_lvt l=20n nfin=1
+Nbuf_en_b_n buf_en_b buf_en vss vss nmos_lvt l=20n nfin=1
+Nbuf_en_local_p buf_en_local buf_en_b vdd vdd pmos_lvt l=20n nfin=1
+Nbuf_en_local_n buf_en_local buf_en_b vss vss nmos_lvt l=20n nfin=1
+Xbuf vdd vss oscb buf_en_local clk_out outbuf
 
 * wires between blocks
 Cw_nbias nbias vss {1f*wire_scale}
@@ -40,4 +52,14 @@ Cw_early early vss {1f*wire_scale}
 Cw_late late vss {1f*wire_scale}
 Cw_ref ref vss {1f*wire_scale}
 Cw_clk_out clk_out vss {1f*wire_scale}
+Cw_cp_en_b cp_en_b vss {0.15f*wire_scale}
+Cw_cp_en_local cp_en_local vss {0.15f*wire_scale}
+Cw_buf_en_b buf_en_b vss {0.15f*wire_scale}
+Cw_buf_en_local buf_en_local vss {0.15f*wire_scale}
 .ends pll
+
+* The bias with its vmid follower enabled by the clamp. The decks start the bypass timer's node at its
+* preset level by name (xpll.xbias.delayed), so the wrapper keeps it as its own node.
+.subckt bias_switched vdd vss en vmid_en nbias vmid
+Xswitched vdd vss en vmid_en nbias vmid delayed bias_core
+.ends bias_switched

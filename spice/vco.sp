@@ -7,22 +7,73 @@
 * noise, and its share of the jitter falls as the root of this current (about 2 ps at 5 GHz).
 Npdiode vp vp vdd vdd pmos_slvt l=20n nfin=128
 
+* standby: vp parked at vdd, which also cuts the vn mirror and the tuning pmos
+Nen_b_p en_b en vdd vdd pmos_lvt l=20n nfin=2
+Nen_b_n en_b en vss vss nmos_lvt l=20n nfin=2
+Npark_vp vp bias_on vdd vdd pmos_lvt l=20n nfin=4
+Npark_vn vn en_b vss vss nmos_lvt l=20n nfin=4
+* The switch cuts the stacks and the tuning nmos from vp. The stacks' current still follows their
+* drain voltage, so the switch is wide: at 1024 fins its drop slows the ring by about 0.1 %.
+Nstack_switch vp bias_on stack_top vss nmos_slvt l=20n nfin=1024
+
+* weak wake edge
+* The cut switches turn on from a deliberately weak stage, so that the ring's bias comes up over a few
+* hundred ps instead of stepping the stacks' current within one time step.
+* one fin: vp falls to its running level in about 250 ps at tt; two in series took 450 ps, and the ring's
+* first cycles then ran 0.08 % slow, which the block runs' count from rise 6 would read as the preset
+Nbias_on_p bias_on en_b vdd vdd pmos_lvt l=20n nfin=1
+Nbias_on_n bias_on en_b vss vss nmos_lvt l=20n nfin=1
+
+* ring release after the bias
+* The stage parks and stage 1's enable devices follow bias_on through two more one-fin inverters, so the
+* ring stays parked while vp and vn settle and starts on a soft edge that no source drives.
+Nrun_b_p run_b bias_on vdd vdd pmos_lvt l=20n nfin=1
+Nrun_b_n run_b bias_on vss vss nmos_lvt l=20n nfin=1
+Nrun_p run run_b vdd vdd pmos_lvt l=20n nfin=1
+Nrun_n run run_b vss vss nmos_lvt l=20n nfin=1
+
 * fixed current from nbias
 * 112 units always, 48 more on range0, 112 more on range1 (0.7, 1.0, 1.4, 1.7 of 640 uA)
-Nbase_top vp nbias base_mid vss nmos_lvt l=20n nfin=224
+Nbase_top stack_top nbias base_mid vss nmos_lvt l=20n nfin=224
 Nbase_bot base_mid nbias vss vss nmos_lvt l=20n nfin=224
-Nrange0_switch vp range0 range0_top vss nmos_lvt l=20n nfin=64
+Nrange0_switch stack_top range0 range0_top vss nmos_lvt l=20n nfin=64
 Nrange0_top range0_top nbias range0_mid vss nmos_lvt l=20n nfin=96
 Nrange0_bot range0_mid nbias vss vss nmos_lvt l=20n nfin=96
-Nrange1_switch vp range1 range1_top vss nmos_lvt l=20n nfin=64
+Nrange1_switch stack_top range1 range1_top vss nmos_lvt l=20n nfin=64
 Nrange1_top range1_top nbias range1_mid vss nmos_lvt l=20n nfin=224
 Nrange1_bot range1_mid nbias vss vss nmos_lvt l=20n nfin=224
+
+* wake charge compensation
+* The stacks' gates give up charge to nbias when their drains rise on a wake, and the filter keeps
+* that kick for 40 us. A gate capacitor on nbias for each stack takes the same charge back, because
+* its channel falls to vss on the same wake whenever that stack is in use.
+* The channels stand at 9/14 of vdd in standby, not at vdd. From there the capacitors' gate leakage
+* moves nbias between standby and wake as much as the stacks' own leakage does, with the opposite
+* sign, so a wake from a long standby also lands on the running level.
+Rcomp_top vdd comp_level {250k*res_scale}
+Rcomp_bottom comp_level vss {450k*res_scale}
+Ncomp_drive_p comp_drive bias_on comp_level vdd pmos_lvt l=20n nfin=2
+Ncomp_drive_n comp_drive bias_on vss vss nmos_lvt l=20n nfin=2
+Ncomp_base comp_drive nbias comp_drive vss nmos_lvt l=20n nfin=137
+Ncomp_range0 comp_range0 nbias comp_range0 vss nmos_lvt l=20n nfin=46
+Ncomp_range1 comp_range1 nbias comp_range1 vss nmos_lvt l=20n nfin=96
+* each range's capacitor follows comp_drive while its bit is high and sits at vdd otherwise
+Nrange0_b_p range0_b range0 vdd vdd pmos_lvt l=20n nfin=1
+Nrange0_b_n range0_b range0 vss vss nmos_lvt l=20n nfin=1
+Ncomp_range0_pass_n comp_range0 range0 comp_drive vss nmos_lvt l=20n nfin=2
+Ncomp_range0_pass_p comp_range0 range0_b comp_drive vdd pmos_lvt l=20n nfin=2
+Ncomp_range0_idle comp_range0 range0 vdd vdd pmos_lvt l=20n nfin=2
+Nrange1_b_p range1_b range1 vdd vdd pmos_lvt l=20n nfin=1
+Nrange1_b_n range1_b range1 vss vss nmos_lvt l=20n nfin=1
+Ncomp_range1_pass_n comp_range1 range1 comp_drive vss nmos_lvt l=20n nfin=2
+Ncomp_range1_pass_p comp_range1 range1_b comp_drive vdd pmos_lvt l=20n nfin=2
+Ncomp_range1_idle comp_range1 range1 vdd vdd pmos_lvt l=20n nfin=2
 
 * tuning transconductor
 * The nmos adds current as vctrl rises and the pmos, feeding vp, takes current away. The slope of
 * their sum stays within about 20 % across the window even though each device alone is
 * nearly off at one end of it. R is about half of each side's degeneration at vmid.
-Ntune_n vp vctrl tune_ns vss nmos_lvt l=20n nfin=8
+Ntune_n stack_top vctrl tune_ns vss nmos_lvt l=20n nfin=8
 Rtune_n tune_ns vss {2.25k*res_scale}
 Ntune_p vp vctrl tune_ps vdd pmos_lvt l=20n nfin=8
 Rtune_p vdd tune_ps {2.25k*res_scale}
@@ -36,10 +87,14 @@ Nndiode vn vn vss vss nmos_slvt l=20n nfin=128
 Nstarve_p1 top1 vp vdd vdd pmos_slvt l=20n nfin=216
 * 160 slvt fins so the switches pass the starve current early in the input ramp
 Ninv_p1 ring1 ring3 top1 vdd pmos_slvt l=20n nfin=160
-* en pull-up only holds ring1 high when stopped, so it stays small
-Nen_p ring1 en top1 vdd pmos_slvt l=20n nfin=4
+* enable pull-up only holds ring1 high when stopped, so it stays small
+Nen_p ring1 run top1 vdd pmos_slvt l=20n nfin=4
+* The parks hold every top node at vdd and every bottom node at vss when stopped, so ring1 and ring3
+* stay high and ring2 low through devices that are on, while vp and vn have cut the starve devices.
+Npark_top1 top1 run vdd vdd pmos_lvt l=20n nfin=2
+Npark_bot1 bot1 run_b vss vss nmos_lvt l=20n nfin=2
 Ninv_n1 ring1 ring3 en_mid vss nmos_slvt l=20n nfin=160
-Nen_n en_mid en bot1 vss nmos_slvt l=20n nfin=160
+Nen_n en_mid run bot1 vss nmos_slvt l=20n nfin=160
 Nstarve_n1 bot1 vn vss vss nmos_slvt l=20n nfin=216
 
 * stage 2
@@ -47,12 +102,16 @@ Nstarve_p2 top2 vp vdd vdd pmos_slvt l=20n nfin=216
 Ninv_p2 ring2 ring1 top2 vdd pmos_slvt l=20n nfin=160
 Ninv_n2 ring2 ring1 bot2 vss nmos_slvt l=20n nfin=160
 Nstarve_n2 bot2 vn vss vss nmos_slvt l=20n nfin=216
+Npark_top2 top2 run vdd vdd pmos_lvt l=20n nfin=2
+Npark_bot2 bot2 run_b vss vss nmos_lvt l=20n nfin=2
 
 * stage 3
 Nstarve_p3 top3 vp vdd vdd pmos_slvt l=20n nfin=216
 Ninv_p3 ring3 ring2 top3 vdd pmos_slvt l=20n nfin=160
 Ninv_n3 ring3 ring2 bot3 vss nmos_slvt l=20n nfin=160
 Nstarve_n3 bot3 vn vss vss nmos_slvt l=20n nfin=216
+Npark_top3 top3 run vdd vdd pmos_lvt l=20n nfin=2
+Npark_bot3 bot3 run_b vss vss nmos_lvt l=20n nfin=2
 
 * fixed load on every ring node, eight code steps
 * Against the ring's own load alone one code step was about 3.8 % of f at the fastest bands of range 11,
@@ -140,6 +199,17 @@ Nbuffer_n4 outb tapb vss vss nmos_lvt l=20n nfin=8
 * local wire loads
 Cw_vp vp vss {0.15f*wire_scale}
 Cw_vn vn vss {0.15f*wire_scale}
+Cw_stack_top stack_top vss {0.15f*wire_scale}
+Cw_en_b en_b vss {0.15f*wire_scale}
+Cw_bias_on bias_on vss {0.15f*wire_scale}
+Cw_run_b run_b vss {0.15f*wire_scale}
+Cw_run run vss {0.15f*wire_scale}
+Cw_comp_level comp_level vss {0.15f*wire_scale}
+Cw_comp_drive comp_drive vss {0.15f*wire_scale}
+Cw_comp_range0 comp_range0 vss {0.15f*wire_scale}
+Cw_comp_range1 comp_range1 vss {0.15f*wire_scale}
+Cw_range0_b range0_b vss {0.15f*wire_scale}
+Cw_range1_b range1_b vss {0.15f*wire_scale}
 Cw_base_mid base_mid vss {0.15f*wire_scale}
 Cw_range0_top range0_top vss {0.15f*wire_scale}
 Cw_range0_mid range0_mid vss {0.15f*wire_scale}
