@@ -14,6 +14,9 @@ Nb1p y xin vdd vdd pmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
 Nb1n y xin foot vss nmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
 * footer twice the width so it shifts the trip point little
 Nb1e foot en vss vss nmos_lvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)}
+* The park holds y, and through Rf xin, at vdd while en is low. Left to leakage, y sat near 0.64 V at
+* ff -40 C, and the decks had to set the chain's levels themselves.
+Npark_y y en vdd vdd pmos_lvt l=20n nfin=1
 
 * chain, an odd count so out is low while y is parked high
 * The ring's waveform reaches us at 46 to 47.5 % duty with edges of 5 to 8 ps, and against such edges the
