@@ -202,11 +202,13 @@ BUILDERS = {
 
 STALL = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
 STALL_NODE = re.compile(r"trouble with node \"?([^\"\s]+)\"?", re.I)
+NO_OPERATING_POINT = re.compile(r"operating point could not be simulated|transient op failed", re.I)
+OUTCOMES = ("ran", "stalled", "no OP", "failed")
 
 
 def outcome(log_path, stop):
-    """ran, stalled ("timestep too small" in the transient, or a transient that ended before stop) or
-    failed (any other error, such as an operating point that was not found).
+    """ran, stalled ("timestep too small" in the transient, or a transient that ended before stop), no OP
+    (gmin and source stepping and the transient operating point all failed) or failed (any other error).
 
     A missing or empty log is an error, never a run.
     """
@@ -225,6 +227,8 @@ def outcome(log_path, stop):
         return {"outcome": "stalled", "end_s": float(stall.group(1)), "reason": line,
                 "node": node.group(1) if node else ""}
     problems = log_problems(text)
+    if NO_OPERATING_POINT.search(text):
+        return {"outcome": "no OP", "end_s": end, "reason": first_line(text, NO_OPERATING_POINT)}
     if problems:
         return {"outcome": "failed", "end_s": end, "reason": problems[0].strip()}
     if end is None or end < 0.999 * stop:
@@ -375,18 +379,21 @@ def read_results(path=None):
     # a later run of the same commit, option, deck and condition replaces an earlier one
     latest = {}
     for row in rows:
+        # runs recorded before the no OP outcome existed
+        if row["outcome"] == "failed" and NO_OPERATING_POINT.search(row.get("reason", "")):
+            row["outcome"] = "no OP"
         latest[(row["commit"], row["option"], row["deck"], row["condition"])] = row
     return list(latest.values())
 
 
 def counts(rows):
-    """Runs, stalls, failures and CPU for each commit, option and deck."""
+    """Runs, stalls, runs without an operating point, failures and CPU for each commit, option and deck."""
     table = {}
     for row in rows:
         entry = table.setdefault((row["commit"], row["option"], row["deck"]),
-                                 {"runs": 0, "ran": 0, "stalled": 0, "failed": 0, "cpu_s": 0.0,
+                                 {"runs": 0, "ran": 0, "stalled": 0, "no OP": 0, "failed": 0, "cpu_s": 0.0,
                                   "start": row.get("start", "")})
-        if row["outcome"] not in ("ran", "stalled", "failed"):
+        if row["outcome"] not in OUTCOMES:
             raise SimulationError(f"unknown outcome {row['outcome']!r}")
         entry["runs"] += 1
         entry[row["outcome"]] += 1
@@ -415,8 +422,8 @@ def report(path=None, document=DOCUMENT):
              "Wake counts", "===========", "",
              "Every deck in which the ring starts from its cut state is run once at each condition below, cut "
              f"{AFTER_WAKE_S * 1e9:.0f} ns after the ring's start (the wake deck after its wake), and counted as "
-             "run, stalled (\"timestep too small\" or a transient that ended before its stop time) or failed "
-             "(any other error, or a ring that did not start). The decks are built by the benches' own "
+             "run, stalled (\"timestep too small\" or a transient that ended before its stop time), without "
+             "an operating point (no OP) or failed (any other error, or a ring that did not start). The decks are built by the benches' own "
              "builders. The start and loop decks come from the loop bench and start as it does, the standby "
              "and wake decks from the standby bench's core deck, which starts from the preset. The wake deck "
              "enters standby 24 ns after the ring's first start and wakes after three reference cycles there. "
@@ -428,8 +435,8 @@ def report(path=None, document=DOCUMENT):
     for (commit, option, deck), entry in sorted(table.items(), key=lambda item: (
             commit_order(item[0][0]), list(OPTIONS).index(item[0][1]), DECKS.index(item[0][2]))):
         counted.append([commit, option, deck, entry["start"], entry["runs"], entry["ran"], entry["stalled"],
-                        entry["failed"], f"{entry['cpu_s'] / entry['runs']:.0f}"])
-    lines += list_table(["Commit", "Step control", "Deck", "Start", "Runs", "Ran", "Stalled", "Failed",
+                        entry["no OP"], entry["failed"], f"{entry['cpu_s'] / entry['runs']:.0f}"])
+    lines += list_table(["Commit", "Step control", "Deck", "Start", "Runs", "Ran", "Stalled", "No OP", "Failed",
                          "CPU a run (s)"], counted)
     lines += ["Runs", "----", ""]
     order = {label: index for index, label in enumerate(CONDITIONS)}
@@ -441,7 +448,7 @@ def report(path=None, document=DOCUMENT):
                  if "range" in preset else "")
         end = f"{row['end_s'] * 1e9:.3f}" if row.get("end_s") is not None else ""
         outcome_text = row["outcome"]
-        if row["outcome"] == "failed" or (row["outcome"] == "stalled" and not row.get("node")):
+        if row["outcome"] in ("failed", "no OP") or (row["outcome"] == "stalled" and not row.get("node")):
             outcome_text += f" ({row.get('reason', '')})"
         listed.append([row["commit"], row["option"], row["deck"], row["condition"], shown, outcome_text, end,
                        row.get("node", ""), f"{row['cpu_s']:.0f}"])

@@ -38,7 +38,16 @@ def test_transient_that_ends_early_counts_as_a_stall():
 
 
 def test_operating_point_failure_is_no_run_and_no_stall():
-    assert wake_counts.outcome(CASES / "op_failed.log", STOP)["outcome"] == "failed"
+    result = wake_counts.outcome(CASES / "op_failed.log", STOP)
+    assert result["outcome"] == "no OP"
+    assert "Transient op failed" in result["reason"]
+
+
+def test_stored_failure_without_an_operating_point_is_read_as_no_op(tmp_path):
+    path = tmp_path / "results.jsonl"
+    stored = dict(rows()[2], reason="Error: Transient op failed, timestep too small")
+    path.write_text(json.dumps(stored) + "\n" + json.dumps(dict(rows()[2], condition="tt 125 C")) + "\n")
+    assert [row["outcome"] for row in wake_counts.read_results(path)] == ["no OP", "failed"]
 
 
 def test_missing_or_empty_log_fails(tmp_path):
@@ -59,8 +68,8 @@ def rows():
 
 def test_counts_by_commit_option_and_deck():
     table = wake_counts.counts(rows() + [dict(rows()[0], commit="def5678")])
-    assert table[("abc1234", "4 ps", "start")] == {"runs": 3, "ran": 1, "stalled": 1, "failed": 1, "cpu_s": 115.0,
-                                                   "start": ""}
+    assert table[("abc1234", "4 ps", "start")] == {"runs": 3, "ran": 1, "stalled": 1, "no OP": 0, "failed": 1,
+                                                   "cpu_s": 115.0, "start": ""}
     assert table[("abc1234", "4 ps", "loop")]["ran"] == 1
     assert table[("def5678", "4 ps", "start")]["runs"] == 1
     with pytest.raises(SimulationError):
