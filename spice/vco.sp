@@ -8,12 +8,14 @@
 Npdiode vp vp vdd vdd pmos_slvt l=20n nfin=128
 
 * fixed current from nbias
-* 112 units always, 48 more on range0, 112 more on range1 (0.7, 1.0, 1.4, 1.7 of 640 uA)
-Nbase_top vp nbias base_mid vss nmos_lvt l=20n nfin=224
-Nbase_bot base_mid nbias vss vss nmos_lvt l=20n nfin=224
+* 92 units always, 68 more on range0, 112 more on range1 (0.575, 1.0, 1.275, 1.7 of 640 uA)
+* Range 00 sits further below range 01 than before, so its slowest band reaches under 3 GHz
+* when the bias runs fast with R and C at -20 %.
+Nbase_top vp nbias base_mid vss nmos_lvt l=20n nfin=184
+Nbase_bot base_mid nbias vss vss nmos_lvt l=20n nfin=184
 Nrange0_switch vp range0 range0_top vss nmos_lvt l=20n nfin=64
-Nrange0_top range0_top nbias range0_mid vss nmos_lvt l=20n nfin=96
-Nrange0_bot range0_mid nbias vss vss nmos_lvt l=20n nfin=96
+Nrange0_top range0_top nbias range0_mid vss nmos_lvt l=20n nfin=136
+Nrange0_bot range0_mid nbias vss vss nmos_lvt l=20n nfin=136
 Nrange1_switch vp range1 range1_top vss nmos_lvt l=20n nfin=64
 Nrange1_top range1_top nbias range1_mid vss nmos_lvt l=20n nfin=224
 Nrange1_bot range1_mid nbias vss vss nmos_lvt l=20n nfin=224
@@ -26,6 +28,19 @@ Ntune_n vp vctrl tune_ns vss nmos_lvt l=20n nfin=8
 Rtune_n tune_ns vss {2.25k*res_scale}
 Ntune_p vp vctrl tune_ps vdd pmos_lvt l=20n nfin=8
 Rtune_p vdd tune_ps {2.25k*res_scale}
+
+* second tuning pair on range1
+* Ranges 10 and 11 carry 1.3 to 1.7 times the current of range 01, so the first pair alone gives
+* them the smallest tuning share. This pair, switched in with range1, adds about three quarters of
+* the first pair's slope there and leaves ranges 00 and 01, where the 5 GHz band sits, as they were.
+Ninv_range1_p range1_b range1 vdd vdd pmos_lvt l=20n nfin=2
+Ninv_range1_n range1_b range1 vss vss nmos_lvt l=20n nfin=2
+Ntune1_n vp vctrl tune1_ns vss nmos_lvt l=20n nfin=6
+Rtune1_n tune1_ns tune1_nr {3k*res_scale}
+Ntune1_n_switch tune1_nr range1 vss vss nmos_lvt l=20n nfin=32
+Ntune1_p vp vctrl tune1_ps vdd pmos_lvt l=20n nfin=6
+Rtune1_p tune1_pr tune1_ps {3k*res_scale}
+Ntune1_p_switch tune1_pr range1_b vdd vdd pmos_lvt l=20n nfin=32
 
 * nmos starve bias
 Nmirror vn vp vdd vdd pmos_slvt l=20n nfin=128
@@ -54,13 +69,22 @@ Ninv_p3 ring3 ring2 top3 vdd pmos_slvt l=20n nfin=160
 Ninv_n3 ring3 ring2 bot3 vss nmos_slvt l=20n nfin=160
 Nstarve_n3 bot3 vn vss vss nmos_slvt l=20n nfin=216
 
-* fixed load on every ring node, eight code steps
-* Against the ring's own load alone one code step was about 3.8 % of f at the fastest bands of range 11,
-* more than the tuning could span there at ss. At a given range and frequency the total capacitance and
-* so Kvco stay as they were, and the band search lands about eight codes lower.
-Nload_1 vss ring1 vss vss nmos_lvt l=20n nfin=368
-Nload_2 vss ring2 vss vss nmos_lvt l=20n nfin=368
-Nload_3 vss ring3 vss vss nmos_lvt l=20n nfin=368
+* range load on every ring node, 20 code steps, switched in with range1
+* At ranges 10 and 11 the stages are hardly starved, so the tuning moves f by only a few percent.
+* This load brings a code step there well under that span (range 11 spans 12.7 to 14.4 GHz without
+* it at ss with R and C at -20 %, where bands 1 and 2 left a gap). It is kept at 20 steps because the
+* top of range 11 falls with it, and at ff with R and C at +20 % that top is the lowest of any corner.
+* Ranges 00 and 01 run without it, because their lower current already gives the tuning a wide share of f.
+* Its keeper holds the channel at vdd while range1 is low, as for the band capacitors below.
+Nload_1 load_1 ring1 load_1 vss nmos_lvt l=20n nfin=920
+Nload_switch_1 load_1 range1 vss vss nmos_lvt l=20n nfin=920
+Nload_keep_1 load_1 range1 vdd vdd pmos_lvt l=20n nfin=3
+Nload_2 load_2 ring2 load_2 vss nmos_lvt l=20n nfin=920
+Nload_switch_2 load_2 range1 vss vss nmos_lvt l=20n nfin=920
+Nload_keep_2 load_2 range1 vdd vdd pmos_lvt l=20n nfin=3
+Nload_3 load_3 ring3 load_3 vss nmos_lvt l=20n nfin=920
+Nload_switch_3 load_3 range1 vss vss nmos_lvt l=20n nfin=920
+Nload_keep_3 load_3 range1 vdd vdd pmos_lvt l=20n nfin=3
 
 * band capacitors on ring1
 * gate capacitor and its switch, 46 fins per code step; the switch grounds the channel
@@ -147,6 +171,11 @@ Cw_range1_top range1_top vss {0.15f*wire_scale}
 Cw_range1_mid range1_mid vss {0.15f*wire_scale}
 Cw_tune_ns tune_ns vss {0.15f*wire_scale}
 Cw_tune_ps tune_ps vss {0.15f*wire_scale}
+Cw_range1_b range1_b vss {0.15f*wire_scale}
+Cw_tune1_ns tune1_ns vss {0.15f*wire_scale}
+Cw_tune1_nr tune1_nr vss {0.15f*wire_scale}
+Cw_tune1_ps tune1_ps vss {0.15f*wire_scale}
+Cw_tune1_pr tune1_pr vss {0.15f*wire_scale}
 Cw_ring1 ring1 vss {0.15f*wire_scale}
 Cw_ring2 ring2 vss {0.15f*wire_scale}
 Cw_ring3 ring3 vss {0.15f*wire_scale}
@@ -157,6 +186,9 @@ Cw_bot1 bot1 vss {0.15f*wire_scale}
 Cw_bot2 bot2 vss {0.15f*wire_scale}
 Cw_bot3 bot3 vss {0.15f*wire_scale}
 Cw_en_mid en_mid vss {0.15f*wire_scale}
+Cw_load_1 load_1 vss {0.15f*wire_scale}
+Cw_load_2 load_2 vss {0.15f*wire_scale}
+Cw_load_3 load_3 vss {0.15f*wire_scale}
 Cw_band5_1 band5_1 vss {0.15f*wire_scale}
 Cw_band4_1 band4_1 vss {0.15f*wire_scale}
 Cw_band3_1 band3_1 vss {0.15f*wire_scale}
