@@ -32,7 +32,9 @@ Rtune_p vdd tune_ps {2.25k*res_scale}
 * second tuning pair on range1
 * Ranges 10 and 11 carry 1.3 to 1.7 times the current of range 01, so the first pair alone gives
 * them the smallest tuning share. This pair, switched in with range1, adds about three quarters of
-* the first pair's slope there and leaves ranges 00 and 01, where the 5 GHz band sits, as they were.
+* the first pair's slope there and leaves ranges 00 and 01 as they were. Kvco at 5 GHz rises about
+* 1.8 times where the loop keeps range 11 (ff with R and C at +20 %), so the pump takes range1 out
+* of its own range current.
 Ninv_range1_p range1_b range1 vdd vdd pmos_lvt l=20n nfin=2
 Ninv_range1_n range1_b range1 vss vss nmos_lvt l=20n nfin=2
 Ntune1_n vp vctrl tune1_ns vss nmos_lvt l=20n nfin=6
