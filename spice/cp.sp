@@ -1,15 +1,22 @@
 * current-steering charge pump with a dump-node balancing amplifier
 .subckt cp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 en nbias vctrl
 
-* range reference, 7:3 fins give 0.7 + 0.3 units of 20 uA
-* range1 leaves the pump alone. The ring's second tuning pair, switched in with range1, raises Kvco
-* at ranges 10 and 11 by about as much as their higher current used to lower it, so those ranges take
-* the pump currents of 00 and 01 (0.7, 1.0, 0.7, 1.0) and the loop gain stays within about 5 %.
+* range reference, 7:3:1 fins give 0.7 + 0.3 + 0.1 units of 20 uA (0.7, 1.0, 0.8, 1.0)
+* The ring's second tuning pair, switched in with range1, raises Kvco at ranges 10 and 11 by about as
+* much as their higher current used to lower it. So range 11 takes the current of range 01, and range 10
+* only a tenth more than range 00, which keeps Icp*Kvco at 5 GHz within about 6 % of the old ring's where
+* the loop keeps range 10 (tt) and range 11 (ff with R and C at +20 %).
 Nrbase1 rtop nbias rbase_m vss nmos_lvt l=20n nfin=7
 Nrbase2 rbase_m nbias vss vss nmos_lvt l=20n nfin=7
 Nrlow1 rlow nbias rlow_m vss nmos_lvt l=20n nfin=3
 Nrlow2 rlow_m nbias vss vss nmos_lvt l=20n nfin=3
+Nrhigh1 rhigh nbias rhigh_m vss nmos_lvt l=20n nfin=1
+Nrhigh2 rhigh_m nbias vss vss nmos_lvt l=20n nfin=1
 Nrsw0 rtop range0 rlow vss nmos_lvt l=20n nfin=2
+Nrsw1 rtop range1 rhigh_sw vss nmos_lvt l=20n nfin=2
+Nrsw1_low rhigh_sw range0_b rhigh vss nmos_lvt l=20n nfin=2
+Nrange0_inv_p range0_b range0 vdd vdd pmos_lvt l=20n nfin=2
+Nrange0_inv_n range0_b range0 vss vss nmos_lvt l=20n nfin=2
 Nrsen pref en rtop vss nmos_lvt l=20n nfin=4
 
 * reference diode, 10 fins take 20 uA so 2 fins carry one unit
@@ -122,6 +129,10 @@ Cw_rtop rtop vss {0.15f*wire_scale}
 Cw_rbase_m rbase_m vss {0.15f*wire_scale}
 Cw_rlow rlow vss {0.15f*wire_scale}
 Cw_rlow_m rlow_m vss {0.15f*wire_scale}
+Cw_rhigh rhigh vss {0.15f*wire_scale}
+Cw_rhigh_m rhigh_m vss {0.15f*wire_scale}
+Cw_rhigh_sw rhigh_sw vss {0.15f*wire_scale}
+Cw_range0_b range0_b vss {0.15f*wire_scale}
 Cw_pref pref vss {0.15f*wire_scale}
 Cw_pref_m pref_m vss {0.15f*wire_scale}
 Cw_nfeed_m nfeed_m vss {0.15f*wire_scale}
