@@ -1,22 +1,26 @@
 * current-steering charge pump with a dump-node balancing amplifier
 .subckt cp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 en nbias vctrl
 
-* range reference, 7:3:1 fins give 0.7 + 0.3 + 0.1 units of 20 uA (0.7, 1.0, 0.8, 1.0)
+* range reference, units of 20 uA: 0.7 always, 0.3 on range 01 only, 0.1 on range1, 0.1 more on range 11
 * The ring's second tuning pair, switched in with range1, raises Kvco at ranges 10 and 11 by about as
-* much as their higher current used to lower it. So range 11 takes the current of range 01, and range 10
-* only a tenth more than range 00, which keeps Icp*Kvco at 5 GHz within about 6 % of the old ring's where
-* the loop keeps range 10 (tt) and range 11 (ff with R and C at +20 %).
+* much as their higher current used to lower it. So ranges 00, 01, 10 and 11 take 0.7, 1.0, 0.8 and 0.9,
+* which keeps Icp*Kvco at 5 GHz within about 6 % of the old ring's where the loop keeps range 10 (tt)
+* and range 11 (ff with R and C at +20 %).
 Nrbase1 rtop nbias rbase_m vss nmos_lvt l=20n nfin=7
 Nrbase2 rbase_m nbias vss vss nmos_lvt l=20n nfin=7
 Nrlow1 rlow nbias rlow_m vss nmos_lvt l=20n nfin=3
 Nrlow2 rlow_m nbias vss vss nmos_lvt l=20n nfin=3
 Nrhigh1 rhigh nbias rhigh_m vss nmos_lvt l=20n nfin=1
 Nrhigh2 rhigh_m nbias vss vss nmos_lvt l=20n nfin=1
-Nrsw0 rtop range0 rlow vss nmos_lvt l=20n nfin=2
-Nrsw1 rtop range1 rhigh_sw vss nmos_lvt l=20n nfin=2
-Nrsw1_low rhigh_sw range0_b rhigh vss nmos_lvt l=20n nfin=2
-Nrange0_inv_p range0_b range0 vdd vdd pmos_lvt l=20n nfin=2
-Nrange0_inv_n range0_b range0 vss vss nmos_lvt l=20n nfin=2
+Nr11_1 r11 nbias r11_m vss nmos_lvt l=20n nfin=1
+Nr11_2 r11_m nbias vss vss nmos_lvt l=20n nfin=1
+Nrsw0 rtop range0 rlow_sw vss nmos_lvt l=20n nfin=2
+Nrsw0_low rlow_sw range1_b rlow vss nmos_lvt l=20n nfin=2
+Nrsw1 rtop range1 rhigh vss nmos_lvt l=20n nfin=2
+Nrsw11 rtop range1 r11_sw vss nmos_lvt l=20n nfin=2
+Nrsw11_low r11_sw range0 r11 vss nmos_lvt l=20n nfin=2
+Nrange1_inv_p range1_b range1 vdd vdd pmos_lvt l=20n nfin=2
+Nrange1_inv_n range1_b range1 vss vss nmos_lvt l=20n nfin=2
 Nrsen pref en rtop vss nmos_lvt l=20n nfin=4
 
 * reference diode, 10 fins take 20 uA so 2 fins carry one unit
@@ -131,8 +135,11 @@ Cw_rlow rlow vss {0.15f*wire_scale}
 Cw_rlow_m rlow_m vss {0.15f*wire_scale}
 Cw_rhigh rhigh vss {0.15f*wire_scale}
 Cw_rhigh_m rhigh_m vss {0.15f*wire_scale}
-Cw_rhigh_sw rhigh_sw vss {0.15f*wire_scale}
-Cw_range0_b range0_b vss {0.15f*wire_scale}
+Cw_rlow_sw rlow_sw vss {0.15f*wire_scale}
+Cw_r11 r11 vss {0.15f*wire_scale}
+Cw_r11_m r11_m vss {0.15f*wire_scale}
+Cw_r11_sw r11_sw vss {0.15f*wire_scale}
+Cw_range1_b range1_b vss {0.15f*wire_scale}
 Cw_pref pref vss {0.15f*wire_scale}
 Cw_pref_m pref_m vss {0.15f*wire_scale}
 Cw_nfeed_m nfeed_m vss {0.15f*wire_scale}
