@@ -1547,3 +1547,26 @@ Ring range at the low-passive crossing, first attempt
    row. The pump's range ratios (0.7, 1.0, 1.4, 1.7) no longer follow the ring's (0.575, 1.0, 1.275, 1.7).
    A second attempt should widen range 11's tuning without raising its gain where the loop uses it, or
    change the pump's range ratios with it, and then run the model bench at both passive crossings.
+
+Ring range at the low-passive crossing, second attempt
+   This attempt is not in the design. Its circuits are in the history on the branch merged at commit
+   26876b5, without their changes. It keeps the first attempt's ring (range 00 at 0.575 of 640 µA, the
+   range load and the second tuning pair on range1) and gives the pump range currents of 0.7, 1.0, 0.8 and
+   0.9 units instead of 0.7, 1.0, 1.4 and 1.7, so that Icp·Kvco at 5 GHz stays near the present ring's
+   (commit 784eaf5). At ss, 0.665 V, -40 °C with R and C at -20 % the osc bench gives 2.730 GHz, 10.35 GHz
+   and 76.8 % (signoff sim, schematic), and it met every oscillator row at tt and ff. At ss the run at
+   125 °C stopped at its initial time point (node xbias.nand_mid), so that corner has no figures at
+   125 °C. The model bench keeps range 11, band 16 at ff with R and C at +20 % and gives 13.17 MHz and
+   59.2° at -40 °C and 11.83 MHz and 60.6° at 125 °C (Kvco 3.48 and 2.99 GHz/V, Icp 24.0 and 24.8 µA). At
+   ss with R and C at -20 % it keeps range 00, band 23 or 24 and gives 8.76 MHz and 63.8° at -40 °C and
+   8.26 MHz and 63.4° at 125 °C. With range 11's pump current at 1.0 unit instead of 0.9 the ff crossing
+   at -40 °C gave 14.34 MHz and 57.9° (commit b1c8451).
+
+   The range load moves the band search. With it, tt and ff keep range 10 and ss keeps range 11, where
+   Kvco is 1.78 GHz/V at -40 °C and 1.44 GHz/V at 125 °C, so range 11 spans 1.44 to 3.48 GHz/V over the
+   corners. From the loop gains of the search runs and the filter values that the model bench printed,
+   model/transfer.py gives 5.22 MHz at ss at 125 °C (7.92 MHz now) and 6.36 MHz at ss. That is arithmetic
+   and not a bench run, but no range-11 pump current meets both 6 MHz there and 15 MHz at ff with R and C
+   at +20 %. The model, loop, pump, standby and buffer benches were not run on this candidate. A third
+   attempt has to keep that spread down, for example with a range load that leaves the search at ss where
+   it is now, or a tuning element whose share of f does not follow the starve current.
