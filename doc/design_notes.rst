@@ -1487,6 +1487,53 @@ What is left
    its operating point at ff -40 °C before the loop bench can carry the cut. After that the cut changes
    every bench's circuit, so the sign-off, wire-load and crossing runs must all be made again.
 
+Standby cut, seventh attempt
+----------------------------
+
+This attempt put the cut in the design. It carries the sixth attempt's circuits onto the main line
+(commit 2fbeec6) and parks the output buffer's first stage while the buffer is disabled (commit eccaede).
+
+Where the start deck lost its operating point
+   At ff -40 °C the start deck of commit e3f3002 failed in gmin and source stepping and then in the
+   transient's operating point, with every node at NaN. Run to its operating point alone it failed at
+   -40.0 °C only, of 14 temperatures from -44 to -30 °C, so Newton diverged on its way to a solution that
+   exists. Without the deck's node sets it converged, and there y and xin sat at 0.638 V and foot at
+   0.571 V with en low, held only by leakage, while the node sets put y at vdd, a level that nothing in the
+   circuit held.
+
+Parked buffer input
+   A one-fin pmos with its gate on en now holds y, and xin through Rf, at vdd while the buffer is disabled,
+   the level that the chain and the node sets already assumed. Enabled, it is off and adds one fin of drain
+   to y. The start deck at ff -40 °C then finds its operating point, and run to its operating point alone it
+   did so at 13 temperatures from -45 to -35 °C. Without the buffer's node sets the parked circuit still
+   lost its operating point at ff -40 °C (9 of 10 conditions converged), and parking the ring's en_mid as
+   well made it worse (5 of 14 failed), so the node sets stay and the core's operating point still depends
+   on its starting guess.
+
+Counts
+   The counts are at 4 ps with the default chgtol, each deck cut as in doc/wake_counts.rst (make
+   wake-counts, ten conditions, schematic). No run stalled, so there is no stall time or node to record.
+   The decks ran with other simulations sharing the machine, so their CPU is higher than the sixth
+   attempt's.
+
+   ==========  =======  ====  ===  =======  =====  =============
+   Commit      Deck     Runs  Ran  Stalled  No OP  CPU a run (s)
+   ==========  =======  ====  ===  =======  =====  =============
+   e3f3002     start    10    9    0        1      57
+   eccaede     start    10    10   0        0      86
+   eccaede     standby  10    10   0        0      87
+   eccaede     wake     10    10   0        0      196
+   eccaede     loop     10    10   0        0      104
+   ==========  =======  ====  ===  =======  =====  =============
+
+Bench runs before the merge
+   At commit eccaede (signoff sim, schematic) the buffer bench gives 48.487 and 50.758 % at tt and 48.949
+   and 51.557 % at ss as its lowest and highest seeds. The standby bench gives 15.0689 µW at ss and
+   96.2912 µW at ff (125 °C), where the stretch row at every corner is missed. The loop bench at ff meets
+   every row, with a static phase error of 13.404 ps, 3.0581 mW, and a model comparison of 6.6 % in
+   settling and 18.49 % at the peak. The standby bench at tt and the buffer bench at ff were not run on
+   this commit before the merge, and the buffer fault can only run in a whole sign-off run.
+
 Crossings and doubled wires
 ---------------------------
 
