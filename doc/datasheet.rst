@@ -95,18 +95,21 @@ Lock
 
 Standby and wake
    With sleep asserted pll_ctrl freezes the lock monitor, stops the pump, holds the detector, opens C1's
-   switch and then stops the ring, the divider and the buffer. The codes stay in their registers. A wake
-   releases the loop without a search, and lock stays low until 16 clean cycles.
+   switch and then stops the ring, the divider and the buffer. The ring's bias lines are parked and the
+   vmid follower is off, so the core draws 21.5 µW at tt (15.1 µW at ss, 96.3 µW at ff and 125 °C) against
+   2.05 mW locked (standby and loop benches, clean-clone CI run of commit 338f31b, schematic). The codes stay
+   in their registers. A wake releases the ring after its bias has come up and the loop without a search,
+   and lock stays low until 16 clean cycles.
 
    .. image:: relock.png
 
    Relock after 20 µs of standby at tt and 125 °C, from the phase-domain model's relock run
    (``model/relock.py``) with pll_ctrl's wake sequence, for each of the 16 start phases of the divider.
    The filter starts from the droop of the standby bench's droop run at that corner
-   (``bench/pllbench/droop.py``, C1 0.068 mV and vctrl 0.070 mV low at the detector's release), and the
-   loop from block runs of the schematic there, with the filter of 11.5 kΩ, 11 pF and 0.5625 pF. The
+   (``bench/pllbench/droop.py``, C1 0.068 mV and vctrl 0.069 mV low at the detector's release), and the
+   loop from block runs of the schematic there, with the filter fitted as 11.5 kΩ, 11 pF and 0.5626 pF. The
    worst start, with the first feedback edge 258 ps after the divider's release, stays within 20 ps from
-   212 ns after sleep falls (commit 85fb18a, whose circuits are those of the sign-off run below). The plot
+   216 ns after sleep falls (commit fa300b7, whose circuits are those of the sign-off run below). The plot
    is drawn by ``make relock-plot`` (``scripts/relock_plot.py``).
 
 Manual codes
@@ -129,10 +132,10 @@ commit 6a5e725 (schematic, block runs at 2 ps), drawn by ``scripts/tuning_curves
 .. image:: plots/lock_transient_tt.png
 
 Lock transient at tt after the 100 ps start, transistors and model, from the loop bench of the clean-clone
-sign-off run of commit b31bb9e (schematic), drawn by ``doc/plots/plot_lock.py``.
+sign-off run in the clean-clone CI run of commit 338f31b (schematic), drawn by ``doc/plots/plot_lock.py``.
 
 .. image:: plots/phase_noise_ff.png
 
 Phase noise by source at ff, a model estimate from simulated sensitivities and device noise (not a noisy
-transient), from the model bench of the clean-clone sign-off run of commit b31bb9e, drawn by
+transient), from the model bench of the sign-off run in the clean-clone CI run of commit 338f31b, drawn by
 ``doc/plots/plot_phase_noise.py``.

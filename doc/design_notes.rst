@@ -1534,6 +1534,20 @@ Bench runs before the merge
    settling and 18.49 % at the peak. The standby bench at tt and the buffer bench at ff were not run on
    this commit before the merge, and the buffer fault can only run in a whole sign-off run.
 
+Sign-off run with the cut
+   The cut went into the design at merge commit 4971d43. In the clean-clone CI run of commit 338f31b
+   (schematic) the core draws 21.49 µW in standby at tt, 15.07 µW at ss and 96.29 µW at ff, every loop
+   locks (static phase errors of 12.67, 12.41 and 13.40 ps, 2.047 mW at tt), the output duty runs from
+   48.01 to 51.56 % over the seeds, and the buffer fault is caught at 40.93 %. The ring in the loop now
+   settles further from its preset, 0.082, 0.111 and 0.050 % at tt, ss and ff against 0.009, 0.040 and
+   0.044 % before (release run of commit 815062e). We did not trace why. At ss the response then stays
+   within 0.14 ps of its settled mean after the 100 ps start, under the comparison's 1 ps floor, so the
+   model is not compared there, as under "Model not compared at tt", and model_settling_bound and
+   model_peak_bound are pending. At tt the overshoot fell from 14.3 to 2.2 ps and the peak comparison rose
+   from 17.3 to 42.9 % against the 50 % bound. A first run of the same circuits, with other simulations
+   sharing the machine, lost the osc bench at ff -40 °C to its 20-minute time-out; run alone it gives
+   2.196 GHz, 14.07 GHz and 116.9 % (signoff sim, commit fa300b7).
+
 Crossings and doubled wires
 ---------------------------
 

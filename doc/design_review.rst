@@ -330,14 +330,14 @@ supply at 0.665 V. Eight repairs came out of it.
      - Standby drew about 1 mW at every corner, half the locked power, because the ring's cut had been
        taken out again after the loop bench's start run at ff stalled as the ring started from the cut.
      - high
-     - The cut with its switches on a one-fin stage reached 21.50 µW at tt, but the decks in which the
-       ring wakes from it stall at 4 ps (5 of 10 loop decks) and need chgtol=1e-16, which the 144-cycle
-       loop can't afford, so it is not in the design (design notes, "Standby cut, fourth attempt: a weak
-       wake edge"). In the sixth attempt a series resistor ahead of the output buffer's coupling ran all ten
-       counted loop decks, but a start deck lost its operating point (design notes, "Standby cut, sixth
-       attempt").
-     - Standby bench at every corner in CI, wake counts at commit 4114a4d (open: pending as
-       pll:spec:standby_power)
+     - The cut is in the design: switches on a one-fin stage, the ring released after its bias, buffered
+       pump and buffer enables, 20 kΩ ahead of the output buffer's coupling and its self-biased node parked
+       while disabled (design notes, "Standby cut, seventh attempt"). The core draws 21.49 µW at tt, 15.07 µW
+       at ss and 96.29 µW at ff, and the start, loop, standby and wake decks ran at all ten counted
+       conditions. The loop at ss then settles with too little overshoot for the model comparison.
+     - Standby bench at every corner in the clean-clone CI run of commit 338f31b, wake counts at commit
+       eccaede (covered; the model comparison at ss is pending as model_settling_bound and
+       model_peak_bound)
    * - S4
      - At ss with R and C at -20 % the loop bench's start deck found no operating point, so the transistor
        loop could not be judged at that crossing.
@@ -367,10 +367,9 @@ supply at 0.665 V. Eight repairs came out of it.
        sign-off runs.
      - medium
      - One clean-clone sign-off run of the final circuits feeds every table and report.
-     - The README's results and the datasheet's table come from the sign-off release run of commit
-       815062e, which gave every figure of the clean-clone run of commit b31bb9e (the source of the lock and
-       phase-noise plots). The wire-margin report takes its runs at 1 from that release run and its runs at
-       2 from the same circuits, and the crossing report's runs are of the same circuits (covered)
+     - The README's results, the datasheet's table and the lock and phase-noise plots come from the
+       sign-off run in the clean-clone CI run of commit 338f31b. The wire-margin and crossing reports are
+       of the circuits before the standby cut (open: pending as wire_margin_report and crossing_runs)
    * - S8
      - Merge commits named folders of the build machine.
      - low
