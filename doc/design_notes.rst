@@ -1548,6 +1548,16 @@ Sign-off run with the cut
    sharing the machine, lost the osc bench at ff -40 °C to its 20-minute time-out; run alone it gives
    2.196 GHz, 14.07 GHz and 116.9 % (signoff sim, commit fa300b7).
 
+Wake run with the cut
+   make wake-run at tt with the cut (commit fa300b7, schematic, 2981 s of CPU) pumps no stale pulse: up and
+   down stay low from the pump's bias to the first compared edge, and there the net pulse is 266.0 ps
+   against an error of 264.7 ps. The first error is larger than before the cut (76.8 ps), because the ring
+   now starts a few hundred picoseconds after osc_en, once its bias is up. The error falls through zero by
+   edge 10 and its mean over edges 11 to 20 is -41.2 ps, and vctrl at edge 20 is 0.2 mV below its level
+   before the first edge, so the run's check on the direction of the correction fails. A frequency error of
+   the ring after the wake would give both, but that was not traced. A first run of the same target,
+   sharing the machine with a CI run, stopped at its 5400 s limit on the wake deck.
+
 Crossings and doubled wires
 ---------------------------
 

@@ -292,9 +292,14 @@ droop.py`), as pll_ctrl drives hold and cp_en, and prints the droop of C1 and of
 2 mV that the architecture allows. The model bench runs the same droop at its corner and starts the relock
 model from it (`model/relock.py`), with the logic's wake sequence, until the phase error stays within
 20 ps: 216 ns at tt, 244 ns at ss and 196 ns at ff at 125 °C (model bench, same run). `make
-wake-run` runs one wake of the whole core on transistors at tt (doc/wake_run.rst): no stale pulse is pumped
-before or at the first compared edge, and the error falls from 76.8 ps through zero (schematic, commit
-70a031b, 2407 s of CPU).
+wake-run` runs one wake of the whole core on transistors at tt (doc/wake_run.rst, schematic, commit
+fa300b7, whose only local change was the relock plot, 2981 s of CPU). With the standby cut no stale pulse is
+pumped before or at the first compared edge, and the error falls from 264.7 ps through zero to a mean of
+-41.2 ps over compared edges 11 to 20. The ring now starts later after the wake, so the first error is
+larger than the 76.8 ps before the cut (commit 70a031b), and close to the 258 ps worst start of the relock
+model. vctrl at edge 20 is 0.2 mV below its level before the first edge, which the run's direction check
+reads as a correction of the wrong sign, so the target fails. Whether a frequency error after the wake
+drives the negative overshoot was not traced, and the case is pending as wake_run_direction.
 
 With every stated wire load doubled, `doc/wire_margins.rst` (the runs at 1 taken from the sign-off release
 run of commit 815062e, and `signoff sim` runs of every bench at every corner with `--at wire_scale=2`,
