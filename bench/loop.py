@@ -12,7 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import sequence  # noqa: E402
 from pllbench import measure, netlist  # noqa: E402
-from pllbench.loopfigures import first_error, loop_figures, model_comparison, start_placement  # noqa: E402
+from pllbench.loopfigures import (first_error, loop_figures, model_comparison, start_placement,  # noqa: E402
+                                  window_frequency)
 from pllbench.pumpcodes import logic_pump_code, pump_code_table  # noqa: E402,F401
 from pllbench.pumpfigures import nulling_offset  # noqa: E402
 from pllbench.spice import Corner, SimulationError, finished, run_deck  # noqa: E402
@@ -76,6 +77,10 @@ LOGIC_DELAY_S = 7.2e-12
 # and the loop's step may move that by a step.
 MINIMUM_WAIT_S = 30e-12
 CONTROL_RAMP_S = 10e-12
+# The start runs go on two reference cycles past the first compared edge, so that the ring is counted over
+# about 60 cycles with the dividers running, from just after the release.
+START_TAIL_CYCLES = 2
+RING_AFTER_RELEASE_S = 0.5e-9
 
 COSIM_LIBRARY = Path("build/cosim/pll_ctrl_cosim.so")
 INPUT_BITS = ["ref_clk", "fb_clk", "rst_n", "sleep", "early", "late", "reg_we",
@@ -360,7 +365,7 @@ Cload clk_out 0 10f
 """
 
 
-def start_deck(corner, top, controls_file, stop, vctrl, bias=None, release=None, from_preset=None):
+def start_deck(corner, top, controls_file, stop, vctrl, bias=None, release=None, from_preset=None, table="start.txt"):
     """The core as pll.sp wires it, with the loop's reference and the logic's outputs from a file through the
     loop's own bridges, started as the loop is."""
     supplies, initial, uic = start_lines(vctrl, bias, release, FROM_PRESET if from_preset is None else from_preset,
@@ -389,48 +394,81 @@ let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
 set wr_singlescale
 set wr_vecnames
-wrdata start.txt v(xpll.osc) v(xpll.half) v(fb)
+wrdata {table} v(xpll.osc) v(xpll.half) v(fb)
 .endc
 .end
 """
 
 
-def start_figures(corner, blocks, osc_edge, target=STEP_ERROR_S):
-    """Reference delay that gives the first compared edge its target error, from a start run at the preset.
-
-    The run holds the divider in reset while the ring runs START_CYCLES reference cycles from osc_en, as the
-    logic does, and then releases it, so it gives the ring's phase at the release and the divider's latency.
-    """
+def start_run(corner, blocks, osc_edge, vctrl, name):
+    """The start deck at one preset: edges of the ring, the divide-by-2 and fb, and its timing."""
     period = 1 / REFERENCE_HZ
     # The controls step at the loop's own times, since this deck with PWL controls and the ring started
     # at 1 ns stalled at ss.
     osc_en_at = osc_edge * period + LOGIC_DELAY_S
     release = osc_en_at + START_CYCLES * period
-    stop = release + period + 0.6e-9
+    stop = release + (1 + START_TAIL_CYCLES) * period + 0.6e-9
     workdir = corner.workdir / "start"
     workdir.mkdir(parents=True, exist_ok=True)
     start_controls(workdir / "controls.txt", blocks, period, osc_en_at, release)
     deck = start_deck(corner, corner.root / "spice" / "pll.sp", (workdir / "controls.txt").resolve(), stop,
-                      blocks["vctrl_v"], blocks["bias_v"], hold_release(osc_edge, period))
-    result, _ = run_deck(deck, workdir, "start")
+                      vctrl, blocks["bias_v"], hold_release(osc_edge, period), table=f"{name}.txt")
+    result, _ = run_deck(deck, workdir, name)
     finished(result, stop)
-    table = measure.read_table(workdir / "start.txt")
+    table = measure.read_table(workdir / f"{name}.txt")
     level = corner.vdd / 2
-    edges = {name: measure.crossings(table["time"], table[f"v({node})"], level, "rise", hysteresis=0.1 * corner.vdd)
-             for name, node in (("osc", "xpll.osc"), ("half", "xpll.half"), ("fb", "fb"))}
+    edges = {key: measure.crossings(table["time"], table[f"v({node})"], level, "rise", hysteresis=0.1 * corner.vdd)
+             for key, node in (("osc", "xpll.osc"), ("half", "xpll.half"), ("fb", "fb"))}
+    # The ring is counted from one reference cycle after osc_en, past its start, up to the release, and
+    # from just after the release, where the dividers run as they will in the loop, to the end.
+    before = window_frequency(edges["osc"], osc_en_at + period, release)
+    after = window_frequency(edges["osc"], release + RING_AFTER_RELEASE_S, stop)
+    return {"edges": edges, "release": release, "stop": stop, "cpu_s": result["_cpu_s"],
+            "ring_before_hz": before, "ring_hz": after}
+
+
+def exact_preset(vctrl, ring_hz, kvco, vdd):
+    """The preset control voltage that puts the ring of the start deck at the target frequency."""
+    exact = vctrl + (TARGET_HZ - ring_hz) / kvco
+    if not 0.2 <= exact <= vdd - 0.2:
+        raise SimulationError(f"the exact preset {exact:.5f} V is outside the window")
+    return exact
+
+
+def start_figures(corner, blocks, osc_edge, target=STEP_ERROR_S):
+    """The exact preset, and the reference delay that gives the first compared edge its target error.
+
+    A first start run at the block runs' preset gives the ring's frequency at the loop's own step, and the
+    preset is moved by its error over Kvco. A second start run at that preset holds the divider in reset
+    while the ring runs START_CYCLES reference cycles from osc_en, as the logic does, and then releases it,
+    so it gives the ring's phase at the release and the divider's latency for the placement.
+    """
+    period = 1 / REFERENCE_HZ
+    first = start_run(corner, blocks, osc_edge, blocks["vctrl_v"], "start_preset")
+    vctrl = exact_preset(blocks["vctrl_v"], first["ring_hz"], blocks["kvco_hz_per_v"], corner.vdd)
+    exact = start_run(corner, blocks, osc_edge, vctrl, "start")
+    edges, release = exact["edges"], exact["release"]
     # in the loop the release ramp starts LOGIC_DELAY_S after its reference edge, a period before the
     # first compared one
     compared = release - LOGIC_DELAY_S + period
     placement = start_placement(edges["osc"], edges["half"], edges["fb"], release, compared, target,
                                 MINIMUM_WAIT_S)
-    placement["cpu_s"] = result["_cpu_s"]
+    placement["cpu_s"] = first["cpu_s"] + exact["cpu_s"]
+    placement["vctrl"] = vctrl
+    print(f"start_ring_block_preset_ghz = {first['ring_hz'] / 1e9:.6f}")
+    print(f"start_ring_before_release_ghz = {first['ring_before_hz'] / 1e9:.6f}")
+    print(f"block_preset_error_pct = {100 * (first['ring_hz'] - TARGET_HZ) / TARGET_HZ:.4f}")
+    print(f"preset_correction_mv = {(vctrl - blocks['vctrl_v']) * 1e3:.4f}")
+    print(f"vctrl_exact_v = {vctrl:.6f}")
+    print(f"start_ring_exact_ghz = {exact['ring_hz'] / 1e9:.6f}")
+    print(f"start_preset_error_pct = {100 * (exact['ring_hz'] - TARGET_HZ) / TARGET_HZ:.4f}")
     print(f"start_run_error_ps = {placement['first_error'] * 1e12:.3f}")
     print(f"start_run_wait_ps = {placement['first_wait'] * 1e12:.3f}")
     print(f"divider_latency_ps = {placement['latency'] * 1e12:.3f}")
     print(f"start_delay_ps = {placement['delay'] * 1e12:.3f}")
     print(f"start_wait_ps = {placement['wait'] * 1e12:.3f}")
     print(f"start_error_predicted_ps = {placement['predicted'] * 1e12:.3f}")
-    print(f"start_cpu_s = {result['_cpu_s']:.1f}")
+    print(f"start_cpu_s = {placement['cpu_s']:.1f}")
     return placement
 
 
@@ -747,7 +785,7 @@ def start_edges(table, vdd, period, osc_edge):
     return delays
 
 
-def transistor_loop(corner, blocks, start_delay=0.0):
+def transistor_loop(corner, blocks, vctrl, start_delay=0.0):
     period = 1 / REFERENCE_HZ
     library = (corner.root / COSIM_LIBRARY).resolve()
     if not library.is_file():
@@ -764,14 +802,14 @@ def transistor_loop(corner, blocks, start_delay=0.0):
         # settling run of the two-run form: ring and dividers fitted to this corner's block runs
         top = corner.workdir / "pll_behavioural.sp"
         top.write_text((corner.root / "bench" / "behavioural.sp").read_text()
-                       + behavioural_top(pll_top.read_text(), blocks["vctrl_v"], blocks["kvco_hz_per_v"]))
+                       + behavioural_top(pll_top.read_text(), vctrl, blocks["kvco_hz_per_v"]))
         run = "behavioural loop"
     cells = corner.netlist.read_text()
     print(f"loop_devices = {netlist.transistor_count(cells + pll_top.read_text(), 'pll')}")
     print(f"loop_run = {int(BEHAVIOURAL)}")
     print(f"loop_cycles = {CYCLES}")
 
-    deck = loop_deck(corner, library, stimulus_file, stop, blocks["vctrl_v"], CYCLES, top, LOOP_STEP,
+    deck = loop_deck(corner, library, stimulus_file, stop, vctrl, CYCLES, top, LOOP_STEP,
                      delay=start_delay, delayed_edge=delayed_edge, bias=blocks["bias_v"],
                      release=hold_release(osc_edge, period))
     result, _ = run_deck(deck, corner.workdir, "loop")
@@ -807,7 +845,7 @@ def main(mode):
                              blocks["icp_a"], PUMP_SEEDS, workers=PUMP_WORKERS)
         writes = register_writes(blocks["range_code"], blocks["band_code"])
         start = start_figures(corner, blocks, osc_edge_of(writes))
-        table = transistor_loop(corner, blocks, start["delay"])
+        table = transistor_loop(corner, blocks, start["vctrl"], start["delay"])
         offsets, pump_cpu = pump.result()
     seed_shift = max(abs(offsets[name] - offsets["nominal"]) for name in offsets if name != "nominal")
     print(f"pump_nominal_offset_ps = {offsets['nominal'] * 1e12:.3f}")
@@ -838,8 +876,9 @@ def main(mode):
     if figures["lock_time"] is not None:
         print(f"lock_time_ns = {figures['lock_time'] * 1e9:.2f}")
     print(f"vctrl_settled_v = {figures['vctrl_settled']:.5f}")
-    preset_error = (blocks["vctrl_v"] - figures["vctrl_settled"]) * blocks["kvco_hz_per_v"]
-    print(f"loop_preset_error_pct = {100 * abs(preset_error) / TARGET_HZ:.4f}")
+    # signed: positive when the ring at the preset runs faster than it settles in lock
+    preset_error = (start["vctrl"] - figures["vctrl_settled"]) * blocks["kvco_hz_per_v"]
+    print(f"loop_preset_error_pct = {100 * preset_error / TARGET_HZ:.4f}")
 
     # The model runs from the same measured start and the same preset frequency error. Its rows stand for
     # the response to the specification's step, so a start outside it gives none.
@@ -865,8 +904,10 @@ def main(mode):
     print(f"overshoot_transistor_ps = {comparison['overshoot_transistor'] * 1e12:.3f}")
     print(f"overshoot_model_ps = {comparison['overshoot_model'] * 1e12:.3f}")
     print(f"settle_error_pct = {comparison['settle_error_pct']:.2f}")
+    if comparison["peak_error_pct"] is None:
+        print(f"loop bench: the peaks are not compared: {comparison['peak_unmeasured']}", file=sys.stderr)
+        return
     print(f"peak_error_pct = {comparison['peak_error_pct']:.2f}")
-
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):

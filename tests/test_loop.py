@@ -8,7 +8,7 @@ import pytest
 import loop
 from pllbench import measure
 from pllbench.loopfigures import (compared_errors, first_error, first_settled, loop_figures, model_comparison,
-                                  response_figures, start_placement, window_means)
+                                  response_figures, start_placement, window_frequency, window_means)
 from pllbench.netlist import transistor_count
 
 VDD = 0.7
@@ -212,17 +212,33 @@ def test_response_figures_a_peak_on_the_step_side_is_no_overshoot():
     assert response_figures(errors, PERIOD)["overshoot"] == pytest.approx(7 * PS)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_response_figures_of_a_monotone_response_settle_without_overshoot(sign):
+    errors = decay(sign * 100 * PS, 10, settled=12 * PS)
+    figures = response_figures(errors, PERIOD)
+    assert figures["overshoot"] is None
+    assert figures["overshoot_past_mean"] < 1e-3 * PS
+    # 100 e^(-k/10) falls to 5 ps at k = 10 ln 20, with the settled mean taken over the last 20 edges
+    assert figures["settle_time"] == pytest.approx(10 * math.log(20) * PERIOD, rel=0.01)
+    assert figures["step"] == pytest.approx(sign * 100 * PS, rel=1e-6)
+
+
+def test_response_figures_an_overshoot_under_the_floor_is_none():
+    errors = np.concatenate([[100, 50, 20, -0.5, 0], np.zeros(30)]) * PS
+    figures = response_figures(errors, PERIOD)
+    assert figures["overshoot"] is None
+    assert figures["overshoot_past_mean"] == pytest.approx(0.5 * PS)
+    assert figures["settle_time"] == pytest.approx((2 + 15 / 20.5) * PERIOD)
+
+
 @pytest.mark.parametrize("errors", [
-    decay(100 * PS, 10),
-    decay(-100 * PS, 10),
-    np.concatenate([[100, 50, 20, -0.5, 0], np.zeros(30)]) * PS,
     np.zeros(40),
     np.zeros(10),
     np.concatenate([np.zeros(30), [np.nan]]),
     np.concatenate([[80 * PS], np.zeros(20), [40 * PS]]),
     "garbled",
 ])
-def test_response_figures_without_overshoot_or_garbled_fails(errors):
+def test_response_figures_garbled_fails(errors):
     with pytest.raises(measure.MeasureError):
         response_figures(errors, PERIOD)
 
@@ -251,13 +267,23 @@ def test_model_comparison_identical_responses():
     assert result["peak_error_pct"] == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_model_comparison_fails_when_either_has_no_overshoot(order):
-    responses = [ringing(100 * PS), decay(100 * PS, 10)]
-    if order:
-        responses.reverse()
-    with pytest.raises(measure.MeasureError):
-        model_comparison(*responses, PERIOD)
+def test_model_comparison_of_a_monotone_response_gives_settling_and_fails_only_the_peak():
+    ringing_model = ringing(100 * PS, tau_cycles=10)
+    monotone = decay(100 * PS, 10)
+    result = model_comparison(monotone, ringing_model, PERIOD)
+    settle_monotone = response_figures(monotone, PERIOD)["settle_time"]
+    settle_ringing = response_figures(ringing_model, PERIOD)["settle_time"]
+    assert result["settle_error_pct"] == pytest.approx(
+        100 * abs(settle_ringing - settle_monotone) / settle_monotone)
+    assert result["peak_error_pct"] is None
+    assert "transistor" in result["peak_unmeasured"] and "model" not in result["peak_unmeasured"]
+
+
+def test_model_comparison_names_a_flat_model_response():
+    result = model_comparison(ringing(100 * PS), decay(100 * PS, 10), PERIOD)
+    assert result["peak_error_pct"] is None
+    assert "model response" in result["peak_unmeasured"]
+    assert result["settle_error_pct"] > 0
 
 
 def test_model_comparison_fails_on_opposite_steps():
@@ -279,6 +305,35 @@ def test_model_comparison_fails_on_unequal_lengths_or_nan():
 def test_model_comparison_needs_a_transient():
     with pytest.raises(measure.MeasureError):
         model_comparison(np.zeros(60), ringing(80 * PS, count=60), PERIOD)
+
+
+# the ring's frequency in the start run
+
+def test_window_frequency_counts_only_the_edges_inside():
+    edges = np.concatenate([1e-9 + 250 * PS * np.arange(20), 6e-9 + 200 * PS * np.arange(50)])
+    assert window_frequency(edges, 6e-9, 20e-9) == pytest.approx(5e9)
+    assert window_frequency(edges, 0.5e-9, 5.9e-9) == pytest.approx(4e9)
+
+
+@pytest.mark.parametrize("edges, start, stop", [
+    (200 * PS * np.arange(50), 5e-9, 6e-9),
+    (200 * PS * np.arange(50)[::-1], 0.0, 10e-9),
+    ("garbled", 0.0, 10e-9),
+    (200 * PS * np.arange(50), float("nan"), 10e-9),
+])
+def test_window_frequency_too_few_or_garbled_edges_fail(edges, start, stop):
+    with pytest.raises(measure.MeasureError):
+        window_frequency(edges, start, stop)
+
+
+@pytest.mark.parametrize("ring_hz, moved_mv", [(4.99e9, 4.0), (5.01e9, -4.0)])
+def test_exact_preset_moves_vctrl_by_the_error_over_kvco(ring_hz, moved_mv):
+    assert loop.exact_preset(0.35, ring_hz, 2.5e9, 0.7) == pytest.approx(0.35 + moved_mv * 1e-3)
+
+
+def test_exact_preset_outside_the_window_fails():
+    with pytest.raises(loop.SimulationError, match="window"):
+        loop.exact_preset(0.21, 5.1e9, 2.5e9, 0.7)
 
 
 # start placement

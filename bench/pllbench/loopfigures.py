@@ -119,7 +119,9 @@ def response_figures(errors, period, band=SETTLE_BAND, settled_cycles=CRITERION_
 
     The settling time runs from the first compared edge until the error stays within band of the mean of
     the last settled_cycles edges, interpolated between edges. The overshoot is the largest error of the
-    opposite sign to the step (the first edge's error from that mean), measured from the mean.
+    opposite sign to the step (the first edge's error from that mean), measured from the mean. A response
+    that never passes its mean by more than overshoot_floor still has a settling time, and its overshoot
+    is None.
     """
     errors = measure._vector(errors, "errors", settled_cycles + 2)
     period = measure._positive(period, "period")
@@ -130,20 +132,22 @@ def response_figures(errors, period, band=SETTLE_BAND, settled_cycles=CRITERION_
     times = period * np.arange(errors.size)
     direction = np.sign(offsets[0])
     overshoot = float(np.max(-direction * offsets))
-    if overshoot <= overshoot_floor:
-        raise measure.MeasureError(f"the response has no overshoot past its settled mean "
-                                   f"({overshoot * 1e12:.3f} ps against {overshoot_floor * 1e12:.1f} ps)")
     return {
         "settled": settled,
         "step": float(offsets[0]),
         "settle_time": measure.settling_time(times, offsets, band, 0.0),
-        "overshoot": overshoot,
+        "overshoot": overshoot if overshoot > overshoot_floor else None,
+        "overshoot_past_mean": overshoot,
         "overshoot_edge": int(np.argmax(-direction * offsets)),
     }
 
 
 def model_comparison(transistor, model, period, band=SETTLE_BAND):
-    """Settling time and overshoot of the transistor and model responses, and their differences in %."""
+    """Settling time and overshoot of the transistor and model responses, and their differences in %.
+
+    The settling times are compared whatever the overshoot. peak_error_pct is None, with its reason in
+    peak_unmeasured, when either response stays within the overshoot floor of its settled mean.
+    """
     transistor = measure._vector(transistor, "transistor errors", 2)
     model = measure._vector(model, "model errors", 2)
     if transistor.size != model.size:
@@ -154,16 +158,34 @@ def model_comparison(transistor, model, period, band=SETTLE_BAND):
         raise measure.MeasureError("the transistor and model responses start on opposite sides")
     if ours["settle_time"] <= 0:
         raise measure.MeasureError("the transistor response has no transient to compare")
+    flat = [name for name, figures in (("transistor", ours), ("model", theirs)) if figures["overshoot"] is None]
+    peak = None
+    if not flat:
+        peak = 100 * abs(theirs["overshoot"] - ours["overshoot"]) / ours["overshoot"]
     return {
         "settle_transistor": ours["settle_time"],
         "settle_model": theirs["settle_time"],
-        "overshoot_transistor": ours["overshoot"],
-        "overshoot_model": theirs["overshoot"],
+        "overshoot_transistor": ours["overshoot_past_mean"],
+        "overshoot_model": theirs["overshoot_past_mean"],
         "settled_transistor": ours["settled"],
         "settled_model": theirs["settled"],
         "settle_error_pct": 100 * abs(theirs["settle_time"] - ours["settle_time"]) / ours["settle_time"],
-        "peak_error_pct": 100 * abs(theirs["overshoot"] - ours["overshoot"]) / ours["overshoot"],
+        "peak_error_pct": peak,
+        "peak_unmeasured": (f"the {' and '.join(flat)} response has no overshoot past its settled mean "
+                            f"above {OVERSHOOT_FLOOR * 1e12:.1f} ps") if flat else None,
     }
+
+
+def window_frequency(edges, start, stop, minimum_edges=10):
+    """Mean frequency of the edges between start and stop, from the first to the last of them."""
+    edges = measure._increasing(edges, "edges", 2)
+    start = measure._finite(start, "start")
+    stop = measure._finite(stop, "stop")
+    inside = edges[(edges >= start) & (edges <= stop)]
+    if inside.size < minimum_edges:
+        raise measure.MeasureError(f"{inside.size} edges between {start:.4e} and {stop:.4e} s, "
+                                   f"fewer than {minimum_edges}")
+    return measure.mean_frequency(inside)
 
 
 def start_placement(osc_edges, half_edges, fb_edges, release, compared_edge, target, minimum_wait):
