@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Model and closed-loop benches at 5 GHz: python3 bench/loop.py model|loop, run by signoff at one corner."""
+"""Model, loop-gain and closed-loop benches at 5 GHz: python3 bench/loop.py model|loopgain|loop, run by signoff
+at one corner."""
 import os
 import sys
 import threading
@@ -838,6 +839,9 @@ def main(mode):
     if mode == "model":
         modelbench.run(corner, blocks)
         return
+    if mode == "loopgain":
+        modelbench.loop_gain(corner, blocks)
+        return
 
     parameters = modelbench.loop_parameters(corner, blocks)
     with ThreadPoolExecutor(max_workers=1) as beside:
@@ -910,8 +914,8 @@ def main(mode):
     print(f"peak_error_pct = {comparison['peak_error_pct']:.2f}")
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
-        print("usage: loop.py model|loop", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loopgain", "loop"):
+        print("usage: loop.py model|loopgain|loop", file=sys.stderr)
         sys.exit(2)
     try:
         main(sys.argv[1])

@@ -246,3 +246,30 @@ def test_pump_on_time_nulls_the_written_charge(tmp_path, monkeypatch):
     assert run["both_s"] == pytest.approx(40e-12, abs=0.1e-12)
     assert run["either_s"] == pytest.approx(52e-12, abs=0.1e-12)
     assert run["cpu_s"] == pytest.approx(4.0)
+
+
+def test_loop_gain_figures_of_a_hand_computed_loop():
+    # Icp 100 uA, Kvco 1 GHz/V, N 10, R 10 kohm, C1 100 pF, C2 6.25 pF: crossover 6.087 MHz, 22.47 deg and a
+    # -3 dB bandwidth of 9.591 MHz by hand
+    from model.timeloop import LoopParameters
+    parameters = LoopParameters(kvco_hz_per_v=1e9, icp_a=100e-6, r=10e3, c1=100e-12, c2=6.25e-12, r_hold=0.0,
+                                half_n=5, reference_hz=250e6, vmid=0.35, f_lock_band_hz=2.5e9)
+    figures = modelbench.loop_gain_figures(parameters, {"fit_error": 0.002})
+    assert figures["crossover_mhz"] == pytest.approx(6.087, abs=0.001)
+    assert figures["phase_margin_deg"] == pytest.approx(22.47, abs=0.01)
+    assert figures["bandwidth_mhz"] == pytest.approx(9.591, abs=0.001)
+    assert figures["zero_mhz"] == pytest.approx(1 / (2 * np.pi * 10e3 * 100e-12) / 1e6, rel=1e-6)
+    assert figures["c1_pf"] == pytest.approx(100) and figures["c2_pf"] == pytest.approx(6.25)
+    assert figures["filter_fit_error_pct"] == pytest.approx(0.2)
+
+
+def test_loop_gain_prints_the_figures_of_its_filter_run(monkeypatch, capsys, tmp_path):
+    values = {"r": 11e3, "c1": 11e-12, "c2": 0.5625e-12, "r_hold": 500.0, "fit_error": 0.001}
+    monkeypatch.setattr(modelbench, "filter_values", lambda corner: values)
+    blocks = {"kvco_hz_per_v": 2.5e9, "icp_a": 30e-6, "vmid_v": 0.35, "f_mid_hz": 5e9}
+    figures = modelbench.loop_gain(None, blocks)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["phase_margin_deg"]) == pytest.approx(figures["phase_margin_deg"], rel=1e-5)
+    assert float(printed["r_kohm"]) == pytest.approx(11.0)
+    assert float(printed["model_icp_ua"]) == pytest.approx(30.0)
+    assert 6 < figures["bandwidth_mhz"] < 15

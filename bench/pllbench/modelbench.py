@@ -132,12 +132,43 @@ def filter_values(corner):
     return {"r": r, "r_hold": r_hold, "c1": c1, "c2": c2, "fit_error": worst}
 
 
-def loop_parameters(corner, blocks, half_n=HALF_N):
+def loop_parameters(corner, blocks, half_n=HALF_N, values=None):
     """LoopParameters from the filter run and the ring and pump figures in blocks."""
-    values = filter_values(corner)
+    values = values or filter_values(corner)
     return LoopParameters(kvco_hz_per_v=blocks["kvco_hz_per_v"], icp_a=blocks["icp_a"], r=values["r"],
                           c1=values["c1"], c2=values["c2"], r_hold=values["r_hold"], half_n=half_n,
                           reference_hz=REFERENCE_HZ, vmid=blocks["vmid_v"], f_lock_band_hz=blocks["f_mid_hz"])
+
+
+def loop_gain_figures(parameters, filter_run):
+    """Bandwidth, phase margin and the loop's elements, as the model takes them."""
+    return {
+        "bandwidth_mhz": transfer.bandwidth_hz(parameters) / 1e6,
+        "phase_margin_deg": transfer.phase_margin_deg(parameters),
+        "phase_margin_sampled_deg": transfer.phase_margin_sampled_deg(parameters),
+        "crossover_mhz": transfer.crossover_hz(parameters) / 1e6,
+        "zero_mhz": transfer.zero_hz(parameters) / 1e6,
+        "crossover_over_zero": transfer.crossover_hz(parameters) / transfer.zero_hz(parameters),
+        "model_kvco_ghz_per_v": parameters.kvco_hz_per_v / 1e9,
+        "model_icp_ua": parameters.icp_a * 1e6,
+        "r_kohm": parameters.r / 1e3,
+        "c1_pf": parameters.c1 * 1e12,
+        "c2_pf": parameters.c2 * 1e12,
+        "r_hold_ohm": parameters.r_hold,
+        "filter_fit_error_pct": filter_run["fit_error"] * 100,
+    }
+
+
+def loop_gain(corner, blocks):
+    """The loop-gain bench: the filter's AC run on the block runs' Kvco and Icp, with no noise or kick runs."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    filter_run = filter_values(corner)
+    figures = loop_gain_figures(loop_parameters(corner, blocks, values=filter_run), filter_run)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["filter_cpu_s"] = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return figures
 
 
 # ring
@@ -737,12 +768,7 @@ def run(corner, blocks):
     wake = relock.relock(parameters, droop_run["droop_c1_release_mv"] * 1e-3, droop_run["droop_vctrl_mv"] * 1e-3)
 
     figures = {
-        "bandwidth_mhz": transfer.bandwidth_hz(parameters) / 1e6,
-        "phase_margin_deg": transfer.phase_margin_deg(parameters),
-        "phase_margin_sampled_deg": transfer.phase_margin_sampled_deg(parameters),
-        "crossover_mhz": transfer.crossover_hz(parameters) / 1e6,
-        "zero_mhz": transfer.zero_hz(parameters) / 1e6,
-        "crossover_over_zero": transfer.crossover_hz(parameters) / transfer.zero_hz(parameters),
+        **loop_gain_figures(parameters, filter_run),
         "jitter_ps": total * 1e12,
         "jitter_ring_ps": np.hypot(jitter["ring"], jitter["ring_tuning"]) * 1e12,
         "jitter_ring_nodes_ps": jitter["ring"] * 1e12,
@@ -775,13 +801,6 @@ def run(corner, blocks):
         "droop_cpu_s": droop_run["cpu_s"],
         "calibration_cycles": lock.calibration_cycles,
         "acquisition_cycles": lock.acquisition_cycles,
-        "model_kvco_ghz_per_v": parameters.kvco_hz_per_v / 1e9,
-        "model_icp_ua": parameters.icp_a * 1e6,
-        "r_kohm": parameters.r / 1e3,
-        "c1_pf": parameters.c1 * 1e12,
-        "c2_pf": parameters.c2 * 1e12,
-        "r_hold_ohm": parameters.r_hold,
-        "filter_fit_error_pct": filter_run["fit_error"] * 100,
         "isf_mean_s_per_fc": float(np.mean(h)) * 1e-15,
         "isf_rms_s_per_fc": float(np.sqrt(np.mean(h ** 2))) * 1e-15,
         "ring_flicker_corner_mhz": flicker_corner(ring_run) / 1e6,
