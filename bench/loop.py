@@ -43,10 +43,23 @@ LOOP_STEP = "4p"
 BLOCK_STEP = "2p"
 # The pump's offset runs keep 1 ps: at 2 ps their charge moves by 11 % and at 4 ps they stall.
 PUMP_STEP = "1p"
-# the offset runs' charge is taken over two settled reference cycles, 4.5 to 12.5 ns of the 12.6 ns run
+# The offset runs' charge is taken over one settled reference cycle, 4.5 to 8.5 ns of the 8.6 ns run. Over
+# the nominal run and 20 seeds at ss the cycle from 8.5 ns carried the same charge within 0.12 %, under
+# 0.01 ps of offset (offset runs of the loop bench, design notes "Offset runs of one cycle").
 PUMP_SETTLED_FROM_S = 4.5e-9
-PUMP_SETTLED_CYCLES = 2
-PUMP_STOP_S = 12.6e-9
+PUMP_SETTLED_CYCLES = 1
+PUMP_STOP_S = PUMP_SETTLED_FROM_S + PUMP_SETTLED_CYCLES / REFERENCE_HZ + 0.1e-9
+
+
+def pump_tran_line():
+    """The offset deck's analysis line, which the pump bench edits."""
+    return f".tran 1p {PUMP_STOP_S:.4e} 0 {PUMP_STEP}"
+
+
+def pump_meas_line():
+    """The offset deck's charge measurement over its settled cycles, which the pump bench edits."""
+    stop = PUMP_SETTLED_FROM_S + PUMP_SETTLED_CYCLES / REFERENCE_HZ
+    return f"meas tran charge integ i(vout) from={PUMP_SETTLED_FROM_S:.4e} to={stop:.4e}\n"
 # A 10 Gohm shunt on every node of the block runs and of the start and loop decks: the loop's operating point
 # at ss -40 C fails without it, and 1e12 is not enough. It draws about 100 pA from nbias through the 8 Mohm
 # filter, which holds nbias 0.8 mV low and slows the ring by 0.6 % at tt, so every block run carries it too
@@ -315,13 +328,12 @@ Vout vctrl 0 {vctrl:.6f}
 * Newton from the initial guess diverged at some presets at ss -40 C, where gmin stepping from the start
 * finds the same point as every converging run.
 .options method=trap rshunt={RSHUNT} noopiter
-.tran 1p 12.6n 0 {PUMP_STEP}
+{pump_tran_line()}
 .control
 run
 let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
-meas tran charge integ i(vout) from=4.5n to=12.5n
-set wr_singlescale
+{pump_meas_line()}set wr_singlescale
 set wr_vecnames
 wrdata {offset_run_name(seed, sigma)}.txt i(vout)
 .endc

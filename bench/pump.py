@@ -27,10 +27,10 @@ GAIN_OFFSETS_PS = (-20, -10, -5, -2, 0, 2, 5, 10, 20)
 EDGE_S = 0.3e-9
 PULSE_END_S = EDGE_S + 0.45e-9
 STOP_S = PULSE_END_S + 0.5e-9
-# The one-edge run's nominal offset must match the settled cycles of the loop bench's offset run, from
-# 4.5 ns to 12.5 ns of that deck, within the larger of these.
-SETTLED_FROM_S = 4.5e-9
-SETTLED_CYCLES = 2
+# The one-edge run's nominal offset must match the settled cycles of the loop bench's offset run within
+# the larger of these.
+SETTLED_FROM_S = loop.PUMP_SETTLED_FROM_S
+SETTLED_CYCLES = loop.PUMP_SETTLED_CYCLES
 OFFSET_AGREEMENT_S = 0.05e-12
 OFFSET_AGREEMENT_SHARE = 0.01
 # below this the aligned run is too close to lock for a slope, so the second run moves by it
@@ -61,9 +61,9 @@ def edge_deck(corner, seed, sigma, blocks, offset_s):
     text = replace_once(text, "Rfb clk_src fb_a 100\n",
                         f"Vfb fb_src 0 PULSE(0 {{vdd}} {EDGE_S + offset_s:.6e} 15p 15p 1.985n 4n)\n"
                         "Rfb fb_src fb_a 100\n")
-    text = replace_once(text, f".tran 1p 12.6n 0 {loop.PUMP_STEP}", f".tran 1p {STOP_S:.6e} 0 {loop.PUMP_STEP}")
+    text = replace_once(text, loop.pump_tran_line(), f".tran 1p {STOP_S:.6e} 0 {loop.PUMP_STEP}")
     text = replace_once(text, ".control\nrun\n", ".control\nsave i(vout) v(up) v(dn)\nrun\n")
-    return replace_once(text, "meas tran charge integ i(vout) from=4.5n to=12.5n\n",
+    return replace_once(text, loop.pump_meas_line(),
                         "set wr_singlescale\nset wr_vecnames\nwrdata edge.txt i(vout) v(up) v(dn)\n")
 
 
@@ -101,12 +101,11 @@ def settled_run(corner, blocks):
     is printed beside it.
     """
     text = loop.pump_offset_deck(corner, 1, 0.0, blocks["range_code"], blocks["icp_code"], blocks["vctrl_v"])
-    text = replace_once(text, "meas tran charge integ i(vout) from=4.5n to=12.5n\n",
-                        "meas tran charge integ i(vout) from=4.5n to=12.5n\n"
-                        "set wr_singlescale\nset wr_vecnames\nwrdata settled.txt i(vout)\n")
+    text = replace_once(text, loop.pump_meas_line(),
+                        loop.pump_meas_line() + "set wr_singlescale\nset wr_vecnames\nwrdata settled.txt i(vout)\n")
     workdir = corner.workdir / "settled"
     result, _ = run_deck(text, workdir, "settled")
-    finished(result, 12.6e-9)
+    finished(result, loop.PUMP_STOP_S)
     if "charge" not in result:
         raise SimulationError("settled run: no charge measured")
     table = measure.read_table(workdir / "settled.txt")

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = {
     "loop": "loop bench, schematic",
     "model": "model bench, model on schematic block runs",
+    "loopgain": "loop-gain bench, model on schematic block runs",
     "osc": "oscillator bench, schematic",
     "pump": "pump bench, schematic",
     "buffer": "buffer bench, schematic",

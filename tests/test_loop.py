@@ -645,7 +645,8 @@ def test_ring_runs_take_2_ps_and_pump_runs_keep_1_ps(tmp_path):
     for node in ("nbias", "vmid", "vctrl", "osc", "oscb", "half", "halfb"):
         assert f"Cw_{node} {node} 0 {{1f*wire_scale}}" in ring
     pump = loop.pump_offset_deck(corner, 3, 0.015, 1, 8, 0.35)
-    assert ".tran 1p 12.6n 0 1p\n" in pump
+    assert ".tran 1p 8.6000e-09 0 1p\n" in pump
+    assert loop.pump_tran_line() + "\n" in pump
 
 
 # pump offset runs
@@ -673,7 +674,8 @@ def test_offset_deck_writes_its_current_and_keeps_the_lines_the_pump_bench_edits
     seeded = loop.pump_offset_deck(corner, 4, 0.015, 1, 8, 0.35)
     assert "wrdata pump_nominal.txt i(vout)\n" in nominal
     assert "wrdata pump_seed4.txt i(vout)\n" in seeded
-    for line in (".control\nrun\n", "meas tran charge integ i(vout) from=4.5n to=12.5n\n",
+    assert loop.pump_meas_line() == "meas tran charge integ i(vout) from=4.5000e-09 to=8.5000e-09\n"
+    for line in (".control\nrun\n", loop.pump_meas_line(),
                  "Vclk clk_src 0 PULSE(0 {vdd} 1n 15p 15p 1.985n 4n)", "Rfb clk_src fb_a 100\n"):
         assert nominal.count(line) == 1
 
@@ -686,7 +688,7 @@ def test_offsets_follow_the_written_current_not_the_meas(tmp_path, monkeypatch, 
     def fake_run(text, workdir, name):
         offset_table(Path(workdir) / f"{name}.txt", charges[name])
         # a meas figure off the waveform, which must not be taken
-        return {"sim_end": 12.6e-9, "charge": 2 * charges[name] * 1.5, "_cpu_s": 1.0}, ""
+        return {"sim_end": 12.6e-9, "charge": loop.PUMP_SETTLED_CYCLES * charges[name] * 1.5, "_cpu_s": 1.0}, ""
 
     monkeypatch.setattr(loop, "run_deck", fake_run)
     offsets, cpu_s = loop.pump_offsets(corner, 1, 8, 0.35, icp, [1, 2], workers=1)

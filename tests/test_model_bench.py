@@ -227,8 +227,11 @@ def test_pump_on_time_nulls_the_written_charge(tmp_path, monkeypatch):
         offset = float(re.search(r"with fb (\S+) ps after ref", text).group(1)) * 1e-12
         charge = aligned_charge + icp * offset
         current = np.zeros_like(TIME)
+        # each pulse on whole grid steps, so the grid's rounding adds no charge to the one cycle taken
+        steps = np.rint(TIME / 0.5e-12).astype(int)
         for edge in EDGES:
-            current[(TIME >= edge) & (TIME < edge + 20e-12)] = charge / 20e-12
+            first = int(round(edge / 0.5e-12))
+            current[(steps >= first) & (steps < first + 40)] = charge / 20e-12
         up = pulse_train(TIME, EDGES, [52e-12] * 3)
         dn = pulse_train(TIME, EDGES + 12e-12, [40e-12] * 3)
         Path(workdir).mkdir(parents=True, exist_ok=True)

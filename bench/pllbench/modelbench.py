@@ -44,9 +44,9 @@ WHITE_FROM_HZ = 300e6
 PUMP_STEP = "1p"
 PUMP_RSHUNT = "1e10"
 PUMP_FIRST_EDGE_S = 1e-9
-PUMP_CYCLES = 2
-PUMP_WINDOW_S = (4.5e-9, 12.5e-9)
-PUMP_STOP_S = 12.6e-9
+PUMP_CYCLES = 1
+PUMP_WINDOW_S = (4.5e-9, 8.5e-9)
+PUMP_STOP_S = 8.6e-9
 # the noise deck's source, sink and net current with both switches on, as a share of Icp
 PUMP_POINT_SHARE = 0.2
 
