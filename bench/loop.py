@@ -24,11 +24,13 @@ HALF_N = 10
 TARGET_HZ = 2 * HALF_N * REFERENCE_HZ
 TUNING_STEP_V = 0.05
 
-# Reference cycles of the loop run. The first compared edge is reference edge 15, and after the 100 ps
-# start the criterion first held at compared edge 109 or 110 at every corner. One more 20-cycle window is
-# added as margin, because near the criterion the two means close by only a few tenths of a picosecond every
-# 5 cycles, so a larger start or a slower loop would miss with no margin. 144 cycles give 130 compared edges.
-CYCLES = int(os.environ.get("LOOP_CYCLES", "144"))
+# Reference cycles of the loop run. The first compared edge is reference edge 15, and after the exact 100 ps
+# start the criterion first held at compared edge 109 at tt and ff and 119 at ss, where the filter's zero is
+# lowest and the tail after the overshoot slowest. One more 20-cycle window is added as margin, because
+# near the criterion the two means close by only about a tenth of a picosecond a cycle. pll_ctrl's lock
+# rises about 69 compared edges in, and the criterion needs it high over both of its windows, so no start
+# brings the first hold much below edge 109. 153 cycles give 139 compared edges.
+CYCLES = int(os.environ.get("LOOP_CYCLES", "153"))
 PUMP_SEEDS = range(1, 21)
 PUMP_SIGMA = 0.015
 BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL") == "1"
