@@ -1641,3 +1641,64 @@ Ring range at the low-passive crossing, second attempt
    at +20 %. The model, loop, pump, standby and buffer benches were not run on this candidate. A third
    attempt has to keep that spread down, for example with a range load that leaves the search at ss where
    it is now, or a tuning element whose share of f does not follow the starve current.
+
+Exact start and sign-off cost
+-----------------------------
+
+Preset from the start run
+   The ring's block runs take 2 ps and the loop 4 ps, and the 4 ps step runs the ring slow. Since the
+   standby cut went in, nothing else offset that, and the loop settled 0.082, 0.111 and 0.050 % away from
+   its preset at tt, ss and ff. That frequency step beside the 100 ps phase step took the overshoot out of
+   the response at ss (0.14 ps), so the model could not be compared there. The loop bench now runs its
+   start deck twice. The first run, at the block runs' preset, counts the ring from just after the
+   divider's release to two reference cycles past the first compared edge, about 60 ring cycles at the
+   loop's own step. The preset moves by the frequency error over the block runs' Kvco, and the second run,
+   at the moved preset, gives the ring's phase at the release for the placement. The two runs cost 250 to
+   299 s of CPU a corner against about 125 s for one.
+
+   The first run found the ring 0.080, 0.117 and 0.048 % slow at tt, ss and ff, moved the preset by 1.61,
+   2.66 and 1.01 mV, and the second run put it 0.0011 % slow, 0.0014 % fast and 0.0002 % slow. The
+   ring before and after the release ran within 0.0009 % of each other, so the divide-by-2 held in reset
+   does not load it differently, which the notes on the preset at ff had suspected. In the loop the
+   preset then sat -0.0016, +0.0077 and -0.0018 % from the settled frequency (loop_preset_error_pct, now
+   printed with its sign, positive when the preset runs fast), inside the ±0.02 % aim, and the start
+   errors were 100.14, 99.50 and 101.80 ps (loop bench, signoff sim of commit 6e820a9 at ss and of commit
+   8f1177e at tt and ff, 144 cycles, schematic).
+
+Model compared at every corner
+   With the exact start the transistors overshoot by 15.19, 14.00 and 19.89 ps at tt, ss and ff and the
+   model by 13.07, 13.21 and 16.97 ps, so peak_error_pct is 13.94, 5.62 and 14.69 %. The settling times
+   to 5 ps of the settled mean are 201.6 and 190.6 ns at tt, 213.4 and 229.0 ns at ss and 179.3 and 172.1
+   ns at ff, so settle_error_pct is 5.46, 7.28 and 4.00 % (the same runs). The stretch rows of 20 % hold at
+   every corner as well. The bench now compares the settling times whatever the overshoot, and only the
+   peak comparison needs an overshoot of more than 1 ps.
+
+Criterion later after an exact step
+   The preset error used to cancel part of the overshoot. Without it the error after the overshoot decays
+   with about the filter zero's time constant, slowest at ss where R and C are 20 % high (zero at 0.85
+   MHz). The criterion first held at compared edge 109 at tt and ff and 119 at ss, where the last two
+   20-cycle means were still 0.88 ps apart after 130 edges. The loop now runs 153 cycles, the 139 compared
+   edges that ss needs with one 20-cycle window of margin, so the static phase error is taken about 1 ps
+   nearer its final value than the 14.52 ps that the 144-cycle run gave at ss (12.86 ps at tt and 13.45 ps
+   at ff). pll_ctrl's lock rises 64 clean cycles after the first compared edges, about compared edge 69,
+   and the criterion needs lock high over both of its windows, so no start brings the first hold much below
+   edge 109 and the loop's transient can't be cut far below 125 cycles.
+
+Offset runs of one cycle
+   The pump's offset runs took their charge over two settled reference cycles of a 12.6 ns run at 1 ps.
+   In the nominal run and the 20 seeds of the loop bench at ss the cycle from 4.5 ns and the cycle from
+   8.5 ns carried the same charge within 0.12 %, under 0.01 ps of offset at 24.3 µA. The offset runs, the
+   pump bench's settled run and the model bench's on-time runs now take one settled cycle and stop at
+   8.6 ns. The loop bench's 21 offset runs then cost 374 and 365 s at tt and ff against 486 s at ss with
+   two cycles, and the seed shift stayed at 3.02 and 3.27 ps (3.03 and 3.27 ps in the clean-clone CI run
+   of commit 338f31b).
+
+Loop-gain bench
+   The passive-crossing rows ran the whole model bench, about 550 to 710 s a point with its noise, kick,
+   droop and bias runs, and the filter fault reran the phase-margin row on it at every corner. The
+   loop-gain bench (`python3 bench/loop.py loopgain`) makes the same block runs and filter fit and takes
+   bandwidth and phase margin from the same transfer, with nothing else. At the ss crossing it gives
+   61.81° and 7.12 MHz at -40 °C and 60.21° and 6.25 MHz at 125 °C, the model bench's figures of the
+   clean-clone CI run of commit 338f31b, for 122 to 144 s of CPU a point (signoff sim of the bench code of
+   commit b48f635, schematic). The filter fault now aims at the low-passive phase-margin row on this bench, two points,
+   and is caught there with 29.5° at 125 °C (signoff sim on a patched copy of the same commit).

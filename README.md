@@ -187,18 +187,20 @@ output in the on state and of nbias through its filter, and a start-up run of th
 `model/` combines them as described below.
 
 The loop bench runs 21 aligned-edge runs of the bias, detector and pump (nominal, and 15 mV sigma threshold
-mismatch on fixed seeds 1 to 20) for the static offset, two at a time beside the rest of the bench, so that
-a corner never keeps more than three ngspice runs busy. The whole core then runs in transistors for 144
-reference cycles with pll_ctrl in d_cosim. The bench writes NDIV, BAND and CTRL (enable and manual codes)
+mismatch on fixed seeds 1 to 20), each taking its charge over one settled reference cycle, for the static
+offset, two at a time beside the rest of the bench, so that a corner never keeps more than three ngspice
+runs busy. The whole core then runs in transistors for 153 reference cycles with pll_ctrl in d_cosim. The bench writes NDIV, BAND and CTRL (enable and manual codes)
 through the register port, and the logic loads the pump code itself. The bench checks the code that the
 logic drove (`icp_code_logic`). The loop starts from an operating point with vctrl and C1 at the preset.
 
 The disturbance is the specification's 100 ps phase step. pll_ctrl raises osc_en on reference edge 6,
 releases the divider on edge 14 and the detector on the next falling edge, so edge 15 is compared first,
 and its error is the ring's phase at the release plus the dividers' fixed latency. A start run of the core
-at the preset (the loop's own deck up to the first compared edge, with the logic's outputs played back from
-a file) predicts that error, and the bench stretches reference cycle 10 by the delay that leaves it at
-100 ps. The bench prints the prediction and the measured start_error_ps, and prints no comparison with
+at the block runs' preset (the loop's own deck up to two reference cycles past the first compared edge,
+with the logic's outputs played back from a file) counts the ring after the release at the loop's own
+4 ps step, and the preset moves by that frequency error over Kvco. A second start run at the moved preset
+predicts the start error, and the bench stretches reference cycle 10 by the delay that leaves it at
+100 ps. So the start is an exact phase step, with the ring within about 0.01 % of 5 GHz. The bench prints the prediction and the measured start_error_ps, and prints no comparison with
 the model unless the start lies within 90 to 110 ps. The figures are:
 
 | Figure | Definition |
@@ -207,12 +209,14 @@ the model unless the start lies within 90 to 110 ps. The figures are:
 | locked | 1 when the criterion holds, every feedback edge of the last 20 reference cycles is within 25 ps of its reference edge, and pll_ctrl's lock is high throughout them |
 | static_phase_error_ps | magnitude of the settled mean (the last 20 cycles), plus the largest shift of the pump's static offset over the 20 mismatch seeds from the nominal one |
 | power_mw | mean supply power of the core over those 20 cycles, buffer included (the logic and the bench's reference drivers are not on this supply) |
-| loop_preset_error_pct | frequency error of the preset, (settled vctrl - preset vctrl) × Kvco over 5 GHz |
-| settle_error_pct | the model run from the same start error and preset frequency error against the transistors, on the settling time from the first compared edge until the error stays within 5 ps of the settled mean |
-| peak_error_pct | the same comparison on the overshoot, the largest error of the opposite sign to the step from the settled mean; a response with no overshoot fails |
+| loop_preset_error_pct | frequency error of the preset with its sign, (preset vctrl - settled vctrl) × Kvco over 5 GHz, positive when the preset runs fast |
+| settle_error_pct | the model run from the same start error and preset frequency error against the transistors, on the settling time from the first compared edge until the error stays within 5 ps of the settled mean, compared whatever the overshoot |
+| peak_error_pct | the same comparison on the overshoot, the largest error of the opposite sign to the step from the settled mean; a response that passes its mean by 1 ps or less gives no figure, and the row fails |
 
-The 144 cycles are what the criterion needs after the 100 ps start (it first held at compared edge 109 or
-110 at every corner in the clean-clone sign-off run of commit e14b8ac) plus one 20-cycle window.
+The 153 cycles are what the criterion needs after the exact 100 ps start (it first held at compared edge
+109 at tt and ff and 119 at ss, loop bench at each corner, design notes "Criterion later after an exact
+step") plus one 20-cycle window. pll_ctrl's lock rises 64 clean cycles in, about compared edge 69, and the
+criterion needs it high over both of its windows, so the loop can't be run much shorter whatever its start.
 
 Before the output buffer's parked input the start deck found no operating point at ss -40 °C with R and C
 at -20 % (the loop deck found one at all 11 counted conditions). With it, the start and loop decks found
@@ -222,15 +226,15 @@ ramps from 0 V with uic, vctrl, C1, nbias and the bias's bypass timer start at t
 block run at the preset, and sources hold the filter and nbias until half a cycle before osc_en. Run once
 at both passive crossings (loop bench, signoff sim, commit e5506fe, schematic) the loop locked from start
 errors of 100.01 and 101.88 ps, with static phase errors of 12.16 and 12.63 ps and 1.612 and 3.182 mW (ss
-with R and C at -20 %, ff with +20 %; `doc/crossings.rst`). Sign-off keeps the operating-point start, because the start
-from the preset runs the tt ring 0.13 % slow from the 4 ps step with no code-step kick on nbias to offset
-it, which leaves 0.96 ps of overshoot, under the model comparison's floor (pending as
-loop_operating_point).
+with R and C at -20 %, ff with +20 %; `doc/crossings.rst`). Sign-off keeps the operating-point start. That
+start from the preset ran the tt ring 0.13 % slow from the 4 ps step, which left 0.96 ps of overshoot, under
+the model comparison's floor. The exact start now takes that error out of either start, but the start from
+the preset has not been run with it (pending as loop_operating_point).
 
 The loop takes trap with a 4 ps maximum step and the ring's block runs 2 ps, and a run that stalls fails.
 At 4 ps the block runs stalled at ring start in 21 of 21 runs at ff -40 °C and in 1 to 8 % of the band
-sweeps, and at 2 ps none of 84 did, so the ring in the loop runs about 0.1 % below its preset and the pump
-pulls it in. The pump's offset runs keep 1 ps. With the default
+sweeps, and at 2 ps none of 84 did, so the ring at the block runs' preset runs about 0.05 to 0.12 % slow
+in the loop, and the start runs correct the preset for it. The pump's offset runs keep 1 ps. With the default
 chgtol the truncation-error estimate never cuts a step, so runs can stop with "timestep too small" at
 codes and corners that move with each design change, and a smaller chgtol that cures it makes the loop
 three to six times as long (design notes, "Step control off under the default chgtol"). The loop deck
