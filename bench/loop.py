@@ -176,6 +176,9 @@ echo "sim_end = $&sim_end"
 let t_last = -1
 meas tran t_first when v(osc)={corner.vdd / 2} rise={RING_FIRST_RISE}
 meas tran t_last when v(osc)={corner.vdd / 2} rise={RING_LAST_RISE}
+if t_first > 0
+  echo "t_first_s = $&t_first"
+end
 if t_first > 0 and t_last > t_first
   let f_hz = {RING_LAST_RISE - RING_FIRST_RISE}/(t_last - t_first)
   echo "f_hz = $&f_hz"
@@ -183,6 +186,21 @@ end
 .endc
 .end
 """
+
+
+def rerun_stop(result):
+    """Stop of the rerun of a ring run that missed its last counted rise.
+
+    The first counted rise comes at least RING_FIRST_RISE - 1 periods after en, so a frequency taken from
+    its time is never high, and the rerun reaches two periods past the last counted rise. Without that
+    rise the rerun is long enough for the slowest ring accepted.
+    """
+    longest = RING_START_S + (RING_LAST_RISE + 2) / RING_SLOWEST_HZ
+    first = result.get("t_first_s")
+    if first is None or first <= RING_START_S:
+        return longest
+    lowest_hz = (RING_FIRST_RISE - 1) / (first - RING_START_S)
+    return min(longest, RING_START_S + (RING_LAST_RISE + 2) / lowest_hz)
 
 
 def bias_echoes():
@@ -510,7 +528,7 @@ class BlockRuns:
     def _ring(self, range_code, band_code, vctrl):
         name = f"vco_r{range_code}_b{band_code}_v{round(vctrl * 1e6)}"
         stop = RING_STOP_S
-        # a band too slow to make its cycles in time is rerun once, long enough for the slowest ring accepted
+        # a band too slow to make its cycles in time is rerun once, long enough for its last counted rise
         for attempt in range(2):
             result, _ = run_deck(vco_deck(self.corner, range_code, band_code, vctrl, self.icp_code, stop),
                                  self.corner.workdir / "blocks", name)
@@ -518,7 +536,7 @@ class BlockRuns:
             self.cpu_s[name] = self.cpu_s.get(name, 0.0) + result["_cpu_s"]
             if "f_hz" in result:
                 break
-            stop = RING_START_S + (RING_LAST_RISE + 2) / RING_SLOWEST_HZ
+            stop = rerun_stop(result)
         if "f_hz" not in result or not RING_SLOWEST_HZ < result["f_hz"] < 30e9:
             raise SimulationError(f"{name}: no valid frequency ({result.get('f_hz')})")
         self.levels[(range_code, band_code, vctrl)] = bias_levels(result, name)

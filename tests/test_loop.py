@@ -817,18 +817,43 @@ def slow_ring(f_hz, stops):
         stop = float(text.split(".tran 1p ")[1].split()[0])
         stops.append(stop)
         result = {"sim_end": stop, "bias_nbias": 0.32, "bias_delayed": 0.7, "_cpu_s": 1.0}
-        if stop > loop.RING_START_S + (loop.RING_LAST_RISE + 1) / f_hz:
+        # the ring's rises come half a period after en and then one a period
+        first = loop.RING_START_S + (loop.RING_FIRST_RISE - 0.5) / f_hz
+        if stop > first:
+            result["t_first_s"] = first
+        if stop > loop.RING_START_S + (loop.RING_LAST_RISE - 0.5) / f_hz:
             result["f_hz"] = f_hz
         return result, ""
     return fake_run
 
 
-def test_a_ring_slower_than_2_ghz_is_rerun_long_enough(tmp_path, monkeypatch):
+@pytest.mark.parametrize("f_hz", [1.2e9, 2.1e9, 2.9e9])
+def test_a_slow_ring_is_rerun_to_two_periods_past_its_last_counted_rise(tmp_path, monkeypatch, f_hz):
     stops = []
-    monkeypatch.setattr(loop, "run_deck", slow_ring(1.2e9, stops))
+    monkeypatch.setattr(loop, "run_deck", slow_ring(f_hz, stops))
     runs = loop.BlockRuns(deck_corner(tmp_path), 8, workers=1)
-    assert runs.vco_frequency(0, 63, 0.3675) == 1.2e9
+    assert runs.vco_frequency(0, 63, 0.3675) == f_hz
+    # the sixth rise at 5.5 periods gives 5 / 5.5 of f, so the rerun reaches 18 periods over that
+    assert stops == [loop.RING_STOP_S, pytest.approx(loop.RING_START_S + 18 * 5.5 / 5 / f_hz)]
+    assert stops[1] > loop.RING_START_S + (loop.RING_LAST_RISE - 0.5) / f_hz
+
+
+def test_a_ring_without_its_first_counted_rise_is_rerun_for_the_slowest_ring(tmp_path, monkeypatch):
+    stops = []
+    monkeypatch.setattr(loop, "run_deck", slow_ring(1.05e9, stops))
+    runs = loop.BlockRuns(deck_corner(tmp_path), 8, workers=1)
+    assert runs.vco_frequency(0, 63, 0.3675) == 1.05e9
     assert stops == [loop.RING_STOP_S, pytest.approx(loop.RING_START_S + 18e-9)]
+
+
+@pytest.mark.parametrize("result, stop", [
+    ({}, 19e-9),
+    ({"t_first_s": 0.5e-9}, 19e-9),
+    ({"t_first_s": 1e-9 + 2.5e-9}, 1e-9 + 18 * 2.5e-9 / 5),
+    ({"t_first_s": 1e-9 + 10e-9}, 19e-9),
+])
+def test_rerun_stop_known_answers(result, stop):
+    assert loop.rerun_stop(result) == pytest.approx(stop)
 
 
 def test_a_ring_below_the_slowest_accepted_fails(tmp_path, monkeypatch):
