@@ -1702,3 +1702,18 @@ Loop-gain bench
    clean-clone CI run of commit 338f31b, for 122 to 144 s of CPU a point (signoff sim of the bench code of
    commit b48f635, schematic). The filter fault now aims at the low-passive phase-margin row on this bench, two points,
    and is caught there with 29.5° at 125 °C (signoff sim on a patched copy of the same commit).
+
+Oscillator sweep of the present ring
+   The oscillator bench's pairs came from a sweep at tt that predated the standby cut's stack switch.
+   make osc-sweep was run again at tt, ss and ff on the present ring (commit f22b138, 548 runs a corner at
+   2 ps, 9840, 10544 and 8702 s of CPU on eight workers, 66 minutes of wall time, doc/osc_sweep.csv). The
+   least overlap is range 11 between bands 3 and 4 at every corner (89.3, 49.5 and 92.4 %), then range 11
+   bands 1 and 2 (91.5, 53.1 and 93.2 %), range 10 bands 3 and 4 (143.6, 89.9 and 154.6 %), range 01 bands
+   3 and 4 (249.1, 165.9 and 276.6 %) and range 00 bands 7 and 8 (368.1, 258.2 and 413.3 %). The least pair
+   of each range is already among the bench's six, so the pairs stay. Ranges 00 and 01 keep more than three
+   times range 11's overlap, so their pairs could go from the bench without changing its figure, which
+   would save four of its 26 runs a point; they were kept, because the bench prints each range's least.
+   One run stopped: range 11, band 47 at 0.465 V at ss, with "timestep too small" at the first time point
+   (node xbias.xswitched.nand_mid), one of 1644, a case of timestep_stall. A band that misses its last
+   counted rise is now rerun only to two periods past that rise, from the time of its first counted rise,
+   instead of for a 1 GHz ring (19 ns). The low end at tt took 36.6 s of CPU that way against about 52 s.

@@ -375,3 +375,73 @@ supply at 0.665 V. Eight repairs came out of it.
      - low
      - Branches are merged with a message of their own.
      - The history read (covered from this review on)
+
+Review of the standby cut, the centred filter and the sign-off's cost
+---------------------------------------------------------------------
+
+The standby cut, the centred filter, the duty-centred buffer, the removal of the run store and the progress
+output were read with a clean-clone CI run of commit 7d1b372 (83 min 33 s on 8 cores, 8.7 hours of CPU,
+every binding row met but the model comparison at ss). Eight repairs came out of it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - T1
+     - The model comparison was no longer made at ss. The loop's ring settled 0.082 to 0.111 % away from
+       its preset, because the block runs take 2 ps and the loop 4 ps, and that frequency step cancelled
+       the overshoot after the 100 ps start.
+     - high
+     - The loop bench runs its start deck at the block runs' preset, counts the ring after the release at
+       the loop's own step, moves the preset by the error over Kvco and places the start from a second
+       start run. Settling is compared whatever the overshoot.
+     - Loop bench at tt, ss and ff: loop_preset_error_pct -0.0016, +0.0077 and -0.0018 %, settle_error_pct
+       5.46, 7.28 and 4.00 %, peak_error_pct 13.94, 5.62 and 14.69 % (design notes, "Model compared at
+       every corner"); a test of a monotone response that gives a settling figure and no peak (covered)
+   * - T2
+     - Sign-off cost 8.7 hours of CPU, more than the 4 hours that CI's 120 minutes give on a 2-core machine.
+     - high
+     - The passive-crossing rows and the filter fault on a short loop-gain bench, offset and on-time runs of
+       one settled cycle, the rerun of a slow ring sized from its own first rises, and every bench but the
+       loop under nice. The loop's transient can't be cut, because the criterion needs pll_ctrl's lock,
+       which rises about compared edge 69, high over two 20-cycle windows.
+     - CPU of each bench and of the clean-clone CI run in the README (open: pending as ci_time)
+   * - T3
+     - No device carries junction area or perimeter, so no run has source or drain junction capacitance.
+     - high
+     - Junction area and perimeter on every device from nfin, and every bench run again.
+     - Every bench at the three corners on the new netlists (open)
+   * - T4
+     - The pump's dump node may not settle in the 8 start cycles after a wake at N = 12 with range 00 and
+       vctrl at a window end.
+     - medium
+     - Hold dump at vctrl through standby, or give the start the cycles that the worst case needs.
+     - Pump start bench at codes 5 and 12, ranges 00 and 11, both window ends, at ss (open)
+   * - T5
+     - The output buffer parks xin at vdd while the stopped ring leaves oscb low, so the first edge after a
+       wake couples xin above vdd and clk_out loses pulses.
+     - medium
+     - Park the buffer's input where the first edge pulls it inside the rails.
+     - The wake run's highest xin and clk_out edges in the first 20 ns after osc_en (open)
+   * - T6
+     - The wake run's direction check fails on a type-II overshoot, and the run never shows the relock.
+     - medium
+     - Run the wake until the error stays within 20 ps and compare the time with the model's relock.
+     - make wake-run at tt and 125 °C (open: pending as wake_run_direction)
+   * - T7
+     - C1/C2 is 19.6 where the architecture states about 16, and the hold switch is sized for under 6 % of R
+       where the plan states 5 %.
+     - low
+     - State both departures with their reasons, or bring them back.
+     - Datasheet read (open)
+   * - T8
+     - At ff and 125 °C standby draws 96.3 µW, about twice the 50 µW held at tt.
+     - low
+     - A footer with full gate drive on the ring's stacks and a divider switched with the bias, if every
+       row keeps its margin.
+     - Standby bench at ff (open)

@@ -254,9 +254,13 @@ divide-by-2 and buffer as loads, 2 ps maximum step, rises 6 to 16 after en). f_l
 and f_high_ghz range 11, band 0, both with vctrl at vmid. overlap_pct is the least overlap of a band and the
 next code between the window ends (0.2 V and vdd - 0.2 V), as a share of their mean distance at those ends,
 judged on the pairs that `make osc-sweep` shows worst. That target runs every range and band at both ends
-(8507 s of CPU at tt at 2 ps) and records each run in `doc/osc_sweep.csv`, stalls included. Its tt sweep of
-the ring with its fixed load gave 2.142 and 12.54 GHz at the range ends and a least overlap of 85.4 % (range
-11, bands 3 and 4), with no stall in 548 runs (commit 6a5e725, block runs at 2 ps, the ring of the design). The ff sweep of the ring before its fixed load was not made again.
+and records each run in `doc/osc_sweep.csv`, stalls included. Its sweep of the present ring at tt, ss and
+ff (commit f22b138, block runs at 2 ps, schematic, 548 runs a corner, 29,086 s of CPU in all) gave 2.146,
+2.074 and 2.313 GHz at the low end, 12.44, 11.43 and 13.62 GHz at the high end, and a least overlap of
+89.3, 49.5 and 92.4 %, each at range 11 between bands 3 and 4. Range 10 keeps at least 89.9 %, and ranges
+01 and 00 at least 165.9 and 258.2 %. The least pair of every range at every corner is one of the
+bench's pairs. One run of the ss sweep (range 11, band 47, 0.465 V) stopped at its first time point with
+"timestep too small" (design notes, "Oscillator sweep of the present ring").
 At a wire_scale other than 1 the bench runs only its two range-end runs and prints f_low_ghz and
 f_high_ghz, which is all that the sign-off reads there (range_high_wire2x). OSC_FULL=1 runs the overlap
 pairs too, and `make wire-margins` sets it. At tt with wire_scale = 2 the two runs took 44.8 and 44.4 s of
