@@ -97,7 +97,7 @@ Standby and wake
    With sleep asserted pll_ctrl freezes the lock monitor, stops the pump, holds the detector, opens C1's
    switch and then stops the ring, the divider and the buffer. The ring's bias lines are parked and the
    vmid follower is off, so the core draws 21.5 µW at tt (15.1 µW at ss, 96.3 µW at ff and 125 °C) against
-   2.05 mW locked (standby and loop benches, clean-clone CI run of commit 338f31b, schematic). The codes stay
+   2.05 mW locked (standby and loop benches, clean-clone CI run of commit 6fbf664, schematic). The codes stay
    in their registers. A wake releases the ring after its bias has come up and the loop without a search,
    and lock stays low until 16 clean cycles.
 
@@ -127,15 +127,15 @@ Plots
 .. image:: tuning_curves.png
 
 Tuning curves of every range at its band ends and of the 5 GHz band at tt, from the oscillator sweep of
-commit 6a5e725 (schematic, block runs at 2 ps), drawn by ``scripts/tuning_curves.py``.
+commit f22b138 (schematic, block runs at 2 ps), drawn by ``scripts/tuning_curves.py``.
 
 .. image:: plots/lock_transient_tt.png
 
 Lock transient at tt after the 100 ps start, transistors and model, from the loop bench of the clean-clone
-sign-off run in the clean-clone CI run of commit 338f31b (schematic), drawn by ``doc/plots/plot_lock.py``.
+sign-off run in the clean-clone CI run of commit 6fbf664 (schematic), drawn by ``doc/plots/plot_lock.py``.
 
 .. image:: plots/phase_noise_ff.png
 
 Phase noise by source at ff, a model estimate from simulated sensitivities and device noise (not a noisy
-transient), from the model bench of the sign-off run in the clean-clone CI run of commit 338f31b, drawn by
+transient), from the model bench of the sign-off run in the clean-clone CI run of commit 6fbf664, drawn by
 ``doc/plots/plot_phase_noise.py``.

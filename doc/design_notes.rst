@@ -1717,3 +1717,24 @@ Oscillator sweep of the present ring
    (node xbias.xswitched.nand_mid), one of 1644, a case of timestep_stall. A band that misses its last
    counted rise is now rerun only to two periods past that rise, from the time of its first counted rise,
    instead of for a 1 GHz ring (19 ns). The low end at tt took 36.6 s of CPU that way against about 52 s.
+
+Sign-off CPU, first attempt
+   The clean-clone CI run of commit 7d1b372 took 83 min 33 s on 8 cores and 8.7 hours of CPU. With the
+   loop-gain bench, the one-cycle offset and on-time runs, the sized rerun of slow rings, the relock row at
+   ff read from ff's own model run and every bench but the loop under nice, and with the two start runs and
+   153 loop cycles added, the clean-clone CI run of commit 6fbf664 took 52 min 48 s and 331 min of CPU
+   (328.7 min user, 2.7 min sys), SIGNOFF PASS. The spec group took 2303 s and about 17,600 s of the
+   benches' own CPU: loop 7145 s, oscillator 3079 s, model 2187 s, standby 1708 s, buffer 1677 s, pump
+   995 s, loop-gain 526 s, flow and logic 272 s. The faults took 840 s and about 2150 s, of which the
+   buffer fault's six points are 1645 s. That is 5.5 hours against 4, so ci_time stays open.
+
+   What is left is spread over every bench. The loop's three transients are 4534 s, and the criterion
+   holds no earlier than about compared edge 109 whatever the start, because pll_ctrl's lock rises about
+   edge 69 and must stay high over both 20-cycle windows (told under "Criterion later after an exact
+   step"). The logic's band search, 10 to 11 ring runs of 12 to 15 s, is made at each of 24 bench points
+   and 8 fault points, about 4300 s. The levers not taken yet are the specification's two-run form for
+   the loop (a settling run with the ring and dividers behavioural and ten transistor cycles started in
+   lock), which would save about 1000 s a corner, a buffer fault aimed at fewer points, and the
+   oscillator pairs of ranges 00 and 01, which keep more than three times range 11's overlap in the sweep.
+   A criterion that needs lock high over its last window only would end the loop about 20 cycles sooner,
+   but that eases a gate and was not made.
