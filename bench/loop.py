@@ -62,6 +62,8 @@ def pump_meas_line():
     """The offset deck's charge measurement over its settled cycles, which the pump bench edits."""
     stop = PUMP_SETTLED_FROM_S + PUMP_SETTLED_CYCLES / REFERENCE_HZ
     return f"meas tran charge integ i(vout) from={PUMP_SETTLED_FROM_S:.4e} to={stop:.4e}\n"
+
+
 # A 10 Gohm shunt on every node of the block runs and of the start and loop decks: the loop's operating point
 # at ss -40 C fails without it, and 1e12 is not enough. It draws about 100 pA from nbias through the 8 Mohm
 # filter, which holds nbias 0.8 mV low and slows the ring by 0.6 % at tt, so every block run carries it too
@@ -944,6 +946,7 @@ def main(mode):
         print(f"loop bench: the peaks are not compared: {comparison['peak_unmeasured']}", file=sys.stderr)
         return
     print(f"peak_error_pct = {comparison['peak_error_pct']:.2f}")
+
 
 if __name__ == "__main__":
     if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loopgain", "loop"):
