@@ -1705,7 +1705,7 @@ Loop-gain bench
 
 Oscillator sweep of the present ring
    The oscillator bench's pairs came from a sweep at tt that predated the standby cut's stack switch.
-   make osc-sweep was run again at tt, ss and ff on the present ring (commit f22b138, 548 runs a corner at
+   scripts/osc_sweep.py, the script of make osc-sweep, was run again at tt, ss and ff on the present ring (commit f22b138, 548 runs a corner at
    2 ps, 9840, 10544 and 8702 s of CPU on eight workers, 66 minutes of wall time, doc/osc_sweep.csv). The
    least overlap is range 11 between bands 3 and 4 at every corner (89.3, 49.5 and 92.4 %), then range 11
    bands 1 and 2 (91.5, 53.1 and 93.2 %), range 10 bands 3 and 4 (143.6, 89.9 and 154.6 %), range 01 bands
@@ -1716,7 +1716,8 @@ Oscillator sweep of the present ring
    One run stopped: range 11, band 47 at 0.465 V at ss, with "timestep too small" at the first time point
    (node xbias.xswitched.nand_mid), one of 1644, a case of timestep_stall. A band that misses its last
    counted rise is now rerun only to two periods past that rise, from the time of its first counted rise,
-   instead of for a 1 GHz ring (19 ns). The low end at tt took 36.6 s of CPU that way against about 52 s.
+   instead of for a 1 GHz ring (19 ns). The low end at tt took 36.6 s of CPU that way, where a rerun to 19 ns would take about 52 s by the
+   rate of its first run (an estimate, not a run).
 
 Sign-off CPU, first attempt
    The clean-clone CI run of commit 7d1b372 took 83 min 33 s on 8 cores and 8.7 hours of CPU. With the
