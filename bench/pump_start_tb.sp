@@ -1,13 +1,13 @@
 pump start bench: charge of the first compared edges after the pfd's release, fb 85 ps late
 
-* Run with the corner header and the cells included ahead of this deck. The pump is biased (cp_en) on
-* the falling reference edge at 3 ns with the pfd held, and the pfd is released start_cycles reference
-* cycles later on a falling edge, as pll_ctrl does (8 cycles; 1 before the pump was biased ahead). Each cycle's charge into vctrl is printed for the first four
-* compared edges and for the 12th, which stands for the settled pump.
+* Run with the corner header and the cells included ahead of this deck (bench/pump_start.py does both). The
+* pump is biased (cp_en) on the falling reference edge at 3 ns with the pfd held, and the pfd is released
+* start_cycles reference cycles later on a falling edge, as pll_ctrl does. The run writes the pump's current
+* into vctrl and the dump node for the first compared edges and the 12th, which stands for the settled pump.
 .param vt_sigma=0
 .param start_cycles=8
+.param icp_code=8 range_code=1 vctrl_v={vdd/2}
 .param t_release={3n + start_cycles*4n}
-.csparam start_cycles={start_cycles}
 .options method=trap rshunt=1e10
 
 Vdd vdd 0 {vdd}
@@ -33,29 +33,25 @@ Vrst pfdrst 0 PWL(0 {vdd} {t_release} {vdd} {t_release+10p} 0)
 Xpfd vdd 0 ref fb pfdrst up upb dn dnb early late pfd
 Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 cpen nbias vctrl cp
 
-* code 8 (N = 20) at range 01; the filter holds vctrl over a few cycles, so a source stands in for it
-Vicp3 icp3 0 {vdd}
-Vicp2 icp2 0 0
-Vicp1 icp1 0 0
-Vicp0 icp0 0 0
-Vrange1 range1 0 0
-Vrange0 range0 0 {vdd}
-Vout vctrl 0 {vdd/2}
+* pump code and range from their parameters; the filter holds vctrl over a few cycles, so a source stands in for it
+Vicp3 icp3 0 {vdd*floor(icp_code/8)}
+Vicp2 icp2 0 {vdd*(floor(icp_code/4)-2*floor(icp_code/8))}
+Vicp1 icp1 0 {vdd*(floor(icp_code/2)-2*floor(icp_code/4))}
+Vicp0 icp0 0 {vdd*(icp_code-2*floor(icp_code/2))}
+Vrange1 range1 0 {vdd*floor(range_code/2)}
+Vrange0 range0 0 {vdd*(range_code-2*floor(range_code/2))}
+Vout vctrl 0 {vctrl_v}
 
 .tran 1p {t_release + 50n} 0 1p
 
 .control
 set num_threads=1
+save i(vout) v(xcp.dump) v(vctrl)
 run
-let t_first = 5e-9 + start_cycles*4e-9
 let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
-foreach k 0 1 2 3 11
-  let from = t_first + $k*4e-9 - 0.5e-9
-  let to = from + 4e-9
-  meas tran q integ i(vout) from=$&from to=$&to
-  let q_fc = q*1e15
-  echo "q_fc_$k = $&q_fc"
-end
+set wr_singlescale
+set wr_vecnames
+wrdata pump_start.txt i(vout) v(xcp.dump) v(vctrl)
 .endc
 .end
