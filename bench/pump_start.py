@@ -25,9 +25,11 @@ WINDOW_LEAD_S = 0.5e-9
 FIRST_EDGES = 4
 SETTLED_EDGE = 11
 
-# Dump counts as settled when it stands within this of its level at the settled edge. 5 mV on the 2 pF
-# dump is 10 fC, a few percent of one cycle's source trim.
-SETTLED_DUMP_V = 5e-3
+# Dump counts as settled when it moved by at most this over the reference cycle before the first compared
+# edge. Near lock the balancing amplifier runs the source array on its weak side, so its current moves by
+# about 2 % for 0.5 mV of dump (n kT/q about 26 mV at -40 C). The settled edge's own level is no reference
+# for this, because the running pulses themselves move dump by up to 1.3 mV (ss).
+SETTLED_DUMP_V = 0.5e-3
 
 PARAMETER_LINES = {
     "start_cycles": re.compile(r"^\.param start_cycles=\S+$", re.M),
@@ -91,9 +93,10 @@ def start_figures(time, current, dump, vctrl, start_cycles=START_CYCLES):
     figures["dump_settled_mv"] = 1e3 * offset(edge + SETTLED_EDGE * PERIOD)
     figures["dump_drift_mv"] = figures["dump_settled_mv"] - 1e3 * offset(edge + (SETTLED_EDGE - 1) * PERIOD)
     figures["dump_error_mv"] = figures["dump_first_mv"] - figures["dump_settled_mv"]
+    figures["dump_step_mv"] = figures["dump_first_mv"] - 1e3 * offset(edge - PERIOD)
     figures["worst_ratio_error_pct"] = 100 * max(abs(figures[f"q{index + 1}_ratio"] - 1)
                                                  for index in range(FIRST_EDGES))
-    figures["dump_settled"] = int(abs(figures["dump_error_mv"]) <= 1e3 * SETTLED_DUMP_V)
+    figures["dump_settled"] = int(abs(figures["dump_step_mv"]) <= 1e3 * SETTLED_DUMP_V)
     return figures
 
 

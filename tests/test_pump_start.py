@@ -70,24 +70,36 @@ def test_dump_falling_through_the_start():
     assert found["dump_settled_mv"] == pytest.approx(19.0, abs=0.01)
     assert found["dump_drift_mv"] == pytest.approx(-4.0, abs=0.01)
     assert found["dump_error_mv"] == pytest.approx(44.0, abs=0.01)
+    assert found["dump_step_mv"] == pytest.approx(-4.0, abs=0.01)
     assert found["dump_settled"] == 0
+
+
+def settling_offset(final_step):
+    """dump 40 mV above vctrl, then final_step over the cycle before the first compared edge at 37 ns."""
+    return lambda time: 0.04 + final_step * np.clip((time - 33e-9) / 4e-9, 0, 1)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_dump_settled_within_its_tolerance(sign):
     step = sign * 0.8 * pump_start.SETTLED_DUMP_V
-    found = figures_of({k: 1e-15 for k in (0, 1, 2, 3, 11)},
-                       lambda time: np.where(time < 40e-9, 0.03 + step, 0.03))
-    assert found["dump_error_mv"] == pytest.approx(1e3 * step, abs=0.01)
+    found = figures_of({k: 1e-15 for k in (0, 1, 2, 3, 11)}, settling_offset(step))
+    assert found["dump_step_mv"] == pytest.approx(1e3 * step, abs=1e-6)
+    assert found["dump_error_mv"] == pytest.approx(0.0, abs=1e-6)
     assert found["dump_settled"] == 1
 
 
 @pytest.mark.parametrize("sign", [1, -1])
 def test_dump_outside_its_tolerance(sign):
     step = sign * 1.2 * pump_start.SETTLED_DUMP_V
-    found = figures_of({k: 1e-15 for k in (0, 1, 2, 3, 11)},
-                       lambda time: np.where(time < 40e-9, 0.03 + step, 0.03))
+    found = figures_of({k: 1e-15 for k in (0, 1, 2, 3, 11)}, settling_offset(step))
     assert found["dump_settled"] == 0
+
+
+def test_dump_moved_by_the_pulses_alone_is_settled():
+    found = figures_of({k: 1e-15 for k in (0, 1, 2, 3, 11)}, lambda time: np.where(time < 38e-9, 0.021, 0.020))
+    assert found["dump_error_mv"] == pytest.approx(1.0, abs=1e-6)
+    assert found["dump_step_mv"] == pytest.approx(0.0, abs=1e-6)
+    assert found["dump_settled"] == 1
 
 
 # inputs that must fail
