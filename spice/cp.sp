@@ -74,10 +74,10 @@ Nsrc1 psum pgate src_m vdd pmos_lvt l=20n nfin=30 delvtrand={vt_sigma*agauss(0,1
 Nsrc2 src_m pgate vdd vdd pmos_lvt l=20n nfin=30 delvtrand={vt_sigma*agauss(0,1,1)}
 
 * steering switches
-Nupon psum upb upmid vdd pmos_lvt l=20n nfin=8
-Nupoff psum up upoff vdd pmos_lvt l=20n nfin=8
-Ndnon vctrl dn nsum vss nmos_lvt l=20n nfin=4
-Ndnoff dump dnb nsum vss nmos_lvt l=20n nfin=4
+Nupon psum upb vctrl vdd pmos_lvt l=20n nfin=8
+Nupoff psum up dump vdd pmos_lvt l=20n nfin=8
+Ndnon dnmid dn nsum vss nmos_lvt l=20n nfin=4
+Ndnoff dnoff dnb nsum vss nmos_lvt l=20n nfin=4
 
 * standby parks: psum to vss and nsum to vdd, so that both output switches see their source at vctrl
 * and a reverse gate bias of vctrl or vdd-vctrl. With Vgs = 0 the off switches leaked 15 to 20 nA into
@@ -86,13 +86,15 @@ Ndnoff dump dnb nsum vss nmos_lvt l=20n nfin=4
 Npsum_park psum enb vss vss nmos_rvt l=20n nfin=1
 Nnsum_park nsum en vdd vdd pmos_rvt l=20n nfin=1
 
-* dump-leg break, open with en low, so that the parks don't short through the on dump switches
-Nbreak_n upoff en dump vss nmos_lvt l=20n nfin=32
-Nbreak_p upoff enb dump vdd pmos_lvt l=20n nfin=32
-* The same gate, always on, in the up leg to vctrl keeps psum at one level in both legs. Without it the
-* aligned offset at code 8 rose by 1.1 ps (cp testbench, tt), and with 32 fins it rises by 0.3 ps.
-Nmatch_n upmid vdd vctrl vss nmos_lvt l=20n nfin=32
-Nmatch_p upmid vss vctrl vdd pmos_lvt l=20n nfin=32
+* Dump-leg break, open with en low, so that the parks don't short through the on dump switches. It sits
+* in the down leg, so that dump rests low with psum in standby and rises to vctrl on the source array at
+* a wake. Resting high with nsum, it fell on the sink alone, for over 20 cycles at code 5 and range 00.
+Nbreak_n dnoff en dump vss nmos_lvt l=20n nfin=32
+Nbreak_p dnoff enb dump vdd pmos_lvt l=20n nfin=32
+* The same gate, always on, in the down leg to vctrl keeps nsum at one level in both legs. Without it the
+* aligned offset at code 8 rose by 1.1 ps (cp testbench, tt, with the gates in the up legs).
+Nmatch_n dnmid vdd vctrl vss nmos_lvt l=20n nfin=32
+Nmatch_p dnmid vss vctrl vdd pmos_lvt l=20n nfin=32
 
 * balancing amplifier, holds dump at vctrl by trimming the source array
 * Both input pairs are needed because neither alone covers 0.2 V to vdd-0.2 V at 0.665 V.
@@ -153,8 +155,8 @@ Cw_nsum nsum vss {0.15f*wire_scale}
 Cw_psum psum vss {0.15f*wire_scale}
 Cw_src_m src_m vss {0.15f*wire_scale}
 Cw_dump dump vss {0.15f*wire_scale}
-Cw_upmid upmid vss {0.15f*wire_scale}
-Cw_upoff upoff vss {0.15f*wire_scale}
+Cw_dnmid dnmid vss {0.15f*wire_scale}
+Cw_dnoff dnoff vss {0.15f*wire_scale}
 Cw_pgate pgate vss {0.15f*wire_scale}
 Cw_pgate_m pgate_m vss {0.15f*wire_scale}
 Cw_ntail ntail vss {0.15f*wire_scale}
