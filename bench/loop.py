@@ -24,13 +24,13 @@ HALF_N = 10
 TARGET_HZ = 2 * HALF_N * REFERENCE_HZ
 TUNING_STEP_V = 0.05
 
-# Reference cycles of the loop run. The first compared edge is reference edge 15, and after the exact 100 ps
+# Reference cycles of the loop run. The first compared edge is reference edge 17, and after the exact 100 ps
 # start the criterion first held at compared edge 109 at tt and ff and 119 at ss, where the filter's zero is
 # lowest and the tail after the overshoot slowest. One more 20-cycle window is added as margin, because
 # near the criterion the two means close by only about a tenth of a picosecond a cycle. pll_ctrl's lock
 # rises about 69 compared edges in, and the criterion needs it high over both of its windows, so no start
-# brings the first hold much below edge 109. 153 cycles give 139 compared edges.
-CYCLES = int(os.environ.get("LOOP_CYCLES", "153"))
+# brings the first hold much below edge 109. 155 cycles give 139 compared edges.
+CYCLES = int(os.environ.get("LOOP_CYCLES", "155"))
 PUMP_SEEDS = range(1, 21)
 PUMP_SIGMA = 0.015
 BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL") == "1"
@@ -86,7 +86,7 @@ RING_SLOWEST_HZ = 1e9
 # so the bench stretches one reference cycle in between to move the release against the ring's phase.
 STEP_ERROR_S = 100e-12
 STEP_TOLERANCE_S = 10e-12
-START_CYCLES = 8
+START_CYCLES = 10
 # From a reference edge's crossing of vdd/2 to the start of a control's ramp: the adc bridge's 1 ps,
 # d_cosim's 5 ps and the rest of the reference edge up to the bridge's level (7.2 ps at ss, loop bench).
 LOGIC_DELAY_S = 7.2e-12

@@ -17,7 +17,7 @@ from pllbench.spice import Corner, SimulationError, finished, run_deck  # noqa: 
 
 DECK = ROOT / "bench" / "pump_start_tb.sp"
 PERIOD = 4e-9
-START_CYCLES = 8
+START_CYCLES = 10
 
 # deck timing: cp_en on the falling reference edge at 3 ns, the release start_cycles later
 ENABLE_S = 3e-9

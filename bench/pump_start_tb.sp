@@ -2,10 +2,11 @@ pump start bench: charge of the first compared edges after the pfd's release, fb
 
 * Run with the corner header and the cells included ahead of this deck (bench/pump_start.py does both). The
 * pump is biased (cp_en) on the falling reference edge at 3 ns with the pfd held, and the pfd is released
-* start_cycles reference cycles later on a falling edge, as pll_ctrl does. The run writes the pump's current
-* into vctrl and the dump node for the first compared edges and the 12th, which stands for the settled pump.
+* start_cycles reference cycles later on a falling edge. pll_ctrl biases the pump on a rising edge, so the
+* deck gives the pump half a cycle less than a wake does. The run writes the pump's current into vctrl and
+* the dump node for the first compared edges and the 12th, which stands for the settled pump.
 .param vt_sigma=0
-.param start_cycles=8
+.param start_cycles=10
 .param icp_code=8 range_code=1 vctrl_v={vdd/2}
 .param t_release={3n + start_cycles*4n}
 .options method=trap rshunt=1e10

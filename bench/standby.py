@@ -20,7 +20,7 @@ PERIOD = 1 / loop.REFERENCE_HZ
 # quiet start costs a fifth as much, but the run stalled where the ring and pump start (trap and gear).
 STEP = loop.LOOP_STEP
 
-# awake: the logic's 8 start cycles, then RUN_CYCLES with the pump running before sleep is asserted
+# awake: the logic's start cycles, then RUN_CYCLES with the pump running before sleep is asserted
 RUN_CYCLES = 7
 AWAKE_CYCLES = 4
 
@@ -186,9 +186,10 @@ def run_into_standby(corner, blocks):
     stimulus_file = corner.workdir / "registers.txt"
     writes = loop.register_writes(blocks["range_code"], blocks["band_code"])
 
-    # The enable is the last write. The ring starts 1.5 cycles later and the pump 8.5 cycles after that.
+    # The enable is the last write. The ring starts 1.5 cycles later and the pump START_CYCLES and a half
+    # after that.
     enable_s = (2.5 + len(writes) - 1) * PERIOD
-    sleep_s = enable_s + (10 + RUN_CYCLES) * PERIOD
+    sleep_s = enable_s + (2 + loop.START_CYCLES + RUN_CYCLES) * PERIOD
     writes_done = sleep_stimulus(stimulus_file, writes, PERIOD, [(sleep_s, 1)])
     # sleep crosses two flops, then one cycle parks the loop before standby
     stop = sleep_s + (4 + WINDOW_CYCLES * STANDBY_WINDOWS + 1) * PERIOD

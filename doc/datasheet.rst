@@ -84,7 +84,7 @@ Cold start
    then of CTRL's enable starts calibration. pll_ctrl closes the clamp and precharges C1 to vmid for 64
    cycles, searches the range at mid-band and then the band bits from the top, counting feedback edges
    against the reference with the detector held, and keeps the nearer of the last code and its
-   neighbour. A search takes 624 reference cycles. The ring then runs 8 cycles with the pump biased, the
+   neighbour. A search takes 624 reference cycles. The ring then runs 10 cycles with the pump biased, the
    divider is released on a rising reference edge and the detector on the next falling edge, and lock
    rises after 64 cycles with neither early nor late.
 

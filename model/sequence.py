@@ -14,7 +14,7 @@ COARSE_WINDOW = 32
 FINE_WINDOW = 64
 LOCK_CYCLES = 64
 # the pump is biased with the pfd held for this many cycles before the divider is released
-START_CYCLES = 8
+START_CYCLES = 10
 # the tuning reaches about 6 % of f either side of vmid, so a residual of 4 counts in 64 is out of reach
 FAIL_COUNTS = 4
 

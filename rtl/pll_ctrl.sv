@@ -2,7 +2,7 @@
 //
 // pll_ctrl holds the registers, the band search, the start-up and standby sequencer and the lock
 // monitor. Enabled in automatic mode, it closes the clamp, precharges C1 for 64 cycles, searches range
-// and then band from feedback edges counted with the pfd held, gives the pump 8 cycles with the ring
+// and then band from feedback edges counted with the pfd held, gives the pump 10 cycles with the ring
 // running, and then releases the divider on a rising edge and the pfd on the next falling edge. Lock rises after 64 cycles with neither early nor
 // late, and a lol, an accepted NDIV write or CTRL's restart bit start a new search. The codes stay through
 // standby, a calibrated loop wakes without a search, and lock then stays low until 16 clean cycles.
@@ -55,9 +55,9 @@ module pll_ctrl (
   localparam int FINE_WINDOW      = 64;
   localparam int FAIL_COUNTS      = 4;
   localparam int MID_BAND         = 32;
-  // cp_en biases the pump while the pfd is held; its dump node settles to vctrl within 5 cycles at ff
-  // and ss (pump start runs), so the first compared edges pump full current
-  localparam int START_CYCLES     = 8;
+  // cp_en biases the pump while the pfd is held. From standby its dump node needs about 9.5 cycles to
+  // settle at code 5 and range 00 with vctrl at 0.2 V (pump start bench, ss), so the start takes 10.
+  localparam int START_CYCLES     = 10;
   localparam int NEIGHBOUR_STEP   = 8;
 
   // Pump code for N = 2 * half_n, round(8 * N / 20)
@@ -167,7 +167,7 @@ module pll_ctrl (
 
   seq_state_t state, state_next;
   logic pump_arm, pump_on, pump_run;
-  logic [2:0] start_count;
+  logic [3:0] start_count;
   logic search_begin, search_end, search_failed;
 
   // a restart acts on the write's own edge, so lock and the pump stop as the new N takes effect
@@ -183,7 +183,7 @@ module pll_ctrl (
                    else if (search_end) state_next = SEQ_START;
       SEQ_FAILED:  if (sleep_sync) state_next = SEQ_PARK;
       SEQ_START:   if (sleep_sync) state_next = SEQ_PARK;
-                   else if (start_count == 3'(START_CYCLES - 1)) state_next = SEQ_RUN;
+                   else if (start_count == 4'(START_CYCLES - 1)) state_next = SEQ_RUN;
       SEQ_RUN:     if (sleep_sync) state_next = SEQ_PARK;
       SEQ_PARK:    state_next = SEQ_STANDBY;
       SEQ_STANDBY: if (!sleep_sync && automatic_mode && !cal_done_q) state_next = SEQ_SEARCH;
@@ -208,7 +208,7 @@ module pll_ctrl (
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       state     <= SEQ_OFF;
-      start_count <= 3'd0;
+      start_count <= 4'd0;
       cp_en     <= 1'b0;
       osc_en    <= 1'b0;
       buf_en    <= 1'b0;
@@ -218,7 +218,7 @@ module pll_ctrl (
       pump_arm  <= 1'b0;
     end else begin
       state     <= state_next;
-      start_count <= state_next == SEQ_START && state == SEQ_START ? start_count + 3'd1 : 3'd0;
+      start_count <= state_next == SEQ_START && state == SEQ_START ? start_count + 4'd1 : 4'd0;
       cp_en     <= state_next == SEQ_SEARCH || state_next == SEQ_START || state_next == SEQ_RUN;
       osc_en    <= state_next != SEQ_OFF && state_next != SEQ_STANDBY;
       buf_en    <= state_next != SEQ_OFF && state_next != SEQ_STANDBY;

@@ -87,7 +87,7 @@ def wake(corner):
     blocks = loop.block_figures(corner)
     writes = loop.register_writes(blocks["range_code"], blocks["band_code"])
     enable_s = (2.5 + len(writes) - 1) * PERIOD
-    sleep_s = enable_s + (10 + AWAKE_RUN_CYCLES) * PERIOD
+    sleep_s = enable_s + (2 + loop.START_CYCLES + AWAKE_RUN_CYCLES) * PERIOD
     wake_s = sleep_s + (4 + STANDBY_CYCLES) * PERIOD
     stop = wake_s + AFTER_CYCLES * PERIOD
     stimulus = corner.workdir / "registers.txt"

@@ -460,15 +460,16 @@ def start_table(osc_en_at, release_at, cycles=20):
 
 def test_start_edges_follow_their_reference_edges():
     # the test clock crosses vdd/2 10 ps after each edge's start
-    ref_6, ref_14 = 6 * PERIOD + 10 * PS, 14 * PERIOD + 10 * PS
-    delays = loop.start_edges(start_table(ref_6 + 7 * PS, ref_14 + 9 * PS), VDD, PERIOD, 6)
+    ref_6, ref_16 = 6 * PERIOD + 10 * PS, 16 * PERIOD + 10 * PS
+    delays = loop.start_edges(start_table(ref_6 + 7 * PS, ref_16 + 9 * PS), VDD, PERIOD, 6)
     assert delays["osc_en"] == pytest.approx(7 * PS, abs=0.1 * PS)
     assert delays["div_rst_n"] == pytest.approx(9 * PS, abs=0.1 * PS)
 
 
 @pytest.mark.parametrize("osc_en_at, release_at", [
-    (5 * PERIOD + 17 * PS, 14 * PERIOD + 17 * PS),
+    (5 * PERIOD + 17 * PS, 16 * PERIOD + 17 * PS),
     (6 * PERIOD + 17 * PS, 15 * PERIOD + 17 * PS),
+    (6 * PERIOD + 17 * PS, 17 * PERIOD + 17 * PS),
     (6 * PERIOD + 17 * PS, 30 * PERIOD),
 ])
 def test_start_edges_on_other_reference_edges_fail(osc_en_at, release_at):

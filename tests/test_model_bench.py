@@ -92,7 +92,7 @@ def test_cold_lock_at_another_divider_uses_its_band_gain_and_code():
     assert other.kvco_hz_per_v == pytest.approx(1.8e9, rel=1e-9)
     assert other.icp_a == pytest.approx(24e-6 * 5 / 8, rel=1e-12)
     assert abs(other.f_lock_band_hz - 3e9) < 0.04 * 3e9
-    start = 8.5
+    start = 10.5
     assert lock.total_s == pytest.approx(35e-9 + (lock.calibration_cycles + start + lock.acquisition_cycles) * 4e-9)
     # every distinct run is made once
     assert len(calls) == len(set(calls))

@@ -133,7 +133,7 @@ def test_acquisition_from_a_residual_takes_longer():
 def test_cold_lock_adds_bias_calibration_start_and_acquisition():
     calibration = sequence.Calibration(1, 33, 64, 64, False, 700)
     result = coldlock.cold_lock(LOCKED, calibration, bias_s=100e-9, phases=4)
-    # the start is 8 cycles with the pump biased and half a cycle to the pfd's release
-    assert result.total_s == pytest.approx(100e-9 + (700 + 8.5 + result.acquisition_cycles) * 4e-9, rel=1e-12)
+    # the start is 10 cycles with the pump biased and half a cycle to the pfd's release
+    assert result.total_s == pytest.approx(100e-9 + (700 + 10.5 + result.acquisition_cycles) * 4e-9, rel=1e-12)
     with pytest.raises(ValueError):
         coldlock.cold_lock(LOCKED, sequence.Calibration(1, 0, 70, 64, True, 700), bias_s=100e-9)

@@ -149,7 +149,7 @@ def test_deck_refuses_codes_out_of_range(code, range_code):
 
 
 def test_deck_without_its_parameter_line():
-    template = Path(pump_start.DECK).read_text().replace(".param start_cycles=8\n", "")
+    template = Path(pump_start.DECK).read_text().replace(".param start_cycles=10\n", "")
     with pytest.raises(SimulationError):
         pump_start.deck_text(FakeCorner(), 5, 0, 0.2, template=template)
 

@@ -412,7 +412,7 @@ def test_droop_deck_floats_c1_for_20_us_without_a_shunt(tmp_path):
     assert " uic" not in lowered
     assert ".ic v(vctrl)=0.330000 v(xlpf.c1top)=0.330000" in lowered
     assert times["wake"] - times["sleep"] == pytest.approx(20e-6)
-    assert times["release"] - times["wake"] == pytest.approx(8.5 * PERIOD)
+    assert times["release"] - times["wake"] == pytest.approx(10.5 * PERIOD)
     # hold rises and cp_en falls on the park edge, and both return on the wake edge
     def level(name, when):
         line = next(line for line in deck.splitlines() if line.startswith(name))

@@ -102,8 +102,9 @@ def test_wake_deck_starts_at_the_preset_with_no_bias_wait(tmp_path, monkeypatch)
     (deck,) = decks
     assert ".ic v(vctrl)=0.374000 v(xpll.xlpf.c1top)=0.374000 v(xpll.nbias)=0.324600" in deck
     assert " uic\n" in deck and "rshunt" not in deck
-    # sleep after the 3 writes (CTRL on edge 5, 4.5 cycles in), 10 start cycles and the awake run
+    # sleep after the 3 writes (CTRL on edge 5, 4.5 cycles in), 1.5 cycles to the ring, the 10.5 to the
+    # pfd's release and the awake run
     rows = (tmp_path / "registers.txt").read_text().splitlines()
-    sleep_at = (2.5 + 2 + 10 + wake_run.AWAKE_RUN_CYCLES) * wake_run.PERIOD
+    sleep_at = (2.5 + 2 + 12 + wake_run.AWAKE_RUN_CYCLES) * wake_run.PERIOD
     assert float(rows[-2].split()[0]) == pytest.approx(sleep_at)
     assert float(rows[3].split()[0]) == pytest.approx(2.5 * wake_run.PERIOD)

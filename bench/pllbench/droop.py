@@ -10,7 +10,7 @@ from .spice import SimulationError, finished, run_deck
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
 # pll_ctrl releases the pfd START_CYCLES and a half after the wake edge that closes the hold switch
-START_CYCLES = 8
+START_CYCLES = 10
 TEMPERATURE_C = 125
 STANDBY_S = 20e-6
 SLEEP_S = 20e-9

@@ -10,7 +10,7 @@ from plant import Registers, read
 
 REF_PERIOD_PS = 4000
 # cycles from the start edge (ring on, pump biased, pfd held) to the divider's release
-START_CYCLES = 8
+START_CYCLES = 10
 FB_DELAY_PS = 100
 
 ADDR_CTRL, ADDR_NDIV, ADDR_ICP, ADDR_BAND, ADDR_STATUS = range(5)

@@ -149,7 +149,7 @@ Phase noise by source at ff, from the model bench of that run (model), drawn by
 
 Cold lock at the ends of N comes from the model bench at tt run by hand with MODEL_COLD_LOCK_ALL=1, because
 its searches at 3 and 6 GHz add about 20 ring runs and CI does not run them. That run came before the
-present filter and the logic's 8 start cycles and was not repeated: 3.14 µs at N = 12 and at N = 24 against
+present filter and the logic's start cycles (8 then, 10 now) and was not repeated: 3.14 µs at N = 12 and at N = 24 against
 3.16 µs at N = 20, where the CI run now gives 3.25 µs at tt.
 
 CPU time of each bench in that run, one ngspice thread a run, with every bench's runs side by side on 8
@@ -198,17 +198,17 @@ output in the on state and of nbias through its filter, and a start-up run of th
 The loop bench runs 21 aligned-edge runs of the bias, detector and pump (nominal, and 15 mV sigma threshold
 mismatch on fixed seeds 1 to 20), each taking its charge over one settled reference cycle, for the static
 offset, two at a time beside the rest of the bench, so that a corner never keeps more than three ngspice
-runs busy. The whole core then runs in transistors for 153 reference cycles with pll_ctrl in d_cosim. The bench writes NDIV, BAND and CTRL (enable and manual codes)
+runs busy. The whole core then runs in transistors for 155 reference cycles with pll_ctrl in d_cosim. The bench writes NDIV, BAND and CTRL (enable and manual codes)
 through the register port, and the logic loads the pump code itself. The bench checks the code that the
 logic drove (`icp_code_logic`). The loop starts from an operating point with vctrl and C1 at the preset.
 
 The disturbance is the specification's 100 ps phase step. pll_ctrl raises osc_en on reference edge 6,
-releases the divider on edge 14 and the detector on the next falling edge, so edge 15 is compared first,
+releases the divider on edge 16 and the detector on the next falling edge, so edge 17 is compared first,
 and its error is the ring's phase at the release plus the dividers' fixed latency. A start run of the core
 at the block runs' preset (the loop's own deck up to two reference cycles past the first compared edge,
 with the logic's outputs played back from a file) counts the ring after the release at the loop's own
 4 ps step, and the preset moves by that frequency error over Kvco. A second start run at the moved preset
-predicts the start error, and the bench stretches reference cycle 10 by the delay that leaves it at
+predicts the start error, and the bench stretches reference cycle 11 by the delay that leaves it at
 100 ps. So the start is an exact phase step, with the ring within about 0.01 % of 5 GHz. The bench prints the prediction and the measured start_error_ps, and prints no comparison with
 the model unless the start lies within 90 to 110 ps. The figures are:
 
@@ -222,7 +222,7 @@ the model unless the start lies within 90 to 110 ps. The figures are:
 | settle_error_pct | the model run from the same start error and preset frequency error against the transistors, on the settling time from the first compared edge until the error stays within 5 ps of the settled mean, compared whatever the overshoot |
 | peak_error_pct | the same comparison on the overshoot, the largest error of the opposite sign to the step from the settled mean; a response that passes its mean by 1 ps or less gives no figure, and the row fails |
 
-The 153 cycles are what the criterion needs after the exact 100 ps start (it first held at compared edge
+The 155 cycles (139 compared edges) are what the criterion needs after the exact 100 ps start (it first held at compared edge
 109 at tt and ff and 119 at ss, loop bench at each corner, design notes "Criterion later after an exact
 step") plus one 20-cycle window. pll_ctrl's lock rises 64 clean cycles in, about compared edge 69, and the
 criterion needs it high over both of its windows, so the loop can't be run much shorter whatever its start.
@@ -401,7 +401,7 @@ to cross from the fb_clk domain, so a search takes 624 cycles (544 when it ends 
 when the kept code is 4 or more counts off its window, and the pump then stays off until a restart. cp_en
 biases the pump whenever the search or the loop runs, with the pfd held by pfd_rst, so that the pump's dump
 node has settled to vctrl before the first compared edge. After a good search, and on every manual start or
-wake, the ring runs 8 cycles with the pump biased, then the divider is released on a rising reference edge
+wake, the ring runs 10 cycles with the pump biased, then the divider is released on a rising reference edge
 and the pfd on the next falling edge.
 Lock rises after 64 cycles with neither early nor late, and lol (4 flagged cycles in 16, or a 256-cycle count
 off by 2 or more) starts a new search, as do an accepted NDIV write and CTRL's restart bit. In standby the
