@@ -361,7 +361,8 @@ Pump leakage with en low
    source at vctrl and its gate reversed by vctrl or vdd - vctrl. A transmission gate that opens with en
    breaks the up dump leg, because the parks would otherwise short through the dump switches. The same
    gate, always on, sits in the up leg to vctrl to keep psum at one level in both legs. Without it the
-   aligned offset at code 8 rose by 1.1 ps, and with 32 fins it rises by 0.3 ps (cp testbench, tt). The
+   aligned offset at code 8 rose by 1.1 ps, and with 32 fins it rises by 0.3 ps (cp testbench, tt). Both
+   gates have since moved to the down legs (see "Pump start at every wake"). The
    pump now leaks 26 to 76 pA at vctrl = 0.2 V, about -30 pA at vdd/2 and -0.18 to -0.30 nA at vdd - 0.2
    V (cp testbench at 125 °C, code 8, range 01, tt, ss and ff). The sink current at the logic's codes is
    unchanged.
@@ -431,6 +432,132 @@ Top current of the pump (open)
    Standby at vdd/2 (pA)               -32.1      -33.9     -29.6      -30.8     -35.5      -38.4
    Standby at vdd - 0.2 V (pA)         -229.4     -237.4    -176.4     -181.3    -298.1     -312.0
    ==================================  =========  ========  =========  ========  =========  ========
+
+Pump start at every wake
+   With the pfd held the pump's current runs through the dump legs only, and the balancing amplifier
+   brings dump to a resting level between a few millivolts below vctrl and 57 mV above it (the
+   amplifier's systematic offset, largest at low codes). The first compared edge carries the settled pump's charge only
+   if dump has got there. pll_ctrl biases the pump on the wake edge and releases the detector the start
+   cycles and a half later, and the pump start bench (bench/pump_start.py, which runs
+   bench/pump_start_tb.sp) biases it on a falling edge, so it gives the pump half a cycle less than a wake
+   does. It holds vctrl with a source, sets fb 85 ps late, and prints dump against vctrl from the bias to
+   the 12th compared edge and each cycle's charge into vctrl. Dump counts as settled when it moved by at
+   most 0.5 mV over the cycle before the first compared edge, because near lock the source array follows
+   dump by about 2 % of its current per 0.5 mV. The settled edge's own level is no reference, because the
+   running pulses move dump by up to 1.3 mV.
+
+   In standby dump rested with nsum, parked at vdd through the on dn dump switch, at 0.577 V at ss. On a
+   wake the amplifier turns the source array off while dump is above vctrl, so dump fell on the sink
+   alone, 18.6 mV a cycle at code 5 and range 00. At vctrl = 0.2 V it was still 57 mV high and falling by
+   4.9 mV a cycle at the 12th compared edge, and the first compared edges pumped charge of the wrong sign.
+   Half of the eight cases of the design review (codes 5 and 12, ranges 00 and 11, vctrl at 0.2 V and vdd -
+   0.2 V) were not settled.
+
+   The dump-leg break and its always-on twin now sit in the down legs instead of the up legs (Nbreak and
+   Nmatch in the pump's netlist), so in standby dump rests with psum near vss (22 mV at ss) and on a wake
+   rises on the source array, which the amplifier can drive to 15 times its own diode current. Dump
+   crosses vctrl 6 to 28 ns after the bias, latest at vdd - 0.2 V with the larger sinks, where the source
+   array has 0.2 V of headroom. The last millivolts still take several time constants of the balancing
+   loop, because near lock the source array's current comes from the weak side of the amplifier's pairs,
+   so dump settles with a time constant of Cdump × n kT/q over the sink current. At code 5 and range 00
+   the run shows about 7 ns (each cycle's step 0.57 of the last). With the mend and 8 start cycles that case
+   at 0.2 V was still rising by 1.27 mV a cycle at the first compared edge, whose charge was 3.9 % high
+   (pump start bench, ss, circuit of commit 76a6178, schematic, 159 s of CPU), so the start is now 10
+   cycles. Holding dump at vctrl in standby was not taken. Dump always has one
+   parked leg on it (nsum before, psum now), and with both legs broken instead, one half of each
+   32-fin break would sit at Vgs = 0 with vctrl across it. The 8- and 4-fin output switches leaked 15 to 20
+   nA at Vgs = 0 at 125 °C (see "Pump leakage with en low"), so such a switch would leak tens of nA onto
+   vctrl against C1's 0.9 nA (an estimate from that note, not run).
+
+   The table gives dump - vctrl when the pump is biased and at the first compared edge, the step over the
+   cycle before that edge, and the first and settled (12th) compared edges' charge. Before is the circuit
+   of commit 9f98309 with 8 start cycles, after is commit 76a6178 with 10 (pump start bench, ss, schematic,
+   one run a case of 153 to 189 s of CPU).
+
+   ===================  ===========  ===========  ===========  ========  ==========  ==========  ==========
+   Code, range, vctrl   Biased       First edge   Step         q1 / q12  Biased      First edge  Step
+                        before (mV)  before (mV)  before (mV)  before    after (mV)  after (mV)  after (mV)
+   ===================  ===========  ===========  ===========  ========  ==========  ==========  ==========
+   5, 00, 0.2 V         377.3        219.92       -18.64       -0.107    -178.2      48.46       0.45
+   5, 00, vdd - 0.2 V   112.3        38.15        -0.99        0.937     -443.2      36.46       0.44
+   5, 11, 0.2 V         377.3        69.09        -15.68       0.673     -178.2      57.02       0.01
+   5, 11, vdd - 0.2 V   112.3        44.27        -0.03        0.983     -443.2      44.65       0.03
+   12, 00, 0.2 V        377.3        34.10        -22.57       0.520     -178.2      10.47       0.10
+   12, 00, vdd - 0.2 V  112.3        3.56         -0.15        0.980     -443.2      3.70        0.13
+   12, 11, 0.2 V        377.3        20.86        -0.20        0.987     -178.2      22.62       0.00
+   12, 11, vdd - 0.2 V  112.3        -3.25        -0.03        0.987     -443.2      0.75        0.02
+   ===================  ===========  ===========  ===========  ========  ==========  ==========  ==========
+
+   ===================  ===============  ==============  ==============  ==============
+   Code, range, vctrl   q12 before (fC)  q12 after (fC)  q1 / q12 after  q2 / q12 after
+   ===================  ===============  ==============  ==============  ==============
+   5, 00, 0.2 V         0.806            1.085           0.999           1.000
+   5, 00, vdd - 0.2 V   1.134            1.140           0.998           0.999
+   5, 11, 0.2 V         2.329            2.316           0.984           0.993
+   5, 11, vdd - 0.2 V   2.481            2.484           0.984           0.994
+   12, 00, 0.2 V        2.413            2.403           0.983           0.992
+   12, 00, vdd - 0.2 V  2.428            2.440           0.985           0.994
+   12, 11, 0.2 V        4.342            4.235           0.988           0.997
+   12, 11, vdd - 0.2 V  4.843            4.944           0.988           0.996
+   ===================  ===============  ==============  ==============  ==============
+
+   Every case is now settled at the first compared edge. Where dump had come to rest, the first edge still
+   carries 1.2 to 1.7 % less than the 12th, because the pulses themselves move dump, and the second edge is
+   within 0.8 %. The before value of q12 at code 5, range 00 and 0.2 V is not a settled charge, since dump
+   was still falling there.
+
+   The cost is in the start and in the running pump. Every start and wake takes 2 cycles (8 ns) more, the
+   loop bench runs 155 cycles for the same 139 compared edges, and pll_ctrl's start counter has 4 bits.
+   Relock was not run again, and should grow by the same 8 ns against the 500 ns bound (244 ns at ss and
+   125 °C in the clean-clone CI run of commit 6fbf664). The running pump's charge at 85 ps moves by -2.5 %
+   at code 12, range 11 and 0.2 V, where the dn legs now carry the series gate, and by +2.1 % at vdd -
+   0.2 V, where the up legs lost theirs. At code 8 and range 01 the pump bench
+   (signoff sim, ss, commit 5abf4ac, schematic, 307 s of CPU) against the clean-clone CI run of
+   commit 6fbf664 gives:
+
+   ============================  ==============  ==============
+   Figure (pump bench, ss)       Commit 6fbf664  Commit 5abf4ac
+   ============================  ==============  ==============
+   icp_ua                        24.350          24.305
+   static_offset_ps_nominal      -6.825          -6.862
+   static_offset_ps (worst)      9.885           9.805
+   offset_seed_shift_ps          3.059           2.943
+   gain_ua from -2 to 0 ps       24.307          24.506
+   gain_ua from 0 to 2 ps        24.517          24.393
+   spur_dbc_nominal              -94.51          -96.27
+   spur_dbc (worst seed)         -90.80          -92.54
+   ============================  ==============  ==============
+
+   Every seed's offset moved by 0.15 ps or less and the spur fell by 1.7 dB, so the running pump is no
+   worse at code 8.
+
+   In standby the break now sits between dnoff, which follows nsum towards vdd, and dump, held low through
+   psum's park, so its leakage runs between the two parks and not onto vctrl. vctrl still meets only the
+   two reverse-biased output switches and the always-on gate. The standby bench (signoff sim, ss, commit
+   5abf4ac, schematic, 516 s of CPU) against the clean-clone CI run of commit 6fbf664 gives:
+
+   ===================================  ==============  ==============
+   Figure (standby bench, ss)           Commit 6fbf664  Commit 5abf4ac
+   ===================================  ==============  ==============
+   power_uw                             15.0689         14.5614
+   droop_c1_mv (125 °C)                 0.0214          0.0231
+   droop_vctrl_floating_mv (125 °C)     0.2396          0.2451
+   droop_vctrl_mv (125 °C, release)     0.0390          0.0345
+   charge_lost_fc (125 °C, release)     0.446           0.467
+   droop_dump_offset_mv (125 °C)        80.209          78.396
+   pump_start_ns                        58.04           66.03
+   ===================================  ==============  ==============
+
+   The extra 0.021 fC over the 20 µs of the droop run is about 1 pA, against C1's 0.9 nA. The standby
+   power no longer drifts down from window to window (14.5666 to 14.5596 µW against 15.63 to 14.80 µW),
+   which was not traced. The droop run's own waveform (same run) shows the wake at code 8, range 01 and
+   125 °C: dump stood 78.53 mV over vctrl before the sleep, rested at 33 mV in standby, crossed vctrl
+   about 10 ns after the wake and stood 78.40 mV over it at the release, 0.13 mV from its level before
+   the sleep.
+
+   Not run: the pump start bench at tt and ff, the cp testbench's standby leakage at 125 °C, and the
+   loop, model, loop-gain, logic and flow benches on the 10-cycle start (the logic bench's cocotb cases
+   ran in the project's tests).
 
 Dividers and buffer
 -------------------
@@ -750,8 +877,8 @@ Maximum step of the standby bench
 
 Droop of C1 in standby
    The droop run holds the pump, the filter and the bias, with hold and cp_en driven as pll_ctrl drives
-   them. Both change on one edge, C1 floats for 20 µs, and both change back on the wake edge, 8.5 cycles
-   before the detector's release. It runs at 125 °C at every corner from the corner's preset, with no shunt.
+   them. Both change on one edge, C1 floats for 20 µs, and both change back on the wake edge, the start
+   cycles and a half before the detector's release (8.5 in the runs below, 10.5 now). It runs at 125 °C at every corner from the corner's preset, with no shunt.
    With the old pump at ff, vctrl rose 220 mV in standby and C1's bottom plate followed to +207 mV, so after
    the wake vctrl stood 25.5 mV high (195 fC). With the parked pump C1 loses 0.030 to 0.113 mV and vctrl is
    0.04 to 0.13 mV low at the detector's release (0.36 to 0.97 fC), against the 2 mV budget. The run takes
@@ -790,8 +917,8 @@ Relock after standby
    The relock model starts the time loop at the divider's release, with C1 and vctrl low by the droop run's
    figures, and releases the detector on the next falling edge. The first compared error is the ring's phase
    at the release plus the dividers' latency, so the worst of 16 starts over one ring period after 70 ps is
-   taken. relock_ns counts from sleep's fall through the synchroniser and the 8 start cycles until the error
-   stays within 20 ps. The model bench gave 216 ns at tt and 260 ns at ss at 125 °C (ring block runs at 4
+   taken. relock_ns counts from sleep's fall through the synchroniser and the start cycles until the error
+   stays within 20 ps. With 8 start cycles the model bench gave 216 ns at tt and 260 ns at ss at 125 °C (ring block runs at 4
    ps), and the start phase sets the time, not the droop.
 
 Bias start-up run stalled at the enable edge

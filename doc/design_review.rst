@@ -420,8 +420,11 @@ every binding row met but the model comparison at ss). Eight repairs came out of
      - The pump's dump node may not settle in the 8 start cycles after a wake at N = 12 with range 00 and
        vctrl at a window end.
      - medium
-     - Hold dump at vctrl through standby, or give the start the cycles that the worst case needs.
-     - Pump start bench at codes 5 and 12, ranges 00 and 11, both window ends, at ss (open)
+     - The dump-leg break moved to the down leg, so that dump rests near vss and rises to vctrl on the
+       source array, and a start of 10 cycles instead of 8. Holding dump at vctrl would leak onto vctrl.
+     - Pump start bench at codes 5 and 12, ranges 00 and 11, both window ends, at ss: dump moved by 0.45
+       mV or less over the cycle before the first compared edge in all eight cases, against up to 22.6 mV
+       before (design notes, "Pump start at every wake") (covered at ss; tt and ff not run)
    * - T5
      - The output buffer parks xin at vdd while the stopped ring leaves oscb low, so the first edge after a
        wake couples xin above vdd and clk_out loses pulses.

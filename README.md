@@ -342,7 +342,8 @@ starve stacks, vn mirror and tuning devices, through switches that a one-fin sta
 hundred picoseconds, and the vmid follower runs only while the clamp is closed. On a wake the
 ring's first stage stays parked until its bias has come up, the pump's and the buffer's enables reach them
 through local inverter pairs, and the output buffer's coupled input sits behind 20 kΩ with its self-biased
-node parked at vdd while the buffer is off. The core draws 21.49 µW in standby at tt, 15.07 µW at ss and
+node parked at vdd while the buffer is off. The pump's dump node rests near vss with psum, and on a wake the
+source array lifts it to vctrl within the 10 start cycles (design notes, "Pump start at every wake"). The core draws 21.49 µW in standby at tt, 15.07 µW at ss and
 96.29 µW at ff (125 °C), against 2.047 mW locked at tt (standby and loop benches, clean-clone CI run of
 commit 338f31b, schematic). The budget is 50 µW at tt, and ff misses the stretch row that states it at
 every corner. The cut took seven attempts, because the decks in which the ring wakes from it stalled at the
