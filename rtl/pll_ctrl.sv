@@ -55,8 +55,8 @@ module pll_ctrl (
   localparam int FINE_WINDOW      = 64;
   localparam int FAIL_COUNTS      = 4;
   localparam int MID_BAND         = 32;
-  // cp_en biases the pump while the pfd is held. From standby its dump node needs about 9.5 cycles to
-  // settle at code 5 and range 00 with vctrl at 0.2 V (pump start bench, ss), so the start takes 10.
+  // cp_en biases the pump while the pfd is held. From standby its dump node needs about 10 cycles to
+  // settle at code 5 and range 00 with vctrl at 0.2 V (pump start bench, ss).
   localparam int START_CYCLES     = 10;
   localparam int NEIGHBOUR_STEP   = 8;
 

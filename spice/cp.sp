@@ -88,7 +88,8 @@ Nnsum_park nsum en vdd vdd pmos_rvt l=20n nfin=1
 
 * Dump-leg break, open with en low, so that the parks don't short through the on dump switches. It sits
 * in the down leg, so that dump rests low with psum in standby and rises to vctrl on the source array at
-* a wake. Resting high with nsum, it fell on the sink alone, for over 20 cycles at code 5 and range 00.
+* a wake. Resting high with nsum, it fell on the sink alone and was still falling 19.5 cycles after the
+* bias at code 5 and range 00 (ss).
 Nbreak_n dnoff en dump vss nmos_lvt l=20n nfin=32
 Nbreak_p dnoff enb dump vdd pmos_lvt l=20n nfin=32
 * The same gate, always on, in the down leg to vctrl keeps nsum at one level in both legs. Without it the
