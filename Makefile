@@ -22,6 +22,13 @@ test: setup cosim
 loop: setup cosim
 	$(PROGRESS) $(SIGNOFF) sim signoff/pll.toml loop --corner tt --out build/sim/loop_tt
 
+# the whole transistor loop from the exact 100 ps start in place of the two-run form, at one corner
+# (make loop-whole CORNER=ss; about 40 minutes of CPU a corner)
+.PHONY: loop-whole
+CORNER ?= tt
+loop-whole: setup cosim
+	LOOP_FORM=whole $(PROGRESS) $(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER) --out build/sim/loop_whole_$(CORNER)
+
 signoff: setup cosim
 	$(PROGRESS) $(SIGNOFF) run signoff/pll.toml
 

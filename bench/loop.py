@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 """Model, loop-gain and closed-loop benches at 5 GHz: python3 bench/loop.py model|loopgain|loop, run by signoff
 at one corner."""
+import math
 import os
 import sys
 import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "bench"))
@@ -13,8 +16,8 @@ sys.path.insert(0, str(ROOT))
 
 from model import sequence  # noqa: E402
 from pllbench import measure, netlist  # noqa: E402
-from pllbench.loopfigures import (first_error, loop_figures, model_comparison, start_placement,  # noqa: E402
-                                  window_frequency)
+from pllbench.loopfigures import (first_error, held_figures, loop_figures, model_comparison,  # noqa: E402
+                                  rise_time, start_placement, step_response, window_frequency)
 from pllbench.pumpcodes import logic_pump_code, pump_code_table  # noqa: E402,F401
 from pllbench.pumpfigures import nulling_offset  # noqa: E402
 from pllbench.spice import Corner, SimulationError, finished, run_deck  # noqa: E402
@@ -33,7 +36,15 @@ TUNING_STEP_V = 0.05
 CYCLES = int(os.environ.get("LOOP_CYCLES", "153"))
 PUMP_SEEDS = range(1, 21)
 PUMP_SIGMA = 0.015
-BEHAVIOURAL = os.environ.get("LOOP_BEHAVIOURAL") == "1"
+# The whole transistor loop takes about 40 minutes of CPU a corner, so sign-off runs the two-run form: the
+# settling run with the ring and dividers behavioural, fitted to this corner's block runs, and HELD_EDGES
+# compared edges on transistors alone, started in lock. LOOP_FORM=whole runs the whole transistor loop
+# instead (make loop-whole).
+WHOLE = os.environ.get("LOOP_FORM", "two_run") == "whole"
+HELD_EDGES = 10
+# The held run starts this far from the settling run's lock phase, towards ref, so that its ten edges show
+# the correction while staying inside the 25 ps lock window.
+PROBE_S = 10e-12
 # The offset runs share nothing with the loop and run beside it, two at a time, so a corner keeps three
 # ngspice runs busy.
 PUMP_WORKERS = 2
@@ -459,7 +470,8 @@ def start_run(corner, blocks, osc_edge, vctrl, name):
     before = window_frequency(edges["osc"], osc_en_at + period, release)
     after = window_frequency(edges["osc"], release + RING_AFTER_RELEASE_S, stop)
     return {"edges": edges, "release": release, "stop": stop, "cpu_s": result["_cpu_s"],
-            "ring_before_hz": before, "ring_hz": after}
+            "ring_before_hz": before, "ring_hz": after,
+            "fb_rise_s": rise_time(table["time"], table["v(fb)"], corner.vdd, release)}
 
 
 def exact_preset(vctrl, ring_hz, kvco, vdd):
@@ -470,26 +482,17 @@ def exact_preset(vctrl, ring_hz, kvco, vdd):
     return exact
 
 
-def start_figures(corner, blocks, osc_edge, target=STEP_ERROR_S):
-    """The exact preset, and the reference delay that gives the first compared edge its target error.
+def exact_start(corner, blocks, osc_edge):
+    """The exact preset, and the start run at it that places the first compared edge.
 
     A first start run at the block runs' preset gives the ring's frequency at the loop's own step, and the
     preset is moved by its error over Kvco. A second start run at that preset holds the divider in reset
     while the ring runs START_CYCLES reference cycles from osc_en, as the logic does, and then releases it,
     so it gives the ring's phase at the release and the divider's latency for the placement.
     """
-    period = 1 / REFERENCE_HZ
     first = start_run(corner, blocks, osc_edge, blocks["vctrl_v"], "start_preset")
     vctrl = exact_preset(blocks["vctrl_v"], first["ring_hz"], blocks["kvco_hz_per_v"], corner.vdd)
     exact = start_run(corner, blocks, osc_edge, vctrl, "start")
-    edges, release = exact["edges"], exact["release"]
-    # in the loop the release ramp starts LOGIC_DELAY_S after its reference edge, a period before the
-    # first compared one
-    compared = release - LOGIC_DELAY_S + period
-    placement = start_placement(edges["osc"], edges["half"], edges["fb"], release, compared, target,
-                                MINIMUM_WAIT_S)
-    placement["cpu_s"] = first["cpu_s"] + exact["cpu_s"]
-    placement["vctrl"] = vctrl
     print(f"start_ring_block_preset_ghz = {first['ring_hz'] / 1e9:.6f}")
     print(f"start_ring_before_release_ghz = {first['ring_before_hz'] / 1e9:.6f}")
     print(f"block_preset_error_pct = {100 * (first['ring_hz'] - TARGET_HZ) / TARGET_HZ:.4f}")
@@ -497,13 +500,33 @@ def start_figures(corner, blocks, osc_edge, target=STEP_ERROR_S):
     print(f"vctrl_exact_v = {vctrl:.6f}")
     print(f"start_ring_exact_ghz = {exact['ring_hz'] / 1e9:.6f}")
     print(f"start_preset_error_pct = {100 * (exact['ring_hz'] - TARGET_HZ) / TARGET_HZ:.4f}")
+    print(f"start_cpu_s = {first['cpu_s'] + exact['cpu_s']:.1f}")
+    return dict(exact, vctrl=vctrl, cpu_s=first["cpu_s"] + exact["cpu_s"])
+
+
+def placed_start(start, target):
+    """The reference delay that gives the exact start run's first compared edge its target error."""
+    period = 1 / REFERENCE_HZ
+    edges, release = start["edges"], start["release"]
+    # in the loop the release ramp starts LOGIC_DELAY_S after its reference edge, a period before the
+    # first compared one
+    compared = release - LOGIC_DELAY_S + period
+    placement = start_placement(edges["osc"], edges["half"], edges["fb"], release, compared, target,
+                                MINIMUM_WAIT_S)
+    placement["vctrl"] = start["vctrl"]
+    print(f"start_target_ps = {target * 1e12:.3f}")
     print(f"start_run_error_ps = {placement['first_error'] * 1e12:.3f}")
     print(f"start_run_wait_ps = {placement['first_wait'] * 1e12:.3f}")
     print(f"divider_latency_ps = {placement['latency'] * 1e12:.3f}")
     print(f"start_delay_ps = {placement['delay'] * 1e12:.3f}")
     print(f"start_wait_ps = {placement['wait'] * 1e12:.3f}")
     print(f"start_error_predicted_ps = {placement['predicted'] * 1e12:.3f}")
-    print(f"start_cpu_s = {placement['cpu_s']:.1f}")
+    return placement
+
+
+def start_figures(corner, blocks, osc_edge, target=STEP_ERROR_S):
+    """The exact preset and the placement of a start of target error, from the two start runs."""
+    placement = placed_start(exact_start(corner, blocks, osc_edge), target)
     return placement
 
 
@@ -711,13 +734,21 @@ def reference_pwl(cycles, period, vdd, delay=0.0, delayed_edge=None):
     return " ".join(points)
 
 
-def behavioural_top(text, vctrl, kvco):
-    """The top level with the ring and dividers swapped for models fitted to the block runs."""
+def behavioural_top(text, vctrl, kvco, count_at_release, fb_rise):
+    """The top level with the ring and dividers swapped for one count fitted to the block runs.
+
+    The output buffer is outside the loop and the count drives no ring node, so it is left out too. The
+    held run on transistors gives the power.
+    """
     fitted = f"f0={TARGET_HZ:.6e} v0={vctrl:.6f} kvco={kvco:.6e}"
+    # tanh(g x) passes 20 to 80 % over 2 atanh(0.6) / g, and x = 2 pi count / n moves at 2 pi f0 / n
+    gain = 2 * math.atanh(0.6) / (fb_rise * 2 * math.pi * TARGET_HZ / (2 * HALF_N))
     swaps = {
-        "Xvco ": f"Xvco vdd vss vctrl osc_en osc oscb vco_model {fitted}",
+        "Xvco ": "",
         "Xdiv2 ": "",
-        "Xdivn ": f"Xdivn vdd vss vctrl osc_en div_rst_n fb divider_model {fitted} n={2 * HALF_N}",
+        "Xdivn ": (f"Xdivn vdd vss vctrl osc_en div_rst_n fb divider_model {fitted} n={2 * HALF_N} "
+                   f"c0={count_at_release:.6f} gain={gain:.3f}"),
+        "Xbuf ": "",
     }
     lines = []
     for line in text.splitlines():
@@ -725,6 +756,9 @@ def behavioural_top(text, vctrl, kvco):
             if line.startswith(prefix):
                 line = replacement
         lines.append(line)
+    found = [prefix for prefix in swaps if any(line.startswith(prefix) for line in text.splitlines())]
+    if len(found) != len(swaps):
+        raise SimulationError("the top level lacks " + ", ".join(sorted(set(swaps) - set(found))))
     return "\n".join(lines) + "\n"
 
 
@@ -754,12 +788,12 @@ Aout [{bridges_out}] [{nodes_out}] drive
 
 
 def loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, step, delay=0.0, delayed_edge=None, *,
-              bias=None, release=None, from_preset=None):
+              bias=None, release=None, from_preset=None, saved=SAVED, table="loop.txt"):
     supplies, initial, uic = start_lines(vctrl, bias, release, FROM_PRESET if from_preset is None else from_preset,
                                          corner.vdd)
     period = 1 / REFERENCE_HZ
     vdd = corner.vdd
-    saved = " ".join(SAVED)
+    saved = " ".join(saved)
     return f"""goulockringpll closed loop, transistors with pll_ctrl in d_cosim
 {corner.includes()}.include {top}
 .param vt_sigma=0
@@ -779,7 +813,7 @@ let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
 set wr_singlescale
 set wr_vecnames
-wrdata loop.txt {saved}
+wrdata {table} {saved}
 .endc
 .end
 """
@@ -820,7 +854,10 @@ def start_edges(table, vdd, period, osc_edge):
     return delays
 
 
-def transistor_loop(corner, blocks, vctrl, start_delay=0.0):
+def loop_run(corner, blocks, vctrl, cycles, name, start_delay=0.0, count_at_release=None, saved=SAVED,
+             delayed_edge=None, fb_rise=None):
+    """One closed-loop deck with pll_ctrl in d_cosim: the whole core on transistors, or with the ring and
+    dividers behavioural when count_at_release is given. Returns its table."""
     period = 1 / REFERENCE_HZ
     library = (corner.root / COSIM_LIBRARY).resolve()
     if not library.is_file():
@@ -828,73 +865,92 @@ def transistor_loop(corner, blocks, vctrl, start_delay=0.0):
     stimulus_file = corner.workdir / "registers.txt"
     _, writes_done = stimulus(stimulus_file, register_writes(blocks["range_code"], blocks["band_code"]), period)
     osc_edge = osc_edge_of(register_writes(blocks["range_code"], blocks["band_code"]))
-    delayed_edge = osc_edge + START_CYCLES // 2
-    stop = (CYCLES + 1) * period + start_delay
+    if delayed_edge is None:
+        delayed_edge = osc_edge + START_CYCLES // 2
+    stop = (cycles + 1) * period + start_delay
     pll_top = corner.root / "spice" / "pll.sp"
     top = pll_top
-    run = "loop"
-    if BEHAVIOURAL:
-        # settling run of the two-run form: ring and dividers fitted to this corner's block runs
-        top = corner.workdir / "pll_behavioural.sp"
+    if count_at_release is not None:
+        top = corner.workdir / f"{name}_top.sp"
         top.write_text((corner.root / "bench" / "behavioural.sp").read_text()
-                       + behavioural_top(pll_top.read_text(), vctrl, blocks["kvco_hz_per_v"]))
-        run = "behavioural loop"
-    cells = corner.netlist.read_text()
-    print(f"loop_devices = {netlist.transistor_count(cells + pll_top.read_text(), 'pll')}")
-    print(f"loop_run = {int(BEHAVIOURAL)}")
-    print(f"loop_cycles = {CYCLES}")
+                       + behavioural_top(pll_top.read_text(), blocks["vctrl_v"], blocks["kvco_hz_per_v"],
+                                         count_at_release, fb_rise))
 
-    deck = loop_deck(corner, library, stimulus_file, stop, vctrl, CYCLES, top, LOOP_STEP,
+    deck = loop_deck(corner, library, stimulus_file, stop, vctrl, cycles, top, LOOP_STEP,
                      delay=start_delay, delayed_edge=delayed_edge, bias=blocks["bias_v"],
-                     release=hold_release(osc_edge, period))
-    result, _ = run_deck(deck, corner.workdir, "loop")
+                     release=hold_release(osc_edge, period), saved=saved, table=f"{name}.txt")
+    result, _ = run_deck(deck, corner.workdir, name)
     finished(result, stop)
-    print(f"loop_step_ps = {float(LOOP_STEP.rstrip('p')):.0f}")
-    print(f"loop_cpu_s = {result['_cpu_s']:.1f}")
-    print(f"{run} run: {CYCLES} cycles, {result['_cpu_s']:.0f} s of CPU", file=sys.stderr)
+    print(f"{name}_cycles = {cycles}")
+    print(f"{name}_cpu_s = {result['_cpu_s']:.1f}")
+    print(f"{name} run: {cycles} cycles, {result['_cpu_s']:.0f} s of CPU", file=sys.stderr)
 
-    table = measure.read_table(corner.workdir / "loop.txt")
+    table = measure.read_table(corner.workdir / f"{name}.txt")
     code = logic_code(table, corner.vdd, writes_done + period)
-    print(f"icp_code_logic = {code}")
+    print(f"{name}_icp_code_logic = {code}")
     if code != blocks["icp_code"]:
-        raise SimulationError(f"the logic drove pump code {code}, its table gives {blocks['icp_code']}")
+        raise SimulationError(f"{name} run: the logic drove pump code {code}, its table gives {blocks['icp_code']}")
     delays = start_edges(table, corner.vdd, period, osc_edge)
-    print(f"osc_en_delay_ps = {delays['osc_en'] * 1e12:.3f}")
-    print(f"release_delay_ps = {delays['div_rst_n'] * 1e12:.3f}")
+    print(f"{name}_osc_en_delay_ps = {delays['osc_en'] * 1e12:.3f}")
+    print(f"{name}_release_delay_ps = {delays['div_rst_n'] * 1e12:.3f}")
     return table
 
 
-def main(mode):
-    corner = Corner.from_environment()
+def settling_run(corner, blocks, fb_rise):
+    """The settling run of the two-run form, from the specification's 100 ps step.
+
+    The count's first fb edge comes a fixed time after the release whatever the ring's phase, so a short
+    run with the count cleared to 0 gives that time, and the count held in reset then places the step.
+    fb rises as fast as the transistor divider's in the start run, because the detector's null follows
+    the edge (the count's first edge of about 60 ps settled the loop 29 ps early, against 10 ps late on
+    transistors, loop bench at tt).
+    """
     period = 1 / REFERENCE_HZ
-    blocks = block_figures(corner)
+    osc_edge = osc_edge_of(register_writes(blocks["range_code"], blocks["band_code"]))
+    print(f"settling_fb_rise_ps = {fb_rise * 1e12:.3f}")
+    short = loop_run(corner, blocks, blocks["vctrl_v"], osc_edge + START_CYCLES + 3, "settling_start",
+                     count_at_release=0.0, fb_rise=fb_rise)
+    untouched = first_error(short, corner.vdd, period)
+    count = (untouched - STEP_ERROR_S) * TARGET_HZ
+    print(f"settling_untouched_error_ps = {untouched * 1e12:.3f}")
+    print(f"settling_count_at_release = {count:.6f}")
+    return loop_run(corner, blocks, blocks["vctrl_v"], CYCLES, "settling", count_at_release=count,
+                    fb_rise=fb_rise)
 
-    from pllbench import modelbench
-    if mode == "model":
-        modelbench.run(corner, blocks)
-        return
-    if mode == "loopgain":
-        modelbench.loop_gain(corner, blocks)
-        return
 
-    parameters = modelbench.loop_parameters(corner, blocks)
-    with ThreadPoolExecutor(max_workers=1) as beside:
-        pump = beside.submit(pump_offsets, corner, blocks["range_code"], blocks["icp_code"], blocks["vctrl_v"],
-                             blocks["icp_a"], PUMP_SEEDS, workers=PUMP_WORKERS)
-        writes = register_writes(blocks["range_code"], blocks["band_code"])
-        start = start_figures(corner, blocks, osc_edge_of(writes))
-        table = transistor_loop(corner, blocks, start["vctrl"], start["delay"])
-        offsets, pump_cpu = pump.result()
-    seed_shift = max(abs(offsets[name] - offsets["nominal"]) for name in offsets if name != "nominal")
-    print(f"pump_nominal_offset_ps = {offsets['nominal'] * 1e12:.3f}")
-    print(f"pump_seed_shift_ps = {seed_shift * 1e12:.3f}")
-    print(f"pump_cpu_s = {pump_cpu:.1f}")
+def whole_loop(corner, blocks, vctrl, start_delay):
+    """The whole transistor loop from the exact start (make loop-whole)."""
+    return loop_run(corner, blocks, vctrl, CYCLES, "loop", start_delay)
 
-    start_error = first_error(table, corner.vdd, period)
-    print(f"start_error_ps = {start_error * 1e12:.3f}")
-    if CYCLES <= 20:
-        # timing run: too short for the lock window, so it gives its start and its cost alone
-        return
+
+def held_run(corner, blocks, start, lock_phase):
+    """Transistor run started in lock: the exact preset, with its first compared edge PROBE_S from the
+    settling run's lock phase towards ref.
+
+    The divider's release can't place an error this small (the wait to the taken ring edge is at least
+    MINIMUM_WAIT_S), so the run keeps the start run's release and delays the reference from the first
+    compared edge on by the difference.
+    """
+    period = 1 / REFERENCE_HZ
+    osc_edge = osc_edge_of(register_writes(blocks["range_code"], blocks["band_code"]))
+    target = lock_phase - math.copysign(PROBE_S, lock_phase)
+    compared = start["release"] - LOGIC_DELAY_S + period
+    untouched = float(measure.phase_errors(np.array([compared]), start["edges"]["fb"], period)[0])
+    delay = untouched - target
+    if not 0 <= delay < period / 4:
+        raise SimulationError(f"the held run's start of {target * 1e12:.1f} ps needs the reference "
+                              f"{delay * 1e12:.1f} ps late, outside 0 to {period / 4 * 1e12:.0f} ps")
+    print(f"held_target_ps = {target * 1e12:.3f}")
+    print(f"held_untouched_error_ps = {untouched * 1e12:.3f}")
+    print(f"held_reference_delay_ps = {delay * 1e12:.3f}")
+    cycles = osc_edge + START_CYCLES + HELD_EDGES + 2
+    saved = SAVED + ["v(xpll.osc)"]
+    return loop_run(corner, blocks, start["vctrl"], cycles, "held", delay, saved=saved,
+                    delayed_edge=osc_edge + START_CYCLES + 1)
+
+
+def settled_figures(table, corner, period):
+    """The lock figures of a 153-cycle run, printed."""
     figures = loop_figures(table, corner.vdd, period, cycles=20)
     print(f"compared_edges = {len(figures['errors'])}")
     print(f"criterion_mean_previous_ps = {figures['mean_previous'] * 1e12:.3f}")
@@ -905,30 +961,26 @@ def main(mode):
         print(f"criterion_first_edges = {figures['criterion_edges']}")
     print(f"edges_within = {int(figures['edges_within'])}")
     print(f"lock_high = {int(figures['lock_high'])}")
-    print(f"locked = {figures['locked']}")
-    # the loop's own offset plus the worst shift that pump mismatch adds at this corner
     print(f"loop_offset_ps = {figures['static_phase_error'] * 1e12:.3f}")
-    print(f"static_phase_error_ps = {(figures['static_phase_error'] + seed_shift) * 1e12:.3f}")
     print(f"worst_phase_error_ps = {figures['worst_error'] * 1e12:.3f}")
-    print(f"power_mw = {figures['power'] * 1e3:.4f}")
     if figures["lock_time"] is not None:
         print(f"lock_time_ns = {figures['lock_time'] * 1e9:.2f}")
     print(f"vctrl_settled_v = {figures['vctrl_settled']:.5f}")
-    # signed: positive when the ring at the preset runs faster than it settles in lock
-    preset_error = (start["vctrl"] - figures["vctrl_settled"]) * blocks["kvco_hz_per_v"]
-    print(f"loop_preset_error_pct = {100 * preset_error / TARGET_HZ:.4f}")
+    return figures
 
-    # The model runs from the same measured start and the same preset frequency error. Its rows stand for
-    # the response to the specification's step, so a start outside it gives none.
+
+def compare_with_model(corner, parameters, errors, preset_error, start_error, run):
+    """Settling and peak of the run's response against the model's from the same start."""
+    period = 1 / REFERENCE_HZ
+    # The model's rows stand for the response to the specification's step, so a start outside it gives none.
     if abs(start_error - STEP_ERROR_S) > STEP_TOLERANCE_S:
         print(f"loop bench: start error {start_error * 1e12:.1f} ps is not {STEP_ERROR_S * 1e12:.0f} +- "
               f"{STEP_TOLERANCE_S * 1e12:.0f} ps, so the model is not compared", file=sys.stderr)
         return
     from model.timeloop import phase_response
-    errors = figures["errors"]
     model_errors = phase_response(parameters, float(errors[0]), len(errors), frequency_error_hz=preset_error)
     with open(corner.workdir / "response.txt", "w") as handle:
-        handle.write("edge transistor_ps model_ps\n")
+        handle.write(f"edge {run}_ps model_ps\n")
         for index, (ours, theirs) in enumerate(zip(errors, model_errors)):
             handle.write(f"{index} {ours * 1e12:.4f} {theirs * 1e12:.4f}\n")
     # A comparison that can't be made leaves its rows unmeasured and keeps the loop's own figures.
@@ -946,6 +998,100 @@ def main(mode):
         print(f"loop bench: the peaks are not compared: {comparison['peak_unmeasured']}", file=sys.stderr)
         return
     print(f"peak_error_pct = {comparison['peak_error_pct']:.2f}")
+
+
+def two_run(corner, blocks, parameters, seed_shift):
+    """The settling run and the held run, and the loop's figures from them, each naming its run.
+
+    seed_shift gives the worst seed shift of the pump's offset runs once they are done.
+    """
+    period = 1 / REFERENCE_HZ
+    writes = register_writes(blocks["range_code"], blocks["band_code"])
+    start = exact_start(corner, blocks, osc_edge_of(writes))
+    settling = settling_run(corner, blocks, start["fb_rise_s"])
+    print("loop_run = settling run, ring and dividers behavioural")
+    figures = settled_figures(settling, corner, period)
+    start_error = first_error(settling, corner.vdd, period)
+    print(f"start_error_ps = {start_error * 1e12:.3f}")
+    # signed: positive when the fitted ring at the preset runs faster than it settles in lock
+    preset_error = (blocks["vctrl_v"] - figures["vctrl_settled"]) * blocks["kvco_hz_per_v"]
+    print(f"loop_preset_error_pct = {100 * preset_error / TARGET_HZ:.4f}")
+
+    lock_phase = figures["mean_last"]
+    response = step_response(figures["errors"], HELD_EDGES)
+    held = held_figures(held_run(corner, blocks, start, lock_phase), corner.vdd, period, 2 * HALF_N, response)
+    print("held_run = transistors alone, started in lock")
+    print(f"held_start_error_ps = {held['errors'][0] * 1e12:.3f}")
+    print(f"held_count_right = {int(held['count_right'])}")
+    print(f"held_within = {int(held['within'])}")
+    print(f"held_correction_right = {int(held['correction_right'])}")
+    print(f"held_lock_phase_ps = {held['lock_phase'] * 1e12:.3f}")
+    print(f"held_residual_ps = {held['residual'] * 1e12:.3f}")
+    print(f"held_mean_error_ps = {held['mean_error'] * 1e12:.3f}")
+
+    # locked needs both runs; the static phase error and the power are the transistors' own
+    print(f"locked = {int(figures['locked'] and held['held'])}")
+    print(f"static_phase_error_ps = {(abs(held['lock_phase']) + seed_shift()) * 1e12:.3f}")
+    print(f"power_mw = {held['power'] * 1e3:.4f}")
+    compare_with_model(corner, parameters, figures["errors"], preset_error, start_error, "settling")
+
+
+def whole(corner, blocks, parameters, seed_shift):
+    """The whole transistor loop from the exact 100 ps start, and its figures."""
+    period = 1 / REFERENCE_HZ
+    writes = register_writes(blocks["range_code"], blocks["band_code"])
+    start = start_figures(corner, blocks, osc_edge_of(writes))
+    table = whole_loop(corner, blocks, start["vctrl"], start["delay"])
+    print("loop_run = whole loop on transistors")
+    start_error = first_error(table, corner.vdd, period)
+    print(f"start_error_ps = {start_error * 1e12:.3f}")
+    shift = seed_shift()
+    if CYCLES <= 20:
+        # timing run: too short for the lock window, so it gives its start and its cost alone
+        return
+    figures = settled_figures(table, corner, period)
+    print(f"locked = {figures['locked']}")
+    # the loop's own offset plus the worst shift that pump mismatch adds at this corner
+    print(f"static_phase_error_ps = {(figures['static_phase_error'] + shift) * 1e12:.3f}")
+    print(f"power_mw = {figures['power'] * 1e3:.4f}")
+    # signed: positive when the ring at the preset runs faster than it settles in lock
+    preset_error = (start["vctrl"] - figures["vctrl_settled"]) * blocks["kvco_hz_per_v"]
+    print(f"loop_preset_error_pct = {100 * preset_error / TARGET_HZ:.4f}")
+    compare_with_model(corner, parameters, figures["errors"], preset_error, start_error, "transistor")
+
+
+def main(mode):
+    corner = Corner.from_environment()
+    blocks = block_figures(corner)
+
+    from pllbench import modelbench
+    if mode == "model":
+        modelbench.run(corner, blocks)
+        return
+    if mode == "loopgain":
+        modelbench.loop_gain(corner, blocks)
+        return
+
+    parameters = modelbench.loop_parameters(corner, blocks)
+    cells = corner.netlist.read_text()
+    pll_top = corner.root / "spice" / "pll.sp"
+    print(f"loop_devices = {netlist.transistor_count(cells + pll_top.read_text(), 'pll')}")
+    print(f"loop_step_ps = {float(LOOP_STEP.rstrip('p')):.0f}")
+    # the offset runs share nothing with the loop's runs and go on beside them
+    with ThreadPoolExecutor(max_workers=1) as beside:
+        pump = beside.submit(pump_offsets, corner, blocks["range_code"], blocks["icp_code"], blocks["vctrl_v"],
+                             blocks["icp_a"], PUMP_SEEDS, workers=PUMP_WORKERS)
+        (whole if WHOLE else two_run)(corner, blocks, parameters, lambda: seed_shift_of(pump.result()))
+
+
+def seed_shift_of(done):
+    """The worst shift of the static offset over the seeds, printed with the nominal offset."""
+    offsets, pump_cpu = done
+    seed_shift = max(abs(offsets[name] - offsets["nominal"]) for name in offsets if name != "nominal")
+    print(f"pump_nominal_offset_ps = {offsets['nominal'] * 1e12:.3f}")
+    print(f"pump_seed_shift_ps = {seed_shift * 1e12:.3f}")
+    print(f"pump_cpu_s = {pump_cpu:.1f}")
+    return seed_shift
 
 
 if __name__ == "__main__":

@@ -7,8 +7,9 @@ import pytest
 
 import loop
 from pllbench import measure
-from pllbench.loopfigures import (compared_errors, first_error, first_settled, loop_figures, model_comparison,
-                                  response_figures, start_placement, window_frequency, window_means)
+from pllbench.loopfigures import (compared_errors, edge_counts, first_error, first_settled, held_figures,
+                                  lock_phase_fit, loop_figures, model_comparison, response_figures, rise_time,
+                                  start_placement, step_response, window_frequency, window_means)
 from pllbench.netlist import transistor_count
 
 VDD = 0.7
@@ -863,3 +864,169 @@ def test_a_ring_below_the_slowest_accepted_fails(tmp_path, monkeypatch):
     with pytest.raises(loop.SimulationError, match="no valid frequency"):
         runs.vco_frequency(0, 63, 0.3675)
     assert len(stops) == 2
+
+
+# held run of the two-run form
+
+RESPONSE = np.array([1.0, 0.8, 0.55, 0.3, 0.1, -0.05, -0.12, -0.1, -0.06, -0.02])
+
+
+def held_table(errors, ring_edges=20, current=-2e-3):
+    """A run started in lock: ref every period, fb at the errors, and a ring of ring_edges a period."""
+    errors = np.asarray(errors)
+    step = 2e-12
+    cycles = errors.size + 2
+    time_s = np.arange(0, (cycles + 1.5) * PERIOD, step)
+    ref_edges = PERIOD * np.arange(1, cycles + 1)
+    compared = ref_edges[1:1 + errors.size]
+    fb_edges = np.concatenate(([ref_edges[0]], compared + errors, [ref_edges[-1]]))
+    ring = np.arange(0.1 * PERIOD, time_s[-1] - PERIOD / ring_edges, PERIOD / ring_edges)
+    return {
+        "time": time_s,
+        "v(ref)": clock(time_s, ref_edges),
+        "v(fb)": clock(time_s, fb_edges),
+        "v(xpll.osc)": clock(time_s, ring, width=PERIOD / ring_edges / 2, rise=5e-12),
+        "i(vdd)": np.full_like(time_s, current),
+        "v(pfd_rst)": np.where(time_s >= 1.5 * PERIOD, 0.0, VDD),
+    }
+
+
+def test_step_response_known_answer():
+    errors = np.concatenate((100 * PS * RESPONSE + 5 * PS, np.full(30, 5 * PS)))
+    assert step_response(errors, 10) == pytest.approx(RESPONSE, abs=1e-9)
+
+
+def test_step_response_without_a_step_fails():
+    with pytest.raises(measure.MeasureError):
+        step_response(np.full(40, 5 * PS), 10)
+
+
+@pytest.mark.parametrize("lock", [12 * PS, -7 * PS])
+def test_lock_phase_fit_known_answer(lock):
+    start = lock - 10 * PS
+    errors = lock + (start - lock) * RESPONSE
+    fitted, residual = lock_phase_fit(errors, RESPONSE)
+    assert fitted == pytest.approx(lock, abs=1e-15)
+    assert residual == pytest.approx(0, abs=1e-15)
+
+
+RUNAWAY = 2 * PS - 10 * PS * 1.3 ** np.arange(10)
+
+
+def test_lock_phase_fit_of_a_wrong_sign_correction_leaves_a_residual():
+    # fb starts 10 ps early of its lock and runs away instead of coming back
+    _, residual = lock_phase_fit(RUNAWAY, RESPONSE)
+    assert residual > 2 * PS
+
+
+@pytest.mark.parametrize("errors, response", [
+    (np.zeros(10), np.ones(10)),
+    (np.zeros(9), RESPONSE),
+    (np.zeros(10), RESPONSE * 0.5),
+    (np.full(10, np.nan), RESPONSE),
+])
+def test_lock_phase_fit_garbled_fails(errors, response):
+    with pytest.raises(measure.MeasureError):
+        lock_phase_fit(errors, response)
+
+
+def test_edge_counts_known_answer():
+    ring = np.arange(0.05, 100.0, 1.0)
+    assert list(edge_counts(ring, [10.0, 30.0, 49.0])) == [20, 19]
+
+
+def test_edge_counts_need_the_ring_to_span_the_feedback():
+    with pytest.raises(measure.MeasureError):
+        edge_counts(np.arange(20.0, 40.0), [10.0, 30.0])
+
+
+def test_held_figures_of_a_run_in_lock():
+    lock = 11 * PS
+    errors = lock + (lock - 10 * PS - lock) * RESPONSE
+    figures = held_figures(held_table(errors), VDD, PERIOD, 20, RESPONSE)
+    assert figures["held"] == 1
+    assert figures["count_right"] and figures["within"] and figures["correction_right"]
+    assert figures["lock_phase"] == pytest.approx(lock, abs=0.1 * PS)
+    assert figures["errors"][0] == pytest.approx(1 * PS, abs=0.1 * PS)
+    assert figures["power"] == pytest.approx(1.4e-3, rel=1e-6)
+
+
+def test_held_figures_catch_a_wrong_count():
+    errors = 11 * PS - 10 * PS * RESPONSE
+    figures = held_figures(held_table(errors, ring_edges=19), VDD, PERIOD, 20, RESPONSE)
+    assert not figures["count_right"]
+    assert figures["held"] == 0
+
+
+def test_held_figures_catch_a_wrong_sign_correction():
+    figures = held_figures(held_table(RUNAWAY), VDD, PERIOD, 20, RESPONSE)
+    assert not figures["correction_right"]
+    assert figures["held"] == 0
+
+
+def test_held_figures_catch_an_edge_outside_the_window():
+    errors = 11 * PS + 20 * PS * RESPONSE
+    figures = held_figures(held_table(errors), VDD, PERIOD, 20, RESPONSE)
+    assert not figures["within"]
+    assert figures["held"] == 0
+
+
+def test_held_figures_missing_ring_fails():
+    data = held_table(11 * PS - 10 * PS * RESPONSE)
+    del data["v(xpll.osc)"]
+    with pytest.raises(measure.MeasureError):
+        held_figures(data, VDD, PERIOD, 20, RESPONSE)
+
+
+def test_held_figures_too_few_edges_fail():
+    data = held_table((11 * PS - 10 * PS * RESPONSE)[:5])
+    with pytest.raises(measure.MeasureError):
+        held_figures(data, VDD, PERIOD, 20, RESPONSE)
+
+
+def test_behavioural_top_swaps_the_ring_dividers_and_buffer():
+    text = (ROOT / "spice" / "pll.sp").read_text()
+    top = loop.behavioural_top(text, 0.36, 2.0e9, -0.375, 11.6e-12)
+    lines = top.splitlines()
+    assert not any(line.startswith(("Xvco ", "Xdiv2 ", "Xbuf ")) for line in lines)
+    divider = [line for line in lines if line.startswith("Xdivn ")]
+    assert len(divider) == 1
+    assert "divider_model" in divider[0] and "n=20" in divider[0] and "c0=-0.375000" in divider[0]
+    assert "v0=0.360000" in divider[0] and "kvco=2.000000e+09" in divider[0]
+    # tanh(g x) from 20 to 80 % over 11.6 ps at 250 MHz of fb
+    gain = float(divider[0].split("gain=")[1].split()[0])
+    assert gain == pytest.approx(2 * math.atanh(0.6) / (11.6e-12 * 2 * math.pi * 250e6), rel=1e-3)
+
+
+def test_behavioural_top_of_a_top_without_the_ring_fails():
+    text = "\n".join(line for line in (ROOT / "spice" / "pll.sp").read_text().splitlines()
+                     if not line.startswith("Xvco "))
+    with pytest.raises(loop.SimulationError):
+        loop.behavioural_top(text, 0.36, 2.0e9, 0.0, 11.6e-12)
+
+
+@pytest.mark.parametrize("rise", [10e-12, 20e-12])
+def test_rise_time_of_linear_edges(rise):
+    time_s = np.arange(0, 40e-9, 1e-12)
+    level = clock(time_s, [5e-9, 15e-9, 25e-9, 35e-9], width=5e-9, rise=rise)
+    # 20 to 80 % of a linear edge is 0.6 of it
+    assert rise_time(time_s, level, VDD, 10e-9) == pytest.approx(0.6 * rise, rel=0.02)
+
+
+def test_rise_time_takes_the_edges_after_its_start():
+    time_s = np.arange(0, 40e-9, 1e-12)
+    level = clock(time_s, [5e-9], width=5e-9, rise=50e-12) + clock(time_s, [15e-9, 25e-9, 35e-9], width=5e-9)
+    assert rise_time(time_s, level, VDD, 10e-9) == pytest.approx(12e-12, rel=0.02)
+
+
+def test_rise_time_with_too_few_edges_fails():
+    time_s = np.arange(0, 40e-9, 1e-12)
+    with pytest.raises(measure.MeasureError):
+        rise_time(time_s, clock(time_s, [15e-9, 25e-9]), VDD, 10e-9)
+
+
+def test_rise_time_of_an_edge_short_of_the_rail_fails():
+    time_s = np.arange(0, 40e-9, 1e-12)
+    level = 0.7 * clock(time_s, [15e-9, 25e-9, 35e-9], width=5e-9)
+    with pytest.raises(measure.MeasureError):
+        rise_time(time_s, level, VDD, 10e-9)

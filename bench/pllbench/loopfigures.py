@@ -245,3 +245,114 @@ def start_placement(osc_edges, half_edges, fb_edges, release, compared_edge, tar
         "ring_period": ring_period,
         "predicted": predicted,
     }
+
+
+def step_response(errors, edges, settled_cycles=CRITERION_CYCLES):
+    """The settling run's first edges as a fraction of its step, 1 at the first compared edge and 0 at
+    the settled mean of its last settled_cycles edges."""
+    errors = measure._vector(errors, "settling errors", max(edges, settled_cycles) + 1)
+    settled = float(np.mean(errors[-settled_cycles:]))
+    step = errors[0] - settled
+    if abs(step) <= OVERSHOOT_FLOOR:
+        raise measure.MeasureError("the settling run starts at its settled mean, so it has no step response")
+    return (errors[:edges] - settled) / step
+
+
+def lock_phase_fit(errors, response):
+    """The lock phase that a run from errors[0] approaches along the settling run's step response.
+
+    Each edge is taken as lock + (errors[0] - lock) * response, so the least-squares lock phase is
+    sum((e - e0 r)(1 - r)) / sum((1 - r)^2). Returns the lock phase and the rms of what is left.
+    """
+    errors = measure._vector(errors, "errors", 3)
+    response = measure._vector(response, "response", 3)
+    if errors.size != response.size:
+        raise measure.MeasureError(f"{errors.size} errors against {response.size} response edges")
+    if response[0] != 1:
+        raise measure.MeasureError("the step response must start at 1")
+    weight = 1 - response
+    if np.sum(weight ** 2) <= 0.01:
+        raise measure.MeasureError("the step response hardly moves over the run, so no lock phase is fitted")
+    lock = float(np.sum((errors - errors[0] * response) * weight) / np.sum(weight ** 2))
+    residual = errors - (lock + (errors[0] - lock) * response)
+    return lock, float(np.sqrt(np.mean(residual ** 2)))
+
+
+def edge_counts(osc_edges, fb_edges):
+    """Ring edges in each feedback period, from one fb edge up to and including the next."""
+    osc_edges = measure._increasing(osc_edges, "osc_edges", 2)
+    fb_edges = measure._increasing(fb_edges, "fb_edges", 2)
+    if osc_edges[0] > fb_edges[0] or osc_edges[-1] < fb_edges[-1]:
+        raise measure.MeasureError("the ring's edges do not span the feedback edges")
+    return np.array([np.count_nonzero((osc_edges > start) & (osc_edges <= stop))
+                     for start, stop in zip(fb_edges[:-1], fb_edges[1:])])
+
+
+def held_figures(table, vdd, period, ring_edges, response, tolerance=25e-12, residual_tolerance=2e-12):
+    """Figures of a transistor run started in lock, over as many compared edges as response has.
+
+    count_right holds when every feedback period spans ring_edges ring edges. The correction is right
+    when the errors follow the settling run's step response towards a lock phase within tolerance, to
+    residual_tolerance rms. held is 1 when both hold and every compared edge is within tolerance.
+    """
+    missing = [name for name in ("time", "v(ref)", "v(fb)", "v(xpll.osc)", "i(vdd)", "v(pfd_rst)")
+               if name not in table]
+    if missing:
+        raise measure.MeasureError("run table lacks " + ", ".join(missing))
+    response = measure._vector(response, "response", 3)
+    edges = response.size
+    time_s = table["time"]
+    level = vdd / 2
+    crossing = {name: measure.crossings(time_s, table[f"v({name})"], level, "rise", hysteresis=0.1 * vdd)
+                for name in ("ref", "fb", "xpll.osc")}
+    pump_starts = measure.crossings(time_s, table["v(pfd_rst)"], level, "fall")
+    if pump_starts.size != 1:
+        raise measure.MeasureError(f"pfd_rst falls {pump_starts.size} times, not once")
+    compared, errors = compared_errors(crossing["ref"], crossing["fb"], pump_starts[0], period)
+    if errors.size < edges:
+        raise measure.MeasureError(f"{errors.size} compared edges, fewer than {edges}")
+    compared, errors = compared[:edges], errors[:edges]
+
+    fed_back = compared + errors
+    counts = edge_counts(crossing["xpll.osc"], fed_back)
+    lock, residual = lock_phase_fit(errors, response)
+    within = bool(np.all(np.abs(errors) <= tolerance))
+    correction = bool(residual <= residual_tolerance and abs(lock) <= tolerance)
+    count_right = bool(np.all(counts == ring_edges))
+    return {
+        "held": int(count_right and correction and within),
+        "count_right": count_right,
+        "counts": counts,
+        "within": within,
+        "correction_right": correction,
+        "lock_phase": lock,
+        "residual": residual,
+        "errors": errors,
+        "mean_error": float(np.mean(errors)),
+        "power": measure.average_power(time_s, -table["i(vdd)"], vdd, compared[0], compared[-1]),
+    }
+
+
+def rise_time(time_s, level, vdd, after, edges=3):
+    """Median 20 to 80 % rise time of the first edges rising edges after time after."""
+    time_s, level = measure._waveform(time_s, level, "edge waveform")
+    vdd = measure._positive(vdd, "vdd")
+    middles = measure.crossings(time_s, level, vdd / 2, "rise", hysteresis=0.1 * vdd)
+    middles = middles[middles > after][:edges]
+    if middles.size < edges:
+        raise measure.MeasureError(f"{middles.size} rising edges after {after:.4e} s, {edges} needed")
+    times = []
+    for middle in middles:
+        # the edge's own stretch: back to its last sample under 20 % and on to its first over 80 %
+        index = int(np.searchsorted(time_s, middle))
+        low = index
+        while low > 0 and level[low] > 0.2 * vdd:
+            low -= 1
+        high = index
+        while high < level.size - 1 and level[high] < 0.8 * vdd:
+            high += 1
+        if level[low] > 0.2 * vdd or level[high] < 0.8 * vdd:
+            raise measure.MeasureError(f"the edge at {middle:.4e} s does not swing from 20 to 80 %")
+        span = slice(low, high + 1)
+        times.append(np.interp(0.8 * vdd, level[span], time_s[span]) - np.interp(0.2 * vdd, level[span], time_s[span]))
+    return float(np.median(times))
