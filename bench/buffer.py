@@ -20,8 +20,10 @@ SIGMA = 0.015
 # The ring runs once at the preset and its recorded output drives 20 short buffer-only runs, one a seed,
 # which costs far less than a ring run for every seed. The record spans whole cycles from the block run's
 # first counted rise, and the PWL repeats it, so the copies join on a rising crossing of vdd/2.
+# The record keeps ten cycles, more than the block run counts. At the preset the ring makes them about
+# 3.7 ns after en, inside the block run's stop.
 RECORD_FIRST_RISE = loop.RING_FIRST_RISE
-RECORD_CYCLES = loop.RING_LAST_RISE - loop.RING_FIRST_RISE
+RECORD_CYCLES = 10
 
 # Output cycles skipped while the coupling settles, then two windows of whole cycles. The coupling's time
 # constant is about 2 ns at tt and 2.9 ns at ss (res and cap +20 %), 15 ring cycles, and the buffer starts

@@ -71,13 +71,16 @@ def pump_meas_line():
 RSHUNT = "1e10"
 WORKERS = 3
 
-# The ring starts on en after RING_START_S (at 4 ps a start at 20 ps stalled at ff; design notes),
-# and is counted over cycles 6 to 16, which agree with cycles 100 to 140 within 2 ppm now that every band
-# capacitor's channel is held.
-RING_START_S = 1e-9
+# The ring starts on en at RING_START_S and is counted over the six periods from rise 6. The count keeps
+# an even number of periods because the divide-by-2 makes the ring's periods alternate by about 0.1 %.
+# It agrees with rises 6 to 16 within 0.03 % and runs slow of them by the ring's start, which is not
+# over by rise 16 either (design notes, "Ring block runs of six periods").
+RING_START_S = 0.2e-9
 RING_FIRST_RISE = 6
-RING_LAST_RISE = 16
-RING_STOP_S = RING_START_S + 5.2e-9
+RING_LAST_RISE = 12
+# Rise 12 comes within 15 periods of en, so the stop reaches it down to 3.4 GHz, below the band search's
+# slowest trial (band 32 of the kept range, at least one range step under 5 GHz). A slower band is rerun.
+RING_STOP_S = RING_START_S + 4.4e-9
 # slowest ring the block runs accept, and the length of the rerun of a band that missed its cycles
 RING_SLOWEST_HZ = 1e9
 

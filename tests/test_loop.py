@@ -639,8 +639,12 @@ def test_ring_runs_take_2_ps_and_pump_runs_keep_1_ps(tmp_path):
     assert f".tran 1p {loop.RING_STOP_S:.6e} 0 2p\n" in ring
     assert loop.LOOP_STEP == "4p"
     # en low at the operating point and raised at RING_START_S
-    assert "Ven en_src 0 PWL(0 0 1.0000e-09 0 1.0200e-09 {vdd})" in ring
-    assert loop.RING_STOP_S == pytest.approx(loop.RING_START_S + 5.2e-9)
+    assert "Ven en_src 0 PWL(0 0 2.0000e-10 0 2.2000e-10 {vdd})" in ring
+    # six periods from rise 6, reached by the stop down to 3.4 GHz
+    assert "meas tran t_first when v(osc)=0.35 rise=6\n" in ring
+    assert "meas tran t_last when v(osc)=0.35 rise=12\n" in ring
+    assert "let f_hz = 6/(t_last - t_first)\n" in ring
+    assert loop.RING_STOP_S == pytest.approx(0.2e-9 + 4.4e-9)
     # the loop's wire loads on the nodes the run shares with pll.sp
     for node in ("nbias", "vmid", "vctrl", "osc", "oscb", "half", "halfb"):
         assert f"Cw_{node} {node} 0 {{1f*wire_scale}}" in ring
@@ -812,7 +816,7 @@ def test_block_runs_keep_the_bias_levels_of_each_ring_run(tmp_path, monkeypatch)
 
 
 def slow_ring(f_hz, stops):
-    """A ring run that makes its cycles only when the deck runs past the sixteenth rise at f_hz."""
+    """A ring run that makes its cycles only when the deck runs past its last counted rise at f_hz."""
     def fake_run(text, workdir, name):
         stop = float(text.split(".tran 1p ")[1].split()[0])
         stops.append(stop)
@@ -827,14 +831,14 @@ def slow_ring(f_hz, stops):
     return fake_run
 
 
-@pytest.mark.parametrize("f_hz", [1.2e9, 2.1e9, 2.9e9])
+@pytest.mark.parametrize("f_hz", [1.3e9, 2.1e9, 2.5e9])
 def test_a_slow_ring_is_rerun_to_two_periods_past_its_last_counted_rise(tmp_path, monkeypatch, f_hz):
     stops = []
     monkeypatch.setattr(loop, "run_deck", slow_ring(f_hz, stops))
     runs = loop.BlockRuns(deck_corner(tmp_path), 8, workers=1)
     assert runs.vco_frequency(0, 63, 0.3675) == f_hz
-    # the sixth rise at 5.5 periods gives 5 / 5.5 of f, so the rerun reaches 18 periods over that
-    assert stops == [loop.RING_STOP_S, pytest.approx(loop.RING_START_S + 18 * 5.5 / 5 / f_hz)]
+    # the sixth rise at 5.5 periods gives 5 / 5.5 of f, so the rerun reaches 14 periods over that
+    assert stops == [loop.RING_STOP_S, pytest.approx(loop.RING_START_S + 14 * 5.5 / 5 / f_hz)]
     assert stops[1] > loop.RING_START_S + (loop.RING_LAST_RISE - 0.5) / f_hz
 
 
@@ -843,14 +847,14 @@ def test_a_ring_without_its_first_counted_rise_is_rerun_for_the_slowest_ring(tmp
     monkeypatch.setattr(loop, "run_deck", slow_ring(1.05e9, stops))
     runs = loop.BlockRuns(deck_corner(tmp_path), 8, workers=1)
     assert runs.vco_frequency(0, 63, 0.3675) == 1.05e9
-    assert stops == [loop.RING_STOP_S, pytest.approx(loop.RING_START_S + 18e-9)]
+    assert stops == [loop.RING_STOP_S, pytest.approx(loop.RING_START_S + 14e-9)]
 
 
 @pytest.mark.parametrize("result, stop", [
-    ({}, 19e-9),
-    ({"t_first_s": 0.5e-9}, 19e-9),
-    ({"t_first_s": 1e-9 + 2.5e-9}, 1e-9 + 18 * 2.5e-9 / 5),
-    ({"t_first_s": 1e-9 + 10e-9}, 19e-9),
+    ({}, 14.2e-9),
+    ({"t_first_s": 0.1e-9}, 14.2e-9),
+    ({"t_first_s": 0.2e-9 + 2.5e-9}, 0.2e-9 + 14 * 2.5e-9 / 5),
+    ({"t_first_s": 0.2e-9 + 10e-9}, 14.2e-9),
 ])
 def test_rerun_stop_known_answers(result, stop):
     assert loop.rerun_stop(result) == pytest.approx(stop)
