@@ -21,9 +21,12 @@ FULL = os.environ.get("OSC_FULL") == "1"
 LOW_END = (0b00, 63)
 HIGH_END = (0b11, 0)
 
-# (range, band) of band and band + 1 judged for overlap: the least of each range in the sweep of
-# doc/osc_sweep.csv, and the next two of range 11, whose margin is the smallest
-PAIRS = [(0b00, 7), (0b01, 3), (0b10, 3), (0b11, 0), (0b11, 1), (0b11, 3)]
+# (range, band) of band and band + 1 judged for overlap. Range 11 holds the least overlap everywhere,
+# at bands 3 and 4 or at bands 1 and 2, which stay within 8 % of each other (the sweep of
+# doc/osc_sweep.csv and the bench's own runs at -40 and 125 C). Every other pair keeps at least 1.25
+# times the least, bands 0 and 1 of range 11 at least 1.30 times and range 10 at least 1.46 times, so
+# those pairs are not run (design notes, "Oscillator pairs of range 11 alone").
+PAIRS = [(0b11, 1), (0b11, 3)]
 
 
 def ends_only(wire_scale, full=FULL):

@@ -129,8 +129,7 @@ def test_a_crossing_with_nothing_missed_says_so(tmp_path):
 def test_bench_figures_come_from_the_crossing_point(blocks):
     text = crossings.render(crossings.collect(CASES / "pll.toml", blocks))
     assert "Other figures of the oscillator bench (osc) at the crossings, from the same runs:" in text
-    assert ("   * - ``ss_hot``\n     - 3\n     - 1\n     - 48.25\n     - 40.12\n     - 35.75\n     - 31.5\n"
-            "     - 26\n") in text
+    assert "   * - ``ss_hot``\n     - 3\n     - 1\n     - 31.5\n     - 26\n" in text
 
 
 def test_missing_rows_runs_and_stops(runs):

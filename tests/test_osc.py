@@ -156,8 +156,9 @@ def test_ring_jobs_at_the_range_ends_only():
     assert osc.ring_jobs(VDD, only_ends=True) == [(0b00, 63, vmid), (0b11, 0, vmid)]
     full = osc.ring_jobs(VDD)
     assert full[:2] == osc.ring_jobs(VDD, only_ends=True)
-    # 11 codes at both window ends beside the two range ends
-    assert len(full) == len(set(full)) == 2 + 2 * 11
+    # codes 1 to 4 of range 11 at both window ends beside the two range ends
+    assert len(full) == len(set(full)) == 2 + 2 * 4
+    assert {(range_code, band) for range_code, band, _ in full[2:]} == {(0b11, band) for band in range(1, 5)}
 
 
 def test_osc_figures_at_the_range_ends_only():
@@ -246,10 +247,14 @@ def test_read_sweep_fails_on_a_missing_file(tmp_path):
         oscillator.read_sweep(tmp_path / "none.csv")
 
 
-def test_bench_pairs_are_the_least_of_the_record():
+def test_bench_pairs_hold_the_least_of_the_record():
     records = oscillator.read_sweep(ROOT / "doc" / "osc_sweep.csv")
-    chosen = set()
-    for condition in oscillator.sweep_conditions(records):
+    conditions = oscillator.sweep_conditions(records)
+    assert len(conditions) == 3
+    for condition in conditions:
         vdd = oscillator.corner_row(condition[0], ROOT)["vdd"]
-        chosen.update(oscillator.worst_pairs(oscillator.sweep_overlaps(records, condition, vdd), 1))
-    assert chosen <= set(osc.PAIRS)
+        found = oscillator.sweep_overlaps(records, condition, vdd)
+        pair, least = oscillator.least_overlap(found)
+        assert pair in osc.PAIRS
+        # a pair left out must keep well clear of the least (1.25 times at the nearest in the record)
+        assert min(value for key, value in found.items() if key not in osc.PAIRS) > 1.2 * least
