@@ -73,8 +73,8 @@ WORKERS = 3
 
 # The ring starts on en at RING_START_S and is counted over the six periods from rise 6. The count keeps
 # an even number of periods because the divide-by-2 makes the ring's periods alternate by about 0.1 %.
-# It agrees with rises 6 to 16 within 0.03 % and runs slow of them by the ring's start, which is not
-# over by rise 16 either (design notes, "Ring block runs of six periods").
+# It reads slow of rises 6 to 16 by the ring's start, which is not over by rise 16 either, within 0.03 %
+# over the band search's rings and 0.075 % at range 11 (design notes, "Ring block runs of six periods").
 RING_START_S = 0.2e-9
 RING_FIRST_RISE = 6
 RING_LAST_RISE = 12

@@ -1739,3 +1739,93 @@ Sign-off CPU, first attempt
    oscillator pairs of ranges 00 and 01, which keep more than three times range 11's overlap in the sweep.
    A criterion that needs lock high over its last window only would end the loop about 20 cycles sooner,
    but that eases a gate and was not made.
+
+Ring block runs of six periods
+   Every bench point makes pll_ctrl's band search on ring block runs, 10 or 11 of them at 12 to 15 s of
+   CPU. Each ran to 6.2 ns with en raised at 1 ns and counted rises 6 to 16, whatever the band's
+   frequency. We chose a shorter form by counts of our own ring runs through vco_deck, with every rise
+   printed (tt, ss and ff at their own temperatures, schematic, the circuits of commit 6fbf664). The runs
+   took the ten search and tuning cases of each corner's loop bench in the clean-clone CI run of that
+   commit, and codes 0 to 4 of range 11 at both window ends and both range ends at each corner, 82 runs
+   in all with en at 0.2 ns.
+
+   With en at 0.2 ns the 30 search runs gave the CI run's frequencies over rises 6 to 16 to all six
+   printed digits, and their first counted rise came at the same time after en to 1 fs, so the stopped
+   ring's first nanosecond bought nothing. The divide-by-2 loads alternate edges, so the periods alternate
+   by ±0.06 to ±0.12 %, and the ring's start is not over by rise 16 (the two periods from rise 6 run 0.02
+   to 0.08 % longer than the mean of rises 6 to 16). An even number of periods therefore gets nearer the
+   present count than an odd one, and every shorter count from rise 6 reads slow. The largest
+   differences from rises 6 to 16 over the 30 search runs (4.09 to 6.27 GHz) were these.
+
+   ==============  =======  ======================
+   Rises counted   Periods  Largest difference (%)
+   ==============  =======  ======================
+   6 to 10         4        -0.040
+   6 to 11         5        -0.051
+   6 to 12         6        -0.025
+   6 to 13         7        -0.029
+   6 to 14         8        -0.010
+   ==============  =======  ======================
+
+   We hold the search's count to 0.03 % of rises 6 to 16. A fine count is 1.56 % of 5 GHz, so 0.03 %
+   can move a count only for a ring within a fiftieth of a count of its boundary. The preset is already
+   0.08 to 0.12 % off the loop's ring before the loop bench's start run takes that out, and rises 6 to 16
+   themselves run up to 0.066 % slow of the running ring that the logic counts ("Cut switches on a weak
+   stage"). Kvco is the difference of two runs of one band, so the start's share cancels. Rises 6 to 12
+   are the shortest count inside 0.03 %, and they moved Kvco from 2.49775 to 2.49588 GHz/V at tt, from
+   2.18839 to 2.18772 at ss and from 2.36946 to 2.36820 at ff, under 0.08 %. At range 11 (10.1 to
+   14.0 GHz, 27 runs that reached rise 16) the start spans more periods and rises 6 to 12 read 0.043 to
+   0.075 % slow. Only the oscillator bench runs there, and its pairs compare adjacent bands at nearly one
+   frequency, so their overlaps moved by 0.9 points at most (bands 3 and 4 of range 11 from 89.25 to
+   89.43 % at tt, 49.50 to 49.74 % at ss and 92.46 to 91.58 % at ff). The range ends at 2.07 to 2.31 GHz
+   agreed within 3 ppm.
+
+   Rise 6 came 7.5 to 8.9 periods after en in the search runs, so rise 12 comes within 15 periods. The run
+   now stops 4.4 ns after en, which reaches rise 12 down to 3.4 GHz. The search's slowest trial is band 32
+   of the kept range at vmid (4.09 GHz at ss), which sits at least one range step below 5 GHz whatever the
+   codes. A slower ring is rerun as before, to two periods past rise 12, so the low range end now takes
+   4.6 ns and a rerun to about 9.2 ns, against 6.2 and about 13 ns. None of the 88 runs stalled (the 82
+   above, three of the old form and three of the new), nor any of the oscillator bench's 24 at tt below.
+   The buffer bench's record keeps its ten cycles from rise 6, which the ring at the preset makes about
+   3.7 ns after en.
+
+   A search run at the preset band at vmid took 14.3, 14.1 and 11.6 s of CPU at tt, ss and ff in the old
+   form and 10.4, 11.0 and 9.6 s in the new one (3115 against 2315 time points, run side by side on a
+   loaded machine). About 2 s of each run is the operating point, which ngspice reaches by dynamic gmin
+   stepping and which this change leaves. That is about 30 s a bench point, some 1000 s over the 32
+   points (an estimate from these runs, not a sign-off run).
+
+Oscillator pairs of range 11 alone
+   The oscillator bench judged six band pairs, the least of each range in the sweep (doc/osc_sweep.csv)
+   and two more of range 11. The bench prints only the least overlap of each range, so the overlap of
+   every pair in the table below was taken from the frequencies in its ring runs' logs through the
+   bench's own overlap function (clean-clone CI run of commit 6fbf664, schematic). Its ss -40 °C and ff
+   125 °C points give the sweep's figures exactly, and the tt 25 °C column is from the sweep alone.
+
+   ==========  =====  ======  ======  ======  ======  ======  ======
+   Range,      tt     tt      tt      ss      ss      ff      ff
+   bands       25 °C  -40 °C  125 °C  -40 °C  125 °C  -40 °C  125 °C
+   ==========  =====  ======  ======  ======  ======  ======  ======
+   00, 7-8     368.1  327.4   390.2   258.2   345.8   384.9   413.3
+   01, 3-4     249.1  230.4   250.2   165.9   198.2   281.2   276.6
+   10, 3-4     143.6  136.6   134.9   89.9    93.8    170.2   154.6
+   11, 0-1     126.2  136.9   100.4   85.2    59.2    167.1   120.1
+   11, 1-2     91.5   95.7    75.4    53.1    40.2    125.8   93.2
+   11, 3-4     89.3   89.0    76.4    49.5    42.8    116.9   92.4
+   ==========  =====  ======  ======  ======  ======  ======  ======
+
+   Bands 1 and 2 and bands 3 and 4 of range 11 take turns at the least and stay within 8 % of each other.
+   Bands 0 and 1 keep at least 1.30 times the least, range 10 at least 1.46 times and ranges 00 and 01
+   at least 2.4 times, and in the sweep every other pair keeps at least 1.25 times (range 11, bands 5 and
+   6 at ff). The junction areas being added move every band by some per cent. By the period's linear
+   growth with the code, a larger fixed load shrinks the steps at codes 0 and 3 alike and moves their
+   ratio by a few per cent, far short of the 30 % that would put bands 0 and 1 at the least. The bench therefore judges bands 1 to 2 and 3 to 4 of
+   range 11 alone, 10 ring runs a point instead of 24, and prints overlap_range11_pct as the only range
+   figure. The range ends stay as they were.
+
+   The oscillator bench at tt (signoff sim of this change, schematic, with the six-period block runs)
+   gave 89.34 % at -40 °C and 75.27 % at 125 °C against 88.99 and 75.41 % in the CI run, with the same
+   pairs at the least (bands 3 and 4, then bands 1 and 2). f_high moved by -0.06 % and f_low by under
+   0.01 %. Its CPU was 154.6 and 146.7 s against 487.2 and 456.8 s, and 45.2 and 42.7 s against 59.3 and
+   56.2 s at the doubled-wire points. The sweep should be run again once the junction areas are in, and
+   the test of the bench's pairs against it will tell if another pair comes near the least.

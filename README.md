@@ -182,8 +182,9 @@ block runs at the corner, through the corner's header and netlist:
 
 1. The logic's own search (`model/sequence.py`, the same decisions and cycle counts as pll_ctrl) picks range
    and band, with each count taken from a ring run at vmid. A ring run has the real bias, the idle pump on
-   the bias line, its next stages and pll.sp's wire loads, raises en at 1 ns, and counts ring cycles 6 to
-   16, which agree with cycles 100 to 140 within 2 ppm since the band capacitors' channels are held.
+   the bias line, its next stages and pll.sp's wire loads, raises en at 0.2 ns, and counts the six ring
+   periods from rise 6. That count reads within 0.03 % of rises 6 to 16 over the search's rings (design
+   notes, "Ring block runs of six periods").
 2. Two more ring runs at vmid ± 50 mV give Kvco in the kept band, and an interpolation with one check run
    gives the preset vctrl for 5 GHz.
 3. The pump code is read from pll_ctrl's own pump_code table (code 8 for N = 20), and Icp is the pump's
@@ -259,21 +260,21 @@ runs. No run is kept between benches or builds.
 ### Block benches
 
 The `osc` bench (`bench/osc.py`) runs the loop bench's ring block run (real bias, idle pump on nbias, the
-divide-by-2 and buffer as loads, 2 ps maximum step, rises 6 to 16 after en). f_low_ghz is range 00, band 63
+divide-by-2 and buffer as loads, 2 ps maximum step, rises 6 to 12 after en). f_low_ghz is range 00, band 63
 and f_high_ghz range 11, band 0, both with vctrl at vmid. overlap_pct is the least overlap of a band and the
 next code between the window ends (0.2 V and vdd - 0.2 V), as a share of their mean distance at those ends,
-judged on the pairs that `make osc-sweep` shows worst. That target runs every range and band at both ends
-and records each run in `doc/osc_sweep.csv`, stalls included. Its sweep of the present ring at tt, ss and
-ff (commit f22b138, block runs at 2 ps, schematic, 548 runs a corner, 29,086 s of CPU in all) gave 2.146,
-2.074 and 2.313 GHz at the low end, 12.44, 11.43 and 13.62 GHz at the high end, and a least overlap of
-89.3, 49.5 and 92.4 %, each at range 11 between bands 3 and 4. Range 10 keeps at least 89.9 %, and ranges
-01 and 00 at least 165.9 and 258.2 %. The least pair of every range at every corner is one of the
-bench's pairs. One run of the ss sweep (range 11, band 47, 0.465 V) stopped at its first time point with
-"timestep too small" (design notes, "Oscillator sweep of the present ring").
-At a wire_scale other than 1 the bench runs only its two range-end runs and prints f_low_ghz and
-f_high_ghz, which is all that the sign-off reads there (range_high_wire2x). OSC_FULL=1 runs the overlap
-pairs too, and `make wire-margins` sets it. At tt with wire_scale = 2 the two runs took 44.8 and 44.4 s of
-CPU at -40 and 125 °C (signoff sim, commit 4fdd5ef).
+judged on bands 1 to 2 and 3 to 4 of range 11, the pairs that `make osc-sweep` shows worst. That target runs
+every range and band at both ends and records each run in `doc/osc_sweep.csv`, stalls included. Its sweep of
+the present ring at tt, ss and ff (commit f22b138, block runs at 2 ps, schematic, 548 runs a corner, 29,086
+s of CPU in all) gave 2.146, 2.074 and 2.313 GHz at the low end, 12.44, 11.43 and 13.62 GHz at the high end,
+and a least overlap of 89.3, 49.5 and 92.4 %, each at range 11 between bands 3 and 4. Range 10 keeps at
+least 89.9 %, and ranges 01 and 00 at least 165.9 and 258.2 %. Every pair outside the bench's two keeps at
+least 1.25 times the least (design notes, "Oscillator pairs of range 11 alone"). One run of the ss sweep
+(range 11, band 47, 0.465 V) stopped at its first time point with "timestep too small" (design notes,
+"Oscillator sweep of the present ring"). At a wire_scale other than 1 the bench runs only its two range-end
+runs and prints f_low_ghz and f_high_ghz, which is all that the sign-off reads there (range_high_wire2x).
+OSC_FULL=1 runs the overlap pairs too, and `make wire-margins` sets it. At tt with wire_scale = 2 the two
+runs took 44.8 and 44.4 s of CPU at -40 and 125 °C (signoff sim, commit 4fdd5ef).
 
 ![Ring tuning at tt](doc/tuning_curves.png)
 
