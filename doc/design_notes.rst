@@ -1740,6 +1740,62 @@ Sign-off CPU, first attempt
    A criterion that needs lock high over its last window only would end the loop about 20 cycles sooner,
    but that eases a gate and was not made.
 
+Loop bench in the two-run form
+   The whole transistor loop took 2327 to 2410 s of CPU a corner in the clean-clone CI run of commit
+   6fbf664, more than the 30 minutes a corner after which the specification lets two runs stand in its
+   place. The loop bench now makes those two runs, and `make loop-whole CORNER=X` (LOOP_FORM=whole) still
+   runs the whole loop at one corner.
+
+   The settling run is the loop deck with pll_ctrl in d_cosim and every block on transistors but the ring
+   and the two dividers, which become one behavioural count of ring cycles (`bench/behavioural.sp`). The
+   count runs from the divider's release at the line through the block runs' preset (5 GHz there, Kvco
+   from the runs at vmid ± 50 mV), and fb rises each time it passes a multiple of N. The output buffer
+   is outside the loop and is left out of this run. A short run with the count cleared to 0 gives its
+   first error, and the count held in reset then places the specification's 100 ps step exactly. The run
+   gives the criterion, the lock time, the preset error and the model comparison, for 153 cycles as before.
+
+   The held run is the whole core on transistors, from the exact preset of the two start runs, for ten
+   compared edges. It starts in lock, 10 ps from the settling run's lock phase towards ref, so that its
+   edges show the correction inside the 25 ps window. The divider's release can't place an error that
+   small (its wait to the taken ring edge is at least 30 ps), so the run keeps the start run's release and
+   delays the reference from the first compared edge on. Its figures are the count (20 ring edges in each
+   fb period), every edge within 25 ps, and a correction of the right sign, taken as the ten errors
+   following the settling run's step response towards a lock phase within 25 ps, with at most 2 ps rms
+   left. A loop that corrects the wrong way runs away from that shape. locked needs the settling run's
+   criterion and all three. The fitted lock phase is the transistors' own, so static_phase_error_ps is its
+   magnitude plus the pump's worst seed shift, and power_mw is the held run's mean over its ten cycles.
+
+   The count's first fb edge first came from a tanh of gain 20 behind 1 kΩ and 20 fF, about 60 ps from 20
+   to 80 %, and the settling run then locked 28.9 ps early, against 9.8 ps for the whole transistor
+   loop. The held run, started from that phase, fitted its own lock phase at -9.93 ps, and the settling
+   response overshot by 17.9 ps against the model's 13.4 ps (peak_error_pct 25.4 %; loop bench at tt,
+   signoff sim of commit a06ca48 before the fit, schematic). The detector's null follows the fb edge, so
+   the count's edge is now fitted to the transistor divider's from the exact start run (11.66 ps from 20
+   to 80 % at tt), through 100 Ω.
+
+   At tt with the fitted edge (signoff sim of the merge commit after a06ca48, with the six-period ring
+   runs, schematic) the settling run locked at -9.12 ps, the criterion first held at compared edge 109 as in
+   the whole loop, the start error was 99.35 ps and the preset error +0.0003 %. The held run started at
+   0.71 ps, fitted its lock phase at -8.67 ps with 0.14 ps rms left, and counted 20 ring edges in every fb
+   period. The figures against the whole loop at tt in the CI run of commit 6fbf664:
+
+   ======================  ==============  ==========
+   Figure                  Two-run form    Whole loop
+   ======================  ==============  ==========
+   locked                  1               1
+   static phase error      11.69 ps        12.80 ps
+   power                   2.047 mW        2.047 mW
+   overshoot               15.18 ps        15.25 ps
+   settle_error_pct        4.41 %          4.92 %
+   peak_error_pct          11.92 %         13.70 %
+   CPU of the bench        1306 s          2410 s
+   ======================  ==============  ==========
+
+   The CPU is the block runs 103 s, the two start runs 266 s, the short and settling runs 37 and 323 s,
+   the held run 233 s and the 21 offset runs 344 s. The whole loop was not run again at ss and ff on these
+   circuits; its last results are those of the CI run of commit 6fbf664 (locked at every corner, static
+   phase errors of 12.80, 14.16 and 13.44 ps, 2.047, 1.464 and 3.058 mW).
+
 Ring block runs of six periods
    Every bench point makes pll_ctrl's band search on ring block runs, 10 or 11 of them at 12 to 15 s of
    CPU. Each ran to 6.2 ns with en raised at 1 ns and counted rises 6 to 16, whatever the band's
