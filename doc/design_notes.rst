@@ -1769,11 +1769,11 @@ Loop bench in the two-run form
    to 80 %, and the settling run then locked 28.9 ps early, against 9.8 ps for the whole transistor
    loop. The held run, started from that phase, fitted its own lock phase at -9.93 ps, and the settling
    response overshot by 17.9 ps against the model's 13.4 ps (peak_error_pct 25.4 %; loop bench at tt,
-   signoff sim of commit a06ca48 before the fit, schematic). The detector's null follows the fb edge, so
+   signoff sim of the two-run bench before the edge was fitted, schematic). The detector's null follows the fb edge, so
    the count's edge is now fitted to the transistor divider's from the exact start run (11.66 ps from 20
    to 80 % at tt), through 100 Ω.
 
-   At tt with the fitted edge (signoff sim of the merge commit after a06ca48, with the six-period ring
+   At tt with the fitted edge (signoff sim of commit 411314f, with the six-period ring
    runs, schematic) the settling run locked at -9.12 ps, the criterion first held at compared edge 109 as in
    the whole loop, the start error was 99.35 ps and the preset error +0.0003 %. The held run started at
    0.71 ps, fitted its lock phase at -8.67 ps with 0.14 ps rms left, and counted 20 ring edges in every fb
