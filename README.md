@@ -198,33 +198,45 @@ output in the on state and of nbias through its filter, and a start-up run of th
 
 The loop bench runs 21 aligned-edge runs of the bias, detector and pump (nominal, and 15 mV sigma threshold
 mismatch on fixed seeds 1 to 20), each taking its charge over one settled reference cycle, for the static
-offset, two at a time beside the rest of the bench, so that a corner never keeps more than three ngspice
-runs busy. The whole core then runs in transistors for 153 reference cycles with pll_ctrl in d_cosim. The bench writes NDIV, BAND and CTRL (enable and manual codes)
-through the register port, and the logic loads the pump code itself. The bench checks the code that the
-logic drove (`icp_code_logic`). The loop starts from an operating point with vctrl and C1 at the preset.
+offset, two at a time beside the rest of the bench. The whole loop on transistors would take about 40
+minutes of CPU a corner, so the bench runs the specification's two-run form in its place, and
+`make loop-whole CORNER=X` runs the whole loop at one corner:
 
-The disturbance is the specification's 100 ps phase step. pll_ctrl raises osc_en on reference edge 6,
-releases the divider on edge 14 and the detector on the next falling edge, so edge 15 is compared first,
-and its error is the ring's phase at the release plus the dividers' fixed latency. A start run of the core
-at the block runs' preset (the loop's own deck up to two reference cycles past the first compared edge,
-with the logic's outputs played back from a file) counts the ring after the release at the loop's own
-4 ps step, and the preset moves by that frequency error over Kvco. A second start run at the moved preset
-predicts the start error, and the bench stretches reference cycle 10 by the delay that leaves it at
-100 ps. So the start is an exact phase step, with the ring within about 0.01 % of 5 GHz. The bench prints the prediction and the measured start_error_ps, and prints no comparison with
-the model unless the start lies within 90 to 110 ps. The figures are:
+1. The settling run is the loop deck with pll_ctrl in d_cosim and every block on transistors but the ring
+   and the dividers, which are one behavioural count (`bench/behavioural.sp`) fitted to the corner's
+   block runs: 5 GHz at the block preset, the block runs' Kvco, and fb's edge from the start run below.
+   The output buffer is outside the loop and left out. It runs 153 reference cycles from the
+   specification's 100 ps phase step.
+2. The held run is the whole core on transistors for ten compared edges, started in lock at the exact
+   preset, with its first edge 10 ps from the settling run's lock phase towards ref.
 
-| Figure | Definition |
-|---|---|
-| settling criterion | two successive 20-cycle means of fb - ref agree within 1 ps with lock high (printed as criterion_mean_previous_ps, criterion_mean_last_ps and the edge at which it first holds) |
-| locked | 1 when the criterion holds, every feedback edge of the last 20 reference cycles is within 25 ps of its reference edge, and pll_ctrl's lock is high throughout them |
-| static_phase_error_ps | magnitude of the settled mean (the last 20 cycles), plus the largest shift of the pump's static offset over the 20 mismatch seeds from the nominal one |
-| power_mw | mean supply power of the core over those 20 cycles, buffer included (the logic and the bench's reference drivers are not on this supply) |
-| loop_preset_error_pct | frequency error of the preset with its sign, (preset vctrl - settled vctrl) × Kvco over 5 GHz, positive when the preset runs fast |
-| settle_error_pct | the model run from the same start error and preset frequency error against the transistors, on the settling time from the first compared edge until the error stays within 5 ps of the settled mean, compared whatever the overshoot |
-| peak_error_pct | the same comparison on the overshoot, the largest error of the opposite sign to the step from the settled mean; a response that passes its mean by 1 ps or less gives no figure, and the row fails |
+In both, the bench writes NDIV, BAND and CTRL (enable and manual codes) through the register port, the
+logic loads the pump code itself, and the bench checks the code that the logic drove
+(`settling_icp_code_logic`, `held_icp_code_logic`). Both start from an operating point with vctrl and C1
+at the preset.
+
+pll_ctrl raises osc_en on reference edge 6, releases the divider on edge 14 and the detector on the next
+falling edge, so edge 15 is compared first. A start run of the core at the block runs' preset (the loop's
+own deck up to two reference cycles past the first compared edge, with the logic's outputs played back
+from a file) counts the ring after the release at the loop's own 4 ps step, and the preset moves by that
+frequency error over Kvco. A second start run at the moved preset gives the ring's phase and fb's edge at
+the release, which place the held run's start (by delaying the reference from edge 15 on). The settling
+run's step is placed by the count that its divider holds in reset, after a short run with the count
+cleared. The bench prints no comparison with the model unless the settling run's start lies within 90 to
+110 ps. The figures, each with its run:
+
+| Figure | Run | Definition |
+|---|---|---|
+| settling criterion | settling | two successive 20-cycle means of fb - ref agree within 1 ps with lock high (printed as criterion_mean_previous_ps, criterion_mean_last_ps and the edge at which it first holds) |
+| locked | both | 1 when, in the settling run, the criterion holds, every feedback edge of the last 20 reference cycles is within 25 ps of its reference edge and pll_ctrl's lock is high throughout them, and, in the held run, every fb period spans 20 ring edges, every compared edge is within 25 ps, and the errors follow the settling run's step response towards a lock phase within 25 ps with at most 2 ps rms left |
+| static_phase_error_ps | held, offset runs | magnitude of the held run's fitted lock phase, plus the largest shift of the pump's static offset over the 20 mismatch seeds from the nominal one |
+| power_mw | held | mean supply power of the core over the held run's ten compared cycles, buffer included (the logic and the bench's reference drivers are not on this supply) |
+| loop_preset_error_pct | settling | frequency error of the preset with its sign, (preset vctrl - settled vctrl) × Kvco over 5 GHz, positive when the preset runs fast |
+| settle_error_pct | settling | the model run from the same start error and preset frequency error against the settling run, on the settling time from the first compared edge until the error stays within 5 ps of the settled mean, compared whatever the overshoot |
+| peak_error_pct | settling | the same comparison on the overshoot, the largest error of the opposite sign to the step from the settled mean; a response that passes its mean by 1 ps or less gives no figure, and the row fails |
 
 The 153 cycles are what the criterion needs after the exact 100 ps start (it first held at compared edge
-109 at tt and ff and 119 at ss, loop bench at each corner, design notes "Criterion later after an exact
+109 at tt and ff and 119 at ss, whole loop at each corner, design notes "Criterion later after an exact
 step") plus one 20-cycle window. pll_ctrl's lock rises 64 clean cycles in, about compared edge 69, and the
 criterion needs it high over both of its windows, so the loop can't be run much shorter whatever its start.
 
