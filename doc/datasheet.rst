@@ -35,6 +35,21 @@ capacitors and a 2-bit range of starve current. A TSPC divide-by-2 and a Johnson
 the loop. The output buffer is AC coupled to the ring and drives 10 fF. A beta-multiplier bias gives the
 pump's and the ring's unit current and the filter's mid-rail level, vmid.
 
+Loop filter
+   R is 11.5 kΩ, C1 11 pF and C2 0.5625 pF, each scaled by the corner's res_scale or cap_scale. Two
+   values depart from the architecture. C1/C2 is 19.6 where the architecture states about 16, because
+   the crossover sits at a multiple x of the filter's zero that spreads by 4.0 times over the passive
+   crossings, and a ratio of 16 keeps 58° of phase margin only over 3.6 times (x from 2.17 to 7.83). At
+   19.6 the 58° window runs from 2.0 to 10.2 and the crossings take 2.3 to 9.5. C2 stays at its size
+   because it takes each pump pulse and the reference spur was measured with it, so C1 grew instead. The
+   hold switch that floats C1 in standby is an rvt device of 16 fins, since its off-state leakage counts
+   against C1's 0.9 nA standby budget and an lvt switch leaks 4.3 nA a fin at 125 °C. Its on-resistance
+   is then up to 5.7 % of R (slow devices with R and C at -20 %, 125 °C) and at most 3.8 % at the three
+   corners, against the plan's 5 %. The model bench and the loop-gain bench fit R, C1, C2 and the
+   switch's resistance from an AC run of the filter at each point, so the bandwidth and phase-margin
+   rows include it (design notes, "Phase margin centred over the passive crossings" and "Hold switch
+   leakage").
+
 Ports
 -----
 
