@@ -10,8 +10,9 @@ sys.path.insert(0, str(ROOT))
 
 import loop  # noqa: E402
 from pllbench import measure  # noqa: E402
-from pllbench.pumpfigures import (edge_cycle, gain_segments, lock_point, offset_label, spur_dbc,  # noqa: E402
-                                  window_charge, worst_by_magnitude, worst_highest)
+from pllbench.pumpfigures import (ONE_EDGE_PULSE_END_S, ONE_EDGE_S, ONE_EDGE_STOP_S, edge_cycle,  # noqa: E402
+                                  gain_segments, lock_point, offset_label, spur_dbc, window_charge,
+                                  worst_by_magnitude, worst_highest)
 from pllbench.spice import Corner, SimulationError, finished, run_deck  # noqa: E402
 
 REFERENCE_HZ = loop.REFERENCE_HZ
@@ -24,9 +25,9 @@ GAIN_OFFSETS_PS = (-20, -10, -5, -2, 0, 2, 5, 10, 20)
 # Each run holds a single reference edge, early in the run, and the rest of its cycle is the leakage
 # measured after the pulse. The first edge from the operating point moves the charge by under 0.1 % against
 # the settled edges of the loop bench's offset run (tt), and the bench checks that at every corner.
-EDGE_S = 0.3e-9
-PULSE_END_S = EDGE_S + 0.45e-9
-STOP_S = PULSE_END_S + 0.5e-9
+EDGE_S = ONE_EDGE_S
+PULSE_END_S = ONE_EDGE_PULSE_END_S
+STOP_S = ONE_EDGE_STOP_S
 # The one-edge run's nominal offset must match the settled cycles of the loop bench's offset run within
 # the larger of these.
 SETTLED_FROM_S = loop.PUMP_SETTLED_FROM_S

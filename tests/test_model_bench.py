@@ -27,6 +27,21 @@ def test_kick_source_carries_the_charge_at_each_kick():
     assert np.diff(phases) == pytest.approx(np.full(modelbench.KICKS - 1, 1 / modelbench.KICKS), abs=1e-6)
 
 
+def test_kick_layout_leaves_a_settled_edge_on_both_sides_of_every_kick():
+    from model import isf
+    period = 1 / modelbench.F0_HZ
+    kicks = modelbench.kick_times(period)
+    stop = kicks[-1] + (modelbench.KICK_SPACING + 2) * period
+    reference = np.arange(modelbench.WARM_UP_S / 2 + 0.3 * period, stop, period)
+    shifted = reference.copy()
+    for kick in kicks:
+        shifted[reference > kick] += 0.5e-12
+    phases, h = isf.extract_isf(reference, shifted, kicks, modelbench.KICK_CHARGE,
+                                settle_cycles=modelbench.KICK_SETTLE_CYCLES)
+    assert h == pytest.approx(np.full(modelbench.KICKS, 0.5e-12 / modelbench.KICK_CHARGE), rel=1e-6)
+    assert 20 <= modelbench.KICKS <= 50
+
+
 def test_settle_time_of_a_known_step():
     time_s = np.linspace(0, 1e-6, 1001)
     values = 0.35 * (1 - np.exp(-time_s / 50e-9))
@@ -219,36 +234,55 @@ def test_pump_noise_deck_balances_dump_before_the_switches_close(tmp_path):
     assert before_noise[last["vdnb"]:].startswith("alter vdnb dc = 0\n")
 
 
-def test_pump_on_time_nulls_the_written_charge(tmp_path, monkeypatch):
-    icp = 30e-6
-    aligned_charge = 0.36e-15
+def one_edge_run(icp, aligned_charge, leakage, stop=None):
+    """A fake run_deck for the on-time runs: one pulse at the edge whose cycle charge follows the offset."""
+    stop = modelbench.ONE_EDGE_STOP_S if stop is None else stop
+    time_s = np.arange(0, stop + 0.25e-12, 0.5e-12)
+    period = 1 / modelbench.REFERENCE_HZ
 
     def fake_run(text, workdir, name):
         offset = float(re.search(r"with fb (\S+) ps after ref", text).group(1)) * 1e-12
-        charge = aligned_charge + icp * offset
-        current = np.zeros_like(TIME)
-        # each pulse on whole grid steps, so the grid's rounding adds no charge to the one cycle taken
-        steps = np.rint(TIME / 0.5e-12).astype(int)
-        for edge in EDGES:
-            first = int(round(edge / 0.5e-12))
-            current[(steps >= first) & (steps < first + 40)] = charge / 20e-12
-        up = pulse_train(TIME, EDGES, [52e-12] * 3)
-        dn = pulse_train(TIME, EDGES + 12e-12, [40e-12] * 3)
+        assert f".tran 1p {modelbench.ONE_EDGE_STOP_S:.6e} 0 1p" in text
+        cycle_charge = aligned_charge + icp * offset
+        current = np.full_like(time_s, leakage)
+        # the pulse on whole grid steps, so the grid's rounding adds no charge
+        steps = np.rint(time_s / 0.5e-12).astype(int)
+        first = int(round(modelbench.ONE_EDGE_S / 0.5e-12))
+        current[(steps >= first) & (steps < first + 40)] += (cycle_charge - leakage * period) / 20e-12
+        up = pulse_train(time_s, [modelbench.ONE_EDGE_S], [52e-12])
+        dn = pulse_train(time_s, [modelbench.ONE_EDGE_S + 12e-12], [40e-12])
         Path(workdir).mkdir(parents=True, exist_ok=True)
         rows = ["time i(vout) v(upb) v(dn)"] + [f"{t:.6e} {i:.6e} {0.7 - u:.6e} {d:.6e}"
-                                                for t, i, u, d in zip(TIME, current, up, dn)]
+                                                for t, i, u, d in zip(time_s, current, up, dn)]
         (Path(workdir) / f"{name}.txt").write_text("\n".join(rows) + "\n")
-        # a meas figure that the bench must not take
-        return {"sim_end": modelbench.PUMP_STOP_S, "charge": 5e-15, "_cpu_s": 2.0}, ""
+        return {"sim_end": stop, "_cpu_s": 2.0}, ""
 
-    monkeypatch.setattr(modelbench, "run_deck", fake_run)
+    return fake_run
+
+
+def test_pump_on_time_nulls_the_one_edge_charge(tmp_path, monkeypatch):
+    icp = 30e-6
+    blocks = {"icp_a": icp, "icp_code": 8, "range_code": 1, "vctrl_v": 0.334}
     corner = Corner("tt", 0.7, 25, tmp_path, tmp_path, tmp_path, tmp_path)
-    run = modelbench.pump_on_time(corner, {"icp_a": icp, "icp_code": 8, "range_code": 1, "vctrl_v": 0.334})
-    assert run["offset_s"] == pytest.approx(-aligned_charge / icp, rel=0.01)
-    assert abs(run["residual_s"]) < 0.3e-12
-    assert run["both_s"] == pytest.approx(40e-12, abs=0.1e-12)
-    assert run["either_s"] == pytest.approx(52e-12, abs=0.1e-12)
-    assert run["cpu_s"] == pytest.approx(4.0)
+    # a leakage of either sign must count over the whole cycle, not only over the run
+    for aligned_charge, leakage in ((0.19e-15, -0.3e-9), (-0.12e-15, 0.5e-9)):
+        monkeypatch.setattr(modelbench, "run_deck", one_edge_run(icp, aligned_charge, leakage))
+        run = modelbench.pump_on_time(corner, blocks)
+        assert run["offset_s"] == pytest.approx(-aligned_charge / icp, rel=0.01)
+        assert abs(run["residual_s"]) < 0.05e-12
+        assert run["both_s"] == pytest.approx(40e-12, abs=0.1e-12)
+        assert run["either_s"] == pytest.approx(52e-12, abs=0.1e-12)
+        assert run["cpu_s"] == pytest.approx(4.0)
+
+
+def test_pump_on_time_fails_without_the_leakage_window(tmp_path, monkeypatch):
+    icp = 30e-6
+    short = modelbench.ONE_EDGE_PULSE_END_S + 2e-12
+    monkeypatch.setattr(modelbench, "run_deck", one_edge_run(icp, 0.19e-15, -0.3e-9, stop=short))
+    monkeypatch.setattr(modelbench, "finished", lambda result, stop: None)
+    corner = Corner("tt", 0.7, 25, tmp_path, tmp_path, tmp_path, tmp_path)
+    with pytest.raises(ValueError, match="leakage window|does not hold"):
+        modelbench.pump_on_time(corner, {"icp_a": icp, "icp_code": 8, "range_code": 1, "vctrl_v": 0.334})
 
 
 def test_loop_gain_figures_of_a_hand_computed_loop():

@@ -36,6 +36,24 @@ def test_isf_recovered_from_synthetic_kicks():
     assert h == pytest.approx(sensitivity(phases), rel=1e-5, abs=1e-3)
 
 
+def test_isf_of_kicks_two_cycles_apart_skips_the_first_edge():
+    # the first edge after a kick carries only part of its shift, and the edges after it carry all of it
+    reference = 1e-9 + PERIOD * np.arange(10 + 24 * 2 + 6)
+    kick_times = 1e-9 + PERIOD * (6 + 2 * np.arange(24)) + PERIOD * np.arange(24) / 24
+    shifted = reference.copy()
+    for kick in kick_times:
+        shift = sensitivity(((kick - 1e-9) / PERIOD) % 1.0) * CHARGE
+        first = np.flatnonzero(reference > kick)[0]
+        shifted[first] += 0.4 * shift
+        shifted[first + 1:] += shift
+    phases, h = isf.extract_isf(reference, shifted, kick_times, CHARGE, settle_cycles=1)
+    assert phases == pytest.approx(np.arange(24) / 24, abs=1e-9)
+    assert h == pytest.approx(sensitivity(phases), rel=1e-5, abs=1e-3)
+    # two settling cycles leave no edge between kicks two cycles apart
+    with pytest.raises(ValueError, match="no settled edges"):
+        isf.extract_isf(reference, shifted, kick_times, CHARGE, settle_cycles=2)
+
+
 def test_isf_sign_follows_the_charge():
     reference, kicked, kick_times = kicked_run()
     _, h = isf.extract_isf(reference, kicked, kick_times, -CHARGE)

@@ -315,8 +315,9 @@ def test_edge_deck_moves_fb_and_keeps_the_devices(tmp_path):
     blocks = {"range_code": 1, "icp_code": 8, "vctrl_v": 0.334}
     deck = pump.edge_deck(corner, 7, 0.015, blocks, -5 * PS)
     original = pump.loop.pump_offset_deck(corner, 7, 0.015, 1, 8, 0.334)
-    assert "Vfb fb_src 0 PULSE(0 {vdd} 2.950000e-10" in deck
-    assert "Vclk clk_src 0 PULSE(0 {vdd} 3.000000e-10" in deck
+    assert "Vfb fb_src 0 PULSE(0 {vdd} 1.950000e-10" in deck
+    assert "Vclk clk_src 0 PULSE(0 {vdd} 2.000000e-10" in deck
+    assert ".tran 1p 8.000000e-10 0 1p" in deck
     assert ".option seed=7" in deck
     devices = [line for line in original.splitlines() if line[:1] in "NX"]
     assert [line for line in deck.splitlines() if line[:1] in "NX"] == devices

@@ -16,8 +16,9 @@ STANDBY_S = 20e-6
 SLEEP_S = 20e-9
 CONTROL_EDGE_S = 10e-12
 # The step is cut through the control edges and grows to MAX_STEP in standby, where only leakage moves.
-# At 200 ps the figures agreed with 1 ns within 1 % for five times the CPU (ff, 125 C).
-MAX_STEP = "1n"
+# At 200 ps the figures agreed with 1 ns within 1 % for five times the CPU (ff, 125 C), and 5 ns is
+# compared with 1 ns in the design notes ("Droop run at a 5 ns step").
+MAX_STEP = "5n"
 CHGTOL = "1e-16"
 
 SAVED = ["v(vctrl)", "v(xlpf.c1top)", "v(xlpf.c1bot)", "v(xcp.dump)", "v(hold)", "v(cp_en)"]

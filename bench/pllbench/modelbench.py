@@ -15,7 +15,7 @@ from model.timeloop import LoopParameters  # noqa: E402
 from . import measure, netlist  # noqa: E402
 from .droop import run_droop  # noqa: E402
 from .pumpcodes import logic_pump_code  # noqa: E402
-from .pumpfigures import nulling_offset  # noqa: E402
+from .pumpfigures import ONE_EDGE_PULSE_END_S, ONE_EDGE_S, ONE_EDGE_STOP_S, edge_cycle  # noqa: E402
 from .spice import SimulationError, finished, run_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -31,7 +31,12 @@ RSHUNT = "1e10"
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 10e-12
 KICKS = 24
-KICK_SPACING = 4
+# A kick's shift is read from the second edge after it, one cycle clear of the kick, and the first edge has
+# settled to within 2 to 4 % of the final shift there. Taking every kick's before and after at the same
+# place cancels that residual from kick to kick, so the kicks go two cycles apart (design notes, "Kick runs
+# two cycles apart").
+KICK_SPACING = 2
+KICK_SETTLE_CYCLES = 1
 WARM_UP_S = 2e-9
 # en of the kick runs rises here, nine ring cycles before the first kick
 RING_START_S = 0.2e-9
@@ -39,14 +44,10 @@ BIAS_POINTS = 16
 NOISE_SWEEP = "dec 10 1k 1g"
 WHITE_FROM_HZ = 300e6
 
-# pump on-time at lock: aligned-edge detector and pump runs as in the loop bench's offset runs, whose
-# 1 ps step and shunt they keep (design notes, "Time step of ring runs")
+# pump on-time at lock: detector and pump runs cut to one edge as the pump bench's are, with the 1 ps step
+# and shunt of the loop bench's offset runs (design notes, "Time step of ring runs")
 PUMP_STEP = "1p"
 PUMP_RSHUNT = "1e10"
-PUMP_FIRST_EDGE_S = 1e-9
-PUMP_CYCLES = 1
-PUMP_WINDOW_S = (4.5e-9, 8.5e-9)
-PUMP_STOP_S = 8.6e-9
 # the noise deck's source, sink and net current with both switches on, as a share of Icp
 PUMP_POINT_SHARE = 0.2
 
@@ -248,7 +249,8 @@ def ring_isf(still, kicked, vdd):
     moved = measure.crossings(kicked["time"], kicked["v(osc)"], level, "rise", hysteresis=0.1 * vdd)
     reference = reference[reference > WARM_UP_S / 2]
     moved = moved[moved > WARM_UP_S / 2]
-    phases, h = isf.extract_isf(reference, moved, kick_times(1 / F0_HZ), KICK_CHARGE)
+    phases, h = isf.extract_isf(reference, moved, kick_times(1 / F0_HZ), KICK_CHARGE,
+                                settle_cycles=KICK_SETTLE_CYCLES)
     return phases, h, reference
 
 
@@ -413,8 +415,8 @@ echo "sim_end = 1"
 def pump_lock_deck(corner, blocks, offset_s, name):
     vdd = corner.vdd
     period = 1 / REFERENCE_HZ
-    ref_delay = PUMP_FIRST_EDGE_S
-    fb_delay = PUMP_FIRST_EDGE_S + offset_s
+    ref_delay = ONE_EDGE_S
+    fb_delay = ONE_EDGE_S + offset_s
     return f"""detector and pump with fb {offset_s * 1e12:.3f} ps after ref
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 {{vdd}}
@@ -438,7 +440,7 @@ Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 Vout vctrl 0 {blocks['vctrl_v']:.6f}
 * gmin stepping from the start, as in the loop bench's offset runs
 .options method=trap rshunt={PUMP_RSHUNT} noopiter
-.tran 1p {PUMP_STOP_S:.6e} 0 {PUMP_STEP}
+.tran 1p {ONE_EDGE_STOP_S:.6e} 0 {PUMP_STEP}
 .control
 run
 let sim_end = time[length(time)-1]
@@ -483,11 +485,12 @@ def switch_on_times(time_s, up_on, dn_on, level, start, stop, cycles):
 
 
 def pump_on_time(corner, blocks):
-    """Switch on-times of the detector and pump at lock, from two short runs.
+    """Switch on-times of the detector and pump at lock, from two one-edge runs.
 
-    The first run has aligned edges and gives the static offset that nulls the pump's charge (as the loop
-    bench's nominal offset run). The second moves fb by that offset, so its pulses are those of the
-    settled loop, and gives the on-times and the charge left over.
+    The first run has aligned edges and gives the static offset that nulls the pump's charge, with the
+    mean leakage after the pulse standing for the rest of the cycle (as the pump bench's one-edge runs).
+    The second moves fb by that offset, so its pulse is that of the settled loop, and gives the on-times
+    and the charge left over.
     """
     vdd = corner.vdd
     workdir = corner.workdir / "model" / "pump_lock"
@@ -498,18 +501,20 @@ def pump_on_time(corner, blocks):
         if offset is None:
             offset = offsets[0]
         result, _ = run_deck(pump_lock_deck(corner, blocks, offset, name), workdir, name)
-        finished(result, PUMP_STOP_S)
+        finished(result, ONE_EDGE_STOP_S)
         cpu_s += result["_cpu_s"]
         table = measure.read_table(workdir / f"{name}.txt")
-        offsets.append(nulling_offset(table["time"], table["i(vout)"], PUMP_WINDOW_S[0], PUMP_CYCLES, period,
-                                      blocks["icp_a"], offset))
+        # the up switch is a pmos on upb, the down switch an nmos on dn
+        up_on, dn_on = vdd - table["v(upb)"], table["v(dn)"]
+        cycle = edge_cycle(table["time"], table["i(vout)"], up_on, dn_on, vdd, ONE_EDGE_S, period,
+                           ONE_EDGE_PULSE_END_S)
+        offsets.append(offset - cycle["charge"] / blocks["icp_a"])
     # fb moved by the offset must null the charge, or the pulses are not those of lock
     if abs(offsets[1] - offsets[0]) > max(0.25 * abs(offsets[0]), 1e-12):
         raise SimulationError(f"fb moved by {offsets[0] * 1e12:.2f} ps leaves {(offsets[1] - offsets[0]) * 1e12:.2f} ps "
                               "of offset")
-    # the up switch is a pmos on upb, the down switch an nmos on dn
-    both, either = switch_on_times(table["time"], vdd - table["v(upb)"], table["v(dn)"], vdd / 2,
-                                   PUMP_WINDOW_S[0], PUMP_WINDOW_S[1], PUMP_CYCLES)
+    both, either = switch_on_times(table["time"], up_on, dn_on, vdd / 2, ONE_EDGE_S - 0.1e-9, ONE_EDGE_PULSE_END_S,
+                                   1)
     if float(np.mean(either)) > period / 4:
         raise SimulationError(f"pump switches on for {np.mean(either) * 1e12:.1f} ps a cycle at lock")
     return {"offset_s": offsets[0], "residual_s": offsets[1] - offsets[0], "both_s": float(np.mean(both)),

@@ -8,6 +8,12 @@ from .measure import MeasureError, _finite, _positive, _waveform, crossings
 # a pump gain below this share of Icp counts as dead zone
 DEAD_ZONE_GAIN = 0.5
 
+# one-edge runs: the reference edge, the end of the window that holds its pulse, and the end of the
+# leakage window after it
+ONE_EDGE_S = 0.2e-9
+ONE_EDGE_PULSE_END_S = ONE_EDGE_S + 0.3e-9
+ONE_EDGE_STOP_S = ONE_EDGE_PULSE_END_S + 0.3e-9
+
 
 def offset_label(offset_s):
     """Figure suffix of an offset: m20 for -20 ps, p5 for 5 ps, 0 for zero."""
