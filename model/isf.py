@@ -60,6 +60,25 @@ def periodic_interpolation(phases, values, at):
                      np.tile(values, 3))
 
 
+def cycle_mean_rms(phases, values, points=480):
+    """Mean and rms over one cycle of values taken at phases, interpolated as ring_phase_noise takes them.
+
+    The kicks' phases drift against the ring's own period and can bunch where the last kicks wrap past the
+    first, so a plain mean over the kicks weights the cycle unevenly.
+    """
+    phases = np.asarray(phases, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if phases.ndim != 1 or phases.shape != values.shape or phases.size < 2:
+        raise ValueError("phases and values must be matching vectors of two or more")
+    if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
+        raise ValueError("phases and values must be finite")
+    if np.any(phases < 0) or np.any(phases >= 1):
+        raise ValueError("phases must lie in one cycle, 0 to 1")
+    order = np.argsort(phases, kind="stable")
+    curve = periodic_interpolation(phases[order], values[order], np.arange(points) / points)
+    return float(np.mean(curve)), float(np.sqrt(np.mean(curve ** 2)))
+
+
 def ring_phase_noise(offsets_hz, f0_hz, isf_phases, isf_s_per_c, noise_phases, white, flicker_at, stages=3):
     """Free-running ring S_phi (rad^2/Hz) at offsets_hz.
 

@@ -54,6 +54,31 @@ def test_isf_of_kicks_two_cycles_apart_skips_the_first_edge():
         isf.extract_isf(reference, shifted, kick_times, CHARGE, settle_cycles=2)
 
 
+def test_cycle_mean_of_bunched_kicks():
+    # kicks that wrap past the first bunch near 0.9, where the ISF is high; the cycle's own mean is 200
+    phases = np.sort(np.concatenate([np.arange(24) / 24 * 0.98 + 0.01, [0.905]]))
+    h = sensitivity(phases)
+    mean, rms = isf.cycle_mean_rms(phases, h)
+    assert mean == pytest.approx(200.0, abs=2.0)
+    assert rms == pytest.approx(np.sqrt(200.0 ** 2 + 300.0 ** 2 / 2), rel=0.01)
+    assert abs(np.mean(h) - 200.0) > 5.0
+    # the order of the samples does not matter
+    assert isf.cycle_mean_rms(phases[::-1], h[::-1]) == pytest.approx((mean, rms), rel=1e-12)
+    assert isf.cycle_mean_rms(phases, -h)[0] == pytest.approx(-mean, rel=1e-12)
+
+
+def test_cycle_mean_refuses_garbled_samples():
+    phases = np.arange(24) / 24
+    h = sensitivity(phases)
+    for bad_phases, bad_h in ((phases, h[:-1]), (phases[:1], h[:1]), (phases + 0.5, h)):
+        with pytest.raises(ValueError):
+            isf.cycle_mean_rms(bad_phases, bad_h)
+    broken = h.copy()
+    broken[3] = np.nan
+    with pytest.raises(ValueError):
+        isf.cycle_mean_rms(phases, broken)
+
+
 def test_isf_sign_follows_the_charge():
     reference, kicked, kick_times = kicked_run()
     _, h = isf.extract_isf(reference, kicked, kick_times, -CHARGE)

@@ -236,11 +236,12 @@ def ring_transients(corner, blocks):
         workdir = corner.workdir / "model" / name
         result, _ = run_deck(ring_transient_deck(corner, blocks, charge, stop), workdir, name)
         finished(result, stop)
-        return name, measure.read_table(workdir / "ring.txt")
+        return name, (measure.read_table(workdir / "ring.txt"), result["_cpu_s"])
 
     # the unkicked run carries a zero kick so that both runs share breakpoints
     with ThreadPoolExecutor(max_workers=2) as pool:
-        return dict(pool.map(one, [("ring_still", 0.0), ("ring_kicked", KICK_CHARGE)]))
+        runs = dict(pool.map(one, [("ring_still", 0.0), ("ring_kicked", KICK_CHARGE)]))
+    return {name: table for name, (table, _) in runs.items()} | {"cpu_s": sum(cpu for _, cpu in runs.values())}
 
 
 def ring_isf(still, kicked, vdd):
@@ -767,6 +768,7 @@ def run(corner, blocks):
                                      on_run["either_s"])
     write_table(corner.workdir / f"phase_noise_{corner.name}.txt", offsets, rows)
 
+    isf_mean, isf_rms = isf.cycle_mean_rms(phases, h)
     jitter = {name: noise.jitter_s(offsets, values, F0_HZ) for name, values in rows.items()}
     total = noise.jitter_s(offsets, sum(rows.values()), F0_HZ)
     lock = coldlock.cold_lock(parameters, blocks["calibration"], start_run["bias_s"])
@@ -806,8 +808,9 @@ def run(corner, blocks):
         "droop_cpu_s": droop_run["cpu_s"],
         "calibration_cycles": lock.calibration_cycles,
         "acquisition_cycles": lock.acquisition_cycles,
-        "isf_mean_s_per_fc": float(np.mean(h)) * 1e-15,
-        "isf_rms_s_per_fc": float(np.sqrt(np.mean(h ** 2))) * 1e-15,
+        "isf_mean_s_per_fc": isf_mean * 1e-15,
+        "isf_rms_s_per_fc": isf_rms * 1e-15,
+        "kick_runs_cpu_s": runs["cpu_s"],
         "ring_flicker_corner_mhz": flicker_corner(ring_run) / 1e6,
         "ring_nbias_ghz_per_v": tuning_run["hz_per_v_nbias"] / 1e9,
     }
