@@ -55,7 +55,8 @@ PUMP_POINT_SHARE = 0.2
 COLD_LOCK_ALL = os.environ.get("MODEL_COLD_LOCK_ALL") == "1"
 TUNING_STEP_V = 0.05
 
-BIAS_START_S = 0.6e-6
+# ss at 125 C settles last, at 245 ns, and a run cut to 0.45 us moves it by 0.1 ns
+BIAS_START_S = 0.45e-6
 BIAS_SETTLED = 0.01
 PRECHARGE_WINDOW_V = 2e-3
 
