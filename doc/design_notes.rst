@@ -319,10 +319,42 @@ One-edge runs of the pump bench
    The loop bench's offset deck runs 12.6 ns at a 1 ps step for 22 s of CPU at tt, so its 21 runs would take
    460 s against the 3 minutes of the bench. The first edge after the operating point carries the charge of
    the settled edges within 0.1 % (2.0833e-16 against 2.0840e-16 and 2.0850e-16 C at tt). The pump bench
-   therefore runs that deck cut to one edge, 1.25 ns long (2.7 s), and takes the mean current after the
-   pulse for the rest of the cycle. Every draw gets an aligned run and one at the offset that its charge
-   gives, and the lock point and the current's fundamental are interpolated between them. One full offset
-   run at each corner checks the nominal against its settled cycles (-6.918 against -6.923 ps at tt).
+   therefore runs that deck cut to one edge, at first 1.25 ns long (2.7 s) and now 0.8 ns (told under
+   "Shorter one-edge runs"), and takes the mean current after the pulse for the rest of the cycle. Every
+   draw gets an aligned run and one at the offset that its charge gives, and the lock point and the
+   current's fundamental are interpolated between them. One full offset run at each corner checks the
+   nominal against its settled cycles (-6.918 against -6.923 ps at tt).
+
+Shorter one-edge runs
+   The one-edge runs put the edge at 0.3 ns, took the pulse up to 0.45 ns after it and the leakage over
+   the 0.5 ns after that. The pulse is over about 0.1 ns after the edge, and the mean current then comes
+   back to the leakage level over about 0.3 ns (tt, seed 1: +1.7 nA in the 50 ps after the pulse, -0.28
+   nA from 0.3 to 0.45 ns after the edge, -0.32 nA before it). Taken again from the CI
+   runs' own waveforms with the pulse window cut to 0.3 ns and the leakage window to 0.3 ns, the figures
+   moved by at most 0.004 dB of spur, 0.003 ps of offset and 0.01 µA of gain at tt, ss and ff (50 runs a
+   corner, clean-clone CI run of commit 6fbf664, schematic). Before the edge nothing moves, so the edge now
+   comes at 0.2 ns and a run stops at 0.8 ns. The pump bench at tt then gave the figures below (signoff sim,
+   commit 8990671, schematic), against the CI run.
+
+   ===========================  =========  =========
+   Figure                       CI run     0.8 ns
+   ===========================  =========  =========
+   spur_dbc (seed 1)            -87.31     -87.31
+   spur_dbc_nominal             -90.84     -90.85
+   static_offset_ps (seed 10)   9.559      9.558
+   offset_seed_shift_ps         3.227      3.225
+   aligned_offset_ps_nominal    -6.230     -6.232
+   settled_offset_ps_nominal    -6.234     -6.234
+   gain_ua_m2_0, gain_ua_0_p2   31.039,    31.039,
+                                31.196     31.195
+   dead_zone_ps                 0.0        0.0
+   edge_runs_cpu_s              170.2      109.4
+   ===========================  =========  =========
+
+   Every figure keeps within 0.01 dB, 0.01 ps, 0.01 µV of ripple and 0.01 µA of the CI run, the tolerance
+   taken here, and the 50 edge runs cost 60.8 s less. The nine gain runs still span -20 to 20 ps, so a dead
+   zone would show as before. ss and ff were not run again, and the bench's own check of the nominal
+   one-edge offset against the settled cycles covers them in sign-off.
 
 Ripple from the pump current
    vctrl is held by a source in the pump runs, so the ripple is the fundamental of the pump's current times
@@ -755,8 +787,37 @@ Droop of C1 in standby
    With the old pump at ff, vctrl rose 220 mV in standby and C1's bottom plate followed to +207 mV, so after
    the wake vctrl stood 25.5 mV high (195 fC). With the parked pump C1 loses 0.030 to 0.113 mV and vctrl is
    0.04 to 0.13 mV low at the detector's release (0.36 to 0.97 fC), against the 2 mV budget. The run takes
-   a 1 ns maximum step with chgtol=1e-16, which cuts the step through the control edges. At 200 ps the
-   figures agreed within 1 % for five times the CPU.
+   a 5 ns maximum step with chgtol=1e-16, which cuts the step through the control edges. At 200 ps the
+   figures agreed with 1 ns within 1 % for five times the CPU.
+
+Droop run at a 5 ns step
+   The droop run took a 1 ns maximum step, about 20,000 steps through the 20 µs of standby and 27 to 29 s
+   of CPU a run. At 5 ns it gives the figures below, against the clean-clone CI run of commit 6fbf664 (model
+   bench at tt and at tt 125 °C, each from its own preset, signoff sim at commit 636db71, and standby bench
+   at tt, commit 8990671, schematic).
+
+   ==========================  ===================  ===================  ===================
+   Figure                      model, tt            model, tt 125 °C     standby, tt
+   ==========================  ===================  ===================  ===================
+   droop_c1_mv                 0.07244, 0.07231     0.05556, 0.05611     0.0724, 0.0723
+   droop_vctrl_mv              0.08977, 0.08943     0.06937, 0.06979     0.0898, 0.0894
+   charge lost (fC)            1.0176, 1.0158       0.7836, 0.7910       1.018, 1.016
+   relock_ns                   204, 204             216, 216
+   droop_cpu_s                 29.2, 5.4            28.2, 5.6            27.1, 4.6
+   ==========================  ===================  ===================  ===================
+
+   Every figure keeps within 1 % of the 1 ns run, the agreement that 200 ps gave against 1 ns, and that is
+   at most 0.0006 mV against the 2 mV budget. The relock time does not move. The run costs about 23 s less
+   at each of the model bench's five points and the standby bench's three.
+
+Standby windows
+   The standby bench took eight 5-cycle windows from the entry into standby. In the clean-clone CI run of
+   commit 6fbf664 every corner met the criterion on windows 1 and 2 and read window 3 (21.4908, 15.0689 and
+   96.2912 µW at tt, ss and ff), so windows 5 to 7 were never read. The run now ends after window 4, which
+   stays as one spare for a later change that settles a window later, and a run that does not settle by
+   then fails. At tt the windows 0 to 4 and the power of 21.4908 µW came out the same to the last printed
+   digit, and the standby deck took 312.2 s of CPU against 403.0 s (standby bench, tt, signoff sim at
+   commit 8990671, schematic). ss and ff were not run again.
 
 Wake from standby on transistors
    `make wake-run` runs the whole core at tt from power-up, lets the loop settle for 150 cycles, puts it into
@@ -812,6 +873,79 @@ Pump on-time from the reset limit
    °C, and 43.2 and 53.2 ps at ss with R and C at -20 % at -40 and 125 °C. At tt the pump's share fell from
    1.04 to 0.92 ps and the total from 2.70 to 2.66 ps (model bench, tt, before the ring's standby cut). The
    time with one switch on is counted at the noise of both, so the pump figure errs high.
+
+Kick runs two cycles apart
+   The kick runs put their 24 kicks four ring cycles apart and read each kick's shift from the edges more
+   than two cycles after it, so each of the two runs lasted 21.8 ns at 1 ps. In the kick runs of the
+   clean-clone CI run of commit 6fbf664 the first edge after a kick carries only part of the shift, and the
+   second comes within a few per cent of it (an ISF read from the second edges alone has a mean 2.0 to 3.6 %
+   lower at the five model points). The kicks are now two cycles apart, and a shift is read from the edge
+   more than one cycle after the kick, on both sides of it. The residual of the second edge then enters one
+   kick with one sign and the next kick with the other, and a run lasts 12.2 ns. Taken from the CI runs'
+   edges as a sum of single kicks, that reading moved the ring's free-running noise by at most 0.04 dB at
+   the five points. The model bench gave the figures below (signoff sim at commit 636db71 for the noise
+   figures and at commit 932b609 for the ISF and the CPU, model on schematic runs), against the CI run. The
+   ISF figures of the CI run are taken again from its kick runs as "ISF mean over the cycle" now takes them.
+
+   =======================  ===================  ===================
+   Figure                   tt                   tt 125 °C
+   =======================  ===================  ===================
+   jitter_ps                2.5468, 2.5491       2.6827, 2.6855
+   jitter_ring_nodes_ps     1.2906, 1.2952       1.4284, 1.4337
+   phase_noise_1mhz_dbc     -97.073, -97.068     -96.575, -96.570
+   isf_mean_s_per_fc        1.6404, 1.6564 e-13  1.3427, 1.3589 e-13
+   isf_rms_s_per_fc         6.6283, 6.6493 e-13  6.5310, 6.5516 e-13
+   model_cpu_s              310.9, 132.0         301.6, 131.3
+   =======================  ===================  ===================
+
+   The tolerances taken are 0.5 % of jitter, 0.05 dB of phase noise, 2 % of the ISF's mean and 0.5 % of its
+   rms, and every figure keeps within them. The two kick runs now take 95.8 and 95.9 s of CPU
+   (kick_runs_cpu_s). model_cpu_s fell by 178.9 and 170.3 s with the on-time, droop and bias start-up runs
+   below, which leaves about 105 to 115 s a point for the kick runs (an estimate, since the CI run did not
+   print their CPU and the machine's load moves a run's CPU by several per cent). ss, ff and ss 125 °C were
+   not run again.
+
+ISF mean over the cycle
+   isf_mean_s_per_fc and isf_rms_s_per_fc were the plain mean and rms over the kicks. Each kick comes 1/24
+   of a 200 ps cycle later in its cycle than the one before, but the ring runs at 199.9 ps, so their phases
+   drift against it, and four cycles apart they spanned just over one cycle. The last kick fell at phase
+   0.901 beside the first at 0.903, where the ISF is high, and the plain mean counted that part twice. Two
+   cycles apart they span 0.98 of a cycle, and the plain mean fell from 1.859e-13 to 1.755e-13 s/fC at tt
+   and from 1.632e-13 to 1.498e-13 s/fC at tt 125 °C (model bench, commit 636db71, against the CI run of
+   commit 6fbf664), while the ISF over the cycle moved by about 1 %. Both figures are now taken over the ISF
+   interpolated across the cycle, as the noise model takes it, so the noise figures do not change with it.
+   The values are in the table of "Kick runs two cycles apart".
+
+One-edge on-time runs
+   The on-time runs were two 8.6 ns runs at 1 ps of the offset deck's form, 42 s of CPU a point. They now
+   take the pump bench's one-edge form (told under "One-edge runs of the pump bench" and "Shorter one-edge
+   runs"): one edge at 0.2 ns, the pulse up to 0.5 ns and the mean leakage from 0.5 to 0.8 ns for the rest
+   of the cycle. The model bench gave the figures below (signoff sim, commit 636db71, schematic), against the
+   clean-clone CI run of commit 6fbf664.
+
+   =======================  ===================  ===================
+   Figure                   tt                   tt 125 °C
+   =======================  ===================  ===================
+   pump_lock_offset_ps      -6.234, -6.232       -8.280, -8.263
+   pump_lock_residual_ps    -0.107, -0.100       -0.189, -0.208
+   pump_on_time_ps          38.732, 38.745       43.448, 43.433
+   pump_both_on_ps          23.733, 23.733       25.693, 25.693
+   pump_lock_cpu_s          42.3, 4.5            42.2, 4.7
+   =======================  ===================  ===================
+
+   Every figure keeps within 0.05 ps, the agreement that the pump bench asks of a one-edge offset against
+   the settled cycles, and the runs cost about 37.5 s less at each point. The pump bench makes that check at
+   tt, ss and ff in sign-off, on the same detector and pump.
+
+Bias start-up run of 0.45 µs
+   The bias start-up run lasted 0.6 µs, and the slowest point, ss at 125 °C, settles at 245 ns. Taken from
+   the CI runs' own waveforms cut to 0.45 µs, bias_start_ns moved by at most 0.10 ns (245.268 to 245.168 ns
+   at ss 125 °C) and precharge_ns by at most 0.18 ns (212.228 to 212.048 ns), and tt, ff and tt 125 °C did
+   not move (clean-clone CI run of commit 6fbf664, schematic). The run now stops at 0.45 µs, and at tt and
+   tt 125 °C it gave 156.422 and 165.161 ns, unchanged, and cold lock 3.24642 and 3.22316 µs, unchanged
+   (model bench, signoff sim at commit 932b609, model on schematic runs). The tolerance taken is 0.2 ns. It
+   is a quarter of a run of about 15 s of CPU (an estimate from its wall time), so it saves about 4 s a
+   point, too little to read from model_cpu_s beside the machine's load.
 
 Phase margin at the passive crossing (open)
    At ss with R and C at -20 % the search keeps range 00, and Icp·Kvco rises only from 52.7 to 62.9 µA·GHz/V
@@ -1685,13 +1819,13 @@ Criterion later after an exact step
    edge 109 and the loop's transient can't be cut far below 125 cycles.
 
 Offset runs of one cycle
-   The pump's offset runs took their charge over two settled reference cycles of a 12.6 ns run at 1 ps.
-   In the nominal run and the 20 seeds of the loop bench at ss the cycle from 4.5 ns and the cycle from
-   8.5 ns carried the same charge within 0.12 %, under 0.01 ps of offset at 24.3 µA. The offset runs, the
-   pump bench's settled run and the model bench's on-time runs now take one settled cycle and stop at
-   8.6 ns. The loop bench's 21 offset runs then cost 374 and 365 s at tt and ff against 486 s at ss with
-   two cycles, and the seed shift stayed at 3.02 and 3.27 ps (3.03 and 3.27 ps in the clean-clone CI run
-   of commit 338f31b).
+   The pump's offset runs took their charge over two settled reference cycles of a 12.6 ns run at 1 ps. In
+   the nominal run and the 20 seeds of the loop bench at ss the cycle from 4.5 ns and the cycle from 8.5 ns
+   carried the same charge within 0.12 %, under 0.01 ps of offset at 24.3 µA. The offset runs, the pump
+   bench's settled run and the model bench's on-time runs then took one settled cycle and stopped at 8.6 ns
+   (the on-time runs later went to one edge, told under "One-edge on-time runs"). The loop bench's 21 offset
+   runs then cost 374 and 365 s at tt and ff against 486 s at ss with two cycles, and the seed shift stayed
+   at 3.02 and 3.27 ps (3.03 and 3.27 ps in the clean-clone CI run of commit 338f31b).
 
 Loop-gain bench
    The passive-crossing rows ran the whole model bench, about 550 to 710 s a point with its noise, kick,
