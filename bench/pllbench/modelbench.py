@@ -31,10 +31,9 @@ RSHUNT = "1e10"
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 10e-12
 KICKS = 24
-# A kick's shift is read from the second edge after it, one cycle clear of the kick, and the first edge has
-# settled to within 2 to 4 % of the final shift there. Taking every kick's before and after at the same
-# place cancels that residual from kick to kick, so the kicks go two cycles apart (design notes, "Kick runs
-# two cycles apart").
+# A kick's shift is read from the second edge after it, which comes within 2 to 4 % of the settled shift.
+# The edge before each kick is the second after the kick before it, so that residual cancels from kick to
+# kick and the kicks go two cycles apart (design notes, "Kick runs two cycles apart").
 KICK_SPACING = 2
 KICK_SETTLE_CYCLES = 1
 WARM_UP_S = 2e-9
@@ -515,8 +514,8 @@ def pump_on_time(corner, blocks):
     if abs(offsets[1] - offsets[0]) > max(0.25 * abs(offsets[0]), 1e-12):
         raise SimulationError(f"fb moved by {offsets[0] * 1e12:.2f} ps leaves {(offsets[1] - offsets[0]) * 1e12:.2f} ps "
                               "of offset")
-    both, either = switch_on_times(table["time"], up_on, dn_on, vdd / 2, ONE_EDGE_S - 0.1e-9, ONE_EDGE_PULSE_END_S,
-                                   1)
+    pulse_start = ONE_EDGE_S - 0.1e-9
+    both, either = switch_on_times(table["time"], up_on, dn_on, vdd / 2, pulse_start, ONE_EDGE_PULSE_END_S, 1)
     if float(np.mean(either)) > period / 4:
         raise SimulationError(f"pump switches on for {np.mean(either) * 1e12:.1f} ps a cycle at lock")
     return {"offset_s": offsets[0], "residual_s": offsets[1] - offsets[0], "both_s": float(np.mean(both)),
