@@ -19,7 +19,7 @@ def test_kick_source_carries_the_charge_at_each_kick():
     text = modelbench.kick_source(1e-15, period)
     values = [float(value) for value in re.findall(r"[-+0-9.e]+", text)]
     times, currents = np.array(values[0::2]), np.array(values[1::2])
-    assert np.trapezoid(currents, times) == pytest.approx(modelbench.KICKS * 1e-15, rel=1e-6)
+    assert np.trapezoid(currents, times) == pytest.approx(modelbench.KICKS * 1e-15, rel=1e-6, abs=0)
     starts = times[1::3]
     assert starts == pytest.approx(modelbench.kick_times(period), abs=1e-17)
     # each kick sits one step later in its cycle than the one before
@@ -38,7 +38,7 @@ def test_kick_layout_leaves_a_settled_edge_on_both_sides_of_every_kick():
         shifted[reference > kick] += 0.5e-12
     phases, h = isf.extract_isf(reference, shifted, kicks, modelbench.KICK_CHARGE,
                                 settle_cycles=modelbench.KICK_SETTLE_CYCLES)
-    assert h == pytest.approx(np.full(modelbench.KICKS, 0.5e-12 / modelbench.KICK_CHARGE), rel=1e-6)
+    assert h == pytest.approx(np.full(modelbench.KICKS, 0.5e-12 / modelbench.KICK_CHARGE), rel=1e-6, abs=0)
     assert 20 <= modelbench.KICKS <= 50
 
 
@@ -104,8 +104,8 @@ def test_cold_lock_at_another_divider_uses_its_band_gain_and_code():
     parameters = LoopParameters(kvco_hz_per_v=2.4e9, icp_a=24e-6, r=11e3, c1=9e-12, c2=0.5625e-12, r_hold=360)
     lock, other = modelbench.cold_lock_other(parameters, blocks, 6, 35e-9)
     assert other.n == 12
-    assert other.kvco_hz_per_v == pytest.approx(1.8e9, rel=1e-9)
-    assert other.icp_a == pytest.approx(24e-6 * 5 / 8, rel=1e-12)
+    assert other.kvco_hz_per_v == pytest.approx(1.8e9, rel=1e-9, abs=0)
+    assert other.icp_a == pytest.approx(24e-6 * 5 / 8, rel=1e-12, abs=0)
     assert abs(other.f_lock_band_hz - 3e9) < 0.04 * 3e9
     start = 8.5
     assert lock.total_s == pytest.approx(35e-9 + (lock.calibration_cycles + start + lock.acquisition_cycles) * 4e-9)
@@ -264,11 +264,11 @@ def test_pump_on_time_nulls_the_one_edge_charge(tmp_path, monkeypatch):
     icp = 30e-6
     blocks = {"icp_a": icp, "icp_code": 8, "range_code": 1, "vctrl_v": 0.334}
     corner = Corner("tt", 0.7, 25, tmp_path, tmp_path, tmp_path, tmp_path)
-    # a leakage of either sign must count over the whole cycle, not only over the run
-    for aligned_charge, leakage in ((0.19e-15, -0.3e-9), (-0.12e-15, 0.5e-9)):
+    # a leakage of either sign must count over the whole cycle, not only over the run (20 and 32 aC here)
+    for aligned_charge, leakage in ((0.19e-15, -5e-9), (-0.12e-15, 8e-9)):
         monkeypatch.setattr(modelbench, "run_deck", one_edge_run(icp, aligned_charge, leakage))
         run = modelbench.pump_on_time(corner, blocks)
-        assert run["offset_s"] == pytest.approx(-aligned_charge / icp, rel=0.01)
+        assert run["offset_s"] == pytest.approx(-aligned_charge / icp, rel=0.01, abs=0)
         assert abs(run["residual_s"]) < 0.05e-12
         assert run["both_s"] == pytest.approx(40e-12, abs=0.1e-12)
         assert run["either_s"] == pytest.approx(52e-12, abs=0.1e-12)
@@ -295,7 +295,7 @@ def test_loop_gain_figures_of_a_hand_computed_loop():
     assert figures["crossover_mhz"] == pytest.approx(6.087, abs=0.001)
     assert figures["phase_margin_deg"] == pytest.approx(22.47, abs=0.01)
     assert figures["bandwidth_mhz"] == pytest.approx(9.591, abs=0.001)
-    assert figures["zero_mhz"] == pytest.approx(1 / (2 * np.pi * 10e3 * 100e-12) / 1e6, rel=1e-6)
+    assert figures["zero_mhz"] == pytest.approx(1 / (2 * np.pi * 10e3 * 100e-12) / 1e6, rel=1e-6, abs=0)
     assert figures["c1_pf"] == pytest.approx(100) and figures["c2_pf"] == pytest.approx(6.25)
     assert figures["filter_fit_error_pct"] == pytest.approx(0.2)
 
@@ -306,7 +306,7 @@ def test_loop_gain_prints_the_figures_of_its_filter_run(monkeypatch, capsys, tmp
     blocks = {"kvco_hz_per_v": 2.5e9, "icp_a": 30e-6, "vmid_v": 0.35, "f_mid_hz": 5e9}
     figures = modelbench.loop_gain(None, blocks)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["phase_margin_deg"]) == pytest.approx(figures["phase_margin_deg"], rel=1e-5)
+    assert float(printed["phase_margin_deg"]) == pytest.approx(figures["phase_margin_deg"], rel=1e-5, abs=0)
     assert float(printed["r_kohm"]) == pytest.approx(11.0)
     assert float(printed["model_icp_ua"]) == pytest.approx(30.0)
     assert 6 < figures["bandwidth_mhz"] < 15

@@ -60,11 +60,11 @@ def test_cycle_mean_of_bunched_kicks():
     h = sensitivity(phases)
     mean, rms = isf.cycle_mean_rms(phases, h)
     assert mean == pytest.approx(200.0, abs=2.0)
-    assert rms == pytest.approx(np.sqrt(200.0 ** 2 + 300.0 ** 2 / 2), rel=0.01)
+    assert rms == pytest.approx(np.sqrt(200.0 ** 2 + 300.0 ** 2 / 2), rel=0.01, abs=0)
     assert abs(np.mean(h) - 200.0) > 5.0
     # the order of the samples does not matter
-    assert isf.cycle_mean_rms(phases[::-1], h[::-1]) == pytest.approx((mean, rms), rel=1e-12)
-    assert isf.cycle_mean_rms(phases, -h)[0] == pytest.approx(-mean, rel=1e-12)
+    assert isf.cycle_mean_rms(phases[::-1], h[::-1]) == pytest.approx((mean, rms), rel=1e-12, abs=0)
+    assert isf.cycle_mean_rms(phases, -h)[0] == pytest.approx(-mean, rel=1e-12, abs=0)
 
 
 def test_cycle_mean_refuses_garbled_samples():
@@ -102,7 +102,7 @@ def test_ring_noise_of_a_flat_isf_and_white_source():
     s_phi = isf.ring_phase_noise(offsets, 5e9, phases, np.full(16, 2e-13), phases, white,
                                  lambda f: np.zeros((16, f.size)))
     expected = 3 * (2 * np.pi * 5e9) ** 2 * (2e-13) ** 2 * 1e-22 / (2 * np.pi * offsets) ** 2
-    assert s_phi == pytest.approx(expected, rel=1e-9)
+    assert s_phi == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_ring_flicker_needs_the_isf_mean():
@@ -114,12 +114,12 @@ def test_ring_flicker_needs_the_isf_mean():
     assert odd == pytest.approx(np.zeros(2), abs=1e-30)
     flat = isf.ring_phase_noise(offsets, 5e9, phases, np.full(16, 2e-13), phases, silent, flicker, stages=1)
     expected = (2 * np.pi * 5e9) ** 2 * (2e-13) ** 2 * 1e-17 / offsets / (2 * np.pi * offsets) ** 2
-    assert flat == pytest.approx(expected, rel=1e-9)
+    assert flat == pytest.approx(expected, rel=1e-9, abs=0)
     # white noise on a sine ISF keeps half its square
     white = isf.ring_phase_noise(offsets, 5e9, phases, 3e-13 * np.sin(2 * np.pi * phases), phases,
                                  np.full(16, 1e-22), lambda f: np.zeros((16, f.size)), stages=1)
     expected = (2 * np.pi * 5e9) ** 2 * (3e-13) ** 2 / 2 * 1e-22 / (2 * np.pi * offsets) ** 2
-    assert white == pytest.approx(expected, rel=1e-9)
+    assert white == pytest.approx(expected, rel=1e-9, abs=0)
 
 
 def test_ring_noise_rejects_uneven_bias_points():
@@ -134,17 +134,17 @@ def test_filter_fit_recovers_the_network():
     f = np.logspace(4, 10, 61)
     z = filterfit.network_impedance(f, 11.3e3, 9e-12, 0.5625e-12)
     r_total, c1, c2, worst = filterfit.fit_network(f, z)
-    assert (r_total, c1, c2) == pytest.approx((11.3e3, 9e-12, 0.5625e-12), rel=1e-6)
+    assert (r_total, c1, c2) == pytest.approx((11.3e3, 9e-12, 0.5625e-12), rel=1e-6, abs=0)
     assert worst < 1e-6
     r, r_hold = filterfit.split_hold(r_total, np.full(5, 11.0), np.full(5, 0.3))
-    assert (r, r_hold) == pytest.approx((11e3, 300.0), rel=1e-9)
+    assert (r, r_hold) == pytest.approx((11e3, 300.0), rel=1e-9, abs=0)
 
 
 def test_filter_fit_tells_c1_from_c2():
     f = np.logspace(4, 10, 61)
     z = filterfit.network_impedance(f, 11e3, 9e-12, 5.625e-12)
     _, c1, c2, _ = filterfit.fit_network(f, z)
-    assert (c1, c2) == pytest.approx((9e-12, 5.625e-12), rel=1e-6)
+    assert (c1, c2) == pytest.approx((9e-12, 5.625e-12), rel=1e-6, abs=0)
 
 
 def test_filter_fit_rejects_garbled_data():
@@ -177,6 +177,6 @@ def test_cold_lock_adds_bias_calibration_start_and_acquisition():
     calibration = sequence.Calibration(1, 33, 64, 64, False, 700)
     result = coldlock.cold_lock(LOCKED, calibration, bias_s=100e-9, phases=4)
     # the start is 8 cycles with the pump biased and half a cycle to the pfd's release
-    assert result.total_s == pytest.approx(100e-9 + (700 + 8.5 + result.acquisition_cycles) * 4e-9, rel=1e-12)
+    assert result.total_s == pytest.approx(100e-9 + (700 + 8.5 + result.acquisition_cycles) * 4e-9, rel=1e-12, abs=0)
     with pytest.raises(ValueError):
         coldlock.cold_lock(LOCKED, sequence.Calibration(1, 0, 70, 64, True, 700), bias_s=100e-9)

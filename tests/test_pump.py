@@ -37,9 +37,9 @@ def cycle(*args, **kwargs):
 
 def test_up_pulse_gives_its_charge_and_fundamental():
     figures = cycle([(EDGE + 20e-12, 10e-12, 30 * UA)])
-    assert figures["charge"] == pytest.approx(0.3e-15, rel=0.01)
+    assert figures["charge"] == pytest.approx(0.3e-15, rel=0.01, abs=0)
     # a short pulse has a fundamental of 2 Q / T in peak amplitude
-    assert abs(figures["fundamental"]) == pytest.approx(2 * 0.3e-15 / PERIOD, rel=0.01)
+    assert abs(figures["fundamental"]) == pytest.approx(2 * 0.3e-15 / PERIOD, rel=0.01, abs=0)
     assert figures["leakage"] == pytest.approx(0.0, abs=1e-15)
 
 
@@ -53,14 +53,14 @@ def test_switch_widths_are_not_swapped():
 
 def test_down_pulse_gives_negative_charge():
     figures = cycle([(EDGE + 20e-12, 10e-12, -30 * UA)])
-    assert figures["charge"] == pytest.approx(-0.3e-15, rel=0.01)
+    assert figures["charge"] == pytest.approx(-0.3e-15, rel=0.01, abs=0)
     assert figures["fundamental"].real < 0
 
 
 def test_leakage_fills_the_whole_cycle_and_has_no_fundamental():
     figures = cycle([], leakage=-2e-9)
-    assert figures["charge"] == pytest.approx(-2e-9 * PERIOD, rel=1e-6)
-    assert figures["leakage"] == pytest.approx(-2e-9, rel=1e-6)
+    assert figures["charge"] == pytest.approx(-2e-9 * PERIOD, rel=1e-6, abs=0)
+    assert figures["leakage"] == pytest.approx(-2e-9, rel=1e-6, abs=0)
     assert abs(figures["fundamental"]) < 1e-6 * 2e-9
 
 
@@ -68,7 +68,7 @@ def test_leakage_against_a_balancing_pulse_leaves_twice_the_leakage():
     # the charge of the leakage over the cycle returned at the edge: the fundamental is 2 I_L
     figures = cycle([(EDGE + 20e-12, 10e-12, 2e-9 * PERIOD / 10e-12)], leakage=-2e-9)
     assert figures["charge"] == pytest.approx(0.0, abs=1e-3 * 2e-9 * PERIOD)
-    assert abs(figures["fundamental"]) == pytest.approx(4e-9, rel=0.01)
+    assert abs(figures["fundamental"]) == pytest.approx(4e-9, rel=0.01, abs=0)
 
 
 def test_dipole_gives_the_fundamental_of_its_moment():
@@ -77,14 +77,14 @@ def test_dipole_gives_the_fundamental_of_its_moment():
     figures = cycle([(EDGE + 20e-12, 5e-12, charge / 5e-12), (EDGE + 50e-12, 5e-12, -charge / 5e-12)])
     omega = 2 * math.pi / PERIOD
     assert figures["charge"] == pytest.approx(0.0, abs=1e-20)
-    assert abs(figures["fundamental"]) == pytest.approx(2 / PERIOD * omega * charge * 30e-12, rel=0.02)
+    assert abs(figures["fundamental"]) == pytest.approx(2 / PERIOD * omega * charge * 30e-12, rel=0.02, abs=0)
 
 
 def test_trapezoid_ringing_leaves_no_charge():
     time_s, current, up, dn = run([(EDGE + 20e-12, 10e-12, 30 * UA)], step=1e-12)
     ringing = current + 3 * UA * np.where(np.arange(time_s.size) % 2 == 0, 1.0, -1.0)
     figures = edge_cycle(time_s, ringing, up, dn, VDD, EDGE, PERIOD, PULSE_END)
-    assert figures["charge"] == pytest.approx(0.3e-15, rel=0.02)
+    assert figures["charge"] == pytest.approx(0.3e-15, rel=0.02, abs=0)
 
 
 def test_switch_that_never_pulses_fails():
@@ -123,8 +123,8 @@ def test_current_of_the_wrong_length_fails():
 def test_window_charge_of_two_pulses_with_ringing():
     time_s, current, _, _ = run([(EDGE + 20e-12, 10e-12, 30 * UA), (EDGE + 0.2e-9, 10e-12, -10 * UA)], step=1e-12)
     ringing = current + 3 * UA * np.where(np.arange(time_s.size) % 2 == 0, 1.0, -1.0)
-    assert window_charge(time_s, ringing, 0.2e-9, 1.0e-9) == pytest.approx(0.2e-15, rel=0.02)
-    assert window_charge(time_s, ringing, 0.4e-9, 1.0e-9) == pytest.approx(-0.1e-15, rel=0.04)
+    assert window_charge(time_s, ringing, 0.2e-9, 1.0e-9) == pytest.approx(0.2e-15, rel=0.02, abs=0)
+    assert window_charge(time_s, ringing, 0.4e-9, 1.0e-9) == pytest.approx(-0.1e-15, rel=0.04, abs=0)
 
 
 # offset that nulls the charge of settled cycles
@@ -133,8 +133,12 @@ def settled_run(charge_per_cycle, step=1e-12, ringing=0.0):
     """A 12.6 ns offset run with one 20 ps pulse of the given charge after each reference edge at 1, 5, 9 ns."""
     time_s = np.arange(0, 12.6e-9 + step / 2, step)
     current = np.zeros_like(time_s)
+    # each pulse on whole grid steps, so the grid's rounding adds no charge
+    steps = np.rint(time_s / step).astype(int)
+    width = int(round(20e-12 / step))
     for edge in (1e-9, 5e-9, 9e-9):
-        current[(time_s >= edge) & (time_s < edge + 20e-12)] = charge_per_cycle / 20e-12
+        first = int(round(edge / step))
+        current[(steps >= first) & (steps < first + width)] = charge_per_cycle / 20e-12
     return time_s, current + ringing * np.where(np.arange(time_s.size) % 2 == 0, 1.0, -1.0)
 
 
@@ -143,10 +147,10 @@ def test_nulling_offset_of_a_known_charge_per_cycle(charge):
     time_s, current = settled_run(charge, ringing=5 * UA)
     icp = 30 * UA
     # two cycles from 4.5 ns hold the pulses at 5 and 9 ns, so the charge per cycle is one pulse
-    assert nulling_offset(time_s, current, 4.5e-9, 2, PERIOD, icp) == pytest.approx(-charge / icp, rel=0.01)
-    assert nulling_offset(time_s, current, 4.5e-9, 1, PERIOD, icp) == pytest.approx(-charge / icp, rel=0.01)
+    assert nulling_offset(time_s, current, 4.5e-9, 2, PERIOD, icp) == pytest.approx(-charge / icp, rel=0.01, abs=0)
+    assert nulling_offset(time_s, current, 4.5e-9, 1, PERIOD, icp) == pytest.approx(-charge / icp, rel=0.01, abs=0)
     moved = nulling_offset(time_s, current, 4.5e-9, 2, PERIOD, icp, offset=-3 * PS)
-    assert moved == pytest.approx(-3 * PS - charge / icp, rel=0.01)
+    assert moved == pytest.approx(-3 * PS - charge / icp, rel=0.01, abs=0)
 
 
 def test_nulling_offset_follows_the_trapezoid_where_the_samples_are_uneven():
@@ -157,7 +161,7 @@ def test_nulling_offset_follows_the_trapezoid_where_the_samples_are_uneven():
     keep[quiet[::2]] = False
     keep[[0, -1]] = True
     offset = nulling_offset(time_s[keep], current[keep], 4.5e-9, 2, PERIOD, 20 * UA)
-    assert offset == pytest.approx(-10 * PS, rel=0.02)
+    assert offset == pytest.approx(-10 * PS, rel=0.02, abs=0)
 
 
 @pytest.mark.parametrize("change", [
@@ -197,15 +201,15 @@ def test_lock_point_on_a_linear_pump():
     charge_0 = icp * (0 - lock)
     charge_b = icp * (-6 * PS - lock)
     found = lock_point(-6 * PS, charge_0, charge_b, 10 + 2j, 4 + 8j, icp)
-    assert found["offset"] == pytest.approx(lock, rel=1e-9)
-    assert found["slope"] == pytest.approx(icp, rel=1e-9)
-    assert found["fundamental"] == pytest.approx(3 + 9j, rel=1e-9)
+    assert found["offset"] == pytest.approx(lock, rel=1e-9, abs=0)
+    assert found["slope"] == pytest.approx(icp, rel=1e-9, abs=0)
+    assert found["fundamental"] == pytest.approx(3 + 9j, rel=1e-9, abs=0)
 
 
 def test_lock_point_sign_follows_the_charge():
     icp = 30 * UA
     found = lock_point(5 * PS, -icp * 5 * PS, 0.0, 1, 1, icp)
-    assert found["offset"] == pytest.approx(5 * PS, rel=1e-9)
+    assert found["offset"] == pytest.approx(5 * PS, rel=1e-9, abs=0)
 
 
 def test_lock_point_in_a_dead_zone_fails():
@@ -254,7 +258,7 @@ def test_linear_pump_has_its_gain_and_no_dead_zone():
     icp = 30 * UA
     offsets = [offset * PS for offset in (-20, -10, -5, -2, 0, 2, 5, 10, 20)]
     segments, dead_zone = gain_segments(offsets, [icp * offset + 0.2e-15 for offset in offsets], icp)
-    assert [segment["gain"] for segment in segments] == pytest.approx([icp] * 8, rel=1e-9)
+    assert [segment["gain"] for segment in segments] == pytest.approx([icp] * 8, rel=1e-9, abs=0)
     assert dead_zone == 0.0
 
 

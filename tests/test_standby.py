@@ -25,7 +25,7 @@ def clock(time_s, edges, width=2e-9, rise=20e-12):
 def test_window_powers_of_a_steady_current():
     time_s = np.linspace(0, 100e-9, 1001)
     powers = standby.window_powers(time_s, np.full_like(time_s, 1e-3), VDD, 10e-9, 20e-9, 4)
-    assert powers == pytest.approx([0.7e-3] * 4, rel=1e-9)
+    assert powers == pytest.approx([0.7e-3] * 4, rel=1e-9, abs=0)
 
 
 def test_window_powers_follow_a_current_step_in_time_order():
@@ -33,14 +33,14 @@ def test_window_powers_follow_a_current_step_in_time_order():
     current = np.where(time_s < 50e-9, 2e-3, 1e-4)
     powers = standby.window_powers(time_s, current, VDD, 10e-9, 20e-9, 4)
     # windows 10-30, 30-50, 50-70, 70-90 ns
-    assert powers == pytest.approx([1.4e-3, 1.4e-3, 70e-6, 70e-6], rel=1e-3)
+    assert powers == pytest.approx([1.4e-3, 1.4e-3, 70e-6, 70e-6], rel=1e-3, abs=0)
 
 
 def test_window_powers_take_half_of_a_window_across_the_step():
     time_s = np.linspace(0, 100e-9, 10001)
     current = np.where(time_s < 40e-9, 2e-3, 0.0)
     powers = standby.window_powers(time_s, current, VDD, 30e-9, 20e-9, 1)
-    assert powers[0] == pytest.approx(0.7e-3, rel=1e-3)
+    assert powers[0] == pytest.approx(0.7e-3, rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("start, length, count", [(10e-9, 20e-9, 5), (-1e-9, 20e-9, 1), (10e-9, 0.0, 2),
@@ -177,8 +177,8 @@ def awake_table(offset, cycles=12, current=-2e-3):
 @pytest.mark.parametrize("offset", [10 * PS, -30 * PS])
 def test_awake_figures_of_a_locked_loop(offset):
     figures = standby.awake_figures(awake_table(offset), VDD, 2 * PERIOD, 10 * PERIOD)
-    assert figures["power"] == pytest.approx(1.4e-3, rel=1e-6)
-    assert figures["ring_hz"] == pytest.approx(5e9, rel=1e-6)
+    assert figures["power"] == pytest.approx(1.4e-3, rel=1e-6, abs=0)
+    assert figures["ring_hz"] == pytest.approx(5e9, rel=1e-6, abs=0)
     assert figures["phase_error"] == pytest.approx(offset, abs=0.1 * PS)
 
 
@@ -286,13 +286,13 @@ def test_standby_figures_of_a_known_run(monkeypatch):
     assert figures["pump_stop"] == pytest.approx(16 * PERIOD + 5 * PS, abs=PS)
     assert figures["hold"] == pytest.approx(16 * PERIOD + 5 * PS, abs=PS)
     assert figures["standby"] == pytest.approx(17 * PERIOD + 5 * PS, abs=PS)
-    assert figures["awake"]["power"] == pytest.approx(1.4e-3, rel=1e-6)
-    assert figures["awake"]["ring_hz"] == pytest.approx(5e9, rel=1e-6)
+    assert figures["awake"]["power"] == pytest.approx(1.4e-3, rel=1e-6, abs=0)
+    assert figures["awake"]["ring_hz"] == pytest.approx(5e9, rel=1e-6, abs=0)
     assert figures["awake"]["phase_error"] == pytest.approx(-10 * PS, abs=0.1 * PS)
     # windows start 5 ps after the 1.1 mA step, so the first holds 5 ps of the 1.2 mA before it
-    assert figures["powers"][1] == pytest.approx(0.7e-3, rel=1e-3)
+    assert figures["powers"][1] == pytest.approx(0.7e-3, rel=1e-3, abs=0)
     assert figures["settled"]["window"] == 2
-    assert figures["settled"]["power"] == pytest.approx(0.998e-3 * VDD, rel=1e-3)
+    assert figures["settled"]["power"] == pytest.approx(0.998e-3 * VDD, rel=1e-3, abs=0)
 
 
 def test_standby_figures_fail_when_the_logic_never_enters_standby(monkeypatch):
@@ -355,7 +355,7 @@ def test_droop_figures_of_a_known_loss():
     assert figures["droop_c1_mv"] == pytest.approx(2.0, abs=0.01)
     assert figures["droop_vctrl_floating_mv"] == pytest.approx(5.0, abs=0.01)
     assert figures["droop_vctrl_mv"] == pytest.approx(2.2, abs=1e-6)
-    assert figures["charge_lost_fc"] == pytest.approx((C1 + C2) * 2.2e-3 * 1e15, rel=1e-6)
+    assert figures["charge_lost_fc"] == pytest.approx((C1 + C2) * 2.2e-3 * 1e15, rel=1e-6, abs=0)
     assert figures["plate_mv"] == pytest.approx(-0.2, abs=0.001)
     assert figures["dump_offset_mv"] == pytest.approx(1.0, abs=1e-6)
 
