@@ -269,7 +269,7 @@ def test_dead_zone_around_zero_is_found_in_either_order():
     charges = [icp * math.copysign(max(abs(offset) - 3 * PS, 0.0), offset) for offset in offsets]
     for order in (slice(None), slice(None, None, -1)):
         segments, dead_zone = gain_segments(offsets[order], charges[order], icp)
-        assert dead_zone == pytest.approx(4 * PS)
+        assert dead_zone == pytest.approx(4 * PS, abs=1e-15)
         assert segments[0]["low"] == -20 * PS
 
 
