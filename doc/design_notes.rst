@@ -881,11 +881,13 @@ Kick runs two cycles apart
    second comes within a few per cent of it (an ISF read from the second edges alone has a mean 2.0 to 3.6 %
    lower at the five model points). The kicks are now two cycles apart, and a shift is read from the edge
    more than one cycle after the kick, on both sides of it. The residual of the second edge then enters one
-   kick with one sign and the next kick with the other, and a run lasts 12.2 ns. Taken from the CI runs'
-   edges as a sum of single kicks, that reading moved the ring's free-running noise by at most 0.04 dB at
-   the five points. The model bench gave the figures below (signoff sim at commit 636db71 for the noise
-   figures and at commit 932b609 for the ISF and the CPU, model on schematic runs), against the CI run. The
-   ISF figures of the CI run are taken again from its kick runs as "ISF mean over the cycle" now takes them.
+   kick with one sign and the next kick with the other, and a run lasts 12.2 ns. The layout needs the ring
+   within 2 % of 5 GHz, where its preset puts it within 0.1 %, and a ring further off fails the ISF's
+   extraction for want of an edge between two kicks. Taken from the CI runs' edges as a sum of single kicks,
+   that reading moved the ring's free-running noise by at most 0.04 dB at the five points. The model bench
+   gave the figures below (signoff sim at commit 636db71 for the noise figures and at commit 932b609 for the
+   ISF and the CPU, model on schematic runs), against the CI run. The ISF figures of the CI run are taken
+   again from its kick runs as "ISF mean over the cycle" now takes them.
 
    =======================  ===================  ===================
    Figure                   tt                   tt 125 °C

@@ -32,13 +32,16 @@ def test_kick_layout_leaves_a_settled_edge_on_both_sides_of_every_kick():
     period = 1 / modelbench.F0_HZ
     kicks = modelbench.kick_times(period)
     stop = kicks[-1] + (modelbench.KICK_SPACING + 2) * period
-    reference = np.arange(modelbench.WARM_UP_S / 2 + 0.3 * period, stop, period)
-    shifted = reference.copy()
-    for kick in kicks:
-        shifted[reference > kick] += 0.5e-12
-    phases, h = isf.extract_isf(reference, shifted, kicks, modelbench.KICK_CHARGE,
-                                settle_cycles=modelbench.KICK_SETTLE_CYCLES)
-    assert h == pytest.approx(np.full(modelbench.KICKS, 0.5e-12 / modelbench.KICK_CHARGE), rel=1e-6, abs=0)
+    # a ring up to 2 % off 5 GHz (the preset puts it within 0.1 %), with its edges anywhere in the kicks' cycle
+    for ring_period in (0.98 * period, period, 1.02 * period):
+        for start in (0.05, 0.5, 0.95):
+            reference = np.arange(modelbench.WARM_UP_S / 2 + start * ring_period, stop, ring_period)
+            shifted = reference.copy()
+            for kick in kicks:
+                shifted[reference > kick] += 0.5e-12
+            phases, h = isf.extract_isf(reference, shifted, kicks, modelbench.KICK_CHARGE,
+                                        settle_cycles=modelbench.KICK_SETTLE_CYCLES)
+            assert h == pytest.approx(np.full(modelbench.KICKS, 0.5e-12 / modelbench.KICK_CHARGE), rel=1e-6, abs=0)
     assert 20 <= modelbench.KICKS <= 50
 
 
