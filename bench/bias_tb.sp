@@ -7,18 +7,18 @@ Vtest_supply vdd_test 0 {vdd}
 * en rises at 20 ns through a pair of inverters on the test supply
 Ven en_src 0 pwl(0 0 20n 0 20.02n {vdd})
 Ren en_src en_in 100
-Nen_drv1_p en_mid en_in vdd_test vdd_test pmos_lvt l=20n nfin=2
-Nen_drv1_n en_mid en_in 0 0 nmos_lvt l=20n nfin=2
-Nen_drv2_p en en_mid vdd_test vdd_test pmos_lvt l=20n nfin=4
-Nen_drv2_n en en_mid 0 0 nmos_lvt l=20n nfin=4
+Nen_drv1_p en_mid en_in vdd_test vdd_test pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nen_drv1_n en_mid en_in 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nen_drv2_p en en_mid vdd_test vdd_test pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nen_drv2_n en en_mid 0 0 nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 Cwire_en en 0 1f
 
 Xbias vdd 0 en nbias vmid bias
 
 * unit stack 0.2 V from ground
 Vsense_n drain_n 0 0.2
-Nunit_n1 drain_n nbias unit_n_mid 0 nmos_lvt l=20n nfin=2
-Nunit_n2 unit_n_mid nbias 0 0 nmos_lvt l=20n nfin=2
+Nunit_n1 drain_n nbias unit_n_mid 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nunit_n2 unit_n_mid nbias 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej=0 psej={2*fin_perimeter} pdej=0
 
 * gate load of the pump and ring on nbias
 Cload_n nbias 0 30f

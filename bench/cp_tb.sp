@@ -7,8 +7,8 @@ cp bench: pulsed up and down currents, aligned net charge, disabled leakage at 1
 Vvdd vdd 0 {vdd}
 Vvss vss 0 0
 Inref vdd nbias 4u
-Nnb1 nbias nbias nbm 0 nmos_lvt l=20n nfin=2
-Nnb2 nbm nbias 0 0 nmos_lvt l=20n nfin=2
+Nnb1 nbias nbias nbm 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nnb2 nbm nbias 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej=0 psej={2*fin_perimeter} pdej=0
 
 * control voltage held by a source, its current is the pump output
 Vvc vctrl 0 {vmid}
@@ -38,10 +38,10 @@ Vsdb sdb 0 pwl(0 {vdd} 8n {vdd} 8.02n 0 8.5n 0 8.52n {vdd} 16n {vdd} 16.02n 0 16
 
 * each control through 100 ohm and an inverter pair, like the detector outputs
 .subckt drive in out vdd
-Nip1 mid in vdd vdd pmos_lvt l=20n nfin=4
-Nin1 mid in 0 0 nmos_lvt l=20n nfin=3
-Nip2 out mid vdd vdd pmos_lvt l=20n nfin=4
-Nin2 out mid 0 0 nmos_lvt l=20n nfin=3
+Nip1 mid in vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nin1 mid in 0 0 nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
+Nip2 out mid vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nin2 out mid 0 0 nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
 .ends drive
 Rsu su sua 100
 Rsub sub suba 100

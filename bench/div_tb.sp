@@ -7,10 +7,10 @@ div2 and divn in series, every m from 6 to 12
 
 * clock with real edges
 Vsrc src 0 pulse(0 {vdd} 0 20p 20p {0.5/fclk-20p} {1/fclk})
-Nc1p clkb src vdd_clk vdd_clk pmos_lvt l=20n nfin=2
-Nc1n clkb src 0 0 nmos_lvt l=20n nfin=2
-Nc2p clk clkb vdd_clk vdd_clk pmos_lvt l=20n nfin=4
-Nc2n clk clkb 0 0 nmos_lvt l=20n nfin=4
+Nc1p clkb src vdd_clk vdd_clk pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nc1n clkb src 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nc2p clk clkb vdd_clk vdd_clk pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nc2n clk clkb 0 0 nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 Vdd_clk vdd_clk 0 {vdd}
 
 * reset released away from the clock edges
@@ -34,10 +34,10 @@ Cw_clk clk 0 {1f*wire_scale}
 Cw_q q 0 {1f*wire_scale}
 Cw_qb qb 0 {1f*wire_scale}
 Cw_fb fb 0 {1f*wire_scale}
-Nl1p qbl qb vdd_clk vdd_clk pmos_lvt l=20n nfin=1
-Nl1n qbl qb 0 0 nmos_lvt l=20n nfin=1
-Nl2p fbl fb vdd_clk vdd_clk pmos_lvt l=20n nfin=2
-Nl2n fbl fb 0 0 nmos_lvt l=20n nfin=2
+Nl1p qbl qb vdd_clk vdd_clk pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nl1n qbl qb 0 0 nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nl2p fbl fb vdd_clk vdd_clk pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nl2n fbl fb 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 
 .csparam vdd_c={vdd}
 .csparam tclk_c={tclk}

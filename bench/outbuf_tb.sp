@@ -4,8 +4,8 @@ outbuf on a 5 GHz ring-like waveform into 10 fF
 
 * ring-like input, 40 ps edges through an inverter
 Vsrc src 0 pulse(0 {vdd} 0 40p 40p {0.5/fosc-40p} {1/fosc})
-Nsp inring src vdd_src vdd_src pmos_lvt l=20n nfin=2
-Nsn inring src 0 0 nmos_lvt l=20n nfin=2
+Nsp inring src vdd_src vdd_src pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nsn inring src 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Vdd_src vdd_src 0 {vdd}
 Cw_in inring 0 {1f*wire_scale}
 

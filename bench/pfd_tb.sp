@@ -24,14 +24,14 @@ Xpfd vdd vss ref fb rst up upb dn dnb early late pfd
 
 * pump switch gates and flag inputs as the load
 Vload pumpnode 0 {vdd/2}
-Nlup pumpnode up pumpnode vdd pmos_lvt l=20n nfin=8
-Nlupb pumpnode upb pumpnode vdd pmos_lvt l=20n nfin=8
-Nldn pumpnode dn pumpnode vss nmos_lvt l=20n nfin=4
-Nldnb pumpnode dnb pumpnode vss nmos_lvt l=20n nfin=4
-Nlep early_in early vdd vdd pmos_lvt l=20n nfin=1
-Nlen early_in early vss vss nmos_lvt l=20n nfin=1
-Nllp late_in late vdd vdd pmos_lvt l=20n nfin=1
-Nlln late_in late vss vss nmos_lvt l=20n nfin=1
+Nlup pumpnode up pumpnode vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Nlupb pumpnode upb pumpnode vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Nldn pumpnode dn pumpnode vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nldnb pumpnode dnb pumpnode vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nlep early_in early vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nlen early_in early vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nllp late_in late vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nlln late_in late vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 Cw_up up 0 {1f*wire_scale}
 Cw_upb upb 0 {1f*wire_scale}
 Cw_dn dn 0 {1f*wire_scale}

@@ -17,15 +17,15 @@ Xbias vdd 0 vdd nbias vmid bias
 Vclk clk_src 0 PULSE(0 {vdd} 1n 15p 15p 1.985n 4n)
 Vclkfb clkfb_src 0 PULSE(0 {vdd} 1.085n 15p 15p 1.985n 4n)
 Rref clk_src ref_a 100
-Nref1p ref_b ref_a vdd vdd pmos_lvt l=20n nfin=2
-Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2
-Nref2p ref ref_b vdd vdd pmos_lvt l=20n nfin=4
-Nref2n ref ref_b 0 0 nmos_lvt l=20n nfin=4
+Nref1p ref_b ref_a vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nref1n ref_b ref_a 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nref2p ref ref_b vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nref2n ref ref_b 0 0 nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 Rfb clkfb_src fb_a 100
-Nfb1p fb_b fb_a vdd vdd pmos_lvt l=20n nfin=2
-Nfb1n fb_b fb_a 0 0 nmos_lvt l=20n nfin=2
-Nfb2p fb fb_b vdd vdd pmos_lvt l=20n nfin=4
-Nfb2n fb fb_b 0 0 nmos_lvt l=20n nfin=4
+Nfb1p fb_b fb_a vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nfb1n fb_b fb_a 0 0 nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nfb2p fb fb_b vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nfb2n fb fb_b 0 0 nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 
 * pump biased at 3 ns, pfd released at t_release (both on falling reference edges)
 Ven cpen 0 PWL(0 0 3n 0 3.01n {vdd})

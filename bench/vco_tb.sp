@@ -20,8 +20,8 @@ Vground vss 0 0
 
 * bias stand-in, ideal 4 uA into a unit nmos diode stack
 Ibias vdd nbias {ibias}
-Nbias_top nbias nbias bias_mid vss nmos_lvt l=20n nfin=2
-Nbias_bot bias_mid nbias vss vss nmos_lvt l=20n nfin=2
+Nbias_top nbias nbias bias_mid vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nbias_bot bias_mid nbias vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej=0 psej={2*fin_perimeter} pdej=0
 Cbias nbias vss 1p
 
 * control voltage and codes through source resistance
@@ -53,10 +53,10 @@ Xvco vdd_vco vss vctrl band5 band4 band3 band2 band1 band0 range1 range0 en nbia
 * loads, wire plus the next stage's input
 Cw_out out vss {1f*wire_scale}
 Cw_outb outb vss {1f*wire_scale}
-Nload_p1 load1 out vdd vdd pmos_lvt l=20n nfin=2
-Nload_n1 load1 out vss vss nmos_lvt l=20n nfin=2
-Nload_p2 load2 outb vdd vdd pmos_lvt l=20n nfin=2
-Nload_n2 load2 outb vss vss nmos_lvt l=20n nfin=2
+Nload_p1 load1 out vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nload_n1 load1 out vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nload_p2 load2 outb vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nload_n2 load2 outb vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 
 .options method=trap
 .tran 1p {tstop} 0 1p

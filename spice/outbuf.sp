@@ -1,4 +1,7 @@
 * AC-coupled self-biased output buffer
+* junction area and perimeter of one fin, 7 nm by the 34 nm between 20 nm gates on the 54 nm pitch
+.param fin_area=238e-18 fin_perimeter=82e-9
+
 .subckt outbuf vdd vss in en out
 
 * coupling and self-bias
@@ -10,29 +13,29 @@ Cc coupled xin {20f*cap_scale}
 Rf xin y {100k*res_scale}
 
 * self-biased inverter, footer cuts its crowbar current when en is low
-Nb1p y xin vdd vdd pmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
-Nb1n y xin foot vss nmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
+Nb1p y xin vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
+Nb1n y xin foot vss nmos_lvt l=20n nfin=3 asej=0 adej={3*fin_area} psej=0 pdej={3*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
 * footer twice the width so it shifts the trip point little
-Nb1e foot en vss vss nmos_lvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)}
+Nb1e foot en vss vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
 * The park holds y, and through Rf xin, at vdd while en is low. Left to leakage, y sat near 0.64 V at
 * ff -40 C, and the decks had to set the chain's levels themselves.
-Npark_y y en vdd vdd pmos_lvt l=20n nfin=1
+Npark_y y en vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * chain, an odd count so out is low while y is parked high
 * The ring's waveform reaches us at 46 to 47.5 % duty with edges of 5 to 8 ps, and against such edges the
 * self-bias moves the crossings by only a fraction of a picosecond. The chain makes up the rest by letting
 * out fall late.
 * narrow nmos, so c2 falls late and out with it
-Nb2p c2 y vdd vdd pmos_lvt l=20n nfin=5 delvtrand={vt_sigma*agauss(0,1,1)}
-Nb2n c2 y vss vss nmos_lvt l=20n nfin=2 delvtrand={vt_sigma*agauss(0,1,1)}
+Nb2p c2 y vdd vdd pmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
+Nb2n c2 y vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
 * three nmos fins short, so c3 falls late and out rises late
 * The series resistor's slower edges at xin raise the duty by up to a point at ss 125 C. The short nmos
 * takes it back there about three times as much as at ff -40 C, where the duty is lowest.
-Nb3p c3 c2 vdd vdd pmos_lvt l=20n nfin=8 delvtrand={vt_sigma*agauss(0,1,1)}
-Nb3n c3 c2 vss vss nmos_lvt l=20n nfin=5 delvtrand={vt_sigma*agauss(0,1,1)}
+Nb3p c3 c2 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
+Nb3n c3 c2 vss vss nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
 * wide into the 10 fF load, since its mismatch moves the duty most when its edges are slow
-Nb4p out c3 vdd vdd pmos_lvt l=20n nfin=24 delvtrand={vt_sigma*agauss(0,1,1)}
-Nb4n out c3 vss vss nmos_lvt l=20n nfin=20 delvtrand={vt_sigma*agauss(0,1,1)}
+Nb4p out c3 vdd vdd pmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
+Nb4n out c3 vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
 
 * local wires
 Cw_coupled coupled vss {0.15f*wire_scale}

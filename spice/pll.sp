@@ -1,4 +1,7 @@
 * goulockringpll analog core: the blocks wired as in the architecture, with between-block wire loads
+* junction area and perimeter of one fin, 7 nm by the 34 nm between 20 nm gates on the 54 nm pitch
+.param fin_area=238e-18 fin_perimeter=82e-9
+
 .subckt pll vdd vss ref clk_out fb early late
 + band5 band4 band3 band2 band1 band0 range1 range0 icp3 icp2 icp1 icp0 m3 m2 m1 m0
 + bias_en cp_en clamp hold osc_en div_rst_n pfd_rst buf_en vctrl
@@ -11,10 +14,10 @@ Xpfd vdd vss ref fb pfd_rst up upb dn dnb early late pfd
 * The pump's and the buffer's enables are buffered here, as the logic's enables would reach the blocks on
 * the chip. Straight from the logic's 10 ps ramp their enable nodes stepped in the same 4 ps step as osc_en.
 * one fin, then four for the pump's 43 fins of enable gate
-Ncp_en_b_p cp_en_b cp_en vdd vdd pmos_lvt l=20n nfin=1
-Ncp_en_b_n cp_en_b cp_en vss vss nmos_lvt l=20n nfin=1
-Ncp_en_local_p cp_en_local cp_en_b vdd vdd pmos_lvt l=20n nfin=4
-Ncp_en_local_n cp_en_local cp_en_b vss vss nmos_lvt l=20n nfin=4
+Ncp_en_b_p cp_en_b cp_en vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncp_en_b_n cp_en_b cp_en vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncp_en_local_p cp_en_local cp_en_b vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Ncp_en_local_n cp_en_local cp_en_b vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 Xcp vdd vss up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 cp_en_local nbias vctrl cp
 
 * filter
@@ -29,10 +32,10 @@ Xdivn vdd vss half m3 m2 m1 m0 div_rst_n fb divn
 
 * output
 * one fin, then one for the buffer's footer
-Nbuf_en_b_p buf_en_b buf_en vdd vdd pmos_lvt l=20n nfin=1
-Nbuf_en_b_n buf_en_b buf_en vss vss nmos_lvt l=20n nfin=1
-Nbuf_en_local_p buf_en_local buf_en_b vdd vdd pmos_lvt l=20n nfin=1
-Nbuf_en_local_n buf_en_local buf_en_b vss vss nmos_lvt l=20n nfin=1
+Nbuf_en_b_p buf_en_b buf_en vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nbuf_en_b_n buf_en_b buf_en vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nbuf_en_local_p buf_en_local buf_en_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nbuf_en_local_n buf_en_local buf_en_b vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 Xbuf vdd vss oscb buf_en_local clk_out outbuf
 
 * wires between blocks

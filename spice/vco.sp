@@ -1,47 +1,50 @@
 * three-stage current-starved ring with binary band capacitors
+* junction area and perimeter of one fin, 7 nm by the 34 nm between 20 nm gates on the 54 nm pitch
+.param fin_area=238e-18 fin_perimeter=82e-9
+
 .subckt vco vdd vss vctrl band5 band4 band3 band2 band1 band0 range1 range0 en nbias out outb
 
 * master diode
 * 128 fins put vp near 0.42 V, which keeps both tuning devices in saturation over the window
 * The reference branch carries 0.6 of a stage's starve current. Every stage copies the branch's own
 * noise, and its share of the jitter falls as the root of this current (about 2 ps at 5 GHz).
-Npdiode vp vp vdd vdd pmos_slvt l=20n nfin=128
+Npdiode vp vp vdd vdd pmos_slvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter}
 
 * standby: vp parked at vdd, which also cuts the vn mirror and the tuning pmos
-Nen_b_p en_b en vdd vdd pmos_lvt l=20n nfin=2
-Nen_b_n en_b en vss vss nmos_lvt l=20n nfin=2
-Npark_vp vp bias_on vdd vdd pmos_lvt l=20n nfin=4
-Npark_vn vn en_b vss vss nmos_lvt l=20n nfin=4
+Nen_b_p en_b en vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nen_b_n en_b en vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Npark_vp vp bias_on vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Npark_vn vn en_b vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 * The switch cuts the stacks and the tuning nmos from vp. The stacks' current still follows their
 * drain voltage, so the switch is wide: at 1024 fins its drop slows the ring by about 0.1 %.
-Nstack_switch vp bias_on stack_top vss nmos_slvt l=20n nfin=1024
+Nstack_switch vp bias_on stack_top vss nmos_slvt l=20n nfin=1024 asej={1024*fin_area} adej={1024*fin_area} psej={1024*fin_perimeter} pdej={1024*fin_perimeter}
 
 * weak wake edge
 * The cut switches turn on from a deliberately weak stage, so that the ring's bias comes up over a few
 * hundred ps instead of stepping the stacks' current within one time step.
 * one fin: vp falls to its running level in about 250 ps at tt; two in series took 450 ps, and the ring's
 * first cycles then ran 0.08 % slow, which the block runs' count from rise 6 would read as the preset
-Nbias_on_p bias_on en_b vdd vdd pmos_lvt l=20n nfin=1
-Nbias_on_n bias_on en_b vss vss nmos_lvt l=20n nfin=1
+Nbias_on_p bias_on en_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nbias_on_n bias_on en_b vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * ring release after the bias
 * The stage parks and stage 1's enable devices follow bias_on through two more one-fin inverters, so the
 * ring stays parked while vp and vn settle and starts on a soft edge that no source drives.
-Nrun_b_p run_b bias_on vdd vdd pmos_lvt l=20n nfin=1
-Nrun_b_n run_b bias_on vss vss nmos_lvt l=20n nfin=1
-Nrun_p run run_b vdd vdd pmos_lvt l=20n nfin=1
-Nrun_n run run_b vss vss nmos_lvt l=20n nfin=1
+Nrun_b_p run_b bias_on vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nrun_b_n run_b bias_on vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nrun_p run run_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nrun_n run run_b vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * fixed current from nbias
 * 112 units always, 48 more on range0, 112 more on range1 (0.7, 1.0, 1.4, 1.7 of 640 uA)
-Nbase_top stack_top nbias base_mid vss nmos_lvt l=20n nfin=224
-Nbase_bot base_mid nbias vss vss nmos_lvt l=20n nfin=224
-Nrange0_switch stack_top range0 range0_top vss nmos_lvt l=20n nfin=64
-Nrange0_top range0_top nbias range0_mid vss nmos_lvt l=20n nfin=96
-Nrange0_bot range0_mid nbias vss vss nmos_lvt l=20n nfin=96
-Nrange1_switch stack_top range1 range1_top vss nmos_lvt l=20n nfin=64
-Nrange1_top range1_top nbias range1_mid vss nmos_lvt l=20n nfin=224
-Nrange1_bot range1_mid nbias vss vss nmos_lvt l=20n nfin=224
+Nbase_top stack_top nbias base_mid vss nmos_lvt l=20n nfin=224 asej={224*fin_area} adej={224*fin_area} psej={224*fin_perimeter} pdej={224*fin_perimeter}
+Nbase_bot base_mid nbias vss vss nmos_lvt l=20n nfin=224 asej={224*fin_area} adej=0 psej={224*fin_perimeter} pdej=0
+Nrange0_switch stack_top range0 range0_top vss nmos_lvt l=20n nfin=64 asej=0 adej={64*fin_area} psej=0 pdej={64*fin_perimeter}
+Nrange0_top range0_top nbias range0_mid vss nmos_lvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}
+Nrange0_bot range0_mid nbias vss vss nmos_lvt l=20n nfin=96 asej={96*fin_area} adej=0 psej={96*fin_perimeter} pdej=0
+Nrange1_switch stack_top range1 range1_top vss nmos_lvt l=20n nfin=64 asej=0 adej={64*fin_area} psej=0 pdej={64*fin_perimeter}
+Nrange1_top range1_top nbias range1_mid vss nmos_lvt l=20n nfin=224 asej={224*fin_area} adej={224*fin_area} psej={224*fin_perimeter} pdej={224*fin_perimeter}
+Nrange1_bot range1_mid nbias vss vss nmos_lvt l=20n nfin=224 asej={224*fin_area} adej=0 psej={224*fin_perimeter} pdej=0
 
 * wake charge compensation
 * The stacks' gates give up charge to nbias when their drains rise on a wake, and the filter keeps
@@ -52,149 +55,149 @@ Nrange1_bot range1_mid nbias vss vss nmos_lvt l=20n nfin=224
 * sign, so a wake from a long standby also lands on the running level.
 Rcomp_top vdd comp_level {250k*res_scale}
 Rcomp_bottom comp_level vss {450k*res_scale}
-Ncomp_drive_p comp_drive bias_on comp_level vdd pmos_lvt l=20n nfin=2
-Ncomp_drive_n comp_drive bias_on vss vss nmos_lvt l=20n nfin=2
-Ncomp_base comp_drive nbias comp_drive vss nmos_lvt l=20n nfin=137
-Ncomp_range0 comp_range0 nbias comp_range0 vss nmos_lvt l=20n nfin=46
-Ncomp_range1 comp_range1 nbias comp_range1 vss nmos_lvt l=20n nfin=96
+Ncomp_drive_p comp_drive bias_on comp_level vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Ncomp_drive_n comp_drive bias_on vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Ncomp_base comp_drive nbias comp_drive vss nmos_lvt l=20n nfin=137 asej={137*fin_area} adej={137*fin_area} psej={137*fin_perimeter} pdej={137*fin_perimeter}
+Ncomp_range0 comp_range0 nbias comp_range0 vss nmos_lvt l=20n nfin=46 asej={46*fin_area} adej={46*fin_area} psej={46*fin_perimeter} pdej={46*fin_perimeter}
+Ncomp_range1 comp_range1 nbias comp_range1 vss nmos_lvt l=20n nfin=96 asej={96*fin_area} adej={96*fin_area} psej={96*fin_perimeter} pdej={96*fin_perimeter}
 * each range's capacitor follows comp_drive while its bit is high and sits at vdd otherwise
-Nrange0_b_p range0_b range0 vdd vdd pmos_lvt l=20n nfin=1
-Nrange0_b_n range0_b range0 vss vss nmos_lvt l=20n nfin=1
-Ncomp_range0_pass_n comp_range0 range0 comp_drive vss nmos_lvt l=20n nfin=2
-Ncomp_range0_pass_p comp_range0 range0_b comp_drive vdd pmos_lvt l=20n nfin=2
-Ncomp_range0_idle comp_range0 range0 vdd vdd pmos_lvt l=20n nfin=2
-Nrange1_b_p range1_b range1 vdd vdd pmos_lvt l=20n nfin=1
-Nrange1_b_n range1_b range1 vss vss nmos_lvt l=20n nfin=1
-Ncomp_range1_pass_n comp_range1 range1 comp_drive vss nmos_lvt l=20n nfin=2
-Ncomp_range1_pass_p comp_range1 range1_b comp_drive vdd pmos_lvt l=20n nfin=2
-Ncomp_range1_idle comp_range1 range1 vdd vdd pmos_lvt l=20n nfin=2
+Nrange0_b_p range0_b range0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nrange0_b_n range0_b range0 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncomp_range0_pass_n comp_range0 range0 comp_drive vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Ncomp_range0_pass_p comp_range0 range0_b comp_drive vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Ncomp_range0_idle comp_range0 range0 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Nrange1_b_p range1_b range1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nrange1_b_n range1_b range1 vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncomp_range1_pass_n comp_range1 range1 comp_drive vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Ncomp_range1_pass_p comp_range1 range1_b comp_drive vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Ncomp_range1_idle comp_range1 range1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 
 * tuning transconductor
 * The nmos adds current as vctrl rises and the pmos, feeding vp, takes current away. The slope of
 * their sum stays within about 20 % across the window even though each device alone is
 * nearly off at one end of it. R is about half of each side's degeneration at vmid.
-Ntune_n stack_top vctrl tune_ns vss nmos_lvt l=20n nfin=8
+Ntune_n stack_top vctrl tune_ns vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
 Rtune_n tune_ns vss {2.25k*res_scale}
-Ntune_p vp vctrl tune_ps vdd pmos_lvt l=20n nfin=8
+Ntune_p vp vctrl tune_ps vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
 Rtune_p vdd tune_ps {2.25k*res_scale}
 
 * nmos starve bias
-Nmirror vn vp vdd vdd pmos_slvt l=20n nfin=128
-Nndiode vn vn vss vss nmos_slvt l=20n nfin=128
+Nmirror vn vp vdd vdd pmos_slvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter}
+Nndiode vn vn vss vss nmos_slvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter}
 
 * stage 1, nand with en
 * starve devices at 1.7 times the master diode
-Nstarve_p1 top1 vp vdd vdd pmos_slvt l=20n nfin=216
+Nstarve_p1 top1 vp vdd vdd pmos_slvt l=20n nfin=216 asej={216*fin_area} adej={216*fin_area} psej={216*fin_perimeter} pdej={216*fin_perimeter}
 * 160 slvt fins so the switches pass the starve current early in the input ramp
-Ninv_p1 ring1 ring3 top1 vdd pmos_slvt l=20n nfin=160
+Ninv_p1 ring1 ring3 top1 vdd pmos_slvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perimeter} pdej={160*fin_perimeter}
 * enable pull-up only holds ring1 high when stopped, so it stays small
-Nen_p ring1 run top1 vdd pmos_slvt l=20n nfin=4
+Nen_p ring1 run top1 vdd pmos_slvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 * The parks hold every top node at vdd and every bottom node at vss when stopped, so ring1 and ring3
 * stay high and ring2 low through devices that are on, while vp and vn have cut the starve devices.
-Npark_top1 top1 run vdd vdd pmos_lvt l=20n nfin=2
-Npark_bot1 bot1 run_b vss vss nmos_lvt l=20n nfin=2
-Ninv_n1 ring1 ring3 en_mid vss nmos_slvt l=20n nfin=160
-Nen_n en_mid run bot1 vss nmos_slvt l=20n nfin=160
-Nstarve_n1 bot1 vn vss vss nmos_slvt l=20n nfin=216
+Npark_top1 top1 run vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Npark_bot1 bot1 run_b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Ninv_n1 ring1 ring3 en_mid vss nmos_slvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perimeter} pdej={160*fin_perimeter}
+Nen_n en_mid run bot1 vss nmos_slvt l=20n nfin=160 asej={160*fin_area} adej=0 psej={160*fin_perimeter} pdej=0
+Nstarve_n1 bot1 vn vss vss nmos_slvt l=20n nfin=216 asej={216*fin_area} adej={216*fin_area} psej={216*fin_perimeter} pdej={216*fin_perimeter}
 
 * stage 2
-Nstarve_p2 top2 vp vdd vdd pmos_slvt l=20n nfin=216
-Ninv_p2 ring2 ring1 top2 vdd pmos_slvt l=20n nfin=160
-Ninv_n2 ring2 ring1 bot2 vss nmos_slvt l=20n nfin=160
-Nstarve_n2 bot2 vn vss vss nmos_slvt l=20n nfin=216
-Npark_top2 top2 run vdd vdd pmos_lvt l=20n nfin=2
-Npark_bot2 bot2 run_b vss vss nmos_lvt l=20n nfin=2
+Nstarve_p2 top2 vp vdd vdd pmos_slvt l=20n nfin=216 asej={216*fin_area} adej={216*fin_area} psej={216*fin_perimeter} pdej={216*fin_perimeter}
+Ninv_p2 ring2 ring1 top2 vdd pmos_slvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perimeter} pdej={160*fin_perimeter}
+Ninv_n2 ring2 ring1 bot2 vss nmos_slvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perimeter} pdej={160*fin_perimeter}
+Nstarve_n2 bot2 vn vss vss nmos_slvt l=20n nfin=216 asej={216*fin_area} adej={216*fin_area} psej={216*fin_perimeter} pdej={216*fin_perimeter}
+Npark_top2 top2 run vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Npark_bot2 bot2 run_b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 
 * stage 3
-Nstarve_p3 top3 vp vdd vdd pmos_slvt l=20n nfin=216
-Ninv_p3 ring3 ring2 top3 vdd pmos_slvt l=20n nfin=160
-Ninv_n3 ring3 ring2 bot3 vss nmos_slvt l=20n nfin=160
-Nstarve_n3 bot3 vn vss vss nmos_slvt l=20n nfin=216
-Npark_top3 top3 run vdd vdd pmos_lvt l=20n nfin=2
-Npark_bot3 bot3 run_b vss vss nmos_lvt l=20n nfin=2
+Nstarve_p3 top3 vp vdd vdd pmos_slvt l=20n nfin=216 asej={216*fin_area} adej={216*fin_area} psej={216*fin_perimeter} pdej={216*fin_perimeter}
+Ninv_p3 ring3 ring2 top3 vdd pmos_slvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perimeter} pdej={160*fin_perimeter}
+Ninv_n3 ring3 ring2 bot3 vss nmos_slvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perimeter} pdej={160*fin_perimeter}
+Nstarve_n3 bot3 vn vss vss nmos_slvt l=20n nfin=216 asej={216*fin_area} adej={216*fin_area} psej={216*fin_perimeter} pdej={216*fin_perimeter}
+Npark_top3 top3 run vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Npark_bot3 bot3 run_b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 
 * fixed load on every ring node, eight code steps
 * Against the ring's own load alone one code step was about 3.8 % of f at the fastest bands of range 11,
 * more than the tuning could span there at ss. At a given range and frequency the total capacitance and
 * so Kvco stay as they were, and the band search lands about eight codes lower.
-Nload_1 vss ring1 vss vss nmos_lvt l=20n nfin=368
-Nload_2 vss ring2 vss vss nmos_lvt l=20n nfin=368
-Nload_3 vss ring3 vss vss nmos_lvt l=20n nfin=368
+Nload_1 vss ring1 vss vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
+Nload_2 vss ring2 vss vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
+Nload_3 vss ring3 vss vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
 
 * band capacitors on ring1
 * gate capacitor and its switch, 46 fins per code step; the switch grounds the channel
 * The keeper pulls the channel to vdd while the bit is low, so the off capacitor sits at a fixed level
 * instead of floating and drifting on leakage. Its fins (4, 2, then 1) take the largest channel to 90 %
 * of vdd in about 0.3 ns after the bit falls.
-Ncap5_1 band5_1 ring1 band5_1 vss nmos_lvt l=20n nfin=1472
-Nswitch5_1 band5_1 band5 vss vss nmos_lvt l=20n nfin=1472
-Nkeep5_1 band5_1 band5 vdd vdd pmos_lvt l=20n nfin=4
-Ncap4_1 band4_1 ring1 band4_1 vss nmos_lvt l=20n nfin=736
-Nswitch4_1 band4_1 band4 vss vss nmos_lvt l=20n nfin=736
-Nkeep4_1 band4_1 band4 vdd vdd pmos_lvt l=20n nfin=2
-Ncap3_1 band3_1 ring1 band3_1 vss nmos_lvt l=20n nfin=368
-Nswitch3_1 band3_1 band3 vss vss nmos_lvt l=20n nfin=368
-Nkeep3_1 band3_1 band3 vdd vdd pmos_lvt l=20n nfin=1
-Ncap2_1 band2_1 ring1 band2_1 vss nmos_lvt l=20n nfin=184
-Nswitch2_1 band2_1 band2 vss vss nmos_lvt l=20n nfin=184
-Nkeep2_1 band2_1 band2 vdd vdd pmos_lvt l=20n nfin=1
-Ncap1_1 band1_1 ring1 band1_1 vss nmos_lvt l=20n nfin=92
-Nswitch1_1 band1_1 band1 vss vss nmos_lvt l=20n nfin=92
-Nkeep1_1 band1_1 band1 vdd vdd pmos_lvt l=20n nfin=1
-Ncap0_1 band0_1 ring1 band0_1 vss nmos_lvt l=20n nfin=46
-Nswitch0_1 band0_1 band0 vss vss nmos_lvt l=20n nfin=46
-Nkeep0_1 band0_1 band0 vdd vdd pmos_lvt l=20n nfin=1
+Ncap5_1 band5_1 ring1 band5_1 vss nmos_lvt l=20n nfin=1472 asej={1472*fin_area} adej={1472*fin_area} psej={1472*fin_perimeter} pdej={1472*fin_perimeter}
+Nswitch5_1 band5_1 band5 vss vss nmos_lvt l=20n nfin=1472 asej={1472*fin_area} adej={1472*fin_area} psej={1472*fin_perimeter} pdej={1472*fin_perimeter}
+Nkeep5_1 band5_1 band5 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Ncap4_1 band4_1 ring1 band4_1 vss nmos_lvt l=20n nfin=736 asej={736*fin_area} adej={736*fin_area} psej={736*fin_perimeter} pdej={736*fin_perimeter}
+Nswitch4_1 band4_1 band4 vss vss nmos_lvt l=20n nfin=736 asej={736*fin_area} adej={736*fin_area} psej={736*fin_perimeter} pdej={736*fin_perimeter}
+Nkeep4_1 band4_1 band4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Ncap3_1 band3_1 ring1 band3_1 vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
+Nswitch3_1 band3_1 band3 vss vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
+Nkeep3_1 band3_1 band3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncap2_1 band2_1 ring1 band2_1 vss nmos_lvt l=20n nfin=184 asej={184*fin_area} adej={184*fin_area} psej={184*fin_perimeter} pdej={184*fin_perimeter}
+Nswitch2_1 band2_1 band2 vss vss nmos_lvt l=20n nfin=184 asej={184*fin_area} adej={184*fin_area} psej={184*fin_perimeter} pdej={184*fin_perimeter}
+Nkeep2_1 band2_1 band2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncap1_1 band1_1 ring1 band1_1 vss nmos_lvt l=20n nfin=92 asej={92*fin_area} adej={92*fin_area} psej={92*fin_perimeter} pdej={92*fin_perimeter}
+Nswitch1_1 band1_1 band1 vss vss nmos_lvt l=20n nfin=92 asej={92*fin_area} adej={92*fin_area} psej={92*fin_perimeter} pdej={92*fin_perimeter}
+Nkeep1_1 band1_1 band1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncap0_1 band0_1 ring1 band0_1 vss nmos_lvt l=20n nfin=46 asej={46*fin_area} adej={46*fin_area} psej={46*fin_perimeter} pdej={46*fin_perimeter}
+Nswitch0_1 band0_1 band0 vss vss nmos_lvt l=20n nfin=46 asej={46*fin_area} adej={46*fin_area} psej={46*fin_perimeter} pdej={46*fin_perimeter}
+Nkeep0_1 band0_1 band0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * band capacitors on ring2
-Ncap5_2 band5_2 ring2 band5_2 vss nmos_lvt l=20n nfin=1472
-Nswitch5_2 band5_2 band5 vss vss nmos_lvt l=20n nfin=1472
-Nkeep5_2 band5_2 band5 vdd vdd pmos_lvt l=20n nfin=4
-Ncap4_2 band4_2 ring2 band4_2 vss nmos_lvt l=20n nfin=736
-Nswitch4_2 band4_2 band4 vss vss nmos_lvt l=20n nfin=736
-Nkeep4_2 band4_2 band4 vdd vdd pmos_lvt l=20n nfin=2
-Ncap3_2 band3_2 ring2 band3_2 vss nmos_lvt l=20n nfin=368
-Nswitch3_2 band3_2 band3 vss vss nmos_lvt l=20n nfin=368
-Nkeep3_2 band3_2 band3 vdd vdd pmos_lvt l=20n nfin=1
-Ncap2_2 band2_2 ring2 band2_2 vss nmos_lvt l=20n nfin=184
-Nswitch2_2 band2_2 band2 vss vss nmos_lvt l=20n nfin=184
-Nkeep2_2 band2_2 band2 vdd vdd pmos_lvt l=20n nfin=1
-Ncap1_2 band1_2 ring2 band1_2 vss nmos_lvt l=20n nfin=92
-Nswitch1_2 band1_2 band1 vss vss nmos_lvt l=20n nfin=92
-Nkeep1_2 band1_2 band1 vdd vdd pmos_lvt l=20n nfin=1
-Ncap0_2 band0_2 ring2 band0_2 vss nmos_lvt l=20n nfin=46
-Nswitch0_2 band0_2 band0 vss vss nmos_lvt l=20n nfin=46
-Nkeep0_2 band0_2 band0 vdd vdd pmos_lvt l=20n nfin=1
+Ncap5_2 band5_2 ring2 band5_2 vss nmos_lvt l=20n nfin=1472 asej={1472*fin_area} adej={1472*fin_area} psej={1472*fin_perimeter} pdej={1472*fin_perimeter}
+Nswitch5_2 band5_2 band5 vss vss nmos_lvt l=20n nfin=1472 asej={1472*fin_area} adej={1472*fin_area} psej={1472*fin_perimeter} pdej={1472*fin_perimeter}
+Nkeep5_2 band5_2 band5 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Ncap4_2 band4_2 ring2 band4_2 vss nmos_lvt l=20n nfin=736 asej={736*fin_area} adej={736*fin_area} psej={736*fin_perimeter} pdej={736*fin_perimeter}
+Nswitch4_2 band4_2 band4 vss vss nmos_lvt l=20n nfin=736 asej={736*fin_area} adej={736*fin_area} psej={736*fin_perimeter} pdej={736*fin_perimeter}
+Nkeep4_2 band4_2 band4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Ncap3_2 band3_2 ring2 band3_2 vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
+Nswitch3_2 band3_2 band3 vss vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
+Nkeep3_2 band3_2 band3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncap2_2 band2_2 ring2 band2_2 vss nmos_lvt l=20n nfin=184 asej={184*fin_area} adej={184*fin_area} psej={184*fin_perimeter} pdej={184*fin_perimeter}
+Nswitch2_2 band2_2 band2 vss vss nmos_lvt l=20n nfin=184 asej={184*fin_area} adej={184*fin_area} psej={184*fin_perimeter} pdej={184*fin_perimeter}
+Nkeep2_2 band2_2 band2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncap1_2 band1_2 ring2 band1_2 vss nmos_lvt l=20n nfin=92 asej={92*fin_area} adej={92*fin_area} psej={92*fin_perimeter} pdej={92*fin_perimeter}
+Nswitch1_2 band1_2 band1 vss vss nmos_lvt l=20n nfin=92 asej={92*fin_area} adej={92*fin_area} psej={92*fin_perimeter} pdej={92*fin_perimeter}
+Nkeep1_2 band1_2 band1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncap0_2 band0_2 ring2 band0_2 vss nmos_lvt l=20n nfin=46 asej={46*fin_area} adej={46*fin_area} psej={46*fin_perimeter} pdej={46*fin_perimeter}
+Nswitch0_2 band0_2 band0 vss vss nmos_lvt l=20n nfin=46 asej={46*fin_area} adej={46*fin_area} psej={46*fin_perimeter} pdej={46*fin_perimeter}
+Nkeep0_2 band0_2 band0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * band capacitors on ring3
-Ncap5_3 band5_3 ring3 band5_3 vss nmos_lvt l=20n nfin=1472
-Nswitch5_3 band5_3 band5 vss vss nmos_lvt l=20n nfin=1472
-Nkeep5_3 band5_3 band5 vdd vdd pmos_lvt l=20n nfin=4
-Ncap4_3 band4_3 ring3 band4_3 vss nmos_lvt l=20n nfin=736
-Nswitch4_3 band4_3 band4 vss vss nmos_lvt l=20n nfin=736
-Nkeep4_3 band4_3 band4 vdd vdd pmos_lvt l=20n nfin=2
-Ncap3_3 band3_3 ring3 band3_3 vss nmos_lvt l=20n nfin=368
-Nswitch3_3 band3_3 band3 vss vss nmos_lvt l=20n nfin=368
-Nkeep3_3 band3_3 band3 vdd vdd pmos_lvt l=20n nfin=1
-Ncap2_3 band2_3 ring3 band2_3 vss nmos_lvt l=20n nfin=184
-Nswitch2_3 band2_3 band2 vss vss nmos_lvt l=20n nfin=184
-Nkeep2_3 band2_3 band2 vdd vdd pmos_lvt l=20n nfin=1
-Ncap1_3 band1_3 ring3 band1_3 vss nmos_lvt l=20n nfin=92
-Nswitch1_3 band1_3 band1 vss vss nmos_lvt l=20n nfin=92
-Nkeep1_3 band1_3 band1 vdd vdd pmos_lvt l=20n nfin=1
-Ncap0_3 band0_3 ring3 band0_3 vss nmos_lvt l=20n nfin=46
-Nswitch0_3 band0_3 band0 vss vss nmos_lvt l=20n nfin=46
-Nkeep0_3 band0_3 band0 vdd vdd pmos_lvt l=20n nfin=1
+Ncap5_3 band5_3 ring3 band5_3 vss nmos_lvt l=20n nfin=1472 asej={1472*fin_area} adej={1472*fin_area} psej={1472*fin_perimeter} pdej={1472*fin_perimeter}
+Nswitch5_3 band5_3 band5 vss vss nmos_lvt l=20n nfin=1472 asej={1472*fin_area} adej={1472*fin_area} psej={1472*fin_perimeter} pdej={1472*fin_perimeter}
+Nkeep5_3 band5_3 band5 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Ncap4_3 band4_3 ring3 band4_3 vss nmos_lvt l=20n nfin=736 asej={736*fin_area} adej={736*fin_area} psej={736*fin_perimeter} pdej={736*fin_perimeter}
+Nswitch4_3 band4_3 band4 vss vss nmos_lvt l=20n nfin=736 asej={736*fin_area} adej={736*fin_area} psej={736*fin_perimeter} pdej={736*fin_perimeter}
+Nkeep4_3 band4_3 band4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
+Ncap3_3 band3_3 ring3 band3_3 vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
+Nswitch3_3 band3_3 band3 vss vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
+Nkeep3_3 band3_3 band3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncap2_3 band2_3 ring3 band2_3 vss nmos_lvt l=20n nfin=184 asej={184*fin_area} adej={184*fin_area} psej={184*fin_perimeter} pdej={184*fin_perimeter}
+Nswitch2_3 band2_3 band2 vss vss nmos_lvt l=20n nfin=184 asej={184*fin_area} adej={184*fin_area} psej={184*fin_perimeter} pdej={184*fin_perimeter}
+Nkeep2_3 band2_3 band2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncap1_3 band1_3 ring3 band1_3 vss nmos_lvt l=20n nfin=92 asej={92*fin_area} adej={92*fin_area} psej={92*fin_perimeter} pdej={92*fin_perimeter}
+Nswitch1_3 band1_3 band1 vss vss nmos_lvt l=20n nfin=92 asej={92*fin_area} adej={92*fin_area} psej={92*fin_perimeter} pdej={92*fin_perimeter}
+Nkeep1_3 band1_3 band1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Ncap0_3 band0_3 ring3 band0_3 vss nmos_lvt l=20n nfin=46 asej={46*fin_area} adej={46*fin_area} psej={46*fin_perimeter} pdej={46*fin_perimeter}
+Nswitch0_3 band0_3 band0 vss vss nmos_lvt l=20n nfin=46 asej={46*fin_area} adej={46*fin_area} psej={46*fin_perimeter} pdej={46*fin_perimeter}
+Nkeep0_3 band0_3 band0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * output buffers
 * first inverter is small to load ring3 lightly
-Nbuffer_p1 tap ring3 vdd vdd pmos_lvt l=20n nfin=10
-Nbuffer_n1 tap ring3 vss vss nmos_lvt l=20n nfin=10
-Nbuffer_p2 out tap vdd vdd pmos_lvt l=20n nfin=8
-Nbuffer_n2 out tap vss vss nmos_lvt l=20n nfin=8
-Nbuffer_p3 tapb tap vdd vdd pmos_lvt l=20n nfin=8
-Nbuffer_n3 tapb tap vss vss nmos_lvt l=20n nfin=8
-Nbuffer_p4 outb tapb vdd vdd pmos_lvt l=20n nfin=8
-Nbuffer_n4 outb tapb vss vss nmos_lvt l=20n nfin=8
+Nbuffer_p1 tap ring3 vdd vdd pmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter}
+Nbuffer_n1 tap ring3 vss vss nmos_lvt l=20n nfin=10 asej={10*fin_area} adej={10*fin_area} psej={10*fin_perimeter} pdej={10*fin_perimeter}
+Nbuffer_p2 out tap vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Nbuffer_n2 out tap vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Nbuffer_p3 tapb tap vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Nbuffer_n3 tapb tap vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Nbuffer_p4 outb tapb vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Nbuffer_n4 outb tapb vss vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
 
 * local wire loads
 Cw_vp vp vss {0.15f*wire_scale}
