@@ -1739,3 +1739,147 @@ Sign-off CPU, first attempt
    oscillator pairs of ranges 00 and 01, which keep more than three times range 11's overlap in the sweep.
    A criterion that needs lock high over its last window only would end the loop about 20 cycles sooner,
    but that eases a gate and was not made.
+
+Junction areas
+--------------
+
+Every device line gives its source and drain junction area and perimeter (ASEJ, ADEJ, PSEJ and PDEJ). The
+kit's cards run BSIM-CMG with BULKMOD = 1 and an empty junction section, so the model's own CJS (5e-4
+F/m²) and CJSWS (5e-10 F/m) apply, and a device without the terms has no junction capacitance or leakage
+at all. A 20 nm gate on the kit's 54 nm gate pitch leaves 34 nm of diffusion between gates, on a fin 7 nm
+wide, so we take 238 nm² and 82 nm for each fin's source or drain. The cards' own TFIN is 6.5 nm, which
+would make the perimeter 81 nm. Each netlist in spice/ states the two figures as ``fin_area`` and
+``fin_perimeter`` in the same ``.param`` line, because signoff builds every cell's netlist from its own file
+and keeps no ``.include``. Every term is written from the line's own fins, for example
+``adej={224*fin_area}``, and the benches' Python takes the same form from ``pllbench.netlist``.
+
+The inner node of a series stack is one diffusion, so it is counted once. Such a node is no port, reaches
+the source or drain of exactly two devices of one type and bulk, and otherwise only gates and capacitors.
+The wider device carries the whole diffusion and the other gets 0 on that side, the first listed taking it
+when both are as wide (Nbase_top and Nbase_bot of the ring, for example, share base_mid, which Nbase_top
+carries). The netlists hold 101 such nodes. ``scripts/junctions.py`` writes the terms by this rule, and
+tests/test_junctions.py fails on any device line of spice/, bench/ or a generated deck that lacks them or
+does not follow its fins.
+
+The sidewall carries nearly all of it. One nmos_lvt of 100 fins at tt, drain at 0.35 V and gate and source
+at 0 V, gave 1.13 fF of drain capacitance at 1 GHz without the terms and 4.85 fF with them (an AC run of
+the device alone, outside the benches, schematic), of which the area term is 0.012 fF at zero bias. By the
+same 0.037 fF a fin, a ring stage node with its 324 drain fins gains about 12 fF, each starve node (382
+fins) about 14 fF and vp about 43 fF (arithmetic, not runs).
+
+The tables compare the first runs on the new netlists (signoff sim of commit c9984e0, schematic) with the
+clean-clone CI run of commit 6fbf664, which had no junction terms. The loop, standby, pump, buffer and model
+benches were not run on the new netlists in this branch, and neither were the oscillator bench at ss and
+ff nor the loop-gain bench at ff.
+
+.. list-table:: Loop-gain bench at ss with R and C at -20 % (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C, 6fbf664
+     - -40 °C, c9984e0
+     - 125 °C, 6fbf664
+     - 125 °C, c9984e0
+   * - Kept range and band
+     - 00, 24
+     - 01, 20
+     - 00, 24
+     - 01, 16
+   * - Ring at vmid (GHz)
+     - 5.048
+     - 5.053
+     - 5.143
+     - 5.116
+   * - Kvco (GHz/V)
+     - 2.405
+     - 1.346
+     - 2.100
+     - 1.088
+   * - Icp at code 8 (µA)
+     - 26.43
+     - 35.01
+     - 25.71
+     - 28.10
+   * - Bandwidth (MHz, 6 to 15)
+     - 7.12
+     - 5.55
+     - 6.25
+     - 4.03
+   * - Phase margin (°, at least 55)
+     - 61.81
+     - 58.07
+     - 60.21
+     - 51.58
+   * - Crossover over zero
+     - 2.61
+     - 2.02
+     - 2.31
+     - 1.46
+   * - CPU of the block runs (s)
+     - 143.2
+     - 149.6
+     - 131.4
+     - 128.6
+
+.. list-table:: Oscillator bench at tt (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C, 6fbf664
+     - -40 °C, c9984e0
+     - 125 °C, 6fbf664
+     - 125 °C, c9984e0
+   * - Low end (GHz, at most 3.0)
+     - 2.118
+     - 2.078
+     - 2.200
+     - 2.124
+   * - High end (GHz, at least 6.0)
+     - 12.669
+     - 7.283
+     - 12.133
+     - 7.049
+   * - High end, wires doubled (GHz)
+     - 12.571
+     - 7.275
+     - 12.039
+     - 7.040
+   * - Least overlap (%, at least 20)
+     - 89.0, range 11 bands 3 and 4
+     - 409.2, range 11 bands 0 and 1
+     - 75.4, range 11 bands 1 and 2
+     - 338.8, range 11 bands 0 and 1
+   * - CPU of the ring runs (s)
+     - 487.2
+     - 417.5
+     - 456.8
+     - 385.2
+
+The junctions add a fixed capacitance to every ring node, so the ring is slower at every code and its
+bands are a smaller share of the node's capacitance. At tt the top end falls to 0.58 of what it was while
+the low end moves by 2 to 4 %, and the overlap of neighbouring bands grows about 4.5 times. The pairs that
+the oscillator bench reads were chosen from the sweep of the ring without junctions (doc/osc_sweep.csv),
+which was not run again. The same ratio at ss 125 °C would leave the top end near 6.3 GHz against the 6.0
+GHz floor (arithmetic from the tt runs, not a run). The logic bench's tuning table
+(tests/cases/ring_tuning_tt.csv) is also of the ring without junctions, and the junctions' leakage in
+standby was not measured.
+
+Loop gain at the slow low-passive crossing with junctions (open)
+   With the junction terms the loop-gain bench misses both rows at ss with R and C at -20 %: the bandwidth
+   is 5.55 MHz at -40 °C and 4.03 MHz at 125 °C (at least 6), and the phase margin 51.58° at 125 °C (at
+   least 55), where it was 7.12 and 6.25 MHz and 60.21° (table above). The range search keeps the highest
+   range that is not fast at mid band, and the slower ring is no longer fast on range 01 there, so the search
+   keeps range 01 where it kept 00. The stages then run at more current for the same frequency. Kvco follows f·gm_t/I, and it falls by 44 and 48 %. The pump's range-01
+   current makes up only part of that, so Icp·Kvco falls by 26 and 43 %, and the crossover moves from 2.31
+   to 1.46 times the filter's zero at 125 °C. The same command also ran the two points with R and C at +20
+   %, which no row judges at ss. At -40 °C its preset fell at 0.188 V, outside the window of 0.2 V from
+   either rail, and the bench stopped. At 125 °C it kept range 11, band 21, with 0.794 GHz/V, 4.19 MHz and
+   64.26°.
+
+   The proposed mend, not made here, is to take the ring's fixed load (Nload_1 to Nload_3, 368 fins each)
+   down by the gate capacitance that equals each stage node's new junction capacitance, about 12 fF, so that
+   at a given range and frequency the node's capacitance is the one the loop was designed on and the search
+   keeps range 00 again. The starve nodes' junctions stay, so the recovery would be partial, and it has to be
+   sized by an AC run of a stage node and checked with the oscillator bench at every corner, the loop-gain
+   bench at ss and ff and then the other benches. A higher pump code or a smaller tuning resistor would also
+   raise the loop gain, but they widen the fast crossing too, and the pump codes were left as they are.
