@@ -116,76 +116,71 @@ Nstarve_n3 bot3 vn vss vss nmos_slvt l=20n nfin=216 asej={216*fin_area} adej={21
 Npark_top3 top3 run vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 Npark_bot3 bot3 run_b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
 
-* fixed load on every ring node, eight code steps
-* Against the ring's own load alone one code step was about 3.8 % of f at the fastest bands of range 11,
-* more than the tuning could span there at ss. At a given range and frequency the total capacitance and
-* so Kvco stay as they were, and the band search lands about eight codes lower.
-Nload_1 vss ring1 vss vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
-Nload_2 vss ring2 vss vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
-Nload_3 vss ring3 vss vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
-
 * band capacitors on ring1
-* gate capacitor and its switch, 46 fins per code step; the switch grounds the channel
+* gate capacitor and its switch, 40 fins per code step; the switch grounds the channel
 * The keeper pulls the channel to vdd while the bit is low, so the off capacitor sits at a fixed level
-* instead of floating and drifting on leakage. Its fins (4, 2, then 1) take the largest channel to 90 %
-* of vdd in about 0.3 ns after the bit falls.
-Ncap5_1 band5_1 ring1 band5_1 vss nmos_lvt l=20n nfin=1472 asej={1472*fin_area} adej={1472*fin_area} psej={1472*fin_perimeter} pdej={1472*fin_perimeter}
-Nswitch5_1 band5_1 band5 vss vss nmos_lvt l=20n nfin=1472 asej={1472*fin_area} adej={1472*fin_area} psej={1472*fin_perimeter} pdej={1472*fin_perimeter}
+* instead of floating and drifting on leakage. Its fins (4, 2, then 1) took the largest channel to 90 %
+* of vdd in about 0.3 ns after the bit fell, before the channel carried its junctions.
+* The junctions hold an off channel near vdd, so the off capacitor still loads the ring node through its
+* gate overlap. That load takes the place of the 368-fin fixed capacitor the ring used to carry, and the
+* 40-fin step brings the centre codes back to their frequency.
+Ncap5_1 band5_1 ring1 band5_1 vss nmos_lvt l=20n nfin=1280 asej={1280*fin_area} adej={1280*fin_area} psej={1280*fin_perimeter} pdej={1280*fin_perimeter}
+Nswitch5_1 band5_1 band5 vss vss nmos_lvt l=20n nfin=1280 asej={1280*fin_area} adej={1280*fin_area} psej={1280*fin_perimeter} pdej={1280*fin_perimeter}
 Nkeep5_1 band5_1 band5 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
-Ncap4_1 band4_1 ring1 band4_1 vss nmos_lvt l=20n nfin=736 asej={736*fin_area} adej={736*fin_area} psej={736*fin_perimeter} pdej={736*fin_perimeter}
-Nswitch4_1 band4_1 band4 vss vss nmos_lvt l=20n nfin=736 asej={736*fin_area} adej={736*fin_area} psej={736*fin_perimeter} pdej={736*fin_perimeter}
+Ncap4_1 band4_1 ring1 band4_1 vss nmos_lvt l=20n nfin=640 asej={640*fin_area} adej={640*fin_area} psej={640*fin_perimeter} pdej={640*fin_perimeter}
+Nswitch4_1 band4_1 band4 vss vss nmos_lvt l=20n nfin=640 asej={640*fin_area} adej={640*fin_area} psej={640*fin_perimeter} pdej={640*fin_perimeter}
 Nkeep4_1 band4_1 band4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Ncap3_1 band3_1 ring1 band3_1 vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
-Nswitch3_1 band3_1 band3 vss vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
+Ncap3_1 band3_1 ring1 band3_1 vss nmos_lvt l=20n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perimeter} pdej={320*fin_perimeter}
+Nswitch3_1 band3_1 band3 vss vss nmos_lvt l=20n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perimeter} pdej={320*fin_perimeter}
 Nkeep3_1 band3_1 band3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
-Ncap2_1 band2_1 ring1 band2_1 vss nmos_lvt l=20n nfin=184 asej={184*fin_area} adej={184*fin_area} psej={184*fin_perimeter} pdej={184*fin_perimeter}
-Nswitch2_1 band2_1 band2 vss vss nmos_lvt l=20n nfin=184 asej={184*fin_area} adej={184*fin_area} psej={184*fin_perimeter} pdej={184*fin_perimeter}
+Ncap2_1 band2_1 ring1 band2_1 vss nmos_lvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perimeter} pdej={160*fin_perimeter}
+Nswitch2_1 band2_1 band2 vss vss nmos_lvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perimeter} pdej={160*fin_perimeter}
 Nkeep2_1 band2_1 band2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
-Ncap1_1 band1_1 ring1 band1_1 vss nmos_lvt l=20n nfin=92 asej={92*fin_area} adej={92*fin_area} psej={92*fin_perimeter} pdej={92*fin_perimeter}
-Nswitch1_1 band1_1 band1 vss vss nmos_lvt l=20n nfin=92 asej={92*fin_area} adej={92*fin_area} psej={92*fin_perimeter} pdej={92*fin_perimeter}
+Ncap1_1 band1_1 ring1 band1_1 vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter}
+Nswitch1_1 band1_1 band1 vss vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter}
 Nkeep1_1 band1_1 band1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
-Ncap0_1 band0_1 ring1 band0_1 vss nmos_lvt l=20n nfin=46 asej={46*fin_area} adej={46*fin_area} psej={46*fin_perimeter} pdej={46*fin_perimeter}
-Nswitch0_1 band0_1 band0 vss vss nmos_lvt l=20n nfin=46 asej={46*fin_area} adej={46*fin_area} psej={46*fin_perimeter} pdej={46*fin_perimeter}
+Ncap0_1 band0_1 ring1 band0_1 vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter}
+Nswitch0_1 band0_1 band0 vss vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter}
 Nkeep0_1 band0_1 band0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * band capacitors on ring2
-Ncap5_2 band5_2 ring2 band5_2 vss nmos_lvt l=20n nfin=1472 asej={1472*fin_area} adej={1472*fin_area} psej={1472*fin_perimeter} pdej={1472*fin_perimeter}
-Nswitch5_2 band5_2 band5 vss vss nmos_lvt l=20n nfin=1472 asej={1472*fin_area} adej={1472*fin_area} psej={1472*fin_perimeter} pdej={1472*fin_perimeter}
+Ncap5_2 band5_2 ring2 band5_2 vss nmos_lvt l=20n nfin=1280 asej={1280*fin_area} adej={1280*fin_area} psej={1280*fin_perimeter} pdej={1280*fin_perimeter}
+Nswitch5_2 band5_2 band5 vss vss nmos_lvt l=20n nfin=1280 asej={1280*fin_area} adej={1280*fin_area} psej={1280*fin_perimeter} pdej={1280*fin_perimeter}
 Nkeep5_2 band5_2 band5 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
-Ncap4_2 band4_2 ring2 band4_2 vss nmos_lvt l=20n nfin=736 asej={736*fin_area} adej={736*fin_area} psej={736*fin_perimeter} pdej={736*fin_perimeter}
-Nswitch4_2 band4_2 band4 vss vss nmos_lvt l=20n nfin=736 asej={736*fin_area} adej={736*fin_area} psej={736*fin_perimeter} pdej={736*fin_perimeter}
+Ncap4_2 band4_2 ring2 band4_2 vss nmos_lvt l=20n nfin=640 asej={640*fin_area} adej={640*fin_area} psej={640*fin_perimeter} pdej={640*fin_perimeter}
+Nswitch4_2 band4_2 band4 vss vss nmos_lvt l=20n nfin=640 asej={640*fin_area} adej={640*fin_area} psej={640*fin_perimeter} pdej={640*fin_perimeter}
 Nkeep4_2 band4_2 band4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Ncap3_2 band3_2 ring2 band3_2 vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
-Nswitch3_2 band3_2 band3 vss vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
+Ncap3_2 band3_2 ring2 band3_2 vss nmos_lvt l=20n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perimeter} pdej={320*fin_perimeter}
+Nswitch3_2 band3_2 band3 vss vss nmos_lvt l=20n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perimeter} pdej={320*fin_perimeter}
 Nkeep3_2 band3_2 band3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
-Ncap2_2 band2_2 ring2 band2_2 vss nmos_lvt l=20n nfin=184 asej={184*fin_area} adej={184*fin_area} psej={184*fin_perimeter} pdej={184*fin_perimeter}
-Nswitch2_2 band2_2 band2 vss vss nmos_lvt l=20n nfin=184 asej={184*fin_area} adej={184*fin_area} psej={184*fin_perimeter} pdej={184*fin_perimeter}
+Ncap2_2 band2_2 ring2 band2_2 vss nmos_lvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perimeter} pdej={160*fin_perimeter}
+Nswitch2_2 band2_2 band2 vss vss nmos_lvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perimeter} pdej={160*fin_perimeter}
 Nkeep2_2 band2_2 band2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
-Ncap1_2 band1_2 ring2 band1_2 vss nmos_lvt l=20n nfin=92 asej={92*fin_area} adej={92*fin_area} psej={92*fin_perimeter} pdej={92*fin_perimeter}
-Nswitch1_2 band1_2 band1 vss vss nmos_lvt l=20n nfin=92 asej={92*fin_area} adej={92*fin_area} psej={92*fin_perimeter} pdej={92*fin_perimeter}
+Ncap1_2 band1_2 ring2 band1_2 vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter}
+Nswitch1_2 band1_2 band1 vss vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter}
 Nkeep1_2 band1_2 band1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
-Ncap0_2 band0_2 ring2 band0_2 vss nmos_lvt l=20n nfin=46 asej={46*fin_area} adej={46*fin_area} psej={46*fin_perimeter} pdej={46*fin_perimeter}
-Nswitch0_2 band0_2 band0 vss vss nmos_lvt l=20n nfin=46 asej={46*fin_area} adej={46*fin_area} psej={46*fin_perimeter} pdej={46*fin_perimeter}
+Ncap0_2 band0_2 ring2 band0_2 vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter}
+Nswitch0_2 band0_2 band0 vss vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter}
 Nkeep0_2 band0_2 band0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * band capacitors on ring3
-Ncap5_3 band5_3 ring3 band5_3 vss nmos_lvt l=20n nfin=1472 asej={1472*fin_area} adej={1472*fin_area} psej={1472*fin_perimeter} pdej={1472*fin_perimeter}
-Nswitch5_3 band5_3 band5 vss vss nmos_lvt l=20n nfin=1472 asej={1472*fin_area} adej={1472*fin_area} psej={1472*fin_perimeter} pdej={1472*fin_perimeter}
+Ncap5_3 band5_3 ring3 band5_3 vss nmos_lvt l=20n nfin=1280 asej={1280*fin_area} adej={1280*fin_area} psej={1280*fin_perimeter} pdej={1280*fin_perimeter}
+Nswitch5_3 band5_3 band5 vss vss nmos_lvt l=20n nfin=1280 asej={1280*fin_area} adej={1280*fin_area} psej={1280*fin_perimeter} pdej={1280*fin_perimeter}
 Nkeep5_3 band5_3 band5 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
-Ncap4_3 band4_3 ring3 band4_3 vss nmos_lvt l=20n nfin=736 asej={736*fin_area} adej={736*fin_area} psej={736*fin_perimeter} pdej={736*fin_perimeter}
-Nswitch4_3 band4_3 band4 vss vss nmos_lvt l=20n nfin=736 asej={736*fin_area} adej={736*fin_area} psej={736*fin_perimeter} pdej={736*fin_perimeter}
+Ncap4_3 band4_3 ring3 band4_3 vss nmos_lvt l=20n nfin=640 asej={640*fin_area} adej={640*fin_area} psej={640*fin_perimeter} pdej={640*fin_perimeter}
+Nswitch4_3 band4_3 band4 vss vss nmos_lvt l=20n nfin=640 asej={640*fin_area} adej={640*fin_area} psej={640*fin_perimeter} pdej={640*fin_perimeter}
 Nkeep4_3 band4_3 band4 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter}
-Ncap3_3 band3_3 ring3 band3_3 vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
-Nswitch3_3 band3_3 band3 vss vss nmos_lvt l=20n nfin=368 asej={368*fin_area} adej={368*fin_area} psej={368*fin_perimeter} pdej={368*fin_perimeter}
+Ncap3_3 band3_3 ring3 band3_3 vss nmos_lvt l=20n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perimeter} pdej={320*fin_perimeter}
+Nswitch3_3 band3_3 band3 vss vss nmos_lvt l=20n nfin=320 asej={320*fin_area} adej={320*fin_area} psej={320*fin_perimeter} pdej={320*fin_perimeter}
 Nkeep3_3 band3_3 band3 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
-Ncap2_3 band2_3 ring3 band2_3 vss nmos_lvt l=20n nfin=184 asej={184*fin_area} adej={184*fin_area} psej={184*fin_perimeter} pdej={184*fin_perimeter}
-Nswitch2_3 band2_3 band2 vss vss nmos_lvt l=20n nfin=184 asej={184*fin_area} adej={184*fin_area} psej={184*fin_perimeter} pdej={184*fin_perimeter}
+Ncap2_3 band2_3 ring3 band2_3 vss nmos_lvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perimeter} pdej={160*fin_perimeter}
+Nswitch2_3 band2_3 band2 vss vss nmos_lvt l=20n nfin=160 asej={160*fin_area} adej={160*fin_area} psej={160*fin_perimeter} pdej={160*fin_perimeter}
 Nkeep2_3 band2_3 band2 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
-Ncap1_3 band1_3 ring3 band1_3 vss nmos_lvt l=20n nfin=92 asej={92*fin_area} adej={92*fin_area} psej={92*fin_perimeter} pdej={92*fin_perimeter}
-Nswitch1_3 band1_3 band1 vss vss nmos_lvt l=20n nfin=92 asej={92*fin_area} adej={92*fin_area} psej={92*fin_perimeter} pdej={92*fin_perimeter}
+Ncap1_3 band1_3 ring3 band1_3 vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter}
+Nswitch1_3 band1_3 band1 vss vss nmos_lvt l=20n nfin=80 asej={80*fin_area} adej={80*fin_area} psej={80*fin_perimeter} pdej={80*fin_perimeter}
 Nkeep1_3 band1_3 band1 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
-Ncap0_3 band0_3 ring3 band0_3 vss nmos_lvt l=20n nfin=46 asej={46*fin_area} adej={46*fin_area} psej={46*fin_perimeter} pdej={46*fin_perimeter}
-Nswitch0_3 band0_3 band0 vss vss nmos_lvt l=20n nfin=46 asej={46*fin_area} adej={46*fin_area} psej={46*fin_perimeter} pdej={46*fin_perimeter}
+Ncap0_3 band0_3 ring3 band0_3 vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter}
+Nswitch0_3 band0_3 band0 vss vss nmos_lvt l=20n nfin=40 asej={40*fin_area} adej={40*fin_area} psej={40*fin_perimeter} pdej={40*fin_perimeter}
 Nkeep0_3 band0_3 band0 vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * output buffers
