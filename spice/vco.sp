@@ -76,10 +76,12 @@ Ncomp_range1_idle comp_range1 range1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_a
 * The nmos adds current as vctrl rises and the pmos, feeding vp, takes current away. The slope of
 * their sum stays within about 20 % across the window even though each device alone is
 * nearly off at one end of it. R is about half of each side's degeneration at vmid.
+* R was 2.25k before the junction terms, which leave f rising a little less than in proportion to the
+* stage current. At 2.0k Kvco at the kept band is back within about 4 % of what it was at ss.
 Ntune_n stack_top vctrl tune_ns vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
-Rtune_n tune_ns vss {2.25k*res_scale}
+Rtune_n tune_ns vss {2.0k*res_scale}
 Ntune_p vp vctrl tune_ps vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
-Rtune_p vdd tune_ps {2.25k*res_scale}
+Rtune_p vdd tune_ps {2.0k*res_scale}
 
 * nmos starve bias
 Nmirror vn vp vdd vdd pmos_slvt l=20n nfin=128 asej={128*fin_area} adej={128*fin_area} psej={128*fin_perimeter} pdej={128*fin_perimeter}
