@@ -1864,7 +1864,7 @@ GHz floor (arithmetic from the tt runs, not a run). The logic bench's tuning tab
 (tests/cases/ring_tuning_tt.csv) is also of the ring without junctions, and the junctions' leakage in
 standby was not measured.
 
-Loop gain at the slow low-passive crossing with junctions (open)
+Loop gain at the slow low-passive crossing with junctions
    With the junction terms the loop-gain bench misses both rows at ss with R and C at -20 %: the bandwidth
    is 5.55 MHz at -40 °C and 4.03 MHz at 125 °C (at least 6), and the phase margin 51.58° at 125 °C (at
    least 55), where it was 7.12 and 6.25 MHz and 60.21° (table above). The range search keeps the highest
@@ -1876,10 +1876,329 @@ Loop gain at the slow low-passive crossing with junctions (open)
    either rail, and the bench stopped. At 125 °C it kept range 11, band 21, with 0.794 GHz/V, 4.19 MHz and
    64.26°.
 
-   The proposed mend, not made here, is to take the ring's fixed load (Nload_1 to Nload_3, 368 fins each)
-   down by the gate capacitance that equals each stage node's new junction capacitance, about 12 fF, so that
-   at a given range and frequency the node's capacitance is the one the loop was designed on and the search
-   keeps range 00 again. The starve nodes' junctions stay, so the recovery would be partial, and it has to be
-   sized by an AC run of a stage node and checked with the oscillator bench at every corner, the loop-gain
-   bench at ss and ff and then the other benches. A higher pump code or a smaller tuning resistor would also
-   raise the loop gain, but they widen the fast crossing too, and the pump codes were left as they are.
+   The ring was mended for it, as told under "Ring mend for the junctions" below, and both rows meet
+   again.
+
+Ring mend for the junctions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Nearly all of the ring's loss comes from the band capacitors whose bit is low. Without junction terms an
+off capacitor's channel had little capacitance to ground besides its switch's overlap, so at ring speed it
+followed the ring node (band5_1 swung from 0.36 to 0.88 V at range 11, band 0) and the capacitor carried
+almost no charge. The junctions of the capacitor and its switch, three diffusions a fin, now hold the
+channel near vdd (0.60 to 0.75 V in the same run), so the capacitor loads the ring node through its gate
+overlap at every code where its bit is low. We split the loss with ring runs at tt -40 °C, range 11, band
+0 and vmid, with the vco's terms set to zero by group (our own decks made from the osc bench's, netlists of
+commit c9984e0, schematic):
+
+.. list-table:: Range 11, band 0 at tt -40 °C by the vco's junction terms (schematic)
+   :header-rows: 1
+
+   * - Terms in the vco
+     - f (GHz)
+   * - None
+     - 12.669
+   * - Band capacitors, switches and keepers only
+     - 7.768
+   * - Stage devices only (inverters, starve devices and parks)
+     - 11.573
+   * - Every other device only
+     - 12.668
+   * - All
+     - 7.283
+
+An AC run of one stage node at 10 GHz gives the same picture in capacitance. The deck holds ring2 with its
+drivers and starve devices, the next stage's gates, the node's band cells and its wire, at tt and 27 °C,
+and the figure is the mean over the node at 0.05 to 0.65 V (our own deck, schematic). At 1 GHz the keeper
+still holds a channel without junctions, so that frequency hides the effect.
+
+.. list-table:: Stage node capacitance at 10 GHz by band code (fF, schematic)
+   :header-rows: 1
+
+   * - Netlist
+     - Code 0
+     - Code 24
+     - Code 32
+     - Code 63
+   * - Without junction terms
+     - 78.8
+     - 120.7
+     - 134.7
+     - 187.6
+   * - With them (c9984e0)
+     - 122.1
+     - 152.1
+     - not run
+     - 200.7
+   * - Mended (bf6cb4b)
+     - 98.1
+     - 124.1
+     - 132.8
+     - 166.4
+
+The stage devices' drains add 13 fF at every code, and each off capacitor fin adds about 0.010 fF, 30 fF
+at code 0. The 368-fin fixed load is worth only about 14 fF, so taking it down could not give back the
+centre codes on its own. The mend has three parts:
+
+- The fixed load (Nload_1 to Nload_3) is gone. It was added to keep one code step at the fastest bands of
+  range 11 within the tuning's span ("Band overlap at the fastest codes of range 11"), and the off
+  capacitors' load now does that.
+- The band step is 40 fins instead of 46 (capacitors and switches of 40 to 1280 fins, keepers as they
+  were), so that the centre codes have their old capacitance again.
+- The tuning resistors are 2.0 kΩ instead of 2.25 kΩ.
+
+We sized the step on the run that decides the range at the slow low-passive crossing. The search keeps
+range 00 there only if range 01, band 32 is fast at vmid. At ss with R and C at -20 % and 125 °C that run
+gave 5.624 GHz without junction terms (loop-gain bench, commit 6fbf664), 4.501 GHz with them (c9984e0),
+5.076 GHz without the fixed load and 5.614 GHz with the 40-fin step as well (our own ring runs, schematic).
+A smaller step moves the ends of the band range the other way, so the low end is now 2.52 to 2.78 GHz
+and the top end 7.80 to 11.27 GHz (tables below).
+
+The junctions also leave f rising a little less than in proportion to the stage current. At ss with R and
+C at -20 % the search then kept range 00 again, at bands 20 and 21, but Kvco was 8.6 % and 8.7 % below its
+old value (2.198 and 1.918 GHz/V, loop-gain bench, commit bf6cb4b), which left 6.03 MHz at 125 °C. As a
+share of f per volt that is 0.381 at 125 °C against 0.408 before the junctions. Ring runs of the same band
+at ss 125 °C without the stage devices' junctions gave 0.403 (2.201 GHz/V at 5.46 GHz), so the loss is in
+those junctions. With the resistors at 2.0 kΩ the same band gave 2.020 GHz/V (our own ring runs,
+schematic). A smaller resistor raises the fast crossing as well, and at ff with R and C at +20 % and -40
+°C the bandwidth rose from 13.19 to 14.19 MHz (bf6cb4b and 4ee48c2), so the two crossings now keep about
+5 % each from their limits, where before the junctions they kept 4 % at ss and 13 % at ff.
+
+At ff with R and C at +20 % the search now keeps range 10 where it kept 11. The mended ring matches the
+old one at code 32 at ss but is about 10 % faster there at ff (range 11, band 32 at vmid and -40 °C: 5.330
+GHz against 4.833 GHz, loop-gain bench, commits 4ee48c2 and 6fbf664), so range 11 is fast at mid band. The
+pump's current follows the range, so Icp·Kvco is close to its old value (90.9 against 83.1 µA·GHz/V at
+-40 °C).
+
+.. list-table:: Loop-gain bench at ss with R and C at -20 % (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C, 6fbf664
+     - -40 °C, c9984e0
+     - -40 °C, 4ee48c2
+     - 125 °C, 6fbf664
+     - 125 °C, c9984e0
+     - 125 °C, 4ee48c2
+   * - Kept range and band
+     - 00, 24
+     - 01, 20
+     - 00, 20
+     - 00, 24
+     - 01, 16
+     - 00, 21
+   * - Ring at vmid (GHz)
+     - 5.048
+     - 5.053
+     - 5.060
+     - 5.143
+     - 5.116
+     - 5.035
+   * - Kvco (GHz/V)
+     - 2.405
+     - 1.346
+     - 2.321
+     - 2.100
+     - 1.088
+     - 2.021
+   * - Icp at code 8 (µA)
+     - 26.43
+     - 35.01
+     - 26.39
+     - 25.71
+     - 28.10
+     - 26.93
+   * - Bandwidth (MHz, 6 to 15)
+     - 7.12
+     - 5.55
+     - 6.90
+     - 6.25
+     - 4.03
+     - 6.29
+   * - Phase margin (°, at least 55)
+     - 61.81
+     - 58.07
+     - 61.40
+     - 60.21
+     - 51.58
+     - 60.31
+   * - Crossover over zero
+     - 2.61
+     - 2.02
+     - 2.53
+     - 2.31
+     - 1.46
+     - 2.33
+   * - CPU of the block runs (s)
+     - 143.2
+     - 149.6
+     - 156.2
+     - 131.4
+     - 128.6
+     - 133.9
+
+.. list-table:: Loop-gain bench at ff with R and C at +20 % (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C, 6fbf664
+     - -40 °C, 4ee48c2
+     - 125 °C, 6fbf664
+     - 125 °C, 4ee48c2
+   * - Kept range and band
+     - 11, 30
+     - 10, 23
+     - 11, 31
+     - 10, 23
+   * - Ring at vmid (GHz)
+     - 5.058
+     - 5.037
+     - 5.058
+     - 5.032
+   * - Kvco (GHz/V)
+     - 1.955
+     - 2.536
+     - 1.678
+     - 2.243
+   * - Icp at code 8 (µA)
+     - 42.51
+     - 35.84
+     - 42.73
+     - 36.65
+   * - Bandwidth (MHz, 6 to 15)
+     - 13.09
+     - 14.19
+     - 11.45
+     - 13.01
+   * - Phase margin (°, at least 55)
+     - 59.29
+     - 58.05
+     - 61.00
+     - 59.30
+   * - Crossover over zero
+     - 9.43
+     - 10.17
+     - 8.39
+     - 9.43
+   * - CPU of the block runs (s)
+     - 132.7
+     - 149.1
+     - 118.2
+     - 140.6
+
+The same commands ran the points that no row judges. At ss with R and C at +20 % the search kept range
+01, band 13 at both temperatures (8.40 and 7.92 MHz, 63.81° and 64.13°), where at c9984e0 the preset at -40
+°C had fallen outside the window. At ff with R and C at -20 % it kept range 01, bands 30 and 32 (12.17 and
+10.69 MHz, 65.09° and 64.83°).
+
+.. list-table:: Oscillator bench at tt (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C, 6fbf664
+     - -40 °C, 4ee48c2
+     - 125 °C, 6fbf664
+     - 125 °C, 4ee48c2
+   * - Low end (GHz, at most 3.0)
+     - 2.118
+     - 2.588
+     - 2.200
+     - 2.629
+   * - High end (GHz, at least 6.0)
+     - 12.67
+     - 9.539
+     - 12.13
+     - 9.161
+   * - High end, wires doubled (GHz, at least 6.0)
+     - 12.57
+     - 9.525
+     - 12.04
+     - 9.147
+   * - Least overlap (%, at least 20)
+     - 89.0, range 11 bands 3 and 4
+     - 360.0, range 11 bands 0 and 1
+     - 75.4, range 11 bands 1 and 2
+     - 300.7, range 11 bands 0 and 1
+   * - CPU of the ring runs (s)
+     - 487.2
+     - 376.3
+     - 456.8
+     - 344.5
+
+.. list-table:: Oscillator bench at ss (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C, 6fbf664
+     - -40 °C, 4ee48c2
+     - 125 °C, 6fbf664
+     - 125 °C, 4ee48c2
+   * - Low end (GHz, at most 3.0)
+     - 2.074
+     - 2.518
+     - 2.139
+     - 2.535
+   * - High end (GHz, at least 6.0)
+     - 11.43
+     - 8.163
+     - 10.82
+     - 7.801
+   * - High end, wires doubled (GHz, at least 6.0)
+     - 11.32
+     - 8.150
+     - 10.73
+     - 7.788
+   * - Least overlap (%, at least 20)
+     - 49.5, range 11 bands 3 and 4
+     - 302.1, range 11 bands 0 and 1
+     - 40.2, range 11 bands 1 and 2
+     - 253.6, range 11 bands 0 and 1
+   * - CPU of the ring runs (s)
+     - 485.0
+     - 373.6
+     - 432.7
+     - 326.6
+
+.. list-table:: Oscillator bench at ff (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C, 6fbf664
+     - -40 °C, 4ee48c2
+     - 125 °C, 6fbf664
+     - 125 °C, 4ee48c2
+   * - Low end (GHz, at most 3.0)
+     - 2.196
+     - 2.696
+     - 2.312
+     - 2.785
+   * - High end (GHz, at least 6.0)
+     - 14.07
+     - 11.27
+     - 13.62
+     - 10.86
+   * - High end, wires doubled (GHz, at least 6.0)
+     - 13.97
+     - 11.25
+     - 13.53
+     - 10.84
+   * - Least overlap (%, at least 20)
+     - 116.9, range 11 bands 3 and 4
+     - 361.3, range 11 bands 0 and 1
+     - 92.4, range 11 bands 3 and 4
+     - 294.9, range 11 bands 0 and 1
+   * - CPU of the ring runs (s)
+     - 495.5
+     - 371.4
+     - 371.1
+     - 347.5
+
+The least overlap is now between bands 0 and 1 of range 11 at every corner and temperature, and it is
+three to six times what it was. The next pairs are close behind it: at ss 125 °C bands 1 and 2 give 260.6
+% and bands 3 and 4 give 279.1 %, and at tt 125 °C 309.1 and 330.2 % (from the block logs of the same
+runs). The low end keeps 7 % from its 3.0 GHz limit at ff 125 °C, where it kept 23 %. The top end at ss 125
+°C with the wires doubled is 7.79 GHz.
+
+Not run on the mended ring: the loop, standby, pump, buffer, model and logic benches, the vco and wake
+testbenches (so the keeper's settling time with the channel's junctions is not measured), and the
+oscillator sweep. The logic bench's tuning table is still that of the ring without junctions.
