@@ -1869,9 +1869,10 @@ Loop gain at the slow low-passive crossing with junctions
    is 5.55 MHz at -40 °C and 4.03 MHz at 125 °C (at least 6), and the phase margin 51.58° at 125 °C (at
    least 55), where it was 7.12 and 6.25 MHz and 60.21° (table above). The range search keeps the highest
    range that is not fast at mid band, and the slower ring is no longer fast on range 01 there, so the search
-   keeps range 01 where it kept 00. The stages then run at more current for the same frequency. Kvco follows f·gm_t/I, and it falls by 44 and 48 %. The pump's range-01
-   current makes up only part of that, so Icp·Kvco falls by 26 and 43 %, and the crossover moves from 2.31
-   to 1.46 times the filter's zero at 125 °C. The same command also ran the two points with R and C at +20
+   keeps range 01 where it kept 00. The stages then run at more current for the same frequency. Kvco
+   follows f·gm_t/I, and it falls by 44 and 48 %. The pump's range-01 current makes up only part of that,
+   so Icp·Kvco falls by 26 and 43 %, and the crossover moves from 2.31 to 1.46 times the filter's zero at
+   125 °C. The same command also ran the two points with R and C at +20
    %, which no row judges at ss. At -40 °C its preset fell at 0.188 V, outside the window of 0.2 V from
    either rail, and the bench stopped. At 125 °C it kept range 11, band 21, with 0.794 GHz/V, 4.19 MHz and
    64.26°.
