@@ -1938,8 +1938,8 @@ still holds a channel without junctions, so that frequency hides the effect.
      - 166.4
 
 The stage devices' drains add 13 fF at every code, and each off capacitor fin adds about 0.010 fF, 30 fF
-at code 0. The 368-fin fixed load is worth only about 14 fF, so taking it down could not give back the
-centre codes on its own. The mend has three parts:
+at code 0. The 368-fin fixed load is worth only about 14 fF (at the 0.038 fF a fin that an on capacitor
+adds in the same runs), so taking it down could not give back the centre codes on its own. The mend has three parts:
 
 - The fixed load (Nload_1 to Nload_3) is gone. It was added to keep one code step at the fastest bands of
   range 11 within the tuning's span ("Band overlap at the fastest codes of range 11"), and the off
