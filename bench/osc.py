@@ -21,12 +21,13 @@ FULL = os.environ.get("OSC_FULL") == "1"
 LOW_END = (0b00, 63)
 HIGH_END = (0b11, 0)
 
-# (range, band) of band and band + 1 judged for overlap. Range 11 holds the least overlap everywhere,
-# at bands 3 and 4 or at bands 1 and 2, which stay within 8 % of each other (the sweep of
-# doc/osc_sweep.csv and the bench's own runs at -40 and 125 C). Every other pair keeps at least 1.25
-# times the least, bands 0 and 1 of range 11 at least 1.30 times and range 10 at least 1.46 times, so
-# those pairs are not run (design notes, "Oscillator pairs of range 11 alone").
-PAIRS = [(0b11, 1), (0b11, 3)]
+# (range, band) of band and band + 1 judged for overlap. Range 11 holds the least overlap everywhere. In
+# the sweep of doc/osc_sweep.csv, of the ring before the junction terms, it sat at bands 3 and 4 or 1 and
+# 2, within 8 % of each other, and every other pair kept at least 1.25 times it (design notes,
+# "Oscillator pairs of range 11 alone"). On the ring mended for the junction terms the bench's own runs put
+# it at bands 0 and 1 at every corner (design notes, "Junction areas"), so that pair is judged too until a
+# new sweep shows which pairs can be the least.
+PAIRS = [(0b11, 0), (0b11, 1), (0b11, 3)]
 
 
 def ends_only(wire_scale, full=FULL):

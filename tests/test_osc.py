@@ -156,9 +156,9 @@ def test_ring_jobs_at_the_range_ends_only():
     assert osc.ring_jobs(VDD, only_ends=True) == [(0b00, 63, vmid), (0b11, 0, vmid)]
     full = osc.ring_jobs(VDD)
     assert full[:2] == osc.ring_jobs(VDD, only_ends=True)
-    # codes 1 to 4 of range 11 at both window ends beside the two range ends
-    assert len(full) == len(set(full)) == 2 + 2 * 4
-    assert {(range_code, band) for range_code, band, _ in full[2:]} == {(0b11, band) for band in range(1, 5)}
+    # codes 0 to 4 of range 11 at both window ends beside the two range ends
+    assert len(full) == len(set(full)) == 2 + 2 * 5
+    assert {(range_code, band) for range_code, band, _ in full[2:]} == {(0b11, band) for band in range(0, 5)}
 
 
 def test_osc_figures_at_the_range_ends_only():
