@@ -7,16 +7,22 @@
 * 0.43 V above vdd within one 4 ps step, and Newton failed there.
 Rs in coupled {20k*res_scale}
 Cc coupled xin {20f*cap_scale}
-Rf xin y {100k*res_scale}
+Rf feedback y {100k*res_scale}
 
 * self-biased inverter, footer cuts its crowbar current when en is low
 Nb1p y xin vdd vdd pmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
 Nb1n y xin foot vss nmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
 * footer twice the width so it shifts the trip point little
 Nb1e foot en vss vss nmos_lvt l=20n nfin=6 delvtrand={vt_sigma*agauss(0,1,1)}
-* The park holds y, and through Rf xin, at vdd while en is low. Left to leakage, y sat near 0.64 V at
-* ff -40 C, and the decks had to set the chain's levels themselves.
+* The park holds y at vdd and xin at vss while en is low, with Rf opened between them. The stopped ring
+* leaves oscb low, so its first rise lifts xin from vss into the rails. Parked at vdd, xin was lifted
+* 0.33 V above vdd and the output waited for it to come back through Rf.
 Npark_y y en vdd vdd pmos_lvt l=20n nfin=1
+Nen_b_p en_b en vdd vdd pmos_lvt l=20n nfin=1
+Nen_b_n en_b en vss vss nmos_lvt l=20n nfin=1
+Npark_xin xin en_b vss vss nmos_lvt l=20n nfin=1
+Nfeedback_n xin en feedback vss nmos_lvt l=20n nfin=1
+Nfeedback_p xin en_b feedback vdd pmos_lvt l=20n nfin=1
 
 * chain, an odd count so out is low while y is parked high
 * The ring's waveform reaches us at 46 to 47.5 % duty with edges of 5 to 8 ps, and against such edges the
@@ -39,6 +45,8 @@ Cw_coupled coupled vss {0.15f*wire_scale}
 Cw_xin xin vss {0.15f*wire_scale}
 Cw_y y vss {0.15f*wire_scale}
 Cw_foot foot vss {0.15f*wire_scale}
+Cw_en_b en_b vss {0.15f*wire_scale}
+Cw_feedback feedback vss {0.15f*wire_scale}
 Cw_c2 c2 vss {0.15f*wire_scale}
 Cw_c3 c3 vss {0.15f*wire_scale}
 .ends outbuf
