@@ -44,7 +44,8 @@ timestep: setup cosim
 datasheet-table:
 	$(PYTHON) scripts/datasheet_table.py $(VALUES) --run "$(RUN)"
 
-# one transistor wake from standby at tt, written to doc/wake_run.rst (about 20 minutes of CPU)
+# one transistor wake at tt and 125 C from the held standby state to its relock, written to doc/wake_run.rst
+# (about 35 minutes of CPU)
 .PHONY: wake-run
 wake-run: setup cosim
 	$(PROGRESS) $(PYTHON) scripts/wake_run.py --corner tt
