@@ -348,8 +348,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=("tt", "ss", "ff"))
     parser.add_argument("--temp", type=float, default=TEMPERATURE_C)
+    parser.add_argument("--work", type=Path, default=WORK, help="folder for the runs")
     args = parser.parse_args(argv)
-    corner = Corner.from_limits(ROOT, args.corner, {"temp": args.temp}, WORK / f"{args.corner}_{args.temp:g}")
+    corner = Corner.from_limits(ROOT, args.corner, {"temp": args.temp}, args.work / f"{args.corner}_{args.temp:g}")
     found = wake(corner)
     DOCUMENT.write_text(document(corner, found))
     checks, model, buffer = found["checks"], found["model"], found["buffer"]

@@ -7,7 +7,10 @@
 * 0.43 V above vdd within one 4 ps step, and Newton failed there.
 Rs in coupled {20k*res_scale}
 Cc coupled xin {20f*cap_scale}
-Rf feedback y {100k*res_scale}
+* Rf in two halves with the park's switch between them, where the antiphase swings of xin and y cancel.
+* At xin the switch rectified xin's swing and moved the duty by half a point.
+Rf_xin xin feedback_xin {50k*res_scale}
+Rf_y feedback_y y {50k*res_scale}
 
 * self-biased inverter, footer cuts its crowbar current when en is low
 Nb1p y xin vdd vdd pmos_lvt l=20n nfin=3 delvtrand={vt_sigma*agauss(0,1,1)}
@@ -21,8 +24,8 @@ Npark_y y en vdd vdd pmos_lvt l=20n nfin=1
 Nen_b_p en_b en vdd vdd pmos_lvt l=20n nfin=1
 Nen_b_n en_b en vss vss nmos_lvt l=20n nfin=1
 Npark_xin xin en_b vss vss nmos_lvt l=20n nfin=1
-Nfeedback_n xin en feedback vss nmos_lvt l=20n nfin=1
-Nfeedback_p xin en_b feedback vdd pmos_lvt l=20n nfin=1
+Nfeedback_n feedback_xin en feedback_y vss nmos_lvt l=20n nfin=1
+Nfeedback_p feedback_xin en_b feedback_y vdd pmos_lvt l=20n nfin=1
 
 * chain, an odd count so out is low while y is parked high
 * The ring's waveform reaches us at 46 to 47.5 % duty with edges of 5 to 8 ps, and against such edges the
@@ -46,7 +49,8 @@ Cw_xin xin vss {0.15f*wire_scale}
 Cw_y y vss {0.15f*wire_scale}
 Cw_foot foot vss {0.15f*wire_scale}
 Cw_en_b en_b vss {0.15f*wire_scale}
-Cw_feedback feedback vss {0.15f*wire_scale}
+Cw_feedback_xin feedback_xin vss {0.15f*wire_scale}
+Cw_feedback_y feedback_y vss {0.15f*wire_scale}
 Cw_c2 c2 vss {0.15f*wire_scale}
 Cw_c3 c3 vss {0.15f*wire_scale}
 .ends outbuf
