@@ -28,6 +28,9 @@ DOCUMENT = ROOT / "doc" / "wake_run.rst"
 SLEEP_EDGE = 6
 HELD_EDGE = 11
 WAKE_EDGE = 13
+# A reference phase step inside the logic's start cycles, with the pfd held, moves the ring's phase at the
+# divider's release and so the start error, which otherwise follows from the ring's frequency over the start.
+PHASE_STEP_EDGE = 20
 # the relock limit of the specification, from sleep's fall, which is also where the run ends
 RELOCK_LIMIT_S = 500e-9
 RELOCK_WINDOW_S = 20e-12
@@ -147,7 +150,7 @@ def held_lines(levels, bias, release):
     return "\n".join(lines) + "\n"
 
 
-def wake_deck(corner, library, stimulus_file, stop, levels, bias, release, step=standby.STEP):
+def wake_deck(corner, library, stimulus_file, stop, levels, bias, release, step=standby.STEP, delay=0.0):
     cycles = int(np.ceil(stop / PERIOD)) + 1
     vectors = " ".join(SAVED)
     return f"""goulockringpll core woken from the held standby state, transistors with pll_ctrl in d_cosim
@@ -157,7 +160,7 @@ def wake_deck(corner, library, stimulus_file, stop, levels, bias, release, step=
 * the core's supply feeds nothing else
 {loop.supply_lines()}
 * reference with real edges through a source resistance and two inverters
-{loop.core_lines(loop.reference_pwl(cycles, PERIOD, corner.vdd))}
+{loop.core_lines(loop.reference_pwl(cycles, PERIOD, corner.vdd, delay, PHASE_STEP_EDGE if delay else None))}
 * control logic
 {loop.logic_lines(library, stimulus_file)}
 * every other node starts at 0 V, and the bench's holds stand in for 20 us of standby
@@ -191,7 +194,7 @@ def model_from(parameters, droop, start_error_s):
 
 # run
 
-def wake(corner):
+def wake(corner, delay=0.0):
     library = (ROOT / loop.COSIM_LIBRARY).resolve()
     if not library.is_file():
         raise SimulationError(f"missing {library}: run 'make cosim' first")
@@ -208,7 +211,7 @@ def wake(corner):
     stop = wake_s + RELOCK_LIMIT_S
     stimulus = corner.workdir / "registers.txt"
     standby.sleep_stimulus(stimulus, writes, PERIOD, [(sleep_s, 1), (wake_s, 0)])
-    deck = wake_deck(corner, library, stimulus, stop, levels, blocks["bias_v"], release_s)
+    deck = wake_deck(corner, library, stimulus, stop, levels, blocks["bias_v"], release_s, delay=delay)
     result, _ = run_deck(deck, corner.workdir, "wake")
     finished(result, stop)
     table = measure.read_table(corner.workdir / "wake.txt")
@@ -241,7 +244,7 @@ def wake(corner):
             "standby": standby_s, "held": release_s, "wake": wake_s, "ring_on": ring_on, "pump_on": pump_on,
             "divider_on": divider_on, "release": release, "rows": rows, "quiet_up": quiet_up,
             "quiet_dn": quiet_dn, "checks": checks, "start_error": start_error, "model": model,
-            "buffer": buffer}
+            "buffer": buffer, "delay": delay}
 
 
 # document
@@ -253,6 +256,13 @@ def revision():
     if done.returncode:
         raise SimulationError("no git revision")
     return done.stdout.strip() + (" with local changes" if dirty.stdout.strip() else "")
+
+
+def phase_step_text(delay):
+    if not delay:
+        return ""
+    return (f" Every reference edge from edge {PHASE_STEP_EDGE} on, in the logic's start cycles, comes "
+            f"{delay * 1e12:.0f} ps late.")
 
 
 def document(corner, found):
@@ -280,7 +290,7 @@ def document(corner, found):
         "enabled and put to sleep at once, and enters standby through its own park state after four cycles with",
         "the pfd held. Until a cycle into standby the bench holds vctrl and both plates of C1 at the levels that",
         "the droop run gives just before its wake edge, and nbias at its block-run level. Sleep then falls two",
-        f"cycles later. The run is from commit {revision()} (schematic) and took {sum(cpu.values()):.0f} s of CPU "
+        f"cycles later.{phase_step_text(found['delay'])} The run is from commit {revision()} (schematic) and took {sum(cpu.values()):.0f} s of CPU "
         f"(block runs {cpu['blocks']:.0f} s, droop {cpu['droop']:.0f} s, wake {cpu['wake']:.0f} s).",
         "",
         "================================  ==========  ===========",
@@ -349,10 +359,13 @@ def main(argv=None):
     parser.add_argument("--corner", default="tt", choices=("tt", "ss", "ff"))
     parser.add_argument("--temp", type=float, default=TEMPERATURE_C)
     parser.add_argument("--work", type=Path, default=WORK, help="folder for the runs")
+    parser.add_argument("--reference-delay", type=float, default=0.0,
+                        help="reference phase step in ps inside the start cycles, to move the start error")
+    parser.add_argument("--document", type=Path, default=DOCUMENT)
     args = parser.parse_args(argv)
     corner = Corner.from_limits(ROOT, args.corner, {"temp": args.temp}, args.work / f"{args.corner}_{args.temp:g}")
-    found = wake(corner)
-    DOCUMENT.write_text(document(corner, found))
+    found = wake(corner, args.reference_delay * 1e-12)
+    args.document.write_text(document(corner, found))
     checks, model, buffer = found["checks"], found["model"], found["buffer"]
     relock_ns = float("nan") if checks["relock_s"] is None else checks["relock_s"] * 1e9
     print(f"wake_start_error_ps = {found['start_error'] * 1e12:.1f}")

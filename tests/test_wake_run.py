@@ -199,3 +199,16 @@ def test_first_fb_after_takes_the_next_rise():
     assert wake_run.first_fb_after(time_s, fb, VDD, 1e-9) == pytest.approx(2e-9, abs=1e-12)
     with pytest.raises(measure.MeasureError):
         wake_run.first_fb_after(time_s, fb, VDD, 11e-9)
+
+
+def test_reference_phase_step_comes_in_the_start_cycles(tmp_path):
+    corner = wake_run.Corner("tt", 0.7, 125, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path, ROOT)
+    levels = {"vctrl": 0.354, "xpll.xlpf.c1top": 0.354, "xpll.xlpf.c1bot": 0.0}
+    bias = {"nbias": 0.3, "delayed": 0.7}
+    arguments = (corner, tmp_path / "ctrl.so", tmp_path / "registers.txt", 600e-9, levels, bias, 46e-9)
+    late = wake_run.wake_deck(*arguments, delay=35e-12)
+    plain = wake_run.wake_deck(*arguments)
+    # edge 20 rises 35 ps late with its 15 ps ramp, and edge 19 does not move
+    assert "8.002750e-08 0 8.004250e-08" in late and "7.599250e-08 0 7.600750e-08" in late
+    assert "7.999250e-08 0 8.000750e-08" in plain and "8.002750e-08" not in plain
+    assert wake_run.PHASE_STEP_EDGE > wake_run.WAKE_EDGE + 3
