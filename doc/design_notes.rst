@@ -759,12 +759,86 @@ Droop of C1 in standby
    figures agreed within 1 % for five times the CPU.
 
 Wake from standby on transistors
-   `make wake-run` runs the whole core at tt from power-up, lets the loop settle for 150 cycles, puts it into
-   standby for 12 cycles and wakes it (doc/wake_run.rst). Up and down stay low from the pump's bias to the
+   `make wake-run` first ran the whole core at tt from power-up, let the loop settle for 150 cycles, put it
+   into standby for 12 cycles and woke it. Up and down stay low from the pump's bias to the
    first compared edge, and there the net pump pulse is 82.0 ps against a phase error of 78.8 ps, so no
    stale pulse is pumped. The error then falls through zero and the mean over compared edges 11 to 20 is
    -21.9 ps. A first version of the run slept after only 7 cycles of the pump, while the ring was still
    about 0.5 % fast of its preset, and the frequency error then dominated the wake.
+
+Buffer park at a wake
+   The output buffer parked y, and xin through Rf, at vdd while en was low, and the stopped ring leaves oscb
+   low. On a wake, oscb's first rise then lifted xin 0.33 V above vdd (1.029 V), and y fell as soon as en
+   rose, so clk_out gave one edge 32 ps after osc_en, before the ring ran, and 188 crossings in the 20 ns
+   after osc_en. These figures are from a deck of the ring woken from the cut into the buffer, with the
+   core's enable inverters, at tt and 125 °C with a 4 ps step (schematic). The buffer now parks y at vdd and
+   xin at vss, with Rf opened by a pass gate, so the first rise lifts xin from vss to 0.66 V. In the same
+   deck clk_out's first edge comes 24 ps after oscb's first rise (509 ps after osc_en), with 197 crossings
+   in the 20 ns. The buffer alone draws 0.29 µA in standby with either park.
+
+   The pass gate first sat next to xin (commit df6b94d). The buffer bench at tt then gave 48.98 to 50.81 %
+   at -40 °C and 49.40 to 51.39 % at 125 °C over its seeds (signoff sim, schematic), 0.45 to 0.68 points
+   above the clean-clone CI run of commit 6fbf664 (48.49 to 50.13 % and 48.94 to 50.76 %). xin swings over
+   most of the supply and the gate's on-resistance follows it, so the gate rectified the swing and held
+   xin's mean 5.9 mV above y's. An nmos switch alone gave 53.59 % and a pmos switch alone 46.66 % (the bench's
+   deck without mismatch, tt and 125 °C). Rf is now split into two 50 kΩ halves with the pass gate between
+   them, where the antiphase swings of xin and y cancel. That deck then gives 49.65 % at 125 °C and 49.20 %
+   at -40 °C, against 49.61 and 49.13 % for the buffer before the park, and offsets of ±45 mV on the pass
+   gate's thresholds move it by 0.02 points, so the pass gate carries no mismatch. The parked devices draw
+   no random offset, so every seed keeps the offsets of the bench's earlier runs. The buffer bench was not
+   run again on the split, and adding the nominal shift to the CI run's seeds gives about 48.55 to 50.20 %
+   at -40 °C and 48.99 to 50.80 % at 125 °C, an estimate and not a run. The planted narrow last pmos still
+   applies to the buffer.
+
+   In the transistor wake run (make wake-run at tt and 125 °C, commit 6ad8593, schematic) xin reaches at most
+   0.665 V in the 20 ns after osc_en rises, and clk_out crosses vdd/2 195 times there, the first 540 ps
+   after osc_en. The park puts xin at vss through a device in every deck where the buffer starts disabled.
+   The start and loop decks, whose operating points depend on the buffer's node sets (see "Parked buffer
+   input"), and the wake counts were not run on it.
+
+Relock on transistors
+   make wake-run now wakes the whole core at tt and 125 °C from the state that 20 µs of standby leave and
+   runs to 500 ns after sleep falls (doc/wake_run.rst). The logic writes the preset's codes, is enabled and
+   put to sleep at once, and enters standby through its own park state after four start cycles with the
+   pfd held. Its state, codes and controls are then those of any standby. Only warm_start differs, because
+   no lock came before the sleep, and it sets the lock flag's threshold and drives no analog control. Until
+   a cycle into standby the testbench holds vctrl, both plates of C1 and nbias through switches from
+   sources. vctrl, c1top and c1bot take the droop run's levels just before its wake edge (vctrl 0.30 mV
+   under the preset, C1 0.056 mV, c1bot at -0.24 mV), and nbias its block-run level. The model bench starts
+   its relock from the same droop run, taken at the pfd's release (C1 0.068 mV and vctrl 0.069 mV low), so
+   both start from the same filter, and the run gives the model the start error measured on transistors
+   (the divider's first fb edge after the reference edge that releases it). The relock is the compared edge
+   from which the error stays within 20 ps to the end of the run, over at least 16 edges.
+
+   The ring's phase at the divider's release follows its frequency over the start cycles, so the run's own
+   start is 82.6 ps, close to the model's best. A second run delays every reference edge from edge 20 on,
+   inside the start cycles, by 35 ps (--reference-delay 35), which gives 247.3 ps, close to the model's
+   worst start of 257.9 ps. Both runs are of the schematic at tt and 125 °C, the first from commit 6ad8593
+   and the second from commit 1613f4e, with the same circuits.
+
+   =====================  ============  ==============  ===============  ============  ==========
+   Run                    Start (ps)    First error     Relock edge,     Model edge,   CPU (s)
+                                        (ps), model     time (ns)        time (ns)
+   =====================  ============  ==============  ===============  ============  ==========
+   own start              82.6          83.8, 82.6      8, 74.0          9, 78.0       1299
+   reference 35 ps late   247.3         248.1, 246.7    64, 298.1        41, 206.1     1378
+   =====================  ============  ==============  ===============  ============  ==========
+
+   Times run from sleep's fall, and the model's are put on the run's timeline. Both relocks pass against
+   500 ns. No stale pulse is pumped in either run, since up and down stay low from the pump's bias to the
+   first compared edge, and there the net pulse is within 2 ps of the error. The model bench counts three
+   synchroniser cycles where the run takes two and a half, and its worst start gives 216 ns.
+
+   From the small start the two agree within 4 ns, and the undershoot reaches -18.6 ps, 1.4 ps inside the
+   window. From the large one the transistors take 92 ns longer, because their error settles at the loop's
+   static phase error (-12.9 and -13.9 ps over the last ten compared edges) and the model's settles at
+   zero. The undershoot after the zero crossing reaches -42.6 ps at edge 21 and comes back inside -20 ps
+   only at edge 64. The model's 216 ns for the relock row is therefore optimistic by about 90 ns at the
+   worst start, and the margin on transistors is about 200 ns. The earlier direction check read this same
+   undershoot (a mean of -41.2 ps over edges 11 to 20 at tt and 25 °C from 264.7 ps) as a correction of the
+   wrong sign, but a type-II loop overshoots after a large start, and the static error adds to it. The wake
+   decks took 1159 and 1229 s of CPU for 554 ns, against 2981 s for the earlier run that first locked for
+   150 cycles. ss and ff were not run.
 
 Phase-domain model
 ------------------

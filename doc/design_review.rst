@@ -427,12 +427,13 @@ every binding row met but the model comparison at ss). Eight repairs came out of
        wake couples xin above vdd and clk_out loses pulses.
      - medium
      - Park the buffer's input where the first edge pulls it inside the rails.
-     - The wake run's highest xin and clk_out edges in the first 20 ns after osc_en (open)
+     - The wake run's highest xin and clk_out edges in the first 20 ns after osc_en (covered, make wake-run
+       at tt and 125 °C, outside CI; the buffer bench at tt ran on the first version only)
    * - T6
      - The wake run's direction check fails on a type-II overshoot, and the run never shows the relock.
      - medium
      - Run the wake until the error stays within 20 ps and compare the time with the model's relock.
-     - make wake-run at tt and 125 °C (open: pending as wake_run_direction)
+     - make wake-run at tt and 125 °C, relock within 500 ns from both starts run (covered, outside CI)
    * - T7
      - C1/C2 is 19.6 where the architecture states about 16, and the hold switch is sized for under 6 % of R
        where the plan states 5 %.

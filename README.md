@@ -309,14 +309,14 @@ droop.py`), as pll_ctrl drives hold and cp_en, and prints the droop of C1 and of
 2 mV that the architecture allows. The model bench runs the same droop at its corner and starts the relock
 model from it (`model/relock.py`), with the logic's wake sequence, until the phase error stays within
 20 ps: 216 ns at tt, 244 ns at ss and 196 ns at ff at 125 °C (model bench, same run). `make
-wake-run` runs one wake of the whole core on transistors at tt (doc/wake_run.rst, schematic, commit
-fa300b7, whose only local change was the relock plot, 2981 s of CPU). With the standby cut no stale pulse is
-pumped before or at the first compared edge, and the error falls from 264.7 ps through zero to a mean of
--41.2 ps over compared edges 11 to 20. The ring now starts later after the wake, so the first error is
-larger than the 76.8 ps before the cut (commit 70a031b), and close to the 258 ps worst start of the relock
-model. vctrl at edge 20 is 0.2 mV below its level before the first edge, which the run's direction check
-reads as a correction of the wrong sign, so the target fails. Whether a frequency error after the wake
-drives the negative overshoot was not traced, and the case is pending as wake_run_direction.
+wake-run` wakes the whole core on transistors at tt and 125 °C from the state that 20 µs of standby leave,
+with the logic in standby and the filter at the droop run's levels, and runs to 500 ns after sleep falls
+(doc/wake_run.rst, schematic, commit 6ad8593, 1299 s of CPU). No stale pulse is pumped, and from its own
+start of 82.6 ps the error stays within 20 ps from 74.0 ns after sleep falls, against 78.0 ns for the model
+from the same start. With the reference 35 ps late inside the start cycles the start is 247.3 ps and the
+relock 298.1 ns on transistors, against 206.1 ns for the model, because the transistors settle at the
+loop's static phase error of about -13 ps, which the model lacks (design notes, "Relock on transistors").
+Both meet the 500 ns of the relock row, which the model's figure judges.
 
 With every stated wire load doubled, `doc/wire_margins.rst` (the runs at 1 taken from the sign-off release
 run of commit 815062e, and `signoff sim` runs of every bench at every corner with `--at wire_scale=2`,
@@ -341,9 +341,11 @@ then stops the ring, the divider and the buffer. osc_en low parks the ring's bia
 starve stacks, vn mirror and tuning devices, through switches that a one-fin stage drives over a few
 hundred picoseconds, and the vmid follower runs only while the clamp is closed. On a wake the
 ring's first stage stays parked until its bias has come up, the pump's and the buffer's enables reach them
-through local inverter pairs, and the output buffer's coupled input sits behind 20 kΩ with its self-biased
-node parked at vdd while the buffer is off. The core draws 21.49 µW in standby at tt, 15.07 µW at ss and
-96.29 µW at ff (125 °C), against 2.047 mW locked at tt (standby and loop benches, clean-clone CI run of
+through local inverter pairs, and the output buffer's coupled input sits behind 20 kΩ. While the buffer is
+off its self-biased node is parked at vdd and its input at vss, with the feedback resistor opened at its
+midpoint, so the stopped ring's first rise lifts the input into the rails (design notes, "Buffer park at a
+wake"). The figures below are of the circuits before that park. The core draws 21.49 µW in standby at tt,
+15.07 µW at ss and 96.29 µW at ff (125 °C), against 2.047 mW locked at tt (standby and loop benches, clean-clone CI run of
 commit 338f31b, schematic). The budget is 50 µW at tt, and ff misses the stretch row that states it at
 every corner. The cut took seven attempts, because the decks in which the ring wakes from it stalled at the
 4 ps step or lost their operating point (design notes, "Standby cut, third attempt" to "Standby cut, seventh
