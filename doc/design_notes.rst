@@ -799,8 +799,8 @@ Buffer park at a wake
 Relock on transistors
    make wake-run now wakes the whole core at tt and 125 °C from the state that 20 µs of standby leave and
    runs to 500 ns after sleep falls (doc/wake_run.rst). The logic writes the preset's codes, is enabled and
-   put to sleep at once, and enters standby through its own park state after four start cycles with the
-   pfd held. Its state, codes and controls are then those of any standby. Only warm_start differs, because
+   put to sleep at once, and enters standby through its own park state four cycles after osc_en rises, with
+   the pfd held throughout. Its state, codes and controls are then those of any standby. Only warm_start differs, because
    no lock came before the sleep, and it sets the lock flag's threshold and drives no analog control. Until
    a cycle into standby the testbench holds vctrl, both plates of C1 and nbias through switches from
    sources. vctrl, c1top and c1bot take the droop run's levels just before its wake edge (vctrl 0.30 mV
