@@ -10,16 +10,25 @@
 * 0.43 V above vdd within one 4 ps step, and Newton failed there.
 Rs in coupled {20k*res_scale}
 Cc coupled xin {20f*cap_scale}
-Rf xin y {100k*res_scale}
+* Rf in two halves with the park's switch between them, where the antiphase swings of xin and y cancel.
+* At xin the switch rectified xin's swing and moved the duty by half a point.
+Rf_xin xin feedback_xin {50k*res_scale}
+Rf_y feedback_y y {50k*res_scale}
 
 * self-biased inverter, footer cuts its crowbar current when en is low
 Nb1p y xin vdd vdd pmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
 Nb1n y xin foot vss nmos_lvt l=20n nfin=3 asej=0 adej={3*fin_area} psej=0 pdej={3*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
 * footer twice the width so it shifts the trip point little
 Nb1e foot en vss vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
-* The park holds y, and through Rf xin, at vdd while en is low. Left to leakage, y sat near 0.64 V at
-* ff -40 C, and the decks had to set the chain's levels themselves.
+* The park holds y at vdd and xin at vss while en is low, with Rf opened between them. The stopped ring
+* leaves oscb low, so its first rise lifts xin from vss into the rails. Parked at vdd, xin was lifted
+* 0.33 V above vdd and the output waited for it to come back through Rf.
 Npark_y y en vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nen_b_p en_b en vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nen_b_n en_b en vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Npark_xin xin en_b vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nfeedback_n feedback_xin en feedback_y vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
+Nfeedback_p feedback_xin en_b feedback_y vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * chain, an odd count so out is low while y is parked high
 * The ring's waveform reaches us at 46 to 47.5 % duty with edges of 5 to 8 ps, and against such edges the
@@ -42,6 +51,9 @@ Cw_coupled coupled vss {0.15f*wire_scale}
 Cw_xin xin vss {0.15f*wire_scale}
 Cw_y y vss {0.15f*wire_scale}
 Cw_foot foot vss {0.15f*wire_scale}
+Cw_en_b en_b vss {0.15f*wire_scale}
+Cw_feedback_xin feedback_xin vss {0.15f*wire_scale}
+Cw_feedback_y feedback_y vss {0.15f*wire_scale}
 Cw_c2 c2 vss {0.15f*wire_scale}
 Cw_c3 c3 vss {0.15f*wire_scale}
 .ends outbuf
