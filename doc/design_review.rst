@@ -439,7 +439,7 @@ every binding row met but the model comparison at ss). Eight repairs came out of
        where the plan states 5 %.
      - low
      - State both departures with their reasons, or bring them back.
-     - Datasheet read (open)
+     - Both stated with their reasons in the datasheet, "Loop filter", and kept (covered)
    * - T8
      - At ff and 125 °C standby draws 96.3 µW, about twice the 50 µW held at tt.
      - low
