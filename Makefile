@@ -22,6 +22,13 @@ test: setup cosim
 loop: setup cosim
 	$(PROGRESS) $(SIGNOFF) sim signoff/pll.toml loop --corner tt --out build/sim/loop_tt
 
+# the whole transistor loop from the exact 100 ps start in place of the two-run form, at one corner
+# (make loop-whole CORNER=ss; about 40 minutes of CPU a corner)
+.PHONY: loop-whole
+CORNER ?= tt
+loop-whole: setup cosim
+	LOOP_FORM=whole $(PROGRESS) $(SIGNOFF) sim signoff/pll.toml loop --corner $(CORNER) --out build/sim/loop_whole_$(CORNER)
+
 signoff: setup cosim
 	$(PROGRESS) $(SIGNOFF) run signoff/pll.toml
 
@@ -44,7 +51,8 @@ timestep: setup cosim
 datasheet-table:
 	$(PYTHON) scripts/datasheet_table.py $(VALUES) --run "$(RUN)"
 
-# one transistor wake from standby at tt, written to doc/wake_run.rst (about 20 minutes of CPU)
+# one transistor wake at tt and 125 C from the held standby state to its relock, written to doc/wake_run.rst
+# (about 35 minutes of CPU)
 .PHONY: wake-run
 wake-run: setup cosim
 	$(PROGRESS) $(PYTHON) scripts/wake_run.py --corner tt

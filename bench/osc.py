@@ -21,9 +21,13 @@ FULL = os.environ.get("OSC_FULL") == "1"
 LOW_END = (0b00, 63)
 HIGH_END = (0b11, 0)
 
-# (range, band) of band and band + 1 judged for overlap: the least of each range in the sweep of
-# doc/osc_sweep.csv, and the next two of range 11, whose margin is the smallest
-PAIRS = [(0b00, 7), (0b01, 3), (0b10, 3), (0b11, 0), (0b11, 1), (0b11, 3)]
+# (range, band) of band and band + 1 judged for overlap. Range 11 holds the least overlap everywhere. In
+# the sweep of doc/osc_sweep.csv, of the ring before the junction terms, it sat at bands 3 and 4 or 1 and
+# 2, within 8 % of each other, and every other pair kept at least 1.25 times it (design notes,
+# "Oscillator pairs of range 11 alone"). On the ring mended for the junction terms the bench's own runs put
+# it at bands 0 and 1 at every corner (design notes, "Junction areas"), so that pair is judged too until a
+# new sweep shows which pairs can be the least.
+PAIRS = [(0b11, 0), (0b11, 1), (0b11, 3)]
 
 
 def ends_only(wire_scale, full=FULL):

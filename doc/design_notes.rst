@@ -319,10 +319,42 @@ One-edge runs of the pump bench
    The loop bench's offset deck runs 12.6 ns at a 1 ps step for 22 s of CPU at tt, so its 21 runs would take
    460 s against the 3 minutes of the bench. The first edge after the operating point carries the charge of
    the settled edges within 0.1 % (2.0833e-16 against 2.0840e-16 and 2.0850e-16 C at tt). The pump bench
-   therefore runs that deck cut to one edge, 1.25 ns long (2.7 s), and takes the mean current after the
-   pulse for the rest of the cycle. Every draw gets an aligned run and one at the offset that its charge
-   gives, and the lock point and the current's fundamental are interpolated between them. One full offset
-   run at each corner checks the nominal against its settled cycles (-6.918 against -6.923 ps at tt).
+   therefore runs that deck cut to one edge, at first 1.25 ns long (2.7 s) and now 0.8 ns (told under
+   "Shorter one-edge runs"), and takes the mean current after the pulse for the rest of the cycle. Every
+   draw gets an aligned run and one at the offset that its charge gives, and the lock point and the
+   current's fundamental are interpolated between them. One full offset run at each corner checks the
+   nominal against its settled cycles (-6.918 against -6.923 ps at tt).
+
+Shorter one-edge runs
+   The one-edge runs put the edge at 0.3 ns, took the pulse up to 0.45 ns after it and the leakage over
+   the 0.5 ns after that. The pulse is over about 0.1 ns after the edge, and the mean current then comes
+   back to the leakage level over about 0.3 ns (tt, seed 1: +1.7 nA in the 50 ps after the pulse, -0.28
+   nA from 0.3 to 0.45 ns after the edge, -0.32 nA before it). Taken again from the CI
+   runs' own waveforms with the pulse window cut to 0.3 ns and the leakage window to 0.3 ns, the figures
+   moved by at most 0.004 dB of spur, 0.003 ps of offset and 0.01 µA of gain at tt, ss and ff (50 runs a
+   corner, clean-clone CI run of commit 6fbf664, schematic). Before the edge nothing moves, so the edge now
+   comes at 0.2 ns and a run stops at 0.8 ns. The pump bench at tt then gave the figures below (signoff sim,
+   commit 8990671, schematic), against the CI run.
+
+   ===========================  =========  =========
+   Figure                       CI run     0.8 ns
+   ===========================  =========  =========
+   spur_dbc (seed 1)            -87.31     -87.31
+   spur_dbc_nominal             -90.84     -90.85
+   static_offset_ps (seed 10)   9.559      9.558
+   offset_seed_shift_ps         3.227      3.225
+   aligned_offset_ps_nominal    -6.230     -6.232
+   settled_offset_ps_nominal    -6.234     -6.234
+   gain_ua_m2_0, gain_ua_0_p2   31.039,    31.039,
+                                31.196     31.195
+   dead_zone_ps                 0.0        0.0
+   edge_runs_cpu_s              170.2      109.4
+   ===========================  =========  =========
+
+   Every figure keeps within 0.01 dB, 0.01 ps, 0.01 µV of ripple and 0.01 µA of the CI run, the tolerance
+   taken here, and the 50 edge runs cost 60.8 s less. The nine gain runs still span -20 to 20 ps, so a dead
+   zone would show as before. ss and ff were not run again, and the bench's own check of the nominal
+   one-edge offset against the settled cycles covers them in sign-off.
 
 Ripple from the pump current
    vctrl is held by a source in the pump runs, so the ripple is the fundamental of the pump's current times
@@ -882,16 +914,119 @@ Droop of C1 in standby
    With the old pump at ff, vctrl rose 220 mV in standby and C1's bottom plate followed to +207 mV, so after
    the wake vctrl stood 25.5 mV high (195 fC). With the parked pump C1 loses 0.030 to 0.113 mV and vctrl is
    0.04 to 0.13 mV low at the detector's release (0.36 to 0.97 fC), against the 2 mV budget. The run takes
-   a 1 ns maximum step with chgtol=1e-16, which cuts the step through the control edges. At 200 ps the
-   figures agreed within 1 % for five times the CPU.
+   a 5 ns maximum step with chgtol=1e-16, which cuts the step through the control edges. At 200 ps the
+   figures agreed with 1 ns within 1 % for five times the CPU.
+
+Droop run at a 5 ns step
+   The droop run took a 1 ns maximum step, about 20,000 steps through the 20 µs of standby and 27 to 29 s
+   of CPU a run. At 5 ns it gives the figures below, against the clean-clone CI run of commit 6fbf664 (model
+   bench at tt and at tt 125 °C, each from its own preset, signoff sim at commit 636db71, and standby bench
+   at tt, commit 8990671, schematic).
+
+   ==========================  ===================  ===================  ===================
+   Figure                      model, tt            model, tt 125 °C     standby, tt
+   ==========================  ===================  ===================  ===================
+   droop_c1_mv                 0.07244, 0.07231     0.05556, 0.05611     0.0724, 0.0723
+   droop_vctrl_mv              0.08977, 0.08943     0.06937, 0.06979     0.0898, 0.0894
+   charge lost (fC)            1.0176, 1.0158       0.7836, 0.7910       1.018, 1.016
+   relock_ns                   204, 204             216, 216
+   droop_cpu_s                 29.2, 5.4            28.2, 5.6            27.1, 4.6
+   ==========================  ===================  ===================  ===================
+
+   Every figure keeps within 1 % of the 1 ns run, the agreement that 200 ps gave against 1 ns, and that is
+   at most 0.0006 mV against the 2 mV budget. The relock time does not move. The run costs about 23 s less
+   at each of the model bench's five points and the standby bench's three.
+
+Standby windows
+   The standby bench took eight 5-cycle windows from the entry into standby. In the clean-clone CI run of
+   commit 6fbf664 every corner met the criterion on windows 1 and 2 and read window 3 (21.4908, 15.0689 and
+   96.2912 µW at tt, ss and ff), so windows 5 to 7 were never read. The run now ends after window 4, which
+   stays as one spare for a later change that settles a window later, and a run that does not settle by
+   then fails. At tt the windows 0 to 4 and the power of 21.4908 µW came out the same to the last printed
+   digit, and the standby deck took 312.2 s of CPU against 403.0 s (standby bench, tt, signoff sim at
+   commit 8990671, schematic). ss and ff were not run again.
 
 Wake from standby on transistors
-   `make wake-run` runs the whole core at tt from power-up, lets the loop settle for 150 cycles, puts it into
-   standby for 12 cycles and wakes it (doc/wake_run.rst). Up and down stay low from the pump's bias to the
+   `make wake-run` first ran the whole core at tt from power-up, let the loop settle for 150 cycles, put it
+   into standby for 12 cycles and woke it. Up and down stay low from the pump's bias to the
    first compared edge, and there the net pump pulse is 82.0 ps against a phase error of 78.8 ps, so no
    stale pulse is pumped. The error then falls through zero and the mean over compared edges 11 to 20 is
    -21.9 ps. A first version of the run slept after only 7 cycles of the pump, while the ring was still
    about 0.5 % fast of its preset, and the frequency error then dominated the wake.
+
+Buffer park at a wake
+   The output buffer parked y, and xin through Rf, at vdd while en was low, and the stopped ring leaves oscb
+   low. On a wake, oscb's first rise then lifted xin 0.33 V above vdd (1.029 V), and y fell as soon as en
+   rose, so clk_out gave one edge 32 ps after osc_en, before the ring ran, and 188 crossings in the 20 ns
+   after osc_en. These figures are from a deck of the ring woken from the cut into the buffer, with the
+   core's enable inverters, at tt and 125 °C with a 4 ps step (schematic). The buffer now parks y at vdd and
+   xin at vss, with Rf opened by a pass gate, so the first rise lifts xin from vss to 0.66 V. In the same
+   deck clk_out's first edge comes 24 ps after oscb's first rise (509 ps after osc_en), with 197 crossings
+   in the 20 ns. The buffer alone draws 0.29 µA in standby with either park.
+
+   The pass gate first sat next to xin (commit df6b94d). The buffer bench at tt then gave 48.98 to 50.81 %
+   at -40 °C and 49.40 to 51.39 % at 125 °C over its seeds (signoff sim, schematic), 0.45 to 0.68 points
+   above the clean-clone CI run of commit 6fbf664 (48.49 to 50.13 % and 48.94 to 50.76 %). xin swings over
+   most of the supply and the gate's on-resistance follows it, so the gate rectified the swing and held
+   xin's mean 5.9 mV above y's. An nmos switch alone gave 53.59 % and a pmos switch alone 46.66 % (the bench's
+   deck without mismatch, tt and 125 °C). Rf is now split into two 50 kΩ halves with the pass gate between
+   them, where the antiphase swings of xin and y cancel. That deck then gives 49.65 % at 125 °C and 49.20 %
+   at -40 °C, against 49.61 and 49.13 % for the buffer before the park, and offsets of ±45 mV on the pass
+   gate's thresholds move it by 0.02 points, so the pass gate carries no mismatch. The parked devices draw
+   no random offset, so every seed keeps the offsets of the bench's earlier runs. The buffer bench was not
+   run again on the split, and adding the nominal shift to the CI run's seeds gives about 48.55 to 50.20 %
+   at -40 °C and 48.99 to 50.80 % at 125 °C, an estimate and not a run. The planted narrow last pmos still
+   applies to the buffer.
+
+   In the transistor wake run (make wake-run at tt and 125 °C, commit 6ad8593, schematic) xin reaches at most
+   0.665 V in the 20 ns after osc_en rises, and clk_out crosses vdd/2 195 times there, the first 540 ps
+   after osc_en. The park puts xin at vss through a device in every deck where the buffer starts disabled.
+   The start and loop decks, whose operating points depend on the buffer's node sets (see "Parked buffer
+   input"), and the wake counts were not run on it.
+
+Relock on transistors
+   make wake-run now wakes the whole core at tt and 125 °C from the state that 20 µs of standby leave and
+   runs to 500 ns after sleep falls (doc/wake_run.rst). The logic writes the preset's codes, is enabled and
+   put to sleep at once, and enters standby through its own park state four cycles after osc_en rises, with
+   the pfd held throughout. Its state, codes and controls are then those of any standby. Only warm_start differs, because
+   no lock came before the sleep, and it sets the lock flag's threshold and drives no analog control. Until
+   a cycle into standby the testbench holds vctrl, both plates of C1 and nbias through switches from
+   sources. vctrl, c1top and c1bot take the droop run's levels just before its wake edge (vctrl 0.30 mV
+   under the preset, C1 0.056 mV, c1bot at -0.24 mV), and nbias its block-run level. The model bench starts
+   its relock from the same droop run, taken at the pfd's release (C1 0.068 mV and vctrl 0.069 mV low), so
+   both start from the same filter, and the run gives the model the start error measured on transistors
+   (the divider's first fb edge after the reference edge that releases it). The relock is the compared edge
+   from which the error stays within 20 ps to the end of the run, over at least 16 edges.
+
+   The ring's phase at the divider's release follows its frequency over the start cycles, so the run's own
+   start is 82.6 ps, close to the model's best. A second run delays every reference edge from edge 20 on,
+   inside the start cycles, by 35 ps (--reference-delay 35), which gives 247.3 ps, close to the model's
+   worst start of 257.9 ps. Both runs are of the schematic at tt and 125 °C, the first from commit 6ad8593
+   and the second from commit 1613f4e, with the same circuits.
+
+   =====================  ============  ==============  ===============  ============  ==========
+   Run                    Start (ps)    First error     Relock edge,     Model edge,   CPU (s)
+                                        (ps), model     time (ns)        time (ns)
+   =====================  ============  ==============  ===============  ============  ==========
+   own start              82.6          83.8, 82.6      8, 74.0          9, 78.0       1299
+   reference 35 ps late   247.3         248.1, 246.7    64, 298.1        41, 206.1     1378
+   =====================  ============  ==============  ===============  ============  ==========
+
+   Times run from sleep's fall, and the model's are put on the run's timeline. Both relocks pass against
+   500 ns. No stale pulse is pumped in either run, since up and down stay low from the pump's bias to the
+   first compared edge, and there the net pulse is within 2 ps of the error. The model bench counts three
+   synchroniser cycles where the run takes two and a half, and its worst start gives 216 ns.
+
+   From the small start the two agree within 4 ns, and the undershoot reaches -18.6 ps, 1.4 ps inside the
+   window. From the large one the transistors take 92 ns longer, because their error settles at the loop's
+   static phase error (-12.9 and -13.9 ps over the last ten compared edges) and the model's settles at
+   zero. The undershoot after the zero crossing reaches -42.6 ps at edge 21 and comes back inside -20 ps
+   only at edge 64. The model's 216 ns for the relock row is therefore optimistic by about 90 ns at the
+   worst start, and the margin on transistors is about 200 ns. The earlier direction check read this same
+   undershoot (a mean of -41.2 ps over edges 11 to 20 at tt and 25 °C from 264.7 ps) as a correction of the
+   wrong sign, but a type-II loop overshoots after a large start, and the static error adds to it. The wake
+   decks took 1159 and 1229 s of CPU for 554 ns, against 2981 s for the earlier run that first locked for
+   150 cycles. ss and ff were not run.
 
 Phase-domain model
 ------------------
@@ -939,6 +1074,81 @@ Pump on-time from the reset limit
    °C, and 43.2 and 53.2 ps at ss with R and C at -20 % at -40 and 125 °C. At tt the pump's share fell from
    1.04 to 0.92 ps and the total from 2.70 to 2.66 ps (model bench, tt, before the ring's standby cut). The
    time with one switch on is counted at the noise of both, so the pump figure errs high.
+
+Kick runs two cycles apart
+   The kick runs put their 24 kicks four ring cycles apart and read each kick's shift from the edges more
+   than two cycles after it, so each of the two runs lasted 21.8 ns at 1 ps. In the kick runs of the
+   clean-clone CI run of commit 6fbf664 the first edge after a kick carries only part of the shift, and the
+   second comes within a few per cent of it (an ISF read from the second edges alone has a mean 2.0 to 3.6 %
+   lower at the five model points). The kicks are now two cycles apart, and a shift is read from the edge
+   more than one cycle after the kick, on both sides of it. The residual of the second edge then enters one
+   kick with one sign and the next kick with the other, and a run lasts 12.2 ns. The layout needs the ring
+   within 2 % of 5 GHz, where its preset puts it within 0.1 %, and a ring further off fails the ISF's
+   extraction for want of an edge between two kicks. Taken from the CI runs' edges as a sum of single kicks,
+   that reading moved the ring's free-running noise by at most 0.04 dB at the five points. The model bench
+   gave the figures below (signoff sim at commit 636db71 for the noise figures and at commit 932b609 for the
+   ISF and the CPU, model on schematic runs), against the CI run. The ISF figures of the CI run are taken
+   again from its kick runs as "ISF mean over the cycle" now takes them.
+
+   =======================  ===================  ===================
+   Figure                   tt                   tt 125 °C
+   =======================  ===================  ===================
+   jitter_ps                2.5468, 2.5491       2.6827, 2.6855
+   jitter_ring_nodes_ps     1.2906, 1.2952       1.4284, 1.4337
+   phase_noise_1mhz_dbc     -97.073, -97.068     -96.575, -96.570
+   isf_mean_s_per_fc        1.6404, 1.6564 e-13  1.3427, 1.3589 e-13
+   isf_rms_s_per_fc         6.6283, 6.6493 e-13  6.5310, 6.5516 e-13
+   model_cpu_s              310.9, 132.0         301.6, 131.3
+   =======================  ===================  ===================
+
+   The tolerances taken are 0.5 % of jitter, 0.05 dB of phase noise, 2 % of the ISF's mean and 0.5 % of its
+   rms, and every figure keeps within them. The two kick runs now take 95.8 and 95.9 s of CPU
+   (kick_runs_cpu_s). model_cpu_s fell by 178.9 and 170.3 s with the on-time, droop and bias start-up runs
+   below, which leaves about 105 to 115 s a point for the kick runs (an estimate, since the CI run did not
+   print their CPU and the machine's load moves a run's CPU by several per cent). ss, ff and ss 125 °C were
+   not run again.
+
+ISF mean over the cycle
+   isf_mean_s_per_fc and isf_rms_s_per_fc were the plain mean and rms over the kicks. Each kick comes 1/24
+   of a 200 ps cycle later in its cycle than the one before, but the ring runs at 199.9 ps, so their phases
+   drift against it, and four cycles apart they spanned just over one cycle. The last kick fell at phase
+   0.901 beside the first at 0.903, where the ISF is high, and the plain mean counted that part twice. Two
+   cycles apart they span 0.98 of a cycle, and the plain mean fell from 1.859e-13 to 1.755e-13 s/fC at tt
+   and from 1.632e-13 to 1.498e-13 s/fC at tt 125 °C (model bench, commit 636db71, against the CI run of
+   commit 6fbf664), while the ISF over the cycle moved by about 1 %. Both figures are now taken over the ISF
+   interpolated across the cycle, as the noise model takes it, so the noise figures do not change with it.
+   The values are in the table of "Kick runs two cycles apart".
+
+One-edge on-time runs
+   The on-time runs were two 8.6 ns runs at 1 ps of the offset deck's form, 42 s of CPU a point. They now
+   take the pump bench's one-edge form (told under "One-edge runs of the pump bench" and "Shorter one-edge
+   runs"): one edge at 0.2 ns, the pulse up to 0.5 ns and the mean leakage from 0.5 to 0.8 ns for the rest
+   of the cycle. The model bench gave the figures below (signoff sim, commit 636db71, schematic), against the
+   clean-clone CI run of commit 6fbf664.
+
+   =======================  ===================  ===================
+   Figure                   tt                   tt 125 °C
+   =======================  ===================  ===================
+   pump_lock_offset_ps      -6.234, -6.232       -8.280, -8.263
+   pump_lock_residual_ps    -0.107, -0.100       -0.189, -0.208
+   pump_on_time_ps          38.732, 38.745       43.448, 43.433
+   pump_both_on_ps          23.733, 23.733       25.693, 25.693
+   pump_lock_cpu_s          42.3, 4.5            42.2, 4.7
+   =======================  ===================  ===================
+
+   Every figure keeps within 0.05 ps, the agreement that the pump bench asks of a one-edge offset against
+   the settled cycles, and the runs cost about 37.5 s less at each point. The pump bench makes that check at
+   tt, ss and ff in sign-off, on the same detector and pump.
+
+Bias start-up run of 0.45 µs
+   The bias start-up run lasted 0.6 µs, and the slowest point, ss at 125 °C, settles at 245 ns. Taken from
+   the CI runs' own waveforms cut to 0.45 µs, bias_start_ns moved by at most 0.10 ns (245.268 to 245.168 ns
+   at ss 125 °C) and precharge_ns by at most 0.18 ns (212.228 to 212.048 ns), and tt, ff and tt 125 °C did
+   not move (clean-clone CI run of commit 6fbf664, schematic). The run now stops at 0.45 µs, and at tt and
+   tt 125 °C it gave 156.422 and 165.161 ns, unchanged, and cold lock 3.24642 and 3.22316 µs, unchanged
+   (model bench, signoff sim at commit 932b609, model on schematic runs). The tolerance taken is 0.2 ns. It
+   is a quarter of a run of about 15 s of CPU (an estimate from its wall time), so it saves about 4 s a
+   point, too little to read from model_cpu_s beside the machine's load.
 
 Phase margin at the passive crossing (open)
    At ss with R and C at -20 % the search keeps range 00, and Icp·Kvco rises only from 52.7 to 62.9 µA·GHz/V
@@ -1812,13 +2022,13 @@ Criterion later after an exact step
    edge 109 and the loop's transient can't be cut far below 125 cycles.
 
 Offset runs of one cycle
-   The pump's offset runs took their charge over two settled reference cycles of a 12.6 ns run at 1 ps.
-   In the nominal run and the 20 seeds of the loop bench at ss the cycle from 4.5 ns and the cycle from
-   8.5 ns carried the same charge within 0.12 %, under 0.01 ps of offset at 24.3 µA. The offset runs, the
-   pump bench's settled run and the model bench's on-time runs now take one settled cycle and stop at
-   8.6 ns. The loop bench's 21 offset runs then cost 374 and 365 s at tt and ff against 486 s at ss with
-   two cycles, and the seed shift stayed at 3.02 and 3.27 ps (3.03 and 3.27 ps in the clean-clone CI run
-   of commit 338f31b).
+   The pump's offset runs took their charge over two settled reference cycles of a 12.6 ns run at 1 ps. In
+   the nominal run and the 20 seeds of the loop bench at ss the cycle from 4.5 ns and the cycle from 8.5 ns
+   carried the same charge within 0.12 %, under 0.01 ps of offset at 24.3 µA. The offset runs, the pump
+   bench's settled run and the model bench's on-time runs then took one settled cycle and stopped at 8.6 ns
+   (the on-time runs later went to one edge, told under "One-edge on-time runs"). The loop bench's 21 offset
+   runs then cost 374 and 365 s at tt and ff against 486 s at ss with two cycles, and the seed shift stayed
+   at 3.02 and 3.27 ps (3.03 and 3.27 ps in the clean-clone CI run of commit 338f31b).
 
 Loop-gain bench
    The passive-crossing rows ran the whole model bench, about 550 to 710 s a point with its noise, kick,
@@ -1866,3 +2076,614 @@ Sign-off CPU, first attempt
    oscillator pairs of ranges 00 and 01, which keep more than three times range 11's overlap in the sweep.
    A criterion that needs lock high over its last window only would end the loop about 20 cycles sooner,
    but that eases a gate and was not made.
+
+Loop bench in the two-run form
+   The whole transistor loop took 2327 to 2410 s of CPU a corner in the clean-clone CI run of commit
+   6fbf664, more than the 30 minutes a corner after which the specification lets two runs stand in its
+   place. The loop bench now makes those two runs, and `make loop-whole CORNER=X` (LOOP_FORM=whole) still
+   runs the whole loop at one corner.
+
+   The settling run is the loop deck with pll_ctrl in d_cosim and every block on transistors but the ring
+   and the two dividers, which become one behavioural count of ring cycles (`bench/behavioural.sp`). The
+   count runs from the divider's release at the line through the block runs' preset (5 GHz there, Kvco
+   from the runs at vmid ± 50 mV), and fb rises each time it passes a multiple of N. The output buffer
+   is outside the loop and is left out of this run. A short run with the count cleared to 0 gives its
+   first error, and the count held in reset then places the specification's 100 ps step exactly. The run
+   gives the criterion, the lock time, the preset error and the model comparison, over the whole loop's
+   cycles (153, now 155 with the 10-cycle start).
+
+   The held run is the whole core on transistors, from the exact preset of the two start runs, for ten
+   compared edges. It starts in lock, 10 ps from the settling run's lock phase towards ref, so that its
+   edges show the correction inside the 25 ps window. The divider's release can't place an error that
+   small (its wait to the taken ring edge is at least 30 ps), so the run keeps the start run's release and
+   delays the reference from the first compared edge on. Its figures are the count (20 ring edges in each
+   fb period), every edge within 25 ps, and a correction of the right sign, taken as the ten errors
+   following the settling run's step response towards a lock phase within 25 ps, with at most 2 ps rms
+   left. A loop that corrects the wrong way runs away from that shape. locked needs the settling run's
+   criterion and all three. The fitted lock phase is the transistors' own, so static_phase_error_ps is its
+   magnitude plus the pump's worst seed shift, and power_mw is the held run's mean over its ten cycles.
+
+   The count's first fb edge first came from a tanh of gain 20 behind 1 kΩ and 20 fF, about 60 ps from 20
+   to 80 %, and the settling run then locked 28.9 ps early, against 9.8 ps for the whole transistor
+   loop. The held run, started from that phase, fitted its own lock phase at -9.93 ps, and the settling
+   response overshot by 17.9 ps against the model's 13.4 ps (peak_error_pct 25.4 %; loop bench at tt,
+   signoff sim of the two-run bench before the edge was fitted, schematic). The detector's null follows the fb edge, so
+   the count's edge is now fitted to the transistor divider's from the exact start run (11.66 ps from 20
+   to 80 % at tt), through 100 Ω.
+
+   At tt with the fitted edge (signoff sim of commit 411314f, with the six-period ring
+   runs, schematic) the settling run locked at -9.12 ps, the criterion first held at compared edge 109 as in
+   the whole loop, the start error was 99.35 ps and the preset error +0.0003 %. The held run started at
+   0.71 ps, fitted its lock phase at -8.67 ps with 0.14 ps rms left, and counted 20 ring edges in every fb
+   period. The figures against the whole loop at tt in the CI run of commit 6fbf664:
+
+   ======================  ==============  ==========
+   Figure                  Two-run form    Whole loop
+   ======================  ==============  ==========
+   locked                  1               1
+   static phase error      11.69 ps        12.80 ps
+   power                   2.047 mW        2.047 mW
+   overshoot               15.18 ps        15.25 ps
+   settle_error_pct        4.41 %          4.92 %
+   peak_error_pct          11.92 %         13.70 %
+   CPU of the bench        1306 s          2410 s
+   ======================  ==============  ==========
+
+   The CPU is the block runs 103 s, the two start runs 266 s, the short and settling runs 37 and 323 s,
+   the held run 233 s and the 21 offset runs 344 s. The whole loop was not run again at ss and ff on these
+   circuits; its last results are those of the CI run of commit 6fbf664 (locked at every corner, static
+   phase errors of 12.80, 14.16 and 13.44 ps, 2.047, 1.464 and 3.058 mW).
+
+Ring block runs of six periods
+   Every bench point makes pll_ctrl's band search on ring block runs, 10 or 11 of them at 12 to 15 s of
+   CPU. Each ran to 6.2 ns with en raised at 1 ns and counted rises 6 to 16, whatever the band's
+   frequency. We chose a shorter form by counts of our own ring runs through vco_deck, with every rise
+   printed (tt, ss and ff at their own temperatures, schematic, the circuits of commit 6fbf664). The runs
+   took the ten search and tuning cases of each corner's loop bench in the clean-clone CI run of that
+   commit, and codes 0 to 4 of range 11 at both window ends and both range ends at each corner, 82 runs
+   in all with en at 0.2 ns.
+
+   With en at 0.2 ns the 30 search runs gave the CI run's frequencies over rises 6 to 16 to all six
+   printed digits, and their first counted rise came at the same time after en to 1 fs, so the stopped
+   ring's first nanosecond bought nothing. The divide-by-2 loads alternate edges, so the periods alternate
+   by ±0.06 to ±0.12 %, and the ring's start is not over by rise 16 (the two periods from rise 6 run 0.02
+   to 0.08 % longer than the mean of rises 6 to 16). An even number of periods therefore gets nearer the
+   present count than an odd one, and every shorter count from rise 6 reads slow. The largest
+   differences from rises 6 to 16 over the 30 search runs (4.09 to 6.27 GHz) were these.
+
+   ==============  =======  ======================
+   Rises counted   Periods  Largest difference (%)
+   ==============  =======  ======================
+   6 to 10         4        -0.040
+   6 to 11         5        -0.051
+   6 to 12         6        -0.025
+   6 to 13         7        -0.029
+   6 to 14         8        -0.010
+   ==============  =======  ======================
+
+   We hold the search's count to 0.03 % of rises 6 to 16. A fine count is 1.56 % of 5 GHz, so 0.03 %
+   can move a count only for a ring within a fiftieth of a count of its boundary. The preset is already
+   0.08 to 0.12 % off the loop's ring before the loop bench's start run takes that out, and rises 6 to 16
+   themselves run up to 0.066 % slow of the running ring that the logic counts ("Cut switches on a weak
+   stage"). Kvco is the difference of two runs of one band, so the start's share cancels. Rises 6 to 12
+   are the shortest count inside 0.03 %, and they moved Kvco from 2.49775 to 2.49588 GHz/V at tt, from
+   2.18839 to 2.18772 at ss and from 2.36946 to 2.36820 at ff, under 0.08 %. At range 11 (10.1 to
+   14.0 GHz, 27 runs that reached rise 16) the start spans more periods and rises 6 to 12 read 0.043 to
+   0.075 % slow. Only the oscillator bench runs there, and its pairs compare adjacent bands at nearly one
+   frequency, so their overlaps moved by 0.9 points at most (bands 3 and 4 of range 11 from 89.25 to
+   89.43 % at tt, 49.50 to 49.74 % at ss and 92.46 to 91.58 % at ff). The range ends at 2.07 to 2.31 GHz
+   agreed within 3 ppm.
+
+   Rise 6 came 7.5 to 8.9 periods after en in the search runs, so rise 12 comes within 15 periods. The run
+   now stops 4.4 ns after en, which reaches rise 12 down to 3.4 GHz. The search's slowest trial is band 32
+   of the kept range at vmid (4.09 GHz at ss), which sits at least one range step below 5 GHz whatever the
+   codes. A slower ring is rerun as before, to two periods past rise 12, so the low range end now takes
+   4.6 ns and a rerun to about 9.2 ns, against 6.2 and about 13 ns. None of the 88 runs stalled (the 82
+   above, three of the old form and three of the new), nor any of the oscillator bench's 24 at tt below.
+   The buffer bench's record keeps its ten cycles from rise 6, which the ring at the preset makes about
+   3.7 ns after en.
+
+   A search run at the preset band at vmid took 14.3, 14.1 and 11.6 s of CPU at tt, ss and ff in the old
+   form and 10.4, 11.0 and 9.6 s in the new one (3115 against 2315 time points, run side by side on a
+   loaded machine). About 2 s of each run is the operating point, which ngspice reaches by dynamic gmin
+   stepping and which this change leaves. That is about 30 s a bench point, some 1000 s over the 32
+   points (an estimate from these runs, not a sign-off run).
+
+Oscillator pairs of range 11 alone
+   The oscillator bench judged six band pairs, the least of each range in the sweep (doc/osc_sweep.csv)
+   and two more of range 11. The bench prints only the least overlap of each range, so the overlap of
+   every pair in the table below was taken from the frequencies in its ring runs' logs through the
+   bench's own overlap function (clean-clone CI run of commit 6fbf664, schematic). Its ss -40 °C and ff
+   125 °C points give the sweep's figures exactly, and the tt 25 °C column is from the sweep alone.
+
+   ==========  =====  ======  ======  ======  ======  ======  ======
+   Range,      tt     tt      tt      ss      ss      ff      ff
+   bands       25 °C  -40 °C  125 °C  -40 °C  125 °C  -40 °C  125 °C
+   ==========  =====  ======  ======  ======  ======  ======  ======
+   00, 7-8     368.1  327.4   390.2   258.2   345.8   384.9   413.3
+   01, 3-4     249.1  230.4   250.2   165.9   198.2   281.2   276.6
+   10, 3-4     143.6  136.6   134.9   89.9    93.8    170.2   154.6
+   11, 0-1     126.2  136.9   100.4   85.2    59.2    167.1   120.1
+   11, 1-2     91.5   95.7    75.4    53.1    40.2    125.8   93.2
+   11, 3-4     89.3   89.0    76.4    49.5    42.8    116.9   92.4
+   ==========  =====  ======  ======  ======  ======  ======  ======
+
+   Bands 1 and 2 and bands 3 and 4 of range 11 take turns at the least and stay within 8 % of each other.
+   Bands 0 and 1 keep at least 1.30 times the least, range 10 at least 1.46 times and ranges 00 and 01
+   at least 2.4 times, and in the sweep every other pair keeps at least 1.25 times (range 11, bands 5 and
+   6 at ff). The junction areas being added move every band by some per cent. By the period's linear
+   growth with the code, a larger fixed load shrinks the steps at codes 0 and 3 alike and moves their
+   ratio by a few per cent, far short of the 30 % that would put bands 0 and 1 at the least. The bench therefore judges bands 1 to 2 and 3 to 4 of
+   range 11 alone, 10 ring runs a point instead of 24, and prints overlap_range11_pct as the only range
+   figure. The range ends stay as they were.
+
+   The oscillator bench at tt (signoff sim of this change, schematic, with the six-period block runs)
+   gave 89.34 % at -40 °C and 75.27 % at 125 °C against 88.99 and 75.41 % in the CI run, with the same
+   pairs at the least (bands 3 and 4, then bands 1 and 2). f_high moved by -0.06 % and f_low by under
+   0.01 %. Its CPU was 154.6 and 146.7 s against 487.2 and 456.8 s, and 45.2 and 42.7 s against 59.3 and
+   56.2 s at the doubled-wire points. The sweep should be run again once the junction areas are in, and
+   the test of the bench's pairs against it will tell if another pair comes near the least.
+
+Junction areas
+--------------
+
+Every device line gives its source and drain junction area and perimeter (ASEJ, ADEJ, PSEJ and PDEJ). The
+kit's cards run BSIM-CMG with BULKMOD = 1 and an empty junction section, so the model's own CJS (5e-4
+F/m²) and CJSWS (5e-10 F/m) apply, and a device without the terms has no junction capacitance or leakage
+at all. A 20 nm gate on the kit's 54 nm gate pitch leaves 34 nm of diffusion between gates, on a fin 7 nm
+wide, so we take 238 nm² and 82 nm for each fin's source or drain. The cards' own TFIN is 6.5 nm, which
+would make the perimeter 81 nm. Each netlist in spice/ states the two figures as ``fin_area`` and
+``fin_perimeter`` in the same ``.param`` line, because signoff builds every cell's netlist from its own file
+and keeps no ``.include``. Every term is written from the line's own fins, for example
+``adej={224*fin_area}``, and the benches' Python takes the same form from ``pllbench.netlist``.
+
+The inner node of a series stack is one diffusion, so it is counted once. Such a node is no port, reaches
+the source or drain of exactly two devices of one type and bulk, and otherwise only gates and capacitors.
+The wider device carries the whole diffusion and the other gets 0 on that side, the first listed taking it
+when both are as wide (Nbase_top and Nbase_bot of the ring, for example, share base_mid, which Nbase_top
+carries). The netlists hold 101 such nodes. ``scripts/junctions.py`` writes the terms by this rule, and
+tests/test_junctions.py fails on any device line of spice/, bench/ or a generated deck that lacks them or
+does not follow its fins.
+
+The sidewall carries nearly all of it. One nmos_lvt of 100 fins at tt, drain at 0.35 V and gate and source
+at 0 V, gave 1.13 fF of drain capacitance at 1 GHz without the terms and 4.85 fF with them (an AC run of
+the device alone, outside the benches, schematic), of which the area term is 0.012 fF at zero bias. By the
+same 0.037 fF a fin, a ring stage node with its 324 drain fins gains about 12 fF, each starve node (382
+fins) about 14 fF and vp about 43 fF (arithmetic, not runs).
+
+The tables compare the first runs on the new netlists (signoff sim of commit c9984e0, schematic) with the
+clean-clone CI run of commit 6fbf664, which had no junction terms. The loop, standby, pump, buffer and model
+benches were not run on the new netlists in this branch, and neither were the oscillator bench at ss and
+ff nor the loop-gain bench at ff.
+
+.. list-table:: Loop-gain bench at ss with R and C at -20 % (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C, 6fbf664
+     - -40 °C, c9984e0
+     - 125 °C, 6fbf664
+     - 125 °C, c9984e0
+   * - Kept range and band
+     - 00, 24
+     - 01, 20
+     - 00, 24
+     - 01, 16
+   * - Ring at vmid (GHz)
+     - 5.048
+     - 5.053
+     - 5.143
+     - 5.116
+   * - Kvco (GHz/V)
+     - 2.405
+     - 1.346
+     - 2.100
+     - 1.088
+   * - Icp at code 8 (µA)
+     - 26.43
+     - 35.01
+     - 25.71
+     - 28.10
+   * - Bandwidth (MHz, 6 to 15)
+     - 7.12
+     - 5.55
+     - 6.25
+     - 4.03
+   * - Phase margin (°, at least 55)
+     - 61.81
+     - 58.07
+     - 60.21
+     - 51.58
+   * - Crossover over zero
+     - 2.61
+     - 2.02
+     - 2.31
+     - 1.46
+   * - CPU of the block runs (s)
+     - 143.2
+     - 149.6
+     - 131.4
+     - 128.6
+
+.. list-table:: Oscillator bench at tt (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C, 6fbf664
+     - -40 °C, c9984e0
+     - 125 °C, 6fbf664
+     - 125 °C, c9984e0
+   * - Low end (GHz, at most 3.0)
+     - 2.118
+     - 2.078
+     - 2.200
+     - 2.124
+   * - High end (GHz, at least 6.0)
+     - 12.669
+     - 7.283
+     - 12.133
+     - 7.049
+   * - High end, wires doubled (GHz)
+     - 12.571
+     - 7.275
+     - 12.039
+     - 7.040
+   * - Least overlap (%, at least 20)
+     - 89.0, range 11 bands 3 and 4
+     - 409.2, range 11 bands 0 and 1
+     - 75.4, range 11 bands 1 and 2
+     - 338.8, range 11 bands 0 and 1
+   * - CPU of the ring runs (s)
+     - 487.2
+     - 417.5
+     - 456.8
+     - 385.2
+
+The junctions add a fixed capacitance to every ring node, so the ring is slower at every code and its
+bands are a smaller share of the node's capacitance. At tt the top end falls to 0.58 of what it was while
+the low end moves by 2 to 4 %, and the overlap of neighbouring bands grows about 4.5 times. The pairs that
+the oscillator bench reads were chosen from the sweep of the ring without junctions (doc/osc_sweep.csv),
+which was not run again. The same ratio at ss 125 °C would leave the top end near 6.3 GHz against the 6.0
+GHz floor (arithmetic from the tt runs, not a run). The logic bench's tuning table
+(tests/cases/ring_tuning_tt.csv) is also of the ring without junctions, and the junctions' leakage in
+standby was not measured.
+
+Loop gain at the slow low-passive crossing with junctions
+   With the junction terms the loop-gain bench misses both rows at ss with R and C at -20 %: the bandwidth
+   is 5.55 MHz at -40 °C and 4.03 MHz at 125 °C (at least 6), and the phase margin 51.58° at 125 °C (at
+   least 55), where it was 7.12 and 6.25 MHz and 60.21° (table above). The range search keeps the highest
+   range that is not fast at mid band, and the slower ring is no longer fast on range 01 there, so the search
+   keeps range 01 where it kept 00. The stages then run at more current for the same frequency. Kvco
+   follows f·gm_t/I, and it falls by 44 and 48 %. The pump's range-01 current makes up only part of that,
+   so Icp·Kvco falls by 26 and 43 %, and the crossover moves from 2.31 to 1.46 times the filter's zero at
+   125 °C. The same command also ran the two points with R and C at +20
+   %, which no row judges at ss. At -40 °C its preset fell at 0.188 V, outside the window of 0.2 V from
+   either rail, and the bench stopped. At 125 °C it kept range 11, band 21, with 0.794 GHz/V, 4.19 MHz and
+   64.26°.
+
+   The ring was mended for it, as told under "Ring mend for the junctions" below, and both rows meet
+   again.
+
+Ring mend for the junctions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Nearly all of the ring's loss comes from the band capacitors whose bit is low. Without junction terms an
+off capacitor's channel had little capacitance to ground besides its switch's overlap, so at ring speed it
+followed the ring node (band5_1 swung from 0.36 to 0.88 V at range 11, band 0) and the capacitor carried
+almost no charge. The junctions of the capacitor and its switch, three diffusions a fin, now hold the
+channel near vdd (0.60 to 0.75 V in the same run), so the capacitor loads the ring node through its gate
+overlap at every code where its bit is low. We split the loss with ring runs at tt -40 °C, range 11, band
+0 and vmid, with the vco's terms set to zero by group (our own decks made from the osc bench's, netlists of
+commit c9984e0, schematic):
+
+.. list-table:: Range 11, band 0 at tt -40 °C by the vco's junction terms (schematic)
+   :header-rows: 1
+
+   * - Terms in the vco
+     - f (GHz)
+   * - None
+     - 12.669
+   * - Band capacitors, switches and keepers only
+     - 7.768
+   * - Stage devices only (inverters, starve devices and parks)
+     - 11.573
+   * - Every other device only
+     - 12.668
+   * - All
+     - 7.283
+
+An AC run of one stage node at 10 GHz gives the same picture in capacitance. The deck holds ring2 with its
+drivers and starve devices, the next stage's gates, the node's band cells and its wire, at tt and 27 °C,
+and the figure is the mean over the node at 0.05 to 0.65 V (our own deck, schematic). At 1 GHz the keeper
+still holds a channel without junctions, so that frequency hides the effect.
+
+.. list-table:: Stage node capacitance at 10 GHz by band code (fF, schematic)
+   :header-rows: 1
+
+   * - Netlist
+     - Code 0
+     - Code 24
+     - Code 32
+     - Code 63
+   * - Without junction terms
+     - 78.8
+     - 120.7
+     - 134.7
+     - 187.6
+   * - With them (c9984e0)
+     - 122.1
+     - 152.1
+     - not run
+     - 200.7
+   * - Mended (bf6cb4b)
+     - 98.1
+     - 124.1
+     - 132.8
+     - 166.4
+
+The stage devices' drains add 13 fF at every code, and each off capacitor fin adds about 0.010 fF, 30 fF
+at code 0. The 368-fin fixed load is worth only about 14 fF (at the 0.038 fF a fin that an on capacitor
+adds in the same runs), so taking it down could not give back the centre codes on its own. The mend has three parts:
+
+- The fixed load (Nload_1 to Nload_3) is gone. It was added to keep one code step at the fastest bands of
+  range 11 within the tuning's span ("Band overlap at the fastest codes of range 11"), and the off
+  capacitors' load now does that.
+- The band step is 40 fins instead of 46 (capacitors and switches of 40 to 1280 fins, keepers as they
+  were), so that the centre codes have their old capacitance again.
+- The tuning resistors are 2.0 kΩ instead of 2.25 kΩ.
+
+We sized the step on the run that decides the range at the slow low-passive crossing. The search keeps
+range 00 there only if range 01, band 32 is fast at vmid. At ss with R and C at -20 % and 125 °C that run
+gave 5.624 GHz without junction terms (loop-gain bench, commit 6fbf664), 4.501 GHz with them (c9984e0),
+5.076 GHz without the fixed load and 5.614 GHz with the 40-fin step as well (our own ring runs, schematic).
+A smaller step moves the ends of the band range the other way, so the low end is now 2.52 to 2.78 GHz
+and the top end 7.80 to 11.27 GHz (tables below).
+
+The junctions also leave f rising a little less than in proportion to the stage current. At ss with R and
+C at -20 % the search then kept range 00 again, at bands 20 and 21, but Kvco was 8.6 % and 8.7 % below its
+old value (2.198 and 1.918 GHz/V, loop-gain bench, commit bf6cb4b), which left 6.03 MHz at 125 °C. As a
+share of f per volt that is 0.381 at 125 °C against 0.408 before the junctions. Ring runs of the same band
+at ss 125 °C without the stage devices' junctions gave 0.403 (2.201 GHz/V at 5.46 GHz), so the loss is in
+those junctions. With the resistors at 2.0 kΩ the same band gave 2.020 GHz/V (our own ring runs,
+schematic). A smaller resistor raises the fast crossing as well, and at ff with R and C at +20 % and -40
+°C the bandwidth rose from 13.19 to 14.19 MHz (bf6cb4b and 4ee48c2), so the two crossings now keep about
+5 % each from their limits, where before the junctions they kept 4 % at ss and 13 % at ff.
+
+At ff with R and C at +20 % the search now keeps range 10 where it kept 11. The mended ring matches the
+old one at code 32 at ss but is about 10 % faster there at ff (range 11, band 32 at vmid and -40 °C: 5.330
+GHz against 4.833 GHz, loop-gain bench, commits 4ee48c2 and 6fbf664), so range 11 is fast at mid band. The
+pump's current follows the range, so Icp·Kvco is close to its old value (90.9 against 83.1 µA·GHz/V at
+-40 °C).
+
+.. list-table:: Loop-gain bench at ss with R and C at -20 % (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C, 6fbf664
+     - -40 °C, c9984e0
+     - -40 °C, 4ee48c2
+     - 125 °C, 6fbf664
+     - 125 °C, c9984e0
+     - 125 °C, 4ee48c2
+   * - Kept range and band
+     - 00, 24
+     - 01, 20
+     - 00, 20
+     - 00, 24
+     - 01, 16
+     - 00, 21
+   * - Ring at vmid (GHz)
+     - 5.048
+     - 5.053
+     - 5.060
+     - 5.143
+     - 5.116
+     - 5.035
+   * - Kvco (GHz/V)
+     - 2.405
+     - 1.346
+     - 2.321
+     - 2.100
+     - 1.088
+     - 2.021
+   * - Icp at code 8 (µA)
+     - 26.43
+     - 35.01
+     - 26.39
+     - 25.71
+     - 28.10
+     - 26.93
+   * - Bandwidth (MHz, 6 to 15)
+     - 7.12
+     - 5.55
+     - 6.90
+     - 6.25
+     - 4.03
+     - 6.29
+   * - Phase margin (°, at least 55)
+     - 61.81
+     - 58.07
+     - 61.40
+     - 60.21
+     - 51.58
+     - 60.31
+   * - Crossover over zero
+     - 2.61
+     - 2.02
+     - 2.53
+     - 2.31
+     - 1.46
+     - 2.33
+   * - CPU of the block runs (s)
+     - 143.2
+     - 149.6
+     - 156.2
+     - 131.4
+     - 128.6
+     - 133.9
+
+.. list-table:: Loop-gain bench at ff with R and C at +20 % (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C, 6fbf664
+     - -40 °C, 4ee48c2
+     - 125 °C, 6fbf664
+     - 125 °C, 4ee48c2
+   * - Kept range and band
+     - 11, 30
+     - 10, 23
+     - 11, 31
+     - 10, 23
+   * - Ring at vmid (GHz)
+     - 5.058
+     - 5.037
+     - 5.058
+     - 5.032
+   * - Kvco (GHz/V)
+     - 1.955
+     - 2.536
+     - 1.678
+     - 2.243
+   * - Icp at code 8 (µA)
+     - 42.51
+     - 35.84
+     - 42.73
+     - 36.65
+   * - Bandwidth (MHz, 6 to 15)
+     - 13.09
+     - 14.19
+     - 11.45
+     - 13.01
+   * - Phase margin (°, at least 55)
+     - 59.29
+     - 58.05
+     - 61.00
+     - 59.30
+   * - Crossover over zero
+     - 9.43
+     - 10.17
+     - 8.39
+     - 9.43
+   * - CPU of the block runs (s)
+     - 132.7
+     - 149.1
+     - 118.2
+     - 140.6
+
+The same commands ran the points that no row judges. At ss with R and C at +20 % the search kept range
+01, band 13 at both temperatures (8.40 and 7.92 MHz, 63.81° and 64.13°), where at c9984e0 the preset at -40
+°C had fallen outside the window. At ff with R and C at -20 % it kept range 01, bands 30 and 32 (12.17 and
+10.69 MHz, 65.09° and 64.83°).
+
+.. list-table:: Oscillator bench at tt (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C, 6fbf664
+     - -40 °C, 4ee48c2
+     - 125 °C, 6fbf664
+     - 125 °C, 4ee48c2
+   * - Low end (GHz, at most 3.0)
+     - 2.118
+     - 2.588
+     - 2.200
+     - 2.629
+   * - High end (GHz, at least 6.0)
+     - 12.67
+     - 9.539
+     - 12.13
+     - 9.161
+   * - High end, wires doubled (GHz, at least 6.0)
+     - 12.57
+     - 9.525
+     - 12.04
+     - 9.147
+   * - Least overlap (%, at least 20)
+     - 89.0, range 11 bands 3 and 4
+     - 360.0, range 11 bands 0 and 1
+     - 75.4, range 11 bands 1 and 2
+     - 300.7, range 11 bands 0 and 1
+   * - CPU of the ring runs (s)
+     - 487.2
+     - 376.3
+     - 456.8
+     - 344.5
+
+.. list-table:: Oscillator bench at ss (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C, 6fbf664
+     - -40 °C, 4ee48c2
+     - 125 °C, 6fbf664
+     - 125 °C, 4ee48c2
+   * - Low end (GHz, at most 3.0)
+     - 2.074
+     - 2.518
+     - 2.139
+     - 2.535
+   * - High end (GHz, at least 6.0)
+     - 11.43
+     - 8.163
+     - 10.82
+     - 7.801
+   * - High end, wires doubled (GHz, at least 6.0)
+     - 11.32
+     - 8.150
+     - 10.73
+     - 7.788
+   * - Least overlap (%, at least 20)
+     - 49.5, range 11 bands 3 and 4
+     - 302.1, range 11 bands 0 and 1
+     - 40.2, range 11 bands 1 and 2
+     - 253.6, range 11 bands 0 and 1
+   * - CPU of the ring runs (s)
+     - 485.0
+     - 373.6
+     - 432.7
+     - 326.6
+
+.. list-table:: Oscillator bench at ff (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - -40 °C, 6fbf664
+     - -40 °C, 4ee48c2
+     - 125 °C, 6fbf664
+     - 125 °C, 4ee48c2
+   * - Low end (GHz, at most 3.0)
+     - 2.196
+     - 2.696
+     - 2.312
+     - 2.785
+   * - High end (GHz, at least 6.0)
+     - 14.07
+     - 11.27
+     - 13.62
+     - 10.86
+   * - High end, wires doubled (GHz, at least 6.0)
+     - 13.97
+     - 11.25
+     - 13.53
+     - 10.84
+   * - Least overlap (%, at least 20)
+     - 116.9, range 11 bands 3 and 4
+     - 361.3, range 11 bands 0 and 1
+     - 92.4, range 11 bands 3 and 4
+     - 294.9, range 11 bands 0 and 1
+   * - CPU of the ring runs (s)
+     - 495.5
+     - 371.4
+     - 371.1
+     - 347.5
+
+The least overlap is now between bands 0 and 1 of range 11 at every corner and temperature, and it is
+three to six times what it was. The next pairs are close behind it: at ss 125 °C bands 1 and 2 give 260.6
+% and bands 3 and 4 give 279.1 %, and at tt 125 °C 309.1 and 330.2 % (from the block logs of the same
+runs). The low end keeps 7 % from its 3.0 GHz limit at ff 125 °C, where it kept 23 %. The top end at ss 125
+°C with the wires doubled is 7.79 GHz.
+
+Not run on the mended ring: the loop, standby, pump, buffer, model and logic benches, the vco and wake
+testbenches (so the keeper's settling time with the channel's junctions is not measured), and the
+oscillator sweep. The logic bench's tuning table is still that of the ring without junctions.

@@ -182,8 +182,9 @@ block runs at the corner, through the corner's header and netlist:
 
 1. The logic's own search (`model/sequence.py`, the same decisions and cycle counts as pll_ctrl) picks range
    and band, with each count taken from a ring run at vmid. A ring run has the real bias, the idle pump on
-   the bias line, its next stages and pll.sp's wire loads, raises en at 1 ns, and counts ring cycles 6 to
-   16, which agree with cycles 100 to 140 within 2 ppm since the band capacitors' channels are held.
+   the bias line, its next stages and pll.sp's wire loads, raises en at 0.2 ns, and counts the six ring
+   periods from rise 6. That count reads within 0.03 % of rises 6 to 16 over the search's rings (design
+   notes, "Ring block runs of six periods").
 2. Two more ring runs at vmid ± 50 mV give Kvco in the kept band, and an interpolation with one check run
    gives the preset vctrl for 5 GHz.
 3. The pump code is read from pll_ctrl's own pump_code table (code 8 for N = 20), and Icp is the pump's
@@ -197,33 +198,45 @@ output in the on state and of nbias through its filter, and a start-up run of th
 
 The loop bench runs 21 aligned-edge runs of the bias, detector and pump (nominal, and 15 mV sigma threshold
 mismatch on fixed seeds 1 to 20), each taking its charge over one settled reference cycle, for the static
-offset, two at a time beside the rest of the bench, so that a corner never keeps more than three ngspice
-runs busy. The whole core then runs in transistors for 155 reference cycles with pll_ctrl in d_cosim. The bench writes NDIV, BAND and CTRL (enable and manual codes)
-through the register port, and the logic loads the pump code itself. The bench checks the code that the
-logic drove (`icp_code_logic`). The loop starts from an operating point with vctrl and C1 at the preset.
+offset, two at a time beside the rest of the bench. The whole loop on transistors would take about 40
+minutes of CPU a corner, so the bench runs the specification's two-run form in its place, and
+`make loop-whole CORNER=X` runs the whole loop at one corner:
 
-The disturbance is the specification's 100 ps phase step. pll_ctrl raises osc_en on reference edge 6,
-releases the divider on edge 16 and the detector on the next falling edge, so edge 17 is compared first,
-and its error is the ring's phase at the release plus the dividers' fixed latency. A start run of the core
-at the block runs' preset (the loop's own deck up to two reference cycles past the first compared edge,
-with the logic's outputs played back from a file) counts the ring after the release at the loop's own
-4 ps step, and the preset moves by that frequency error over Kvco. A second start run at the moved preset
-predicts the start error, and the bench stretches reference cycle 11 by the delay that leaves it at
-100 ps. So the start is an exact phase step, with the ring within about 0.01 % of 5 GHz. The bench prints the prediction and the measured start_error_ps, and prints no comparison with
-the model unless the start lies within 90 to 110 ps. The figures are:
+1. The settling run is the loop deck with pll_ctrl in d_cosim and every block on transistors but the ring
+   and the dividers, which are one behavioural count (`bench/behavioural.sp`) fitted to the corner's
+   block runs: 5 GHz at the block preset, the block runs' Kvco, and fb's edge from the start run below.
+   The output buffer is outside the loop and left out. It runs 155 reference cycles from the
+   specification's 100 ps phase step.
+2. The held run is the whole core on transistors for ten compared edges, started in lock at the exact
+   preset, with its first edge 10 ps from the settling run's lock phase towards ref.
 
-| Figure | Definition |
-|---|---|
-| settling criterion | two successive 20-cycle means of fb - ref agree within 1 ps with lock high (printed as criterion_mean_previous_ps, criterion_mean_last_ps and the edge at which it first holds) |
-| locked | 1 when the criterion holds, every feedback edge of the last 20 reference cycles is within 25 ps of its reference edge, and pll_ctrl's lock is high throughout them |
-| static_phase_error_ps | magnitude of the settled mean (the last 20 cycles), plus the largest shift of the pump's static offset over the 20 mismatch seeds from the nominal one |
-| power_mw | mean supply power of the core over those 20 cycles, buffer included (the logic and the bench's reference drivers are not on this supply) |
-| loop_preset_error_pct | frequency error of the preset with its sign, (preset vctrl - settled vctrl) × Kvco over 5 GHz, positive when the preset runs fast |
-| settle_error_pct | the model run from the same start error and preset frequency error against the transistors, on the settling time from the first compared edge until the error stays within 5 ps of the settled mean, compared whatever the overshoot |
-| peak_error_pct | the same comparison on the overshoot, the largest error of the opposite sign to the step from the settled mean; a response that passes its mean by 1 ps or less gives no figure, and the row fails |
+In both, the bench writes NDIV, BAND and CTRL (enable and manual codes) through the register port, the
+logic loads the pump code itself, and the bench checks the code that the logic drove
+(`settling_icp_code_logic`, `held_icp_code_logic`). Both start from an operating point with vctrl and C1
+at the preset.
+
+pll_ctrl raises osc_en on reference edge 6, releases the divider on edge 16 and the detector on the next
+falling edge, so edge 17 is compared first. A start run of the core at the block runs' preset (the loop's
+own deck up to two reference cycles past the first compared edge, with the logic's outputs played back
+from a file) counts the ring after the release at the loop's own 4 ps step, and the preset moves by that
+frequency error over Kvco. A second start run at the moved preset gives the ring's phase and fb's edge at
+the release, which place the held run's start (by delaying the reference from edge 17 on). The settling
+run's step is placed by the count that its divider holds in reset, after a short run with the count
+cleared. The bench prints no comparison with the model unless the settling run's start lies within 90 to
+110 ps. The figures, each with its run:
+
+| Figure | Run | Definition |
+|---|---|---|
+| settling criterion | settling | two successive 20-cycle means of fb - ref agree within 1 ps with lock high (printed as criterion_mean_previous_ps, criterion_mean_last_ps and the edge at which it first holds) |
+| locked | both | 1 when, in the settling run, the criterion holds, every feedback edge of the last 20 reference cycles is within 25 ps of its reference edge and pll_ctrl's lock is high throughout them, and, in the held run, every fb period spans 20 ring edges, every compared edge is within 25 ps, and the errors follow the settling run's step response towards a lock phase within 25 ps with at most 2 ps rms left |
+| static_phase_error_ps | held, offset runs | magnitude of the held run's fitted lock phase, plus the largest shift of the pump's static offset over the 20 mismatch seeds from the nominal one |
+| power_mw | held | mean supply power of the core over the held run's ten compared cycles, buffer included (the logic and the bench's reference drivers are not on this supply) |
+| loop_preset_error_pct | settling | frequency error of the preset with its sign, (preset vctrl - settled vctrl) × Kvco over 5 GHz, positive when the preset runs fast |
+| settle_error_pct | settling | the model run from the same start error and preset frequency error against the settling run, on the settling time from the first compared edge until the error stays within 5 ps of the settled mean, compared whatever the overshoot |
+| peak_error_pct | settling | the same comparison on the overshoot, the largest error of the opposite sign to the step from the settled mean; a response that passes its mean by 1 ps or less gives no figure, and the row fails |
 
 The 155 cycles (139 compared edges) are what the criterion needs after the exact 100 ps start (it first held at compared edge
-109 at tt and ff and 119 at ss, loop bench at each corner, design notes "Criterion later after an exact
+109 at tt and ff and 119 at ss, whole loop at each corner, design notes "Criterion later after an exact
 step") plus one 20-cycle window. pll_ctrl's lock rises 64 clean cycles in, about compared edge 69, and the
 criterion needs it high over both of its windows, so the loop can't be run much shorter whatever its start.
 
@@ -259,21 +272,21 @@ runs. No run is kept between benches or builds.
 ### Block benches
 
 The `osc` bench (`bench/osc.py`) runs the loop bench's ring block run (real bias, idle pump on nbias, the
-divide-by-2 and buffer as loads, 2 ps maximum step, rises 6 to 16 after en). f_low_ghz is range 00, band 63
+divide-by-2 and buffer as loads, 2 ps maximum step, rises 6 to 12 after en). f_low_ghz is range 00, band 63
 and f_high_ghz range 11, band 0, both with vctrl at vmid. overlap_pct is the least overlap of a band and the
 next code between the window ends (0.2 V and vdd - 0.2 V), as a share of their mean distance at those ends,
-judged on the pairs that `make osc-sweep` shows worst. That target runs every range and band at both ends
-and records each run in `doc/osc_sweep.csv`, stalls included. Its sweep of the present ring at tt, ss and
-ff (commit f22b138, block runs at 2 ps, schematic, 548 runs a corner, 29,086 s of CPU in all) gave 2.146,
-2.074 and 2.313 GHz at the low end, 12.44, 11.43 and 13.62 GHz at the high end, and a least overlap of
-89.3, 49.5 and 92.4 %, each at range 11 between bands 3 and 4. Range 10 keeps at least 89.9 %, and ranges
-01 and 00 at least 165.9 and 258.2 %. The least pair of every range at every corner is one of the
-bench's pairs. One run of the ss sweep (range 11, band 47, 0.465 V) stopped at its first time point with
-"timestep too small" (design notes, "Oscillator sweep of the present ring").
-At a wire_scale other than 1 the bench runs only its two range-end runs and prints f_low_ghz and
-f_high_ghz, which is all that the sign-off reads there (range_high_wire2x). OSC_FULL=1 runs the overlap
-pairs too, and `make wire-margins` sets it. At tt with wire_scale = 2 the two runs took 44.8 and 44.4 s of
-CPU at -40 and 125 °C (signoff sim, commit 4fdd5ef).
+judged on bands 1 to 2 and 3 to 4 of range 11, the pairs that `make osc-sweep` shows worst. That target runs
+every range and band at both ends and records each run in `doc/osc_sweep.csv`, stalls included. Its sweep of
+the present ring at tt, ss and ff (commit f22b138, block runs at 2 ps, schematic, 548 runs a corner, 29,086
+s of CPU in all) gave 2.146, 2.074 and 2.313 GHz at the low end, 12.44, 11.43 and 13.62 GHz at the high end,
+and a least overlap of 89.3, 49.5 and 92.4 %, each at range 11 between bands 3 and 4. Range 10 keeps at
+least 89.9 %, and ranges 01 and 00 at least 165.9 and 258.2 %. Every pair outside the bench's two keeps at
+least 1.25 times the least (design notes, "Oscillator pairs of range 11 alone"). One run of the ss sweep
+(range 11, band 47, 0.465 V) stopped at its first time point with "timestep too small" (design notes,
+"Oscillator sweep of the present ring"). At a wire_scale other than 1 the bench runs only its two range-end
+runs and prints f_low_ghz and f_high_ghz, which is all that the sign-off reads there (range_high_wire2x).
+OSC_FULL=1 runs the overlap pairs too, and `make wire-margins` sets it. At tt with wire_scale = 2 the two
+runs took 44.8 and 44.4 s of CPU at -40 and 125 °C (signoff sim, commit 4fdd5ef).
 
 ![Ring tuning at tt](doc/tuning_curves.png)
 
@@ -309,14 +322,14 @@ droop.py`), as pll_ctrl drives hold and cp_en, and prints the droop of C1 and of
 2 mV that the architecture allows. The model bench runs the same droop at its corner and starts the relock
 model from it (`model/relock.py`), with the logic's wake sequence, until the phase error stays within
 20 ps: 216 ns at tt, 244 ns at ss and 196 ns at ff at 125 °C (model bench, same run). `make
-wake-run` runs one wake of the whole core on transistors at tt (doc/wake_run.rst, schematic, commit
-fa300b7, whose only local change was the relock plot, 2981 s of CPU). With the standby cut no stale pulse is
-pumped before or at the first compared edge, and the error falls from 264.7 ps through zero to a mean of
--41.2 ps over compared edges 11 to 20. The ring now starts later after the wake, so the first error is
-larger than the 76.8 ps before the cut (commit 70a031b), and close to the 258 ps worst start of the relock
-model. vctrl at edge 20 is 0.2 mV below its level before the first edge, which the run's direction check
-reads as a correction of the wrong sign, so the target fails. Whether a frequency error after the wake
-drives the negative overshoot was not traced, and the case is pending as wake_run_direction.
+wake-run` wakes the whole core on transistors at tt and 125 °C from the state that 20 µs of standby leave,
+with the logic in standby and the filter at the droop run's levels, and runs to 500 ns after sleep falls
+(doc/wake_run.rst, schematic, commit 6ad8593, 1299 s of CPU). No stale pulse is pumped, and from its own
+start of 82.6 ps the error stays within 20 ps from 74.0 ns after sleep falls, against 78.0 ns for the model
+from the same start. With the reference 35 ps late inside the start cycles the start is 247.3 ps and the
+relock 298.1 ns on transistors, against 206.1 ns for the model, because the transistors settle at the
+loop's static phase error of about -13 ps, which the model lacks (design notes, "Relock on transistors").
+Both meet the 500 ns of the relock row, which the model's figure judges.
 
 With every stated wire load doubled, `doc/wire_margins.rst` (the runs at 1 taken from the sign-off release
 run of commit 815062e, and `signoff sim` runs of every bench at every corner with `--at wire_scale=2`,
@@ -341,10 +354,13 @@ then stops the ring, the divider and the buffer. osc_en low parks the ring's bia
 starve stacks, vn mirror and tuning devices, through switches that a one-fin stage drives over a few
 hundred picoseconds, and the vmid follower runs only while the clamp is closed. On a wake the
 ring's first stage stays parked until its bias has come up, the pump's and the buffer's enables reach them
-through local inverter pairs, and the output buffer's coupled input sits behind 20 kΩ with its self-biased
-node parked at vdd while the buffer is off. The pump's dump node rests near vss with psum, and on a wake the
-source array lifts it to vctrl within the 10 start cycles (design notes, "Pump start at every wake"). The core draws 21.49 µW in standby at tt, 15.07 µW at ss and
-96.29 µW at ff (125 °C), against 2.047 mW locked at tt (standby and loop benches, clean-clone CI run of
+through local inverter pairs, and the output buffer's coupled input sits behind 20 kΩ. While the buffer is
+off its self-biased node is parked at vdd and its input at vss, with the feedback resistor opened at its
+midpoint, so the stopped ring's first rise lifts the input into the rails (design notes, "Buffer park at a
+wake"). The pump's dump node rests near vss with psum, and on a wake the source array lifts it to vctrl
+within the 10 start cycles (design notes, "Pump start at every wake"). The figures below are of the
+circuits before that park. The core draws 21.49 µW in standby at tt,
+15.07 µW at ss and 96.29 µW at ff (125 °C), against 2.047 mW locked at tt (standby and loop benches, clean-clone CI run of
 commit 338f31b, schematic). The budget is 50 µW at tt, and ff misses the stretch row that states it at
 every corner. The cut took seven attempts, because the decks in which the ring wakes from it stalled at the
 4 ps step or lost their operating point (design notes, "Standby cut, third attempt" to "Standby cut, seventh
