@@ -591,6 +591,13 @@ Pump start at every wake
    loop, model, loop-gain, logic and flow benches on the 10-cycle start (the logic bench's cocotb cases
    ran in the project's tests).
 
+   With the junction terms and the mended ring merged in (commit 1dbda8f, schematic), the eight cases
+   at ss and 10 cycles were run again, 188 to 192 s of CPU each. Every case settled: dump moved by 0.45
+   and 0.44 mV over the last cycle at code 5 and range 00 (0.2 V and vdd - 0.2 V) and by 0.13 mV or less
+   in the other six, and the first compared edge carried 0.981 to 0.997 of the settled edge's charge.
+   The logic bench passed its 34 cases and its reset test on the 10-cycle start (signoff sim, same
+   commit).
+
 Dividers and buffer
 -------------------
 
