@@ -361,9 +361,10 @@ Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 {code_sources('icp', icp_code, 4, corner.vdd)}{code_sources('range', range_code, 2, corner.vdd)}
 * the filter holds vctrl at the lock point over a few cycles, so a source stands in for it
 Vout vctrl 0 {vctrl:.6f}
-* Newton from the initial guess diverged at some presets at ss -40 C, where gmin stepping from the start
-* finds the same point as every converging run.
-.options method=trap rshunt={RSHUNT} noopiter
+* The operating point starts from Newton, with gmin and source stepping behind it. Since the junction
+* terms, gmin stepping from the start failed for 1 of 21 draws at ss -40 C and Newton first for none of 63
+* at tt, ss and ff (design notes, "Offset runs' operating point").
+.options method=trap rshunt={RSHUNT}
 {pump_tran_line()}
 .control
 run

@@ -2141,6 +2141,17 @@ Loop bench in the two-run form
    circuits; its last results are those of the CI run of commit 6fbf664 (locked at every corner, static
    phase errors of 12.80, 14.16 and 13.44 ps, 2.047, 1.464 and 3.058 mW).
 
+Offset runs' operating point
+   With the junction terms the loop bench's offset run of seed 2 at ss stopped in its operating point
+   ("timestep too small" at xbias.xswitched.en_b after dynamic gmin, true gmin and source stepping had
+   failed; loop bench at ss, signoff sim of commit 8bf2b6b, schematic). The deck went straight to gmin
+   stepping (noopiter), because Newton from the initial guess had diverged at some presets at ss -40 °C
+   before the junction terms. Counted on the present cells (the bias, detector, pump and filter of
+   commit 1dbda8f, the loop bench's offset deck for the nominal run and seeds 1 to 20), gmin stepping
+   first failed once in 21 at ss (seed 1), and Newton first converged in 21 of 21 at each of tt, ss and
+   ff. The offset runs, and with them the pump bench's one-edge runs and the model bench's on-time runs,
+   now take the default order, Newton first with gmin and source stepping behind it.
+
 Ring block runs of six periods
    Every bench point makes pll_ctrl's band search on ring block runs, 10 or 11 of them at 12 to 15 s of
    CPU. Each ran to 6.2 ns with en raised at 1 ns and counted rises 6 to 16, whatever the band's

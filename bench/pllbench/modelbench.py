@@ -439,8 +439,8 @@ Xcp vdd 0 up upb dn dnb icp3 icp2 icp1 icp0 range1 range0 vdd nbias vctrl cp
 {levels('icp', blocks['icp_code'], 4, vdd)}{levels('range', blocks['range_code'], 2, vdd)}
 * the filter holds vctrl at the lock point over a few cycles, so a source stands in for it
 Vout vctrl 0 {blocks['vctrl_v']:.6f}
-* gmin stepping from the start, as in the loop bench's offset runs
-.options method=trap rshunt={PUMP_RSHUNT} noopiter
+* Newton first for the operating point, as in the loop bench's offset runs
+.options method=trap rshunt={PUMP_RSHUNT}
 .tran 1p {ONE_EDGE_STOP_S:.6e} 0 {PUMP_STEP}
 .control
 run
