@@ -439,10 +439,10 @@ The `logic` bench (`bench/logic.py`) runs 34 cocotb cases under Icarus, closed a
 `tests/cases/ring_tuning_tt.csv`, made by `make tuning-table`) and on a fixed feedback clock, and a reset
 test that fails on any unknown output after reset. Each search is replayed through `model/sequence.py` with
 the RTL's own counts, and the trials, kept codes, cal_fail and cycle count must match.
-The table was made again from the ring with its fixed load, and the plant's filter is that of
-`spice/lpf.sp` at tt. On the new table the search keeps range 01, band 24 for N = 20 (band 32 on the old
-one, from the ring before its fixed load), and all 34 cases pass with no expectation changed (logic bench,
-signoff sim, commit cef0a66).
+The table was made again from the ring with its junction terms and the mend of its loads (the fixed
+load taken out, a 40-fin band step and 2.0 kΩ tuning resistors), and the plant's filter is that of
+`spice/lpf.sp` at tt. On that table, with the 10-cycle start, all 34 cases pass with no expectation changed
+and the reset test finds no unknown output (logic bench, signoff sim, commit 21741d8).
 
 ### Logic flow
 
