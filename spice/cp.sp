@@ -77,8 +77,12 @@ Nsrc1 psum pgate src_m vdd pmos_lvt l=20n nfin=30 asej={30*fin_area} adej={30*fi
 Nsrc2 src_m pgate vdd vdd pmos_lvt l=20n nfin=30 asej={30*fin_area} adej=0 psej={30*fin_perimeter} pdej=0 delvtrand={vt_sigma*agauss(0,1,1)}
 
 * steering switches
+* Nupoff takes up again through its own inverter of upb, so that Nupon turns on before Nupoff turns off
+* and the up pair overlaps at the start and breaks at the end, as the dn pair does.
+Nupdp upd upb vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
+Nupdn upd upb vss vss nmos_lvt l=20n nfin=3 asej={3*fin_area} adej={3*fin_area} psej={3*fin_perimeter} pdej={3*fin_perimeter}
 Nupon psum upb vctrl vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
-Nupoff psum up dump vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
+Nupoff psum upd dump vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
 Ndnon dnmid dn nsum vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 Ndnoff dnoff dnb nsum vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 
@@ -125,6 +129,7 @@ Cdump dump vss {2p*cap_scale}
 
 * local wire load
 Cw_rtop rtop vss {0.15f*wire_scale}
+Cw_upd upd vss {0.15f*wire_scale}
 Cw_rbase_m rbase_m vss {0.15f*wire_scale}
 Cw_rlow rlow vss {0.15f*wire_scale}
 Cw_rlow_m rlow_m vss {0.15f*wire_scale}
