@@ -2687,3 +2687,136 @@ runs). The low end keeps 7 % from its 3.0 GHz limit at ff 125 °C, where it kept
 Not run on the mended ring: the loop, standby, pump, buffer, model and logic benches, the vco and wake
 testbenches (so the keeper's settling time with the channel's junctions is not measured), and the
 oscillator sweep. The logic bench's tuning table is still that of the ring without junctions.
+
+Pump offset with the junctions
+------------------------------
+
+The junction terms moved the detector and pump's static offset at ss from -6.8 to -17.6 ps, so the
+static_phase_error row failed there. We found the cause with the loop bench's pump offset deck at ss (-40
+°C, code 8, range 01, vctrl held at 0.305 V, nominal), run on its own with one set of devices at a time
+stripped of their terms (our own runs on the circuit of commit 21741d8, schematic, 14 to 18 s of CPU each).
+The offset is the charge of one aligned cycle over 24.3 µA.
+
+.. list-table:: Aligned offset at ss by the devices that keep their junction terms (schematic)
+   :header-rows: 1
+
+   * - Junction terms
+     - Offset (ps)
+   * - Everywhere
+     - -17.58
+   * - Nowhere
+     - -6.78
+   * - Everywhere but the detector
+     - -13.52
+   * - Everywhere but the pump
+     - -9.11
+   * - Everywhere but the pump's source array (psum)
+     - -14.32
+   * - Everywhere but the steering switches (psum and nsum)
+     - -15.91
+   * - Everywhere but the code switches or the sink units (nsum)
+     - -17.11
+   * - Everywhere but the parks, the break or its twin
+     - -17.47 or more
+
+The detector's up and dn edges stay within 0.7 ps of each other with and without the terms, so the offset
+is in the pump, and mostly on psum. The pmos steering pair had Nupoff on up and Nupon on upb, which follows
+up by one inverter. At the start of a pulse the pair broke before it made (up rose 31.7 ps after ref and upb
+fell at 39.3 ps), and the source array charged psum in the gap. All of that charge reached vctrl once Nupon
+turned on. Without the terms psum rose to 0.634 V in the gap, so the source array left saturation and
+delivered less. With its 47 fins of drain and source on psum (about 1.7 fF) psum rose only to 0.547 V and
+the source array kept its current. The dn pair makes before it breaks at the start and breaks at the end,
+so its gap charge is drawn from dump and never from vctrl. The slower detector edges with the terms widen
+the gap and the pulse, which is why the detector's own terms add to the pump's.
+
+Nupoff is now driven by its own inverter of upb (Nupd in the pump's netlist, 4 and 3 fins like the
+detector's upb inverter), so the up pair overlaps at the start and breaks at the end, as the dn pair does.
+The detector, the parks and the standby state are unchanged, since upd is low whenever up is low. The
+inverter at 2 and 1 fins gave -5.44 ps at ss and -9.95 ps at ff (our own deck), no better than 4 and 3.
+
+.. list-table:: Pump bench, signoff sim (schematic)
+   :header-rows: 1
+
+   * - Figure
+     - ss, 6fbf664
+     - ss, 21741d8
+     - ss, b64901f
+     - tt, 6fbf664
+     - tt, b64901f
+     - ff, 6fbf664
+     - ff, b64901f
+   * - static_offset_ps_nominal
+     - -6.825
+     - -17.579
+     - -4.827
+     - -6.332
+     - -7.620
+     - -7.169
+     - -9.908
+   * - static_offset_ps (worst seed)
+     - 9.885
+     - 23.691
+     - 12.053
+     - 9.559
+     - 14.670
+     - 10.808
+     - 16.533
+   * - offset_seed_shift_ps
+     - 3.059
+     - 6.112
+     - 7.226
+     - 3.227
+     - 7.050
+     - 3.640
+     - 6.625
+   * - reset_pulse_ps
+     - 33.48
+     - 43.75
+     - 43.58
+     - 29.21
+     - 37.24
+     - 26.62
+     - 33.06
+   * - dead_zone_ps
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+     - 0.0
+   * - spur_dbc (worst seed)
+     - -90.80
+     - -84.35
+     - -89.51
+     - -87.31
+     - -85.39
+     - -84.75
+     - -81.77
+   * - CPU (s)
+     - 349.1
+     - 248.7
+     - 250.3
+     - 337.2
+     - 229.5
+     - 308.6
+     - 217.3
+
+Commit 6fbf664 is the clean-clone CI run without junction terms, 21741d8 has the terms and the old pair,
+and b64901f has the mend. The pump bench at tt and ff was not run on 21741d8. Our own deck at ff (125 °C,
+vctrl at 0.355 V) gave -16.27 ps before the mend, -9.55 ps after and -5.91 ps without any junction terms.
+
+Two effects of the terms remain. The nominal offset now falls from ss to ff, where before it was flat.
+Dump sits above vctrl by the balancing amplifier's offset (38 mV at ss and 83 mV at ff in our deck), and
+psum and nsum step by about that much at every switch, so we expect their junction capacitance to move
+charge into vctrl, most at ff. That share was not separated by a run. The seed shift also doubled with the terms, from about 3 to 6 to 7 ps, and was already
+6.1 ps at ss before the mend. The loop bench was not run on the mend, so the static_phase_error row is not
+yet measured again. By the pump bench's nominal offset and seed shift it should come to about 12 ps at ss,
+15 ps at tt and 17 ps at ff against its 25 ps. The reset pulse grew with the detector's own terms and the
+mend left it where it was (43.75 and 43.58 ps at ss).
+
+The cp testbench at ff with the pump disabled at 125 °C gave the same leakage into vctrl before and after
+the mend, 0.075, -0.035 and -0.298 nA at 0.2 V, mid-rail and vdd - 0.2 V, against C1's 0.9 nA. Its
+aligned net charge at code 8 and mid-rail fell from 17.75 to 14.08 ps of the pump current, and its idle
+power moved from 55.94 to 55.98 µW (our own runs of that testbench, commits 21741d8 and b64901f,
+schematic).
