@@ -102,3 +102,9 @@ def test_row_with_both_bounds_takes_the_nearer():
     assert sheet.limit_text(band) == "6 to 15 MHz"
     for points in ([("ss", 6.5), ("ff", 14.0)], [("ff", 14.0), ("ss", 6.5)]):
         assert sheet.worst(band, points) == ("ss", 6.5)
+
+
+def test_loop_figures_name_their_run():
+    assert sheet.source({"name": "power", "figure": "loop.power_mw"}) == "loop bench, held run, schematic"
+    assert "settling" in sheet.source({"name": "model_peak", "figure": "loop.peak_error_pct"})
+    assert sheet.source({"name": "duty_low", "figure": "buffer.duty_min_pct"}) == "buffer bench, schematic"
