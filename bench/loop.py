@@ -927,23 +927,31 @@ def whole_loop(corner, blocks, vctrl, start_delay):
     return loop_run(corner, blocks, vctrl, CYCLES, "loop", start_delay)
 
 
+def held_delay(untouched, target, period=1 / REFERENCE_HZ):
+    """How late the reference comes from the first compared edge on, so that an error of untouched
+    becomes target; negative when it comes early. A quarter period either way keeps the compared edge
+    clear of the detector's release half a period before it."""
+    delay = untouched - target
+    if not abs(delay) < period / 4:
+        raise SimulationError(f"the held run's start of {target * 1e12:.1f} ps needs the reference moved by "
+                              f"{delay * 1e12:.1f} ps, more than a quarter period")
+    return delay
+
+
 def held_run(corner, blocks, start, lock_phase):
     """Transistor run started in lock: the exact preset, with its first compared edge PROBE_S from the
     settling run's lock phase towards ref.
 
     The divider's release can't place an error this small (the wait to the taken ring edge is at least
-    MINIMUM_WAIT_S), so the run keeps the start run's release and delays the reference from the first
-    compared edge on by the difference.
+    MINIMUM_WAIT_S), so the run keeps the start run's release and moves the reference from the first
+    compared edge on by the difference, later or earlier.
     """
     period = 1 / REFERENCE_HZ
     osc_edge = osc_edge_of(register_writes(blocks["range_code"], blocks["band_code"]))
     target = lock_phase - math.copysign(PROBE_S, lock_phase)
     compared = start["release"] - LOGIC_DELAY_S + period
     untouched = float(measure.phase_errors(np.array([compared]), start["edges"]["fb"], period)[0])
-    delay = untouched - target
-    if not 0 <= delay < period / 4:
-        raise SimulationError(f"the held run's start of {target * 1e12:.1f} ps needs the reference "
-                              f"{delay * 1e12:.1f} ps late, outside 0 to {period / 4 * 1e12:.0f} ps")
+    delay = held_delay(untouched, target, period)
     print(f"held_target_ps = {target * 1e12:.3f}")
     print(f"held_untouched_error_ps = {untouched * 1e12:.3f}")
     print(f"held_reference_delay_ps = {delay * 1e12:.3f}")

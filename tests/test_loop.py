@@ -1035,3 +1035,17 @@ def test_rise_time_of_an_edge_short_of_the_rail_fails():
     level = 0.7 * clock(time_s, [15e-9, 25e-9, 35e-9], width=5e-9)
     with pytest.raises(measure.MeasureError):
         rise_time(time_s, level, VDD, 10e-9)
+
+
+@pytest.mark.parametrize("untouched, target, delay", [
+    (190e-12, -14e-12, 204e-12),
+    (-322.5e-12, 0.8e-12, -323.3e-12),
+])
+def test_held_delay_moves_the_reference_either_way(untouched, target, delay):
+    assert loop.held_delay(untouched, target, PERIOD) == pytest.approx(delay, abs=1e-18)
+
+
+@pytest.mark.parametrize("untouched", [1.2e-9, -1.2e-9, float("nan")])
+def test_held_delay_beyond_a_quarter_period_fails(untouched):
+    with pytest.raises(loop.SimulationError):
+        loop.held_delay(untouched, 0.0, PERIOD)
