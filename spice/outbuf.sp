@@ -37,11 +37,12 @@ Nfeedback_p feedback_xin en_b feedback_y vdd pmos_lvt l=20n nfin=1 asej={1*fin_a
 * narrow nmos, so c2 falls late and out with it
 Nb2p c2 y vdd vdd pmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
 Nb2n c2 y vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej={2*fin_perimeter} pdej={2*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
-* three nmos fins short, so c3 falls late and out rises late
+* four nmos fins short, so c3 falls late and out rises late
 * The series resistor's slower edges at xin raise the duty by up to a point at ss 125 C. The short nmos
 * takes it back there about three times as much as at ff -40 C, where the duty is lowest.
+* With the junction terms the duty rose by about a point, and the fourth fin short takes it back.
 Nb3p c3 c2 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
-Nb3n c3 c2 vss vss nmos_lvt l=20n nfin=5 asej={5*fin_area} adej={5*fin_area} psej={5*fin_perimeter} pdej={5*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
+Nb3n c3 c2 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
 * wide into the 10 fF load, since its mismatch moves the duty most when its edges are slow
 Nb4p out c3 vdd vdd pmos_lvt l=20n nfin=24 asej={24*fin_area} adej={24*fin_area} psej={24*fin_perimeter} pdej={24*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
 Nb4n out c3 vss vss nmos_lvt l=20n nfin=20 asej={20*fin_area} adej={20*fin_area} psej={20*fin_perimeter} pdej={20*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
