@@ -35,7 +35,9 @@ WINDOWS = 2
 # The two windows must agree within this. With windows of about one time constant the residual error is
 # under twice the step, so 0.05 % bounds it near 0.2 ps.
 SETTLE_TOLERANCE_PCT = 0.05
-BUFFER_STEP = "1p"
+# At 2 ps the duty of the nominal run and of the lowest and highest seeds at all six points agreed with
+# 1 ps within 0.002 points (design notes, "Buffer runs at 2 ps").
+BUFFER_STEP = "2p"
 
 # The buffer starts disabled, as pll_ctrl leaves it until the ring runs, and en rises half a ring cycle in.
 # Enabled at time 0 the operating point must put the first stage on its own trip point and the chain behind

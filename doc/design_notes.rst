@@ -2152,6 +2152,14 @@ Offset runs' operating point
    ff. The offset runs, and with them the pump bench's one-edge runs and the model bench's on-time runs,
    now take the default order, Newton first with gmin and source stepping behind it.
 
+Buffer runs at 2 ps
+   The buffer bench's 20 seed runs took 1 ps steps, about 9.5 s of CPU each, and with the planted buffer
+   fault they run at twelve points in sign-off. The decks of the nominal run and of seeds 13 and 15 (the
+   lowest and highest of most points) at all six points of the clean-clone CI run of commit 72e3eae were
+   run again at 2 ps, outside the bench. Their duty agreed with the 1 ps runs within 0.0016 points (51.3189
+   and 51.3203 % for the nominal run at ss 125 °C, the largest difference), against 47 and 53 % limits, so
+   the buffer runs now take 2 ps.
+
 Ring block runs of six periods
    Every bench point makes pll_ctrl's band search on ring block runs, 10 or 11 of them at 12 to 15 s of
    CPU. Each ran to 6.2 ns with en raised at 1 ns and counted rises 6 to 16, whatever the band's
