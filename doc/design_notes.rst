@@ -2152,6 +2152,15 @@ Offset runs' operating point
    ff. The offset runs, and with them the pump bench's one-edge runs and the model bench's on-time runs,
    now take the default order, Newton first with gmin and source stepping behind it.
 
+Buffer duty with the junction terms
+   In the clean-clone CI run of commit 72e3eae, the first with the junction terms and the buffer's park at
+   Rf's midpoint, the buffer bench gave 48.92 to 53.19 % over its six points, and duty_high missed at ss
+   125 °C (seed 15). Every nominal run sat near a point higher than in the run of commit 6fbf664. The third
+   stage's nmos is now four fins short of its pmos instead of three, so c3 falls later and the output
+   rises later. Rerun outside the bench on the same decks, the nominal duty fell by 0.90 to 1.39 points
+   (51.32 to 49.93 % at ss 125 °C, 49.53 to 48.63 % at ff -40 °C), and the buffer bench at ss (signoff sim
+   of commit b6edbba at 1 ps, schematic) gives 48.82 to 51.58 % at -40 °C and 48.83 to 51.86 % at 125 °C.
+
 Buffer runs at 2 ps
    The buffer bench's 20 seed runs took 1 ps steps, about 9.5 s of CPU each, and with the planted buffer
    fault they run at twelve points in sign-off. The decks of the nominal run and of seeds 13 and 15 (the
