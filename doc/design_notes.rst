@@ -1035,6 +1035,16 @@ Relock on transistors
    decks took 1159 and 1229 s of CPU for 554 ns, against 2981 s for the earlier run that first locked for
    150 cycles. ss and ff were not run.
 
+   On the final circuits (junction terms, the mended ring, the 10-cycle start and the pump's offset
+   mend; make wake-run of commit 1bd2def, schematic, 1270 s of CPU) the run started from 251.0 ps,
+   pumped no stale pulse, and stayed within 20 ps from compared edge 83 on, 382.0 ns after sleep falls,
+   against 218.0 ns for the model from the same start. The static phase error on transistors is larger
+   since the junction terms (-16.2 ps at the last edge shown), so the undershoot takes longer to come back
+   inside -20 ps, and the model's relock is now optimistic by about 160 ns at this start. The relock
+   still passes against 500 ns on transistors, with 118 ns of margin. The buffer's xin reached at most
+   0.668 V in the 20 ns after osc_en, and clk_out crossed vdd/2 195 times there, the first 554 ps after
+   osc_en.
+
 Phase-domain model
 ------------------
 
