@@ -424,19 +424,22 @@ every binding row met but the model comparison at ss). Eight repairs came out of
        source array, and a start of 10 cycles instead of 8. Holding dump at vctrl would leak onto vctrl.
      - Pump start bench at codes 5 and 12, ranges 00 and 11, both window ends, at ss: dump moved by 0.45
        mV or less over the cycle before the first compared edge in all eight cases, against up to 22.6 mV
-       before (design notes, "Pump start at every wake") (covered at ss; tt and ff not run)
+       before, and again on the netlists with junction terms (design notes, "Pump start at every wake")
+       (covered at ss; tt and ff not run)
    * - T5
      - The output buffer parks xin at vdd while the stopped ring leaves oscb low, so the first edge after a
        wake couples xin above vdd and clk_out loses pulses.
      - medium
      - Park the buffer's input where the first edge pulls it inside the rails.
-     - The wake run's highest xin and clk_out edges in the first 20 ns after osc_en (covered, make wake-run
-       at tt and 125 °C, outside CI; the buffer bench at tt ran on the first version only)
+     - The wake run's highest xin and clk_out edges in the first 20 ns after osc_en: 0.668 V and 195
+       edges on the final circuits (covered, make wake-run at tt and 125 °C of commit 1bd2def, outside CI;
+       the buffer bench runs the final park in CI)
    * - T6
      - The wake run's direction check fails on a type-II overshoot, and the run never shows the relock.
      - medium
      - Run the wake until the error stays within 20 ps and compare the time with the model's relock.
-     - make wake-run at tt and 125 °C, relock within 500 ns from both starts run (covered, outside CI)
+     - make wake-run at tt and 125 °C, relock within 500 ns from every start run: 382.0 ns on transistors
+       against the model's 218.0 ns from a 251.0 ps start on the final circuits (covered, outside CI)
    * - T7
      - C1/C2 is 19.6 where the architecture states about 16, and the hold switch is sized for under 6 % of R
        where the plan states 5 %.
