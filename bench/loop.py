@@ -285,8 +285,10 @@ Vbench vbench 0 {vdd}
 # at ss -40 C without these node sets. With them it finds one at 10 of 11 corners, temperatures and passive
 # crossings, all but ss -40 C with R and C at -20 %. The loop deck, with d_cosim in place of the start
 # deck's file of controls, finds its operating point at all 11 without them and none at ss with them, so
-# it takes none (design notes, "Operating point with the duty-sized buffer").
-BUFFER_PARKED = {"xpll.xbuf.y": 1, "xpll.xbuf.c2": 0, "xpll.xbuf.c3": 1, "clk_out": 0}
+# it takes none (design notes, "Operating point with the duty-sized buffer"). Since the park holds xin at
+# vss, xin is set there too: without it the start deck at ss -40 C found none again once the third stage's
+# nmos went to four fins (design notes, "Start deck's operating point with xin parked low").
+BUFFER_PARKED = {"xpll.xbuf.y": 1, "xpll.xbuf.xin": 0, "xpll.xbuf.c2": 0, "xpll.xbuf.c3": 1, "clk_out": 0}
 
 
 def hold_release(osc_edge, period=1 / REFERENCE_HZ):

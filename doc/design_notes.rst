@@ -2171,6 +2171,16 @@ Buffer duty with the junction terms
    (51.32 to 49.93 % at ss 125 °C, 49.53 to 48.63 % at ff -40 °C), and the buffer bench at ss (signoff sim
    of commit b6edbba at 1 ps, schematic) gives 48.82 to 51.58 % at -40 °C and 48.83 to 51.86 % at 125 °C.
 
+Start deck's operating point with xin parked low
+   In the clean-clone CI run of commit 661bc31 the loop bench at ss stopped in its first start run, whose
+   operating point failed after gmin and source stepping ("trouble with node ref_a"). The buffer's third
+   stage had just gone to four nmos fins, and the park now holds xin at vss while the start deck's node
+   sets still named only y, c2, c3 and clk_out. The same deck found its operating point with xin set to
+   vss beside them, with no node sets at all, and with the two halves of Rf set as well. With xin set, the
+   start runs at the preset and at the exact preset found theirs at ss, and those of tt and ff from the same
+   CI run still found theirs (decks of that run, cut to 20 ps, schematic). The node sets now include xin at
+   vss. These are single draws at the three corners, not counts over the crossings (see loop_operating_point).
+
 Buffer runs at 2 ps
    The buffer bench's 20 seed runs took 1 ps steps, about 9.5 s of CPU each, and with the planted buffer
    fault they run at twelve points in sign-off. The decks of the nominal run and of seeds 13 and 15 (the

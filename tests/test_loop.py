@@ -786,7 +786,8 @@ def test_start_and_loop_decks_from_the_preset_ramp_the_supply_with_uic_and_keep_
 
 
 def test_start_and_loop_decks_for_sign_off_start_from_an_operating_point(tmp_path):
-    parked = ".nodeset v(xpll.xbuf.y)=0.700000 v(xpll.xbuf.c2)=0.000000 v(xpll.xbuf.c3)=0.700000 v(clk_out)=0.000000\n"
+    parked = (".nodeset v(xpll.xbuf.y)=0.700000 v(xpll.xbuf.xin)=0.000000 v(xpll.xbuf.c2)=0.000000 "
+              "v(xpll.xbuf.c3)=0.700000 v(clk_out)=0.000000\n")
     for which, deck in zip(("start", "loop"), start_and_loop_decks(tmp_path, from_preset=False)):
         assert "Vdd vdd 0 {vdd}\nVbench vbench 0 {vdd}\n" in deck
         assert ".ic v(vctrl)=0.374000 v(xpll.xlpf.c1top)=0.374000\n" in deck
