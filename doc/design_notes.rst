@@ -2743,6 +2743,31 @@ Not run on the mended ring: the loop, standby, pump, buffer, model and logic ben
 testbenches (so the keeper's settling time with the channel's junctions is not measured), and the
 oscillator sweep. The logic bench's tuning table is still that of the ring without junctions.
 
+What the junction terms cost each block
+   The tables above compare single benches. The sign-off run in the clean-clone CI run of commit
+   9fc8c7d, with the junction terms, the mended ring, the pump's offset mend and the buffer's duty mend
+   all in, against that of commit 6fbf664 without junction terms (schematic, loop bench and standby
+   bench):
+
+   ======================================  ======================  ======================  ======================
+   Figure                                  tt                      ss                      ff
+   ======================================  ======================  ======================  ======================
+   Range and band kept at 5 GHz            01, 24 to 01, 22        01, 20 to 01, 13        01, 28 to 01, 32
+   Ring at vmid in that band (GHz)         4.928 to 5.040          5.050 to 5.060          4.985 to 5.030
+   Kvco in that band (GHz/V)               2.498 to 2.534          2.188 to 2.147          2.370 to 2.445
+   Locked power, buffer included (mW)      2.047 to 2.028          1.464 to 1.474          3.058 to 3.052
+   Standby power (µW)                      21.49 to 20.98          15.07 to 14.60          96.29 to 91.09
+   Static phase error (ps)                 12.80 to 15.79          14.16 to 14.42          13.44 to 17.25
+   ======================================  ======================  ======================  ======================
+
+   With the mend the band search keeps the same range at every corner and a band within eight codes of the
+   old one, and Kvco is within 3.2 % of its old value. The locked power moved by under 1 %: the junctions
+   add capacitance, but the ring now carries no fixed load, and the power of a ring at 5 GHz follows its
+   total switched capacitance. The standby power fell by 2 to 5 %, which was not traced. The static phase
+   error grew because the pump's seed shift about doubled (told below). The locked power of commit 6fbf664
+   is the whole loop's over its last 20 cycles, and that of commit 9fc8c7d the held run's over its ten,
+   both in lock.
+
 Pump offset with the junctions
 ------------------------------
 
