@@ -111,8 +111,9 @@ Lock
 Standby and wake
    With sleep asserted pll_ctrl freezes the lock monitor, stops the pump, holds the detector, opens C1's
    switch and then stops the ring, the divider and the buffer. The ring's bias lines are parked and the
-   vmid follower is off, so the core draws 21.5 µW at tt (15.1 µW at ss, 96.3 µW at ff and 125 °C) against
-   2.05 mW locked (standby and loop benches, clean-clone CI run of commit 6fbf664, schematic). The codes stay
+   vmid follower is off, so the core draws 21.0 µW at tt (14.6 µW at ss, 91.1 µW at ff and 125 °C) against
+   2.03 mW locked (standby bench and the loop bench's held run, clean-clone CI run of commit 9fc8c7d,
+   schematic). The codes stay
    in their registers. A wake releases the ring after its bias has come up and the loop without a search,
    and lock stays low until 16 clean cycles.
 
@@ -121,11 +122,14 @@ Standby and wake
    Relock after 20 µs of standby at tt and 125 °C, from the phase-domain model's relock run
    (``model/relock.py``) with pll_ctrl's wake sequence, for each of the 16 start phases of the divider.
    The filter starts from the droop of the standby bench's droop run at that corner
-   (``bench/pllbench/droop.py``, C1 0.068 mV and vctrl 0.069 mV low at the detector's release), and the
-   loop from block runs of the schematic there, with the filter fitted as 11.5 kΩ, 11 pF and 0.5626 pF. The
-   worst start, with the first feedback edge 258 ps after the divider's release, stays within 20 ps from
-   216 ns after sleep falls (commit fa300b7, whose circuits are those of the sign-off run below). The plot
-   is drawn by ``make relock-plot`` (``scripts/relock_plot.py``).
+   (``bench/pllbench/droop.py``), and the loop from block runs of the schematic there, with the filter
+   fitted as 11.5 kΩ, 11 pF and 0.5626 pF. The plot is of commit fa300b7, before the junction terms and
+   the 10-cycle start, drawn by ``make relock-plot`` (``scripts/relock_plot.py``), and was not drawn
+   again. In the sign-off run of commit 9fc8c7d the model bench gives 220 ns at tt, 256 ns at ss and
+   200 ns at ff, each at 125 °C. The whole core on transistors (``make wake-run``, tt and 125 °C,
+   commit 1bd2def, the same circuits) starts from 251.0 ps, pumps no stale pulse and stays within 20 ps
+   from 382.0 ns after sleep falls, against 218.0 ns for the model from the same start, because the
+   transistors settle at their static phase error and the model at zero.
 
 Manual codes
    With CTRL's manual bit set, the band, range and pump code written to BAND and ICP are used as they
@@ -146,11 +150,12 @@ commit f22b138 (schematic, block runs at 2 ps), drawn by ``scripts/tuning_curves
 
 .. image:: plots/lock_transient_tt.png
 
-Lock transient at tt after the 100 ps start, transistors and model, from the loop bench of the clean-clone
-sign-off run in the clean-clone CI run of commit 6fbf664 (schematic), drawn by ``doc/plots/plot_lock.py``.
+Lock transient at tt after the 100 ps start, the loop bench's settling run (transistor detector, pump,
+filter and bias with pll_ctrl, behavioural ring and dividers fitted to the block runs) and the model, from
+the sign-off run in the clean-clone CI run of commit 9fc8c7d, drawn by ``doc/plots/plot_lock.py``.
 
 .. image:: plots/phase_noise_ff.png
 
 Phase noise by source at ff, a model estimate from simulated sensitivities and device noise (not a noisy
-transient), from the model bench of the sign-off run in the clean-clone CI run of commit 6fbf664, drawn by
+transient), from the model bench of the sign-off run in the clean-clone CI run of commit 9fc8c7d, drawn by
 ``doc/plots/plot_phase_noise.py``.

@@ -37,7 +37,7 @@ def main(table_path, response_path, vdd, output, corner="tt"):
     top.axhline(-25, color="grey", linestyle=":")
     top.set_ylabel("fb - ref (ps)")
     top.legend(fontsize=8)
-    top.set_title(f"Settling run at {corner}: pll_ctrl, transistor detector, pump and filter, "
+    top.set_title(f"Settling run at {corner}: pll_ctrl, transistor detector, pump and filter,\n"
                   "behavioural ring and dividers, from a 100 ps phase step", fontsize=8)
     bottom.plot(time_s * 1e9, table["v(vctrl)"] * 1e3, label="vctrl")
     bottom.set_ylabel("vctrl (mV)")
