@@ -149,7 +149,7 @@ Tuning curves of every range at its band ends and of the 5 GHz band at tt, from 
 commit f22b138 (schematic, block runs at 2 ps), drawn by ``scripts/tuning_curves.py``. That sweep is of
 the ring before the junction terms and the mend of its loads, and was not made again on the present ring
 (pending as osc_sweep_junctions). The oscillator bench of the sign-off run gives the present range ends:
-2.54 to 2.78 GHz at the low end and 7.80 to 11.26 GHz at the high end over the corners.
+2.52 to 2.78 GHz at the low end and 7.80 to 11.26 GHz at the high end over the corners.
 
 .. image:: plots/lock_transient_tt.png
 
