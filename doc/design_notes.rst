@@ -2094,6 +2094,25 @@ Sign-off CPU, first attempt
    A criterion that needs lock high over its last window only would end the loop about 20 cycles sooner,
    but that eases a gate and was not made.
 
+Sign-off CPU, second attempt
+   The clean-clone CI run of commit 9fc8c7d passed (SIGNOFF PASS, spec group 32 of 32 in 1692 s, faults 4
+   of 4 in 890 s) in 43 min 24 s and 239.9 min of CPU (237.6 min user, 2.2 min sys) on 8 cores with nothing
+   else on the machine, against 52 min 48 s and 331 min for commit 6fbf664. The benches printed about
+   13,600 s of their own CPU: loop 4550 s (1500 to 1534 s a corner in the two-run form, against 2327 to
+   2410 s for the whole loop), buffer 1785 s, standby 1560 s, oscillator 1277 s, model 1228 s, pump 819 s,
+   loop-gain 421 s, and the faults 1738 s for the buffer and 225 s for the filter. What cut it: the
+   loop's two-run form (about 900 s a corner), the six-period ring block runs (about 30 s a bench point),
+   the oscillator bench's pairs of range 11 alone (about 300 s a point), the model bench's kicks two cycles
+   apart and one-edge on-time runs (about 180 s a point), five standby windows, shorter one-edge pump runs,
+   and the buffer runs at 2 ps. The junction terms and the 10-cycle start added a little everywhere.
+
+   That is inside 4 hours by 0.1 min, which is no margin, and 13 minutes over the 30-minute aim, so
+   ci_time stays open. The largest costs left are the buffer bench and its fault (3523 s together, twelve
+   points of a band search and 20 seed runs), the loop's offset runs (about 400 s a corner, 21 runs of 8.6
+   ns at 1 ps, where the pump bench's one-edge runs of 0.8 ns give the same offsets within 0.05 ps), its
+   two start runs (about 320 s a corner) and the standby deck (about 310 s a corner). The loop bench's
+   wall time, about 25 minutes with the rest running beside it, sets the sign-off's.
+
 Loop bench in the two-run form
    The whole transistor loop took 2327 to 2410 s of CPU a corner in the clean-clone CI run of commit
    6fbf664, more than the 30 minutes a corner after which the specification lets two runs stand in its

@@ -410,12 +410,17 @@ every binding row met but the model comparison at ss). Eight repairs came out of
        one settled cycle, the rerun of a slow ring sized from its own first rises, and every bench but the
        loop under nice. The loop's transient can't be cut, because the criterion needs pll_ctrl's lock,
        which rises about compared edge 69, high over two 20-cycle windows.
-     - CPU of each bench and of the clean-clone CI run in the README (open: pending as ci_time)
+     - CPU of each bench and of the clean-clone CI run in the README: with the loop bench in the two-run
+       form and the shorter block, oscillator, model, standby, pump and buffer runs, the clean-clone CI
+       run of commit 9fc8c7d took 43 min 24 s and 239.9 min of CPU (4 hours met by 0.1 min; open for the
+       30-minute aim, pending as ci_time)
    * - T3
      - No device carries junction area or perimeter, so no run has source or drain junction capacitance.
      - high
      - Junction area and perimeter on every device from nfin, and every bench run again.
-     - Every bench at the three corners on the new netlists (open)
+     - Every bench at the three corners on the new netlists in the clean-clone CI run of commit 9fc8c7d,
+       every binding row met, after the ring's loads, the pump's up pair and the buffer's third stage were
+       mended for them (covered; design notes, "Junction areas")
    * - T4
      - The pump's dump node may not settle in the 8 start cycles after a wake at N = 12 with range 00 and
        vctrl at a window end.
@@ -451,4 +456,5 @@ every binding row met but the model comparison at ss). Eight repairs came out of
      - low
      - A footer with full gate drive on the ring's stacks and a divider switched with the bias, if every
        row keeps its margin.
-     - Standby bench at ff (open)
+     - Standby bench at ff: 91.1 µW in the clean-clone CI run of commit 9fc8c7d, recorded; the footer and the
+       switched divider were not tried (open)

@@ -162,23 +162,22 @@ cores (the benches' own CPU figures, each the cost of its own ngspice runs):
 
 | Bench | Runs | CPU |
 |---|---|---|
-| loop (block runs, two start runs, 153-cycle loop, 21 pump offset runs) | tt, ss, ff | 2410, 2327 and 2408 s (loop transient 1529, 1452 and 1553 s; start runs 313 to 326 s; offset runs 397 to 408 s) |
-| model | tt, ss, ff, tt and ss at 125 °C | 2187 s, 426 to 454 s a run |
-| loop-gain | the four passive-crossing points | 526 s, 118 to 143 s a point |
-| oscillator | 3 corners × 2 temperatures, and the range ends with wires doubled | 3079 s, 371 to 496 s a point, 52 to 64 s doubled |
-| standby (from the loop's preset) | tt, ss, ff | 578, 583 and 547 s |
-| buffer | 3 corners × 2 temperatures | 1677 s, 266 to 301 s a point |
-| pump | tt, ss, ff | 995 s, 309 to 349 s a corner |
-| flow and logic | no corner | 259 and 13 s |
-| planted faults | buffer at six points, filter on the loop-gain bench at two, flow, logic | 1645, 251, 245 and 11 s |
+| loop (block runs, two start runs, short and 155-cycle settling runs, 26-cycle held run, 21 pump offset runs) | tt, ss, ff | 1500, 1516 and 1534 s (settling run 360 to 362 s, held run 284 to 299 s, start runs 318 to 337 s, offset runs 393 to 401 s, block runs 100 to 105 s) |
+| model | tt, ss, ff, tt and ss at 125 °C | 1228 s, 236 to 268 s a run |
+| loop-gain | the four passive-crossing points | 421 s, 93 to 122 s a point |
+| oscillator | 3 corners × 2 temperatures, and the range ends with wires doubled | 1277 s, 155 to 188 s a point, 37 to 44 s doubled |
+| standby (from the loop's preset) | tt, ss, ff | 520, 532 and 508 s |
+| buffer | 3 corners × 2 temperatures | 1785 s, 274 to 318 s a point |
+| pump | tt, ss, ff | 819 s, 251 to 295 s a corner |
+| planted faults | buffer at six points, filter on the loop-gain bench at two, flow, logic | 1738 and 225 s, and the flow's and logic's own runs |
 
-The spec group took 2303 s of wall time and about 17,600 s of CPU, the four planted faults 840 s of wall
-time and about 2150 s, and the whole `.ci/run` 52 min 48 s of wall time and 331 min of CPU (328.7 min user,
-2.7 min sys) on 8 cores, with nothing else on the machine. That is 5.5 hours, against the 4 hours that a
-2-core machine can give in CI's time and the 30-minute aim, so ci_time is on the pending list. The
-clean-clone CI run of commit 7d1b372 took 83 min 33 s and 8.7 hours of CPU. The loop's transient is the
-largest single cost, and it can't be shortened much, because the criterion needs pll_ctrl's lock high over
-two 20-cycle windows (design notes, "Sign-off CPU, first attempt").
+The spec group took 1692 s of wall time, the four planted faults 890 s, and the whole `.ci/run` 43 min 24 s
+of wall time and 239.9 min of CPU (237.6 min user, 2.2 min sys) on 8 cores, with nothing else on the
+machine. That is within the 4 hours of CPU that a 2-core machine can give in CI's time, by 0.1 min, and
+13 minutes over the 30-minute aim, so ci_time stays on the pending list. The clean-clone CI run of commit
+6fbf664 took 52 min 48 s and 331 min of CPU. The two-run form of the loop bench, the six-period ring runs,
+the oscillator bench's pairs of range 11 and the shorter runs of the model, standby, pump and buffer benches
+made the difference (design notes, "Sign-off CPU, second attempt").
 
 ### How the figures are made
 
