@@ -2132,7 +2132,7 @@ Loop bench in the two-run form
    compared edges. It starts in lock, 10 ps from the settling run's lock phase towards ref, so that its
    edges show the correction inside the 25 ps window. The divider's release can't place an error that
    small (its wait to the taken ring edge is at least 30 ps), so the run keeps the start run's release and
-   delays the reference from the first compared edge on. Its figures are the count (20 ring edges in each
+   moves the reference from the first compared edge on, later or earlier. Its figures are the count (20 ring edges in each
    fb period), every edge within 25 ps, and a correction of the right sign, taken as the ten errors
    following the settling run's step response towards a lock phase within 25 ps, with at most 2 ps rms
    left. A loop that corrects the wrong way runs away from that shape. locked needs the settling run's

@@ -224,7 +224,7 @@ falling edge, so edge 17 is compared first. A start run of the core at the block
 own deck up to two reference cycles past the first compared edge, with the logic's outputs played back
 from a file) counts the ring after the release at the loop's own 4 ps step, and the preset moves by that
 frequency error over Kvco. A second start run at the moved preset gives the ring's phase and fb's edge at
-the release, which place the held run's start (by delaying the reference from edge 17 on). The settling
+the release, which place the held run's start (by moving the reference from edge 17 on, later or earlier). The settling
 run's step is placed by the count that its divider holds in reset, after a short run with the count
 cleared. The bench prints no comparison with the model unless the settling run's start lies within 90 to
 110 ps. The figures, each with its run:
