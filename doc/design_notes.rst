@@ -2206,7 +2206,8 @@ Buffer runs at 2 ps
    lowest and highest of most points) at all six points of the clean-clone CI run of commit 72e3eae were
    run again at 2 ps, outside the bench. Their duty agreed with the 1 ps runs within 0.0016 points (51.3189
    and 51.3203 % for the nominal run at ss 125 °C, the largest difference), against 47 and 53 % limits, so
-   the buffer runs now take 2 ps.
+   the buffer runs now take 2 ps. In the clean-clone CI run of commit 9fc8c7d the bench and its planted
+   fault made 252 seed and nominal runs at 2 ps, and none stalled.
 
 Ring block runs of six periods
    Every bench point makes pll_ctrl's band search on ring block runs, 10 or 11 of them at 12 to 15 s of
