@@ -302,21 +302,21 @@ The `pump` bench (`bench/pump.py`) runs the detector and pump at the codes that 
 nominal devices and 20 mismatch seeds, each cut to one aligned edge and one at its own lock offset. The
 spur is 20 log10(Kvco·A/(2 fref)), with A the fundamental of the pump current at lock times the filter's
 impedance at 250 MHz from an AC run. Nine nominal runs from -20 to 20 ps give the detector-pump gain and any
-dead zone. At the commit of the present detector (8116179) it gave -88.6, -91.8 and -83.3 dBc at tt, ss and
-ff (worst of 20 seeds), static offsets of -7.07, -6.69 and -8.39 ps nominal and 10.2, 9.5 and 12.8 ps for
-the worst seed, and no dead zone, with the gain between -2 and 2 ps within 2.7 % of Icp.
+dead zone. In the clean-clone CI run of commit 9fc8c7d (schematic, with the junction terms and the up pair's
+own inverter) it gave -85.39, -89.52 and -81.77 dBc at tt, ss and ff (worst of 20 seeds), static offsets of
+-7.62, -4.83 and -9.91 ps nominal and 14.67, 12.05 and 16.53 ps for the worst seed, and no dead zone.
 
 The `buffer` bench (`bench/buffer.py`) records the ring's oscb once at the 5 GHz preset and plays it into 21
-runs of the buffer alone into 10 fF (nominal and 20 seeds), skipping 60 cycles of the coupling's settling
-and taking two 10-cycle windows that must agree within 0.05 %. The ring's own duty is 46.4 to 47.4 % at
+runs of the buffer alone into 10 fF (nominal and 20 seeds, 2 ps steps), skipping 80 cycles of the coupling's settling
+and taking two 10-cycle windows that must agree within 0.05 %. The ring's own duty is 47.2 to 48.9 % at
 oscb, and the self-biased first stage passes it on almost unchanged, so the chain behind it is skewed to
-fall late (5/2, 8/5 and 24/20 fins) and centres the output. The coupling capacitor sits behind 20 kΩ, which
-spreads each edge of a ring that starts from rest over about 20 ps at the buffer's input, and the 5-fin
-nmos of the third stage takes back the duty that the slower input edges add at ss. Over the seeds the duty
-runs from 48.01 % (ff -40 °C) to 51.56 % (ss 125 °C) at the three corners and both temperatures (buffer
-bench, clean-clone CI run of commit 338f31b, schematic). The planted fault
+fall late (5/2, 8/4 and 24/20 fins) and centres the output. The coupling capacitor sits behind 20 kΩ, which
+spreads each edge of a ring that starts from rest over about 20 ps at the buffer's input, and the 4-fin
+nmos of the third stage takes back the duty that the slower input edges and the junction terms add. Over
+the seeds the duty runs from 48.01 % (ff -40 °C) to 51.86 % (ss 125 °C) at the three corners and both
+temperatures (buffer bench, clean-clone CI run of commit 9fc8c7d, schematic). The planted fault
 `tests/faults/outbuf_last_pmos_narrow.patch` gives the last stage's PMOS the 8 fins of the stage before it
-instead of 24, and the lowest seed falls to 40.93 % at ss 125 °C (buffer bench on a patched copy, faults
+instead of 24, and the lowest seed falls to 40.06 % at ss 125 °C (buffer bench on a patched copy, faults
 group of the same CI run).
 
 The `standby` bench also floats C1 for 20 µs at 125 °C in a run of the pump, filter and bias (`bench/pllbench/
