@@ -279,13 +279,15 @@ The `osc` bench (`bench/osc.py`) runs the loop bench's ring block run (real bias
 divide-by-2 and buffer as loads, 2 ps maximum step, rises 6 to 12 after en). f_low_ghz is range 00, band 63
 and f_high_ghz range 11, band 0, both with vctrl at vmid. overlap_pct is the least overlap of a band and the
 next code between the window ends (0.2 V and vdd - 0.2 V), as a share of their mean distance at those ends,
-judged on bands 1 to 2 and 3 to 4 of range 11, the pairs that `make osc-sweep` shows worst. That target runs
+judged on bands 0 to 1, 1 to 2 and 3 to 4 of range 11. Bands 0 and 1 are the least in the bench's own
+runs on the ring mended for the junction terms (254.1 % at ss 125 °C in the CI run of commit 9fc8c7d), and
+the other two are the pairs that `make osc-sweep` showed worst on the ring before them. That target runs
 every range and band at both ends and records each run in `doc/osc_sweep.csv`, stalls included. Its sweep of
-the present ring at tt, ss and ff (commit f22b138, block runs at 2 ps, schematic, 548 runs a corner, 29,086
-s of CPU in all) gave 2.146, 2.074 and 2.313 GHz at the low end, 12.44, 11.43 and 13.62 GHz at the high end,
+the ring before the junction terms at tt, ss and ff (commit f22b138, block runs at 2 ps, schematic, 548 runs
+a corner, 29,086 s of CPU in all), not made again on the present ring (pending as osc_sweep_junctions), gave 2.146, 2.074 and 2.313 GHz at the low end, 12.44, 11.43 and 13.62 GHz at the high end,
 and a least overlap of 89.3, 49.5 and 92.4 %, each at range 11 between bands 3 and 4. Range 10 keeps at
 least 89.9 %, and ranges 01 and 00 at least 165.9 and 258.2 %. Every pair outside the bench's two keeps at
-least 1.25 times the least (design notes, "Oscillator pairs of range 11 alone"). One run of the ss sweep
+least 1.25 times the least there (design notes, "Oscillator pairs of range 11 alone"). One run of the ss sweep
 (range 11, band 47, 0.465 V) stopped at its first time point with "timestep too small" (design notes,
 "Oscillator sweep of the present ring"). At a wire_scale other than 1 the bench runs only its two range-end
 runs and prints f_low_ghz and f_high_ghz, which is all that the sign-off reads there (range_high_wire2x).
