@@ -2759,9 +2759,11 @@ three to six times what it was. The next pairs are close behind it: at ss 125 °
 runs). The low end keeps 7 % from its 3.0 GHz limit at ff 125 °C, where it kept 23 %. The top end at ss 125
 °C with the wires doubled is 7.79 GHz.
 
-Not run on the mended ring: the loop, standby, pump, buffer, model and logic benches, the vco and wake
-testbenches (so the keeper's settling time with the channel's junctions is not measured), and the
-oscillator sweep. The logic bench's tuning table is still that of the ring without junctions.
+Not run on the mended ring on the branch: the loop, standby, pump, buffer, model and logic benches, the vco
+and wake testbenches (so the keeper's settling time with the channel's junctions is not measured), and the
+oscillator sweep. After the merge every bench ran in the clean-clone CI run of commit 9fc8c7d (below), the
+logic bench's tuning table was made again from the mended ring (commit 21741d8), and make wake-run ran at
+tt and 125 °C (commit 1bd2def). The vco testbench's keeper settling and the sweep were not run.
 
 What the junction terms cost each block
    The tables above compare single benches. The sign-off run in the clean-clone CI run of commit
