@@ -2170,6 +2170,14 @@ Loop bench in the two-run form
    circuits; its last results are those of the CI run of commit 6fbf664 (locked at every corner, static
    phase errors of 12.80, 14.16 and 13.44 ps, 2.047, 1.464 and 3.058 mW).
 
+Held run's reference moved either way
+   In the clean-clone CI run of commit 72e3eae the loop bench at tt stopped before its held run: the
+   start run's untouched first error was -322.5 ps, and the bench could only delay the reference, so a
+   start 0.8 ps from lock needed a delay of -323.3 ps. The divider's first fb edge after the release can
+   fall either side of the compared reference edge, depending on which ring edge the divide-by-2 takes.
+   The reference from the first compared edge on now comes up to a quarter period late or early. In the
+   CI run of commit 9fc8c7d it came 275.8, 187.6 and 176.1 ps late at tt, ss and ff.
+
 Offset runs' operating point
    With the junction terms the loop bench's offset run of seed 2 at ss stopped in its operating point
    ("timestep too small" at xbias.xswitched.en_b after dynamic gmin, true gmin and source stepping had
