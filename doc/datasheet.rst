@@ -123,10 +123,10 @@ Standby and wake
    (``model/relock.py``) with pll_ctrl's wake sequence, for each of the 16 start phases of the divider.
    The filter starts from the droop of the standby bench's droop run at that corner
    (``bench/pllbench/droop.py``), and the loop from block runs of the schematic there, with the filter
-   fitted as 11.5 kΩ, 11 pF and 0.5626 pF. The plot is of commit fa300b7, before the junction terms and
-   the 10-cycle start, drawn by ``make relock-plot`` (``scripts/relock_plot.py``), and was not drawn
-   again. In the sign-off run of commit 9fc8c7d the model bench gives 220 ns at tt, 256 ns at ss and
-   200 ns at ff, each at 125 °C. The whole core on transistors (``make wake-run``, tt and 125 °C,
+   fitted as 11.5 kΩ, 11.0 pF and 0.5629 pF. The plot is of the present circuits (commit 937d54c, whose
+   circuits are those of 9fc8c7d), drawn by ``make relock-plot`` (``scripts/relock_plot.py``): the worst
+   start is 255 ps, and it stays within 20 ps from 220 ns. In the sign-off run of commit 9fc8c7d the
+   model bench gives 220 ns at tt, 256 ns at ss and 200 ns at ff, each at 125 °C. The whole core on transistors (``make wake-run``, tt and 125 °C,
    commit 1bd2def, the same circuits) starts from 251.0 ps, pumps no stale pulse and stays within 20 ps
    from 382.0 ns after sleep falls, against 218.0 ns for the model from the same start, because the
    transistors settle at their static phase error and the model at zero.

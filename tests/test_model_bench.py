@@ -313,3 +313,16 @@ def test_loop_gain_prints_the_figures_of_its_filter_run(monkeypatch, capsys, tmp
     assert float(printed["r_kohm"]) == pytest.approx(11.0)
     assert float(printed["model_icp_ua"]) == pytest.approx(30.0)
     assert 6 < figures["bandwidth_mhz"] < 15
+
+
+def test_ring_noise_deck_starts_newton_with_the_ring_enabled(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n")
+    corner = Corner("tt", 0.7, 25, header, header, tmp_path, tmp_path)
+    blocks = {"band_code": 22, "range_code": 1, "icp_code": 8, "vctrl_v": 0.334}
+    voltages = {name: [0.35] * modelbench.BIAS_POINTS for name in ("ring1", "ring2", "ring3")}
+    deck = modelbench.ring_noise_deck(corner, blocks, voltages, 0.3256, {"vp": 0.35, "vn": 0.29})
+    # the enable is tied high, so its inverse is hinted low for every operating point before the analyses
+    assert "Xvco vdd 0 vctrl band5 band4 band3 band2 band1 band0 range1 range0 vdd nbias osc oscb vco\n" in deck
+    assert deck.index(".nodeset v(xvco.en_b)=0\n") < deck.index(".control")
+    assert deck.count("noise v(meter) vctrl") == modelbench.BIAS_POINTS

@@ -289,6 +289,10 @@ Vring3 xvco.ring3 0 dc 0
 * The band capacitors' internal nodes leave the operating point singular without a shunt. Its
 * 1e10 ohm adds 1.7e-30 A^2/Hz a node, eight decades under the stage noise.
 .options sparse rshunt=1e10
+* The ring is enabled, so en_b is low. Without the hint Newton from the previous point went to nan at
+* one point of tt, 0.665 V and -40 C, and every fallback started from there (model bench at that crossing);
+* with it the other points' spectra moved by 3e-10 at most.
+.nodeset v(xvco.en_b)=0
 .control
 {write_lines()}{''.join(runs)}echo "sim_end = 1"
 .endc
