@@ -667,6 +667,34 @@ def block_figures(corner):
     }
 
 
+# Newton from the offset deck's own start fails now and then at ss and -40 C, at node xbias.xswitched.en_b
+# after every fallback: the offset run of seed 20 with the wire loads doubled, and the pump bench's
+# one-edge run of seed 3 with R and C at -20 %. A node set of that en_b low, its level with the bias
+# enabled, lets both converge but fails seed 15 with the doubled loads, so neither start serves alone. A
+# run whose operating point fails is run once more with the node set, and a failure of both stops the
+# bench. Seed 1 at ss gives the same charge from both starts (design notes, "Offset runs at ss with the
+# wires doubled").
+OFFSET_HINT = ".nodeset v(xbias.xswitched.en_b)=0\n"
+
+
+def with_offset_hint(text):
+    options = f".options method=trap rshunt={RSHUNT}\n"
+    if text.count(options) != 1:
+        raise SimulationError("offset deck: no single options line for the node set")
+    return text.replace(options, options + OFFSET_HINT)
+
+
+def run_offset_deck(text, workdir, name):
+    """run_deck, and once more with the en_b node set when the first run finds no operating point."""
+    try:
+        return run_deck(text, workdir, name)
+    except SimulationError as error:
+        if "operating point" not in str(error):
+            raise
+        print(f"{name}_op_retried = 1")
+        return run_deck(with_offset_hint(text), workdir, name)
+
+
 def pump_offsets(corner, range_code, icp_code, vctrl, icp, seeds, workers=WORKERS):
     """Static offset (fb - ref) that nulls the pump's net charge per cycle, nominal and for each seed.
 
@@ -680,7 +708,8 @@ def pump_offsets(corner, range_code, icp_code, vctrl, icp, seeds, workers=WORKER
     def one(run):
         name, seed, sigma = run
         deck_name = offset_run_name(seed, sigma)
-        result, _ = run_deck(pump_offset_deck(corner, seed, sigma, range_code, icp_code, vctrl), workdir, deck_name)
+        result, _ = run_offset_deck(pump_offset_deck(corner, seed, sigma, range_code, icp_code, vctrl), workdir,
+                                    deck_name)
         finished(result, PUMP_STOP_S)
         table = measure.read_table(workdir / f"{deck_name}.txt")
         offset = nulling_offset(table["time"], table["i(vout)"], PUMP_SETTLED_FROM_S, PUMP_SETTLED_CYCLES,

@@ -70,7 +70,7 @@ def edge_deck(corner, seed, sigma, blocks, offset_s):
 
 def edge_run(corner, seed, sigma, blocks, offset_s, name):
     workdir = corner.workdir / "edges" / name
-    result, _ = run_deck(edge_deck(corner, seed, sigma, blocks, offset_s), workdir, name)
+    result, _ = loop.run_offset_deck(edge_deck(corner, seed, sigma, blocks, offset_s), workdir, name)
     finished(result, STOP_S)
     table = measure.read_table(workdir / "edge.txt")
     cycle = edge_cycle(table["time"], table["i(vout)"], table["v(up)"], table["v(dn)"], corner.vdd, EDGE_S,
@@ -105,7 +105,7 @@ def settled_run(corner, blocks):
     text = replace_once(text, loop.pump_meas_line(),
                         loop.pump_meas_line() + "set wr_singlescale\nset wr_vecnames\nwrdata settled.txt i(vout)\n")
     workdir = corner.workdir / "settled"
-    result, _ = run_deck(text, workdir, "settled")
+    result, _ = loop.run_offset_deck(text, workdir, "settled")
     finished(result, loop.PUMP_STOP_S)
     if "charge" not in result:
         raise SimulationError("settled run: no charge measured")

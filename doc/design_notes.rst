@@ -1996,6 +1996,29 @@ Ring range at the low-passive crossing, second attempt
    attempt has to keep that spread down, for example with a range load that leaves the search at ss where
    it is now, or a tuning element whose share of f does not follow the starve current.
 
+Ring noise deck at tt, 0.665 V and -40 °C
+   The model bench at tt, 0.665 V and -40 °C stopped in its ring noise deck (signoff sim of commit 937d54c,
+   the crossing tt_cold_low). The deck runs sixteen noise analyses, one for each bias point of the ring's
+   cycle, and each operating point starts from the one before. At point 7 Newton went to nan in its first
+   steps (a singular matrix at osc and vdd), and dynamic gmin, true gmin and source stepping all started
+   from that state and failed, at node xvco.en_b. The ring is enabled in this deck, so en_b is low, and the
+   deck now gives it as a node set. With it the same deck ran all sixteen points in 4.7 s of CPU, against
+   21 s and a stop without it, and the model bench at that crossing passed (signoff sim, commit 115ddb0,
+   schematic). The same decks of the release run of commit 0e1186b, at tt, ss and ff and at 125 °C at tt
+   and ss, rerun with the node set, gave spectra within 9e-10 of their own at every point, so the sign-off
+   figures do not move (our own runs of those decks).
+
+Offset runs at ss with the wires doubled
+   The loop bench at ss with wire_scale 2 stopped in its offset run of seed 20, at the initial time point
+   with node xbias.xswitched.en_b, after dynamic gmin, true gmin and source stepping had failed (signoff
+   sim, commit 937d54c, 1697 s of CPU). The same hint as in the ring noise deck, en_b of the enabled bias
+   set low, let that deck converge (20 s of CPU) and left seed 1 at ss with the stated loads at the same
+   charge, 1.73202e-16 C. The bench with the hint then stopped at seed 15, which had converged without
+   it, in the same way (signoff sim of a trial commit that is not in the history). So the hint only moves
+   the failure, as the start deck's node sets did before (design notes, "Operating point with the
+   duty-sized buffer"), and it was taken out again. The loop has no figures at ss with doubled wires,
+   which stays part of loop_operating_point on the pending list.
+
 Exact start and sign-off cost
 -----------------------------
 

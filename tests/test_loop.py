@@ -1050,3 +1050,55 @@ def test_held_delay_moves_the_reference_either_way(untouched, target, delay):
 def test_held_delay_beyond_a_quarter_period_fails(untouched):
     with pytest.raises(loop.SimulationError):
         loop.held_delay(untouched, 0.0, PERIOD)
+
+
+def test_offset_run_retries_a_failed_operating_point_once_with_the_node_set(tmp_path, monkeypatch, capsys):
+    corner = offset_corner(tmp_path)
+    deck = loop.pump_offset_deck(corner, 20, 0.015, 1, 8, 0.35)
+    assert loop.OFFSET_HINT not in deck
+    texts = []
+
+    def fake_run(text, workdir, name):
+        texts.append(text)
+        if len(texts) == 1:
+            raise loop.SimulationError(f"{name}: ngspice exit 1; Error: The operating point could not be simulated "
+                                  "successfully.")
+        return {"sim_end": 8.6e-9, "_cpu_s": 1.0}, ""
+
+    monkeypatch.setattr(loop, "run_deck", fake_run)
+    result, _ = loop.run_offset_deck(deck, tmp_path, "pump_seed20")
+    assert result["sim_end"] == 8.6e-9
+    assert texts[0] == deck
+    assert texts[1] == deck.replace(f".options method=trap rshunt={loop.RSHUNT}\n",
+                                    f".options method=trap rshunt={loop.RSHUNT}\n{loop.OFFSET_HINT}")
+    assert "pump_seed20_op_retried = 1" in capsys.readouterr().out
+
+
+def test_offset_run_does_not_retry_other_failures_and_stops_when_both_fail(tmp_path, monkeypatch):
+    corner = offset_corner(tmp_path)
+    deck = loop.pump_offset_deck(corner, 1, 0.015, 1, 8, 0.35)
+    calls = []
+
+    def stalled(text, workdir, name):
+        calls.append(text)
+        raise loop.SimulationError(f"{name}: timestep too small at 3.2 ns")
+
+    monkeypatch.setattr(loop, "run_deck", stalled)
+    with pytest.raises(loop.SimulationError, match="timestep too small"):
+        loop.run_offset_deck(deck, tmp_path, "pump_seed1")
+    assert len(calls) == 1
+
+    def no_operating_point(text, workdir, name):
+        calls.append(text)
+        raise loop.SimulationError(f"{name}: The operating point could not be simulated successfully.")
+
+    calls.clear()
+    monkeypatch.setattr(loop, "run_deck", no_operating_point)
+    with pytest.raises(loop.SimulationError, match="operating point"):
+        loop.run_offset_deck(deck, tmp_path, "pump_seed1")
+    assert len(calls) == 2 and loop.OFFSET_HINT in calls[1]
+
+
+def test_offset_hint_needs_the_single_options_line():
+    with pytest.raises(loop.SimulationError):
+        loop.with_offset_hint("title\n.tran 1p 1n\n.end\n")
