@@ -89,10 +89,10 @@ wire-margins-from-signoff: setup cosim
 	OSC_FULL=1 SIGNOFF=$(SIGNOFF) $(PROGRESS) $(PYTHON) scripts/wire_margins.py sims --wire 2
 	$(PYTHON) scripts/wire_margins.py report
 
-# every block bench at the crossings and the loop, from the preset, at the passive two, outside CI, then doc/crossings.rst
+# every block bench at the crossings and the loop at the passive two, outside CI, then doc/crossings.rst
 .PHONY: crossings crossings-report
 crossings: setup cosim
-	LOOP_START=preset SIGNOFF=$(SIGNOFF) $(PROGRESS) $(PYTHON) scripts/crossings.py sims
+	SIGNOFF=$(SIGNOFF) $(PROGRESS) $(PYTHON) scripts/crossings.py sims
 	$(PYTHON) scripts/crossings.py report
 
 crossings-report:

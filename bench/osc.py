@@ -22,12 +22,11 @@ LOW_END = (0b00, 63)
 HIGH_END = (0b11, 0)
 
 # (range, band) of band and band + 1 judged for overlap. Range 11 holds the least overlap everywhere. In
-# the sweep of doc/osc_sweep.csv, of the ring before the junction terms, it sat at bands 3 and 4 or 1 and
-# 2, within 8 % of each other, and every other pair kept at least 1.25 times it (design notes,
-# "Oscillator pairs of range 11 alone"). On the ring mended for the junction terms the bench's own runs put
-# it at bands 0 and 1 at every corner (design notes, "Junction areas"), so that pair is judged too until a
-# new sweep shows which pairs can be the least.
-PAIRS = [(0b11, 0), (0b11, 1), (0b11, 3)]
+# the sweep of doc/osc_sweep.csv, of the present ring at tt, ss and ff, its three least pairs are bands 0
+# and 1, 1 and 2, and 2 and 3 at every corner, and the next keeps only 1.08 to 1.10 times the least, so
+# the overlaps of its low bands lie close together (design notes, "Oscillator sweep of the ring with
+# junctions").
+PAIRS = [(0b11, 0), (0b11, 1), (0b11, 2)]
 
 
 def ends_only(wire_scale, full=FULL):

@@ -11,7 +11,9 @@ cold lock.
 This is a pre-layout design on the kit's predictive models. Every figure below comes from a simulation
 of the schematic (transistor netlists with stated wire loads), or from the phase-domain model built on
 block runs of that schematic, and each names its run. The jitter and the phase noise are estimates from
-simulated sensitivities and device noise, not from a noisy transient.
+simulated sensitivities and device noise, not from a noisy transient. The characteristics table is
+from the release run (``signoff run signoff/pll.toml --release``) of commit 0e1186b, whose last line was
+``SIGNOFF PASS``; only that verdict is signed off.
 
 Block diagram
 -------------
@@ -146,10 +148,9 @@ Plots
 .. image:: tuning_curves.png
 
 Tuning curves of every range at its band ends and of the 5 GHz band at tt, from the oscillator sweep of
-commit f22b138 (schematic, block runs at 2 ps), drawn by ``scripts/tuning_curves.py``. That sweep is of
-the ring before the junction terms and the mend of its loads, and was not made again on the present ring
-(pending as osc_sweep_junctions). The oscillator bench of the sign-off run gives the present range ends:
-2.52 to 2.78 GHz at the low end and 7.80 to 11.26 GHz at the high end over the corners.
+commit 937d54c on the present ring (schematic, block runs at 2 ps), drawn by ``scripts/tuning_curves.py``.
+Over tt, ss and ff the sweep gives 2.52 to 2.79 GHz at the low end and 8.16 to 10.85 GHz at the high end,
+with vctrl at vmid.
 
 .. image:: plots/lock_transient_tt.png
 

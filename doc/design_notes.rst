@@ -1941,6 +1941,12 @@ Ring range at ss with R and C at -20 %
    current further below range 01, with every bench run again. That was not done in this round, and the
    case stands in signoff/pending as osc_passives_low_crossing.
 
+   On the present ring (the junction terms, the 40-fin band step and no fixed load) the same crossing
+   gives 3.6088 GHz at the low end, missed by 0.61 GHz, and 133.19 % of least overlap, now met, between
+   bands 0 and 1 of range 11, with 10.05 GHz at the high end (osc bench, signoff sim, commit 115ddb0,
+   schematic). We expect the rise comes from the mend for the junctions, which took the fixed load off
+   every node, but that was not separated by a run.
+
 Loop at ss with the wires doubled
    The loop bench at ss with wire_scale 2 stopped in its start deck, where the transient's initial
    timepoint failed at node ref_a after the operating point (signoff sim, commit e5506fe, 698 s of CPU).
@@ -2013,11 +2019,39 @@ Offset runs at ss with the wires doubled
    with node xbias.xswitched.en_b, after dynamic gmin, true gmin and source stepping had failed (signoff
    sim, commit 937d54c, 1697 s of CPU). The same hint as in the ring noise deck, en_b of the enabled bias
    set low, let that deck converge (20 s of CPU) and left seed 1 at ss with the stated loads at the same
-   charge, 1.73202e-16 C. The bench with the hint then stopped at seed 15, which had converged without
-   it, in the same way (signoff sim of a trial commit that is not in the history). So the hint only moves
-   the failure, as the start deck's node sets did before (design notes, "Operating point with the
-   duty-sized buffer"), and it was taken out again. The loop has no figures at ss with doubled wires,
-   which stays part of loop_operating_point on the pending list.
+   charge, 1.73202e-16 C. The bench with the hint in every offset run then stopped at seed 15, which had
+   converged without it, in the same way (signoff sim of a trial commit that is not in the history). The
+   pump bench's one-edge runs of seed 3 at ss, 0.665 V and -40 °C with R and C at -20 % failed the same way
+   without the hint and converged with it (signoff sim, commits 115ddb0 and that trial). So neither start
+   serves every seed.
+
+   An offset or one-edge run whose operating point fails now runs once more with the hint, and a failure
+   of both stops the bench (``loop.run_offset_deck``, which prints NAME_op_retried = 1 for each retry).
+   Only a failed run is retried, so the runs at the sign-off corners, none of which failed, are unchanged.
+   With it the loop bench at ss with doubled wires retried seed 20 alone and met every row: static phase
+   error 17.04 ps, 1.490 mW, settle error 1.98 % and peak error 7.35 % (signoff sim, commit 5f42690,
+   1491 s of CPU, schematic). The pump bench at the low-passive crossing retried seed 3's aligned and
+   lock runs and gave every figure of the run with the hint in all its runs, -85.26 dBc at worst (signoff
+   sim, commit 5f42690).
+
+Reports on the present circuits
+   The release run of commit 0e1186b (``signoff run signoff/pll.toml --release`` in a clean clone) ended
+   SIGNOFF PASS, spec 32 of 32 in 2036 s and faults 4 of 4 in 1378 s, in 57 min 10 s and 258.3 min of CPU
+   with other runs beside it, and its values.csv matches that of the clean-clone CI run of commit 9fc8c7d
+   row for row. doc/wire_margins.rst takes its runs at 1 from it (``wire_margins.py adopt``), and its runs
+   at 2 from ``signoff sim`` of every bench at tt, ss and ff (commits 937d54c, 115ddb0 and 5f42690, whose
+   circuits are those of 9fc8c7d). No row loses its limit with the wires doubled. The largest losses are
+   the static phase error (15.79 to 18.74 ps at tt, 14.42 to 17.04 ps at ss, 17.25 to 20.16 ps at ff), the
+   reference spur (about 2 dB at each corner) and duty_high at ss and 125 °C (51.86 to 52.58 % against 53
+   %). doc/crossings.rst holds every block bench at the five crossings and the loop bench, in its
+   sign-off start from an operating point, at the two passive crossings. The loop found its operating
+   points there and met every row: at ss, 0.665 V and -40 °C with R and C at -20 % static phase error
+   13.54 ps and peak error 7.61 %, and at ff, 0.735 V and 125 °C with R and C at +20 % 18.10 ps and peak
+   error 19.83 % against the stretch's 20 % (signoff sim, commit 5f42690, schematic). From the preset
+   (LOOP_START=preset) the same crossings locked with 13.62 and 10.18 ps, but that start places no 100 ps
+   step, so its model comparison rows are not measured; ``make crossings`` now runs the sign-off start.
+   Two rows miss at the crossings: range_low at the low-passive crossing (below), and standby_power, which
+   the specification judges at tt, at 86.9 µW in both ff crossings, as at the ff corner.
 
 Exact start and sign-off cost
 -----------------------------
@@ -2953,3 +2987,25 @@ the mend, 0.075, -0.035 and -0.298 nA at 0.2 V, mid-rail and vdd - 0.2 V, agains
 aligned net charge at code 8 and mid-rail fell from 17.75 to 14.08 ps of the pump current, and its idle
 power moved from 55.94 to 55.98 µW (our own runs of that testbench, commits 21741d8 and b64901f,
 schematic).
+
+Oscillator sweep of the ring with junctions
+   scripts/osc_sweep.py (make osc-sweep) was run again at tt, ss and ff on the ring mended for the junction
+   terms (commit 937d54c, whose circuits are those of 9fc8c7d, 548 block runs a corner at 2 ps, 7822, 7522
+   and 5658 s of CPU, doc/osc_sweep.csv, schematic). Range 00, band 63 at vmid gives 2.597, 2.518 and
+   2.785 GHz, and range 11, band 0 gives 9.343, 8.161 and 10.85 GHz. The least overlap is range 11 between
+   bands 0 and 1 at every corner (345.7, 302.0 and 295.8 %), then bands 1 and 2 (354.2, 308.5 and 302.5 %)
+   and bands 2 and 3 (362.7, 314.4 and 309.2 %); range 10 keeps at least 434.6 %, range 01 728.5 % and
+   range 00 1169.8 %. The logic's search kept range 01 with bands 22, 13 and 32, as in the sign-off run.
+
+   The oscillator bench judged bands 0/1, 1/2 and 3/4 of range 11. It now judges 0/1, 1/2 and 2/3, the
+   sweep's three least, which also takes two ring runs off each point. The pair that the bench now leaves
+   out nearest the least is 4/5 at 1.08 times it at tt and ss and 1.10 times at ff, where the ring before
+   the junction terms kept 1.25 times. The overlaps of range 11's low bands lie within 10 % of each other,
+   so no short list of pairs keeps well clear of the rest. The bench's test of a 1.2-times clearance
+   therefore fails and stands as a listed miss (osc_pair_clearance). Every pair is still more than 14 times
+   the 20 % that band_overlap asks.
+
+   One run stopped: range 00, band 54 at 0.465 V at ss, with "timestep too small" at 7.459 ns (node
+   vrange1#branch), one of 1644, a case of timestep_stall at a code that no bench of CI runs. The sweep's
+   command returned 1 for it. The tuning curves (doc/tuning_curves.png, make tuning-curves) are drawn from
+   this sweep.

@@ -367,9 +367,10 @@ supply at 0.665 V. Eight repairs came out of it.
        sign-off runs.
      - medium
      - One clean-clone sign-off run of the final circuits feeds every table and report.
-     - The README's results, the datasheet's table and the lock and phase-noise plots come from the
-       sign-off run in the clean-clone CI run of commit 338f31b. The wire-margin and crossing reports are
-       of the circuits before the standby cut (open: pending as wire_margin_report and crossing_runs)
+     - The README's results and the datasheet's table come from the release run of commit 0e1186b, and
+       the lock and phase-noise plots from the sign-off run in the clean-clone CI run of commit 9fc8c7d,
+       whose values match row for row. The wire-margin report takes its runs at 1 from that release run,
+       and its runs at 2 and the crossing report were made on the same circuits (closed)
    * - S8
      - Merge commits named folders of the build machine.
      - low

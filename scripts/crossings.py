@@ -203,11 +203,11 @@ def conditions():
 
 def loop_start():
     return (
-        "The loop bench runs here with its start from the preset (``LOOP_START=preset``: the supply ramped "
-        "from 0 V with uic and the filter and nbias at the preset), because its start deck finds no operating "
-        "point at ss -40 °C with R and C at -20 %. Sign-off starts the loop from an operating point instead, "
-        "and the model comparison rows of a run from the preset are not sign-off figures (design notes, "
-        "\"Model not compared at tt\").")
+        "The loop bench runs here as sign-off runs it, started from an operating point, and every one of its "
+        "rows is judged. Earlier copies started it from the preset (``LOOP_START=preset``), because its start "
+        "deck found no operating point at ss -40 °C with R and C at -20 % before the output buffer's input "
+        "was parked (design notes, \"Start deck's operating point with xin parked low\"). A run from the "
+        "preset places no 100 ps start, so its model comparison rows are not measured.")
 
 
 def row_name(row):

@@ -36,12 +36,7 @@ DECISIONS = {}
 PRESET_STARTS = {}
 
 # What else was tried where a run stopped, keyed by (bench, corner, wire_scale)
-STOPPED_NOTES = {
-    ("loop", "ss", "2"): "The same bench from the preset (``LOOP_START=preset``, signoff sim of the same commit) "
-                         "stopped in its start placement: a start error of 100.0 ps needs a wait of 17.6 ps from "
-                         "the release to the taken ring edge, outside 30.0 to 230.3 ps, so the loop was not judged "
-                         "with the loads doubled at ss.",
-}
+STOPPED_NOTES = {}
 
 
 # settings that benches read from the environment, kept in each run's record
