@@ -3009,3 +3009,27 @@ Oscillator sweep of the ring with junctions
    vrange1#branch), one of 1644, a case of timestep_stall at a code that no bench of CI runs. The sweep's
    command returned 1 for it. The tuning curves (doc/tuning_curves.png, make tuning-curves) are drawn from
    this sweep.
+
+Sign-off CPU on the final circuits
+   The clean-clone CI run of commit 98e108d passed (SIGNOFF PASS, spec group 32 of 32 in 1852 s, faults 4
+   of 4 in 1055 s) in 49 min 16 s and 274.7 min of CPU (272.3 min user, 2.4 min sys) on 8 cores with
+   nothing else on the machine. Its circuits are those of the run of commit 9fc8c7d, which took 43 min 24 s
+   and 239.9 min, and its benches differ only in the oscillator bench's pairs, a node set in the model
+   bench's ring noise deck and a rerun of an offset run whose operating point fails, which no run of it
+   needed. Its results tables, made again from its values by scripts/datasheet_table.py, are the same as
+   those of the release run of commit 0e1186b at every figure.
+
+   The benches printed about 16,330 s of their own CPU: loop 1687, 1709 and 1710 s at tt, ss and ff
+   (settling runs 424 to 434 s, held runs 254 to 271 s, start runs 332 to 347 s, offset runs 452 to 458
+   s, block runs 155 to 167 s), buffer 2228 s, standby 1557 s, oscillator 1396 s, model 1512 s, pump 825 s,
+   loop-gain 569 s, flow 420 s and logic 13 s, and the faults 2087 s for the buffer, 310 s for the filter,
+   293 s for the flow and 11 s for the logic. The same decks cost more than in the run of 9fc8c7d: the
+   loop bench's block runs, whose decks did not change, took 155 to 167 s against 100 to 105 s, the loop
+   bench rose by 12 %, the buffer and model benches and the buffer fault by 20 to 25 % and the loop-gain
+   bench and the filter fault by 35 to 38 %, while the standby and pump benches stayed within 1 %. The
+   machine's CPU figure for the same work therefore moves by some 15 % from one run to the next, more than
+   the margin of the earlier run, and ci_time is missed on both aims. To hold 4 hours with that spread a
+   third attempt would have to take about a fifth, some 3300 s, off the benches' CPU. Of the levers named
+   under "Sign-off CPU, second attempt", the loop's offset runs cut to one edge would give about 300 s a
+   corner by this run's figures, and the buffer bench's share was not estimated. No third attempt was
+   made.

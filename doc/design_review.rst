@@ -413,8 +413,10 @@ every binding row met but the model comparison at ss). Eight repairs came out of
        which rises about compared edge 69, high over two 20-cycle windows.
      - CPU of each bench and of the clean-clone CI run in the README: with the loop bench in the two-run
        form and the shorter block, oscillator, model, standby, pump and buffer runs, the clean-clone CI
-       run of commit 9fc8c7d took 43 min 24 s and 239.9 min of CPU (4 hours met by 0.1 min; open for the
-       30-minute aim, pending as ci_time)
+       run of commit 9fc8c7d took 43 min 24 s and 239.9 min of CPU (4 hours met by 0.1 min), and that of
+       commit 98e108d, on the same circuits, 49 min 16 s and 274.7 min, since the same decks cost some 15 %
+       more CPU from one run to the next (open for both aims, pending as ci_time; design notes, "Sign-off
+       CPU on the final circuits")
    * - T3
      - No device carries junction area or perimeter, so no run has source or drain junction capacitance.
      - high

@@ -30,7 +30,9 @@ Every figure below comes from one run: the release run (`signoff run signoff/pll
 commit 0e1186b, in a clean clone, at the corners of the locked limits, tt (TT, 0.70 V, 25 °C), ss (SS,
 0.665 V, -40 °C, passives +20 %) and ff (FF, 0.735 V, 125 °C, passives -20 %), and at the temperatures and
 passive crossings that each row names. Its values match those of the sign-off run in the clean-clone CI
-run of commit 9fc8c7d row for row, since no circuit or bench changed between the two. Transistor figures
+run of commit 9fc8c7d row for row, since no circuit or bench changed between the two, and every figure of
+the results tables below is the same when they are made from the values of the sign-off run in the
+clean-clone CI run of commit 98e108d, whose circuits are the same. Transistor figures
 are from the schematic (transistor netlists with junction areas and stated wire loads, no layout), and
 model figures from the phase-domain model on block runs of that schematic. Every binding row is met at
 every corner, the four planted faults are caught, and the run's last line was `SIGNOFF PASS pll: 3
@@ -159,27 +161,34 @@ its searches at 3 and 6 GHz add about 20 ring runs and CI does not run them. Tha
 present filter and the logic's start cycles (8 then, 10 now) and was not repeated: 3.14 µs at N = 12 and at N = 24 against
 3.16 µs at N = 20, where the CI run now gives 3.23 µs at tt.
 
-CPU time of each bench in that run, one ngspice thread a run, with every bench's runs side by side on 8
-cores (the benches' own CPU figures, each the cost of its own ngspice runs):
+CPU time of each bench in the clean-clone CI run of commit 98e108d, on the circuits and benches of the
+release run but for the oscillator bench's pairs and two operating-point hints, one ngspice thread a run,
+with every bench's runs side by side on 8 cores (the benches' own CPU figures, each the cost of its own ngspice runs):
 
 | Bench | Runs | CPU |
 |---|---|---|
-| loop (block runs, two start runs, short and 155-cycle settling runs, 26-cycle held run, 21 pump offset runs) | tt, ss, ff | 1500, 1516 and 1534 s (settling run 360 to 362 s, held run 284 to 299 s, start runs 318 to 337 s, offset runs 393 to 401 s, block runs 100 to 105 s) |
-| model | tt, ss, ff, tt and ss at 125 °C | 1228 s, 236 to 268 s a run |
-| loop-gain | the four passive-crossing points | 421 s, 93 to 122 s a point |
-| oscillator | 3 corners × 2 temperatures, and the range ends with wires doubled | 1277 s, 155 to 188 s a point, 37 to 44 s doubled |
-| standby (from the loop's preset) | tt, ss, ff | 520, 532 and 508 s |
-| buffer | 3 corners × 2 temperatures | 1785 s, 274 to 318 s a point |
-| pump | tt, ss, ff | 819 s, 251 to 295 s a corner |
-| planted faults | buffer at six points, filter on the loop-gain bench at two, flow, logic | 1738 and 225 s, and the flow's and logic's own runs |
+| loop (block runs, two start runs, short and 155-cycle settling runs, 26-cycle held run, 21 pump offset runs) | tt, ss, ff | 1687, 1709 and 1710 s (settling run 424 to 434 s, held run 254 to 271 s, start runs 332 to 347 s, offset runs 452 to 458 s, block runs 155 to 167 s) |
+| model | tt, ss, ff, tt and ss at 125 °C | 1512 s, 289 to 325 s a run |
+| loop-gain | the four passive-crossing points | 569 s, 129 to 161 s a point |
+| oscillator | 3 corners × 2 temperatures, and the range ends with wires doubled | 1396 s, 150 to 207 s a point, 40 to 50 s doubled |
+| standby (from the loop's preset) | tt, ss, ff | 491, 533 and 533 s |
+| buffer | 3 corners × 2 temperatures | 2228 s, 352 to 388 s a point |
+| pump | tt, ss, ff | 825 s, 258 to 295 s a corner |
+| flow and logic | once | 420 and 13 s |
+| planted faults | buffer at six points, filter on the loop-gain bench at two, flow, logic | 2087, 310, 293 and 11 s |
 
-The spec group took 1692 s of wall time, the four planted faults 890 s, and the whole `.ci/run` 43 min 24 s
-of wall time and 239.9 min of CPU (237.6 min user, 2.2 min sys) on 8 cores, with nothing else on the
-machine. That is within the 4 hours of CPU that a 2-core machine can give in CI's time, by 0.1 min, and
-13 minutes over the 30-minute aim, so ci_time stays on the pending list. The clean-clone CI run of commit
-6fbf664 took 52 min 48 s and 331 min of CPU. The two-run form of the loop bench, the six-period ring runs,
-the oscillator bench's pairs of range 11 and the shorter runs of the model, standby, pump and buffer benches
-made the difference (design notes, "Sign-off CPU, second attempt").
+The spec group took 1852 s of wall time, the four planted faults 1055 s, and the whole `.ci/run` 49 min 16 s
+of wall time and 274.7 min of CPU (272.3 min user, 2.4 min sys) on 8 cores, with nothing else on the
+machine. That is over both of CI's aims, 30 minutes and the 4 hours of CPU that a 2-core machine gives, so
+ci_time stays on the pending list. The clean-clone CI run of commit 9fc8c7d, on the same circuits, took
+43 min 24 s and 239.9 min, inside 4 hours by 0.1 min. Most decks that did not change between the two
+cost more in the later run, up to 38 % (the loop bench's block runs 155 to 167 s against 100 to 105 s),
+while the standby and pump benches stayed within 1 %, so the CPU figure for the same work moves by some
+15 % from run to run (design notes, "Sign-off CPU on the
+final circuits"). The run of commit 6fbf664, before the two-run loop bench, took 52 min 48 s and 331 min;
+the two-run form of the loop bench, the six-period ring runs, the oscillator bench's pairs of range 11 and
+the shorter runs of the model, standby, pump and buffer benches made the difference (design notes,
+"Sign-off CPU, second attempt").
 
 ### How the figures are made
 
