@@ -181,10 +181,10 @@ The spec group took 1852 s of wall time, the four planted faults 1055 s, and the
 of wall time and 274.7 min of CPU (272.3 min user, 2.4 min sys) on 8 cores, with nothing else on the
 machine. That is over both of CI's aims, 30 minutes and the 4 hours of CPU that a 2-core machine gives, so
 ci_time stays on the pending list. The clean-clone CI run of commit 9fc8c7d, on the same circuits, took
-43 min 24 s and 239.9 min, inside 4 hours by 0.1 min. Most decks that did not change between the two
-cost more in the later run, up to 38 % (the loop bench's block runs 155 to 167 s against 100 to 105 s),
-while the standby and pump benches stayed within 1 %, so the CPU figure for the same work moves by some
-15 % from run to run (design notes, "Sign-off CPU on the
+43 min 24 s and 239.9 min, inside 4 hours by 0.1 min. Most benches cost more in the later run, up to 38 %
+for a bench's total and up to 59 % for the loop bench's block runs, whose decks did not change (155 to 167
+s against 100 to 105 s), while the standby and pump benches stayed within 1 %, so the CPU figure for the
+same work moves by some 15 % from run to run (design notes, "Sign-off CPU on the
 final circuits"). The run of commit 6fbf664, before the two-run loop bench, took 52 min 48 s and 331 min;
 the two-run form of the loop bench, the six-period ring runs, the oscillator bench's pairs of range 11 and
 the shorter runs of the model, standby, pump and buffer benches made the difference (design notes,
