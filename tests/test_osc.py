@@ -263,7 +263,7 @@ def test_bench_pairs_hold_the_least_of_the_record():
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss osc_pair_clearance: on the present ring the nearest pair "
-                                       "outside the bench's keeps only 1.05 to 1.10 times the least")
+                                       "outside the bench's keeps only 1.08 to 1.10 times the least")
 def test_pairs_left_out_keep_clear_of_the_least():
     for _, found in sweep_overlaps_by_condition():
         _, least = oscillator.least_overlap(found)
