@@ -19,7 +19,7 @@ SIGMA = 0.015
 
 # The ring runs once at the preset and its recorded output drives 20 short buffer-only runs, one a seed,
 # which costs far less than a ring run for every seed. The record spans whole cycles from the block run's
-# first counted rise, and the PWL repeats it, so the copies join on a rising crossing of vdd/2.
+# first counted rise, and the source repeats it, so the copies join on a rising crossing of vdd/2.
 # The record keeps ten cycles, more than the block run counts. At the preset the ring makes them about
 # 3.7 ns after en, inside the block run's stop.
 RECORD_FIRST_RISE = loop.RING_FIRST_RISE
@@ -46,6 +46,13 @@ BUFFER_STEP = "2p"
 EN_RISE_S = 100e-12
 # spare cycles at the end of the run, for output rises that the start leaves out
 SPARE_CYCLES = 5
+
+# The seeds start where the nominal run has settled: every buffer node at its level on the record's last
+# boundary in that run, with en high. Only a seed's own offset of the self-bias is then left to settle, a
+# few tens of millivolts at xin against the 0.3 V from the park.
+SEED_SETTLE_CYCLES = 50
+WARM_NODES = ("xbuf.coupled", "xbuf.xin", "xbuf.feedback_xin", "xbuf.feedback_y", "xbuf.y", "xbuf.c2", "xbuf.c3",
+              "out")
 
 
 class SerialBlockRuns(loop.BlockRuns):
@@ -158,21 +165,70 @@ def slowest_edge(time_s, voltage, level, start, stop):
 def record_deck(corner, blocks, stop):
     """The loop bench's ring block run at the preset, writing the buffer's input node."""
     deck = loop.vco_deck(corner, blocks["range_code"], blocks["band_code"], blocks["vctrl_v"],
-                         blocks["icp_code"], stop)
+                         blocks["icp_code"], stop, last_rise=RECORD_FIRST_RISE + RECORD_CYCLES)
     if deck.count(".endc") != 1:
         raise SimulationError("the ring deck has no single .endc to add the record to")
     record = "set wr_singlescale\nset wr_vecnames\nwrdata ring.txt v(oscb)\n"
     return deck.replace(".endc", record + ".endc")
 
 
+def repeated_record(cut_time, cut_voltage, stop):
+    """The record of whole cycles laid end to end from time 0 until past stop.
+
+    The record must start at time 0 and end at the level it starts at, so each copy joins the last on
+    its first point.
+    """
+    cut_time, cut_voltage = measure._waveform(cut_time, cut_voltage, "record")
+    stop = measure._positive(stop, "stop")
+    if cut_time[0] != 0.0:
+        raise measure.MeasureError(f"the record starts at {cut_time[0]:.4e} s, not at 0")
+    if abs(cut_voltage[-1] - cut_voltage[0]) > 1e-6:
+        raise measure.MeasureError("the record ends at another level than it starts")
+    span = cut_time[-1]
+    copies = int(np.ceil(stop / span))
+    times = [cut_time] + [cut_time[1:] + k * span for k in range(1, copies)]
+    voltages = [cut_voltage] + [cut_voltage[1:]] * (copies - 1)
+    return np.concatenate(times), np.concatenate(voltages)
+
+
 def pwl_text(time_s, voltage, per_line=8):
-    """PWL points, per_line to a continuation line."""
-    points = [f"{t:.9e} {v:.6f}" for t, v in zip(time_s, voltage)]
-    lines = [" ".join(points[k:k + per_line]) for k in range(0, len(points), per_line)]
-    return "\n+ ".join(lines)
+    """Points of a behavioural pwl(), comma separated, per_line to a continuation line."""
+    points = [f"{t:.9e}, {v:.6f}" for t, v in zip(time_s, voltage)]
+    lines = [", ".join(points[k:k + per_line]) for k in range(0, len(points), per_line)]
+    return ",\n+ ".join(lines)
 
 
-def buffer_deck(corner, seed, sigma, cut_time, cut_voltage, stop):
+def warm_state(table, span):
+    """Every warm node's level on the last record boundary of a run, at least a tenth of the record before
+    its end."""
+    time_s = measure._increasing(table["time"], "time", 2)
+    span = measure._positive(span, "record span")
+    boundary = np.floor((time_s[-1] - 0.1 * span) / span) * span
+    if boundary <= 0:
+        raise measure.MeasureError(f"the run of {time_s[-1]:.4e} s holds no whole record")
+    state = {}
+    for node in WARM_NODES:
+        name = f"v({node})"
+        if name not in table:
+            raise measure.MeasureError(f"the run lacks {name}")
+        values = measure._vector(table[name], name, time_s.size)
+        state[node] = float(np.interp(boundary, time_s, values))
+    return state
+
+
+def start_lines(warm):
+    """en from the park as pll_ctrl raises it, or held high with the buffer at a warm state."""
+    if warm is None:
+        return f"Ven en_src 0 PWL(0 0 {EN_RISE_S:.4e} 0 {EN_RISE_S + 15e-12:.4e} {{vdd}})\n"
+    missing = [node for node in WARM_NODES if node not in warm]
+    if missing:
+        raise SimulationError("no warm level of " + ", ".join(missing))
+    levels = " ".join(f"v({node})={warm[node]:.6f}" for node in WARM_NODES)
+    return f"Ven en_src 0 {{vdd}}\n.ic {levels}\n"
+
+
+def buffer_deck(corner, seed, sigma, cut_time, cut_voltage, stop, warm=None):
+    saved = " ".join(["v(in)", "v(out)"] + [f"v({node})" for node in WARM_NODES if node != "out"])
     return f"""outbuf on the recorded ring waveform, seed {seed}
 {loop.seeded_header(corner, seed)}.include {corner.netlist}
 .param vt_sigma={sigma}
@@ -180,13 +236,13 @@ Vdd vdd 0 {{vdd}}
 Vbench vbench 0 {{vdd}}
 
 * The recorded node already carries a buffer and its wire, so the source drives it with no resistance.
-Vin in 0 PWL(
-+ {pwl_text(cut_time, cut_voltage)}
-+ ) r=0
+* A behavioural source replays the record. A PWL source sets a breakpoint at every point and cuts the
+* step after each, which took 4.4 times the time points.
+Bin in 0 V=pwl(time,
++ {pwl_text(*repeated_record(cut_time, cut_voltage, stop))})
 
 * en through 100 ohm and an inverter pair on the bench supply
-Ven en_src 0 PWL(0 0 {EN_RISE_S:.4e} 0 {EN_RISE_S + 15e-12:.4e} {{vdd}})
-Ren en_src en_a 100
+{start_lines(warm)}Ren en_src en_a 100
 {netlist.inverter_pair('en', 'en_a', 'en_b', 'en')}
 Cw_en en 0 {{0.5f*wire_scale}}
 
@@ -197,13 +253,13 @@ Cload out 0 10f
 .options method=trap
 .tran 1p {stop:.6e} 0 {BUFFER_STEP}
 .control
-save v(in) v(out) v(xbuf.y)
+save {saved}
 run
 let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
 set wr_singlescale
 set wr_vecnames
-wrdata buffer.txt v(in) v(out) v(xbuf.y)
+wrdata buffer.txt {saved}
 .endc
 .end
 """
@@ -214,33 +270,37 @@ wrdata buffer.txt v(in) v(out) v(xbuf.y)
 def record_ring(corner, blocks):
     stop = loop.RING_STOP_S
     result, _ = run_deck(record_deck(corner, blocks, stop), corner.workdir / "ring", "ring")
-    finished(result, stop)
+    loop.ring_finished(result, stop)
     table = measure.read_table(corner.workdir / "ring" / "ring.txt")
     cut_time, cut_voltage = whole_cycles(table["time"], table["v(oscb)"], corner.vdd / 2, RECORD_FIRST_RISE,
                                          RECORD_CYCLES)
     return cut_time, cut_voltage, result["_cpu_s"]
 
 
-def seed_figures(table, vdd, period):
+def seed_figures(table, vdd, period, settle=SETTLE_CYCLES):
     """Settled output duty, its last window step, the input's duty and the first stage's slowest edge."""
     level = vdd / 2
-    windows = duty_windows(table["time"], table["v(out)"], level, period, SETTLE_CYCLES, WINDOW_CYCLES, WINDOWS)
+    windows = duty_windows(table["time"], table["v(out)"], level, period, settle, WINDOW_CYCLES, WINDOWS)
     duty, step = settled_duty(windows)
     # the input must keep the ring's period for the whole run, or the repeat of the record failed
-    input_duty = duty_windows(table["time"], table["v(in)"], level, period, SETTLE_CYCLES, WINDOW_CYCLES,
-                              WINDOWS)[-1]
-    slew = slowest_edge(table["time"], table["v(xbuf.y)"], level, SETTLE_CYCLES * period, table["time"][-1])
+    input_duty = duty_windows(table["time"], table["v(in)"], level, period, settle, WINDOW_CYCLES, WINDOWS)[-1]
+    slew = slowest_edge(table["time"], table["v(xbuf.y)"], level, settle * period, table["time"][-1])
     return {"duty": duty, "step": step, "input_duty": input_duty, "slew": slew}
 
 
-def run_seed(corner, seed, cut_time, cut_voltage, sigma=SIGMA, name=None):
+def run_seed(corner, seed, cut_time, cut_voltage, sigma=SIGMA, name=None, warm=None):
+    """One buffer run: from the park with en rising as pll_ctrl raises it, or from a warm state."""
     period = cut_time[-1] / RECORD_CYCLES
-    stop = EN_RISE_S + (SETTLE_CYCLES + WINDOWS * WINDOW_CYCLES + SPARE_CYCLES) * period
+    settle = SETTLE_CYCLES if warm is None else SEED_SETTLE_CYCLES
+    stop = (EN_RISE_S if warm is None else 0.0) + (settle + WINDOWS * WINDOW_CYCLES + SPARE_CYCLES) * period
     workdir = corner.workdir / (name or f"seed{seed}")
-    result, _ = run_deck(buffer_deck(corner, seed, sigma, cut_time, cut_voltage, stop), workdir, "buffer")
+    result, _ = run_deck(buffer_deck(corner, seed, sigma, cut_time, cut_voltage, stop, warm), workdir, "buffer")
     finished(result, stop)
-    figures = seed_figures(measure.read_table(workdir / "buffer.txt"), corner.vdd, period)
+    table = measure.read_table(workdir / "buffer.txt")
+    figures = seed_figures(table, corner.vdd, period, settle)
     figures["cpu_s"] = result["_cpu_s"]
+    if warm is None:
+        figures["warm"] = warm_state(table, cut_time[-1])
     return figures
 
 
@@ -257,7 +317,7 @@ def main():
     print(f"ring_points = {cut_time.size}")
 
     nominal = run_seed(corner, SEEDS[0], cut_time, cut_voltage, sigma=0.0, name="nominal")
-    runs = {seed: run_seed(corner, seed, cut_time, cut_voltage) for seed in SEEDS}
+    runs = {seed: run_seed(corner, seed, cut_time, cut_voltage, warm=nominal["warm"]) for seed in SEEDS}
     for seed, run in runs.items():
         print(f"seed{seed}_duty_pct = {run['duty']:.3f}")
     extremes = duty_extremes({seed: run["duty"] for seed, run in runs.items()})
@@ -266,6 +326,9 @@ def main():
     print(f"input_duty_pct = {nominal['input_duty']:.3f}")
     print(f"nominal_duty_pct = {nominal['duty']:.3f}")
     print(f"settle_cycles = {SETTLE_CYCLES}")
+    print(f"seed_settle_cycles = {SEED_SETTLE_CYCLES}")
+    for node, level in nominal["warm"].items():
+        print(f"warm_{node.replace('xbuf.', '')}_v = {level:.5f}")
     steps = [nominal["step"]] + [run["step"] for run in runs.values()]
     print(f"settle_step_max_pct = {max(abs(step) for step in steps):.4f}")
     print(f"first_stage_edge_min_mv_ps = {min(run['slew'] for run in runs.values()) * 1e-9:.2f}")

@@ -19,8 +19,8 @@ from pllbench import measure, netlist  # noqa: E402
 from pllbench.loopfigures import (first_error, held_figures, loop_figures, model_comparison,  # noqa: E402
                                   rise_time, start_placement, step_response, window_frequency)
 from pllbench.pumpcodes import logic_pump_code, pump_code_table  # noqa: E402,F401
-from pllbench.pumpfigures import nulling_offset  # noqa: E402
-from pllbench.spice import Corner, SimulationError, finished, run_deck  # noqa: E402
+from pllbench.pumpfigures import ONE_EDGE_PULSE_END_S, ONE_EDGE_S, ONE_EDGE_STOP_S, edge_cycle  # noqa: E402
+from pllbench.spice import Corner, SimulationError, finished, run_deck, workers  # noqa: E402
 
 REFERENCE_HZ = 250e6
 HALF_N = 10
@@ -45,9 +45,8 @@ HELD_EDGES = 10
 # The held run starts this far from the settling run's lock phase, towards ref, so that its ten edges show
 # the correction while staying inside the 25 ps lock window.
 PROBE_S = 10e-12
-# The offset runs share nothing with the loop and run beside it, two at a time, so a corner keeps three
-# ngspice runs busy.
-PUMP_WORKERS = 2
+# The offset runs share nothing with the loop and run beside it, two at a time on 4 cores or more.
+PUMP_WORKERS = workers(2)
 LOOP_STEP = "4p"
 # The ring's block runs take 2 ps. At 4 ps, the loop's step, they stalled at ring start in 21 of 21 runs at
 # ff -40 C and in 1 to 8 % of the band sweeps, and at 2 ps in none of 84 (design notes, "Step control off
@@ -56,9 +55,9 @@ LOOP_STEP = "4p"
 BLOCK_STEP = "2p"
 # The pump's offset runs keep 1 ps: at 2 ps their charge moves by 11 % and at 4 ps they stall.
 PUMP_STEP = "1p"
-# The offset runs' charge is taken over one settled reference cycle, 4.5 to 8.5 ns of the 8.6 ns run. Over
-# the nominal run and 20 seeds at ss the cycle from 8.5 ns carried the same charge within 0.12 %, under
-# 0.01 ps of offset (offset runs of the loop bench, design notes "Offset runs of one cycle").
+# The offset deck's settled cycle, 4.5 to 8.5 ns of the 8.6 ns run, which the pump bench checks the
+# one-edge runs against. Over the nominal run and 20 seeds at ss the cycle from 8.5 ns carried the same
+# charge within 0.12 %, under 0.01 ps of offset (design notes, "Offset runs of one cycle").
 PUMP_SETTLED_FROM_S = 4.5e-9
 PUMP_SETTLED_CYCLES = 1
 PUMP_STOP_S = PUMP_SETTLED_FROM_S + PUMP_SETTLED_CYCLES / REFERENCE_HZ + 0.1e-9
@@ -80,7 +79,7 @@ def pump_meas_line():
 # filter, which holds nbias 0.8 mV low and slows the ring by 0.6 % at tt, so every block run carries it too
 # and the presets match the loop.
 RSHUNT = "1e10"
-WORKERS = 3
+WORKERS = workers(3)
 
 # The ring starts on en at RING_START_S and is counted over the six periods from rise 6. The count keeps
 # an even number of periods because the divide-by-2 makes the ring's periods alternate by about 0.1 %.
@@ -94,6 +93,11 @@ RING_LAST_RISE = 12
 RING_STOP_S = RING_START_S + 4.4e-9
 # slowest ring the block runs accept, and the length of the rerun of a band that missed its cycles
 RING_SLOWEST_HZ = 1e9
+# A ring run pauses every RING_CHECK_S from RING_FIRST_CHECK_S and ends at the first pause after its last
+# needed rise, which at 5 GHz is about 3 ns into the 4.6 ns stop. A pause and resume moved the tt ring's
+# frequency by 0.002 % (ring at band 22, tt -40 C, 26 pauses against none).
+RING_FIRST_CHECK_S = 1.0e-9
+RING_CHECK_S = 0.1e-9
 
 # The specification's 100 ps phase step, fb late, at the first compared edge. pll_ctrl raises osc_en on
 # a rising reference edge, releases the divider START_CYCLES later and the pfd on the next falling edge,
@@ -153,8 +157,40 @@ def code_sources(prefix, value, width, vdd):
 
 # block decks
 
-def vco_deck(corner, range_code, band_code, vctrl, icp_code, stop):
+def early_end(level, last_rise, stop):
+    """Control lines that run the transient in pauses and end it at the first pause after rise last_rise
+    of osc, or at stop."""
+    if stop <= RING_FIRST_CHECK_S + RING_CHECK_S:
+        return "run\n"
+    return f"""let stop_rise_s = -1
+let check = {RING_FIRST_CHECK_S:.4e}
+stop when time > {RING_FIRST_CHECK_S:.4e}
+run
+meas tran stop_rise_s when v(osc)={level} rise={last_rise}
+while stop_rise_s < 0 and check < {stop - RING_CHECK_S:.4e}
+  delete all
+  let check = check + {RING_CHECK_S:.4e}
+  stop when time > $&check
+  resume
+  meas tran stop_rise_s when v(osc)={level} rise={last_rise}
+end
+delete all
+if stop_rise_s < 0
+  resume
+end
+"""
+
+
+def ring_finished(result, stop):
+    """Fail unless the ring run reached its last needed rise or its stop."""
+    if result.get("stop_rise_s", -1) > 0:
+        return
+    finished(result, stop)
+
+
+def vco_deck(corner, range_code, band_code, vctrl, icp_code, stop, last_rise=RING_LAST_RISE, early=True):
     band = " ".join(f"band{i}" for i in reversed(range(6)))
+    analysis = early_end(corner.vdd / 2, last_rise, stop) if early else "run\n"
     return f"""vco tuning run
 {corner.includes()}.param vt_sigma=0
 Vdd vdd 0 {{vdd}}
@@ -185,8 +221,7 @@ Cw_halfb halfb 0 {{1f*wire_scale}}
 .options method=trap rshunt={RSHUNT}
 .tran 1p {stop:.6e} 0 {BLOCK_STEP}
 .control
-run
-let sim_end = time[length(time)-1]
+{analysis}let sim_end = time[length(time)-1]
 echo "sim_end = $&sim_end"
 {bias_echoes()}let t_first = -1
 let t_last = -1
@@ -380,6 +415,29 @@ wrdata {offset_run_name(seed, sigma)}.txt i(vout)
 """
 
 
+def replace_once(text, old, new):
+    if text.count(old) != 1:
+        raise SimulationError(f"the loop bench's pump offset deck no longer holds {old.strip()!r} once")
+    return text.replace(old, new)
+
+
+def pump_edge_deck(corner, seed, sigma, range_code, icp_code, vctrl, offset_s):
+    """The pump offset deck cut to one reference edge, with fb moved by offset_s.
+
+    Only sources and the analysis change, so every device draws the same mismatch as in that deck.
+    """
+    text = pump_offset_deck(corner, seed, sigma, range_code, icp_code, vctrl)
+    text = replace_once(text, "Vclk clk_src 0 PULSE(0 {vdd} 1n 15p 15p 1.985n 4n)",
+                        f"Vclk clk_src 0 PULSE(0 {{vdd}} {ONE_EDGE_S:.6e} 15p 15p 1.985n 4n)")
+    text = replace_once(text, "Rfb clk_src fb_a 100\n",
+                        f"Vfb fb_src 0 PULSE(0 {{vdd}} {ONE_EDGE_S + offset_s:.6e} 15p 15p 1.985n 4n)\n"
+                        "Rfb fb_src fb_a 100\n")
+    text = replace_once(text, pump_tran_line(), f".tran 1p {ONE_EDGE_STOP_S:.6e} 0 {PUMP_STEP}")
+    text = replace_once(text, ".control\nrun\n", ".control\nsave i(vout) v(up) v(dn)\nrun\n")
+    return replace_once(text, pump_meas_line(),
+                        "set wr_singlescale\nset wr_vecnames\nwrdata edge.txt i(vout) v(up) v(dn)\n")
+
+
 START_BITS = ([f"band{i}" for i in range(6)] + ["range0", "range1"] + [f"icp{i}" for i in range(4)]
               + [f"m{i}" for i in range(4)] + ["cp_en", "clamp", "hold", "osc_en", "div_rst_n", "pfd_rst", "buf_en"])
 
@@ -563,7 +621,7 @@ class BlockRuns:
         for attempt in range(2):
             result, _ = run_deck(vco_deck(self.corner, range_code, band_code, vctrl, self.icp_code, stop),
                                  self.corner.workdir / "blocks", name)
-            finished(result, stop)
+            ring_finished(result, stop)
             self.cpu_s[name] = self.cpu_s.get(name, 0.0) + result["_cpu_s"]
             if "f_hz" in result:
                 break
@@ -696,29 +754,26 @@ def run_offset_deck(text, workdir, name):
 
 
 def pump_offsets(corner, range_code, icp_code, vctrl, icp, seeds, workers=WORKERS):
-    """Static offset (fb - ref) that nulls the pump's net charge per cycle, nominal and for each seed.
+    """Static offset (fb - ref) that nulls the pump's net charge, nominal and for each seed.
 
-    The charge is the trapezoid over the written current, as in the pump bench. The deck's meas integ
-    does not follow the waveform (3.164e-16 C at ss against 3.147e-16 and 3.222e-16 C by the trapezoid
-    for two detectors), so it is only printed beside, for the nominal run.
+    Each draw is one run of a single aligned reference edge, whose cycle's charge (the pulse, and the
+    leakage after it over the rest of the cycle) is removed at Icp, as the pump bench's first run of a
+    draw does. The pump bench checks that the nominal draw's offset matches the settled cycles of the
+    offset deck within 0.05 ps at its corner.
     """
     runs = [("nominal", 1, 0.0)] + [(f"seed{seed}", seed, PUMP_SIGMA) for seed in seeds]
-    workdir = corner.workdir / "pump"
+    icp = measure._positive(icp, "icp")
 
     def one(run):
         name, seed, sigma = run
-        deck_name = offset_run_name(seed, sigma)
-        result, _ = run_offset_deck(pump_offset_deck(corner, seed, sigma, range_code, icp_code, vctrl), workdir,
-                                    deck_name)
-        finished(result, PUMP_STOP_S)
-        table = measure.read_table(workdir / f"{deck_name}.txt")
-        offset = nulling_offset(table["time"], table["i(vout)"], PUMP_SETTLED_FROM_S, PUMP_SETTLED_CYCLES,
-                                1 / REFERENCE_HZ, icp)
-        if name == "nominal":
-            if "charge" not in result:
-                raise SimulationError("pump run nominal: no meas charge")
-            print(f"pump_nominal_offset_meas_ps = {-result['charge'] / PUMP_SETTLED_CYCLES / icp * 1e12:.3f}")
-        return name, (offset, result["_cpu_s"])
+        workdir = corner.workdir / "pump" / name
+        result, _ = run_offset_deck(pump_edge_deck(corner, seed, sigma, range_code, icp_code, vctrl, 0.0),
+                                    workdir, "edge")
+        finished(result, ONE_EDGE_STOP_S)
+        table = measure.read_table(workdir / "edge.txt")
+        cycle = edge_cycle(table["time"], table["i(vout)"], table["v(up)"], table["v(dn)"], corner.vdd,
+                           ONE_EDGE_S, 1 / REFERENCE_HZ, ONE_EDGE_PULSE_END_S)
+        return name, (-cycle["charge"] / icp, result["_cpu_s"])
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         done = dict(pool.map(one, runs))

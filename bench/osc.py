@@ -11,9 +11,9 @@ sys.path.insert(0, str(ROOT))
 import loop  # noqa: E402
 from pllbench import measure, oscillator  # noqa: E402
 from pllbench.pumpcodes import logic_pump_code  # noqa: E402
-from pllbench.spice import Corner, SimulationError  # noqa: E402
+from pllbench.spice import Corner, SimulationError, workers  # noqa: E402
 
-WORKERS = int(os.environ.get("OSC_WORKERS", "3"))
+WORKERS = int(os.environ.get("OSC_WORKERS", workers(3)))
 # Away from the stated wire loads the sign-off reads only the range ends, and OSC_FULL=1 runs the pairs too.
 FULL = os.environ.get("OSC_FULL") == "1"
 

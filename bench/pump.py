@@ -13,13 +13,13 @@ from pllbench import measure  # noqa: E402
 from pllbench.pumpfigures import (ONE_EDGE_PULSE_END_S, ONE_EDGE_S, ONE_EDGE_STOP_S, edge_cycle,  # noqa: E402
                                   gain_segments, lock_point, offset_label, spur_dbc, window_charge,
                                   worst_by_magnitude, worst_highest)
-from pllbench.spice import Corner, SimulationError, finished, run_deck  # noqa: E402
+from pllbench.spice import Corner, SimulationError, finished, run_deck, workers  # noqa: E402
 
 REFERENCE_HZ = loop.REFERENCE_HZ
 PERIOD_S = 1 / REFERENCE_HZ
 SEEDS = loop.PUMP_SEEDS
 SIGMA = loop.PUMP_SIGMA
-WORKERS = 2
+WORKERS = workers(2)
 GAIN_OFFSETS_PS = (-20, -10, -5, -2, 0, 2, 5, 10, 20)
 
 # Each run holds a single reference edge, early in the run, and the rest of its cycle is the leakage
@@ -45,27 +45,13 @@ class PairedBlockRuns(loop.BlockRuns):
         super().__init__(corner, icp_code, workers=WORKERS)
 
 
-def replace_once(text, old, new):
-    if text.count(old) != 1:
-        raise SimulationError(f"the loop bench's pump offset deck no longer holds {old.strip()!r} once")
-    return text.replace(old, new)
+replace_once = loop.replace_once
 
 
 def edge_deck(corner, seed, sigma, blocks, offset_s):
-    """The loop bench's pump offset deck cut to one reference edge, with fb moved by offset_s.
-
-    Only sources and the analysis change, so every device draws the same mismatch as in that deck.
-    """
-    text = loop.pump_offset_deck(corner, seed, sigma, blocks["range_code"], blocks["icp_code"], blocks["vctrl_v"])
-    text = replace_once(text, "Vclk clk_src 0 PULSE(0 {vdd} 1n 15p 15p 1.985n 4n)",
-                        f"Vclk clk_src 0 PULSE(0 {{vdd}} {EDGE_S:.6e} 15p 15p 1.985n 4n)")
-    text = replace_once(text, "Rfb clk_src fb_a 100\n",
-                        f"Vfb fb_src 0 PULSE(0 {{vdd}} {EDGE_S + offset_s:.6e} 15p 15p 1.985n 4n)\n"
-                        "Rfb fb_src fb_a 100\n")
-    text = replace_once(text, loop.pump_tran_line(), f".tran 1p {STOP_S:.6e} 0 {loop.PUMP_STEP}")
-    text = replace_once(text, ".control\nrun\n", ".control\nsave i(vout) v(up) v(dn)\nrun\n")
-    return replace_once(text, loop.pump_meas_line(),
-                        "set wr_singlescale\nset wr_vecnames\nwrdata edge.txt i(vout) v(up) v(dn)\n")
+    """The loop bench's one-edge pump deck at the block runs' codes, with fb moved by offset_s."""
+    return loop.pump_edge_deck(corner, seed, sigma, blocks["range_code"], blocks["icp_code"], blocks["vctrl_v"],
+                               offset_s)
 
 
 def edge_run(corner, seed, sigma, blocks, offset_s, name):

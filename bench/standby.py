@@ -24,10 +24,11 @@ STEP = loop.LOOP_STEP
 RUN_CYCLES = 7
 AWAKE_CYCLES = 4
 
-# standby: successive windows of whole reference cycles from the logic's entry into standby. Every corner
-# settles on windows 1 and 2 and reads window 3, so a fifth window is one spare and the run ends there.
-WINDOW_CYCLES = 5
-STANDBY_WINDOWS = 5
+# standby: successive windows of whole reference cycles from the logic's entry into standby, read once two
+# successive windows agree. Windows of two cycles, since the ring is stopped and the level then drifts by
+# well under 1 % in 8 ns; two spare windows follow the three that the criterion needs at the earliest.
+WINDOW_CYCLES = 2
+STANDBY_WINDOWS = 6
 SETTLE_TOLERANCE = 0.01
 # or 0.5 uW, 1 % of the 50 uW budget, since a level of 15 to 20 uW still drifts by about 1 % a window
 SETTLE_FLOOR_W = 0.5e-6

@@ -145,7 +145,7 @@ def ring_runs(corner, icp_code, records):
     vmid = corner.vdd / 2
     vctrl = vmid + offset
     stop = loop.RING_STOP_S
-    deck = loop.vco_deck(corner, int(range_bits, 2), band, vctrl, icp_code, stop)
+    deck = loop.vco_deck(corner, int(range_bits, 2), band, vctrl, icp_code, stop, early=False)
     rows = []
     for setting, text in (("old", with_options(deck, OLD_OPTIONS)), ("bench", deck)):
         for step in RING_STEPS:
@@ -165,7 +165,8 @@ def ring_runs(corner, icp_code, records):
 
     # second run at 1 ps for the loop's preset
     reference = next(row for row in rows if row["setting"] == "bench" and row["step"] == "1p")
-    other = run(with_step(loop.vco_deck(corner, int(range_bits, 2), band, vmid + bracket, icp_code, stop), "1p"),
+    bracket_deck = loop.vco_deck(corner, int(range_bits, 2), band, vmid + bracket, icp_code, stop, early=False)
+    other = run(with_step(bracket_deck, "1p"),
                 corner.workdir / "ring", "ring_bracket_1p", stop)
     if reference["f_hz"] is None or other["failure"] is not None or "f_hz" not in other["result"]:
         raise SimulationError(f"{corner.name}: no preset, the 1 ps ring runs failed")

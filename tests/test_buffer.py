@@ -271,12 +271,42 @@ def test_buffer_deck_takes_its_seed_sigma_and_repeated_record(tmp_path):
     assert ".option seed=7" in lines
     assert ".option seed=1" not in deck.lower()
     assert ".param vt_sigma=0.015" in lines
-    assert "+ ) r=0" in lines
+    assert "bin in 0 v=pwl(time," in lines
     assert "xbuf vdd 0 in en out outbuf" in lines
     assert "cload out 0 10f" in lines
-    assert "+ 0.000000000e+00 0.350000" in deck
-    assert f"{10 * PERIOD:.9e} 0.350000" in deck
+    assert "+ 0.000000000e+00, 0.350000" in deck
+    # the record of 2 ns is laid down eight times to pass the 16 ns stop
+    assert f"{10 * PERIOD:.9e}, 0.350000" in deck
+    assert f"{80 * PERIOD:.9e}, 0.350000" in deck
+    assert f"{90 * PERIOD:.9e}" not in deck
     assert f".tran 1p {16e-9:.6e} 0 {buffer.BUFFER_STEP}" in deck
+
+
+def test_repeated_record_lays_copies_end_to_end_past_the_stop():
+    cut_time = np.array([0.0, 1e-10, 3e-10])
+    cut_voltage = np.array([0.35, 0.7, 0.35])
+    times, voltages = buffer.repeated_record(cut_time, cut_voltage, 7e-10)
+    assert times == pytest.approx([0.0, 1e-10, 3e-10, 4e-10, 6e-10, 7e-10, 9e-10], abs=1e-22)
+    assert voltages == pytest.approx([0.35, 0.7, 0.35, 0.7, 0.35, 0.7, 0.35])
+    assert np.all(np.diff(times) > 0)
+
+
+def test_repeated_record_of_one_copy_when_the_stop_falls_inside_it():
+    times, voltages = buffer.repeated_record(np.array([0.0, 1e-10, 3e-10]), np.array([0.35, 0.7, 0.35]), 2e-10)
+    assert times == pytest.approx([0.0, 1e-10, 3e-10], abs=1e-22)
+    assert voltages == pytest.approx([0.35, 0.7, 0.35])
+
+
+@pytest.mark.parametrize("cut_time, cut_voltage, stop", [
+    ([1e-12, 1e-10, 3e-10], [0.35, 0.7, 0.35], 1e-9),
+    ([0.0, 1e-10, 3e-10], [0.35, 0.7, 0.30], 1e-9),
+    ([0.0, 3e-10, 1e-10], [0.35, 0.7, 0.35], 1e-9),
+    ([0.0, 1e-10, 3e-10], [0.35, 0.7], 1e-9),
+    ([0.0, 1e-10, 3e-10], [0.35, 0.7, 0.35], 0.0),
+])
+def test_repeated_record_refuses_a_garbled_record(cut_time, cut_voltage, stop):
+    with pytest.raises(measure.MeasureError):
+        buffer.repeated_record(np.array(cut_time), np.array(cut_voltage), stop)
 
 
 def test_record_deck_writes_the_buffer_input_of_the_ring_run(tmp_path):
@@ -304,3 +334,54 @@ def test_buffer_deck_starts_disabled_and_raises_en_through_a_driver(tmp_path):
     assert 0 < buffer.EN_RISE_S < PERIOD
     assert "ren en_src en_a 100" in deck.lower()
     assert "uic" not in deck.lower()
+
+
+# warm start of the seeds
+
+def warm_table(stop, step=1e-12):
+    time_s = np.arange(0, stop + step / 2, step)
+    table = {"time": time_s}
+    for index, node in enumerate(buffer.WARM_NODES):
+        table[f"v({node})"] = 0.1 * index + 1e8 * time_s
+    return table
+
+
+def test_warm_state_is_taken_on_the_last_record_boundary():
+    # a 2.05 ns run of a 1 ns record: the boundary at 2 ns lies within a tenth of the record of the end
+    state = buffer.warm_state(warm_table(2.05e-9), 1e-9)
+    assert list(state) == list(buffer.WARM_NODES)
+    for index, node in enumerate(buffer.WARM_NODES):
+        assert state[node] == pytest.approx(0.1 * index + 0.1)
+    state = buffer.warm_state(warm_table(2.5e-9), 1e-9)
+    assert state["xbuf.xin"] == pytest.approx(0.1 + 0.2)
+
+
+def test_warm_state_refuses_a_short_run_or_a_missing_node():
+    with pytest.raises(measure.MeasureError):
+        buffer.warm_state(warm_table(1.05e-9), 1e-9)
+    table = warm_table(3e-9)
+    del table["v(xbuf.xin)"]
+    with pytest.raises(measure.MeasureError, match="xin"):
+        buffer.warm_state(table, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        buffer.warm_state(warm_table(3e-9), 0.0)
+
+
+def test_seed_deck_starts_warm_with_en_high_and_the_nominal_deck_from_the_park(tmp_path):
+    corner = corner_at(tmp_path)
+    cut_time = np.linspace(0, 10 * PERIOD, 21)
+    cut_voltage = VDD / 2 + 0.3 * np.sin(2 * np.pi * cut_time / PERIOD)
+    warm = {node: 0.01 * (index + 1) for index, node in enumerate(buffer.WARM_NODES)}
+    deck = buffer.buffer_deck(corner, 7, 0.015, cut_time, cut_voltage, 12e-9, warm)
+    assert "Ven en_src 0 {vdd}\n" in deck
+    assert ".ic v(xbuf.coupled)=0.010000 v(xbuf.xin)=0.020000" in deck
+    assert "v(out)=0.080000\n" in deck
+    assert "uic" not in deck.lower()
+    park = buffer.buffer_deck(corner, 1, 0.0, cut_time, cut_voltage, 12e-9)
+    assert ".ic" not in park and "Ven en_src 0 PWL(0 0 " in park
+    # both write the nodes that a warm start reads
+    for text in (deck, park):
+        assert all(f"v({node})" in text.split("wrdata buffer.txt")[1].splitlines()[0] for node in buffer.WARM_NODES)
+    with pytest.raises(buffer.SimulationError, match="c3"):
+        buffer.buffer_deck(corner, 7, 0.015, cut_time, cut_voltage, 12e-9,
+                           {node: 0.3 for node in buffer.WARM_NODES if node != "xbuf.c3"})

@@ -56,7 +56,8 @@ def test_the_netlists_and_decks_hold_devices():
 def test_generated_decks_carry_junctions(tmp_path):
     here = corner(tmp_path)
     decks = [loop.pump_offset_deck(here, 1, 0.015, 1, 8, 0.35), loop.core_lines("0 0 1n 0.7"),
-             modelbench.bias_start_deck(here), buffer.buffer_deck(here, 1, 0.015, [0.0, 1e-9], [0.0, 0.7], 2e-9)]
+             modelbench.bias_start_deck(here),
+             buffer.buffer_deck(here, 1, 0.015, [0.0, 0.5e-9, 1e-9], [0.35, 0.7, 0.35], 2e-9)]
     for deck in decks:
         assert len(DEVICE.findall(deck)) >= 4
         assert netlist.junction_problems(deck) == []

@@ -11,6 +11,7 @@ from pllbench.loopfigures import (compared_errors, edge_counts, first_error, fir
                                   lock_phase_fit, loop_figures, model_comparison, response_figures, rise_time,
                                   start_placement, step_response, window_frequency, window_means)
 from pllbench.netlist import transistor_count
+from pllbench.pumpfigures import ONE_EDGE_S, ONE_EDGE_STOP_S
 
 VDD = 0.7
 PERIOD = 4e-9
@@ -632,6 +633,20 @@ def test_write_once_replaces_whole_and_leaves_equal_text(tmp_path):
     assert sorted(entry.name for entry in tmp_path.iterdir()) == [".spiceinit"]
 
 
+@pytest.mark.parametrize("cores, most, count", [(8, 3, 3), (8, 2, 2), (4, 3, 2), (2, 3, 1), (1, 2, 1), (3, 3, 1)])
+def test_worker_counts_follow_the_cores_the_process_may_use(monkeypatch, cores, most, count):
+    from pllbench import spice
+    monkeypatch.setattr(spice.os, "sched_getaffinity", lambda pid: set(range(cores)))
+    assert spice.workers(most) == count
+
+
+@pytest.mark.parametrize("most", [0, -1, 2.0, True, "3"])
+def test_worker_count_refuses_a_garbled_bound(most):
+    from pllbench import spice
+    with pytest.raises(ValueError):
+        spice.workers(most)
+
+
 def test_ring_runs_take_2_ps_and_pump_runs_keep_1_ps(tmp_path):
     from pllbench.spice import Corner
     header = tmp_path / "header.spice"
@@ -653,6 +668,37 @@ def test_ring_runs_take_2_ps_and_pump_runs_keep_1_ps(tmp_path):
     pump = loop.pump_offset_deck(corner, 3, 0.015, 1, 8, 0.35)
     assert ".tran 1p 8.6000e-09 0 1p\n" in pump
     assert loop.pump_tran_line() + "\n" in pump
+
+
+def test_ring_run_ends_at_the_first_pause_after_its_last_counted_rise(tmp_path):
+    from pllbench.spice import Corner
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.option seed=1 \n.temp 25\n")
+    corner = Corner("tt", 0.7, 25, header, header, tmp_path, tmp_path)
+    ring = loop.vco_deck(corner, 1, 33, 0.35, 8, loop.RING_STOP_S)
+    control = ring[ring.index(".control"):]
+    assert "stop when time > 1.0000e-09\nrun\n" in control
+    assert "meas tran stop_rise_s when v(osc)=0.35 rise=12\n" in control
+    # pauses every 0.1 ns up to one pause before the stop, then the rest of the run if the rise never came
+    assert f"check < {loop.RING_STOP_S - 0.1e-9:.4e}" in control
+    assert "stop when time > $&check\n  resume\n" in control
+    assert "end\ndelete all\nif stop_rise_s < 0\n  resume\nend\n" in control
+    # the frequency is measured after the run, on the rises it counts
+    assert control.index("if stop_rise_s < 0") < control.index("meas tran t_last when v(osc)=0.35 rise=12")
+    record = loop.vco_deck(corner, 1, 33, 0.35, 8, loop.RING_STOP_S, last_rise=16)
+    assert "meas tran stop_rise_s when v(osc)=0.35 rise=16\n" in record
+    whole = loop.vco_deck(corner, 1, 33, 0.35, 8, loop.RING_STOP_S, early=False)
+    assert ".control\nrun\nlet sim_end" in whole and "stop when" not in whole
+    short = loop.vco_deck(corner, 1, 33, 0.35, 8, 1.05e-9)
+    assert ".control\nrun\nlet sim_end" in short and "stop when" not in short
+
+
+def test_ring_run_finishes_at_its_last_counted_rise_or_at_its_stop():
+    loop.ring_finished({"sim_end": 3.0e-9, "stop_rise_s": 2.98e-9}, 4.6e-9)
+    loop.ring_finished({"sim_end": 4.6e-9}, 4.6e-9)
+    for result in ({"sim_end": 3.0e-9}, {"sim_end": 3.0e-9, "stop_rise_s": -1.0}, {}):
+        with pytest.raises(loop.SimulationError):
+            loop.ring_finished(result, 4.6e-9)
 
 
 # pump offset runs
@@ -686,27 +732,52 @@ def test_offset_deck_writes_its_current_and_keeps_the_lines_the_pump_bench_edits
         assert nominal.count(line) == 1
 
 
-def test_offsets_follow_the_written_current_not_the_meas(tmp_path, monkeypatch, capsys):
+def one_edge_table(path, cycle_charge, leakage=-0.2e-9, vdd=0.665):
+    """A one-edge run's written current, up and dn: a 20 ps pulse at the edge carrying the cycle's charge
+    less the leakage over the rest of the cycle."""
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    step = 0.5e-12
+    time_s = np.arange(0, ONE_EDGE_STOP_S + step / 2, step)
+    index = np.rint(time_s / step).astype(int)
+    first = int(round(ONE_EDGE_S / step))
+    current = np.full_like(time_s, leakage)
+    current[(index >= first) & (index < first + 40)] += (cycle_charge - leakage * PERIOD) / 20e-12
+    up = np.where((time_s > ONE_EDGE_S) & (time_s < ONE_EDGE_S + 45e-12), vdd, 0.0)
+    dn = np.where((time_s > ONE_EDGE_S + 5e-12) & (time_s < ONE_EDGE_S + 50e-12), vdd, 0.0)
+    rows = ["time i(vout) v(up) v(dn)"] + [f"{t:.6e} {i:.6e} {u:.6e} {d:.6e}"
+                                           for t, i, u, d in zip(time_s, current, up, dn)]
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+def test_offsets_remove_each_draws_edge_charge_at_icp(tmp_path, monkeypatch):
     corner = offset_corner(tmp_path)
     icp = 25e-6
-    charges = {"pump_nominal": 0.25e-15, "pump_seed1": -0.05e-15, "pump_seed2": 0.4e-15}
+    charges = {"nominal": 0.25e-15, "seed1": -0.05e-15, "seed2": 0.4e-15}
+    decks = {}
 
     def fake_run(text, workdir, name):
-        offset_table(Path(workdir) / f"{name}.txt", charges[name])
-        # a meas figure off the waveform, which must not be taken
-        return {"sim_end": 12.6e-9, "charge": loop.PUMP_SETTLED_CYCLES * charges[name] * 1.5, "_cpu_s": 1.0}, ""
+        draw = Path(workdir).name
+        decks[draw] = text
+        one_edge_table(Path(workdir) / "edge.txt", charges[draw])
+        return {"sim_end": ONE_EDGE_STOP_S, "_cpu_s": 1.0}, ""
 
     monkeypatch.setattr(loop, "run_deck", fake_run)
     offsets, cpu_s = loop.pump_offsets(corner, 1, 8, 0.35, icp, [1, 2], workers=1)
     assert cpu_s == pytest.approx(3.0)
-    for name, key in (("nominal", "pump_nominal"), ("seed1", "pump_seed1"), ("seed2", "pump_seed2")):
-        assert offsets[name] == pytest.approx(-charges[key] / icp, rel=0.01)
-    assert "pump_nominal_offset_meas_ps = -15.000" in capsys.readouterr().out
+    for name, charge in charges.items():
+        assert offsets[name] == pytest.approx(-charge / icp, rel=0.01)
+    # a net up charge of 0.25 fC at 25 uA is nulled with fb 10 ps early
+    assert offsets["nominal"] == pytest.approx(-10e-12, rel=0.01)
+    assert ".option seed=2" in decks["seed2"] and ".param vt_sigma=0.015" in decks["seed2"]
+    assert ".param vt_sigma=0.0\n" in decks["nominal"]
+    for text in decks.values():
+        assert f".tran 1p {ONE_EDGE_STOP_S:.6e} 0 {loop.PUMP_STEP}" in text
+        assert "Vfb fb_src 0 PULSE(0 {vdd} 2.000000e-10" in text
 
 
 def test_offset_run_without_its_current_fails(tmp_path, monkeypatch):
     corner = offset_corner(tmp_path)
-    monkeypatch.setattr(loop, "run_deck", lambda text, workdir, name: ({"sim_end": 12.6e-9, "charge": 0.0,
+    monkeypatch.setattr(loop, "run_deck", lambda text, workdir, name: ({"sim_end": ONE_EDGE_STOP_S,
                                                                         "_cpu_s": 1.0}, ""))
     with pytest.raises(measure.MeasureError):
         loop.pump_offsets(corner, 1, 8, 0.35, 25e-6, [1], workers=1)
@@ -716,12 +787,19 @@ def test_offset_run_that_stops_early_fails(tmp_path, monkeypatch):
     corner = offset_corner(tmp_path)
 
     def fake_run(text, workdir, name):
-        offset_table(Path(workdir) / f"{name}.txt", 0.1e-15)
-        return {"sim_end": 6e-9, "charge": 0.0, "_cpu_s": 1.0}, ""
+        one_edge_table(Path(workdir) / "edge.txt", 0.1e-15)
+        return {"sim_end": 0.6e-9, "_cpu_s": 1.0}, ""
 
     monkeypatch.setattr(loop, "run_deck", fake_run)
     with pytest.raises(loop.SimulationError):
         loop.pump_offsets(corner, 1, 8, 0.35, 25e-6, [1], workers=1)
+
+
+def test_offsets_need_a_positive_icp(tmp_path, monkeypatch):
+    corner = offset_corner(tmp_path)
+    monkeypatch.setattr(loop, "run_deck", lambda *args: pytest.fail("no run without Icp"))
+    with pytest.raises(measure.MeasureError):
+        loop.pump_offsets(corner, 1, 8, 0.35, 0.0, [1], workers=1)
 
 
 # start at the preset with uic

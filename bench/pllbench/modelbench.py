@@ -16,7 +16,7 @@ from . import measure, netlist  # noqa: E402
 from .droop import run_droop  # noqa: E402
 from .pumpcodes import logic_pump_code  # noqa: E402
 from .pumpfigures import ONE_EDGE_PULSE_END_S, ONE_EDGE_S, ONE_EDGE_STOP_S, edge_cycle  # noqa: E402
-from .spice import SimulationError, finished, run_deck  # noqa: E402
+from .spice import SimulationError, finished, run_deck, workers  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[2]
 
@@ -239,7 +239,7 @@ def ring_transients(corner, blocks):
         return name, (measure.read_table(workdir / "ring.txt"), result["_cpu_s"])
 
     # the unkicked run carries a zero kick so that both runs share breakpoints
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers(2)) as pool:
         runs = dict(pool.map(one, [("ring_still", 0.0), ("ring_kicked", KICK_CHARGE)]))
     return {name: table for name, (table, _) in runs.items()} | {"cpu_s": sum(cpu for _, cpu in runs.values())}
 
@@ -731,7 +731,7 @@ def cold_lock_other(parameters, blocks, half_n, bias_s):
     if calibration.cal_fail:
         raise SimulationError(f"calibration fails at N = {2 * half_n}")
     kept = (calibration.range_code, calibration.band_code)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers(2)) as pool:
         low, high = pool.map(lambda v: frequency(*kept, v), (vmid - TUNING_STEP_V, vmid + TUNING_STEP_V))
     # the pump's DAC is of equal units, so its current follows the code
     icp = blocks["icp_a"] * logic_pump_code(ROOT, half_n) / blocks["icp_code"]
@@ -744,7 +744,7 @@ def cold_lock_other(parameters, blocks, half_n, bias_s):
 def run(corner, blocks):
     """Block runs, then the model; prints name = value lines and returns the figures."""
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    with ThreadPoolExecutor(max_workers=workers(2)) as pool:
         transients = pool.submit(ring_transients, corner, blocks)
         # the droop runs at 125 C whatever the corner, as the relock row is judged there
         quick = pool.submit(lambda: (filter_values(corner), bias_noise(corner), bias_start(corner),
@@ -757,7 +757,7 @@ def run(corner, blocks):
     phases, h, reference_edges = ring_isf(still, kicked, corner.vdd)
     noise_phases, voltages, nbias, lines = bias_points(still, reference_edges)
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=workers(3)) as pool:
         ring_job = pool.submit(ring_noise, corner, blocks, voltages, nbias, lines)
         tuning_job = pool.submit(ring_tuning, corner, blocks, voltages, nbias)
         pump_job = pool.submit(pump_noise, corner, blocks, nbias)

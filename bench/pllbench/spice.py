@@ -28,6 +28,14 @@ FAILED_MEAS = re.compile(r"^\s*meas\s+tran\s+\w+\s+.*\bfailed!\s*$", re.I)
 STEPPING_WARNING = re.compile(r"^\s*Warning:\s+(dynamic gmin|true gmin|source) stepping failed\s*$", re.I)
 
 
+def workers(most):
+    """Parallel ngspice runs for a bench: at most `most`, and at most half the cores this process may use,
+    because signoff runs as many benches at once as there are cores."""
+    if isinstance(most, bool) or not isinstance(most, int) or most < 1:
+        raise ValueError(f"most must be a whole number of at least 1, got {most!r}")
+    return max(1, min(most, len(os.sched_getaffinity(0)) // 2))
+
+
 class SimulationError(RuntimeError):
     def __init__(self, message, cpu_s=None):
         super().__init__(message)

@@ -199,7 +199,8 @@ block runs at the corner, through the corner's header and netlist:
    and band, with each count taken from a ring run at vmid. A ring run has the real bias, the idle pump on
    the bias line, its next stages and pll.sp's wire loads, raises en at 0.2 ns, and counts the six ring
    periods from rise 6. That count reads within 0.03 % of rises 6 to 16 over the search's rings (design
-   notes, "Ring block runs of six periods").
+   notes, "Ring block runs of six periods"). The run pauses every 0.1 ns from 1 ns and ends at the first
+   pause after rise 12, which at 5 GHz is about 3 ns into its 4.6 ns stop.
 2. Two more ring runs at vmid ± 50 mV give Kvco in the kept band, and an interpolation with one check run
    gives the preset vctrl for 5 GHz.
 3. The pump code is read from pll_ctrl's own pump_code table (code 8 for N = 20), and Icp is the pump's
@@ -212,8 +213,9 @@ output in the on state and of nbias through its filter, and a start-up run of th
 `model/` combines them as described below.
 
 The loop bench runs 21 aligned-edge runs of the bias, detector and pump (nominal, and 15 mV sigma threshold
-mismatch on fixed seeds 1 to 20), each taking its charge over one settled reference cycle, for the static
-offset, two at a time beside the rest of the bench. The whole loop on transistors would take about 40
+mismatch on fixed seeds 1 to 20), each holding one reference edge as the pump bench's runs do, for the
+static offset, beside the rest of the bench. The pump bench checks at every corner that the nominal one-edge
+offset matches a settled cycle of the longer offset deck within 0.05 ps. The whole loop on transistors would take about 40
 minutes of CPU a corner, so the bench runs the specification's two-run form in its place, and
 `make loop-whole CORNER=X` runs the whole loop at one corner:
 
@@ -319,9 +321,12 @@ dead zone. In the clean-clone CI run of commit 9fc8c7d (schematic, with the junc
 own inverter) it gave -85.39, -89.52 and -81.77 dBc at tt, ss and ff (worst of 20 seeds), static offsets of
 -7.62, -4.83 and -9.91 ps nominal and 14.67, 12.05 and 16.53 ps for the worst seed, and no dead zone.
 
-The `buffer` bench (`bench/buffer.py`) records the ring's oscb once at the 5 GHz preset and plays it into 21
-runs of the buffer alone into 10 fF (nominal and 20 seeds, 2 ps steps), skipping 80 cycles of the coupling's settling
-and taking two 10-cycle windows that must agree within 0.05 %. The ring's own duty is 47.2 to 48.9 % at
+The `buffer` bench (`bench/buffer.py`) records the ring's oscb once at the 5 GHz preset and plays it through
+a behavioural source into 21 runs of the buffer alone into 10 fF (nominal and 20 seeds, 2 ps steps). The
+nominal run starts from the park with en rising as pll_ctrl raises it and skips 80 cycles of the coupling's
+settling. Each seed starts with every buffer node at the nominal run's level on its last record boundary
+and skips 50 cycles, since only the seed's own offset of the self-bias is left to settle. Both take two
+10-cycle windows that must agree within 0.05 %. The ring's own duty is 47.2 to 48.9 % at
 oscb, and the self-biased first stage passes it on almost unchanged, so the chain behind it is skewed to
 fall late (5/2, 8/4 and 24/20 fins) and centres the output. The coupling capacitor sits behind 20 kΩ, which
 spreads each edge of a ring that starts from rest over about 20 ps at the buffer's input, and the 4-fin
@@ -393,7 +398,7 @@ The `standby` bench (`bench/standby.py`) ramps the supplies from 0 V (no operati
 has none at ss -40 °C without a shunt, and vctrl and C1 can't carry one) with vctrl, C1, nbias and the bias's
 bypass timer at the loop's preset, so no bias start-up is simulated, brings the core up at 5 GHz at
 the codes that the logic sets, asserts sleep, and lets pll_ctrl sequence the standby. It takes the core's
-mean supply power over a window once two successive 5-cycle windows agree within 1 % or 0.5 µW. The
+mean supply power over a window once two successive 2-cycle windows agree within 1 % or 0.5 µW. The
 project's own row standby_power holds it to 50 µW at tt, and standby_power_corners prints it at every
 corner as a stretch row.
 
