@@ -302,12 +302,14 @@ def test_standby_figures_fail_when_the_logic_never_enters_standby(monkeypatch):
 
 
 def test_standby_figures_fail_when_a_control_leaves_standby(monkeypatch):
+    monkeypatch.setattr(standby, "WINDOW_CYCLES", 5)
     monkeypatch.setattr(standby, "STANDBY_WINDOWS", 4)
     with pytest.raises(measure.MeasureError, match="hold"):
         standby.standby_figures(run_table(hold_drop=30 * PERIOD), VDD, 2.5 * PERIOD, 14.5 * PERIOD)
 
 
 def test_standby_figures_fail_when_the_run_is_too_short(monkeypatch):
+    monkeypatch.setattr(standby, "WINDOW_CYCLES", 5)
     monkeypatch.setattr(standby, "STANDBY_WINDOWS", 6)
     with pytest.raises(measure.MeasureError, match="before the last window"):
         standby.standby_figures(run_table(), VDD, 2.5 * PERIOD, 14.5 * PERIOD)
