@@ -461,3 +461,77 @@ every binding row met but the model comparison at ss). Eight repairs came out of
        row keeps its margin.
      - Standby bench at ff: 91.1 µW in the clean-clone CI run of commit 9fc8c7d, recorded; the footer and the
        switched divider were not tried (open)
+
+Review of the signed-off design
+-------------------------------
+
+The sign-off budget, the junction areas, the corners and the release were read with a clean-clone CI run
+of commit ae54e6c (SIGNOFF PASS, 43 min 27 s and 236.4 min of CPU on 8 cores, 2 h 1 min under
+`taskset -c 0,1`), the wake runs at ss and ff at 125 °C and the loop bench at ss and 125 °C. Eight repairs
+came out of it, taken in the order U2, U6 with U1, U5, U4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - U1
+     - The relock row is judged on a model that relocks towards zero phase error, while the transistor wake
+       at ss and 125 °C undershoots to -62.6 ps and is still at -22.2 ps after 500 ns.
+     - high
+     - The wake term in the model with the corner's lock phase and worst seed shift, and a design that
+       relocks within 500 ns on transistors at every corner.
+     - make wake-run at tt, ss and ff at 125 °C beside the model's relock (open)
+   * - U2
+     - Sign-off needs 236.4 min of CPU and 2 h 1 min on two cores, past CI's 120 minutes.
+     - high
+     - Ring block runs that end at their last counted rise, the buffer's record through a behavioural
+       source with warm seed starts, one-edge offset runs in the loop bench, 2-cycle standby windows, and
+       worker counts from the cores the process may use.
+     - The clean-clone `.ci/run` of commit 01db474 under `taskset -c 0,1`: SIGNOFF PASS in 1 h 28 min 1 s and
+       162.8 min of CPU, in the README and the design notes ("Sign-off on two cores") (covered for the
+       two-core budget; the 30-minute aim stays pending as ci_time, and no eight-core run was made)
+   * - U3
+     - A quarter of the CPU is the band search made again in 32 bench points, and the buffer bench and its
+       fault take about 1770 s each.
+     - medium
+     - The search's ring runs end at their last counted rise (about 28 % off each), and the buffer's seed
+       runs cost about a sixth of what they did.
+     - Each bench's printed CPU in that run: search 77 to 97 s a bench point against 91 to 136 s, buffer
+       bench 811 s and its fault 825 s against about 1770 s each (covered; the search costs about two
+       thirds of what it did, not a tenth)
+   * - U4
+     - The loop gain is not held over N: the model puts the bandwidth under 6 MHz at N = 24 at a corner, and
+       the pump's top current for range 11 is short.
+     - medium
+     - Rows at N = 12 and 24, lock on transistors at both ends, and a loop gain held by the design.
+     - not built (open)
+   * - U5
+     - At ss, 0.665 V and -40 °C with R and C at -20 % the ring's lowest frequency is 3.609 GHz, above 3.0.
+     - medium
+     - A third attempt by a change of architecture, with both passive crossings as oscillator rows.
+     - not built (open, osc_passives_low_crossing)
+   * - U6
+     - The static phase error at ss and 125 °C is 27.61 ps against 25, from a lock phase that grows with
+       temperature.
+     - high
+     - Trace the lock phase and bring it towards zero, with the static phase error a row at the other
+       temperature end of each corner.
+     - not built (open)
+   * - U7
+     - Netlist comments carry run history, and the README's results open with a long paragraph.
+     - low
+     - History to the design notes, and the table after one sentence naming its run.
+     - README's table after one sentence naming its run, with the set-up near the top; run history moved
+       from netlist comments into the design notes ("Netlist history"); the design notes condensed from
+       3035 to about 2270 lines, every figure of the old text found in the new one by a script, though not
+       every note is down to a few lines (covered)
+   * - U8
+     - make loop-whole can't place its 100 ps start at ss and 125 °C, where the wait falls under its floor.
+     - low
+     - Place the start as the held run does, by moving the reference.
+     - not done (open)

@@ -123,8 +123,8 @@ Noff_mirror ota_mirror follow_on vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area}
 * follower off
 * The inner nodes are parked through devices that are on, because a node left between two off devices
 * drifts on leakage and can fail the operating point. out_top goes to vss, not vdd, and fb_mid stays
-* with vmid through its own pair device: parked at vdd, the slvt devices beside vmid leaked 33 mV into
-* it through the divider (vmid follower testbench, tt).
+* with vmid through its own pair device, because with vdd on those nodes the slvt devices beside vmid
+* leak into it through the divider.
 Npark_tail tail follow_on vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 Npark_tail_mid tail_mid follow_off vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 Npark_tail_diode tail_diode_mid follow_off vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}

@@ -87,20 +87,19 @@ Ndnon dnmid dn nsum vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area
 Ndnoff dnoff dnb nsum vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
 
 * standby parks: psum to vss and nsum to vdd, so that both output switches see their source at vctrl
-* and a reverse gate bias of vctrl or vdd-vctrl. With Vgs = 0 the off switches leaked 15 to 20 nA into
-* vctrl at 125 C. Reversed, the pump leaks about 30 pA at mid-rail and under 0.3 nA at the window ends.
+* and a reverse gate bias of vctrl or vdd-vctrl. At Vgs = 0 the off switches leak 15 to 20 nA into
+* vctrl at 125 C, and reversed the pump leaks about 30 pA at mid-rail and under 0.3 nA at the window ends.
 * The parks are rvt and 1 fin, because in lock they leak onto psum and nsum and only hold nanoamperes.
 Npsum_park psum enb vss vss nmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 Nnsum_park nsum en vdd vdd pmos_rvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
 * Dump-leg break, open with en low, so that the parks don't short through the on dump switches. It sits
 * in the down leg, so that dump rests low with psum in standby and rises to vctrl on the source array at
-* a wake. Resting high with nsum, it fell on the sink alone and was still falling 19.5 cycles after the
-* bias at code 5 and range 00 (ss).
+* a wake. Resting high with nsum, it would fall on the sink alone and settle late after the bias.
 Nbreak_n dnoff en dump vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter}
 Nbreak_p dnoff enb dump vdd pmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter}
-* The same gate, always on, in the down leg to vctrl keeps nsum at one level in both legs. Without it the
-* aligned offset at code 8 rose by 1.1 ps (cp testbench, tt, with the gates in the up legs).
+* The same gate, always on, in the down leg to vctrl keeps nsum at one level in both legs, so that the
+* break does not add to the aligned offset.
 Nmatch_n dnmid vdd vctrl vss nmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter}
 Nmatch_p dnmid vss vctrl vdd pmos_lvt l=20n nfin=32 asej={32*fin_area} adej={32*fin_area} psej={32*fin_perimeter} pdej={32*fin_perimeter}
 

@@ -6,12 +6,12 @@
 
 * coupling and self-bias
 * series resistor, spreads each oscb edge at xin over about 20 ps
-* Coupled straight onto this small gate node, the first rises of a ring starting from rest lifted xin up to
-* 0.43 V above vdd within one 4 ps step, and Newton failed there.
+* Coupled straight onto this small gate node, the first rises of a ring starting from rest would lift xin
+* above vdd within one time step, where Newton fails.
 Rs in coupled {20k*res_scale}
 Cc coupled xin {20f*cap_scale}
 * Rf in two halves with the park's switch between them, where the antiphase swings of xin and y cancel.
-* At xin the switch rectified xin's swing and moved the duty by half a point.
+* A switch at xin would rectify xin's swing and move the duty.
 Rf_xin xin feedback_xin {50k*res_scale}
 Rf_y feedback_y y {50k*res_scale}
 
@@ -21,8 +21,8 @@ Nb1n y xin foot vss nmos_lvt l=20n nfin=3 asej=0 adej={3*fin_area} psej=0 pdej={
 * footer twice the width so it shifts the trip point little
 Nb1e foot en vss vss nmos_lvt l=20n nfin=6 asej={6*fin_area} adej={6*fin_area} psej={6*fin_perimeter} pdej={6*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
 * The park holds y at vdd and xin at vss while en is low, with Rf opened between them. The stopped ring
-* leaves oscb low, so its first rise lifts xin from vss into the rails. Parked at vdd, xin was lifted
-* 0.33 V above vdd and the output waited for it to come back through Rf.
+* leaves oscb low, so its first rise lifts xin from vss into the rails. Parked at vdd, xin would be lifted
+* above vdd, and the output would wait for it to come back through Rf.
 Npark_y y en vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 Nen_b_p en_b en vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 Nen_b_n en_b en vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
@@ -40,7 +40,7 @@ Nb2n c2 y vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fin_area} psej
 * four nmos fins short, so c3 falls late and out rises late
 * The series resistor's slower edges at xin raise the duty by up to a point at ss 125 C. The short nmos
 * takes it back there about three times as much as at ff -40 C, where the duty is lowest.
-* With the junction terms the duty rose by about a point, and the fourth fin short takes it back.
+* The junction terms raise the duty by about a point, and the fourth fin short takes it back.
 Nb3p c3 c2 vdd vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
 Nb3n c3 c2 vss vss nmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter} delvtrand={vt_sigma*agauss(0,1,1)}
 * wide into the 10 fF load, since its mismatch moves the duty most when its edges are slow

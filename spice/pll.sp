@@ -12,7 +12,7 @@ Xbias vdd vss bias_en clamp nbias vmid bias_switched
 * detector and pump
 Xpfd vdd vss ref fb pfd_rst up upb dn dnb early late pfd
 * The pump's and the buffer's enables are buffered here, as the logic's enables would reach the blocks on
-* the chip. Straight from the logic's 10 ps ramp their enable nodes stepped in the same 4 ps step as osc_en.
+* the chip. Straight from the logic's 10 ps ramp their enable nodes would step in the same time step as osc_en.
 * one fin, then four for the pump's 43 fins of enable gate
 Ncp_en_b_p cp_en_b cp_en vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 Ncp_en_b_n cp_en_b cp_en vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}

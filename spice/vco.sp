@@ -22,8 +22,8 @@ Nstack_switch vp bias_on stack_top vss nmos_slvt l=20n nfin=1024 asej={1024*fin_
 * weak wake edge
 * The cut switches turn on from a deliberately weak stage, so that the ring's bias comes up over a few
 * hundred ps instead of stepping the stacks' current within one time step.
-* one fin: vp falls to its running level in about 250 ps at tt; two in series took 450 ps, and the ring's
-* first cycles then ran 0.08 % slow, which the block runs' count from rise 6 would read as the preset
+* one fin, so vp falls to its running level in about 250 ps at tt. A slower edge leaves the ring's first
+* cycles slow, which the block runs' count from rise 6 would read as the preset.
 Nbias_on_p bias_on en_b vdd vdd pmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 Nbias_on_n bias_on en_b vss vss nmos_lvt l=20n nfin=1 asej={1*fin_area} adej={1*fin_area} psej={1*fin_perimeter} pdej={1*fin_perimeter}
 
@@ -76,8 +76,8 @@ Ncomp_range1_idle comp_range1 range1 vdd vdd pmos_lvt l=20n nfin=2 asej={2*fin_a
 * The nmos adds current as vctrl rises and the pmos, feeding vp, takes current away. The slope of
 * their sum stays within about 20 % across the window even though each device alone is
 * nearly off at one end of it. R is about half of each side's degeneration at vmid.
-* R was 2.25k before the junction terms, which leave f rising a little less than in proportion to the
-* stage current. At 2.0k Kvco at the kept band is back within about 4 % of what it was at ss.
+* R is 2.0k to hold Kvco at the kept band, because the junction terms leave f rising a little less than
+* in proportion to the stage current.
 Ntune_n stack_top vctrl tune_ns vss nmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
 Rtune_n tune_ns vss {2.0k*res_scale}
 Ntune_p vp vctrl tune_ps vdd pmos_lvt l=20n nfin=8 asej={8*fin_area} adej={8*fin_area} psej={8*fin_perimeter} pdej={8*fin_perimeter}
@@ -121,11 +121,10 @@ Npark_bot3 bot3 run_b vss vss nmos_lvt l=20n nfin=2 asej={2*fin_area} adej={2*fi
 * band capacitors on ring1
 * gate capacitor and its switch, 40 fins per code step; the switch grounds the channel
 * The keeper pulls the channel to vdd while the bit is low, so the off capacitor sits at a fixed level
-* instead of floating and drifting on leakage. Its fins (4, 2, then 1) took the largest channel to 90 %
-* of vdd in about 0.3 ns after the bit fell, before the channel carried its junctions.
+* instead of floating and drifting on leakage.
 * The junctions hold an off channel near vdd, so the off capacitor still loads the ring node through its
-* gate overlap. That load takes the place of the 368-fin fixed capacitor the ring used to carry, and the
-* 40-fin step brings the centre codes back to their frequency.
+* gate overlap. That load stands in for a fixed ring capacitor, and the 40-fin step keeps the centre
+* codes at their frequency.
 Ncap5_1 band5_1 ring1 band5_1 vss nmos_lvt l=20n nfin=1280 asej={1280*fin_area} adej={1280*fin_area} psej={1280*fin_perimeter} pdej={1280*fin_perimeter}
 Nswitch5_1 band5_1 band5 vss vss nmos_lvt l=20n nfin=1280 asej={1280*fin_area} adej={1280*fin_area} psej={1280*fin_perimeter} pdej={1280*fin_perimeter}
 Nkeep5_1 band5_1 band5 vdd vdd pmos_lvt l=20n nfin=4 asej={4*fin_area} adej={4*fin_area} psej={4*fin_perimeter} pdej={4*fin_perimeter}
