@@ -2201,6 +2201,9 @@ Ring block runs to their last counted rise
    end needs no rerun. The first form of the pause loop left a ring that missed its last rise paused at
    4.5 ns, and the bench failed it as unfinished. The loop now resumes to the stop in that case, and a test
    holds it.
+   In the clean-clone CI run of commit 01db474 all 396 ring block runs paused and ended this way, and none
+   stopped with "timestep too small"; the 252 buffer runs with the behavioural source and warm starts ran
+   without an error as well. These are counts of one CI run, not a sweep.
 
 Buffer record through a behavioural source
    A PWL source sets a breakpoint at every point of the ring record and cuts the step after each, so a
