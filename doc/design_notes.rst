@@ -2272,5 +2272,5 @@ Sign-off CPU, third attempt
    ff (125 °C), because it is a share of the small step between adjacent bands, where the pauses' 0.002 %
    shift of a frequency counts about a hundred times over.
    The same run of commit 8589e18 (documents and netlist comments only since
-   01db474), passed again (SIGNOFF PASS, spec group 4522 s, faults 807 s) in 1 h 29 min 15 s and 165.5 min
+   01db474) passed again (SIGNOFF PASS, spec group 4522 s, faults 807 s) in 1 h 29 min 15 s and 165.5 min
    of CPU (9839.7 s user, 89.1 s sys), so the margin to 170 minutes is 4.5 to 7 minutes between runs.

@@ -200,7 +200,7 @@ The spec group took 4410 s of wall time and the four planted faults 847 s. The w
 (SIGNOFF PASS) in 1 h 28 min 1 s of wall time and 162.8 min of CPU (9678.6 s user, 89.4 s sys, from
 `/usr/bin/time -v`), inside CI's 120 minutes on two cores and the 170 minutes of CPU that the sign-off
 must keep to. The clean-clone run of commit ae54e6c, before these changes, took 236.4 min of CPU on eight
-cores (43 min 27 s) and 2 h 1 min 3 s under `taskset -c 0,1`. The same run of commit 8589e18 (documents and netlist comments only since 01db474), passed again (SIGNOFF PASS, spec group 4522 s, faults 807 s) in 1 h 29 min 15 s and 165.5 min of CPU (9839.7 s user, 89.1 s sys), so the margin to 170 minutes is 4.5 to 7 minutes between runs. No eight-core run was made of commit
+cores (43 min 27 s) and 2 h 1 min 3 s under `taskset -c 0,1`. The same run of commit 8589e18 (documents and netlist comments only since 01db474) passed again (SIGNOFF PASS, spec group 4522 s, faults 807 s) in 1 h 29 min 15 s and 165.5 min of CPU (9839.7 s user, 89.1 s sys), so the margin to 170 minutes is 4.5 to 7 minutes between runs. No eight-core run was made of commit
 01db474, so its eight-core wall time is not known, and the 30-minute aim of CI is missed on two cores
 (pending as ci_time). What cut the CPU is told in the design notes ("Sign-off on two cores").
 
