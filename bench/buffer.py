@@ -48,8 +48,8 @@ EN_RISE_S = 100e-12
 SPARE_CYCLES = 5
 
 # The seeds start where the nominal run has settled: every buffer node at its level on the record's last
-# boundary in that run, with en high. Only a seed's own offset of the self-bias is then left to settle, a
-# few tens of millivolts at xin against the 0.3 V from the park.
+# boundary in that run, with en high. Only a seed's own offset of the self-bias is then left to settle,
+# not the whole way from the park's xin at vss.
 SEED_SETTLE_CYCLES = 50
 WARM_NODES = ("xbuf.coupled", "xbuf.xin", "xbuf.feedback_xin", "xbuf.feedback_y", "xbuf.y", "xbuf.c2", "xbuf.c3",
               "out")

@@ -95,7 +95,7 @@ RING_STOP_S = RING_START_S + 4.4e-9
 RING_SLOWEST_HZ = 1e9
 # A ring run pauses every RING_CHECK_S from RING_FIRST_CHECK_S and ends at the first pause after its last
 # needed rise, which at 5 GHz is about 3 ns into the 4.6 ns stop. A pause and resume moved the tt ring's
-# frequency by 0.002 % (ring at band 22, tt -40 C, 26 pauses against none).
+# frequency by 0.002 % (ring at band 22, tt -40 C, 21 pauses against none).
 RING_FIRST_CHECK_S = 1.0e-9
 RING_CHECK_S = 0.1e-9
 
