@@ -3,17 +3,18 @@ goulockringpll datasheet
 
 goulockringpll is a clock generator for a system on chip in ASAP7 FinFETs. It is an integer-N
 charge-pump PLL that multiplies a 250 MHz reference by N = 12 to 24 (even) to give 3.0 to 6.0 GHz from a
-three-stage current-starved ring. It runs at 0.7 V ±5 % from -40 to 125 °C. Its control logic calibrates
-the ring's band and range on start-up, watches lock, and sequences a standby in which the codes stay in
-their registers and the loop filter holds its charge, so a wake is a short phase correction instead of a
-cold lock.
+three-stage current-starved ring. It is designed for 0.7 V ±5 % from -40 to 125 °C, and three rows still
+fail inside that range, as the paragraph after the Characteristics table states. Its control logic
+calibrates the ring's band and range on start-up, watches lock, and sequences a standby in which the
+codes stay in their registers and the loop filter holds its charge, so a wake is a short phase correction
+instead of a cold lock.
 
 This is a pre-layout design on the kit's predictive models. Every figure below comes from a simulation
 of the schematic (transistor netlists with stated wire loads), or from the phase-domain model built on
 block runs of that schematic, and each names its run. The jitter and the phase noise are estimates from
 simulated sensitivities and device noise, not from a noisy transient. The characteristics table is
-from the release run (``signoff run signoff/pll.toml --release``) of commit 0e1186b, whose last line was
-``SIGNOFF PASS``; only that verdict is signed off.
+from the sign-off in the clean-clone CI run of commit 01db474 on two cores, whose last line was
+``SIGNOFF PASS``, and only that verdict is signed off. It judges the three sign-off corners.
 
 Block diagram
 -------------
@@ -68,7 +69,8 @@ early, late                 out        detector flags for a lead of more than ab
 band[5:0], range[1:0]       in         ring codes from pll_ctrl
 icp[3:0]                    in         pump code from pll_ctrl
 m[3:0]                      in         N/2 from pll_ctrl
-bias_en                     in         bias enable, raised before pll_ctrl's enable
+bias_en                     in         bias enable, raised once vdd is within its range and before
+                                       pll_ctrl's enable
 cp_en, clamp, hold          in         pump bias, filter precharge to vmid, C1's switch
 osc_en, div_rst_n, pfd_rst  in         ring enable, divider release, detector reset
 buf_en                      in         output buffer enable
@@ -98,12 +100,14 @@ Operating modes
 
 Cold start
    With bias_en high for at least the bias's start-up time (about 0.25 µs at ss), a write of NDIV and
-   then of CTRL's enable starts calibration. pll_ctrl closes the clamp and precharges C1 to vmid for 64
-   cycles, searches the range at mid-band and then the band bits from the top, counting feedback edges
-   against the reference with the detector held, and keeps the nearer of the last code and its
-   neighbour. A search takes 624 reference cycles. The ring then runs 10 cycles with the pump biased, the
-   divider is released on a rising reference edge and the detector on the next falling edge, and lock
-   rises after 64 cycles with neither early nor late.
+   then of CTRL's enable starts calibration. bias_en must rise after vdd has settled, because its rising
+   edge starts the bias's 300 ns filter bypass. Raised with the supply, it leaves nbias to settle on its
+   40 µs filter (8 MΩ and 5 pF), and the search then picks its band on a bias that is still moving.
+   pll_ctrl closes the clamp and precharges C1 to vmid for 64 cycles, searches the range at mid-band and
+   then the band bits from the top, counting feedback edges against the reference with the detector held,
+   and keeps the nearer of the last code and its neighbour. A search takes 624 reference cycles. The ring
+   then runs 10 cycles with the pump biased, the divider is released on a rising reference edge and the
+   detector on the next falling edge, and lock rises after 64 cycles with neither early nor late.
 
 Lock
    lol (4 flagged cycles in 16, or a 256-cycle count off by 2 or more) starts a new search, as do an
@@ -141,6 +145,16 @@ Characteristics
 ---------------
 
 .. include:: datasheet_results.rst
+
+Three rows fail inside the specification's ranges, at conditions that the sign-off corners leave out,
+and each stays open on the project's pending list. The static phase error at ss, 0.665 V and 125 °C is
+27.61 ps against at most 25 ps (loop bench in its two-run form, schematic, run for the design review,
+"Review of the signed-off design", finding U6). After 20 µs of standby at ss and 125 °C the whole core
+on transistors is still at -22.2 ps 500 ns after the wake, so it fails the 500 ns relock there
+(``make wake-run``, schematic, run for the same review, finding U1), although the model, which judges
+the relock row, gives 256 ns in the run of the table above. At ss, 0.665 V and -40 °C with R and C at
+-20 % the lowest frequency is 3.6088 GHz, so the ring fails to reach 3.0 GHz there (oscillator bench,
+``doc/crossings.rst``, signoff sim of commit 115ddb0, schematic).
 
 Plots
 -----

@@ -535,3 +535,24 @@ came out of it, taken in the order U2, U6 with U1, U5, U4.
      - low
      - Place the start as the held run does, by moving the reference.
      - not done (open)
+
+Review of the datasheet
+-----------------------
+
+The datasheet and the README were read against the bias netlist and the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - D1
+     - bias_en raised with a slow supply ramp lets the filter bypass time out, and three pending misses read
+       as met.
+     - medium
+     - bias_en to rise once vdd is up, and the misses stated as failing.
+     - datasheet and README (covered)

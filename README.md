@@ -97,8 +97,17 @@ Figures from the clean-clone CI run of commit 01db474 on two cores (taskset -c 0
 
 Transistor figures are from the schematic (transistor netlists with junction areas and stated wire loads,
 no layout), and model figures from the phase-domain model on block runs of that schematic. Every binding
-row is met at every corner, the four planted faults are caught, and the run ended in SIGNOFF PASS, the
-only verdict that is signed off. The stretch row for standby power at every corner is missed at ff
+row is met at the three sign-off corners, the four planted faults are caught, and the run ended in SIGNOFF
+PASS, the only verdict that is signed off. Three rows fail inside the specification's ranges, at conditions
+that those corners leave out, and each stays on `signoff/pending`. The static phase error at ss, 0.665 V and
+125 °C is 27.61 ps against at most 25 ps (loop bench in its two-run form, schematic, run for the design
+review, "Review of the signed-off design", finding U6, static_phase_error_hot). After 20 µs of standby at ss
+and 125 °C the whole core on transistors is still at -22.2 ps 500 ns after the wake, so it fails the 500 ns
+relock there (`make wake-run`, schematic, run for the same review, finding U1, wake_relock_transistors),
+although the model, which judges the relock row, gives 256 ns in the table above. At ss, 0.665 V and
+-40 °C with R and C at -20 % the lowest frequency is 3.6088 GHz, so the ring fails to reach 3.0 GHz there
+(oscillator bench, `doc/crossings.rst`, signoff sim of commit 115ddb0, schematic,
+osc_passives_low_crossing). The stretch row for standby power at every corner is missed at ff
 (91.1 µW against 50 µW). The project's own items in `signoff/pending` stay open, because signoff judges
 the rows of the configuration and those items are ours. `make datasheet-table` writes this table and the
 datasheet's (`doc/datasheet_results.rst`) from a run's values.
@@ -378,10 +387,9 @@ bench once at the five crossings of the specification's ranges that the sign-off
 the loop bench at the two passive crossings, in its sign-off start (signoff sim, commits 937d54c, 115ddb0
 and 5f42690, schematic). The loop met every row at both: static phase error 13.54 ps at ss, 0.665 V and
 -40 °C with R and C at -20 %, and 18.10 ps with a peak error of 19.83 % (stretch 20 %) at ff, 0.735 V and
-125 °C with R and C at +20 %. At the low-passive crossing the oscillator misses range_low with 3.61 GHz at
-range 00, band 63 (at most 3.0 GHz), which stands as osc_passives_low_crossing on the pending list, and
-standby_power, which the specification judges at tt, is 86.9 µW at both ff crossings, as at the ff
-corner. Every other row was met at every crossing. Two benches needed a mend to run there, both in the
+125 °C with R and C at +20 %. At the low-passive crossing the oscillator misses range_low at range 00,
+band 63, one of the three open misses under Results, and standby_power, which the specification judges at
+tt, is 86.9 µW at both ff crossings, as at the ff corner. Every other row was met at every crossing. Two benches needed a mend to run there, both in the
 design notes: the model bench's ring noise deck now gives en_b as a node set, and an offset or one-edge
 run of the pump whose operating point fails is run once more with the bias's en_b set ("Ring noise deck
 at tt, 0.665 V and -40 °C" and "Offset runs at ss with the wires doubled").
@@ -463,7 +471,10 @@ Lock rises after 64 cycles with neither early nor late, and lol (4 flagged cycle
 off by 2 or more) starts a new search, as do an accepted NDIV write and CTRL's restart bit. In standby the
 codes stay, and a wake releases the loop without a search and holds lock low until 16 clean cycles.
 The bias must be enabled before CTRL's enable by at least its start-up time (about 0.25 µs at ss), because
-the first count comes 72 cycles after the search starts and the logic has no bias-ready input.
+the first count comes 72 cycles after the search starts and the logic has no bias-ready input. Its enable,
+bias_en, must also rise after vdd has settled, because its rising edge starts the bias's 300 ns filter
+bypass. Raised with the supply, it leaves nbias to settle on its 40 µs filter (8 MΩ and 5 pF), and the
+search then picks its band on a bias that is still moving.
 
 | Addr | Register | Contents |
 |---|---|---|
