@@ -1,10 +1,10 @@
 goulockringpll datasheet
 ========================
 
-goulockringpll is a clock generator for a system on chip in ASAP7 FinFETs. It is an integer-N
-charge-pump PLL that multiplies a 250 MHz reference by N = 12 to 24 (even) to give 3.0 to 6.0 GHz from a
-three-stage current-starved ring. It is designed for 0.7 V ±5 % from -40 to 125 °C, and three rows still
-fail inside that range, as the paragraph after the Characteristics table states. Its control logic
+goulockringpll is a clock generator for a system on chip in ASAP7 FinFETs. It is an integer-N charge-pump
+PLL that multiplies a 250 MHz reference by N = 12 to 24 (even) to give 3.0 to 6.0 GHz from a three-stage
+current-starved ring. It is designed for 0.7 V ±5 % from -40 to 125 °C, and three rows still fail inside
+the specification's ranges, as the paragraph after the Characteristics table states. Its control logic
 calibrates the ring's band and range on start-up, watches lock, and sequences a standby in which the
 codes stay in their registers and the loop filter holds its charge, so a wake is a short phase correction
 instead of a cold lock.

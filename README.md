@@ -389,10 +389,11 @@ and 5f42690, schematic). The loop met every row at both: static phase error 13.5
 -40 °C with R and C at -20 %, and 18.10 ps with a peak error of 19.83 % (stretch 20 %) at ff, 0.735 V and
 125 °C with R and C at +20 %. At the low-passive crossing the oscillator misses range_low at range 00,
 band 63, one of the three open misses under Results, and standby_power, which the specification judges at
-tt, is 86.9 µW at both ff crossings, as at the ff corner. Every other row was met at every crossing. Two benches needed a mend to run there, both in the
-design notes: the model bench's ring noise deck now gives en_b as a node set, and an offset or one-edge
-run of the pump whose operating point fails is run once more with the bias's en_b set ("Ring noise deck
-at tt, 0.665 V and -40 °C" and "Offset runs at ss with the wires doubled").
+tt, is 86.9 µW at both ff crossings, as at the ff corner. Every other row was met at every crossing. Two
+benches needed a mend to run there, both in the design notes: the model bench's ring noise deck now gives
+en_b as a node set, and an offset or one-edge run of the pump whose operating point fails is run once more
+with the bias's en_b set ("Ring noise deck at tt, 0.665 V and -40 °C" and "Offset runs at ss with the
+wires doubled").
 
 ### Standby
 
