@@ -2274,3 +2274,15 @@ Sign-off CPU, third attempt
    The same run of commit 8589e18 (documents and netlist comments only since
    01db474) passed again (SIGNOFF PASS, spec group 4522 s, faults 807 s) in 1 h 29 min 15 s and 165.5 min
    of CPU (9839.7 s user, 89.1 s sys), so the margin to 170 minutes is 4.5 to 7 minutes between runs.
+
+Sign-off CPU on another machine
+   The clean-clone ``.ci/run`` of commit ec77862, whose circuits, benches and CI are those of 8589e18,
+   was run under ``taskset -c 0,1`` with ``../shared`` beside it in a later session on a machine of the
+   same kind. It passed (SIGNOFF PASS, spec group 5321 s, faults 841 s) in 1 h 43 min 15 s, but took
+   192.7 min of CPU (11462.7 s user, 98.7 s sys), past the 170 minutes. The benches printed more CPU for
+   the same decks: loop 1456, 1431 and 1261 s at tt, ss and ff (3423 s in all before, now 4148 s),
+   standby 1440 s against 1194 s, buffer 872 s against 806 s, and the buffer fault 821 s. The cause is
+   not traced. The code is the same, so the machine is the likely one, and the margin of 4.5 to 7 minutes
+   left by the earlier runs was too small to absorb it. The fix is a cut of at least 23 minutes of CPU,
+   not made yet (ci_time). An eight-core clean-clone run of commit 7215138 took 37 min 6 s and 202.1 min
+   of CPU against the 30-minute aim.

@@ -493,8 +493,9 @@ came out of it, taken in the order U2, U6 with U1, U5, U4.
        source with warm seed starts, one-edge offset runs in the loop bench, 2-cycle standby windows, and
        worker counts from the cores the process may use.
      - The clean-clone `.ci/run` of commit 01db474 under `taskset -c 0,1`: SIGNOFF PASS in 1 h 28 min 1 s and
-       162.8 min of CPU, in the README and the design notes ("Sign-off on two cores") (covered for the
-       two-core budget; the 30-minute aim stays pending as ci_time, and no eight-core run was made)
+       162.8 min of CPU, in the README and the design notes ("Sign-off on two cores"), but 192.7 min for
+       the same code on another machine ("Sign-off CPU on another machine") (open as ci_time, with the
+       30-minute aim)
    * - U3
      - A quarter of the CPU is the band search made again in 32 bench points, and the buffer bench and its
        fault take about 1770 s each.

@@ -209,9 +209,13 @@ The spec group took 4410 s of wall time and the four planted faults 847 s. The w
 (SIGNOFF PASS) in 1 h 28 min 1 s of wall time and 162.8 min of CPU (9678.6 s user, 89.4 s sys, from
 `/usr/bin/time -v`), inside CI's 120 minutes on two cores and the 170 minutes of CPU that the sign-off
 must keep to. The clean-clone run of commit ae54e6c, before these changes, took 236.4 min of CPU on eight
-cores (43 min 27 s) and 2 h 1 min 3 s under `taskset -c 0,1`. The same run of commit 8589e18 (documents and netlist comments only since 01db474) passed again (SIGNOFF PASS, spec group 4522 s, faults 807 s) in 1 h 29 min 15 s and 165.5 min of CPU (9839.7 s user, 89.1 s sys), so the margin to 170 minutes is 4.5 to 7 minutes between runs. No eight-core run was made of commit
-01db474, so its eight-core wall time is not known, and the 30-minute aim of CI is missed on two cores
-(pending as ci_time). What cut the CPU is told in the design notes ("Sign-off on two cores").
+cores (43 min 27 s) and 2 h 1 min 3 s under `taskset -c 0,1`. The same run of commit 8589e18 (documents and netlist comments only since 01db474) passed again (SIGNOFF PASS, spec group 4522 s, faults 807 s) in 1 h 29 min 15 s and 165.5 min of CPU (9839.7 s user, 89.1 s sys), so the margin to 170 minutes is 4.5 to 7 minutes between runs.
+That margin does not hold on every machine. The same run of commit ec77862 (documents and comments only
+since 8589e18) under `taskset -c 0,1`, in a later session on a machine of the same kind, passed (SIGNOFF
+PASS) in 1 h 43 min 15 s but took 192.7 min of CPU (11462.7 s user, 98.7 s sys, from `time`), past the 170
+minutes, with the spec group at 5321 s and the faults at 841 s. The eight-core clean-clone run of commit
+7215138 took 37 min 6 s and 202.1 min of CPU. Both the 170 minutes and the 30-minute aim of CI are
+therefore open (pending as ci_time). What cut the CPU is told in the design notes ("Sign-off on two cores").
 
 ### How the figures are made
 
